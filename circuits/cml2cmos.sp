@@ -1,0 +1,3 @@
+* cml2cmos stub
+.subckt cml2cmos inp inn out vddd vss
+.ends cml2cmos

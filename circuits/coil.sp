@@ -1,0 +1,3 @@
+* coil stub
+.subckt coil outp outn ct
+.ends coil

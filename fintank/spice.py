@@ -1,0 +1,112 @@
+"""ngspice runs"""
+
+import os
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+ROOT = Path(__file__).resolve().parent.parent
+
+# Lines of an ngspice log that void its results
+FAILURE = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|"
+                     r"unable to open|undefined parameter|could not find a valid modelname|"
+                     r"too (few|many) parameters for subcircuit|no such vector|measure.*failed")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    header: Path
+    netlist: Path
+    folder: Path
+
+
+def corner():
+    """The corner that signoff runs this bench at, from its environment."""
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+               if not os.environ.get(name)]
+    if missing:
+        raise SimulationError(f"not run by signoff: {', '.join(missing)} unset (use 'signoff sim')")
+    return Corner(os.environ.get("SIGNOFF_CORNER", "unnamed"), os.environ.get("SIGNOFF_PROCESS", ""),
+                  float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]),
+                  Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]))
+
+
+def workers():
+    return max(1, int(os.environ.get("FINTANK_JOBS", "2")))
+
+
+def deck(corner, title, body, extra_includes=()):
+    """A whole deck: models and cells of the corner, then the body."""
+    includes = [corner.header, corner.netlist, STDCELLS, *extra_includes]
+    lines = [f"* {title}"] + [f'.include "{os.path.expandvars(str(path))}"' for path in includes]
+    return "\n".join(lines + [body.strip(), ".end", ""])
+
+
+def run(corner, name, text, minutes=30):
+    """Run one deck in the corner's folder and return its log. Any ngspice error raises."""
+    folder = corner.folder / "runs"
+    folder.mkdir(parents=True, exist_ok=True)
+    path, log = folder / f"{name}.sp", folder / f"{name}.log"
+    path.write_text(text)
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                              timeout=minutes * 60)
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from error
+    output = done.stdout + done.stderr
+    log.write_text(output)
+    failures = [line.strip() for line in output.splitlines() if FAILURE.search(line)]
+    if done.returncode or failures:
+        reason = failures[0] if failures else f"exit code {done.returncode}"
+        raise SimulationError(f"{name}: {reason[:200]} (see {log})")
+    return output
+
+
+def run_many(corner, jobs, minutes=30):
+    """Run (name, text) decks side by side, one thread each, and return their logs in order."""
+    with ThreadPoolExecutor(workers()) as pool:
+        return list(pool.map(lambda job: run(corner, *job, minutes=minutes), jobs))
+
+
+def table(path):
+    """Columns of a file from 'wrdata' with wr_singlescale and wr_vecnames set, by vector name."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path.name}: ngspice wrote no data")
+    with path.open() as handle:
+        names = handle.readline().split()
+        data = np.loadtxt(handle, ndmin=2)
+    if not len(data) or data.shape[1] != len(names):
+        raise SimulationError(f"{path.name}: {data.shape} values under {len(names)} names")
+    return {name.lower(): data[:, index] for index, name in enumerate(names)}
+
+
+def measures(log, names):
+    """The values of 'meas' results in a log. A missing or failed one raises, since ngspice keeps old values."""
+    found = {}
+    for name in names:
+        match = re.search(rf"(?im)^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log)
+        if not match:
+            raise SimulationError(f"measure {name} gave no value")
+        found[name] = float(match[1])
+    return found
+
+
+def report(name, value):
+    """Print a figure as signoff reads it."""
+    if value is None or not np.isfinite(value):
+        raise SimulationError(f"figure {name} has no finite value")
+    print(f"{name} = {value:.6g}", flush=True)
