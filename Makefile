@@ -1,0 +1,44 @@
+# Fintank
+
+PYTHON := .venv/bin/python
+SIGNOFF := signoff
+CONFIG := signoff/fintank.toml
+CORNER ?= tt
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+
+.PHONY: setup test lock signoff bench plots clean
+
+# Build the Python environment
+setup: .venv/done
+
+.venv/done: requirements.txt
+	python3 -m venv .venv
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
+
+# Run the unit tests
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+# Run the closed loop at typical and plot its lock transient
+lock: setup
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt
+	$(PYTHON) scripts/plot_lock.py build/signoff/fintank.sim.loop/spec/loop/tt/lock.csv doc/plots/lock_tt.png
+
+# Run one bench at one corner (make bench BENCH=vco CORNER=slow)
+bench: setup
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Run the whole sign-off
+signoff: setup
+	$(SIGNOFF) run $(CONFIG)
+
+# Redraw the tuning curves
+plots: setup
+	$(SIGNOFF) sim $(CONFIG) vco --corner tt
+	$(PYTHON) scripts/plot_tuning.py build/signoff/fintank.sim.vco/spec/vco/tt/tuning.csv doc/plots/tuning_tt.png
+
+clean:
+	rm -rf build

@@ -1,0 +1,81 @@
+"""ngspice runner tests"""
+
+import numpy as np
+import pytest
+
+from fintank import spice
+
+
+@pytest.fixture
+def corner(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n.param vdd=1.2\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells\n")
+    return spice.Corner("tt", "tt", 1.2, 27, header, netlist, tmp_path)
+
+
+def test_corner_needs_signoff_environment(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(spice.SimulationError):
+        spice.corner()
+
+
+def test_corner_reads_environment(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "h"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "n"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.14")
+    monkeypatch.setenv("SIGNOFF_TEMP", "125")
+    monkeypatch.setenv("SIGNOFF_CORNER", "slow")
+    found = spice.corner()
+    assert (found.name, found.vdd, found.temp) == ("slow", 1.14, 125)
+
+
+def test_table_reads_named_columns(tmp_path):
+    path = tmp_path / "data.txt"
+    path.write_text("time v(a) v(b)\n0 1 2\n1e-9 3 4\n")
+    columns = spice.table(path)
+    assert columns["v(b)"] == pytest.approx([2, 4])
+    assert columns["time"][1] == pytest.approx(1e-9)
+
+
+def test_table_rejects_missing_and_garbled_files(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.table(tmp_path / "absent.txt")
+    path = tmp_path / "short.txt"
+    path.write_text("time v(a) v(b)\n0 1\n")
+    with pytest.raises((spice.SimulationError, ValueError)):
+        spice.table(path)
+
+
+def test_measures_need_every_name():
+    log = "tper                =  3.18e-10 targ=  1.37e-09\n"
+    assert spice.measures(log, ["tper"]) == {"tper": pytest.approx(3.18e-10)}
+    with pytest.raises(spice.SimulationError):
+        spice.measures(log, ["tper", "duty"])
+
+
+def test_report_refuses_non_finite(capsys):
+    spice.report("f_low_ghz", 6.123456789)
+    assert capsys.readouterr().out == "f_low_ghz = 6.12346\n"
+    with pytest.raises(spice.SimulationError):
+        spice.report("f_low_ghz", np.nan)
+    with pytest.raises(spice.SimulationError):
+        spice.report("f_low_ghz", None)
+
+
+def test_run_returns_results_and_raises_on_error(corner):
+    log = spice.run(corner, "divider", spice.deck(corner, "divider", """
+v1 a 0 1.2
+r1 a b 1k
+r2 b 0 2k
+.op
+.control
+run
+print v(b)
+.endc"""))
+    assert float(log.split("v(b) = ")[1].split()[0]) == pytest.approx(0.8)
+    with pytest.raises(spice.SimulationError):
+        spice.run(corner, "broken", spice.deck(corner, "broken", "x1 a b nosuchcell\n.op"))
