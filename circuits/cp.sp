@@ -1,3 +1,138 @@
-* cp stub
+* Charge pump with replica servo
 .subckt cp up upb dn dnb cp_code0 cp_code1 cp_code2 cp_code3 cp_en icp_ref vctrl vdda vss
+
+* Invert enable and code
+xeninvn en_n cp_en vss vss sg13_lv_nmos w=0.5u l=0.13u
+xeninvp en_n cp_en vdda vdda sg13_lv_pmos w=0.8u l=0.13u
+xc0invn code0_n cp_code0 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xc0invp code0_n cp_code0 vdda vdda sg13_lv_pmos w=0.8u l=0.13u
+xc1invn code1_n cp_code1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xc1invp code1_n cp_code1 vdda vdda sg13_lv_pmos w=0.8u l=0.13u
+xc2invn code2_n cp_code2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xc2invp code2_n cp_code2 vdda vdda sg13_lv_pmos w=0.8u l=0.13u
+xc3invn code3_n cp_code3 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xc3invp code3_n cp_code3 vdda vdda sg13_lv_pmos w=0.8u l=0.13u
+
+* Reference diode, 20 uA in
+* Two NMOS units, so each unit mirrors 10 uA
+xrefsw icp_ref cp_en nbias vss sg13_lv_nmos w=2u l=0.13u
+xrefdio nbias nbias vss vss sg13_lv_nmos w=8u l=4u ng=2
+xrefoff nbias en_n vss vss sg13_lv_nmos w=0.5u l=0.13u
+xrefcap nbias vss cap_cmim w=10u l=10u
+
+* PMOS bias, one unit each way
+xpbn pbias nbias vss vss sg13_lv_nmos w=4u l=4u
+xpbp pbias pbias vdda vdda sg13_lv_pmos w=8u l=2u
+xpboff pbias cp_en vdda vdda sg13_lv_pmos w=0.5u l=0.13u
+xpbcap pbias vdda cap_cmim w=10u l=10u
+
+* Select up-source gates by code
+* Each unit is 10 uA. Off groups have their gate pulled to vdda.
+xgp0n pbias cp_code0 gp0 vss sg13_lv_nmos w=0.5u l=0.13u
+xgp0p pbias code0_n gp0 vdda sg13_lv_pmos w=0.5u l=0.13u
+xgp0off gp0 cp_code0 vdda vdda sg13_lv_pmos w=0.5u l=0.13u
+xgp1n pbias cp_code1 gp1 vss sg13_lv_nmos w=0.5u l=0.13u
+xgp1p pbias code1_n gp1 vdda sg13_lv_pmos w=0.5u l=0.13u
+xgp1off gp1 cp_code1 vdda vdda sg13_lv_pmos w=0.5u l=0.13u
+xgp2n pbias cp_code2 gp2 vss sg13_lv_nmos w=0.5u l=0.13u
+xgp2p pbias code2_n gp2 vdda sg13_lv_pmos w=0.5u l=0.13u
+xgp2off gp2 cp_code2 vdda vdda sg13_lv_pmos w=0.5u l=0.13u
+xgp3n pbias cp_code3 gp3 vss sg13_lv_nmos w=0.5u l=0.13u
+xgp3p pbias code3_n gp3 vdda sg13_lv_pmos w=0.5u l=0.13u
+xgp3off gp3 cp_code3 vdda vdda sg13_lv_pmos w=0.5u l=0.13u
+
+* Select down-sink gates by code
+xgn0n servo cp_code0 gn0 vss sg13_lv_nmos w=0.5u l=0.13u
+xgn0p servo code0_n gn0 vdda sg13_lv_pmos w=0.5u l=0.13u
+xgn0off gn0 code0_n vss vss sg13_lv_nmos w=0.5u l=0.13u
+xgn1n servo cp_code1 gn1 vss sg13_lv_nmos w=0.5u l=0.13u
+xgn1p servo code1_n gn1 vdda sg13_lv_pmos w=0.5u l=0.13u
+xgn1off gn1 code1_n vss vss sg13_lv_nmos w=0.5u l=0.13u
+xgn2n servo cp_code2 gn2 vss sg13_lv_nmos w=0.5u l=0.13u
+xgn2p servo code2_n gn2 vdda sg13_lv_pmos w=0.5u l=0.13u
+xgn2off gn2 code2_n vss vss sg13_lv_nmos w=0.5u l=0.13u
+xgn3n servo cp_code3 gn3 vss sg13_lv_nmos w=0.5u l=0.13u
+xgn3p servo code3_n gn3 vdda sg13_lv_pmos w=0.5u l=0.13u
+xgn3off gn3 code3_n vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* Up source, 80 uA base and 10 uA per code step
+* Unit 8/2 um: long for output resistance, and 0.55 mV of threshold sigma per unit
+xupbase up_src pbias vdda vdda sg13_lv_pmos w=64u l=2u ng=8
+xup0 up_src gp0 vdda vdda sg13_lv_pmos w=8u l=2u
+xup1 up_src gp1 vdda vdda sg13_lv_pmos w=16u l=2u ng=2
+xup2 up_src gp2 vdda vdda sg13_lv_pmos w=32u l=2u ng=4
+xup3 up_src gp3 vdda vdda sg13_lv_pmos w=64u l=2u ng=8
+
+* Down sink, servoed
+* Unit 4/4 um: the NMOS mismatch sets up/down matching, so it gets the larger area
+xdnbase dn_src servo vss vss sg13_lv_nmos w=32u l=4u ng=8
+xdn0 dn_src gn0 vss vss sg13_lv_nmos w=4u l=4u
+xdn1 dn_src gn1 vss vss sg13_lv_nmos w=8u l=4u ng=2
+xdn2 dn_src gn2 vss vss sg13_lv_nmos w=16u l=4u ng=4
+xdn3 dn_src gn3 vss vss sg13_lv_nmos w=32u l=4u ng=8
+
+* Steer up current
+* Sized for about 30 mV at 150 uA where the source has least headroom (vctrl high)
+xupsw up_src upb vctrl vdda sg13_lv_pmos w=4u l=0.13u
+xupdump up_src up idle vdda sg13_lv_pmos w=4u l=0.13u
+
+* Steer down current
+xdnsw dn_src dn vctrl vss sg13_lv_nmos w=2u l=0.13u
+xdndump dn_src dnb idle vss sg13_lv_nmos w=2u l=0.13u
+
+* Replica of the up source and its path
+xrupbase rep_src pbias vdda vdda sg13_lv_pmos w=64u l=2u ng=8
+xrup0 rep_src gp0 vdda vdda sg13_lv_pmos w=8u l=2u
+xrup1 rep_src gp1 vdda vdda sg13_lv_pmos w=16u l=2u ng=2
+xrup2 rep_src gp2 vdda vdda sg13_lv_pmos w=32u l=2u ng=4
+xrup3 rep_src gp3 vdda vdda sg13_lv_pmos w=64u l=2u ng=8
+xrupsw rep_src vss rep vdda sg13_lv_pmos w=4u l=0.13u
+
+* Replica of the down sink and its path
+xrdnsw rep vdda rep_snk vss sg13_lv_nmos w=2u l=0.13u
+xrdnbase rep_snk servo vss vss sg13_lv_nmos w=32u l=4u ng=8
+xrdn0 rep_snk gn0 vss vss sg13_lv_nmos w=4u l=4u
+xrdn1 rep_snk gn1 vss vss sg13_lv_nmos w=8u l=4u ng=2
+xrdn2 rep_snk gn2 vss vss sg13_lv_nmos w=16u l=4u ng=4
+xrdn3 rep_snk gn3 vss vss sg13_lv_nmos w=32u l=4u ng=8
+
+* Servo amplifier, NMOS half
+* Complementary pairs keep the gain over vctrl from 0.3 V to vdd - 0.3 V.
+xsvtn sv_tn nbias vss vss sg13_lv_nmos w=4u l=4u
+xsvin1 sv_pn rep sv_tn vss sg13_lv_nmos w=10u l=0.5u
+xsvin2 servo vctrl sv_tn vss sg13_lv_nmos w=10u l=0.5u
+xsvld1 sv_pn sv_pn vdda vdda sg13_lv_pmos w=4u l=1u
+xsvld2 servo sv_pn vdda vdda sg13_lv_pmos w=4u l=1u
+
+* Servo amplifier, PMOS half
+* The pair sits in its own well, tied to the tail, to lower its threshold.
+xsvtp sv_tp pbias vdda vdda sg13_lv_pmos w=8u l=2u
+xsvip1 sv_nn rep sv_tp sv_tp sg13_lv_pmos w=20u l=0.5u
+xsvip2 servo vctrl sv_tp sv_tp sg13_lv_pmos w=20u l=0.5u
+xsvld3 sv_nn sv_nn vss vss sg13_lv_nmos w=2u l=1u
+xsvld4 servo sv_nn vss vss sg13_lv_nmos w=2u l=1u
+
+* Servo compensation and disable
+* Miller capacitor around the replica sink splits the poles of rep and servo.
+xsvcomp servo rep cap_cmim w=18u l=18u
+xsvoff servo en_n vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* Idle-branch buffer, NMOS half
+* Twice the servo's tail current, to absorb the switching charge of the dump switches
+xbftn bf_tn nbias vss vss sg13_lv_nmos w=8u l=4u ng=2
+xbfin1 bf_pn vctrl bf_tn vss sg13_lv_nmos w=10u l=0.5u
+xbfin2 idle idle bf_tn vss sg13_lv_nmos w=10u l=0.5u
+xbfld1 bf_pn bf_pn vdda vdda sg13_lv_pmos w=4u l=1u
+xbfld2 idle bf_pn vdda vdda sg13_lv_pmos w=4u l=1u
+
+* Idle-branch buffer, PMOS half
+xbftp bf_tp pbias vdda vdda sg13_lv_pmos w=16u l=2u ng=2
+xbfip1 bf_nn vctrl bf_tp bf_tp sg13_lv_pmos w=20u l=0.5u
+xbfip2 idle idle bf_tp bf_tp sg13_lv_pmos w=20u l=0.5u
+xbfld3 bf_nn bf_nn vss vss sg13_lv_nmos w=2u l=1u
+xbfld4 idle bf_nn vss vss sg13_lv_nmos w=2u l=1u
+
+* Idle node reservoir
+xbfcap idle vss cap_cmim w=18u l=18u
+
 .ends cp

@@ -18,8 +18,8 @@ aout [half] [half_a] output_bridge
 .model output_bridge dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise={edge} t_fall={edge})
 
 * CML levels below vddd
-bout_p out_p vss v = v(vddd,vss) - level*(1 - v(half_a))
-bout_n out_n vss v = v(vddd,vss) - level*v(half_a)
+bout_p out_p vss v = v(vddd,vss) - {level}*(1 - v(half_a))
+bout_n out_n vss v = v(vddd,vss) - {level}*v(half_a)
 rout_p out_p outp 200
 rout_n out_n outn 200
 

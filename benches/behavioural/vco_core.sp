@@ -8,13 +8,13 @@ bcode code vss v = u(v(band0,vss)-0.5*v(vdda,vss)) + 2*u(v(band1,vss)-0.5*v(vdda
 
 * Tuning curve in rad/ns, linear about the middle of the supply
 * The slope is kvco at the middle tap and rolls off beyond v_reach, like a varactor at its ends.
-bomega omega vss v = 2*pi*1e-9*(f_low + f_step*v(code,vss)
-+ + kvco*v_reach*tanh((v(vctrl,vss)-0.5*v(vdda,vss))/v_reach))
+bomega omega vss v = 2*pi*1e-9*({f_low} + {f_step}*v(code,vss)
++ + {kvco}*{v_reach}*tanh((v(vctrl,vss)-0.5*v(vdda,vss))/{v_reach}))
 
 * Quadrature oscillator with amplitude control
 * x and y integrate on 1 pF, so 1 mA moves them by 1 V/ns. A 50 ps kick starts x at about 1.
 bx vss x i = 1e-3*(-v(omega,vss)*v(y,vss) + 2*(1 - v(x,vss)^2 - v(y,vss)^2)*v(x,vss))
-+ + 20e-3*u(kick_end-time)
++ + 20e-3*u({kick_end}-time)
 by vss y i = 1e-3*(v(omega,vss)*v(x,vss) + 2*(1 - v(x,vss)^2 - v(y,vss)^2)*v(y,vss))
 cx x vss 1p
 cy y vss 1p
@@ -22,8 +22,8 @@ rx x vss 1g
 ry y vss 1g
 
 * Tank outputs about vdda
-btank_p tank_p vss v = v(vdda,vss) + 0.5*swing*v(x,vss)
-btank_n tank_n vss v = v(vdda,vss) - 0.5*swing*v(x,vss)
+btank_p tank_p vss v = v(vdda,vss) + 0.5*{swing}*v(x,vss)
+btank_n tank_n vss v = v(vdda,vss) - 0.5*{swing}*v(x,vss)
 rout_p tank_p outp 1
 rout_n tank_n outn 1
 

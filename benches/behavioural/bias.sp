@@ -1,0 +1,20 @@
+* Behavioural bias cell
+.subckt bias_behavioural pd ibias_vco ibias_div icp_ref ibias_drv vtap_lo vtap_mid vtap_hi vdda vss
++ i_block=100u i_pump=20u r_ladder=2.5k
+
+* Enable from pd, active low
+benable enable vss v = 0.5*(1 - tanh((v(pd,vss) - 0.5*v(vdda,vss))/0.02))
+
+* Reference currents out of vdda
+* Each output fades within 0.1 V of vdda, as a PMOS mirror leaves saturation.
+bvco vdda ibias_vco i = {i_block}*v(enable,vss)*tanh(max(v(vdda,ibias_vco),0)/0.1)
+bdiv vdda ibias_div i = {i_block}*v(enable,vss)*tanh(max(v(vdda,ibias_div),0)/0.1)
+bdrv vdda ibias_drv i = {i_block}*v(enable,vss)*tanh(max(v(vdda,ibias_drv),0)/0.1)
+bpump vdda icp_ref i = {i_pump}*v(enable,vss)*tanh(max(v(vdda,icp_ref),0)/0.1)
+
+* Preset ladder at quarters of vdda
+rladder_4 vdda vtap_hi {r_ladder}
+rladder_3 vtap_hi vtap_mid {r_ladder}
+rladder_2 vtap_mid vtap_lo {r_ladder}
+rladder_1 vtap_lo vss {r_ladder}
+.ends bias_behavioural

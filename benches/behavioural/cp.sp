@@ -1,0 +1,28 @@
+* Behavioural charge pump
+.subckt cp_behavioural up upb dn dnb cp_code0 cp_code1 cp_code2 cp_code3 cp_en icp_ref vctrl vdda vss
++ i_base=80u i_step=10u
+
+* Decode the current from the CMOS controls
+bcurrent current vss v = ({i_base} + {i_step}*(u(v(cp_code0,vss)-0.5*v(vdda,vss))
++ + 2*u(v(cp_code1,vss)-0.5*v(vdda,vss)) + 4*u(v(cp_code2,vss)-0.5*v(vdda,vss))
++ + 8*u(v(cp_code3,vss)-0.5*v(vdda,vss)))) * u(v(cp_en,vss)-0.5*v(vdda,vss))
+
+* Smooth switch drive from the PFD edges
+bup_on up_on vss v = 0.5*(1 + tanh((v(up,vss) - 0.5*v(vdda,vss))/0.03))
+bdn_on dn_on vss v = 0.5*(1 + tanh((v(dn,vss) - 0.5*v(vdda,vss))/0.03))
+
+* Switched source and sink
+* Each current fades out within 0.1 V of its rail, so a runaway loop saturates like a real pump.
+bsource vdda vctrl i = v(current,vss)*v(up_on,vss)*tanh(max(v(vdda,vctrl),0)/0.1)
+bsink vctrl vss i = v(current,vss)*v(dn_on,vss)*tanh(max(v(vctrl,vss),0)/0.1)
+
+* Switch load on vctrl
+cvctrl vctrl vss 0.05p
+
+* Input loads
+cup up vss 3f
+cupb upb vss 3f
+cdn dn vss 3f
+cdnb dnb vss 3f
+ricp_ref icp_ref vss 20k
+.ends cp_behavioural

@@ -1,0 +1,233 @@
+"""Oscillator bench"""
+
+import csv
+
+import numpy as np
+
+from fintank import measure, spice, tank
+
+BANDS = range(8)
+POINTS = 7
+TARGET = 6.4e9
+WINDOW_NS = (2.2, 4.0)
+COLD = (-40.0, 1.26)
+HOT = (125.0, 1.14)
+
+
+def control_points(vdd):
+    return np.linspace(0.3, vdd - 0.3, POINTS)
+
+
+def oscillator(suffix, band, vdd, biased=True):
+    """Coil, core and loads with their bench sources. Nodes end in suffix. Unbiased, the core's ibias is grounded."""
+    s = suffix
+    lines = []
+    for k in range(3):
+        bit = (band >> k) & 1
+        lines += [f"Vband{k}{s} band{k}_source{s} 0 {bit * vdd}", f"Rband{k}{s} band{k}_source{s} band{k}{s} 1k"]
+    lines += [
+        f"Xcoil{s} outp{s} outn{s} vdda coil",
+        f"Xcore{s} outp{s} outn{s} vctrl{s} band0{s} band1{s} band2{s} ibias_core{s} vdda 0 vco_core",
+        # Bench currents stand in for the bias cell's mirror outputs
+        f"Icore{s} 0 ibias_core{s} 100u" if biased else f"Vcore{s} ibias_core{s} 0 0",
+        f"Idivider{s} 0 ibias_divider{s} 100u",
+        f"Idriver{s} 0 ibias_driver{s} 100u",
+        # Tank wiring between coil, core, divider and driver, as estimated for the top level
+        f"Cwire_p{s} outp{s} 0 20f",
+        f"Cwire_n{s} outn{s} 0 20f",
+        f"Xdivider{s} outp{s} outn{s} divided_p{s} divided_n{s} ibias_divider{s} vddd 0 div2_cml",
+        # Estimated input of the CML to CMOS converter
+        f"Cdivided_p{s} divided_p{s} 0 20f",
+        f"Cdivided_n{s} divided_n{s} 0 20f",
+        f"Xdriver{s} outp{s} outn{s} clk_p{s} clk_n{s} ibias_driver{s} vddd 0 out_driver",
+        f"Cclk_p{s} clk_p{s} 0 150f",
+        f"Cclk_n{s} clk_n{s} 0 150f",
+    ]
+    return "\n".join(lines)
+
+
+def point_deck(name, band, vctrl, temp, vdd, corner):
+    """One band at one control voltage, started by a current kick and measured once settled."""
+    temperature = "" if temp == corner.temp else f".temp {temp}"
+    return f"""
+{temperature}
+Vdda vdda 0 {vdd}
+Vddd vddd 0 {vdd}
+{oscillator("", band, vdd)}
+Vcontrol vctrl_source 0 {vctrl:.4f}
+Rcontrol vctrl_source vctrl 100
+Ikick outp outn pwl(0 0 10p 1m 60p 1m 70p 0)
+.tran 3p {WINDOW_NS[1] + 0.05}n 0 3p
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata {name}.dat v(outp) v(outn) i(vdda)
+.endc
+"""
+
+
+class Points:
+    """Frequency, amplitude and supply power of (band, vctrl, temp, vdd) points, each simulated once."""
+
+    def __init__(self, corner):
+        self.corner = corner
+        self.found = {}
+
+    def key(self, band, vctrl, temp=None, vdd=None):
+        temp = self.corner.temp if temp is None else temp
+        vdd = self.corner.vdd if vdd is None else vdd
+        return (band, round(float(vctrl), 4), float(temp), float(vdd))
+
+    def run(self, keys):
+        missing = sorted({key for key in keys if key not in self.found})
+        names = [f"b{band}_{round(vctrl * 1e4)}_{temp:g}c_{round(vdd * 1e3)}mv" for band, vctrl, temp, vdd in missing]
+        spice.run_many(self.corner, [(name, spice.deck(self.corner, f"Oscillator point {name}", point_deck(name, *key, self.corner)))
+                                     for name, key in zip(names, missing)])
+        start, stop = (edge * 1e-9 for edge in WINDOW_NS)
+        for name, key in zip(names, missing):
+            data = spice.table(self.corner.folder / "runs" / f"{name}.dat")
+            time, differential = data["time"], data["v(outp)"] - data["v(outn)"]
+            inside = (time >= start) & (time <= stop)
+            self.found[key] = (measure.frequency(time[inside], differential[inside]),
+                               measure.amplitude(time[inside], differential[inside]),
+                               measure.supply_power(time, data["i(vdda)"], key[3], start, stop))
+        return [self.found[key] for key in keys]
+
+    def curve(self, band, temp=None, vdd=None):
+        vdd = self.corner.vdd if vdd is None else vdd
+        vctrls = control_points(vdd)
+        frequencies = [found[0] for found in self.run([self.key(band, v, temp, vdd) for v in vctrls])]
+        return vctrls, np.array(frequencies)
+
+
+def ac_deck(vdd):
+    """Loop gain of every band at the middle tap, and vctrl capacitance at both ends of the range."""
+    lines = [f"Vdda vdda 0 {vdd}", f"Vddd vddd 0 {vdd}"]
+    for band in BANDS:
+        for state in ("on", "off"):
+            s = f"_b{band}_{state}"
+            lines += [oscillator(s, band, vdd, state == "on"), f"Vcontrol{s} vctrl{s} 0 {vdd / 2}",
+                      f"Itest{s} outn{s} outp{s} dc 0 ac 1"]
+    for end, vctrl in (("low", 0.3), ("high", vdd - 0.3)):
+        s = f"_{end}"
+        lines += [oscillator(s, 3, vdd), f"Vcontrol{s} vctrl{s} 0 dc {vctrl} ac 1"]
+    impedances = []
+    for band in BANDS:
+        for state in ("on", "off"):
+            s = f"_b{band}_{state}"
+            impedances += [f"let zr{s} = real(v(outp{s}) - v(outn{s}))", f"let zi{s} = imag(v(outp{s}) - v(outn{s}))"]
+    names = " ".join(f"zr_b{band}_{state} zi_b{band}_{state}" for band in BANDS for state in ("on", "off"))
+    nl = "\n"
+    return f"""
+{nl.join(lines)}
+.control
+set wr_singlescale
+set wr_vecnames
+ac lin 251 4e9 9e9
+{nl.join(impedances)}
+wrdata tank_impedance.dat {names}
+ac lin 1 1e6 1e6
+let cvctrl_low = -imag(i(vcontrol_low)) / (2 * pi * 1e6)
+let cvctrl_high = -imag(i(vcontrol_high)) / (2 * pi * 1e6)
+print cvctrl_low cvctrl_high
+.endc
+"""
+
+
+def loop_gains(corner):
+    # Loop gain is the pair's negative conductance over the tank's loss conductance at resonance, from
+    # the impedance across the tank with the core biased and with its ibias grounded.
+    log = spice.run(corner, "ac", spice.deck(corner, "Oscillator loop gain and control capacitance", ac_deck(corner.vdd)))
+    data = spice.table(corner.folder / "runs" / "tank_impedance.dat")
+    gains = []
+    for band in BANDS:
+        y = {state: 1 / (data[f"zr_b{band}_{state}"] + 1j * data[f"zi_b{band}_{state}"]) for state in ("on", "off")}
+        gains.append(tank.loop_gain(data["frequency"], y["on"], y["off"])[1])
+    return gains, spice.measures(log, ["cvctrl_low", "cvctrl_high"])
+
+
+def drift(points):
+    """Calibrate at one end of temperature and supply, hold band and vctrl, and move to the other end."""
+    conditions = {"cold": COLD, "hot": HOT}
+    others = {"cold": "hot", "hot": "cold"}
+
+    print("drift: middle-tap frequency of every band at both ends", flush=True)
+    chosen = {}
+    for label, (temp, vdd) in conditions.items():
+        middles = [found[0] for found in points.run([points.key(band, vdd / 2, temp, vdd) for band in BANDS])]
+        chosen[label] = int(np.argmin(np.abs(np.array(middles) - TARGET)))
+    print(f"drift: band {chosen['cold']} chosen cold, band {chosen['hot']} hot", flush=True)
+
+    keys = []
+    for label, (temp, vdd) in conditions.items():
+        keys += [points.key(chosen[label], v, temp, vdd) for v in control_points(vdd)]
+        temp, vdd = conditions[others[label]]
+        keys += [points.key(chosen[label], v, temp, vdd) for v in control_points(vdd)[[0, -1]]]
+    points.run(keys)
+
+    held = {label: tank.crossing(*points.curve(chosen[label], *conditions[label]), TARGET) for label in conditions}
+    points.run([points.key(chosen[label], held[label], *conditions[where]) for label in conditions for where in conditions])
+
+    shifts, margins = [], []
+    for label, (temp, vdd) in conditions.items():
+        other = others[label]
+        calibrated = points.run([points.key(chosen[label], held[label], temp, vdd)])[0][0]
+        moved = points.run([points.key(chosen[label], held[label], *conditions[other])])[0][0]
+        low, high = points.run([points.key(chosen[label], v, *conditions[other]) for v in control_points(conditions[other][1])[[0, -1]]])
+        shifts.append(moved - calibrated)
+        margins.append(tank.reach_margin(low[0], high[0], TARGET, moved))
+        print(f"drift: band {chosen[label]} held at {held[label]:.3f} V gives {calibrated / 1e9:.4f} GHz {label} "
+              f"and {moved / 1e9:.4f} GHz {other}", flush=True)
+    return max(abs(shift) for shift in shifts), min(margins)
+
+
+def main():
+    corner = spice.corner()
+    points = Points(corner)
+    vctrls = control_points(corner.vdd)
+    print(f"vco: corner {corner.name}, {len(BANDS)} bands at {POINTS} control voltages from {vctrls[0]:.2f} "
+          f"to {vctrls[-1]:.2f} V", flush=True)
+    found = np.array(points.run([points.key(band, v) for band in BANDS for v in vctrls])).reshape(len(BANDS), POINTS, 3)
+    frequency, swing, power = found[:, :, 0], found[:, :, 1], found[:, :, 2]
+
+    with open(corner.folder / "tuning.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["band", "vctrl_v", "frequency_ghz", "amplitude_v"])
+        for band in BANDS:
+            for k, vctrl in enumerate(vctrls):
+                writer.writerow([band, f"{vctrl:.4f}", f"{frequency[band, k] / 1e9:.5f}", f"{swing[band, k]:.4f}"])
+
+    print("vco: loop gain and vctrl capacitance", flush=True)
+    gains, capacitance = loop_gains(corner)
+    shift, margin = drift(points)
+
+    figures = [tank.tuning(vctrls, frequency[band]) for band in BANDS]
+    spice.report("f_low_ghz", frequency[0, 0] / 1e9)
+    spice.report("f_high_ghz", frequency[-1, -1] / 1e9)
+    spice.report("overlap_pct", measure.overlap_pct([(curve.min(), curve.max()) for curve in frequency]))
+    for name, values in (
+        ("f_mid_ghz", [band["middle"] / 1e9 for band in figures]),
+        ("reach_below_mhz", [band["below"] / 1e6 for band in figures]),
+        ("reach_above_mhz", [band["above"] / 1e6 for band in figures]),
+        ("kvco_max_mhz_per_v", [band["kvco_max"] / 1e6 for band in figures]),
+        ("slope_error_pct", [band["slope_error_pct"] for band in figures]),
+        ("amplitude_v", swing.min(axis=1)),
+        ("loop_gain", gains),
+        ("vco_power_mw", power[:, POINTS // 2] * 1e3),
+    ):
+        for value in values:
+            spice.report(name, value)
+    spice.report("cvctrl_low_ff", capacitance["cvctrl_low"] * 1e15)
+    spice.report("cvctrl_high_ff", capacitance["cvctrl_high"] * 1e15)
+
+    lock_band = int(np.argmin([abs(band["middle"] - TARGET) for band in figures]))
+    spice.report("lock_band", lock_band)
+    spice.report("lock_vctrl_v", tank.crossing(vctrls, frequency[lock_band], TARGET))
+    spice.report("kvco_lock_mhz_per_v", tank.slope_at(vctrls, frequency[lock_band], TARGET) / 1e6)
+    spice.report("drift_mhz", shift / 1e6)
+    spice.report("drift_margin_mhz", margin / 1e6)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,92 @@
+Design review findings
+======================
+
+The plan was read before any design work by reviewers who had only the specification and the plan. Each finding below gives the case that failed, its severity, what was changed, and the test or run that now covers it. Where the part that covers a finding is not built yet, that part is named and the finding stays on the pending list (signoff/pending).
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The PFD reset pulse through a gate, a delay cell and the kit flip-flop's reset path is 0.49 to 0.56 ns at tt and about 0.75 ns at slow, not 200 ps. With 5 % pump mismatch the static phase error reaches 30 to 45 ps.
+     - high
+     - Reset through a NAND2 and a delay sized to the flip-flops' minimum reset pulse. The pump's down sink is servoed to a replica of its up source, so mismatch stays within 2 % over the lock range.
+     - Bench ``pfdcp`` at every corner and at both ends of the lock range (``reset_pulse_ps``, ``mismatch_pct``, ``phase_error_ps``), and the row with 8 mismatch samples.
+   * - R2
+     - Sampling up or dn 250 ps after ref lands on the normal reset pulse, so lock is never seen, and a leading fb is missed.
+     - high
+     - Two flip-flops sample fb on a delayed ref and ref on a delayed fb through the same kit-cell delay. window_fail is set when either reads 0.
+     - Bench ``pfdcp``: window_fail clear in lock and at ±200 ps, set at ±300 ps (project rows). The logic bench case with the oscillator forced off after lock waits for the logic.
+   * - R3
+     - A 5.95 to 6.85 GHz band plan loses 6.56 GHz at slow once the wcs capacitors, ss junctions and extraction lower the tank.
+     - high
+     - Typical plan of 5.95 to 7.10 GHz, with estimated layout capacitance on the tank in the schematic.
+     - Bench ``vco`` at slow on the schematic (``f_high_ghz``). The re-read on the extracted core waits for the layout.
+   * - R4
+     - The trim measures a chord while the loop runs on the local slope, so the trimmed bandwidth falls to 2.1 to 3.5 MHz.
+     - high
+     - Taps at 0.25, 0.5 and 0.75 of vdda, 1024-cycle counts, local slope within ±8 % of its half's chord, pump steps of 10 µA on 80 µA.
+     - Bench ``vco`` prints ``slope_error_pct``. The model case with the band 88 MHz off waits for the model.
+   * - R5
+     - The varactors and pump switches load vctrl with 0.15 to 0.3 pF, so the ripple capacitor is really about 0.7 pF and the phase margin drops to 53 to 55°.
+     - high
+     - C2 drawn at 0.2 pF within a budget of 0.45 pF on vctrl, which the model uses.
+     - Bench ``vco`` prints ``cvctrl_low_ff`` and ``cvctrl_high_ff``. The model's phase margin at slow waits for the model.
+   * - R6
+     - The whole transistor loop holds about 300 transistors, so 1 µs takes about 30 minutes a corner.
+     - medium
+     - A 20 ns slice at slow is timed first, and the two-run form is used where the full run would pass 30 minutes.
+     - The timing note in doc/failures/loop-runtime.md and the CI wall time.
+   * - R7
+     - With a 75 MHz band-choice error and 180 to 200 MHz bands, 15 to 25 MHz is left for temperature drift after calibration.
+     - medium
+     - W/2 minus the choice error of at least 52 MHz, and drift at fixed band and vctrl of at most 50 MHz.
+     - Bench ``vco`` prints ``drift_mhz`` and ``drift_margin_mhz`` at each process corner. The model run calibrated cold and ramped hot waits for the model.
+   * - R8
+     - The trim trips loss of lock and restarts the search, and a reference past an end band leaves the controller waiting for ever.
+     - medium
+     - Loss of lock is held in reset during the trim. The failure flag is set on an end band beyond half a band width and on an acquisition not locked 3 µs after closing.
+     - The logic bench (not built yet).
+   * - R9
+     - A 40/60 duty at 3.2 GHz leaves the TSPC stage a 125 ps phase, its whole budget before slow edges.
+     - medium
+     - Duty of 50 ± 3 % at slow, and the TSPC stages take a 100 ps phase at slow.
+     - Bench ``divider`` at slow, driven by the real CML to CMOS output at the top band (``duty_error_pct``, ``tspc_min_phase_ps``).
+   * - R10
+     - Leaving the reset delay out shortens the pulse and lowers the phase error, so that planted fault fails nothing.
+     - medium
+     - The planted pump fault is one unit of the up source left out.
+     - The fault entry for static_phase_error (not built yet).
+   * - R11
+     - With the varactor gate at the tank and its source and drain on vctrl, a band reaches only 39 to 56 MHz below its middle tap and up to 250 MHz above.
+     - high
+     - Varactors AC-coupled to the tank and biased so that their C-V is centred on the middle tap.
+     - Bench ``vco`` prints ``reach_below_mhz`` and ``reach_above_mhz`` for every band at every corner.
+   * - R12
+     - With no stated direction, target plus half a step picks the band above the nearest.
+     - medium
+     - Band code up is frequency up, and a bit is kept when the count is at most the target plus half a step.
+     - The logic bench and its planted comparison fault (not built yet).
+   * - R13
+     - With the bank switched in the tank Q fell to about 5.7, and the lowest bands barely started at slow.
+     - medium
+     - Loop gain of 2 or more in every band at slow, bank capacitors with Q of 20 or more, and 0.4 V differential peak at slow.
+     - Bench ``vco`` at slow prints ``loop_gain`` and ``amplitude_v`` for every band.
+   * - R14
+     - A CML latch with a current-source tail ran out of headroom at 1.14 V and failed to divide.
+     - medium
+     - A resistor tail or none, dividing with half the slow corner's tank swing.
+     - Bench ``divider`` at slow, driven with half the swing that the real oscillator gives there (``divides_half_swing``).
+   * - R15
+     - The preset charges C1 through the series resistor and needs a stiff ladder, so the first count can be 50 MHz low.
+     - low
+     - Transmission gates tie vctrl and the R-C1 node to the tap through 2 kΩ or less.
+     - The loop bench starts from the filter's own preset. The model's start-up run waits for the model.
