@@ -22,6 +22,14 @@ START_CLOCK = 3.2e9
 START_STATES = 5
 START_SEEDS = range(1, START_STATES + 1)
 START_STEPS = 25
+# The start-up runs take the two flip-flop pins as their estimated capacitance, to keep them short
+PIN_ESTIMATE = """
+Cwire_fb fb 0 20f
+Cpins fb 0 5f
+"""
+# Tie every node to ground through 1 Tohm. With the clock held still, some TSPC nodes float and the
+# operating point fails to converge (slow process at -40 C). 1 pA is far below the devices' own leakage.
+OPTIONS = ".options rshunt=1e12"
 TSPC_NODES = [f"stage{k}_{node}" for k in range(1, 5) for node in ("p", "a", "b", "n", "q", "hold")] + ["out"]
 TSPC_INPUTS = ["v(clock)", "v(xtspc.stage1_q)", "v(xtspc.stage2_q)", "v(xtspc.stage3_q)"]
 OWN_CELLS = ("div2_cml", "cml2cmos", "div16_tspc")
@@ -73,6 +81,7 @@ def oscillator_deck(name, vdd):
     step = 1 / (MAX_INPUT * STEPS_PER_CYCLE)
     return f"""
 Vdda vdda 0 {vdd}
+* Band 7 at the top of the control range
 Vband band 0 {vdd}
 Vcontrol vctrl_source 0 {vdd - 0.3:.4f}
 Rcontrol vctrl_source vctrl 100
@@ -150,17 +159,17 @@ def tspc_deck(name, vdd, high, low, stop, states=None, steps=STEPS_PER_CYCLE):
     """The TSPC alone, clocked from a pulse through 100 ohm, optionally from given node voltages."""
     period = high + low
     step = period / steps
-    # A linear edge reaches half the supply halfway, so each flat top is one edge shorter than its phase
     start = ""
     if states is not None:
         start = ".ic " + " ".join(f"v(xtspc.{node})={value:.4f}" for node, value in states.items())
+    # A linear edge crosses half the supply halfway, so each flat top is one edge shorter than its phase
     return f"""
 Vtspc vdd_tspc 0 {vdd}
 Vload vdd_load 0 {vdd}
 Vclock clock_source 0 pulse(0 {vdd} 0 {TSPC_EDGE:.4g} {TSPC_EDGE:.4g} {high - TSPC_EDGE:.4g} {period:.4g})
 Rclock clock_source clock 100
 Xtspc clock fb vdd_tspc 0 div16_tspc
-{feedback_load()}
+{feedback_load() if states is None else PIN_ESTIMATE}
 {start}
 .tran {step:.4g} {stop:.4g} 0 {step:.4g}{" uic" if states is not None else ""}
 .control
@@ -173,7 +182,7 @@ wrdata {name}.dat v(clock) v(fb)
 
 
 def simulate(corner, name, title, body):
-    spice.run(corner, name, spice.deck(corner, title, body))
+    spice.run(corner, name, spice.deck(corner, title, OPTIONS + "\n" + body))
     return spice.table(corner.folder / "runs" / f"{name}.dat")
 
 
@@ -256,37 +265,45 @@ def main():
     corner = spice.corner()
     vdd = corner.vdd
     print(f"divider: corner {corner.name}, {vdd} V, {corner.temp} C", flush=True)
+
+    # Refuse stub cells
     netlist = corner.netlist.read_text()
     missing = stubs(netlist, OWN_CELLS + LOAD_CELLS)
     if missing:
         raise spice.SimulationError(f"stub cells {', '.join(missing)}: the tank swing can't be measured")
 
+    # Measure the tank
     print("divider: oscillator in band 7 at vctrl = vdd - 0.3 V with the chain and driver as its load", flush=True)
     frequency, swing = oscillator(corner)
     peak = swing / 4
     print(f"divider: tank at {frequency / 1e9:.4f} GHz with {swing:.3f} V differential peak; "
           f"driving {peak:.4f} V a side, half the tank's swing", flush=True)
 
+    # Run the chain from half the swing
     runs = {}
     for label, input_frequency in (("tank", frequency), ("max", MAX_INPUT), ("typical", TYPICAL_INPUT)):
         print(f"divider: chain at {input_frequency / 1e9:.3f} GHz", flush=True)
         runs[label] = chain_run(corner, f"chain_{label}", input_frequency, peak)
 
+    # Read the input capacitance
     print("divider: input admittance at 6.4 GHz", flush=True)
     capacitance = input_capacitance(corner)
 
+    # Clock the TSPC alone with short phases
     print(f"divider: TSPC alone with {TSPC_PHASE * 1e12:.0f} ps phases", flush=True)
     fast_division, test_phase = tspc_division(corner, "tspc_phase", TSPC_PHASE, TSPC_PHASE, 5e-9, PERIODS)
 
+    # Start the TSPC from random states
     starts = []
     for seed in START_SEEDS:
-        random = np.random.default_rng(seed)
-        states = {node: random.uniform(0, vdd) for node in TSPC_NODES}
+        generator = np.random.default_rng(seed)
+        states = {node: generator.uniform(0, vdd) for node in TSPC_NODES}
         print(f"divider: TSPC from random power-up state {seed} of {START_STATES}", flush=True)
         started, _ = tspc_division(corner, f"tspc_start_{seed}", 0.5 / START_CLOCK, 0.5 / START_CLOCK, 5e-9,
                                    PERIODS, states, START_STEPS)
         starts.append(started)
 
+    # Report
     tank_duties, typical_duties = duties(runs["tank"], vdd), duties(runs["typical"], vdd)
     spice.report("tank_frequency_ghz", frequency / 1e9)
     spice.report("tank_swing_v", swing)

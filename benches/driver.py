@@ -51,7 +51,7 @@ def input_deck(vdd):
     for index, frequency in enumerate(FREQUENCIES):
         lets += [f"ac lin 1 {frequency:.6g} {frequency:.6g}",
                  f"let cin_p_{index} = imag(-i(vtank_p)) / (2 * pi * {frequency:.6g} * 0.5)",
-                 f"let cin_n_{index} = imag(-i(vtank_n)) / (2 * pi * {frequency:.6g} * 0.5)",
+                 f"let cin_n_{index} = imag(-i(vtank_n)) / (2 * pi * {frequency:.6g} * -0.5)",
                  f"print cin_p_{index} cin_n_{index}"]
     nl = "\n"
     return f"""

@@ -15,8 +15,8 @@ TARGET = 32 * REFERENCE
 STEP = 1 / (50 * TARGET)
 
 # Start-up allowance before the pump is enabled, and run lengths
-START = 15e-9
-BAND_STOP = 12e-9
+START = 10e-9
+BAND_STOP = 7e-9
 FREQUENCY_WINDOW = 4e-9
 SLOPE_STEP = 0.15
 START_OFFSET = 300e-12

@@ -147,16 +147,27 @@ def loop_gains(corner):
     return gains, spice.measures(log, ["cvctrl_low", "cvctrl_high"])
 
 
-def drift(points):
+def nearest_band(points, start, temp, vdd):
+    """Band whose middle-tap frequency is nearest the target, searched outward from start.
+    Middle-tap frequency rises with the band code, so the search stops once the target is bracketed."""
+    tried = {}
+    candidates = [band for band in (start - 1, start, start + 1) if band in BANDS]
+    while candidates:
+        for band, found in zip(candidates, points.run([points.key(band, vdd / 2, temp, vdd) for band in candidates])):
+            tried[band] = found[0]
+        best = min(tried, key=lambda band: abs(tried[band] - TARGET))
+        step = 1 if tried[best] < TARGET else -1
+        candidates = [best + step] if best + step in BANDS and best + step not in tried else []
+    return best
+
+
+def drift(points, start):
     """Calibrate at one end of temperature and supply, hold band and vctrl, and move to the other end."""
     conditions = {"cold": COLD, "hot": HOT}
     others = {"cold": "hot", "hot": "cold"}
 
-    print("drift: middle-tap frequency of every band at both ends", flush=True)
-    chosen = {}
-    for label, (temp, vdd) in conditions.items():
-        middles = [found[0] for found in points.run([points.key(band, vdd / 2, temp, vdd) for band in BANDS])]
-        chosen[label] = int(np.argmin(np.abs(np.array(middles) - TARGET)))
+    print("drift: band nearest the target at both ends", flush=True)
+    chosen = {label: nearest_band(points, start, *condition) for label, condition in conditions.items()}
     print(f"drift: band {chosen['cold']} chosen cold, band {chosen['hot']} hot", flush=True)
 
     keys = []
@@ -198,11 +209,13 @@ def main():
             for k, vctrl in enumerate(vctrls):
                 writer.writerow([band, f"{vctrl:.4f}", f"{frequency[band, k] / 1e9:.5f}", f"{swing[band, k]:.4f}"])
 
+    figures = [tank.tuning(vctrls, frequency[band]) for band in BANDS]
+    lock_band = int(np.argmin([abs(band["middle"] - TARGET) for band in figures]))
+
     print("vco: loop gain and vctrl capacitance", flush=True)
     gains, capacitance = loop_gains(corner)
-    shift, margin = drift(points)
+    shift, margin = drift(points, lock_band)
 
-    figures = [tank.tuning(vctrls, frequency[band]) for band in BANDS]
     spice.report("f_low_ghz", frequency[0, 0] / 1e9)
     spice.report("f_high_ghz", frequency[-1, -1] / 1e9)
     spice.report("overlap_pct", measure.overlap_pct([(curve.min(), curve.max()) for curve in frequency]))
@@ -221,7 +234,6 @@ def main():
     spice.report("cvctrl_low_ff", capacitance["cvctrl_low"] * 1e15)
     spice.report("cvctrl_high_ff", capacitance["cvctrl_high"] * 1e15)
 
-    lock_band = int(np.argmin([abs(band["middle"] - TARGET) for band in figures]))
     spice.report("lock_band", lock_band)
     spice.report("lock_vctrl_v", tank.crossing(vctrls, frequency[lock_band], TARGET))
     spice.report("kvco_lock_mhz_per_v", tank.slope_at(vctrls, frequency[lock_band], TARGET) / 1e6)

@@ -22,7 +22,7 @@ xrefcap nbias vss cap_cmim w=10u l=10u
 
 * PMOS bias, one unit each way
 xpbn pbias nbias vss vss sg13_lv_nmos w=4u l=4u
-xpbp pbias pbias vdda vdda sg13_lv_pmos w=8u l=2u
+xpbp pbias pbias vdda vdda sg13_lv_pmos w=12u l=2u
 xpboff pbias cp_en vdda vdda sg13_lv_pmos w=0.5u l=0.13u
 xpbcap pbias vdda cap_cmim w=10u l=10u
 
@@ -56,12 +56,12 @@ xgn3p servo code3_n gn3 vdda sg13_lv_pmos w=0.5u l=0.13u
 xgn3off gn3 code3_n vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * Up source, 80 uA base and 10 uA per code step
-* Unit 8/2 um: long for output resistance, and 0.55 mV of threshold sigma per unit
-xupbase up_src pbias vdda vdda sg13_lv_pmos w=64u l=2u ng=8
-xup0 up_src gp0 vdda vdda sg13_lv_pmos w=8u l=2u
-xup1 up_src gp1 vdda vdda sg13_lv_pmos w=16u l=2u ng=2
-xup2 up_src gp2 vdda vdda sg13_lv_pmos w=32u l=2u ng=4
-xup3 up_src gp3 vdda vdda sg13_lv_pmos w=64u l=2u ng=8
+* Unit 12/2 um: long for output resistance, wide to keep 0.2 V of headroom at the top of vctrl
+xupbase up_src pbias vdda vdda sg13_lv_pmos w=96u l=2u ng=8
+xup0 up_src gp0 vdda vdda sg13_lv_pmos w=12u l=2u
+xup1 up_src gp1 vdda vdda sg13_lv_pmos w=24u l=2u ng=2
+xup2 up_src gp2 vdda vdda sg13_lv_pmos w=48u l=2u ng=4
+xup3 up_src gp3 vdda vdda sg13_lv_pmos w=96u l=2u ng=8
 
 * Down sink, servoed
 * Unit 4/4 um: the NMOS mismatch sets up/down matching, so it gets the larger area
@@ -73,23 +73,23 @@ xdn3 dn_src gn3 vss vss sg13_lv_nmos w=32u l=4u ng=8
 
 * Steer up current
 * Sized for about 30 mV at 150 uA where the source has least headroom (vctrl high)
-xupsw up_src upb vctrl vdda sg13_lv_pmos w=4u l=0.13u
-xupdump up_src up idle vdda sg13_lv_pmos w=4u l=0.13u
+xupsw up_src upb vctrl vdda sg13_lv_pmos w=10u l=0.13u
+xupdump up_src up idle vdda sg13_lv_pmos w=10u l=0.13u
 
 * Steer down current
-xdnsw dn_src dn vctrl vss sg13_lv_nmos w=2u l=0.13u
-xdndump dn_src dnb idle vss sg13_lv_nmos w=2u l=0.13u
+xdnsw dn_src dn vctrl vss sg13_lv_nmos w=3u l=0.13u
+xdndump dn_src dnb idle vss sg13_lv_nmos w=3u l=0.13u
 
 * Replica of the up source and its path
-xrupbase rep_src pbias vdda vdda sg13_lv_pmos w=64u l=2u ng=8
-xrup0 rep_src gp0 vdda vdda sg13_lv_pmos w=8u l=2u
-xrup1 rep_src gp1 vdda vdda sg13_lv_pmos w=16u l=2u ng=2
-xrup2 rep_src gp2 vdda vdda sg13_lv_pmos w=32u l=2u ng=4
-xrup3 rep_src gp3 vdda vdda sg13_lv_pmos w=64u l=2u ng=8
-xrupsw rep_src vss rep vdda sg13_lv_pmos w=4u l=0.13u
+xrupbase rep_src pbias vdda vdda sg13_lv_pmos w=96u l=2u ng=8
+xrup0 rep_src gp0 vdda vdda sg13_lv_pmos w=12u l=2u
+xrup1 rep_src gp1 vdda vdda sg13_lv_pmos w=24u l=2u ng=2
+xrup2 rep_src gp2 vdda vdda sg13_lv_pmos w=48u l=2u ng=4
+xrup3 rep_src gp3 vdda vdda sg13_lv_pmos w=96u l=2u ng=8
+xrupsw rep_src vss rep vdda sg13_lv_pmos w=10u l=0.13u
 
 * Replica of the down sink and its path
-xrdnsw rep vdda rep_snk vss sg13_lv_nmos w=2u l=0.13u
+xrdnsw rep vdda rep_snk vss sg13_lv_nmos w=3u l=0.13u
 xrdnbase rep_snk servo vss vss sg13_lv_nmos w=32u l=4u ng=8
 xrdn0 rep_snk gn0 vss vss sg13_lv_nmos w=4u l=4u
 xrdn1 rep_snk gn1 vss vss sg13_lv_nmos w=8u l=4u ng=2
@@ -97,42 +97,71 @@ xrdn2 rep_snk gn2 vss vss sg13_lv_nmos w=16u l=4u ng=4
 xrdn3 rep_snk gn3 vss vss sg13_lv_nmos w=32u l=4u ng=8
 
 * Servo amplifier, NMOS half
-* Complementary pairs keep the gain over vctrl from 0.3 V to vdd - 0.3 V.
+* Mirrored to the output, so the output swing does not depend on the input common mode.
+* Complementary halves keep the gain over vctrl from 0.3 V to vdd - 0.3 V.
 xsvtn sv_tn nbias vss vss sg13_lv_nmos w=4u l=4u
-xsvin1 sv_pn rep sv_tn vss sg13_lv_nmos w=10u l=0.5u
-xsvin2 servo vctrl sv_tn vss sg13_lv_nmos w=10u l=0.5u
-xsvld1 sv_pn sv_pn vdda vdda sg13_lv_pmos w=4u l=1u
-xsvld2 servo sv_pn vdda vdda sg13_lv_pmos w=4u l=1u
+xsvin1 sv_a rep sv_tn vss sg13_lv_nmos w=4u l=0.5u
+xsvin2 sv_b vctrl sv_tn vss sg13_lv_nmos w=4u l=0.5u
+xsvda sv_a sv_a vdda vdda sg13_lv_pmos w=8u l=1u
+xsvdb sv_b sv_b vdda vdda sg13_lv_pmos w=8u l=1u
+xsvoa servo sv_a vdda vdda sg13_lv_pmos w=8u l=1u
+xsvmb sv_c sv_b vdda vdda sg13_lv_pmos w=8u l=1u
+xsvdc sv_c sv_c vss vss sg13_lv_nmos w=4u l=1u
+xsvoc servo sv_c vss vss sg13_lv_nmos w=4u l=1u
 
 * Servo amplifier, PMOS half
 * The pair sits in its own well, tied to the tail, to lower its threshold.
-xsvtp sv_tp pbias vdda vdda sg13_lv_pmos w=8u l=2u
-xsvip1 sv_nn rep sv_tp sv_tp sg13_lv_pmos w=20u l=0.5u
-xsvip2 servo vctrl sv_tp sv_tp sg13_lv_pmos w=20u l=0.5u
-xsvld3 sv_nn sv_nn vss vss sg13_lv_nmos w=2u l=1u
-xsvld4 servo sv_nn vss vss sg13_lv_nmos w=2u l=1u
+xsvtp sv_tp pbias vdda vdda sg13_lv_pmos w=12u l=2u
+xsvip1 sv_d rep sv_tp sv_tp sg13_lv_pmos w=8u l=0.5u
+xsvip2 sv_e vctrl sv_tp sv_tp sg13_lv_pmos w=8u l=0.5u
+xsvdd sv_d sv_d vss vss sg13_lv_nmos w=4u l=1u
+xsvde sv_e sv_e vss vss sg13_lv_nmos w=4u l=1u
+xsvod servo sv_d vss vss sg13_lv_nmos w=4u l=1u
+xsvme sv_f sv_e vss vss sg13_lv_nmos w=4u l=1u
+xsvdf sv_f sv_f vdda vdda sg13_lv_pmos w=8u l=1u
+xsvof servo sv_f vdda vdda sg13_lv_pmos w=8u l=1u
 
 * Servo compensation and disable
-* Miller capacitor around the replica sink splits the poles of rep and servo.
-xsvcomp servo rep cap_cmim w=18u l=18u
+* Miller capacitor around the replica sink, with a 5 kohm zero resistor for phase margin against
+* the 3 pF of sink gates on servo
+xsvcomp servo servo_zero cap_cmim w=25.8u l=25.8u
+xsvzero servo_zero rep vss rppd w=0.5u l=10u b=0
 xsvoff servo en_n vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* Idle-branch buffer, NMOS half
-* Twice the servo's tail current, to absorb the switching charge of the dump switches
-xbftn bf_tn nbias vss vss sg13_lv_nmos w=8u l=4u ng=2
-xbfin1 bf_pn vctrl bf_tn vss sg13_lv_nmos w=10u l=0.5u
-xbfin2 idle idle bf_tn vss sg13_lv_nmos w=10u l=0.5u
-xbfld1 bf_pn bf_pn vdda vdda sg13_lv_pmos w=4u l=1u
-xbfld2 idle bf_pn vdda vdda sg13_lv_pmos w=4u l=1u
+* Idle-branch buffer, input stage, NMOS half
+* Built as the servo amplifier, with idle on the non-inverting side, so the stage follows idle
+* and its output can sit wherever the output stage needs it.
+xbftn bf_tn nbias vss vss sg13_lv_nmos w=4u l=4u
+xbfin1 bf_a idle bf_tn vss sg13_lv_nmos w=4u l=1u
+xbfin2 bf_b vctrl bf_tn vss sg13_lv_nmos w=4u l=1u
+xbfda bf_a bf_a vdda vdda sg13_lv_pmos w=16u l=2u
+xbfdb bf_b bf_b vdda vdda sg13_lv_pmos w=16u l=2u
+xbfoa bf_out bf_a vdda vdda sg13_lv_pmos w=16u l=2u
+xbfmb bf_c bf_b vdda vdda sg13_lv_pmos w=16u l=2u
+xbfdc bf_c bf_c vss vss sg13_lv_nmos w=4u l=2u
+xbfoc bf_out bf_c vss vss sg13_lv_nmos w=4u l=2u
 
-* Idle-branch buffer, PMOS half
-xbftp bf_tp pbias vdda vdda sg13_lv_pmos w=16u l=2u ng=2
-xbfip1 bf_nn vctrl bf_tp bf_tp sg13_lv_pmos w=20u l=0.5u
-xbfip2 idle idle bf_tp bf_tp sg13_lv_pmos w=20u l=0.5u
-xbfld3 bf_nn bf_nn vss vss sg13_lv_nmos w=2u l=1u
-xbfld4 idle bf_nn vss vss sg13_lv_nmos w=2u l=1u
+* Idle-branch buffer, input stage, PMOS half
+xbftp bf_tp pbias vdda vdda sg13_lv_pmos w=12u l=2u
+xbfip1 bf_d idle bf_tp bf_tp sg13_lv_pmos w=8u l=1u
+xbfip2 bf_e vctrl bf_tp bf_tp sg13_lv_pmos w=8u l=1u
+xbfdd bf_d bf_d vss vss sg13_lv_nmos w=4u l=2u
+xbfde bf_e bf_e vss vss sg13_lv_nmos w=4u l=2u
+xbfod bf_out bf_d vss vss sg13_lv_nmos w=4u l=2u
+xbfme bf_f bf_e vss vss sg13_lv_nmos w=4u l=2u
+xbfdf bf_f bf_f vdda vdda sg13_lv_pmos w=16u l=2u
+xbfof bf_out bf_f vdda vdda sg13_lv_pmos w=16u l=2u
 
-* Idle node reservoir
-xbfcap idle vss cap_cmim w=18u l=18u
+* Idle-branch buffer, output stage
+* The second stage's gain holds idle within a few millivolts of vctrl while it carries the
+* up/down mismatch current of the dumped branches. 40 uA puts its pole well above the loop's crossover,
+* and the narrow gate sets bf_out near 0.55 V, where the first stage's mirrors balance.
+xbfout idle bf_out vdda vdda sg13_lv_pmos w=5u l=0.5u
+xbfsink idle nbias vss vss sg13_lv_nmos w=16u l=4u ng=4
+
+* Idle-branch buffer, compensation
+* The 4 kohm in series with the Miller capacitor moves its zero into the left half-plane.
+xbfcomp bf_out bf_zero cap_cmim w=25.8u l=25.8u
+xbfzero bf_zero idle vss rppd w=0.5u l=7.7u b=0
 
 .ends cp

@@ -11,7 +11,7 @@ xcouple_n inn clock_n cap_cmim w=12u l=12u
 * The diode sets the clock gates' common mode, so each 12 um clock device mirrors about 340 uA.
 * At 29 uA/um the overdrive is low enough that 0.1 V at the gates still steers most of it.
 xdiode ibias ibias vss vss sg13_lv_nmos w=3.5u l=0.13u ng=2
-* 10.6 kohm feeds, which with the gates add about 4 % to the tank's loss
+* 10.6 kohm feeds, which with the gates add about 4 % to the coil's loss
 xfeed_p clock_p ibias vss rppd w=0.5u l=20u b=0
 xfeed_n clock_n ibias vss rppd w=0.5u l=20u b=0
 * 150 fF holds the bias node against clock feedthrough
@@ -28,8 +28,8 @@ xmaster_load_n vddd master_n vss rppd w=1u l=6u b=0
 * Track pair, 9 um so that its gate-source drop leaves the clock devices' drains their 0.19 V
 xmaster_track_p master_n outn master_track vss sg13_lv_nmos w=9u l=0.13u ng=6
 xmaster_track_n master_p outp master_track vss sg13_lv_nmos w=9u l=0.13u ng=6
-* Hold pair. Below about 4 um the latch is no longer bistable, and the ring then free-runs
-* as a small-signal oscillator near 5 GHz that a 0.1 V clock cannot pull in.
+* Hold pair. At 3 um the latch is no longer bistable, and the ring then free-runs as a
+* small-signal oscillator near 5 GHz that a 0.1 V clock cannot pull in.
 xmaster_hold_p master_n master_p master_hold vss sg13_lv_nmos w=5u l=0.13u ng=2
 xmaster_hold_n master_p master_n master_hold vss sg13_lv_nmos w=5u l=0.13u ng=2
 

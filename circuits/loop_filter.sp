@@ -1,3 +1,39 @@
-* loop_filter stub
+* Series-RC loop filter with preset
 .subckt loop_filter vctrl preset0 preset1 vtap_lo vtap_mid vtap_hi vdda vss
+
+* Zero resistor, 12 kohm
+xr vctrl zero vss rppd w=1u l=46.44u b=0
+
+* C1, 14 pF
+* Two equal plates, because one MIM device may not exceed 5625 um2
+xc1a zero vss cap_cmim w=68.26u l=68.26u
+xc1b zero vss cap_cmim w=68.26u l=68.26u
+
+* Ripple capacitor C2, 0.2 pF
+xc2 vctrl vss cap_cmim w=11.49u l=11.49u
+
+* Decode preset[1:0]
+xdeclo sel_lo preset1 preset0 vdda vss sg13g2_nor2b_1
+xdeclon sel_lo_n sel_lo vdda vss sg13g2_inv_1
+xdecmid sel_mid preset0 preset1 vdda vss sg13g2_nor2b_1
+xdecmidn sel_mid_n sel_mid vdda vss sg13g2_inv_1
+xdechin sel_hi_n preset0 preset1 vdda vss sg13g2_nand2_1
+xdechi sel_hi sel_hi_n vdda vss sg13g2_inv_1
+xdecanyn hold_n preset0 preset1 vdda vss sg13g2_nor2_1
+xdecany hold hold_n vdda vss sg13g2_inv_1
+
+* Tie C1 to the selected tap
+* 12/24 um gates give about 0.5 kohm at the middle tap at slow, where both halves are weakest.
+xlon vtap_lo sel_lo zero vss sg13_lv_nmos w=12u l=0.13u
+xlop vtap_lo sel_lo_n zero vdda sg13_lv_pmos w=24u l=0.13u
+xmidn vtap_mid sel_mid zero vss sg13_lv_nmos w=12u l=0.13u
+xmidp vtap_mid sel_mid_n zero vdda sg13_lv_pmos w=24u l=0.13u
+xhin vtap_hi sel_hi zero vss sg13_lv_nmos w=12u l=0.13u
+xhip vtap_hi sel_hi_n zero vdda sg13_lv_pmos w=24u l=0.13u
+
+* Tie vctrl to C1 while preset
+* Small, because its capacitance and leakage land on vctrl; C2 charges through it in a few ns.
+xholdn zero hold vctrl vss sg13_lv_nmos w=1u l=0.13u
+xholdp zero hold_n vctrl vdda sg13_lv_pmos w=2u l=0.13u
+
 .ends loop_filter

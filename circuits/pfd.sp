@@ -12,7 +12,7 @@ xrstnand reset_raw qup qdn vddd vss sg13g2_nand2_1
 xrstdly reset_n reset_raw vddd vss sg13g2_dlygate4sd1_1
 
 * Split up into true and complement
-* The always-on transmission gate matches the inverter's delay, so upb switches with up.
+* The always-on pass gate matches the inverter's delay, so upb switches with up.
 * Both are small to keep the load on the flip-flop output low.
 xupinvn up_a qup vss vss sg13_lv_nmos w=0.5u l=0.13u
 xupinvp up_a qup vddd vddd sg13_lv_pmos w=0.8u l=0.13u
@@ -20,7 +20,7 @@ xuppassn qup vddd up_b vss sg13_lv_nmos w=0.5u l=0.13u
 xuppassp qup vss up_b vddd sg13_lv_pmos w=0.8u l=0.13u
 
 * Drive up and upb
-* Each drives one pump switch gate and its wire, about 15 fF.
+* Each drives one pump switch gate and its wire, about 20 fF.
 xupdrvn up up_a vss vss sg13_lv_nmos w=1u l=0.13u
 xupdrvp up up_a vddd vddd sg13_lv_pmos w=1.6u l=0.13u
 xupbdrvn upb up_b vss vss sg13_lv_nmos w=1u l=0.13u

@@ -15,8 +15,8 @@ Xcouple source_p source_n cap_cmim w=30u l=30u
 * 20 to 1 gives 2 mA a side from 100 uA. L = 0.5 um (about four times minimum) for flicker noise.
 * 2 um fingers keep the tails out of triode with 0.5 V across them in the slow corner.
 Xdiode ibias ibias vss vss sg13_lv_nmos w=4u l=0.5u ng=2
-Xtail_p source_p ibias vss vss sg13_lv_nmos w=80u l=0.5u ng=40
-Xtail_n source_n ibias vss vss sg13_lv_nmos w=80u l=0.5u ng=40
+Xtail_p source_p ibias vss vss sg13_lv_nmos w=96u l=0.5u ng=48
+Xtail_n source_n ibias vss vss sg13_lv_nmos w=96u l=0.5u ng=48
 
 * Bank switch drive
 * A set band bit turns its switch off, so code 0 has every capacitor in.
@@ -28,21 +28,21 @@ Xinvert2_p bank_on2 band2 vdda vdda sg13_lv_pmos w=1u l=0.13u
 Xinvert2_n bank_on2 band2 vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * Bank bit 0
-* Unit of 50 fF a side (5.75 um square) steps the tank by 18 fF differential, about 115 MHz at 6.4 GHz.
+* Unit of 51 fF a side (5.8 um square) steps the tank by 18 fF differential, about 115 MHz at 6.4 GHz.
 * 32 um of switch a unit keeps the switched-in Q above 20 in the slow corner.
 * The 40 kohm pull-ups lift the switch nodes to vdda while off, which lowers their junction capacitance.
 * They are repeated with the units because their own capacitance would otherwise spoil the binary weights.
-Xunit0_p outp bank0_p cap_cmim w=5.75u l=5.75u
-Xunit0_n outn bank0_n cap_cmim w=5.75u l=5.75u
+Xunit0_p outp bank0_p cap_cmim w=5.8u l=5.8u
+Xunit0_n outn bank0_n cap_cmim w=5.8u l=5.8u
 Xswitch0 bank0_p bank_on0 bank0_n vss sg13_lv_nmos w=32u l=0.13u ng=16 rfmode=1
 Xpull0_p bank0_p band0 vss rppd w=0.5u l=78u b=0
 Xpull0_n bank0_n band0 vss rppd w=0.5u l=78u b=0
 
 * Bank bit 1
-Xunit1a_p outp bank1_p cap_cmim w=5.75u l=5.75u
-Xunit1b_p outp bank1_p cap_cmim w=5.75u l=5.75u
-Xunit1a_n outn bank1_n cap_cmim w=5.75u l=5.75u
-Xunit1b_n outn bank1_n cap_cmim w=5.75u l=5.75u
+Xunit1a_p outp bank1_p cap_cmim w=5.8u l=5.8u
+Xunit1b_p outp bank1_p cap_cmim w=5.8u l=5.8u
+Xunit1a_n outn bank1_n cap_cmim w=5.8u l=5.8u
+Xunit1b_n outn bank1_n cap_cmim w=5.8u l=5.8u
 Xswitch1 bank1_p bank_on1 bank1_n vss sg13_lv_nmos w=64u l=0.13u ng=32 rfmode=1
 Xpull1a_p bank1_p band1 vss rppd w=0.5u l=78u b=0
 Xpull1b_p bank1_p band1 vss rppd w=0.5u l=78u b=0
@@ -50,14 +50,14 @@ Xpull1a_n bank1_n band1 vss rppd w=0.5u l=78u b=0
 Xpull1b_n bank1_n band1 vss rppd w=0.5u l=78u b=0
 
 * Bank bit 2
-Xunit2a_p outp bank2_p cap_cmim w=5.75u l=5.75u
-Xunit2b_p outp bank2_p cap_cmim w=5.75u l=5.75u
-Xunit2c_p outp bank2_p cap_cmim w=5.75u l=5.75u
-Xunit2d_p outp bank2_p cap_cmim w=5.75u l=5.75u
-Xunit2a_n outn bank2_n cap_cmim w=5.75u l=5.75u
-Xunit2b_n outn bank2_n cap_cmim w=5.75u l=5.75u
-Xunit2c_n outn bank2_n cap_cmim w=5.75u l=5.75u
-Xunit2d_n outn bank2_n cap_cmim w=5.75u l=5.75u
+Xunit2a_p outp bank2_p cap_cmim w=5.8u l=5.8u
+Xunit2b_p outp bank2_p cap_cmim w=5.8u l=5.8u
+Xunit2c_p outp bank2_p cap_cmim w=5.8u l=5.8u
+Xunit2d_p outp bank2_p cap_cmim w=5.8u l=5.8u
+Xunit2a_n outn bank2_n cap_cmim w=5.8u l=5.8u
+Xunit2b_n outn bank2_n cap_cmim w=5.8u l=5.8u
+Xunit2c_n outn bank2_n cap_cmim w=5.8u l=5.8u
+Xunit2d_n outn bank2_n cap_cmim w=5.8u l=5.8u
 Xswitch2 bank2_p bank_on2 bank2_n vss sg13_lv_nmos w=128u l=0.13u ng=64 rfmode=1
 Xpull2a_p bank2_p band2 vss rppd w=0.5u l=78u b=0
 Xpull2b_p bank2_p band2 vss rppd w=0.5u l=78u b=0
@@ -69,45 +69,49 @@ Xpull2c_n bank2_n band2 vss rppd w=0.5u l=78u b=0
 Xpull2d_n bank2_n band2 vss rppd w=0.5u l=78u b=0
 
 * Varactor bias ladder
-* Eleven equal 1 kohm units put the low segment's gate bias at 6/11 of vdda for 110 uA.
+* Fifteen equal 1 kohm units put the low segment's gate bias at 8/15 of vdda for 80 uA.
 * The ladder is kept stiff because both gate feeds pull on the tap together when vctrl moves.
 Xladder1 vdda ladder1 vss rppd w=0.5u l=1.7u b=0
 Xladder2 ladder1 ladder2 vss rppd w=0.5u l=1.7u b=0
 Xladder3 ladder2 ladder3 vss rppd w=0.5u l=1.7u b=0
 Xladder4 ladder3 ladder4 vss rppd w=0.5u l=1.7u b=0
-Xladder5 ladder4 vbias_low vss rppd w=0.5u l=1.7u b=0
-Xladder6 vbias_low ladder6 vss rppd w=0.5u l=1.7u b=0
-Xladder7 ladder6 ladder7 vss rppd w=0.5u l=1.7u b=0
-Xladder8 ladder7 ladder8 vss rppd w=0.5u l=1.7u b=0
+Xladder5 ladder4 ladder5 vss rppd w=0.5u l=1.7u b=0
+Xladder6 ladder5 ladder6 vss rppd w=0.5u l=1.7u b=0
+Xladder7 ladder6 vbias_low vss rppd w=0.5u l=1.7u b=0
+Xladder8 vbias_low ladder8 vss rppd w=0.5u l=1.7u b=0
 Xladder9 ladder8 ladder9 vss rppd w=0.5u l=1.7u b=0
 Xladder10 ladder9 ladder10 vss rppd w=0.5u l=1.7u b=0
-Xladder11 ladder10 vss vss rppd w=0.5u l=1.7u b=0
+Xladder11 ladder10 ladder11 vss rppd w=0.5u l=1.7u b=0
+Xladder12 ladder11 ladder12 vss rppd w=0.5u l=1.7u b=0
+Xladder13 ladder12 ladder13 vss rppd w=0.5u l=1.7u b=0
+Xladder14 ladder13 ladder14 vss rppd w=0.5u l=1.7u b=0
+Xladder15 ladder14 vss vss rppd w=0.5u l=1.7u b=0
 
 * Varactors
-* Two offset segments flatten the tuning slope. The low one (gate at 6/11 vdda) tunes the lower half of the
+* Two offset segments flatten the tuning slope. The low one (gate at 8/15 vdda) tunes the lower half of the
 * control range and the high one (gate at vdda) the upper half. No gate bias above vdda is available, so the
 * high segment is the larger one and its coupler is kept small to narrow its C-V.
-* L = 0.35 um in 10 um fingers has the best Q that the RF model allows for this tuning range (about 6 to 10).
-* 40 um and 60 um give about 310 MHz of tuning at 6.4 GHz. The couplers are 1 pF (25.8 um square) and
+* L = 0.35 um in 12 to 18 um fingers has the best Q that the RF model allows for this tuning range (about 6 to 10).
+* 49 um and 71 um give about 310 MHz of tuning at 6.4 GHz. The couplers are 1.22 pF (28.5 um square) and
 * 0.49 pF (18 um square).
 * The 5 kohm gate feeds settle the gates in about 10 ns, so the tuning gain holds well above the loop
 * bandwidth. They add about 4 % to the tank loss.
-Xcouple_low_p outp var_low_p cap_cmim w=25.8u l=25.8u
-Xcouple_low_n outn var_low_n cap_cmim w=25.8u l=25.8u
+Xcouple_low_p outp var_low_p cap_cmim w=28.5u l=28.5u
+Xcouple_low_n outn var_low_n cap_cmim w=28.5u l=28.5u
 Xfeed_low_p var_low_p vbias_low vss rppd w=0.5u l=9.6u b=0
 Xfeed_low_n var_low_n vbias_low vss rppd w=0.5u l=9.6u b=0
-Xvaractor_low_p vctrl var_low_p vctrl vss sg13_lv_nmos w=40u l=0.35u ng=4 rfmode=1
-Xvaractor_low_n vctrl var_low_n vctrl vss sg13_lv_nmos w=40u l=0.35u ng=4 rfmode=1
+Xvaractor_low_p vctrl var_low_p vctrl vss sg13_lv_nmos w=49u l=0.35u ng=4 rfmode=1
+Xvaractor_low_n vctrl var_low_n vctrl vss sg13_lv_nmos w=49u l=0.35u ng=4 rfmode=1
 Xcouple_high_p outp var_high_p cap_cmim w=18u l=18u
 Xcouple_high_n outn var_high_n cap_cmim w=18u l=18u
 Xfeed_high_p var_high_p vdda vss rppd w=0.5u l=9.6u b=0
 Xfeed_high_n var_high_n vdda vss rppd w=0.5u l=9.6u b=0
-Xvaractor_high_p vctrl var_high_p vctrl vss sg13_lv_nmos w=60u l=0.35u ng=4 rfmode=1
-Xvaractor_high_n vctrl var_high_n vctrl vss sg13_lv_nmos w=60u l=0.35u ng=4 rfmode=1
+Xvaractor_high_p vctrl var_high_p vctrl vss sg13_lv_nmos w=71u l=0.35u ng=4 rfmode=1
+Xvaractor_high_n vctrl var_high_n vctrl vss sg13_lv_nmos w=71u l=0.35u ng=4 rfmode=1
 
 * Fixed tank capacitor
-* 100 fF (8.1 um square) sets band 7 at vdda - 0.3 V to 7.1 GHz at typical.
-Xfixed outp outn cap_cmim w=8.1u l=8.1u
+* 86 fF (7.5 um square) sets band 7 at vdda - 0.3 V to 7.1 GHz at typical.
+Xfixed outp outn cap_cmim w=7.5u l=7.5u
 
 * Estimated layout capacitance of the tank nets
 * About 150 um of Metal5 and TopMetal1 across the pair, bank, varactors and fixed capacitor at 0.15 fF/um

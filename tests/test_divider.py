@@ -124,3 +124,22 @@ def test_capacitance_rejects_bad_input():
         divider.capacitance(0, 1j, 0.5)
     with pytest.raises(MeasurementError):
         divider.capacitance(6.4e9, complex(np.nan, 1), 0.5)
+
+
+# Stub cells
+
+def test_stub_cells_are_found_and_missing_ones_raise():
+    from benches.divider import stubs
+    from fintank.spice import SimulationError
+    netlist = """* cells
+.subckt full a b
+xdevice a b b b sg13_lv_nmos w=1u l=0.13u
+.ends full
+.subckt empty a b
+* nothing yet
+.ends empty
+"""
+    assert stubs(netlist, ["full", "empty"]) == ["empty"]
+    assert stubs(netlist, ["full"]) == []
+    with pytest.raises(SimulationError):
+        stubs(netlist, ["absent"])
