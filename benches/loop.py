@@ -11,16 +11,25 @@ from fintank import loop, measure, spice
 
 REFERENCE = 200e6
 PERIOD = 1 / REFERENCE
-TARGET = 32 * REFERENCE
-STEP = 1 / (50 * TARGET)
+RATIO = 32
+TARGET = RATIO * REFERENCE
 
-# Start-up allowance before the pump is enabled, and run lengths
-START = 10e-9
+# Time steps: 50 a tank cycle on transistors, 200 a reference cycle with the fitted oscillator
+STEP = 1 / (50 * TARGET)
+SETTLING_STEP = PERIOD / 200
+
+# Start-up allowance before the pump is enabled, and the open-loop runs
+START = 6e-9
 BAND_STOP = 7e-9
 FREQUENCY_WINDOW = 4e-9
 SLOPE_STEP = 0.15
+
+# Closed runs
 START_OFFSET = 300e-12
-CYCLES = 80
+FULL_CYCLES = 60
+SETTLING_CYCLES = 100
+CHECK_OFFSET = 40e-12
+CHECK_CYCLES = 10
 
 # Lock criterion
 WINDOW = 50e-12
@@ -28,6 +37,8 @@ LAST = 20
 
 TOP = spice.ROOT / "circuits" / "pll_top.sp"
 BEHAVIOURAL = spice.ROOT / "benches" / "behavioural"
+CHAIN = ("coil", "vco_core", "div2_cml", "cml2cmos", "div16_tspc")
+TANK = ["v(xdut.tankp)", "v(xdut.tankn)"]
 
 
 def arguments():
@@ -36,20 +47,23 @@ def arguments():
                         help="blocks to replace by their behavioural stand-ins, as a comma-separated list of "
                              "block names, 'all', and '-name' to keep one on transistors (default: "
                              "$FINTANK_BEHAVIOURAL, else none)")
+    parser.add_argument("--form", choices=("two-run", "full"), default=os.environ.get("FINTANK_LOOP_FORM", "two-run"),
+                        help="two-run: settling run with the fitted oscillator and dividers, then ten cycles on "
+                             "transistors in lock; full: the whole loop settles on transistors (default: "
+                             "$FINTANK_LOOP_FORM, else two-run)")
     return parser.parse_args()
 
 
-def top_netlist(corner, swapped):
-    """The top level to include, with the swapped blocks pointed at their stand-ins."""
-    if not swapped:
+def netlist(corner, replacements, name):
+    """Files to include for the top level with some blocks replaced, as {block: subcircuit and parameters}."""
+    if not replacements:
         return [TOP]
-    text = loop.swap_blocks(TOP.read_text(), swapped)
-    path = corner.folder / "pll_top_swapped.sp"
-    path.write_text(text)
-    return [path] + [BEHAVIOURAL / f"{name}.sp" for name in sorted(swapped)]
+    path = corner.folder / f"pll_top_{name}.sp"
+    path.write_text(loop.swap_blocks(TOP.read_text(), replacements))
+    return [path] + [BEHAVIOURAL / f"{block}.sp" for block in sorted(replacements)]
 
 
-def body(band, code, vctrl, ref_delay, enable_at, stop, vectors, name):
+def body(band, code, vctrl, ref_delay, enable_at, stop, vectors, name, step=STEP):
     """Loop deck around pll_top. The pump stays off until enable_at (never when None)."""
     levels = {f"band{bit}": band >> bit & 1 for bit in range(3)}
     levels.update({f"cp_code{bit}": code >> bit & 1 for bit in range(4)})
@@ -89,7 +103,7 @@ cwindow_fail window_fail 0 5f
 ikick 0 xdut.tankp pulse(0 0.5m 100p 10p 10p 30p 1)
 
 .ic v(xdut.vctrl)={vctrl:.6f}
-.tran 1p {stop:.6e} 0 {STEP:.6e}
+.tran 1p {stop:.6e} 0 {step:.6e}
 .control
 save {' '.join(vectors)}
 run
@@ -112,95 +126,110 @@ def tank_frequency(data, stop):
     return measure.frequency(data["time"], difference, 0.0, start=stop - FREQUENCY_WINDOW)
 
 
-def main():
-    options = arguments()
-    corner = spice.corner()
-    swapped = loop.behavioural_set(options.behavioural)
-    includes = top_netlist(corner, swapped)
-    middle = corner.vdd / 2
-    tank = ["v(xdut.tankp)", "v(xdut.tankn)"]
-    if swapped:
-        print(f"Corner {corner.name}: behavioural {', '.join(sorted(swapped))}; "
-              f"transistors {', '.join(b for b in loop.BLOCKS if b not in swapped) or 'none'}", flush=True)
-    else:
-        print(f"Corner {corner.name}: every block on transistors", flush=True)
+def edges(data, name, level):
+    return measure.crossings(data["time"], data[name], level)
 
-    # Measure every band at the middle tap, open loop
-    print(f"Measuring the 8 bands at vctrl {middle:.3f} V, pump off", flush=True)
-    jobs = [(f"band{band}", spice.deck(corner, f"Loop bench band{band}",
-                                       body(band, 0, middle, 1e-9, None, BAND_STOP, tank, f"band{band}"),
-                                       includes))
-            for band in range(8)]
-    spice.run_many(corner, jobs, minutes=40)
-    frequencies = []
-    for band in range(8):
-        data = spice.table(corner.folder / "runs" / f"band{band}.dat")
-        frequencies.append(tank_frequency(data, BAND_STOP))
-        print(f"  band {band}: {frequencies[-1] / 1e9:.4f} GHz", flush=True)
-    band = loop.nearest_band(frequencies, TARGET)
 
-    # Second point in the chosen band for the gain and the lock voltage
-    toward = 1 if frequencies[band] < TARGET else -1
-    second = middle + toward * SLOPE_STEP
-    data = simulate(corner, includes, "slope", band=band, code=0, vctrl=second, ref_delay=1e-9, enable_at=None,
-                    stop=BAND_STOP, vectors=tank)
-    f_second = tank_frequency(data, BAND_STOP)
-    vctrl, kvco = loop.lock_voltage(middle, frequencies[band], second, f_second, TARGET, 0.3, corner.vdd - 0.3)
-    code = loop.pump_code(kvco)
-    print(f"Band {band} chosen: {frequencies[band] / 1e9:.4f} GHz at {middle:.3f} V, "
-          f"{f_second / 1e9:.4f} GHz at {second:.3f} V", flush=True)
-    print(f"Gain {kvco / 1e6:.0f} MHz/V gives pump code {code} ({80 + 10 * code} uA); "
-          f"vctrl preset to {vctrl:.4f} V", flush=True)
-
-    # Find the feedback phase with the pump still off
-    phase_stop = START + PERIOD / 2 + START_OFFSET + PERIOD + 1e-9
-    data = simulate(corner, includes, "phase", band=band, code=code, vctrl=vctrl, ref_delay=1e-9, enable_at=None,
-                    stop=phase_stop, vectors=["v(ref)", "v(fb)"])
-    fb_edges = measure.crossings(data["time"], data["v(fb)"], middle)
-    ref_edges = measure.crossings(data["time"], data["v(ref)"], middle)
-    running = fb_edges[fb_edges > START - 2 * PERIOD]
-    if len(running) < 3 or np.any(np.abs(np.diff(running) / PERIOD - 1) > 0.05):
-        raise spice.SimulationError(f"fb is not running at the reference rate by {START * 1e9:.0f} ns: "
-                                    f"edges {np.round(running * 1e9, 3)} ns")
-    fb_first = fb_edges[fb_edges >= START + PERIOD / 2 + START_OFFSET][0]
-    first = fb_first - START_OFFSET
+def placement(fb_edges, ref_edges, offset, earliest):
+    """Reference timing that puts a reference edge offset ahead of the first fb edge after earliest.
+    ref_edges come from a run whose pulse source started at 1 ns. Returns the first compared edge,
+    the pulse delay, and the time at which the pump is enabled, half a period before that edge."""
+    fb_first = fb_edges[fb_edges >= earliest][0]
+    first = fb_first - offset
     ref_delay = (first - (ref_edges[0] - 1e-9)) % PERIOD
     if ref_delay < 0.5e-9:
         ref_delay += PERIOD
-    enable_at = first - PERIOD / 2
-    print(f"fb edge at {fb_first * 1e9:.4f} ns; reference placed {START_OFFSET * 1e12:.0f} ps ahead of it, "
-          f"pump enabled at {enable_at * 1e9:.3f} ns", flush=True)
+    return first, ref_delay, first - PERIOD / 2
 
-    # Close the loop
-    stop = first + CYCLES * PERIOD + PERIOD / 2
-    print(f"Closed loop for {CYCLES} reference cycles, {stop * 1e9:.0f} ns in all", flush=True)
-    data = simulate(corner, includes, "closed", band=band, code=code, vctrl=vctrl, ref_delay=ref_delay,
-                    enable_at=enable_at, stop=stop,
-                    vectors=["v(ref)", "v(fb)", "v(xdut.vctrl)", "i(vdda)", "i(vddd)"])
-    time = data["time"]
-    ref_edges = measure.crossings(time, data["v(ref)"], middle)
+
+def characterise(corner, includes):
+    """Band, pump code, preset and fb phase from open-loop runs of the loop as built, pump off."""
+    middle = corner.vdd / 2
+
+    # Bisect the bands at the middle tap
+    print(f"Measuring bands at vctrl {middle:.3f} V, pump off", flush=True)
+
+    def frequency_of(band):
+        data = simulate(corner, includes, f"band{band}", band=band, code=0, vctrl=middle, ref_delay=1e-9,
+                        enable_at=None, stop=BAND_STOP, vectors=TANK)
+        frequency = tank_frequency(data, BAND_STOP)
+        print(f"  run band{band}: {frequency / 1e9:.4f} GHz", flush=True)
+        return frequency
+
+    band, measured = loop.band_search(frequency_of, TARGET)
+    f_middle = measured[band]
+
+    # Second point in the chosen band for the gain and a first preset
+    second = middle + (SLOPE_STEP if f_middle < TARGET else -SLOPE_STEP)
+    data = simulate(corner, includes, "slope", band=band, code=0, vctrl=second, ref_delay=1e-9, enable_at=None,
+                    stop=BAND_STOP, vectors=TANK)
+    f_second = tank_frequency(data, BAND_STOP)
+    preset, kvco = loop.lock_voltage(middle, f_middle, second, f_second, TARGET, 0.3, corner.vdd - 0.3)
+    code = loop.pump_code(kvco)
+    print(f"Band {band} chosen: {f_middle / 1e9:.4f} GHz at {middle:.3f} V (run band{band}), "
+          f"{f_second / 1e9:.4f} GHz at {second:.3f} V (run slope)", flush=True)
+    print(f"Gain {kvco / 1e6:.0f} MHz/V gives pump code {code} ({80 + 10 * code} uA); "
+          f"vctrl preset to {preset:.4f} V", flush=True)
+
+    # Third point at the preset, with the fb phase
+    stop = START + PERIOD / 2 + START_OFFSET + PERIOD + 1e-9
+    data = simulate(corner, includes, "phase", band=band, code=code, vctrl=preset, ref_delay=1e-9, enable_at=None,
+                    stop=stop, vectors=["v(ref)", "v(fb)"] + TANK)
+    f_preset = tank_frequency(data, stop)
+    fb_edges, ref_edges = edges(data, "v(fb)", middle), edges(data, "v(ref)", middle)
+    running = fb_edges[fb_edges > START - PERIOD]
+    if len(running) < 2 or np.any(np.abs(np.diff(running) / (RATIO / f_preset) - 1) > 0.02):
+        raise spice.SimulationError(f"fb does not run at the tank rate over {RATIO} by {START * 1e9:.0f} ns "
+                                    f"(run phase): edges {np.round(running * 1e9, 3)} ns")
+    fit = loop.fit_tuning([middle, second, preset], [f_middle, f_second, f_preset])
+    locking = loop.fitted_voltage(fit, TARGET, preset, 0.3, corner.vdd - 0.3)
+    print(f"{f_preset / 1e9:.4f} GHz at the preset (run phase); the fit through the three points "
+          f"reaches {TARGET / 1e9:.1f} GHz at {locking:.4f} V", flush=True)
+    return dict(band=band, code=code, preset=preset, locking=locking, fit=fit, f_preset=f_preset,
+                fb_edges=fb_edges, ref_edges=ref_edges)
+
+
+def closed_run(corner, includes, setup, name, cycles, step, vectors, data_phase=None):
+    """Closed loop from the preset with fb lagging by START_OFFSET at the first compared edge."""
+    fb_edges, ref_edges = data_phase if data_phase else (setup["fb_edges"], setup["ref_edges"])
+    first, ref_delay, enable_at = placement(fb_edges, ref_edges, START_OFFSET, START + PERIOD / 2 + START_OFFSET)
+    stop = first + cycles * PERIOD + PERIOD / 2
+    print(f"Run {name}: reference {START_OFFSET * 1e12:.0f} ps ahead of fb, pump enabled at "
+          f"{enable_at * 1e9:.3f} ns, {cycles} reference cycles, {stop * 1e9:.0f} ns in all", flush=True)
+    data = simulate(corner, includes, name, band=setup["band"], code=setup["code"], vctrl=setup["preset"],
+                    ref_delay=ref_delay, enable_at=enable_at, stop=stop, vectors=vectors, step=step)
+    return data, first
+
+
+def compared_edges(data, first, cycles, level):
+    ref_edges = edges(data, "v(ref)", level)
     ref_edges = ref_edges[ref_edges >= first - 100e-12]
-    fb_edges = measure.crossings(time, data["v(fb)"], middle)
-    if len(ref_edges) != CYCLES + 1 or abs(ref_edges[0] - first) > 20e-12:
+    if len(ref_edges) != cycles + 1 or abs(ref_edges[0] - first) > 20e-12:
         raise spice.SimulationError(f"{len(ref_edges)} reference edges from {ref_edges[:1] * 1e9} ns, "
-                                    f"expected {CYCLES + 1} from {first * 1e9:.4f} ns")
+                                    f"expected {cycles + 1} from {first * 1e9:.4f} ns")
+    return ref_edges, edges(data, "v(fb)", level)
 
-    # Apply the lock criterion
+
+def judge_lock(corner, data, first, cycles, name):
+    """Lock criterion on a closed run, with its per-cycle record written to lock.csv."""
+    ref_edges, fb_edges = compared_edges(data, first, cycles, corner.vdd / 2)
     nearest = loop.nearest_offsets(ref_edges, fb_edges)
-    means = measure.cycle_means(time, data["v(xdut.vctrl)"], ref_edges)
+    means = measure.cycle_means(data["time"], data["v(xdut.vctrl)"], ref_edges)
     try:
         offsets = measure.phase_offsets(ref_edges, fb_edges)
     except measure.MeasurementError as error:
-        print(f"fb slipped or stopped during the run ({error}), so the loop is not locked", flush=True)
+        print(f"fb slipped or stopped in run {name} ({error}), so the loop is not locked", flush=True)
         locked = False
     else:
         locked = measure.locked(offsets, means, cycles=LAST, window=WINDOW)
     settled = loop.settle_index(nearest, WINDOW)
     if settled is None:
-        print(f"The phase error had not settled within {WINDOW * 1e12:.0f} ps by the last edge", flush=True)
+        print(f"The phase error had not settled within {WINDOW * 1e12:.0f} ps by the last edge of run {name}",
+              flush=True)
     else:
         print(f"The phase error settled within {WINDOW * 1e12:.0f} ps after {settled} cycles "
-              f"({(ref_edges[settled] - first) * 1e9:.0f} ns), {CYCLES - settled} cycles before the end", flush=True)
+              f"({(ref_edges[settled] - first) * 1e9:.0f} ns), {cycles - settled} cycles before the end of run "
+              f"{name}", flush=True)
 
     # Write the per-cycle record
     record = corner.folder / "lock.csv"
@@ -210,20 +239,132 @@ def main():
         for cycle, (edge, offset) in enumerate(zip(ref_edges, nearest)):
             mean = f"{means[cycle] * 1e3:.4f}" if cycle < len(means) else ""
             writer.writerow([cycle, f"{edge * 1e9:.5f}", f"{offset * 1e12:.3f}", mean])
-    print(f"Per-cycle record written to {record}", flush=True)
+    print(f"Per-cycle record of run {name} written to {record}", flush=True)
+    return dict(locked=locked, nearest=nearest, means=means, ref_edges=ref_edges)
 
-    # Supply power over the last cycles
-    window = (ref_edges[-LAST - 1], ref_edges[-1])
-    power = (measure.supply_power(time, data["i(vdda)"], corner.vdd, *window)
-             + measure.supply_power(time, data["i(vddd)"], corner.vdd, *window))
 
-    source = "behavioural stand-ins for " + ", ".join(sorted(swapped)) if swapped else "every block on transistors"
-    print(f"The figures below come from run closed at corner {corner.name}, {source}", flush=True)
+def power(corner, data, start, stop):
+    return (measure.supply_power(data["time"], data["i(vdda)"], corner.vdd, start, stop)
+            + measure.supply_power(data["time"], data["i(vddd)"], corner.vdd, start, stop))
+
+
+def report_settling(lock):
+    spice.report("start_offset_ps", lock["nearest"][0] * 1e12)
+    spice.report("lock_offset_ps", np.max(np.abs(lock["nearest"][-LAST:])) * 1e12)
+    spice.report("vctrl_drift_mv", np.ptp(lock["means"][-LAST:]) * 1e3)
+
+
+def full_form(corner, includes, setup, source):
+    data, first = closed_run(corner, includes, setup, "closed", FULL_CYCLES, STEP,
+                             ["v(ref)", "v(fb)", "v(xdut.vctrl)", "i(vdda)", "i(vddd)"])
+    lock = judge_lock(corner, data, first, FULL_CYCLES, "closed")
+    ref_edges = lock["ref_edges"]
+    supply = power(corner, data, ref_edges[-LAST - 1], ref_edges[-1])
+    print(f"Every figure below comes from run closed at corner {corner.name}, {source}", flush=True)
+    spice.report("locked", 1.0 if lock["locked"] else 0.0)
+    spice.report("power_mw", supply * 1e3)
+    report_settling(lock)
+
+
+def check_run(corner, includes, setup, name, offset):
+    """Ten reference cycles started in lock with fb lagging by offset (leading when negative)."""
+    middle = corner.vdd / 2
+
+    # Predict fb at the lock voltage from the run at the preset, whose tank ran at f_preset
+    fb_edges = setup["fb_edges"] * setup["f_preset"] / TARGET
+    first, ref_delay, enable_at = placement(fb_edges, setup["ref_edges"], offset, START + PERIOD / 2 + abs(offset))
+    stop = first + CHECK_CYCLES * PERIOD + PERIOD / 2
+    print(f"Run {name}: vctrl {setup['locking']:.4f} V, reference {offset * 1e12:+.0f} ps ahead of fb, "
+          f"{CHECK_CYCLES} cycles", flush=True)
+    data = simulate(corner, includes, name, band=setup["band"], code=setup["code"], vctrl=setup["locking"],
+                    ref_delay=ref_delay, enable_at=enable_at, stop=stop,
+                    vectors=["v(ref)", "v(fb)", "v(xdut.vctrl)", "i(vdda)", "i(vddd)"] + TANK)
+    ref_edges, fb_edges = compared_edges(data, first, CHECK_CYCLES, middle)
+    tank_edges = measure.crossings(data["time"], data["v(xdut.tankp)"] - data["v(xdut.tankn)"], 0.0)
+    try:
+        offsets = measure.phase_offsets(ref_edges, fb_edges)
+    except measure.MeasurementError as error:
+        print(f"fb slipped or stopped in run {name} ({error})", flush=True)
+        offsets = None
+    fb_compared = fb_edges[(fb_edges > ref_edges[0] - PERIOD / 2) & (fb_edges < ref_edges[-1] + PERIOD / 2)]
+    counts = loop.cycle_counts(tank_edges, fb_compared) if len(fb_compared) >= 2 else np.array([])
+    means = measure.cycle_means(data["time"], data["v(xdut.vctrl)"], ref_edges)
+    print(f"  tank cycles per fb cycle: {' '.join(str(count) for count in counts) or 'none'}", flush=True)
+    if offsets is not None:
+        print(f"  offset {offsets[0] * 1e12:+.1f} ps at the first edge, {offsets[-1] * 1e12:+.1f} ps at the last; "
+              f"vctrl mean {np.mean(means) * 1e3:.2f} mV", flush=True)
+    return dict(offsets=offsets, counts=counts, means=means, supply=power(corner, data, ref_edges[0], ref_edges[-1]))
+
+
+def two_run_form(corner, swapped, setup, source):
+    # Settle with the fitted oscillator and dividers
+    center, value, slope, curve = setup["fit"]
+    fitted = {block: f"{block}_fitted" for block in CHAIN if block != "coil"}
+    fitted["coil"] = "coil_behavioural"
+    fitted["vco_core"] += f" f_center={value:.6e} v_center={center:.6f} slope={slope:.6e} curve={curve:.6e}"
+    replacements = {block: f"{block}_behavioural" for block in swapped}
+    replacements.update(fitted)
+    includes = netlist(corner, replacements, "settling")
+    print(f"Fitted oscillator: {value / 1e9:.4f} GHz at {center:.3f} V, {slope / 1e6:.0f} MHz/V, "
+          f"{curve / 1e6:.0f} MHz/V2, run at 1/{RATIO} of that through buffering dividers", flush=True)
+    stop = START + PERIOD / 2 + START_OFFSET + PERIOD + 1e-9
+    data = simulate(corner, includes, "settling_phase", band=setup["band"], code=setup["code"], vctrl=setup["preset"],
+                    ref_delay=1e-9, enable_at=None, stop=stop, vectors=["v(ref)", "v(fb)"], step=SETTLING_STEP)
+    phase = (edges(data, "v(fb)", corner.vdd / 2), edges(data, "v(ref)", corner.vdd / 2))
+    data, first = closed_run(corner, includes, setup, "settling", SETTLING_CYCLES, SETTLING_STEP,
+                             ["v(ref)", "v(fb)", "v(xdut.vctrl)"], data_phase=phase)
+    lock = judge_lock(corner, data, first, SETTLING_CYCLES, "settling")
+
+    # Check count and correction on transistors, started in lock
+    includes = netlist(corner, {block: f"{block}_behavioural" for block in swapped}, "check")
+    lag = check_run(corner, includes, setup, "check_lag", CHECK_OFFSET)
+    lead = check_run(corner, includes, setup, "check_lead", -CHECK_OFFSET)
+    counted = [run["counts"] for run in (lag, lead)]
+    count_errors = sum(int(np.sum(counts != RATIO)) + max(0, CHECK_CYCLES - len(counts)) for counts in counted)
+    slipped = lag["offsets"] is None or lead["offsets"] is None
+    vctrl_split = np.mean(lag["means"]) - np.mean(lead["means"])
+    if slipped:
+        offset_split = np.nan
+    else:
+        offset_split = (lead["offsets"][-1] - lead["offsets"][0]) - (lag["offsets"][-1] - lag["offsets"][0])
+    right_sign = not slipped and vctrl_split > 0 and offset_split > 0
+    print(f"Runs check_lag and check_lead: {count_errors} fb cycles without {RATIO} tank cycles; the lagging start "
+          f"holds vctrl {vctrl_split * 1e3:+.2f} mV above the leading one and pulls its offset "
+          f"{offset_split * 1e12:+.1f} ps further in, {'the right' if right_sign else 'not the right'} sign",
+          flush=True)
+
+    locked = lock["locked"] and count_errors == 0 and right_sign
+    print(f"locked comes from runs settling, check_lag and check_lead; power_mw from run check_lag "
+          f"({source}); start_offset_ps, lock_offset_ps and vctrl_drift_mv from run settling "
+          f"(fitted oscillator and dividers); count_errors, correction_vctrl_mv and correction_offset_ps from "
+          f"runs check_lag and check_lead", flush=True)
     spice.report("locked", 1.0 if locked else 0.0)
-    spice.report("power_mw", power * 1e3)
-    spice.report("start_offset_ps", nearest[0] * 1e12)
-    spice.report("lock_offset_ps", np.max(np.abs(nearest[-LAST:])) * 1e12)
-    spice.report("vctrl_drift_mv", np.ptp(means[-LAST:]) * 1e3)
+    spice.report("power_mw", lag["supply"] * 1e3)
+    report_settling(lock)
+    spice.report("count_errors", count_errors)
+    spice.report("correction_vctrl_mv", vctrl_split * 1e3)
+    if not slipped:
+        spice.report("correction_offset_ps", offset_split * 1e12)
+
+
+def main():
+    options = arguments()
+    corner = spice.corner()
+    swapped = loop.behavioural_set(options.behavioural)
+    includes = netlist(corner, {block: f"{block}_behavioural" for block in swapped}, "swapped")
+    if swapped:
+        source = f"behavioural {', '.join(sorted(swapped))}"
+        rest = ", ".join(block for block in loop.BLOCKS if block not in swapped) or "none"
+        print(f"Corner {corner.name}, {options.form} form: {source}; transistors {rest}", flush=True)
+    else:
+        source = "every block on transistors"
+        print(f"Corner {corner.name}, {options.form} form: {source}", flush=True)
+
+    setup = characterise(corner, includes)
+    if options.form == "full":
+        full_form(corner, includes, setup, source)
+    else:
+        two_run_form(corner, swapped, setup, source)
 
 
 if __name__ == "__main__":

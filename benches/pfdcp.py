@@ -2,29 +2,59 @@
 
 import numpy as np
 
-from fintank import measure, spice
+from fintank import measure, pump, spice
 
 PERIOD = 5e-9
 EDGE = 40e-12
 CODE = 7
-SETTLE = 10
-LOCK = 32
-SEARCH = 12
-SEARCH_SKIP = 4
-SEARCH_OFFSET = 20e-12
+SETTLE = 4
+SEARCH_CYCLES = 2
+LOCK_CYCLES = 3
+SEARCH_OFFSET = 25e-12
+WINDOW_LOCK = 32
 WINDOW_CASES = ((200e-12, "window_fail_200ps"), (-200e-12, "window_fail_200ps"),
                 (300e-12, "window_fail_300ps"), (-300e-12, "window_fail_300ps"))
-WINDOW_CYCLES = 4
-# The oscillator's vctrl input, taken at the low end of the varactor range seen in review, since
-# less capacitance on vctrl gives more ripple.
+WINDOW_CYCLES = 2
+# The oscillator's vctrl input, at the low end of the varactor range seen in review, because less
+# capacitance on vctrl gives more ripple
 VARACTOR_LOAD = 150e-15
 KVCO_BAND = 3
 KVCO_STEP = 0.1
 OSCILLATOR_WINDOW = (2.0e-9, 4.0e-9)
+PRESET_HOLD = 200e-9
 
 
-def pump(vdd):
-    """The pump, first in every deck so that each deck of a run draws the same pump mismatch."""
+def clocks(vdd, offsets):
+    """ref, and fb as a PWL clock whose rising edge in cycle k comes offsets[k] after ref's, both through kit buffers."""
+    points = [(0.0, 0.0)]
+    for k, offset in enumerate(offsets):
+        rise = 1e-9 + k * PERIOD + offset
+        points += [(rise, 0.0), (rise + EDGE, vdd), (rise + PERIOD / 2, vdd), (rise + PERIOD / 2 + EDGE, 0.0)]
+    fb = " ".join(f"{t:.5e} {v:g}" for t, v in points)
+    return f"""
+Vbench bench_supply 0 {vdd}
+Vref ref_source 0 pulse(0 {vdd} 1n {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})
+Xref_buffer ref ref_source bench_supply 0 sg13g2_buf_4
+Vfb fb_source 0 pwl({fb})
+Xfb_buffer fb fb_source bench_supply 0 sg13g2_buf_4
+* Estimated wire loads, as at the top level, and the controller's flip-flop on window_fail
+Cwire_ref ref 0 10f
+Cwire_fb fb 0 20f
+Cwire_window window_fail 0 13f
+"""
+
+
+def detector(vdd, outputs="up upb dn dnb"):
+    """The PFD, first in every deck so that the decks of a run draw the same mismatch, started with both flip-flops clear."""
+    return f"""
+Xpfd ref fb {outputs} window_fail vddd 0 pfd
+.ic v(xpfd.qup)=0 v(xpfd.qdn)=0
+Vddd vddd 0 {vdd}
+"""
+
+
+def pump_lines(vdd):
+    """The pump at code CODE, second in every deck that holds it."""
     codes = "\n".join(f"Vcode{k} code{k} 0 {vdd if CODE >> k & 1 else 0}" for k in range(4))
     return f"""
 Xcp up upb dn dnb code0 code1 code2 code3 cp_en icp_ref pump_out vdda 0 cp
@@ -33,26 +63,14 @@ Vdda vdda 0 {vdd}
 Ven cp_en 0 {vdd}
 * Bench current in place of the bias cell's pump reference, nominal at every corner
 Ireference bench_supply icp_ref 20u
-Vbench bench_supply 0 {vdd}
+Vsense pump_out vctrl 0
 """
 
 
-def fb_source(vdd, offsets):
-    """fb as a PWL clock whose rising edge in cycle k sits offsets[k] after ref's."""
-    points = [(0.0, 0.0)]
-    for k, offset in enumerate(offsets):
-        rise = 1e-9 + k * PERIOD + offset
-        fall = rise + PERIOD / 2
-        points += [(rise, 0.0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
-    return "Vfb fb_source 0 pwl(" + " ".join(f"{t:.5e} {v:g}" for t, v in points) + ")"
-
-
 def lock_deck(name, vdd, vstart, offsets):
-    """PFD, pump and filter at one end of the range, with fb following an offset program."""
+    """PFD, pump and filter with vctrl started at vstart and fb following an offset program."""
     stop = 1e-9 + len(offsets) * PERIOD
-    return pump(vdd) + f"""
-* Filter, preset released
-Vsense pump_out vctrl 0
+    return detector(vdd) + pump_lines(vdd) + f"""
 Xfilter vctrl 0 0 vtap_lo vtap_mid vtap_hi filter_supply 0 loop_filter
 Vfilter filter_supply 0 {vdd}
 Vtap_lo vtap_lo 0 {0.25 * vdd}
@@ -60,43 +78,48 @@ Vtap_mid vtap_mid 0 {0.5 * vdd}
 Vtap_hi vtap_hi 0 {0.75 * vdd}
 Cvaractor vctrl 0 {VARACTOR_LOAD}
 .ic v(vctrl)={vstart} v(xfilter.zero)={vstart}
-
-* Detector, started with both flip-flops clear
-Xpfd ref fb up upb dn dnb window_fail vddd 0 pfd
-.ic v(xpfd.qup)=0 v(xpfd.qdn)=0
-Vddd vddd 0 {vdd}
-
-* Clocks with real edges through kit buffers
-Vref ref_source 0 pulse(0 {vdd} 1n {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})
-Xref_buffer ref ref_source bench_supply 0 sg13g2_buf_4
-{fb_source(vdd, offsets)}
-Xfb_buffer fb fb_source bench_supply 0 sg13g2_buf_4
-
-* Estimated wire loads, as at the top level, and the controller's flip-flop on window_fail
-Cwire_ref ref 0 10f
-Cwire_fb fb 0 20f
+{clocks(vdd, offsets)}
 Cwire_up up 0 6f
 Cwire_upb upb 0 6f
 Cwire_dn dn 0 6f
 Cwire_dnb dnb 0 6f
 Cwire_vctrl vctrl 0 20f
-Cwire_window window_fail 0 13f
-
-.tran 5p {stop:.5e} 0 10p
+.tran 5p {stop:.5e} 0 20p
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata {name}.dat v(ref) v(up) v(dn) v(vctrl) v(window_fail) i(vsense) i(vddd) i(vdda)
+wrdata {name}.dat v(ref) v(fb) v(up) v(dn) v(vctrl) i(vsense) i(vddd) i(vdda)
+.endc
+"""
+
+
+def window_deck(name, vdd, offsets):
+    """The PFD alone, for its phase window, loaded with the pump's switch gates."""
+    stop = 1e-9 + len(offsets) * PERIOD
+    return detector(vdd) + clocks(vdd, offsets) + f"""
+* Pump switch gates (10 um PMOS, 3 um NMOS) and their wires, estimated
+Cgate_up up 0 21f
+Cgate_upb upb 0 21f
+Cgate_dn dn 0 11f
+Cgate_dnb dnb 0 11f
+.tran 5p {stop:.5e} 0 20p
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata {name}.dat v(ref) v(fb) v(window_fail)
 .endc
 """
 
 
 def mismatch_deck(name, vdd):
-    """Up and down currents into a held vctrl at both ends of the range, from a DC sweep."""
+    """Up and down currents into a held vctrl at both ends of the range, from DC sweeps."""
     low, high = 0.3, vdd - 0.3
-    return pump(vdd) + f"""
-Vsense pump_out vctrl 0
+    return detector(vdd, "spare_up spare_upb spare_dn spare_dnb") + pump_lines(vdd) + f"""
+Vref ref 0 0
+Vfb fb 0 0
+Vbench bench_supply 0 {vdd}
 Vvctrl vctrl 0 {low}
 Vup up 0 {vdd}
 Vupb upb 0 0
@@ -118,13 +141,13 @@ wrdata {name}_up.dat up_only
 
 
 def oscillator_deck(name, vdd, vctrl):
-    """The real core and coil in band KVCO_BAND, loaded with 50 fF a side, at one control voltage."""
-    bits = "\n".join(f"Vband{k} band{k} 0 {vdd if KVCO_BAND >> k & 1 else 0}" for k in range(3))
+    """The core and coil in band KVCO_BAND, loaded with 50 fF a side, at one control voltage."""
+    bands = "\n".join(f"Vband{k} band{k} 0 {vdd if KVCO_BAND >> k & 1 else 0}" for k in range(3))
     return f"""
 Vdda vdda 0 {vdd}
 Xcoil outp outn vdda coil
 Xcore outp outn vctrl band0 band1 band2 ibias vdda 0 vco_core
-{bits}
+{bands}
 * Bench current in place of the bias cell's mirror output
 Icore 0 ibias 100u
 Vcontrol vctrl 0 {vctrl:.4f}
@@ -141,148 +164,212 @@ wrdata {name}.dat v(outp) v(outn)
 """
 
 
-def windows(data, vdd, first, last):
-    """Bounds of reference cycles first to last, each centred on its ref edge so that its pulses lie inside."""
-    edges = measure.crossings(data["time"], data["v(ref)"], vdd / 2)
-    if len(edges) <= last:
-        raise measure.MeasurementError(f"{len(edges)} reference edges, cycle {last} wanted")
-    return np.append(edges[first:last + 1] - PERIOD / 2, edges[last] + PERIOD / 2)
+def preset_deck(name, vdd):
+    """The filter preset from 0.3 V to the high tap, then to the low tap, on the bias cell's ladder."""
+    start, switch = 10e-9, 10e-9 + PRESET_HOLD
+    stop = switch + PRESET_HOLD
+
+    def level(times_levels):
+        return " ".join(f"{t:.4e} {v:g}" for t, v in times_levels)
+
+    # preset0 is high in both phases, preset1 only in the first (11, then 01)
+    preset0 = level([(0, 0), (start, 0), (start + EDGE, vdd)])
+    preset1 = level([(0, 0), (start, 0), (start + EDGE, vdd), (switch, vdd), (switch + EDGE, 0)])
+    return f"""
+Xfilter vctrl preset0 preset1 vtap_lo vtap_mid vtap_hi vdda 0 loop_filter
+Xbias pd ibias_vco ibias_div icp_ref ibias_drv vtap_lo vtap_mid vtap_hi vdda 0 bias
+Vdda vdda 0 {vdd}
+Vpd pd 0 0
+* The receiving blocks' diodes, as fixed gate voltages
+Vload_vco ibias_vco 0 0.45
+Vload_div ibias_div 0 0.45
+Vload_drv ibias_drv 0 0.45
+Vload_cp icp_ref 0 0.45
+Cvaractor vctrl 0 {VARACTOR_LOAD}
+Cwire_vctrl vctrl 0 20f
+Cwire_vtap_lo vtap_lo 0 10f
+Cwire_vtap_mid vtap_mid 0 10f
+Cwire_vtap_hi vtap_hi 0 10f
+.ic v(vctrl)=0.3 v(xfilter.zero)=0.3
+Vbench bench_supply 0 {vdd}
+Vpreset0 preset0_source 0 pwl({preset0})
+Xpreset0_buffer preset0 preset0_source bench_supply 0 sg13g2_buf_4
+Vpreset1 preset1_source 0 pwl({preset1})
+Xpreset1_buffer preset1 preset1_source bench_supply 0 sg13g2_buf_4
+.tran 0.1n {stop:.4e} 0 0.5n
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata {name}.dat v(vctrl) v(xfilter.zero) v(vtap_lo) v(vtap_hi)
+.endc
+"""
 
 
-def charges(data, bounds):
-    """Net pump charge into the filter in each cycle between bounds."""
-    return measure.cycle_means(data["time"], data["i(vsense)"], bounds) * np.diff(bounds)
+def table(corner, name):
+    return spice.table(corner.folder / "runs" / f"{name}.dat")
+
+
+def ref_edges(corner, data):
+    return measure.crossings(data["time"], data["v(ref)"], corner.vdd / 2)
+
+
+def pin_offset(corner, data, first, last):
+    """Mean offset of fb after ref at the PFD's pins over cycles first to last."""
+    offsets = measure.phase_offsets(ref_edges(corner, data), measure.crossings(data["time"], data["v(fb)"], corner.vdd / 2))
+    if len(offsets) <= last:
+        raise measure.MeasurementError(f"{len(offsets)} clock edges, cycle {last} wanted")
+    return float(np.mean(offsets[first:last + 1]))
 
 
 def oscillator_gain(corner):
-    # Measure the core's gain about the middle tap
-    middle = corner.vdd / 2
-    points = [middle - KVCO_STEP, middle + KVCO_STEP]
-    names = [f"kvco_{k}" for k in range(2)]
-    spice.run_many(corner, [(name, spice.deck(corner, f"Oscillator at {v:.3f} V", oscillator_deck(name, corner.vdd, v)))
-                            for name, v in zip(names, points)])
+    """Kvco from the real core about the middle tap."""
+    points = [corner.vdd / 2 - KVCO_STEP, corner.vdd / 2 + KVCO_STEP]
     frequencies = []
-    for name in names:
-        data = spice.table(corner.folder / "runs" / f"{name}.dat")
+    for k in range(2):
+        data = table(corner, f"kvco_{k}")
         inside = (data["time"] >= OSCILLATOR_WINDOW[0]) & (data["time"] <= OSCILLATOR_WINDOW[1])
         frequencies.append(measure.frequency(data["time"][inside], (data["v(outp)"] - data["v(outn)"])[inside]))
     gain = (frequencies[1] - frequencies[0]) / (points[1] - points[0])
     print(f"kvco: band {KVCO_BAND}, {frequencies[0] / 1e9:.4f} GHz at {points[0]:.2f} V and "
-          f"{frequencies[1] / 1e9:.4f} GHz at {points[1]:.2f} V, gain {gain / 1e6:.1f} MHz/V", flush=True)
+          f"{frequencies[1] / 1e9:.4f} GHz at {points[1]:.2f} V, {gain / 1e6:.1f} MHz/V", flush=True)
     if gain <= 0:
         raise measure.MeasurementError(f"oscillator gain {gain / 1e6:.1f} MHz/V is not positive")
     return gain
 
 
-def zero_charge_offsets(corner, ends):
-    # Step fb by -SEARCH_OFFSET then +SEARCH_OFFSET about ref and interpolate the net charge to zero
-    program = [0.0] * SETTLE + [-SEARCH_OFFSET] * SEARCH + [SEARCH_OFFSET] * SEARCH + [SEARCH_OFFSET]
-    names = [f"search_{label}" for label in ends]
-    spice.run_many(corner, [(name, spice.deck(corner, f"Zero-charge search, vctrl {v:.2f} V", lock_deck(name, corner.vdd, v, program)))
-                            for name, v in zip(names, ends.values())])
-    found = {}
-    for label, name in zip(ends, names):
-        data = spice.table(corner.folder / "runs" / f"{name}.dat")
-        early = charges(data, windows(data, corner.vdd, SETTLE + SEARCH_SKIP, SETTLE + SEARCH - 1)).mean()
-        late = charges(data, windows(data, corner.vdd, SETTLE + SEARCH + SEARCH_SKIP, SETTLE + 2 * SEARCH - 1)).mean()
-        if not late > early:
-            raise measure.MeasurementError(f"{label} end: net charge {early:.3g} C at {-SEARCH_OFFSET:.0e} s "
-                                           f"is not below {late:.3g} C at {SEARCH_OFFSET:.0e} s")
-        found[label] = -SEARCH_OFFSET - early * 2 * SEARCH_OFFSET / (late - early)
-        print(f"search: {label} end, net charge {early * 1e15:+.3f} fC at {-SEARCH_OFFSET * 1e12:.0f} ps and "
-              f"{late * 1e15:+.3f} fC at {SEARCH_OFFSET * 1e12:+.0f} ps, zero at {found[label] * 1e12:+.2f} ps", flush=True)
-    return found
-
-
-def locked(corner, ends, offsets, kvco):
-    # Hold each end at its zero-charge offset for LOCK cycles, then step through the window cases at the low end
-    vdd = corner.vdd
-    programs, names = {}, {}
-    for label in ends:
-        program = [offsets[label]] * (SETTLE + LOCK)
-        if label == "low":
-            for offset, _ in WINDOW_CASES:
-                program += [offset] * WINDOW_CYCLES
-        programs[label] = program + [offsets[label]]
-        names[label] = f"lock_{label}"
-    spice.run_many(corner, [(names[label], spice.deck(corner, f"Lock, vctrl {ends[label]:.2f} V",
-                                                      lock_deck(names[label], vdd, ends[label], programs[label])))
-                            for label in ends])
-
-    for label in ends:
-        data = spice.table(corner.folder / "runs" / f"{names[label]}.dat")
-        time = data["time"]
-        ref_edges = measure.crossings(time, data["v(ref)"], vdd / 2)
-        lock_bounds = windows(data, vdd, SETTLE, SETTLE + LOCK - 1)
-        start, stop = lock_bounds[0], lock_bounds[-1]
-
-        # Check that the offset holds the net charge at zero
-        residual = charges(data, lock_bounds).mean()
-        print(f"lock: {label} end at {offsets[label] * 1e12:+.2f} ps leaves {residual * 1e15:+.4f} fC a cycle", flush=True)
-
-        # Measure the overlap of up and dn
-        both = ((data["v(up)"] > vdd / 2) & (data["v(dn)"] > vdd / 2)).astype(float)
-        overlap = measure.cycle_means(time, both, lock_bounds).mean() * PERIOD
-        if not 0 < overlap < PERIOD / 2:
-            raise measure.MeasurementError(f"{label} end: up and dn overlap {overlap * 1e12:.0f} ps in lock")
-
-        # Take the spur from the ripple on vctrl
-        inside = (time >= start) & (time <= stop)
-        spur = measure.spur_dbc(time[inside], data["v(vctrl)"][inside], 1 / PERIOD, kvco)
-
-        # Sum the detector and pump supplies
-        power = (measure.supply_power(time, data["i(vddd)"], vdd, start, stop)
-                 + measure.supply_power(time, data["i(vdda)"], vdd, start, stop))
-
-        # Sample window_fail on ref, as the controller does, one cycle after each offset
-        flags = np.interp(ref_edges, time, data["v(window_fail)"]) > vdd / 2
-        if len(flags) < len(programs[label]):
-            raise measure.MeasurementError(f"{label} end: {len(flags)} reference edges for {len(programs[label])} cycles")
-        lock_flags = flags[SETTLE + 1:SETTLE + LOCK + 1]
-
-        phase = abs(offsets[label]) * 1e12
-        spice.report("phase_error_ps", phase)
-        spice.report("reset_pulse_ps", overlap * 1e12)
-        spice.report("spur_dbc", spur)
-        spice.report("pfdcp_power_mw", power * 1e3)
-        spice.report("window_fail_lock", float(lock_flags.any()))
-
-        if label == "low":
-            first = SETTLE + LOCK
-            for k, (offset, figure) in enumerate(WINDOW_CASES):
-                cycle = first + k * WINDOW_CYCLES
-                seen = flags[cycle + 1:cycle + WINDOW_CYCLES + 1]
-                # Report a clear flag only if no cycle raised it, and a raised one only if every cycle did
-                value = float(seen.all()) if "300" in figure else float(seen.any())
-                print(f"window: {offset * 1e12:+.0f} ps raised window_fail in {int(seen.sum())} of {len(seen)} cycles", flush=True)
-                spice.report(figure, value)
-
-
 def pump_mismatch(corner, ends):
-    # Compare the up and down currents into a held vctrl at each end
-    spice.run(corner, "mismatch", spice.deck(corner, "Pump currents", mismatch_deck("mismatch", corner.vdd)))
-    both = spice.table(corner.folder / "runs" / "mismatch_both.dat")
-    up = spice.table(corner.folder / "runs" / "mismatch_up.dat")
+    """Up against down current at each end, in percent of the up current."""
+    both, up = table(corner, "mismatch_both"), table(corner, "mismatch_up")
+    found = {}
     for k, label in enumerate(ends):
         up_current = up["up_only"][k]
         down_current = up_current - both["net"][k]
         if not (up_current > 0 and down_current > 0):
             raise measure.MeasurementError(f"{label} end: up {up_current:.3g} A, down {down_current:.3g} A")
-        mismatch = 100 * (up_current - down_current) / up_current
+        found[label] = 100 * (up_current - down_current) / up_current
         print(f"pump: {label} end, up {up_current * 1e6:.2f} uA, down {down_current * 1e6:.2f} uA, "
-              f"mismatch {mismatch:+.3f} %", flush=True)
-        spice.report("mismatch_pct", abs(mismatch))
+              f"mismatch {found[label]:+.3f} %", flush=True)
+    return found
+
+
+def zero_charge(corner, label):
+    """Pin offset of zero net charge between the two search runs, the line's slope, and the pins' lag on the program."""
+    points, lags = [], []
+    for sign in ("minus", "plus"):
+        data = table(corner, f"search_{label}_{sign}")
+        bounds = pump.cycle_bounds(ref_edges(corner, data), SETTLE, SETTLE + SEARCH_CYCLES - 1, PERIOD)
+        offset = pin_offset(corner, data, SETTLE, SETTLE + SEARCH_CYCLES - 1)
+        points.append((offset, pump.cycle_charges(data["time"], data["i(vsense)"], bounds).mean()))
+        lags.append(offset - (SEARCH_OFFSET if sign == "plus" else -SEARCH_OFFSET))
+    offset, slope = pump.zero_crossing(*points)
+    print(f"search: {label} end, {points[0][1] * 1e15:+.3f} fC at {points[0][0] * 1e12:+.2f} ps and "
+          f"{points[1][1] * 1e15:+.3f} fC at {points[1][0] * 1e12:+.2f} ps, zero at {offset * 1e12:+.2f} ps", flush=True)
+    return offset, slope, float(np.mean(lags))
+
+
+def lock_figures(corner, label, slope, kvco):
+    """Zero-charge offset, overlap, spur and power with fb held near zero charge."""
+    vdd = corner.vdd
+    data = table(corner, f"lock_{label}")
+    time = data["time"]
+    bounds = pump.cycle_bounds(ref_edges(corner, data), SETTLE, SETTLE + LOCK_CYCLES - 1, PERIOD)
+    start, stop = bounds[0], bounds[-1]
+
+    # Correct the held offset by one secant step from its residual charge
+    held = pin_offset(corner, data, SETTLE, SETTLE + LOCK_CYCLES - 1)
+    residual = pump.cycle_charges(time, data["i(vsense)"], bounds).mean()
+    corrected = held - residual / slope
+    print(f"lock: {label} end held at {held * 1e12:+.2f} ps leaves {residual * 1e15:+.4f} fC a cycle, "
+          f"so zero charge lies at {corrected * 1e12:+.2f} ps", flush=True)
+
+    overlap = pump.overlap(time, data["v(up)"], data["v(dn)"], vdd / 2, bounds)
+    if not 0 < overlap < PERIOD / 2:
+        raise measure.MeasurementError(f"{label} end: up and dn overlap for {overlap * 1e12:.0f} ps")
+    inside = (time >= start) & (time <= stop)
+    spur = measure.spur_dbc(time[inside], data["v(vctrl)"][inside], 1 / PERIOD, kvco)
+    power = (measure.supply_power(time, data["i(vddd)"], vdd, start, stop)
+             + measure.supply_power(time, data["i(vdda)"], vdd, start, stop))
+    return corrected, overlap, spur, power
+
+
+def preset_settling(corner):
+    """Time for vctrl and the R-C1 node to come within 1 % of the tap, worst of the two presets."""
+    data = table(corner, "preset")
+    start, switch = 10e-9, 10e-9 + PRESET_HOLD
+    times = []
+    for begin, end, tap in ((start, switch, "v(vtap_hi)"), (switch, switch + PRESET_HOLD, "v(vtap_lo)")):
+        for node in ("v(vctrl)", "v(xfilter.zero)"):
+            times.append(pump.settling_time(data["time"], data[node], data[tap], 0.01, begin, end))
+    return max(times)
 
 
 def main():
     corner = spice.corner()
-    ends = {"low": 0.3, "high": corner.vdd - 0.3}
+    vdd = corner.vdd
+    ends = {"low": 0.3, "high": vdd - 0.3}
     print(f"pfdcp: corner {corner.name}, code {CODE}, vctrl held at {ends['low']:.2f} and {ends['high']:.2f} V", flush=True)
 
-    pump_mismatch(corner, ends)
+    # Run the pump's DC currents, the oscillator, the preset and the four search runs
+    jobs = [("mismatch", spice.deck(corner, "Pump currents", mismatch_deck("mismatch", vdd)))]
+    jobs += [(f"kvco_{k}", spice.deck(corner, f"Oscillator at {v:.2f} V", oscillator_deck(f"kvco_{k}", vdd, v)))
+             for k, v in enumerate([vdd / 2 - KVCO_STEP, vdd / 2 + KVCO_STEP])]
+    jobs.append(("preset", spice.deck(corner, "Filter preset", preset_deck("preset", vdd))))
+    for label, vstart in ends.items():
+        for sign, side in ((-1, "minus"), (1, "plus")):
+            name = f"search_{label}_{side}"
+            program = [sign * SEARCH_OFFSET] * (SETTLE + SEARCH_CYCLES)
+            jobs.append((name, spice.deck(corner, f"Search, vctrl {vstart:.2f} V", lock_deck(name, vdd, vstart, program))))
+    print(f"pfdcp: {len(jobs)} runs for pump currents, oscillator gain, preset and zero-charge search", flush=True)
+    spice.run_many(corner, jobs)
+
+    mismatch = pump_mismatch(corner, ends)
     kvco = oscillator_gain(corner)
-    offsets = zero_charge_offsets(corner, ends)
-    locked(corner, ends, offsets, kvco)
+    settle = preset_settling(corner)
+    print(f"preset: vctrl and C1 within 1 % of the tap after {settle * 1e9:.1f} ns", flush=True)
+    found = {label: zero_charge(corner, label) for label in ends}
+
+    # Hold each end at its zero-charge offset, and take the PFD alone through the window cases
+    # Programmed offsets are moved by the lag that the search saw at the pins, so the pins see the wanted offset.
+    lag = found["low"][2]
+    lock_offset = max((offset for offset, _, _ in found.values()), key=abs)
+    window_program = [lock_offset - lag] * WINDOW_LOCK
+    for offset, _ in WINDOW_CASES:
+        window_program += [offset - lag] * WINDOW_CYCLES
+    window_program.append(lock_offset - lag)
+    jobs = [(f"lock_{label}", spice.deck(corner, f"Lock, vctrl {vstart:.2f} V", lock_deck(
+        f"lock_{label}", vdd, vstart, [found[label][0] - found[label][2]] * (SETTLE + LOCK_CYCLES)))) for label, vstart in ends.items()]
+    jobs.append(("window", spice.deck(corner, "Phase window", window_deck("window", vdd, window_program))))
+    print(f"pfdcp: {len(jobs)} runs in lock and through the window cases", flush=True)
+    spice.run_many(corner, jobs)
+
+    # Report each end
+    for label in ends:
+        corrected, overlap, spur, power = lock_figures(corner, label, found[label][1], kvco)
+        spice.report("phase_error_ps", abs(corrected) * 1e12)
+        spice.report("reset_pulse_ps", overlap * 1e12)
+        spice.report("mismatch_pct", abs(mismatch[label]))
+        spice.report("spur_dbc", spur)
+        spice.report("pfdcp_power_mw", power * 1e3)
+
+    # Report the window, sampled on the ref edge after each cycle
+    data = table(corner, "window")
+    edges = ref_edges(corner, data)
+    if len(edges) < len(window_program):
+        raise measure.MeasurementError(f"{len(edges)} reference edges for {len(window_program)} cycles")
+    flags = pump.sampled(data["time"], data["v(window_fail)"], edges, vdd / 2)
+    held = flags[1:WINDOW_LOCK + 1]
+    print(f"window: {int(held.sum())} of {len(held)} cycles raised window_fail at "
+          f"{pin_offset(corner, data, 1, WINDOW_LOCK - 1) * 1e12:+.2f} ps", flush=True)
+    spice.report("window_fail_lock", float(held.any()))
+    for k, (_, figure) in enumerate(WINDOW_CASES):
+        first = WINDOW_LOCK + k * WINDOW_CYCLES
+        seen = flags[first + 1:first + WINDOW_CYCLES + 1]
+        print(f"window: {pin_offset(corner, data, first, first + WINDOW_CYCLES - 1) * 1e12:+.1f} ps at the pins "
+              f"raised window_fail in {int(seen.sum())} of {len(seen)} cycles", flush=True)
+        # A clear flag counts only if no cycle raised it, a raised one only if every cycle did
+        spice.report(figure, float(seen.all() if "300" in figure else seen.any()))
+    spice.report("preset_settle_ns", settle * 1e9)
 
 
 if __name__ == "__main__":

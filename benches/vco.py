@@ -9,6 +9,7 @@ from fintank import measure, spice, tank
 BANDS = range(8)
 POINTS = 7
 TARGET = 6.4e9
+# Measure late enough for the varactor gate bias, which shifts as the swing builds, to settle within 0.1 MHz
 WINDOW_NS = (2.2, 4.0)
 COLD = (-40.0, 1.26)
 HOT = (125.0, 1.14)
@@ -161,25 +162,38 @@ def nearest_band(points, start, temp, vdd):
     return best
 
 
+def calibrate(points, band, temp, vdd):
+    """Control voltage at which the band gives the target, from the control points that bracket it.
+    The search walks the grid outward from the middle tap."""
+    vctrls = control_points(vdd)
+    index = POINTS // 2
+    tried = {index: points.run([points.key(band, vctrls[index], temp, vdd)])[0][0]}
+    step = 1 if tried[index] < TARGET else -1
+    while 0 <= index + step < POINTS and (tried[index] < TARGET) == (step > 0):
+        index += step
+        tried[index] = points.run([points.key(band, vctrls[index], temp, vdd)])[0][0]
+    order = sorted(tried)
+    return tank.crossing(vctrls[order], np.array([tried[k] for k in order]), TARGET)
+
+
 def drift(points, start):
     """Calibrate at one end of temperature and supply, hold band and vctrl, and move to the other end."""
     conditions = {"cold": COLD, "hot": HOT}
     others = {"cold": "hot", "hot": "cold"}
 
+    # Choose and calibrate a band at each end
     print("drift: band nearest the target at both ends", flush=True)
     chosen = {label: nearest_band(points, start, *condition) for label, condition in conditions.items()}
     print(f"drift: band {chosen['cold']} chosen cold, band {chosen['hot']} hot", flush=True)
 
-    keys = []
-    for label, (temp, vdd) in conditions.items():
-        keys += [points.key(chosen[label], v, temp, vdd) for v in control_points(vdd)]
+    held = {label: calibrate(points, chosen[label], *conditions[label]) for label in conditions}
+    keys = [points.key(chosen[label], held[label], *conditions[where]) for label in conditions for where in conditions]
+    for label in conditions:
         temp, vdd = conditions[others[label]]
         keys += [points.key(chosen[label], v, temp, vdd) for v in control_points(vdd)[[0, -1]]]
     points.run(keys)
 
-    held = {label: tank.crossing(*points.curve(chosen[label], *conditions[label]), TARGET) for label in conditions}
-    points.run([points.key(chosen[label], held[label], *conditions[where]) for label in conditions for where in conditions])
-
+    # Move each calibration to the other end
     shifts, margins = [], []
     for label, (temp, vdd) in conditions.items():
         other = others[label]
@@ -199,9 +213,12 @@ def main():
     vctrls = control_points(corner.vdd)
     print(f"vco: corner {corner.name}, {len(BANDS)} bands at {POINTS} control voltages from {vctrls[0]:.2f} "
           f"to {vctrls[-1]:.2f} V", flush=True)
+
+    # Tune every band
     found = np.array(points.run([points.key(band, v) for band in BANDS for v in vctrls])).reshape(len(BANDS), POINTS, 3)
     frequency, swing, power = found[:, :, 0], found[:, :, 1], found[:, :, 2]
 
+    # Write the tuning table
     with open(corner.folder / "tuning.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["band", "vctrl_v", "frequency_ghz", "amplitude_v"])
@@ -209,6 +226,7 @@ def main():
             for k, vctrl in enumerate(vctrls):
                 writer.writerow([band, f"{vctrl:.4f}", f"{frequency[band, k] / 1e9:.5f}", f"{swing[band, k]:.4f}"])
 
+    # Pick the band nearest the target at the middle tap
     figures = [tank.tuning(vctrls, frequency[band]) for band in BANDS]
     lock_band = int(np.argmin([abs(band["middle"] - TARGET) for band in figures]))
 
@@ -216,6 +234,7 @@ def main():
     gains, capacitance = loop_gains(corner)
     shift, margin = drift(points, lock_band)
 
+    # Report the locked rows, then one value a band
     spice.report("f_low_ghz", frequency[0, 0] / 1e9)
     spice.report("f_high_ghz", frequency[-1, -1] / 1e9)
     spice.report("overlap_pct", measure.overlap_pct([(curve.min(), curve.max()) for curve in frequency]))
@@ -234,6 +253,7 @@ def main():
     spice.report("cvctrl_low_ff", capacitance["cvctrl_low"] * 1e15)
     spice.report("cvctrl_high_ff", capacitance["cvctrl_high"] * 1e15)
 
+    # Report the lock point and the drift
     spice.report("lock_band", lock_band)
     spice.report("lock_vctrl_v", tank.crossing(vctrls, frequency[lock_band], TARGET))
     spice.report("kvco_lock_mhz_per_v", tank.slope_at(vctrls, frequency[lock_band], TARGET) / 1e6)

@@ -22,7 +22,7 @@ xrefcap nbias vss cap_cmim w=10u l=10u
 
 * PMOS bias, one unit each way
 xpbn pbias nbias vss vss sg13_lv_nmos w=4u l=4u
-xpbp pbias pbias vdda vdda sg13_lv_pmos w=12u l=2u
+xpbp pbias pbias vdda vdda sg13_lv_pmos w=6u l=1u
 xpboff pbias cp_en vdda vdda sg13_lv_pmos w=0.5u l=0.13u
 xpbcap pbias vdda cap_cmim w=10u l=10u
 
@@ -56,12 +56,12 @@ xgn3p servo code3_n gn3 vdda sg13_lv_pmos w=0.5u l=0.13u
 xgn3off gn3 code3_n vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * Up source, 80 uA base and 10 uA per code step
-* Unit 12/2 um: long for output resistance, wide to keep 0.2 V of headroom at the top of vctrl
-xupbase up_src pbias vdda vdda sg13_lv_pmos w=96u l=2u ng=8
-xup0 up_src gp0 vdda vdda sg13_lv_pmos w=12u l=2u
-xup1 up_src gp1 vdda vdda sg13_lv_pmos w=24u l=2u ng=2
-xup2 up_src gp2 vdda vdda sg13_lv_pmos w=48u l=2u ng=4
-xup3 up_src gp3 vdda vdda sg13_lv_pmos w=96u l=2u ng=8
+* Unit 6/1 um keeps 0.2 V of headroom at the top of vctrl with little drain capacitance on up_src
+xupbase up_src pbias vdda vdda sg13_lv_pmos w=48u l=1u ng=8
+xup0 up_src gp0 vdda vdda sg13_lv_pmos w=6u l=1u
+xup1 up_src gp1 vdda vdda sg13_lv_pmos w=12u l=1u ng=2
+xup2 up_src gp2 vdda vdda sg13_lv_pmos w=24u l=1u ng=4
+xup3 up_src gp3 vdda vdda sg13_lv_pmos w=48u l=1u ng=8
 
 * Down sink, servoed
 * Unit 4/4 um: the NMOS mismatch sets up/down matching, so it gets the larger area
@@ -73,23 +73,23 @@ xdn3 dn_src gn3 vss vss sg13_lv_nmos w=32u l=4u ng=8
 
 * Steer up current
 * Sized for about 30 mV at 150 uA where the source has least headroom (vctrl high)
-xupsw up_src upb vctrl vdda sg13_lv_pmos w=10u l=0.13u
-xupdump up_src up idle vdda sg13_lv_pmos w=10u l=0.13u
+xupsw up_src upb vctrl vdda sg13_lv_pmos w=5u l=0.13u
+xupdump up_src up idle vdda sg13_lv_pmos w=5u l=0.13u
 
 * Steer down current
-xdnsw dn_src dn vctrl vss sg13_lv_nmos w=3u l=0.13u
-xdndump dn_src dnb idle vss sg13_lv_nmos w=3u l=0.13u
+xdnsw dn_src dn vctrl vss sg13_lv_nmos w=2u l=0.13u
+xdndump dn_src dnb idle vss sg13_lv_nmos w=2u l=0.13u
 
 * Replica of the up source and its path
-xrupbase rep_src pbias vdda vdda sg13_lv_pmos w=96u l=2u ng=8
-xrup0 rep_src gp0 vdda vdda sg13_lv_pmos w=12u l=2u
-xrup1 rep_src gp1 vdda vdda sg13_lv_pmos w=24u l=2u ng=2
-xrup2 rep_src gp2 vdda vdda sg13_lv_pmos w=48u l=2u ng=4
-xrup3 rep_src gp3 vdda vdda sg13_lv_pmos w=96u l=2u ng=8
-xrupsw rep_src vss rep vdda sg13_lv_pmos w=10u l=0.13u
+xrupbase rep_src pbias vdda vdda sg13_lv_pmos w=48u l=1u ng=8
+xrup0 rep_src gp0 vdda vdda sg13_lv_pmos w=6u l=1u
+xrup1 rep_src gp1 vdda vdda sg13_lv_pmos w=12u l=1u ng=2
+xrup2 rep_src gp2 vdda vdda sg13_lv_pmos w=24u l=1u ng=4
+xrup3 rep_src gp3 vdda vdda sg13_lv_pmos w=48u l=1u ng=8
+xrupsw rep_src vss rep vdda sg13_lv_pmos w=5u l=0.13u
 
 * Replica of the down sink and its path
-xrdnsw rep vdda rep_snk vss sg13_lv_nmos w=3u l=0.13u
+xrdnsw rep vdda rep_snk vss sg13_lv_nmos w=2u l=0.13u
 xrdnbase rep_snk servo vss vss sg13_lv_nmos w=32u l=4u ng=8
 xrdn0 rep_snk gn0 vss vss sg13_lv_nmos w=4u l=4u
 xrdn1 rep_snk gn1 vss vss sg13_lv_nmos w=8u l=4u ng=2
@@ -111,7 +111,7 @@ xsvoc servo sv_c vss vss sg13_lv_nmos w=4u l=1u
 
 * Servo amplifier, PMOS half
 * The pair sits in its own well, tied to the tail, to lower its threshold.
-xsvtp sv_tp pbias vdda vdda sg13_lv_pmos w=12u l=2u
+xsvtp sv_tp pbias vdda vdda sg13_lv_pmos w=6u l=1u
 xsvip1 sv_d rep sv_tp sv_tp sg13_lv_pmos w=8u l=0.5u
 xsvip2 sv_e vctrl sv_tp sv_tp sg13_lv_pmos w=8u l=0.5u
 xsvdd sv_d sv_d vss vss sg13_lv_nmos w=4u l=1u
@@ -142,7 +142,7 @@ xbfdc bf_c bf_c vss vss sg13_lv_nmos w=4u l=2u
 xbfoc bf_out bf_c vss vss sg13_lv_nmos w=4u l=2u
 
 * Idle-branch buffer, input stage, PMOS half
-xbftp bf_tp pbias vdda vdda sg13_lv_pmos w=12u l=2u
+xbftp bf_tp pbias vdda vdda sg13_lv_pmos w=6u l=1u
 xbfip1 bf_d idle bf_tp bf_tp sg13_lv_pmos w=8u l=1u
 xbfip2 bf_e vctrl bf_tp bf_tp sg13_lv_pmos w=8u l=1u
 xbfdd bf_d bf_d vss vss sg13_lv_nmos w=4u l=2u

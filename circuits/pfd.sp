@@ -11,32 +11,48 @@ xdnff qdn qdn_n fb vddd reset_n vddd vss sg13g2_dfrbp_1
 xrstnand reset_raw qup qdn vddd vss sg13g2_nand2_1
 xrstdly reset_n reset_raw vddd vss sg13g2_dlygate4sd1_1
 
-* Split up into true and complement
-* The always-on pass gate matches the inverter's delay, so upb switches with up.
-* Both are small to keep the load on the flip-flop output low.
-xupinvn up_a qup vss vss sg13_lv_nmos w=0.5u l=0.13u
-xupinvp up_a qup vddd vddd sg13_lv_pmos w=0.8u l=0.13u
-xuppassn qup vddd up_b vss sg13_lv_nmos w=0.5u l=0.13u
-xuppassp qup vss up_b vddd sg13_lv_pmos w=0.8u l=0.13u
+* End both pulses on the common reset
+* Each pulse ends one delay cell after reset_n falls, through matched gates, instead of on its own
+* flip-flop's reset-to-Q delay, whose mismatch is several picoseconds. The delay cell is shorter than
+* reset-to-Q at every corner, so the gate always ends the pulse.
+xrstlate reset_late reset_n vddd vss sg13g2_dlygate4sd1_1
+xupgaten1 up_n qup up_gs vss sg13_lv_nmos w=1u l=0.13u
+xupgaten2 up_gs reset_late vss vss sg13_lv_nmos w=1u l=0.13u
+xupgatep1 up_n qup vddd vddd sg13_lv_pmos w=1u l=0.13u
+xupgatep2 up_n reset_late vddd vddd sg13_lv_pmos w=1u l=0.13u
+xdngaten1 dn_n qdn dn_gs vss sg13_lv_nmos w=1u l=0.13u
+xdngaten2 dn_gs reset_late vss vss sg13_lv_nmos w=1u l=0.13u
+xdngatep1 dn_n qdn vddd vddd sg13_lv_pmos w=1u l=0.13u
+xdngatep2 dn_n reset_late vddd vddd sg13_lv_pmos w=1u l=0.13u
 
-* Drive up and upb
+* Restore polarity, inverter on one side and always-on pass gate on the other
+* The pass gate matches the inverter's delay, so the main switches of both branches move together.
+xupinvn up_p up_n vss vss sg13_lv_nmos w=0.6u l=0.13u
+xupinvp up_p up_n vddd vddd sg13_lv_pmos w=1u l=0.13u
+xdnpassn dn_n vddd dn_q vss sg13_lv_nmos w=0.6u l=0.13u
+xdnpassp dn_n vss dn_q vddd sg13_lv_pmos w=1u l=0.13u
+xdninvn dn_p dn_n vss vss sg13_lv_nmos w=0.6u l=0.13u
+xdninvp dn_p dn_n vddd vddd sg13_lv_pmos w=1u l=0.13u
+
+* Drive the main switches
 * Each drives one pump switch gate and its wire, about 20 fF.
-xupdrvn up up_a vss vss sg13_lv_nmos w=1u l=0.13u
-xupdrvp up up_a vddd vddd sg13_lv_pmos w=1.6u l=0.13u
-xupbdrvn upb up_b vss vss sg13_lv_nmos w=1u l=0.13u
-xupbdrvp upb up_b vddd vddd sg13_lv_pmos w=1.6u l=0.13u
+xupmainn upb up_p vss vss sg13_lv_nmos w=1u l=0.13u
+xupmainp upb up_p vddd vddd sg13_lv_pmos w=1.6u l=0.13u
+xdnmainn dn dn_q vss vss sg13_lv_nmos w=1u l=0.13u
+xdnmainp dn dn_q vddd vddd sg13_lv_pmos w=1.6u l=0.13u
 
-* Split dn into true and complement
-xdninvn dn_a qdn vss vss sg13_lv_nmos w=0.5u l=0.13u
-xdninvp dn_a qdn vddd vddd sg13_lv_pmos w=0.8u l=0.13u
-xdnpassn qdn vddd dn_b vss sg13_lv_nmos w=0.5u l=0.13u
-xdnpassp qdn vss dn_b vddd sg13_lv_pmos w=0.8u l=0.13u
-
-* Drive dn and dnb
-xdndrvn dn dn_a vss vss sg13_lv_nmos w=1u l=0.13u
-xdndrvp dn dn_a vddd vddd sg13_lv_pmos w=1.6u l=0.13u
-xdnbdrvn dnb dn_b vss vss sg13_lv_nmos w=1u l=0.13u
-xdnbdrvp dnb dn_b vddd vddd sg13_lv_pmos w=1.6u l=0.13u
+* Drive the dump switches, make before break
+* up = NOR(up_n, upb) turns its dump switch off only once the main switch is on, and back on as soon
+* as the pulse ends, so the pump's PMOS source never sees both switches off. dnb = NAND(dn_p, dn)
+* does the same for the NMOS sink.
+xupdumpp1 up_ds up_n vddd vddd sg13_lv_pmos w=4u l=0.13u
+xupdumpp2 up upb up_ds vddd sg13_lv_pmos w=4u l=0.13u
+xupdumpn1 up up_n vss vss sg13_lv_nmos w=1u l=0.13u
+xupdumpn2 up upb vss vss sg13_lv_nmos w=1u l=0.13u
+xdndumpn1 dnb dn_p dn_ds vss sg13_lv_nmos w=1.6u l=0.13u
+xdndumpn2 dn_ds dn vss vss sg13_lv_nmos w=1.6u l=0.13u
+xdndumpp1 dnb dn_p vddd vddd sg13_lv_pmos w=1.6u l=0.13u
+xdndumpp2 dnb dn vddd vddd sg13_lv_pmos w=1.6u l=0.13u
 
 * Window clock from ref
 * The rppd-cmim delay spreads less from fast to slow than kit cells do. Its excess over the data

@@ -2,7 +2,7 @@
 .subckt vco_core outp outn vctrl band0 band1 band2 ibias vdda vss
 
 * Cross-coupled pair
-* 80 um in 10 um fingers gives about 16 mS at 2 mA in the slow corner, for a loop gain of 2 in band 0.
+* 80 um in 10 um fingers gives about 19 mS at 2.6 mA in the slow corner, for a loop gain of 2 in band 0.
 * Few wide fingers keep the RF model's bulk loss low.
 Xpair_p outp outn source_p vss sg13_lv_nmos w=80u l=0.13u ng=8 rfmode=1
 Xpair_n outn outp source_n vss sg13_lv_nmos w=80u l=0.13u ng=8 rfmode=1
@@ -12,11 +12,11 @@ Xpair_n outn outp source_n vss sg13_lv_nmos w=80u l=0.13u ng=8 rfmode=1
 Xcouple source_p source_n cap_cmim w=30u l=30u
 
 * Tail mirror
-* 20 to 1 gives 2 mA a side from 100 uA. L = 0.5 um (about four times minimum) for flicker noise.
+* 26 to 1 gives 2.6 mA a side from 100 uA. L = 0.5 um (about four times minimum) for flicker noise.
 * 2 um fingers keep the tails out of triode with 0.5 V across them in the slow corner.
 Xdiode ibias ibias vss vss sg13_lv_nmos w=4u l=0.5u ng=2
-Xtail_p source_p ibias vss vss sg13_lv_nmos w=96u l=0.5u ng=48
-Xtail_n source_n ibias vss vss sg13_lv_nmos w=96u l=0.5u ng=48
+Xtail_p source_p ibias vss vss sg13_lv_nmos w=104u l=0.5u ng=52
+Xtail_n source_n ibias vss vss sg13_lv_nmos w=104u l=0.5u ng=52
 
 * Bank switch drive
 * A set band bit turns its switch off, so code 0 has every capacitor in.
@@ -69,7 +69,7 @@ Xpull2c_n bank2_n band2 vss rppd w=0.5u l=78u b=0
 Xpull2d_n bank2_n band2 vss rppd w=0.5u l=78u b=0
 
 * Varactor bias ladder
-* Fifteen equal 1 kohm units put the low segment's gate bias at 8/15 of vdda for 80 uA.
+* Twenty-one equal 1 kohm units put the low segment's gate bias at 11/21 of vdda for 57 uA.
 * The ladder is kept stiff because both gate feeds pull on the tap together when vctrl moves.
 Xladder1 vdda ladder1 vss rppd w=0.5u l=1.7u b=0
 Xladder2 ladder1 ladder2 vss rppd w=0.5u l=1.7u b=0
@@ -77,41 +77,48 @@ Xladder3 ladder2 ladder3 vss rppd w=0.5u l=1.7u b=0
 Xladder4 ladder3 ladder4 vss rppd w=0.5u l=1.7u b=0
 Xladder5 ladder4 ladder5 vss rppd w=0.5u l=1.7u b=0
 Xladder6 ladder5 ladder6 vss rppd w=0.5u l=1.7u b=0
-Xladder7 ladder6 vbias_low vss rppd w=0.5u l=1.7u b=0
-Xladder8 vbias_low ladder8 vss rppd w=0.5u l=1.7u b=0
+Xladder7 ladder6 ladder7 vss rppd w=0.5u l=1.7u b=0
+Xladder8 ladder7 ladder8 vss rppd w=0.5u l=1.7u b=0
 Xladder9 ladder8 ladder9 vss rppd w=0.5u l=1.7u b=0
-Xladder10 ladder9 ladder10 vss rppd w=0.5u l=1.7u b=0
-Xladder11 ladder10 ladder11 vss rppd w=0.5u l=1.7u b=0
+Xladder10 ladder9 vbias_low vss rppd w=0.5u l=1.7u b=0
+Xladder11 vbias_low ladder11 vss rppd w=0.5u l=1.7u b=0
 Xladder12 ladder11 ladder12 vss rppd w=0.5u l=1.7u b=0
 Xladder13 ladder12 ladder13 vss rppd w=0.5u l=1.7u b=0
 Xladder14 ladder13 ladder14 vss rppd w=0.5u l=1.7u b=0
-Xladder15 ladder14 vss vss rppd w=0.5u l=1.7u b=0
+Xladder15 ladder14 ladder15 vss rppd w=0.5u l=1.7u b=0
+Xladder16 ladder15 ladder16 vss rppd w=0.5u l=1.7u b=0
+Xladder17 ladder16 ladder17 vss rppd w=0.5u l=1.7u b=0
+Xladder18 ladder17 ladder18 vss rppd w=0.5u l=1.7u b=0
+Xladder19 ladder18 ladder19 vss rppd w=0.5u l=1.7u b=0
+Xladder20 ladder19 ladder20 vss rppd w=0.5u l=1.7u b=0
+Xladder21 ladder20 vss vss rppd w=0.5u l=1.7u b=0
 
 * Varactors
-* Two offset segments flatten the tuning slope. The low one (gate at 8/15 vdda) tunes the lower half of the
+* Two offset segments flatten the tuning slope. The low one (gate at 11/21 vdda) tunes the lower half of the
 * control range and the high one (gate at vdda) the upper half. No gate bias above vdda is available, so the
 * high segment is the larger one and its coupler is kept small to narrow its C-V.
 * L = 0.35 um in 12 to 18 um fingers has the best Q that the RF model allows for this tuning range (about 6 to 10).
-* 49 um and 71 um give about 310 MHz of tuning at 6.4 GHz. The couplers are 1.22 pF (28.5 um square) and
-* 0.49 pF (18 um square).
-* The 5 kohm gate feeds settle the gates in about 10 ns, so the tuning gain holds well above the loop
-* bandwidth. They add about 4 % to the tank loss.
-Xcouple_low_p outp var_low_p cap_cmim w=28.5u l=28.5u
-Xcouple_low_n outn var_low_n cap_cmim w=28.5u l=28.5u
-Xfeed_low_p var_low_p vbias_low vss rppd w=0.5u l=9.6u b=0
-Xfeed_low_n var_low_n vbias_low vss rppd w=0.5u l=9.6u b=0
-Xvaractor_low_p vctrl var_low_p vctrl vss sg13_lv_nmos w=49u l=0.35u ng=4 rfmode=1
-Xvaractor_low_n vctrl var_low_n vctrl vss sg13_lv_nmos w=49u l=0.35u ng=4 rfmode=1
-Xcouple_high_p outp var_high_p cap_cmim w=18u l=18u
-Xcouple_high_n outn var_high_n cap_cmim w=18u l=18u
-Xfeed_high_p var_high_p vdda vss rppd w=0.5u l=9.6u b=0
-Xfeed_high_n var_high_n vdda vss rppd w=0.5u l=9.6u b=0
-Xvaractor_high_p vctrl var_high_p vctrl vss sg13_lv_nmos w=71u l=0.35u ng=4 rfmode=1
-Xvaractor_high_n vctrl var_high_n vctrl vss sg13_lv_nmos w=71u l=0.35u ng=4 rfmode=1
+* 48.5 um and 73 um give about 320 MHz of tuning at 6.4 GHz. The couplers are 1.23 pF (28.6 um square) and
+* 0.45 pF (17.3 um square).
+* The 2 kohm gate feeds let the gates settle within a few ns. A control step moves the frequency by 81 %
+* of its final change at once and the rest follows within 15 ns, so the tuning gain is flat well past
+* the loop bandwidth. The feeds add about 10 % to the tank loss.
+Xcouple_low_p outp var_low_p cap_cmim w=28.6u l=28.6u
+Xcouple_low_n outn var_low_n cap_cmim w=28.6u l=28.6u
+Xfeed_low_p var_low_p vbias_low vss rppd w=0.5u l=3.7u b=0
+Xfeed_low_n var_low_n vbias_low vss rppd w=0.5u l=3.7u b=0
+Xvaractor_low_p vctrl var_low_p vctrl vss sg13_lv_nmos w=48.5u l=0.35u ng=4 rfmode=1
+Xvaractor_low_n vctrl var_low_n vctrl vss sg13_lv_nmos w=48.5u l=0.35u ng=4 rfmode=1
+Xcouple_high_p outp var_high_p cap_cmim w=17.3u l=17.3u
+Xcouple_high_n outn var_high_n cap_cmim w=17.3u l=17.3u
+Xfeed_high_p var_high_p vdda vss rppd w=0.5u l=3.7u b=0
+Xfeed_high_n var_high_n vdda vss rppd w=0.5u l=3.7u b=0
+Xvaractor_high_p vctrl var_high_p vctrl vss sg13_lv_nmos w=73u l=0.35u ng=4 rfmode=1
+Xvaractor_high_n vctrl var_high_n vctrl vss sg13_lv_nmos w=73u l=0.35u ng=4 rfmode=1
 
 * Fixed tank capacitor
-* 86 fF (7.5 um square) sets band 7 at vdda - 0.3 V to 7.1 GHz at typical.
-Xfixed outp outn cap_cmim w=7.5u l=7.5u
+* 95 fF (7.9 um square) sets band 7 at vdda - 0.3 V to 7.1 GHz at typical.
+Xfixed outp outn cap_cmim w=7.9u l=7.9u
 
 * Estimated layout capacitance of the tank nets
 * About 150 um of Metal5 and TopMetal1 across the pair, bank, varactors and fixed capacitor at 0.15 fF/um

@@ -29,28 +29,49 @@ def behavioural_set(text, blocks=BLOCKS):
     return chosen
 
 
-def swap_blocks(netlist, swapped, suffix="_behavioural"):
-    """The top netlist with the instances of the swapped blocks pointed at their stand-ins."""
+def swap_blocks(netlist, replacements):
+    """The top netlist with the instances of some blocks pointed at other subcircuits, given as
+    {block: subcircuit}."""
     found = set()
     lines = []
     for line in netlist.splitlines():
         words = line.split()
-        if words and words[0].lower().startswith("x") and words[-1].lower() in swapped:
-            found.add(words[-1].lower())
-            line = re.sub(rf"\b{re.escape(words[-1])}\s*$", words[-1] + suffix, line)
+        if words and words[0].lower().startswith("x") and words[-1].lower() in replacements:
+            block = words[-1].lower()
+            found.add(block)
+            line = re.sub(rf"\b{re.escape(words[-1])}\s*$", replacements[block], line)
         lines.append(line)
-    missing = set(swapped) - found
+    missing = set(replacements) - found
     if missing:
         raise LoopError(f"no instance of {', '.join(sorted(missing))} in the top netlist")
     return "\n".join(lines) + "\n"
 
 
-def nearest_band(frequencies, target):
-    """Index of the band whose frequency lies nearest the target."""
-    frequencies = np.asarray(frequencies, dtype=float)
-    if frequencies.ndim != 1 or not len(frequencies) or not np.all(np.isfinite(frequencies)):
-        raise LoopError("band frequencies must be a non-empty list of finite values")
-    return int(np.argmin(np.abs(frequencies - target)))
+def band_search(frequency_of, target, bands=8):
+    """Band whose frequency lies nearest the target, found by bisection on a tuning that rises with
+    the band code. frequency_of(band) measures one band. Returns the band and every measurement."""
+    if bands < 2 or bands & (bands - 1):
+        raise LoopError(f"{bands} bands is not a power of two")
+    measured = {}
+
+    def frequency(band):
+        if band not in measured:
+            measured[band] = float(frequency_of(band))
+            if not np.isfinite(measured[band]):
+                raise LoopError(f"band {band} gave no finite frequency")
+        return measured[band]
+
+    # Find the highest band at or below the target
+    low, high = 0, bands - 1
+    while low < high:
+        middle = (low + high + 1) // 2
+        if frequency(middle) <= target:
+            low = middle
+        else:
+            high = middle - 1
+    candidates = [low] + ([low + 1] if low + 1 < bands else [])
+    band = min(candidates, key=lambda code: abs(frequency(code) - target))
+    return band, measured
 
 
 def lock_voltage(v_first, f_first, v_second, f_second, target, low, high):
@@ -96,3 +117,44 @@ def settle_index(offsets, window):
     if outside[-1] == len(offsets) - 1:
         return None
     return int(outside[-1] + 1)
+
+
+def fit_tuning(voltages, frequencies):
+    """Polynomial through two or three tuning points about the first: (v_center, f_center, slope, curve)."""
+    voltages, frequencies = np.asarray(voltages, dtype=float), np.asarray(frequencies, dtype=float)
+    if voltages.shape != frequencies.shape or len(voltages) not in (2, 3):
+        raise LoopError("need two or three tuning points")
+    if not (np.all(np.isfinite(voltages)) and np.all(np.isfinite(frequencies))):
+        raise LoopError("a tuning point is not finite")
+    if len(np.unique(voltages)) != len(voltages):
+        raise LoopError("tuning points share a voltage")
+    center = voltages[0]
+    coefficients = np.polyfit(voltages - center, frequencies, len(voltages) - 1)
+    curve, slope, value = (coefficients if len(coefficients) == 3 else (0.0, *coefficients))
+    return float(center), float(value), float(slope), float(curve)
+
+
+def fitted_voltage(fit, target, near, low, high):
+    """Control voltage at which a fitted tuning gives the target, nearest to near and clamped to [low, high]."""
+    center, value, slope, curve = fit
+    if curve:
+        roots = np.roots([curve, slope, value - target])
+        roots = roots[np.abs(roots.imag) < 1e-12].real
+    elif slope:
+        roots = np.array([(target - value) / slope])
+    else:
+        roots = np.array([])
+    if not len(roots):
+        raise LoopError(f"the fitted tuning {fit} never reaches {target}")
+    voltage = center + roots[np.argmin(np.abs(center + roots - near))]
+    return float(np.clip(voltage, low, high))
+
+
+def cycle_counts(fast_edges, slow_edges):
+    """Number of fast edges in each interval [slow_edges[k], slow_edges[k + 1])."""
+    fast_edges, slow_edges = np.asarray(fast_edges, dtype=float), np.asarray(slow_edges, dtype=float)
+    if fast_edges.ndim != 1 or slow_edges.ndim != 1 or len(slow_edges) < 2:
+        raise LoopError("need two or more slow edges and a list of fast edges")
+    if np.any(np.diff(slow_edges) <= 0) or np.any(np.diff(fast_edges) <= 0):
+        raise LoopError("edge times do not increase")
+    return np.diff(np.searchsorted(fast_edges, slow_edges, side="left"))

@@ -7,8 +7,8 @@ from fintank.measure import MeasurementError
 
 def _curve(vctrl, frequency):
     vctrl, frequency = np.asarray(vctrl, dtype=float), np.asarray(frequency, dtype=float)
-    if vctrl.ndim != 1 or vctrl.shape != frequency.shape or len(vctrl) < 3:
-        raise MeasurementError(f"need equal 1-D control and frequency arrays of three or more points, "
+    if vctrl.ndim != 1 or vctrl.shape != frequency.shape or len(vctrl) < 2:
+        raise MeasurementError(f"need equal 1-D control and frequency arrays of two or more points, "
                                f"got {vctrl.shape} and {frequency.shape}")
     if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(frequency))):
         raise MeasurementError("tuning curve holds a value that is not finite")

@@ -12,6 +12,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 def read(path):
     bands = {}
+    if not Path(path).is_file():
+        raise SystemExit(f"{path}: no such file")
     with open(path, newline="") as handle:
         rows = list(csv.DictReader(handle))
     if not rows:

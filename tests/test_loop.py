@@ -35,30 +35,55 @@ def test_behavioural_set_unknown_name_raises():
 # Netlist swap
 
 def test_swap_points_only_the_named_instance():
-    text = loop.swap_blocks(TOP, {"cp"})
-    assert "xcp up dn vctrl vdda vss cp_behavioural" in text
+    text = loop.swap_blocks(TOP, {"cp": "cp_behavioural"})
+    assert "xcp up dn vctrl vdda vss cp_behavioural\n" in text
     assert "xvco tankp tankn vctrl vdda vss vco_core\n" in text
     assert "cwire_vctrl vctrl vss 20f" in text
 
 
+def test_swap_carries_parameters():
+    text = loop.swap_blocks(TOP, {"vco_core": "vco_core_fitted slope=4.7e8"})
+    assert "xvco tankp tankn vctrl vdda vss vco_core_fitted slope=4.7e8\n" in text
+
+
 def test_swap_of_missing_block_raises():
     with pytest.raises(loop.LoopError):
-        loop.swap_blocks(TOP, {"pfd"})
+        loop.swap_blocks(TOP, {"pfd": "pfd_behavioural"})
 
 
 # Band and pump choice
 
-def test_nearest_band_either_side():
-    assert loop.nearest_band([6.10e9, 6.35e9, 6.48e9], 6.4e9) == 1
-    assert loop.nearest_band([6.48e9, 6.35e9, 6.10e9], 6.4e9) == 1
-    assert loop.nearest_band([6.30e9, 6.42e9], 6.4e9) == 1
+def search(frequencies, target=6.4e9):
+    asked = []
+
+    def frequency_of(band):
+        asked.append(band)
+        return frequencies[band]
+
+    band, measured = loop.band_search(frequency_of, target, len(frequencies))
+    return band, asked, measured
 
 
-def test_nearest_band_garbled_raises():
+def test_band_search_picks_nearest_below_or_above():
+    steps = 6.0e9 + 0.125e9 * np.arange(8)
+    band, asked, _ = search(steps)
+    assert band == 3 and len(asked) <= 4
+    band, _, _ = search(steps + 0.1e9)
+    assert band == 2
+
+
+def test_band_search_at_the_ends():
+    steps = 6.45e9 + 0.1e9 * np.arange(8)
+    assert search(steps)[0] == 0
+    steps = 5.5e9 + 0.1e9 * np.arange(8)
+    assert search(steps)[0] == 7
+
+
+def test_band_search_garbled_raises():
     with pytest.raises(loop.LoopError):
-        loop.nearest_band([], 6.4e9)
+        search([6.0e9, 6.2e9, np.nan, 6.6e9])
     with pytest.raises(loop.LoopError):
-        loop.nearest_band([6.3e9, np.nan], 6.4e9)
+        search([6.0e9, 6.2e9, 6.4e9])
 
 
 def test_lock_voltage_on_known_line():
@@ -126,3 +151,62 @@ def test_settle_index():
 def test_settle_index_garbled_raises():
     with pytest.raises(loop.LoopError):
         loop.settle_index([], 50e-12)
+
+
+# Tuning fit
+
+def test_fit_tuning_recovers_quadratic():
+    voltages = [0.6, 0.75, 0.5]
+    frequencies = [6.35e9 + 500e6 * (v - 0.6) - 300e6 * (v - 0.6) ** 2 for v in voltages]
+    center, value, slope, curve = loop.fit_tuning(voltages, frequencies)
+    assert (center, value) == pytest.approx((0.6, 6.35e9))
+    assert slope == pytest.approx(500e6, rel=1e-6)
+    assert curve == pytest.approx(-300e6, rel=1e-6)
+
+
+def test_fit_tuning_linear_from_two_points():
+    assert loop.fit_tuning([0.6, 0.45], [6.44e9, 6.35e9])[2:] == pytest.approx((0.6e9, 0.0))
+
+
+def test_fit_tuning_garbled_raises():
+    with pytest.raises(loop.LoopError):
+        loop.fit_tuning([0.6, 0.6, 0.5], [6.3e9, 6.4e9, 6.2e9])
+    with pytest.raises(loop.LoopError):
+        loop.fit_tuning([0.6], [6.3e9])
+
+
+def test_fitted_voltage_takes_root_near_the_guess():
+    fit = (0.6, 6.35e9, 500e6, -300e6)
+    voltage = loop.fitted_voltage(fit, 6.4e9, 0.7, 0.3, 0.9)
+    assert 6.35e9 + 500e6 * (voltage - 0.6) - 300e6 * (voltage - 0.6) ** 2 == pytest.approx(6.4e9)
+    assert 0.6 < voltage < 0.8
+
+
+def test_fitted_voltage_falling_tuning():
+    assert loop.fitted_voltage((0.6, 6.35e9, -500e6, 0.0), 6.4e9, 0.6, 0.3, 0.9) == pytest.approx(0.5)
+
+
+def test_fitted_voltage_out_of_reach_raises():
+    with pytest.raises(loop.LoopError):
+        loop.fitted_voltage((0.6, 6.35e9, 0.0, -300e6), 6.4e9, 0.6, 0.3, 0.9)
+
+
+# Cycle counts
+
+def test_cycle_counts_of_divide_by_32():
+    fast = np.arange(0, 200) * 156.25e-12 + 10e-12
+    slow = fast[::32] + 40e-12
+    assert list(loop.cycle_counts(fast, slow)) == [32] * (len(slow) - 1)
+
+
+def test_cycle_counts_sees_a_missing_edge():
+    fast = np.arange(0, 100) * 1.0
+    slow = np.array([0.5, 32.5, 63.5])
+    assert list(loop.cycle_counts(fast, slow)) == [32, 31]
+
+
+def test_cycle_counts_garbled_raises():
+    with pytest.raises(loop.LoopError):
+        loop.cycle_counts([1.0, 2.0], [5.0])
+    with pytest.raises(loop.LoopError):
+        loop.cycle_counts([2.0, 1.0], [0.0, 5.0])

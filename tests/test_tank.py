@@ -64,6 +64,8 @@ def test_crossing_and_slope_at():
     assert tank.slope_at(VCTRL, frequency, 6.40e9) == pytest.approx(600e6)
     with pytest.raises(MeasurementError):
         tank.crossing(VCTRL, frequency, 6.6e9)
+    # Two bracketing points are enough
+    assert tank.crossing([0.5, 0.6], [6.35e9, 6.45e9], 6.42e9) == pytest.approx(0.57)
 
 
 def test_reach_margin_looks_toward_the_correction():

@@ -19,3 +19,15 @@ aout [level_late] [level_a] output_bridge
 bout out_i vss v = v(vddd,vss)*v(level_a)
 rout out_i out 100
 .ends cml2cmos_behavioural
+
+* Fitted converter for the settling run
+.subckt cml2cmos_fitted inp inn out vddd vss
+
+* Input load
+cin_p inp vss 5f
+cin_n inn vss 5f
+
+* Rail-to-rail output
+bout out_i vss v = 0.5*v(vddd,vss)*(1 + tanh(v(inp,inn)/0.02))
+rout out_i out 100
+.ends cml2cmos_fitted

@@ -20,3 +20,15 @@ aout [slow] [slow_a] output_bridge
 bout out_i vss v = v(vddd,vss)*v(slow_a)
 rout out_i out 100
 .ends div16_tspc_behavioural
+
+* Fitted divider for the settling run
+* The fitted oscillator already runs at the divided rate, so this stage only buffers.
+.subckt div16_tspc_fitted in out vddd vss
+
+* Input load of the first stage
+cin in vss 3f
+
+* Rail-to-rail output
+bout out_i vss v = 0.5*v(vddd,vss)*(1 + tanh((v(in,vss) - 0.5*v(vddd,vss))/0.05))
+rout out_i out 100
+.ends div16_tspc_fitted

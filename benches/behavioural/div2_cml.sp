@@ -26,3 +26,22 @@ rout_n out_n outn 200
 * Mirror diode load on ibias
 ribias ibias vss 5k
 .ends div2_cml_behavioural
+
+* Fitted divider for the settling run
+* The fitted oscillator already runs at the divided rate, so this stage only limits.
+.subckt div2_cml_fitted inp inn outp outn ibias vddd vss
++ level=0.5
+
+* Input load of the AC-coupled latch
+cin_p inp vss 30f
+cin_n inn vss 30f
+
+* Limit to CML levels below vddd
+bout_p out_p vss v = v(vddd,vss) - 0.5*{level}*(1 - tanh(v(inp,inn)/0.02))
+bout_n out_n vss v = v(vddd,vss) - 0.5*{level}*(1 + tanh(v(inp,inn)/0.02))
+rout_p out_p outp 200
+rout_n out_n outn 200
+
+* Mirror diode load on ibias
+ribias ibias vss 5k
+.ends div2_cml_fitted

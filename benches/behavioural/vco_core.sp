@@ -33,3 +33,37 @@ cvctrl vctrl vss 0.3p
 * Mirror diode load on ibias
 ribias ibias vss 5k
 .ends vco_core_behavioural
+
+* Fitted oscillator for the settling run
+* It runs at the fitted frequency divided by 32, so the settling run never resolves the
+* 6.4 GHz tank. The fitted dividers pass this phase on unchanged. The tuning curve is the
+* quadratic through three transistor points of the chosen band, and the band bits are ignored.
+.subckt vco_core_fitted outp outn vctrl band0 band1 band2 ibias vdda vss
++ f_center=6.4e9 v_center=0.6 slope=470e6 curve=0 divide=32 swing=0.6 kick_end=1n
+
+* Divided frequency in rad/ns
+bomega omega vss v = 2*pi*1e-9*({f_center} + {slope}*(v(vctrl,vss)-{v_center})
++ + {curve}*(v(vctrl,vss)-{v_center})^2)/{divide}
+
+* Quadrature oscillator with amplitude control
+* The kick is spread over 1 ns so that it starts x near 1 at the slower rate.
+bx vss x i = 1e-3*(-v(omega,vss)*v(y,vss) + 0.2*(1 - v(x,vss)^2 - v(y,vss)^2)*v(x,vss))
++ + 1e-3*u({kick_end}-time)
+by vss y i = 1e-3*(v(omega,vss)*v(x,vss) + 0.2*(1 - v(x,vss)^2 - v(y,vss)^2)*v(y,vss))
+cx x vss 1p
+cy y vss 1p
+rx x vss 1g
+ry y vss 1g
+
+* Outputs about vdda
+btank_p tank_p vss v = v(vdda,vss) + 0.5*{swing}*v(x,vss)
+btank_n tank_n vss v = v(vdda,vss) - 0.5*{swing}*v(x,vss)
+rout_p tank_p outp 1
+rout_n tank_n outn 1
+
+* Varactor and switch load on vctrl
+cvctrl vctrl vss 0.3p
+
+* Mirror diode load on ibias
+ribias ibias vss 5k
+.ends vco_core_fitted
