@@ -63,16 +63,21 @@ def netlist(corner, replacements, name):
     return [path] + [BEHAVIOURAL / f"{block}.sp" for block in sorted(replacements)]
 
 
-def body(band, code, vctrl, ref_delay, enable_at, stop, vectors, name, step=STEP):
-    """Loop deck around pll_top. The pump stays off until enable_at (never when None)."""
+def body(band, code, vctrl, ref_delay, enable_at, stop, vectors, name, step=STEP, enabled=False):
+    """Loop deck around pll_top. vctrl is held and the pump stays off until enable_at (for ever when None).
+    With enabled set, the pump is on from the start and only the hold ends at enable_at."""
     levels = {f"band{bit}": band >> bit & 1 for bit in range(3)}
     levels.update({f"cp_code{bit}": code >> bit & 1 for bit in range(4)})
     levels.update(preset0=0, preset1=0, pd=0)
     controls = "\n".join(f"r{pin} {pin} {'control' if level else '0'} 1k" for pin, level in levels.items())
     if enable_at is None:
         enable = "vcp_en cp_en_source 0 0"
+        hold = "vhold_control hold_control 0 1"
     else:
         enable = f"vcp_en cp_en_source 0 pwl(0 0 {enable_at:.6e} 0 {enable_at + 50e-12:.6e} {{vdd}})"
+        hold = f"vhold_control hold_control 0 pwl(0 1 {enable_at:.6e} 1 {enable_at + 10e-12:.6e} 0)"
+    if enabled:
+        enable = "vcp_en cp_en_source 0 {vdd}"
     high = PERIOD / 2 - 40e-12
     ports = ("ref clk_p clk_n fb window_fail band0 band1 band2 cp_code0 cp_code1 cp_code2 cp_code3 "
              "cp_en preset0 preset1 pd vdda vddd 0")
@@ -102,7 +107,13 @@ cwindow_fail window_fail 0 5f
 * Kick one side of the tank, as noise would, so that a symmetric core starts
 ikick 0 xdut.tankp pulse(0 0.5m 100p 10p 10p 30p 1)
 
-.ic v(xdut.vctrl)={vctrl:.6f}
+* Hold vctrl until the pump is enabled
+* An .ic alone lets vctrl float while the pump is off, and the disabled pump still dumps the
+* charge of its source and sink nodes onto vctrl at every PFD pulse.
+vhold hold_source 0 {vctrl:.6f}
+{hold}
+* A smooth 1 S conductance, because a hysteresis switch stalls the first time step here
+bhold hold_source xdut.vctrl i = v(hold_source,xdut.vctrl)*v(hold_control)
 .tran 1p {stop:.6e} 0 {step:.6e}
 .control
 save {' '.join(vectors)}
@@ -121,9 +132,12 @@ def simulate(corner, includes, name, **settings):
     return spice.table(corner.folder / "runs" / f"{name}.dat")
 
 
-def tank_frequency(data, stop):
-    difference = data["v(xdut.tankp)"] - data["v(xdut.tankn)"]
-    return measure.frequency(data["time"], difference, 0.0, start=stop - FREQUENCY_WINDOW)
+def tank_frequency(data):
+    """Tank frequency over the same window of every open-loop run, since the varactor bias still
+    moves a little after start-up."""
+    time, difference = data["time"], data["v(xdut.tankp)"] - data["v(xdut.tankn)"]
+    kept = time <= BAND_STOP
+    return measure.frequency(time[kept], difference[kept], 0.0, start=BAND_STOP - FREQUENCY_WINDOW)
 
 
 def edges(data, name, level):
@@ -143,16 +157,16 @@ def placement(fb_edges, ref_edges, offset, earliest):
 
 
 def characterise(corner, includes):
-    """Band, pump code, preset and fb phase from open-loop runs of the loop as built, pump off."""
+    """Band, pump code, preset and fb phase from open-loop runs of the loop as built, vctrl held."""
     middle = corner.vdd / 2
 
     # Bisect the bands at the middle tap
-    print(f"Measuring bands at vctrl {middle:.3f} V, pump off", flush=True)
+    print(f"Measuring bands at vctrl {middle:.3f} V, held, pump off", flush=True)
 
     def frequency_of(band):
         data = simulate(corner, includes, f"band{band}", band=band, code=0, vctrl=middle, ref_delay=1e-9,
                         enable_at=None, stop=BAND_STOP, vectors=TANK)
-        frequency = tank_frequency(data, BAND_STOP)
+        frequency = tank_frequency(data)
         print(f"  run band{band}: {frequency / 1e9:.4f} GHz", flush=True)
         return frequency
 
@@ -163,7 +177,7 @@ def characterise(corner, includes):
     second = middle + (SLOPE_STEP if f_middle < TARGET else -SLOPE_STEP)
     data = simulate(corner, includes, "slope", band=band, code=0, vctrl=second, ref_delay=1e-9, enable_at=None,
                     stop=BAND_STOP, vectors=TANK)
-    f_second = tank_frequency(data, BAND_STOP)
+    f_second = tank_frequency(data)
     preset, kvco = loop.lock_voltage(middle, f_middle, second, f_second, TARGET, 0.3, corner.vdd - 0.3)
     code = loop.pump_code(kvco)
     print(f"Band {band} chosen: {f_middle / 1e9:.4f} GHz at {middle:.3f} V (run band{band}), "
@@ -175,7 +189,7 @@ def characterise(corner, includes):
     stop = START + PERIOD / 2 + START_OFFSET + PERIOD + 1e-9
     data = simulate(corner, includes, "phase", band=band, code=code, vctrl=preset, ref_delay=1e-9, enable_at=None,
                     stop=stop, vectors=["v(ref)", "v(fb)"] + TANK)
-    f_preset = tank_frequency(data, stop)
+    f_preset = tank_frequency(data)
     fb_edges, ref_edges = edges(data, "v(fb)", middle), edges(data, "v(ref)", middle)
     running = fb_edges[fb_edges > START - PERIOD]
     if len(running) < 2 or np.any(np.abs(np.diff(running) / (RATIO / f_preset) - 1) > 0.02):
@@ -266,9 +280,10 @@ def full_form(corner, includes, setup, source):
     report_settling(lock)
 
 
-def check_run(corner, includes, setup, name, offset):
-    """Ten reference cycles started in lock with fb lagging by offset (leading when negative)."""
-    middle = corner.vdd / 2
+def check_deck(corner, includes, setup, name, offset):
+    """Ten reference cycles started in lock with fb lagging by offset (leading when negative).
+    The pump runs from the start into the held vctrl, so that its own enable transient, which lasts
+    longer than the ten cycles, does not hide the correction."""
 
     # Predict fb at the lock voltage from the run at the preset, whose tank ran at f_preset
     fb_edges = setup["fb_edges"] * setup["f_preset"] / TARGET
@@ -276,9 +291,16 @@ def check_run(corner, includes, setup, name, offset):
     stop = first + CHECK_CYCLES * PERIOD + PERIOD / 2
     print(f"Run {name}: vctrl {setup['locking']:.4f} V, reference {offset * 1e12:+.0f} ps ahead of fb, "
           f"{CHECK_CYCLES} cycles", flush=True)
-    data = simulate(corner, includes, name, band=setup["band"], code=setup["code"], vctrl=setup["locking"],
-                    ref_delay=ref_delay, enable_at=enable_at, stop=stop,
-                    vectors=["v(ref)", "v(fb)", "v(xdut.vctrl)", "i(vdda)", "i(vddd)"] + TANK)
+    vectors = ["v(ref)", "v(fb)", "v(xdut.vctrl)", "i(vdda)", "i(vddd)"] + TANK
+    text = spice.deck(corner, f"Loop bench {name}",
+                      body(setup["band"], setup["code"], setup["locking"], ref_delay, enable_at, stop, vectors, name,
+                           enabled=True), includes)
+    return (name, text), first
+
+
+def check_result(corner, name, first):
+    middle = corner.vdd / 2
+    data = spice.table(corner.folder / "runs" / f"{name}.dat")
     ref_edges, fb_edges = compared_edges(data, first, CHECK_CYCLES, middle)
     tank_edges = measure.crossings(data["time"], data["v(xdut.tankp)"] - data["v(xdut.tankn)"], 0.0)
     try:
@@ -289,7 +311,7 @@ def check_run(corner, includes, setup, name, offset):
     fb_compared = fb_edges[(fb_edges > ref_edges[0] - PERIOD / 2) & (fb_edges < ref_edges[-1] + PERIOD / 2)]
     counts = loop.cycle_counts(tank_edges, fb_compared) if len(fb_compared) >= 2 else np.array([])
     means = measure.cycle_means(data["time"], data["v(xdut.vctrl)"], ref_edges)
-    print(f"  tank cycles per fb cycle: {' '.join(str(count) for count in counts) or 'none'}", flush=True)
+    print(f"Run {name}: tank cycles per fb cycle {' '.join(str(count) for count in counts) or 'none'}", flush=True)
     if offsets is not None:
         print(f"  offset {offsets[0] * 1e12:+.1f} ps at the first edge, {offsets[-1] * 1e12:+.1f} ps at the last; "
               f"vctrl mean {np.mean(means) * 1e3:.2f} mV", flush=True)
@@ -317,8 +339,10 @@ def two_run_form(corner, swapped, setup, source):
 
     # Check count and correction on transistors, started in lock
     includes = netlist(corner, {block: f"{block}_behavioural" for block in swapped}, "check")
-    lag = check_run(corner, includes, setup, "check_lag", CHECK_OFFSET)
-    lead = check_run(corner, includes, setup, "check_lead", -CHECK_OFFSET)
+    jobs, firsts = zip(*(check_deck(corner, includes, setup, name, offset)
+                         for name, offset in (("check_lag", CHECK_OFFSET), ("check_lead", -CHECK_OFFSET))))
+    spice.run_many(corner, jobs, minutes=40)
+    lag, lead = (check_result(corner, name, first) for (name, _), first in zip(jobs, firsts))
     counted = [run["counts"] for run in (lag, lead)]
     count_errors = sum(int(np.sum(counts != RATIO)) + max(0, CHECK_CYCLES - len(counts)) for counts in counted)
     slipped = lag["offsets"] is None or lead["offsets"] is None

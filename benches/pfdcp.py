@@ -12,12 +12,10 @@ SEARCH_CYCLES = 2
 LOCK_CYCLES = 3
 SEARCH_OFFSET = 25e-12
 WINDOW_LOCK = 32
-WINDOW_CASES = ((200e-12, "window_fail_200ps"), (-200e-12, "window_fail_200ps"),
-                (300e-12, "window_fail_300ps"), (-300e-12, "window_fail_300ps"))
+# Offset, figure, and whether the flag must rise there
+WINDOW_CASES = ((200e-12, "window_fail_200ps", False), (-200e-12, "window_fail_200ps", False),
+                (300e-12, "window_fail_300ps", True), (-300e-12, "window_fail_300ps", True))
 WINDOW_CYCLES = 2
-# The oscillator's vctrl input, at the low end of the varactor range seen in review, because less
-# capacitance on vctrl gives more ripple
-VARACTOR_LOAD = 150e-15
 KVCO_BAND = 3
 KVCO_STEP = 0.1
 OSCILLATOR_WINDOW = (2.0e-9, 4.0e-9)
@@ -67,8 +65,9 @@ Vsense pump_out vctrl 0
 """
 
 
-def lock_deck(name, vdd, vstart, offsets):
-    """PFD, pump and filter with vctrl started at vstart and fb following an offset program."""
+def lock_deck(name, vdd, vstart, offsets, load):
+    """PFD, pump and filter with vctrl started at vstart, loaded by the core's vctrl capacitance, and fb
+    following an offset program."""
     stop = 1e-9 + len(offsets) * PERIOD
     return detector(vdd) + pump_lines(vdd) + f"""
 Xfilter vctrl 0 0 vtap_lo vtap_mid vtap_hi filter_supply 0 loop_filter
@@ -76,7 +75,8 @@ Vfilter filter_supply 0 {vdd}
 Vtap_lo vtap_lo 0 {0.25 * vdd}
 Vtap_mid vtap_mid 0 {0.5 * vdd}
 Vtap_hi vtap_hi 0 {0.75 * vdd}
-Cvaractor vctrl 0 {VARACTOR_LOAD}
+* The core's vctrl input, as measured in this run at the same vctrl
+Cvaractor vctrl 0 {load:.4e}
 .ic v(vctrl)={vstart} v(xfilter.zero)={vstart}
 {clocks(vdd, offsets)}
 Cwire_up up 0 6f
@@ -89,7 +89,7 @@ Cwire_vctrl vctrl 0 20f
 set wr_singlescale
 set wr_vecnames
 run
-wrdata {name}.dat v(ref) v(fb) v(up) v(dn) v(vctrl) i(vsense) i(vddd) i(vdda)
+wrdata {name}.dat v(ref) v(fb) v(upb) v(dn) v(vctrl) i(vsense) i(vddd) i(vdda)
 .endc
 """
 
@@ -98,11 +98,11 @@ def window_deck(name, vdd, offsets):
     """The PFD alone, for its phase window, loaded with the pump's switch gates."""
     stop = 1e-9 + len(offsets) * PERIOD
     return detector(vdd) + clocks(vdd, offsets) + f"""
-* Pump switch gates (10 um PMOS, 3 um NMOS) and their wires, estimated
-Cgate_up up 0 21f
-Cgate_upb upb 0 21f
-Cgate_dn dn 0 11f
-Cgate_dnb dnb 0 11f
+* Pump switch gates (5 um PMOS, 2 um NMOS) and their wires, estimated
+Cgate_up up 0 14f
+Cgate_upb upb 0 14f
+Cgate_dn dn 0 9f
+Cgate_dnb dnb 0 9f
 .tran 5p {stop:.5e} 0 20p
 .control
 set wr_singlescale
@@ -164,7 +164,7 @@ wrdata {name}.dat v(outp) v(outn)
 """
 
 
-def preset_deck(name, vdd):
+def preset_deck(name, vdd, load):
     """The filter preset from 0.3 V to the high tap, then to the low tap, on the bias cell's ladder."""
     start, switch = 10e-9, 10e-9 + PRESET_HOLD
     stop = switch + PRESET_HOLD
@@ -185,7 +185,8 @@ Vload_vco ibias_vco 0 0.45
 Vload_div ibias_div 0 0.45
 Vload_drv ibias_drv 0 0.45
 Vload_cp icp_ref 0 0.45
-Cvaractor vctrl 0 {VARACTOR_LOAD}
+* The core's vctrl input at its largest, for the slowest preset
+Cvaractor vctrl 0 {load:.4e}
 Cwire_vctrl vctrl 0 20f
 Cwire_vtap_lo vtap_lo 0 10f
 Cwire_vtap_mid vtap_mid 0 10f
@@ -202,6 +203,31 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata {name}.dat v(vctrl) v(xfilter.zero) v(vtap_lo) v(vtap_hi)
+.endc
+"""
+
+
+def varactor_deck(name, vdd, ends):
+    """Small-signal capacitance of the core's vctrl input at each end of the range, core biased."""
+    cores = []
+    for label, vctrl in ends.items():
+        bands = "\n".join(f"Vband{k}_{label} band{k}_{label} 0 {vdd if KVCO_BAND >> k & 1 else 0}" for k in range(3))
+        cores.append(f"""
+Xcoil_{label} outp_{label} outn_{label} vdda coil
+Xcore_{label} outp_{label} outn_{label} vctrl_{label} band0_{label} band1_{label} band2_{label} ibias_{label} vdda 0 vco_core
+{bands}
+Icore_{label} 0 ibias_{label} 100u
+Cload_p_{label} outp_{label} 0 50f
+Cload_n_{label} outn_{label} 0 50f
+Vcontrol_{label} vctrl_{label} 0 dc {vctrl:.4f} ac 1""")
+    lets = "\n".join(f"let c_{label} = -imag(i(vcontrol_{label})) / (2 * pi * 1e6)" for label in ends)
+    return f"""
+Vdda vdda 0 {vdd}
+{"".join(cores)}
+.control
+ac lin 1 1e6 1e6
+{lets}
+print {" ".join(f"c_{label}" for label in ends)}
 .endc
 """
 
@@ -283,7 +309,8 @@ def lock_figures(corner, label, slope, kvco):
     print(f"lock: {label} end held at {held * 1e12:+.2f} ps leaves {residual * 1e15:+.4f} fC a cycle, "
           f"so zero charge lies at {corrected * 1e12:+.2f} ps", flush=True)
 
-    overlap = pump.overlap(time, data["v(up)"], data["v(dn)"], vdd / 2, bounds)
+    # Time both main switches are on, upb low and dn high
+    overlap = pump.overlap(time, vdd - data["v(upb)"], data["v(dn)"], vdd / 2, bounds)
     if not 0 < overlap < PERIOD / 2:
         raise measure.MeasurementError(f"{label} end: up and dn overlap for {overlap * 1e12:.0f} ps")
     inside = (time >= start) & (time <= stop)
@@ -304,27 +331,44 @@ def preset_settling(corner):
     return max(times)
 
 
+def varactor_loads(corner, log, ends):
+    """The core's vctrl capacitance at each end, from the AC run's log."""
+    found = spice.measures(log, [f"c_{label}" for label in ends])
+    loads = {label: found[f"c_{label}"] for label in ends}
+    if not all(0 < load < 10e-12 for load in loads.values()):
+        raise measure.MeasurementError(f"vctrl capacitance {loads} is not a plausible load")
+    print("varactor: core's vctrl capacitance " + ", ".join(f"{loads[label] * 1e15:.0f} fF at {v:.2f} V"
+                                                      for label, v in ends.items()), flush=True)
+    return loads
+
+
 def main():
     corner = spice.corner()
     vdd = corner.vdd
     ends = {"low": 0.3, "high": vdd - 0.3}
     print(f"pfdcp: corner {corner.name}, code {CODE}, vctrl held at {ends['low']:.2f} and {ends['high']:.2f} V", flush=True)
 
-    # Run the pump's DC currents, the oscillator, the preset and the four search runs
-    jobs = [("mismatch", spice.deck(corner, "Pump currents", mismatch_deck("mismatch", vdd)))]
+    # Run the pump's DC currents and the oscillator's gain and vctrl capacitance
+    jobs = [("mismatch", spice.deck(corner, "Pump currents", mismatch_deck("mismatch", vdd))),
+            ("varactor", spice.deck(corner, "Oscillator vctrl capacitance", varactor_deck("varactor", vdd, ends)))]
     jobs += [(f"kvco_{k}", spice.deck(corner, f"Oscillator at {v:.2f} V", oscillator_deck(f"kvco_{k}", vdd, v)))
              for k, v in enumerate([vdd / 2 - KVCO_STEP, vdd / 2 + KVCO_STEP])]
-    jobs.append(("preset", spice.deck(corner, "Filter preset", preset_deck("preset", vdd))))
+    print(f"pfdcp: {len(jobs)} runs for pump currents, oscillator gain and vctrl load", flush=True)
+    logs = spice.run_many(corner, jobs)
+    mismatch = pump_mismatch(corner, ends)
+    loads = varactor_loads(corner, logs[1], ends)
+    kvco = oscillator_gain(corner)
+
+    # Run the preset and the zero-charge search, fb at -SEARCH_OFFSET and +SEARCH_OFFSET at each end
+    jobs = [("preset", spice.deck(corner, "Filter preset", preset_deck("preset", vdd, max(loads.values()))))]
     for label, vstart in ends.items():
         for sign, side in ((-1, "minus"), (1, "plus")):
             name = f"search_{label}_{side}"
             program = [sign * SEARCH_OFFSET] * (SETTLE + SEARCH_CYCLES)
-            jobs.append((name, spice.deck(corner, f"Search, vctrl {vstart:.2f} V", lock_deck(name, vdd, vstart, program))))
-    print(f"pfdcp: {len(jobs)} runs for pump currents, oscillator gain, preset and zero-charge search", flush=True)
+            jobs.append((name, spice.deck(corner, f"Search, vctrl {vstart:.2f} V",
+                                          lock_deck(name, vdd, vstart, program, loads[label]))))
+    print(f"pfdcp: {len(jobs)} runs for the preset and the zero-charge search", flush=True)
     spice.run_many(corner, jobs)
-
-    mismatch = pump_mismatch(corner, ends)
-    kvco = oscillator_gain(corner)
     settle = preset_settling(corner)
     print(f"preset: vctrl and C1 within 1 % of the tap after {settle * 1e9:.1f} ns", flush=True)
     found = {label: zero_charge(corner, label) for label in ends}
@@ -334,11 +378,12 @@ def main():
     lag = found["low"][2]
     lock_offset = max((offset for offset, _, _ in found.values()), key=abs)
     window_program = [lock_offset - lag] * WINDOW_LOCK
-    for offset, _ in WINDOW_CASES:
+    for offset, _, _ in WINDOW_CASES:
         window_program += [offset - lag] * WINDOW_CYCLES
     window_program.append(lock_offset - lag)
     jobs = [(f"lock_{label}", spice.deck(corner, f"Lock, vctrl {vstart:.2f} V", lock_deck(
-        f"lock_{label}", vdd, vstart, [found[label][0] - found[label][2]] * (SETTLE + LOCK_CYCLES)))) for label, vstart in ends.items()]
+        f"lock_{label}", vdd, vstart, [found[label][0] - found[label][2]] * (SETTLE + LOCK_CYCLES), loads[label])))
+        for label, vstart in ends.items()]
     jobs.append(("window", spice.deck(corner, "Phase window", window_deck("window", vdd, window_program))))
     print(f"pfdcp: {len(jobs)} runs in lock and through the window cases", flush=True)
     spice.run_many(corner, jobs)
@@ -362,13 +407,13 @@ def main():
     print(f"window: {int(held.sum())} of {len(held)} cycles raised window_fail at "
           f"{pin_offset(corner, data, 1, WINDOW_LOCK - 1) * 1e12:+.2f} ps", flush=True)
     spice.report("window_fail_lock", float(held.any()))
-    for k, (_, figure) in enumerate(WINDOW_CASES):
+    for k, (_, figure, must_rise) in enumerate(WINDOW_CASES):
         first = WINDOW_LOCK + k * WINDOW_CYCLES
         seen = flags[first + 1:first + WINDOW_CYCLES + 1]
         print(f"window: {pin_offset(corner, data, first, first + WINDOW_CYCLES - 1) * 1e12:+.1f} ps at the pins "
               f"raised window_fail in {int(seen.sum())} of {len(seen)} cycles", flush=True)
-        # A clear flag counts only if no cycle raised it, a raised one only if every cycle did
-        spice.report(figure, float(seen.all() if "300" in figure else seen.any()))
+        # Count a raised flag only if every cycle raised it, and a clear one only if none did
+        spice.report(figure, float(seen.all() if must_rise else seen.any()))
     spice.report("preset_settle_ns", settle * 1e9)
 
 

@@ -12,51 +12,56 @@ xrstnand reset_raw qup qdn vddd vss sg13g2_nand2_1
 xrstdly reset_n reset_raw vddd vss sg13g2_dlygate4sd1_1
 
 * End both pulses on the common reset
-* Each pulse ends one delay cell after reset_n falls, through matched gates, instead of on its own
-* flip-flop's reset-to-Q delay, whose mismatch is several picoseconds. The delay cell is shorter than
-* reset-to-Q at every corner, so the gate always ends the pulse.
-xrstlate reset_late reset_n vddd vss sg13g2_dlygate4sd1_1
-xupgaten1 up_n qup up_gs vss sg13_lv_nmos w=1u l=0.13u
-xupgaten2 up_gs reset_late vss vss sg13_lv_nmos w=1u l=0.13u
+* Both pulses end on reset_late through matched gates, well before either flip-flop's own
+* reset-to-Q edge, whose mismatch (several ps) would otherwise set the end of each pulse.
+* The buffer drives the 6 um pull-ups that make the gates' end edge fast.
+xrstbuf reset_late reset_n vddd vss sg13g2_buf_4
+xupgaten1 up_n qup up_gs vss sg13_lv_nmos w=3u l=0.13u
+xupgaten2 up_gs reset_late vss vss sg13_lv_nmos w=3u l=0.13u
 xupgatep1 up_n qup vddd vddd sg13_lv_pmos w=1u l=0.13u
-xupgatep2 up_n reset_late vddd vddd sg13_lv_pmos w=1u l=0.13u
-xdngaten1 dn_n qdn dn_gs vss sg13_lv_nmos w=1u l=0.13u
-xdngaten2 dn_gs reset_late vss vss sg13_lv_nmos w=1u l=0.13u
+xupgatep2 up_n reset_late vddd vddd sg13_lv_pmos w=6u l=0.13u
+xdngaten1 dn_n qdn dn_gs vss sg13_lv_nmos w=3u l=0.13u
+xdngaten2 dn_gs reset_late vss vss sg13_lv_nmos w=3u l=0.13u
 xdngatep1 dn_n qdn vddd vddd sg13_lv_pmos w=1u l=0.13u
-xdngatep2 dn_n reset_late vddd vddd sg13_lv_pmos w=1u l=0.13u
+xdngatep2 dn_n reset_late vddd vddd sg13_lv_pmos w=6u l=0.13u
+
+* Load dn_n as the dump NOR loads up_n
+xdnloadp vddd dn_n vddd vddd sg13_lv_pmos w=6u l=0.13u
+xdnloadn vss dn_n vss vss sg13_lv_nmos w=2u l=0.13u
 
 * Restore polarity, inverter on one side and always-on pass gate on the other
-* The pass gate matches the inverter's delay, so the main switches of both branches move together.
-xupinvn up_p up_n vss vss sg13_lv_nmos w=0.6u l=0.13u
-xupinvp up_p up_n vddd vddd sg13_lv_pmos w=1u l=0.13u
-xdnpassn dn_n vddd dn_q vss sg13_lv_nmos w=0.6u l=0.13u
-xdnpassp dn_n vss dn_q vddd sg13_lv_pmos w=1u l=0.13u
-xdninvn dn_p dn_n vss vss sg13_lv_nmos w=0.6u l=0.13u
-xdninvp dn_p dn_n vddd vddd sg13_lv_pmos w=1u l=0.13u
+xupinvn up_p up_n vss vss sg13_lv_nmos w=1.5u l=0.13u
+xupinvp up_p up_n vddd vddd sg13_lv_pmos w=3u l=0.13u
+xdnpassn dn_n vddd dn_q vss sg13_lv_nmos w=1.5u l=0.13u
+xdnpassp dn_n vss dn_q vddd sg13_lv_pmos w=3u l=0.13u
+xdninvn dn_p dn_n vss vss sg13_lv_nmos w=1.5u l=0.13u
+xdninvp dn_p dn_n vddd vddd sg13_lv_pmos w=3u l=0.13u
 
 * Drive the main switches
-* Each drives one pump switch gate and its wire, about 20 fF.
-xupmainn upb up_p vss vss sg13_lv_nmos w=1u l=0.13u
-xupmainp upb up_p vddd vddd sg13_lv_pmos w=1.6u l=0.13u
-xdnmainn dn dn_q vss vss sg13_lv_nmos w=1u l=0.13u
-xdnmainp dn dn_q vddd vddd sg13_lv_pmos w=1.6u l=0.13u
+* The 7.5/2.2 um ratio centres the static phase error between the ends of the vctrl range at
+* every corner. It shortens upb's low time and lengthens dn's high time, against the dn branch's
+* larger loss of charge at its edges.
+xupmainn upb up_p vss vss sg13_lv_nmos w=2.2u l=0.13u
+xupmainp upb up_p vddd vddd sg13_lv_pmos w=7.5u l=0.13u
+xdnmainn dn dn_q vss vss sg13_lv_nmos w=2.2u l=0.13u
+xdnmainp dn dn_q vddd vddd sg13_lv_pmos w=7.5u l=0.13u
 
 * Drive the dump switches, make before break
-* up = NOR(up_n, upb) turns its dump switch off only once the main switch is on, and back on as soon
-* as the pulse ends, so the pump's PMOS source never sees both switches off. dnb = NAND(dn_p, dn)
+* up = NOR(up_n, upb) turns its dump switch off only once the main switch is on, and back on as
+* soon as the pulse ends, so the pump's PMOS source never sees both switches off. dnb = NAND(dn_p, dn)
 * does the same for the NMOS sink.
-xupdumpp1 up_ds up_n vddd vddd sg13_lv_pmos w=4u l=0.13u
-xupdumpp2 up upb up_ds vddd sg13_lv_pmos w=4u l=0.13u
-xupdumpn1 up up_n vss vss sg13_lv_nmos w=1u l=0.13u
-xupdumpn2 up upb vss vss sg13_lv_nmos w=1u l=0.13u
-xdndumpn1 dnb dn_p dn_ds vss sg13_lv_nmos w=1.6u l=0.13u
-xdndumpn2 dn_ds dn vss vss sg13_lv_nmos w=1.6u l=0.13u
-xdndumpp1 dnb dn_p vddd vddd sg13_lv_pmos w=1.6u l=0.13u
-xdndumpp2 dnb dn vddd vddd sg13_lv_pmos w=1.6u l=0.13u
+xupdumpp1 up_ds up_n vddd vddd sg13_lv_pmos w=6u l=0.13u
+xupdumpp2 up upb up_ds vddd sg13_lv_pmos w=6u l=0.13u
+xupdumpn1 up up_n vss vss sg13_lv_nmos w=2u l=0.13u
+xupdumpn2 up upb vss vss sg13_lv_nmos w=2u l=0.13u
+xdndumpn1 dnb dn_p dn_ds vss sg13_lv_nmos w=3u l=0.13u
+xdndumpn2 dn_ds dn vss vss sg13_lv_nmos w=3u l=0.13u
+xdndumpp1 dnb dn_p vddd vddd sg13_lv_pmos w=4u l=0.13u
+xdndumpp2 dnb dn vddd vddd sg13_lv_pmos w=4u l=0.13u
 
 * Window clock from ref
 * The rppd-cmim delay spreads less from fast to slow than kit cells do. Its excess over the data
-* chain below sets the window, which stays near 250 ps at every corner because the spreads cancel.
+* chain below sets the window, which stays near 240 ps at every corner because the spreads cancel.
 xwrefinv ref_w1 ref vddd vss sg13g2_inv_1
 xwrefres ref_w1 ref_w2 vss rppd w=0.5u l=19.23u b=0
 xwrefcap ref_w2 vss cap_cmim w=4.5u l=4.5u

@@ -8,7 +8,9 @@ bcurrent current vss v = ({i_base} + {i_step}*(u(v(cp_code0,vss)-0.5*v(vdda,vss)
 + + 8*u(v(cp_code3,vss)-0.5*v(vdda,vss)))) * u(v(cp_en,vss)-0.5*v(vdda,vss))
 
 * Smooth switch drive from the PFD edges
-bup_on up_on vss v = 0.5*(1 + tanh((v(up,vss) - 0.5*v(vdda,vss))/0.03))
+* The source keys on upb and the sink on dn, as the transistor pump's switches do, because the
+* PFD's up trails upb by 30 to 40 ps.
+bup_on up_on vss v = 0.5*(1 - tanh((v(upb,vss) - 0.5*v(vdda,vss))/0.03))
 bdn_on dn_on vss v = 0.5*(1 + tanh((v(dn,vss) - 0.5*v(vdda,vss))/0.03))
 
 * Switched source and sink
