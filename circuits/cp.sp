@@ -116,7 +116,8 @@ xrn3p servo code3_n rn3 vdda sg13_lv_pmos w=0.5u l=0.13u
 xrn3off rn3 code3_n vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * Up source, 80 uA base and 10 uA per code step
-* Unit 6/1 um keeps 0.2 V of headroom at the top of vctrl with little drain capacitance on up_src
+* Unit 6/1 um still gives 92 % of its current with 0.17 V across it at the top of vctrl at slow, and keeps
+* the drain capacitance on up_src small
 xupbase up_src gpb vdda vdda sg13_lv_pmos w=48u l=1u ng=8
 xup0 up_src gp0 vdda vdda sg13_lv_pmos w=6u l=1u
 xup1 up_src gp1 vdda vdda sg13_lv_pmos w=12u l=1u ng=2
@@ -124,7 +125,7 @@ xup2 up_src gp2 vdda vdda sg13_lv_pmos w=24u l=1u ng=4
 xup3 up_src gp3 vdda vdda sg13_lv_pmos w=48u l=1u ng=8
 
 * Down sink, servoed
-* Unit 4/4 um: the NMOS mismatch sets up/down matching, so it gets the larger area
+* Unit 4/4 um, long for matching and output resistance
 xdnbase dn_src gnb vss vss sg13_lv_nmos w=32u l=4u ng=8
 xdn0 dn_src gn0 vss vss sg13_lv_nmos w=4u l=4u
 xdn1 dn_src gn1 vss vss sg13_lv_nmos w=8u l=4u ng=2

@@ -10,4 +10,4 @@ Two effects. The PMOS main switch's channel charge and its turn-on point grow wi
 
 ## Fix
 
-The switches are now 5 um (PMOS) and 3 um (NMOS), and the PFD drives the dump switches make-before-break (a NOR on the up side and a NAND on the dn side), so a branch never has both switches off. The spread between the ends of the range fell to about 6 to 14 ps at the three corners, and the main-driver ratio (7.5/2.2 um) was set to centre it.
+The switches are now 5 um (PMOS) and 3 um (NMOS), and the PFD drives the dump switches make-before-break (a NOR on the up side and a NAND on the dn side), so a branch never has both switches off. The main-driver ratio (7.5/2.2 um) was then set to centre the error. The nominal `pfdcp` runs now read +5.8 and +2.5 ps at tt, +1.5 and -0.6 ps at slow, and +6.7 and -2.5 ps at fast (vctrl at 0.3 V and at vdd - 0.3 V), and the worst of eight mismatch samples is 17.1, 15.0 and 14.7 ps.
