@@ -7,7 +7,7 @@ CORNER ?= tt
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: setup test lock signoff bench plots clean
+.PHONY: setup test lock lock-full signoff bench plots clean
 
 # Build the Python environment
 setup: .venv/done
@@ -26,6 +26,11 @@ test: setup
 lock: setup
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
 	$(PYTHON) scripts/plot_lock.py build/signoff/fintank.sim.loop/spec/loop/tt/lock.csv doc/plots/lock_tt.png
+
+# Run the whole loop on transistors until it settles, at one corner (about 30 min at tt, over 50 at slow)
+lock-full: setup
+	FINTANK_LOOP_FORM=full $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
+	$(PYTHON) scripts/plot_lock.py build/signoff/fintank.sim.loop/spec/loop/$(CORNER)/lock.csv build/lock_full_$(CORNER).png
 
 # Run one bench at one corner (make bench BENCH=vco CORNER=slow)
 bench: setup

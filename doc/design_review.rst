@@ -90,3 +90,33 @@ First review
      - low
      - Transmission gates tie vctrl and the R-C1 node to the tap through 2 kΩ or less.
      - The loop bench starts from the filter's own preset. The model's start-up run waits for the model.
+
+Second review
+-------------
+
+A second reading of the plan and the specification, after the first loop was built, gave three more cases. None was simulated by the review itself.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Each corner is simulated at one temperature and supply. A band calibrated cold at high supply and held while the die warms at low supply can drift by about 54 MHz from the varactor threshold alone, which the 52 MHz left after band choice does not hold, yet every row passes.
+     - high
+     - The oscillator bench calibrates a band at −40 °C and 1.26 V and at 125 °C and 1.14 V, holds band and vctrl, and moves each to the other end. It prints the largest shift and the reach left in the control range after it.
+     - Bench ``vco`` at every process corner (``drift_mhz`` at most 50, ``drift_margin_mhz`` at least 0, project rows ``fixed_band_drift`` and ``fixed_band_drift_margin``).
+   * - S2
+     - The first band-search count can open before the oscillator and dividers run. Missing fb edges make a band read low, so a bit that should be rejected is kept and the search ends a band too high.
+     - high
+     - The sequencer waits longer than the worst measured start-up time of bias, ladder, oscillator and dividers from supply ramp and pd release, and the model uses the same time.
+     - The start-up bench and the logic (not built yet, on the pending list as ``startup_wait``).
+   * - S3
+     - The trim takes the side of the tuning curve from the last search count, which can belong to a rejected band. It then trims for the wrong half's slope and the bandwidth can pass 6 MHz.
+     - high
+     - The trim chooses the side from its own 1024-cycle count at the middle tap of the selected band.
+     - Logic bench cases with the last search bit rejected and the lock point on each side (not built yet, on the pending list as ``trim_side``).
