@@ -14,9 +14,11 @@ PERIOD = 1 / REFERENCE
 RATIO = 32
 TARGET = RATIO * REFERENCE
 
-# Time steps: 50 a tank cycle on transistors, 200 a reference cycle with the fitted oscillator
+# Time steps: 50 a tank cycle on transistors, 10 ps with the fitted oscillator
+# The settling run keeps its maximum step near the edges, so the step bounds how finely the PFD
+# and pump pulses are resolved. 10 ps is a fifth of the lock window.
 STEP = 1 / (50 * TARGET)
-SETTLING_STEP = PERIOD / 200
+SETTLING_STEP = 10e-12
 
 # Start-up allowance before the pump is enabled, and the open-loop runs
 START = 6e-9
@@ -30,6 +32,12 @@ FULL_CYCLES = 60
 SETTLING_CYCLES = 100
 CHECK_OFFSET = 40e-12
 CHECK_CYCLES = 10
+
+# vctrl capacitance: a held step, integrated over a window that takes in most of the varactor's
+# response through its gate feeds
+CAPACITANCE_STEP = 50e-3
+CAPACITANCE_AT = 10e-9
+CAPACITANCE_WINDOW = 5e-9
 
 # Lock criterion
 WINDOW = 50e-12
@@ -51,7 +59,12 @@ def arguments():
                         help="two-run: settling run with the fitted oscillator and dividers, then ten cycles on "
                              "transistors in lock; full: the whole loop settles on transistors (default: "
                              "$FINTANK_LOOP_FORM, else two-run)")
-    return parser.parse_args()
+    options = parser.parse_args()
+
+    # Check the environment's value too, since argparse leaves defaults unchecked
+    if options.form not in ("two-run", "full"):
+        parser.error(f"unknown form {options.form!r}")
+    return options
 
 
 def netlist(corner, replacements, name):
@@ -63,9 +76,10 @@ def netlist(corner, replacements, name):
     return [path] + [BEHAVIOURAL / f"{block}.sp" for block in sorted(replacements)]
 
 
-def body(band, code, vctrl, ref_delay, enable_at, stop, vectors, name, step=STEP, enabled=False):
+def body(band, code, vctrl, ref_delay, enable_at, stop, vectors, name, step=STEP, enabled=False, step_at=None):
     """Loop deck around pll_top. vctrl is held and the pump stays off until enable_at (for ever when None).
-    With enabled set, the pump is on from the start and only the hold ends at enable_at."""
+    With enabled set, the pump is on from the start and only the hold ends at enable_at. With step_at set,
+    the reference stays low and the held vctrl steps up by CAPACITANCE_STEP at that time."""
     levels = {f"band{bit}": band >> bit & 1 for bit in range(3)}
     levels.update({f"cp_code{bit}": code >> bit & 1 for bit in range(4)})
     levels.update(preset0=0, preset1=0, pd=0)
@@ -79,6 +93,12 @@ def body(band, code, vctrl, ref_delay, enable_at, stop, vectors, name, step=STEP
     if enabled:
         enable = "vcp_en cp_en_source 0 {vdd}"
     high = PERIOD / 2 - 40e-12
+    reference = f"pulse(0 {{vdd}} {ref_delay:.6e} 40p 40p {high:.6e} {PERIOD:.6e})"
+    held = f"{vctrl:.6f}"
+    if step_at is not None:
+        reference = "0"
+        held = (f"pwl(0 {vctrl:.6f} {step_at:.6e} {vctrl:.6f} {step_at + 50e-12:.6e} "
+                f"{vctrl + CAPACITANCE_STEP:.6f})")
     ports = ("ref clk_p clk_n fb window_fail band0 band1 band2 cp_code0 cp_code1 cp_code2 cp_code3 "
              "cp_en preset0 preset1 pd vdda vddd 0")
     return f"""
@@ -88,7 +108,7 @@ vddd vddd 0 {{vdd}}
 vcontrol control 0 {{vdd}}
 
 * Reference through a kit buffer
-vref ref_source 0 pulse(0 {{vdd}} {ref_delay:.6e} 40p 40p {high:.6e} {PERIOD:.6e})
+vref ref_source 0 {reference}
 xref_buffer ref ref_source control 0 sg13g2_buf_4
 
 * Static controls through their driver resistance
@@ -110,10 +130,15 @@ ikick 0 xdut.tankp pulse(0 0.5m 100p 10p 10p 30p 1)
 * Hold vctrl until the pump is enabled
 * An .ic alone lets vctrl float while the pump is off, and the disabled pump still dumps the
 * charge of its source and sink nodes onto vctrl at every PFD pulse.
-vhold hold_source 0 {vctrl:.6f}
+vhold hold_source 0 {held}
 {hold}
 * A smooth 1 S conductance, because a hysteresis switch stalls the first time step here
 bhold hold_source xdut.vctrl i = v(hold_source,xdut.vctrl)*v(hold_control)
+
+* Tie every node to ground through 1 Tohm
+* The TSPC stages hold floating nodes before the tank starts, and without this the operating point
+* fails on changes as small as 0.2 mV in the held vctrl. 1 pA is far below the devices' own leakage.
+.options rshunt=1e12
 .tran 1p {stop:.6e} 0 {step:.6e}
 .control
 save {' '.join(vectors)}
@@ -138,6 +163,31 @@ def tank_frequency(data):
     time, difference = data["time"], data["v(xdut.tankp)"] - data["v(xdut.tankn)"]
     kept = time <= BAND_STOP
     return measure.frequency(time[kept], difference[kept], 0.0, start=BAND_STOP - FREQUENCY_WINDOW)
+
+
+def held_charge(corner, includes, name, setup, step):
+    """Charge the vctrl hold delivers for its step, beyond the steady current before it. The reference
+    stays low and the pump off, so the PFD holds dn after fb's first edge and nothing else moves vctrl."""
+    stop = CAPACITANCE_AT + CAPACITANCE_WINDOW + 0.5e-9
+    data = simulate(corner, includes, name, band=setup["band"], code=setup["code"], vctrl=setup["locking"],
+                    ref_delay=0, enable_at=None, stop=stop, vectors=["i(vhold)"] + TANK, step=step,
+                    step_at=CAPACITANCE_AT)
+    time, current = data["time"], -data["i(vhold)"]
+
+    # Integrate over whole tank cycles, since the tank drives a ripple current through the hold
+    # that is far larger than the step's.
+    crossings = measure.crossings(time, data["v(xdut.tankp)"] - data["v(xdut.tankn)"], 0.0)
+    before = crossings[(crossings > CAPACITANCE_AT - 2.5e-9) & (crossings < CAPACITANCE_AT)]
+    if len(before) >= 10:
+        start = before[-1]
+        after = crossings[crossings > start]
+        stop = after[np.argmin(np.abs(after - start - CAPACITANCE_WINDOW))]
+        first = before[0]
+    else:
+        first, start, stop = CAPACITANCE_AT - 2.5e-9, CAPACITANCE_AT, CAPACITANCE_AT + CAPACITANCE_WINDOW
+    steady = measure.cycle_means(time, current, [first, start])[0]
+    stepped = measure.cycle_means(time, current, [start, stop])[0]
+    return (stepped - steady) * (stop - start)
 
 
 def edges(data, name, level):
@@ -318,17 +368,39 @@ def check_result(corner, name, first):
     return dict(offsets=offsets, counts=counts, means=means, supply=power(corner, data, ref_edges[0], ref_edges[-1]))
 
 
+def fitted_netlist(corner, swapped, setup, capacitance, name):
+    center, value, slope, curve = setup["fit"]
+    replacements = {block: f"{block}_behavioural" for block in swapped}
+    replacements.update({block: f"{block}_fitted" for block in CHAIN if block != "coil"})
+    replacements["coil"] = "coil_behavioural"
+    replacements["vco_core"] += (f" f_center={value:.6e} v_center={center:.6f} slope={slope:.6e} curve={curve:.6e}"
+                                 f" c_vctrl={capacitance:.6e}")
+    return netlist(corner, replacements, name)
+
+
 def two_run_form(corner, swapped, setup, source):
+    transistors = netlist(corner, {block: f"{block}_behavioural" for block in swapped}, "check")
+
+    # Fit the oscillator's load on vctrl
+    # The filter, pump and wiring are the same in both decks, so the difference in held charge
+    # is the oscillator's share.
+    charge = held_charge(corner, transistors, "capacitance", setup, STEP)
+    rest = held_charge(corner, fitted_netlist(corner, swapped, setup, 0.0, "capacitance"), "capacitance_fitted",
+                       setup, SETTLING_STEP)
+    capacitance = (charge - rest) / CAPACITANCE_STEP
+    print(f"vctrl takes {charge / CAPACITANCE_STEP * 1e15:.0f} fF in {CAPACITANCE_WINDOW * 1e9:.0f} ns at "
+          f"{setup['locking']:.3f} V (run capacitance), {rest / CAPACITANCE_STEP * 1e15:.0f} fF without the "
+          f"oscillator (run capacitance_fitted)", flush=True)
+    if capacitance < 0:
+        raise spice.SimulationError(f"the oscillator's share of vctrl capacitance came out negative, "
+                                    f"{capacitance * 1e15:.0f} fF")
+
     # Settle with the fitted oscillator and dividers
     center, value, slope, curve = setup["fit"]
-    fitted = {block: f"{block}_fitted" for block in CHAIN if block != "coil"}
-    fitted["coil"] = "coil_behavioural"
-    fitted["vco_core"] += f" f_center={value:.6e} v_center={center:.6f} slope={slope:.6e} curve={curve:.6e}"
-    replacements = {block: f"{block}_behavioural" for block in swapped}
-    replacements.update(fitted)
-    includes = netlist(corner, replacements, "settling")
+    includes = fitted_netlist(corner, swapped, setup, capacitance, "settling")
     print(f"Fitted oscillator: {value / 1e9:.4f} GHz at {center:.3f} V, {slope / 1e6:.0f} MHz/V, "
-          f"{curve / 1e6:.0f} MHz/V2, run at 1/{RATIO} of that through buffering dividers", flush=True)
+          f"{curve / 1e6:.0f} MHz/V2, {capacitance * 1e15:.0f} fF on vctrl, run at 1/{RATIO} of the frequency "
+          f"through buffering dividers", flush=True)
     stop = START + PERIOD / 2 + START_OFFSET + PERIOD + 1e-9
     data = simulate(corner, includes, "settling_phase", band=setup["band"], code=setup["code"], vctrl=setup["preset"],
                     ref_delay=1e-9, enable_at=None, stop=stop, vectors=["v(ref)", "v(fb)"], step=SETTLING_STEP)
@@ -338,8 +410,7 @@ def two_run_form(corner, swapped, setup, source):
     lock = judge_lock(corner, data, first, SETTLING_CYCLES, "settling")
 
     # Check count and correction on transistors, started in lock
-    includes = netlist(corner, {block: f"{block}_behavioural" for block in swapped}, "check")
-    jobs, firsts = zip(*(check_deck(corner, includes, setup, name, offset)
+    jobs, firsts = zip(*(check_deck(corner, transistors, setup, name, offset)
                          for name, offset in (("check_lag", CHECK_OFFSET), ("check_lead", -CHECK_OFFSET))))
     spice.run_many(corner, jobs, minutes=40)
     lag, lead = (check_result(corner, name, first) for (name, _), first in zip(jobs, firsts))

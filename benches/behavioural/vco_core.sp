@@ -39,7 +39,7 @@ ribias ibias vss 5k
 * 6.4 GHz tank. The fitted dividers pass this phase on unchanged. The tuning curve is the
 * quadratic through three transistor points of the chosen band, and the band bits are ignored.
 .subckt vco_core_fitted outp outn vctrl band0 band1 band2 ibias vdda vss
-+ f_center=6.4e9 v_center=0.6 slope=470e6 curve=0 divide=32 swing=0.6 kick_end=1n
++ f_center=6.4e9 v_center=0.6 slope=470e6 curve=0 c_vctrl=0.3p divide=32 swing=0.6 kick_end=1n
 
 * Divided frequency in rad/ns
 bomega omega vss v = 2*pi*1e-9*({f_center} + {slope}*(v(vctrl,vss)-{v_center})
@@ -61,8 +61,8 @@ btank_n tank_n vss v = v(vdda,vss) - 0.5*{swing}*v(x,vss)
 rout_p tank_p outp 1
 rout_n tank_n outn 1
 
-* Varactor and switch load on vctrl
-cvctrl vctrl vss 0.3p
+* Varactor load on vctrl, as measured on the transistor core
+cvctrl vctrl vss {c_vctrl}
 
 * Mirror diode load on ibias
 ribias ibias vss 5k

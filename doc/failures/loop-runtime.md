@@ -26,16 +26,31 @@ A settling run that keeps the 6.4 GHz tank would therefore save little, since th
 | settling | fitted oscillator and dividers, everything else on transistors | lock criterion from a 300 ps start, 100 reference cycles |
 | check_lag, check_lead | every block on transistors, started in lock with fb 40 ps behind or ahead | 32 tank cycles in every fb cycle, and a correction of the right sign in both vctrl and phase |
 
-The oscillator is fitted in the same bench run at the same corner. The tank frequency is measured open loop, with vctrl held, at the middle of the supply, at 0.15 V towards 6.4 GHz and at the interpolated preset. The quadratic through these three points sets the fitted oscillator. The bench log names the run behind each figure.
+In the check runs the pump runs from the start into the held vctrl, and only the hold ends half a cycle before the first compared edge. After cp_en rises the transistor pump settles over more than ten cycles, and with cp_en rising at release that transient swamped the correction (+1.6 mV and +8 ps at tt, against +16 mV and +66 ps now). The settling run keeps the controller's order, cp_en rising as the hold ends.
 
-Times measured at tt, every block on transistors, one ngspice process at a time:
+The oscillator is fitted in the same bench run at the same corner. The tank frequency is measured open loop, with vctrl held, at the middle of the supply, at 0.15 V towards 6.4 GHz and at the interpolated preset. The quadratic through these three points sets the fitted oscillator. Its load on vctrl is fitted too. Two runs step the held vctrl by 50 mV at the lock point, one on transistors (run capacitance) and one with the fitted blocks and no oscillator load (run capacitance_fitted), and the difference in the charge delivered over 5 ns is the core's share. At tt it came to 655 fF at 0.605 V, against the 300 fF the behavioural core carried before. The bench log names the run behind each figure.
 
-| run | simulated | CPU |
+Times of the `loop` bench at tt through `signoff sim`, every block on transistors, one ngspice process at a time (FINTANK_JOBS=1) beside one other loop run:
+
+| run | simulated | wall time |
 |---|---|---|
-| band (3 of them), slope | 7 ns each | 33 to 35 s each |
-| phase | 15.8 ns | 68 s |
-| settling | 516 ns | 138 s |
-| check_lag, check_lead | 62 ns each | 297 s and 321 s |
-| whole bench | | 16 minutes |
+| band (three of them), slope | 7 ns each | 38 to 46 s each |
+| phase | 15.8 ns | about 1.5 min |
+| settling, 10 ps maximum step | 516 ns | 5.4 min |
+| check_lag, check_lead | 62 ns each | 5.2 and 5.3 min |
+| whole bench | | 20.5 min |
 
-At these rates the full form (FINTANK_LOOP_FORM=full, the same open-loop runs followed by 60 reference cycles on transistors) needs about 26 minutes at tt. This is over the 25 minutes allowed for the tt run, so CI uses the two-run form at every corner. The full form stays available for a recorded run outside CI.
+With the default of two jobs the check runs go side by side, which brings the bench to about 15 minutes. The settling run's maximum step also bounds how finely it resolves the PFD and pump pulses, because the step stays at its maximum through the edges. At 25 ps the lock offsets moved in 21 ps jumps and the run took 2.3 min. At 5 ps it took 9.6 min for the same verdict. The bench uses 10 ps, a fifth of the lock window.
+
+The full form (FINTANK_LOOP_FORM=full) makes the same open-loop runs and then 60 reference cycles on transistors. At about 4.5 s per simulated ns at tt it needs about 26 minutes. This is over the 25 minutes allowed for the tt run, so CI uses the two-run form at every corner. The full form stays available for a recorded run outside CI.
+
+## Recorded full-form runs
+
+The full form was run once at tt and once at slow with `FINTANK_LOOP_FORM=full signoff sim signoff/fintank.toml loop --corner CORNER`, outside CI. Every figure below comes from the run `closed` of those benches, every block on transistors, started 300 ps off.
+
+| corner | settled within 50 ps after | lock offset, last 20 cycles | vctrl drift, last 20 cycles | power | wall time |
+|---|---|---|---|---|---|
+| tt | 18 cycles (90 ns) | 41.4 ps | 0.98 mV | 13.35 mW | about 28 min |
+| slow | 41 cycles (205 ns) | 49.9 ps | 1.55 mV | 10.55 mW | over 50 min |
+
+Both locked by the README's criterion. At slow the offset ends within 0.1 ps of the window's edge, so the margin there is nil. The fast run was cut short by the end of a working session and has no result.
