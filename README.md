@@ -16,11 +16,29 @@ Every analog block is a hand-written SPICE subcircuit of kit devices in circuits
 
 ## Results
 
-Every figure below comes from the schematic (kit devices, estimated layout capacitance on the tank, estimated wire loads), never from an extracted layout, and none from the model, which is not built yet. Each names the bench of `signoff run signoff/fintank.toml` that made it, in the sign-off run recorded below. Corners are tt (27 °C, 1.2 V), slow (ss, wcs passives, 125 °C, 1.14 V) and fast (ff, bcs passives, −40 °C, 1.26 V).
+Every figure below comes from the schematic (kit devices, estimated layout capacitance on the tank, estimated wire loads), never from an extracted layout, and none from the model, which is not built yet. Where a row names the settling run, its oscillator and dividers are the behavioural ones fitted in the same bench run. Each names the bench of `signoff run signoff/fintank.toml` that made it, in the sign-off run recorded below. Corners are tt (27 °C, 1.2 V), slow (ss, wcs passives, 125 °C, 1.14 V) and fast (ff, bcs passives, −40 °C, 1.26 V).
 
-RESULTS_TABLE
+| row | limit | tt | slow | fast | bench and run |
+|---|---|---|---|---|---|
+| lowest frequency of band 0 | at most 6.24 GHz | 5.945 | 5.846 | 6.029 | `vco` |
+| highest frequency of band 7 | at least 6.56 GHz | 7.109 | 7.050 | 7.143 | `vco` |
+| overlap of adjacent bands, least | at least 20 % | 66.2 | 60.1 | 72.1 | `vco` |
+| static phase error, nominal devices, both ends of the lock range | at most 30 ps | 5.8 | 1.5 | 6.7 | `pfdcp` |
+| static phase error, worst of 8 mismatch samples | at most 30 ps | 17.1 | 15.0 | 14.7 | `pfdcp` |
+| reference spur, oscillator gain of that corner | at most −40 dBc | −71.0 | −77.1 | −74.1 | `pfdcp` |
+| closed loop locked (`locked`) | 1 | 1 | 1 | 1 | `loop`, runs settling, check_lag and check_lead |
+| offset over the last 20 reference cycles | within 50 ps | 15.5 | 17.2 | 13.2 | `loop`, run settling (fitted oscillator and dividers) |
+| fb cycles without 32 tank cycles | 0 | 0 | 0 | 0 | `loop`, runs check_lag and check_lead (every block on transistors) |
+| power, every supply of the locked loop | at most 30 mW at tt | 13.35 | 10.55 | 16.07 | `loop`, run check_lag (every block on transistors) |
+| reach below the middle tap, least band | at least 140 MHz (plan) | 132.1 | 121.6 | 147.1 | `vco`, missed and pending |
+| reach above the middle tap, least band | at least 140 MHz (plan) | 149.8 | 135.3 | 162.3 | `vco`, missed at slow and pending |
+| drift at fixed band and vctrl over temperature and supply | at most 50 MHz (plan) | 8.9 | 5.8 | 10.8 | `vco` |
+| up and down current mismatch, worst of 8 samples | at most 2 % (plan) | 0.96 | 1.31 | 0.96 | `pfdcp` |
+| bandwidth, phase margin, jitter, lock time, model agreement | see the specification | | | | not measured, the model is not built yet |
 
-Sign-off run recorded: RUN_RECORD
+The `vco` bench reads the local oscillator gain at 6.4 GHz as 598, 561 and 493 MHz/V at tt, slow and fast (bands 3, 4 and 2). The core loads vctrl with 359 to 1107 fF over the control range at the three corners, against a plan of 0.45 pF at most. The loop bench measured 549, 543 and 461 MHz/V on its own chords at tt, slow and fast and chose pump codes 5, 5 and 7. The power row counts the oscillator, dividers, detector, pump, bias and driver. The controller is not built and is not counted.
+
+The figures come from `.ci/run` on a clean clone at commit "README: the IP, its lock criterion, loop design and commands", 2026-12-22, SIGNOFF OPEN with 33 of 48 rows met, 25 min on 8 cores. Every unmet row is on the pending list.
 
 The figures still short of the specification, and every part not built yet, are listed in signoff/pending with their reasons. CI prints that list at the end of every run.
 
@@ -58,8 +76,16 @@ On a fresh machine these two commands do all the set-up:
 
 | command | what it does | time |
 |---|---|---|
-| `make lock` | builds the Python environment, runs the closed loop at typical through `signoff sim`, and plots its lock transient to doc/plots/lock_tt.png | about 15 min |
+| `make lock` | builds the Python environment, runs the closed loop at typical through `signoff sim`, and plots its lock transient to doc/plots/lock_tt.png | about 20 min |
 | `make test` | builds the Python environment and passes the unit tests of the project's measurements; .ci/run calls it | under a minute |
+
+`make lock` ends with exit status 1 while the model is not built, because `signoff sim` fails the bench's model_agreement row, which has no value yet. The plot is drawn first.
+
+![Lock transient at tt, run settling of the loop bench](doc/plots/lock_tt.png)
+
+The plot shows the settling run at tt: fb starts 305 ps behind the reference and is within 50 ps after 18 reference cycles. The vctrl means are taken over each reference cycle.
+
+![Tuning curves at tt](doc/plots/tuning_tt.png)
 
 Other targets:
 
