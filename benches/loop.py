@@ -150,17 +150,23 @@ wrdata {name}.dat {' '.join(vectors)}
 """
 
 
+def loop_deck(corner, includes, name, **settings):
+    return spice.deck(corner, f"Loop bench {name}", body(name=name, **settings), includes)
+
+
 def simulate(corner, includes, name, **settings):
-    vectors = settings.pop("vectors")
-    text = spice.deck(corner, f"Loop bench {name}", body(vectors=vectors, name=name, **settings), includes)
-    spice.run(corner, name, text, minutes=40)
+    spice.run(corner, name, loop_deck(corner, includes, name, **settings), minutes=40)
     return spice.table(corner.folder / "runs" / f"{name}.dat")
+
+
+def tank_difference(data):
+    return data[TANK[0]] - data[TANK[1]]
 
 
 def tank_frequency(data):
     """Tank frequency over the same window of every open-loop run, since the varactor bias still
     moves a little after start-up."""
-    time, difference = data["time"], data["v(xdut.tankp)"] - data["v(xdut.tankn)"]
+    time, difference = data["time"], tank_difference(data)
     kept = time <= BAND_STOP
     return measure.frequency(time[kept], difference[kept], 0.0, start=BAND_STOP - FREQUENCY_WINDOW)
 
@@ -176,7 +182,7 @@ def held_charge(corner, includes, name, setup, step):
 
     # Integrate over whole tank cycles, since the tank drives a ripple current through the hold
     # that is far larger than the step's.
-    crossings = measure.crossings(time, data["v(xdut.tankp)"] - data["v(xdut.tankn)"], 0.0)
+    crossings = measure.crossings(time, tank_difference(data), 0.0)
     before = crossings[(crossings > CAPACITANCE_AT - 2.5e-9) & (crossings < CAPACITANCE_AT)]
     if len(before) >= 10:
         start = before[-1]
@@ -342,9 +348,8 @@ def check_deck(corner, includes, setup, name, offset):
     print(f"Run {name}: vctrl {setup['locking']:.4f} V, reference {offset * 1e12:+.0f} ps ahead of fb, "
           f"{CHECK_CYCLES} cycles", flush=True)
     vectors = ["v(ref)", "v(fb)", "v(xdut.vctrl)", "i(vdda)", "i(vddd)"] + TANK
-    text = spice.deck(corner, f"Loop bench {name}",
-                      body(setup["band"], setup["code"], setup["locking"], ref_delay, enable_at, stop, vectors, name,
-                           enabled=True), includes)
+    text = loop_deck(corner, includes, name, band=setup["band"], code=setup["code"], vctrl=setup["locking"],
+                     ref_delay=ref_delay, enable_at=enable_at, stop=stop, vectors=vectors, enabled=True)
     return (name, text), first
 
 
@@ -352,7 +357,7 @@ def check_result(corner, name, first):
     middle = corner.vdd / 2
     data = spice.table(corner.folder / "runs" / f"{name}.dat")
     ref_edges, fb_edges = compared_edges(data, first, CHECK_CYCLES, middle)
-    tank_edges = measure.crossings(data["time"], data["v(xdut.tankp)"] - data["v(xdut.tankn)"], 0.0)
+    tank_edges = measure.crossings(data["time"], tank_difference(data), 0.0)
     try:
         offsets = measure.phase_offsets(ref_edges, fb_edges)
     except measure.MeasurementError as error:
