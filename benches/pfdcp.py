@@ -220,14 +220,11 @@ Icore_{label} 0 ibias_{label} 100u
 Cload_p_{label} outp_{label} 0 50f
 Cload_n_{label} outn_{label} 0 50f
 Vcontrol_{label} vctrl_{label} 0 dc {vctrl:.4f} ac 1""")
-    lets = "\n".join(f"let c_{label} = -imag(i(vcontrol_{label})) / (2 * pi * 1e6)" for label in ends)
     return f"""
 Vdda vdda 0 {vdd}
 {"".join(cores)}
 .control
-ac lin 1 1e6 1e6
-{lets}
-print {" ".join(f"c_{label}" for label in ends)}
+{spice.capacitance_probe({f"c_{label}": f"vcontrol_{label}" for label in ends})}
 .endc
 """
 

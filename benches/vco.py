@@ -128,10 +128,7 @@ set wr_vecnames
 ac lin 251 4e9 9e9
 {nl.join(impedances)}
 wrdata tank_impedance.dat {names}
-ac lin 1 1e6 1e6
-let cvctrl_low = -imag(i(vcontrol_low)) / (2 * pi * 1e6)
-let cvctrl_high = -imag(i(vcontrol_high)) / (2 * pi * 1e6)
-print cvctrl_low cvctrl_high
+{spice.capacitance_probe({f"cvctrl_{end}": f"vcontrol_{end}" for end in ("low", "high")})}
 .endc
 """
 

@@ -55,6 +55,16 @@ def deck(corner, title, body, extra_includes=()):
     return "\n".join(lines + [body.strip(), ".end", ""])
 
 
+def capacitance_probe(sources):
+    """.control lines that print, under each name, the capacitance that a voltage source with ac 1
+    drives, from the imaginary part of its current at 1 MHz. ngspice gives the current flowing in at
+    the source's + node, so a capacitive load reads negative, hence the sign."""
+    lines = ["ac lin 1 1e6 1e6"]
+    lines += [f"let {name} = -imag(i({source})) / (2 * pi * 1e6)" for name, source in sources.items()]
+    lines.append("print " + " ".join(sources))
+    return "\n".join(lines)
+
+
 def run(corner, name, text, minutes=30):
     """Run one deck in the corner's folder and return its log. Any ngspice error raises."""
     folder = corner.folder / "runs"
