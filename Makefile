@@ -25,16 +25,18 @@ test: setup
 # Run the closed loop at typical and plot its lock transient
 # signoff sim exits 1 while a row of the bench has no value (model_agreement until the model
 # exists), so plot the record this run wrote first and then pass that status on.
-lock: setup
-	rm -f build/signoff/fintank.sim.loop/spec/loop/tt/lock.csv
-	status=0; $(SIGNOFF) sim $(CONFIG) loop --corner tt || status=$$?; \
-	$(PYTHON) scripts/plot_lock.py build/signoff/fintank.sim.loop/spec/loop/tt/lock.csv doc/plots/lock_tt.png && exit $$status
+lock: override CORNER := tt
+lock: PLOT = doc/plots/lock_tt.png
 
 # Run the whole loop on transistors until it settles, at one corner (about 30 min at tt, over 50 at slow)
-lock-full: setup
-	rm -f build/signoff/fintank.sim.loop/spec/loop/$(CORNER)/lock.csv
-	status=0; FINTANK_LOOP_FORM=full $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) || status=$$?; \
-	$(PYTHON) scripts/plot_lock.py build/signoff/fintank.sim.loop/spec/loop/$(CORNER)/lock.csv build/lock_full_$(CORNER).png && exit $$status
+lock-full: export FINTANK_LOOP_FORM := full
+lock-full: PLOT = build/lock_full_$(CORNER).png
+
+lock lock-full: RECORD = build/signoff/fintank.sim.loop/spec/loop/$(CORNER)/lock.csv
+lock lock-full: setup
+	rm -f $(RECORD)
+	status=0; $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) || status=$$?; \
+	$(PYTHON) scripts/plot_lock.py $(RECORD) $(PLOT) && exit $$status
 
 # Run one bench at one corner (make bench BENCH=vco CORNER=slow)
 bench: setup
