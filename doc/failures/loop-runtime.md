@@ -46,7 +46,7 @@ The full form (FINTANK_LOOP_FORM=full) makes the same open-loop runs and then 60
 
 ## Recorded full-form runs
 
-The full form was run once at tt and once at slow with `FINTANK_LOOP_FORM=full signoff sim signoff/fintank.toml loop --corner CORNER`, outside CI. Every figure below comes from the run `closed` of those benches, every block on transistors, started 300 ps off.
+The full form was run once at tt and once at slow with `FINTANK_LOOP_FORM=full signoff sim signoff/fintank.toml loop --corner CORNER`, outside CI. Those runs predate the 1 TΩ node ties of the loop decks (loop-operating-point.md) and have not been repeated since. Every figure below comes from the run `closed` of those benches, every block on transistors, started 300 ps off.
 
 | corner | settled within 50 ps after | lock offset, last 20 cycles | vctrl drift, last 20 cycles | power | wall time |
 |---|---|---|---|---|---|
