@@ -1,0 +1,1 @@
+"""Fintank loop model"""
