@@ -107,14 +107,14 @@ def test_capacitance_of_known_admittance():
     frequency, farads = 6.4e9, 40e-15
     voltage = 0.5
     current = 1j * 2 * np.pi * frequency * farads * voltage
-    assert divider.capacitance(frequency, current, voltage) == pytest.approx(40e-15, rel=1e-9)
+    assert divider.capacitance(frequency, current, voltage) == pytest.approx(40e-15, rel=1e-9, abs=0)
 
 
 def test_capacitance_of_the_inverted_side_keeps_its_sign():
     frequency, farads = 6.4e9, 40e-15
     voltage = -0.5
     current = 1j * 2 * np.pi * frequency * farads * voltage
-    assert divider.capacitance(frequency, current, voltage) == pytest.approx(40e-15, rel=1e-9)
+    assert divider.capacitance(frequency, current, voltage) == pytest.approx(40e-15, rel=1e-9, abs=0)
 
 
 def test_capacitance_rejects_bad_input():

@@ -129,8 +129,8 @@ def test_pump_code_rejects_wrong_sign():
 
 def test_nearest_offsets_sign_follows_lag():
     ref = 5e-9 * np.arange(4)
-    assert loop.nearest_offsets(ref, ref + 100e-12) == pytest.approx([100e-12] * 4)
-    assert loop.nearest_offsets(ref, ref - 100e-12) == pytest.approx([-100e-12] * 4)
+    assert loop.nearest_offsets(ref, ref + 100e-12) == pytest.approx([100e-12] * 4, rel=1e-6, abs=0)
+    assert loop.nearest_offsets(ref, ref - 100e-12) == pytest.approx([-100e-12] * 4, rel=1e-6, abs=0)
 
 
 def test_nearest_offsets_garbled_raises():

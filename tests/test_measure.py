@@ -63,13 +63,13 @@ def test_amplitude_of_sine():
 def test_lagging_feedback_gives_positive_offset():
     ref = clock_edges(5e-9, 10)
     offsets = measure.phase_offsets(ref, ref + 120e-12)
-    assert offsets == pytest.approx(np.full(10, 120e-12))
+    assert offsets == pytest.approx(np.full(10, 120e-12), rel=1e-6, abs=0)
 
 
 def test_leading_feedback_gives_negative_offset():
     ref = clock_edges(5e-9, 10, offset=1e-9)
     offsets = measure.phase_offsets(ref, ref - 80e-12)
-    assert offsets == pytest.approx(np.full(10, -80e-12))
+    assert offsets == pytest.approx(np.full(10, -80e-12), rel=1e-6, abs=0)
 
 
 def test_slipped_cycle_raises():

@@ -39,8 +39,8 @@ def test_charge_of_a_known_pulse_train():
     # 150 uA for 0.2 ns a cycle is 30 fC, positive for current into the filter
     t, i = pulses([0.1e-9], 0.2e-9, 150e-6)
     bounds = pump.cycle_bounds(PERIOD * np.arange(6), 1, 4, PERIOD)
-    assert pump.cycle_charges(t, i, bounds) == pytest.approx([30e-15] * 4, rel=2e-3)
-    assert pump.cycle_charges(t, -i, bounds) == pytest.approx([-30e-15] * 4, rel=2e-3)
+    assert pump.cycle_charges(t, i, bounds) == pytest.approx([30e-15] * 4, rel=2e-3, abs=0)
+    assert pump.cycle_charges(t, -i, bounds) == pytest.approx([-30e-15] * 4, rel=2e-3, abs=0)
 
 
 def test_charge_of_a_garbled_trace_raises():
@@ -54,13 +54,13 @@ def test_charge_of_a_garbled_trace_raises():
 
 def test_zero_crossing_between_two_points():
     offset, slope = pump.zero_crossing((-25e-12, -2e-15), (25e-12, 3e-15))
-    assert offset == pytest.approx(-5e-12)
+    assert offset == pytest.approx(-5e-12, rel=1e-6, abs=0)
     assert slope == pytest.approx(0.1e-3)
 
 
 def test_zero_crossing_outside_the_points():
     offset, _ = pump.zero_crossing((-25e-12, 1e-15), (25e-12, 6e-15))
-    assert offset == pytest.approx(-35e-12)
+    assert offset == pytest.approx(-35e-12, rel=1e-6, abs=0)
 
 
 def test_zero_crossing_rejects_a_falling_or_swapped_line():
