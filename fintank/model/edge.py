@@ -277,6 +277,7 @@ class EdgeLoop:
         threshold = (math.floor(self.state[PHASE] / self.half_cycles) + 1) * self.half_cycles
         if not self.powered or end[PHASE] < threshold:
             self.state = end[:4]
+            self._clamp()
             return False
 
         # Find the crossing on the exact solution
@@ -285,12 +286,21 @@ class EdgeLoop:
 
         elapsed = brentq(excess, 0.0, span, xtol=1e-17)
         self.state = (expm(matrix * elapsed) @ start)[:4]
+        self._clamp()
         self.time += elapsed
         rising = threshold >= self.parameters.ratio
         self.state[PHASE] = 0.0 if rising else threshold
         if self.fb_enabled:
             heapq.heappush(self.pending_fb, (self.time + self.parameters.divider.delay_s, int(rising)))
         return True
+
+    def _clamp(self):
+        """Hold the filter nodes within the supplies.
+
+        The pump's source and sink leave saturation at the rails, so a loop that asks for a band
+        it cannot reach ends with vctrl at a rail, not beyond it.
+        """
+        self.state[[V1, V2, W]] = np.clip(self.state[[V1, V2, W]], 0.0, self.parameters.vdd)
 
     # Events
 
