@@ -120,3 +120,135 @@ A second reading of the plan and the specification, after the first loop was bui
      - high
      - The trim chooses the side from its own 1024-cycle count at the middle tap of the selected band.
      - Logic bench cases with the last search bit rejected and the lock point on each side (not built yet, on the pending list as ``trim_side``).
+
+Review of the first loop
+------------------------
+
+The first loop was read as a designer reads it at a design review: its netlists, the logs of a whole sign-off run on a clean clone, and the per-cycle records of the loop bench, with short transient runs on copies of its decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - With the core's 0.66 to 0.89 pF and the pump's 0.2 pF on vctrl, R = 12 kΩ and C1 = 14 pF put the pole near 12 MHz, and the phase margin at the codes the loop chose is 52.7 to 55°.
+     - high
+     - Planned: R = 6 kΩ, C1 = 28 pF and I_cp = 160 µA + 20 µA × code, with every pump device twice as wide and the idle buffer sized for the larger acquisition current. Reviewed (below), not built yet.
+     - Not built. The model's linear view (fintank/model/linear.py) is built and tested, and the model bench that will read the margin at every corner is not in CI yet (pending ``r16_filter_margin``).
+   * - R17
+     - ``make lock`` exits 1 until model_agreement has a value.
+     - low
+     - Not mended yet. ``make lock`` exits 1 while model_agreement has no value.
+     - ``make lock`` in a clean clone, once the loop bench compares with the model.
+   * - R18
+     - The full transistor run is judged over cycles 40 to 60 and the fitted run over 80 to 100, which explains most of 41.4 against 15.5 ps.
+     - medium
+     - Not run yet (pending ``r18_full_runs``).
+     - ``make lock-full`` at the three corners, outside CI.
+   * - R19
+     - The bands chosen at 6.4 GHz have slope errors of 9.5 to 11.6 %.
+     - medium
+     - The trim measures the slope of the half that holds the lock point, so the error that remains is the local slope against that chord.
+     - The model bench's trim cases in every band that 6.4 GHz can fall in, not in CI yet.
+   * - R20, R25
+     - The block benches take ideal reference currents, where the bias cell gives 86.4 µA at slow and the pump's reference −12 % and +10 %. With 86.4 µA the core's start-up gain at slow is 1.94 to 2.02.
+     - medium
+     - The noise runs (benches/noise.py) take their references from the bias cell's transistors. The block benches do not yet (pending ``r20_bias_fed_benches``).
+     - Not covered yet.
+   * - R21
+     - CI used about 170 CPU-minutes before the model, logic and start-up runs were added.
+     - high
+     - .ci/run prints its wall and CPU time. The benches are not trimmed yet (pending ``r21_ci_time``).
+     - The CI log.
+   * - R22
+     - window_fail is asynchronous to the controller's clock.
+     - medium
+     - A two-flop synchroniser in the controller. The model raises window_fail with a window and a delay given as parameters.
+     - Bench ``logic`` (typed-in window and delay). The measured window at each corner waits for the model bench.
+   * - R23
+     - The settling run's offsets move in steps of exactly 10 ps.
+     - low
+     - The comparison will take fb's edges from the fitted oscillator's smooth signal (fintank.loop.smooth_edges, tested).
+     - Not in the loop bench yet.
+   * - R24
+     - The varactor gates are biased from vdda, so the core pushes by about −410 to −450 MHz/V of supply, and the drift row checks only the pair of temperature and supply ends that cancel.
+     - high
+     - A supply-independent gate bias was planned and reviewed (third review below), which found that a current-fed string runs out of headroom at slow and cold.
+     - Not built. It stands on the pending list.
+   * - R26
+     - Before the tank starts, the free-running CML ÷2 makes fb read as 7.2 to 7.8 GHz, so an early count reads high.
+     - medium
+     - The sequencer waits a start-up time, then checks in band 0 that the oscillator runs, and retries twice.
+     - Bench ``logic``, case ``late_startup``. The start-up run on transistors is not in CI yet (pending ``startup_wait``).
+   * - R27
+     - At slow the two ten-cycle transistor runs drift the same way by 80 to 140 ps.
+     - medium
+     - Not mended yet (pending ``r27_check_runs``).
+     - Bench ``loop``, the check runs.
+
+Review of the changed plan
+--------------------------
+
+The filter and pump re-size, the supply-independent varactor bias and the start-up rule were read before they were built by a fresh reviewer who had only the specification and the changed plan. It worked the cases with a loop calculation and five short ngspice runs on the kit's devices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - A gate bias taken as a current times an rppd ratio follows the reference's Vgs: 0.95 V at tt, 0.93 to 1.09 V at slow and 1.06 to 1.21 V at ss and −40 °C. At 1.14 V the device that feeds the string is left 0.05 to 0.21 V, and below zero when cold, so it leaves saturation and the supply pushing returns.
+     - high
+     - Keep the string's top near 0.78 V and re-centre the varactors, or derive the biases from a replica of the varactor's threshold.
+     - Not built, with R24.
+   * - T2
+     - The current-fed string shows the gates 9.5 to 47.5 kΩ instead of the supply's 0 Ω, so the varactor's delayed share slows. At 30 ns the margin falls to 52.9° (fast, trim low, 1.5 pF on vctrl).
+     - high
+     - Decouple each tap with a cmim ten times the gate node's capacitance, or buffer it, so the delayed share stays within 10 ns.
+     - Not built, with R24.
+   * - T3
+     - The bias's drift over temperature depends on the reference's current density: 78, 0 or 65 MHz over −40 to 125 °C against 50 MHz, by the choice of device and current.
+     - medium
+     - Choose the density so that the bias follows the varactor threshold's −0.85 mV/K.
+     - Not built, with R24.
+   * - T4
+     - A running check at band 7's top plus a step reads 7.30 GHz at fast (count 292), so a free-running divider at 7.2 GHz (count 288) passes as a running oscillator.
+     - medium
+     - The running check counts at band 0, whose top plus a step lies about 32 counts below the free-running rate.
+     - Bench ``logic``, early-count case.
+   * - T5
+     - A stuck fb counts 0, so every bit is kept and the search ends on band 7 with the flag and no retry.
+     - medium
+     - A count below band 0's lowest middle-tap frequency less a step is also taken as an oscillator that is not running.
+     - Bench ``logic``, no-fb case.
+   * - T6
+     - Each retry costs 0.84 µs, so three retries pass 6 µs of lock time.
+     - low
+     - Retries are capped at two, and the lock time with retries is stated.
+     - Bench ``logic``, early-count case.
+   * - T7
+     - The trim assumes the taps a fixed quarter of 1.2 V apart (±5 % with the supply) and a 1024-cycle count resolves ±2 of about 43 counts (±4.7 %), so the crossover spans 3.10 to 5.30 MHz and the least margin is 57.0°.
+     - low
+     - Not mended. The model bench is to read the margin over the trim's spread.
+     - Not covered yet.
+   * - T8
+     - The closed-loop −3 dB bandwidth (6.48 MHz) is wider than the open-loop crossover (4.07 MHz).
+     - medium
+     - None needed. The specification's row is the open-loop unity-gain frequency, which fintank.model.linear computes.
+     - The bandwidth row, once the model bench is in CI.
+   * - T9
+     - During acquisition at code 15 the pump's idle-branch buffer must take up to 460 µA.
+     - low
+     - To be sized with the pump re-size (not built).
+     - Bench ``pfdcp`` and a run at code 15 with a constant 300 ps lead.
+
+The reviewer found the re-sized filter sound (zero 0.95 MHz, pole 21 to 25 MHz, crossover 4.07 MHz and 61.8° of margin with the sampling delay and the varactor's delayed share), as well as the doubled pump's headroom, the preset with the larger C1, the trim's own middle-tap count and the window_fail synchroniser.

@@ -158,3 +158,43 @@ def cycle_counts(fast_edges, slow_edges):
     if np.any(np.diff(slow_edges) <= 0) or np.any(np.diff(fast_edges) <= 0):
         raise LoopError("edge times do not increase")
     return np.diff(np.searchsorted(fast_edges, slow_edges, side="left"))
+
+
+def smooth_edges(time, signal, sliced_edges):
+    """fb edges taken from a smooth signal in place of the sliced edges it makes.
+
+    The rising zero crossings of signal, interpolated, are matched to the nearest sliced edge and moved
+    by the mean delay between the two, so the result keeps the sliced edges' timing without their
+    time-step quantisation. Returns the edges and the delay.
+    """
+    time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
+    sliced_edges = np.asarray(sliced_edges, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape or len(time) < 2 or sliced_edges.ndim != 1:
+        raise LoopError("need equal 1-D time and signal arrays and a list of sliced edges")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal)) and np.all(np.isfinite(sliced_edges))):
+        raise LoopError("a time, signal value or edge is not finite")
+    above = signal > 0
+    index = np.flatnonzero(~above[:-1] & above[1:])
+    share = -signal[index] / (signal[index + 1] - signal[index])
+    crossings = time[index] + share * (time[index + 1] - time[index])
+    if len(crossings) < 2 or len(sliced_edges) < 2:
+        raise LoopError(f"{len(crossings)} smooth crossings and {len(sliced_edges)} sliced edges, too few to match")
+    period = np.median(np.diff(crossings))
+    nearest = crossings[np.abs(crossings[None, :] - sliced_edges[:, None]).argmin(axis=1)]
+    delays = sliced_edges - nearest
+    if np.ptp(delays) > period / 4:
+        raise LoopError(f"sliced edges do not follow the smooth signal: delays spread by {np.ptp(delays):.3g} s")
+    return crossings + float(np.mean(delays)), float(np.mean(delays))
+
+
+def step_error_pct(model_offsets, measured_offsets, step):
+    """Largest cycle-by-cycle difference between two phase-step responses, as a percentage of the step."""
+    model_offsets = np.asarray(model_offsets, dtype=float)
+    measured_offsets = np.asarray(measured_offsets, dtype=float)
+    if model_offsets.ndim != 1 or model_offsets.shape != measured_offsets.shape or not len(model_offsets):
+        raise LoopError(f"responses of {model_offsets.shape} and {measured_offsets.shape} cycles do not pair up")
+    if not (np.all(np.isfinite(model_offsets)) and np.all(np.isfinite(measured_offsets))):
+        raise LoopError("a response holds a value that is not finite")
+    if not np.isfinite(step) or step == 0:
+        raise LoopError(f"step {step} is not a finite, non-zero offset")
+    return float(100 * np.max(np.abs(model_offsets - measured_offsets)) / abs(step))

@@ -210,3 +210,46 @@ def test_cycle_counts_garbled_raises():
         loop.cycle_counts([1.0, 2.0], [5.0])
     with pytest.raises(loop.LoopError):
         loop.cycle_counts([2.0, 1.0], [0.0, 5.0])
+
+
+# Smooth fb edges and step comparison
+
+def test_smooth_edges_remove_quantisation_and_keep_delay():
+    period, delay = 5e-9, 37e-12
+    time = np.arange(0, 20 * period, 10e-12)
+    signal = np.sin(2 * np.pi * time / period)
+    true_edges = period * np.arange(1, 19) + delay
+    sliced = np.ceil(true_edges / 10e-12) * 10e-12
+    edges, found = loop.smooth_edges(time, signal, sliced)
+    assert np.max(np.abs(edges[1:19] - true_edges)) < 6e-12
+    assert np.max(np.abs(edges[1:19] - true_edges - np.mean(sliced - true_edges))) < 0.05e-12
+    assert found == pytest.approx(delay + np.mean(sliced - true_edges), rel=1e-6, abs=0)
+
+
+def test_smooth_edges_reject_edges_that_do_not_follow():
+    period = 5e-9
+    time = np.arange(0, 10 * period, 10e-12)
+    signal = np.sin(2 * np.pi * time / period)
+    sliced = period * np.arange(1, 9) + np.where(np.arange(8) % 2, 0, 1.5e-9)
+    with pytest.raises(loop.LoopError):
+        loop.smooth_edges(time, signal, sliced)
+    with pytest.raises(loop.LoopError):
+        loop.smooth_edges(time, signal[:-1], sliced)
+    with pytest.raises(loop.LoopError):
+        loop.smooth_edges(time, np.full_like(time, 0.5), sliced)
+
+
+def test_step_error_takes_the_largest_difference_either_way():
+    measured = np.array([300e-12, 200e-12, 100e-12, 10e-12])
+    assert loop.step_error_pct(measured + [0, 30e-12, 0, 0], measured, 300e-12) == pytest.approx(10, rel=1e-9)
+    assert loop.step_error_pct(measured, measured + [0, 30e-12, 0, 0], 300e-12) == pytest.approx(10, rel=1e-9)
+    assert loop.step_error_pct(measured - [0, 0, 60e-12, 0], measured, -300e-12) == pytest.approx(20, rel=1e-9)
+
+
+def test_step_error_rejects_garbled_input():
+    with pytest.raises(loop.LoopError):
+        loop.step_error_pct([1e-12, 2e-12], [1e-12], 300e-12)
+    with pytest.raises(loop.LoopError):
+        loop.step_error_pct([1e-12, np.nan], [1e-12, 2e-12], 300e-12)
+    with pytest.raises(loop.LoopError):
+        loop.step_error_pct([1e-12], [1e-12], 0)

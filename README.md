@@ -6,13 +6,13 @@ Fintank is a 6.4 GHz integer-N charge-pump PLL on IHP SG13G2 at transistor level
  ref 200 MHz ─► PFD ─up/dn─► CP ─icp─► loop filter ─vctrl─► VCO core + coil ─► CML driver ─► clk_p/clk_n 6.4 GHz
                 ▲ │window_fail ▲ cp_code[3:0] ▲ preset[1:0]          ▲ band[2:0]      │
                 │ ▼            │ cp_en        │                      │                ▼
-                │ controller (not built yet): sequencer, band search, trim, lock detector, registers
+                │ controller: sequencer, band search, trim, lock detector, registers
                 │
                 └── fb 200 MHz ◄── TSPC ÷16 ◄── CML→CMOS ◄── CML ÷2 ◄── tank
  bias cell: every reference current and the preset ladder; pd powers it down
 ```
 
-Every analog block is a hand-written SPICE subcircuit of kit devices in circuits/, one block a file, with the reason for each size beside the device. circuits/pll_top.sp holds the instances and an estimated wire load on every net between blocks. The band, pump code, cp_en and preset pins are driven from the benches until the controller exists.
+Every analog block is a hand-written SPICE subcircuit of kit devices in circuits/, one block a file, with the reason for each size beside the device. circuits/pll_top.sp holds the instances and an estimated wire load on every net between blocks. The analog benches drive the band, pump code, cp_en and preset pins from their own sources. The controller (rtl/) is verified around the loop model (fintank/model/) by the `logic` bench.
 
 ## Results
 
@@ -34,7 +34,12 @@ Every figure below comes from the schematic (kit devices, estimated layout capac
 | reach above the middle tap, least band | at least 140 MHz (plan) | 149.8 | 135.3 | 162.3 | `vco`, missed at slow and pending |
 | drift at fixed band and vctrl over temperature and supply | at most 50 MHz (plan) | 8.9 | 5.8 | 10.8 | `vco` |
 | up and down current mismatch, worst of 8 samples | at most 2 % (plan) | 0.96 | 1.31 | 0.96 | `pfdcp` |
-| bandwidth, phase margin, jitter, lock time, model agreement | see the specification | | | | not measured, the model is not built yet |
+| controller bench failures (`logic.failures`) | 0 | 0 | | | `logic`, 13 cases in Icarus around the loop model on typed-in parameters |
+| calibration failure flagged (`logic.calibration_failure_flagged`) | 1 | 1 | | | `logic`, unreachable cases |
+| unknown outputs after reset (`logic.reset_unknown_outputs`) | 0 | 0 | | | `logic`, Icarus reset test |
+| bandwidth, phase margin, jitter, lock time, model agreement | see the specification | | | | not measured, the model bench is not in CI yet |
+
+The three `logic` rows come from `.venv/bin/python -m benches.logic` run in the development checkout on 2026-12-22 (failures 0, flag 1, unknown outputs 0, lock 4.4 µs and trim 11.4 µs at the typed-in tt parameters), not yet from a clean-clone sign-off run, and from the model rather than the schematic.
 
 The `vco` bench reads the local oscillator gain at 6.4 GHz as 598, 561 and 493 MHz/V at tt, slow and fast (bands 3, 4 and 2). The core loads vctrl with 359 to 1107 fF over the control range at the three corners, against a plan of 0.45 pF at most. The loop bench measured 549, 543 and 461 MHz/V on its own chords at tt, slow and fast and chose pump codes 5, 5 and 7. The power row counts the oscillator, dividers, detector, pump, bias and driver. The controller is not built and is not counted.
 
@@ -61,12 +66,37 @@ The loop is designed from the oscillator gain that the benches measure, not from
 
 The pump reference tracks 1/R of the bias cell's rppd, so that I_cp × R holds within ±8 % over corners (`pump_reference_times_r`). The PFD resets its kit flip-flops through a NAND2 and a delay sized to their minimum reset pulse, and two more flip-flops sample each input on the other delayed by about 240 ps, and window_fail rises when either misses.
 
-## Calibration rules for the controller
+## Controller
 
-The controller is not built yet. These rules are part of its description, and its bench must hold them:
+The controller `pll_ctrl` (rtl/) is synthesisable SystemVerilog clocked by ref. rst_n asserts asynchronously and is released through a two-flop reset synchroniser. After reset it releases pd, presets vctrl to the middle tap and waits the start-up time (register 4, 400 ns after reset, longer than the start-up measured on transistors at every corner by the `model` bench).
 
-- The first band-search count opens only after the oscillator and dividers run. The sequencer waits longer than the worst start-up time that the bias, ladder, oscillator and dividers show from supply ramp and pd release at every corner, measured on transistors and used in the model. A count that opens before fb runs reads low and keeps a band that is too high.
-- The bandwidth trim chooses the side of the tuning curve from its own 1024-cycle count at the middle tap of the selected band, never from the last search count, which may belong to a band that was rejected. The logic bench includes a search whose last bit is rejected, with the lock point on each side of the middle tap.
+Every frequency measurement counts both edges of fb over 128 reference cycles, so 6.4 GHz reads 256 and one count is 25 MHz at the oscillator. The first count is a running check in band 0. A count above the target plus the top margin (24 counts, 7.0 GHz) means that fb still comes from the free-running CML ÷2, which reads as 7.2 to 7.8 GHz before the tank starts. A count more than 32 below the target means that fb is stuck. Either way the controller waits one more start-up interval and counts again, at most twice, and then sets cal_fail and stops. Band 0 is checked because its highest middle-tap frequency lies far below the free-running rate at every corner, where band 7's does not.
+
+The band search is binary, bit 2 first, and band code up is frequency up. A bit is kept when its count is at most the target plus the half step (2 counts), so the band whose middle tap is nearest 6.4 GHz wins. If the search ends on band 0 or band 7 with the target more than half a band width (5 counts) beyond that band's own count, cal_fail is set and the sequencer stops. Otherwise the loop closes at the acquisition code. Lock needs 32 consecutive cycles without window_fail and a 128-cycle count within one count of the target. cal_fail is also set when the loop has not locked 600 cycles (3 µs) after closing.
+
+The bandwidth trim follows the first lock. The loss-of-lock detector is held in reset and locked is low from the start of the trim to the second lock. The trim opens the loop, presets the middle tap, waits 40 cycles and counts 1024 cycles. It takes the side of the tuning curve from this count, never from a search count: the low tap when the count is above the target, else the high tap. A second 1024-cycle count at that tap gives the slope, and the pump code c whose (8 + c) times the count difference lies nearest the trim target (677, which is 300 µA × 470 MHz/V in units of 20 µA and 3.125 MHz per quarter of 1.2 V) is chosen. The loop then closes again, and ready and locked assert at the second lock.
+
+In lock, window_fail in 4 of 32 cycles or a 128-cycle count two or more counts off drops locked and ready. With restart enabled (register 0, bit 0) the search then starts again from the running check, which steps the output through other bands for about 4 µs.
+
+fb's counter lives in fb's domain. Two 12-bit Gray counters count fb's rising and falling edges. Each is brought into ref's domain through two flip-flops, converted to binary and summed, and a count is the difference of two sums taken exactly N reference cycles apart. Only one bit of a Gray counter changes an edge, and the two counters step half an fb period apart, so a count is within one count of the true number of edges. window_fail is asynchronous to ref and passes its own two-flop synchroniser.
+
+| addr | field | bits | access | reset |
+|---|---|---|---|---|
+| 0 | restart_enable, start (self-clearing) | 0, 1 | rw | 0x01 |
+| 1 | locked, ready, cal_fail, state | 0, 1, 2, 7:4 | ro | 0x00 |
+| 2 | band, retries | 2:0, 6:4 | ro | 0 |
+| 3 | cp_code | 3:0 | ro | 0 |
+| 4 | startup_wait, in units of 4 cycles | 7:0 | rw | 20 (400 ns) |
+| 5, 6 | target count over 128 cycles, low and high byte | 11:0 | rw | 256 |
+| 7 | half_step | 7:0 | rw | 2 |
+| 8 | half_width | 7:0 | rw | 5 |
+| 9 | top_margin of the running check | 7:0 | rw | 24 |
+| A | acquire_code | 3:0 | rw | 7 |
+| B | preset_settle, cycles | 7:0 | rw | 40 |
+| C, D | trim_target, low and high byte | 11:0 | rw | 677 |
+| E, F | last_count, low and high byte | 11:0 | ro | 0 |
+
+Register writes take effect on the next ref edge, and reads return data one cycle after the address is set.
 
 ## Using it
 
@@ -104,7 +134,8 @@ Other targets:
 |---|---|
 | circuits/ | one subcircuit a block, and pll_top.sp |
 | benches/ | the benches that signoff runs, and behavioural stand-ins for closing the loop in steps |
-| fintank/ | the measurements (frequency, phase offset, spur, overlap, power) and the deck helpers |
+| fintank/ | the measurements (frequency, phase offset, spur, overlap, power), the deck helpers, and the loop model in fintank/model/ |
+| rtl/ | the controller, one module a file |
 | tests/ | unit tests of the measurements on signals with known answers |
 | signoff/ | the sign-off configuration, the copy of the specification's limits, and the pending list |
 | doc/design_review.rst | the review's findings and what covers each |
