@@ -4,6 +4,8 @@ import re
 
 import numpy as np
 
+from fintank import measure
+
 BLOCKS = ("coil", "vco_core", "div2_cml", "cml2cmos", "div16_tspc", "pfd", "cp", "loop_filter", "bias", "out_driver")
 
 
@@ -167,16 +169,13 @@ def smooth_edges(time, signal, sliced_edges):
     by the mean delay between the two, so the result keeps the sliced edges' timing without their
     time-step quantisation. Returns the edges and the delay.
     """
-    time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
     sliced_edges = np.asarray(sliced_edges, dtype=float)
-    if time.ndim != 1 or time.shape != signal.shape or len(time) < 2 or sliced_edges.ndim != 1:
-        raise LoopError("need equal 1-D time and signal arrays and a list of sliced edges")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal)) and np.all(np.isfinite(sliced_edges))):
-        raise LoopError("a time, signal value or edge is not finite")
-    above = signal > 0
-    index = np.flatnonzero(~above[:-1] & above[1:])
-    share = -signal[index] / (signal[index + 1] - signal[index])
-    crossings = time[index] + share * (time[index + 1] - time[index])
+    if sliced_edges.ndim != 1 or not np.all(np.isfinite(sliced_edges)):
+        raise LoopError("sliced edges must be a 1-D list of finite times")
+    try:
+        crossings = measure.crossings(time, signal, 0.0)
+    except measure.MeasurementError as error:
+        raise LoopError(f"smooth signal: {error}") from error
     if len(crossings) < 2 or len(sliced_edges) < 2:
         raise LoopError(f"{len(crossings)} smooth crossings and {len(sliced_edges)} sliced edges, too few to match")
     period = np.median(np.diff(crossings))
