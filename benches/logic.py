@@ -133,8 +133,9 @@ def run_case(runner, folder, name, testcase, parameters, environment=None):
     return tests == 1 and failed == 0, values
 
 
-def run_power_up(parameters_path, folder=None):
-    """Power up the controller on the loop model with these LoopParameters (a JSON file).
+def run_power_up(parameters_path, folder=None, half_step=None):
+    """Power up the controller on the loop model with these LoopParameters (a JSON file), with the
+    search's half step written to its register first when half_step is given.
 
     Returns (lock_time_s, trim_time_s, band, cp_code, ready) from the case's result file. A time is None
     when that step was not reached.
@@ -143,7 +144,8 @@ def run_power_up(parameters_path, folder=None):
     folder = Path(folder) if folder else work_folder() / f"power_up_{parameters.corner}"
     folder.mkdir(parents=True, exist_ok=True)
     runner = build(folder)
-    passed, values = run_case(runner, folder, "case", "power_up_corner", parameters)
+    environment = {"FINTANK_LOGIC_HALF_STEP": str(int(half_step))} if half_step is not None else None
+    passed, values = run_case(runner, folder, "case", "power_up_corner", parameters, environment)
     if values is None:
         raise RuntimeError(f"the power-up case left no result in {folder / 'case'}")
     return values["lock_time_s"], values["trim_time_s"], values["band"], values["cp_code"], values["ready"]

@@ -19,7 +19,7 @@ COUNT_HZ_1024 = 3.125e6
 TRIM_TARGET = 677
 
 # Register map
-STATUS, BAND, TARGET_LOW, TARGET_HIGH = 0x1, 0x2, 0x5, 0x6
+STATUS, BAND, TARGET_LOW, TARGET_HIGH, HALF_STEP = 0x1, 0x2, 0x5, 0x6, 0x7
 FAILED_STATE = 14
 PRESET_LOW, PRESET_HIGH = 1, 3
 
@@ -95,6 +95,13 @@ async def power_up(dut, loop_parameters, label, loop=None):
     await reset(dut)
     release = driver.cycle + 1
     dut._log.info("%s: reset released at cycle %d", label, release)
+
+    # Widen the search's half step when the case asks, before the start-up wait ends
+    half_step = os.environ.get("FINTANK_LOGIC_HALF_STEP")
+    if half_step is not None:
+        await ClockCycles(dut.ref, 3)
+        await write_register(dut, HALF_STEP, int(half_step))
+        dut._log.info("%s: half_step set to %s counts", label, half_step)
     taken = await run_until(dut, driver, lambda: settled(dut), POWER_UP_LIMIT)
     if taken is None:
         dut._log.info("%s: neither ready nor cal_fail after %d cycles", label, POWER_UP_LIMIT)

@@ -1,0 +1,811 @@
+"""Loop model bench"""
+
+import importlib
+import math
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field, replace
+
+import numpy as np
+from scipy.optimize import brentq
+
+from benches import pfdcp
+from fintank.model import edge
+from fintank import fit, measure, pump, spice
+from fintank.model.parameters import (BANDS, CODES, Detector, Divider, Filter, LoopParameters, ParameterError,
+                                      Pump, Tuning)
+
+REFERENCE = 200e6
+PERIOD = 1 / REFERENCE
+RATIO = 32
+TARGET = RATIO * REFERENCE
+CURVE_POINTS = 5
+# Same window as the vco bench, late enough for the varactor gate bias to settle
+FREQUENCY_WINDOW = (2.2e-9, 4.0e-9)
+FREQUENCY_STOP = 4.05e-9
+STEP = 3e-12
+CHAIN_STOP = 10.6e-9
+CHAIN_FROM = 4e-9
+
+# Detector run: lock cycles, then fb stepped outward on each side of the window
+PFD_CODE = 8
+LOCK_CYCLES = 4
+WINDOW_OFFSETS = np.arange(200e-12, 300.1e-12, 5e-12)
+CLEAR_CYCLES = 2
+
+# Filter sweep, and the frequency at which the preset path is read
+FILTER_SWEEP = (1e4, 1e9)
+FILTER_POINTS_PER_DECADE = 10
+
+# Forced cases
+CASE_SHIFT = 88e6
+CASE_MARGIN = 60e6
+
+# Temperature ramp after calibration: the specification's ends, a ramp far faster than a die
+# heats, so that the loop's tracking error shows, and the control range of the tuning curves
+COLD, HOT = -40.0, 125.0
+RAMP_SETTLE_CYCLES = 100
+RAMP_CYCLES = 1500
+RAMP_HOLD_CYCLES = 500
+CONTROL_MARGIN = 0.3
+
+# Band search: 128 reference cycles of fb counted on both edges, and the reset value of half_step
+SEARCH_COUNT = 256
+HALF_STEP_RESET = 2
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclass
+class Measured:
+    """What measure_and_fit saw, beside the parameters, with the run behind each value."""
+    band: int
+    vctrl_lock: float
+    reachable: list
+    preset_ohm: float
+    pump_capacitance_f: float
+    core_capacitance_f: float
+    mismatch_pct: float
+    mismatch_code: int
+    window_lag_s: float
+    window_lead_s: float
+    chain_frequency_hz: float
+    runs: dict = field(default_factory=dict)
+
+
+def log(text):
+    print(text, flush=True)
+
+
+def helper(module, name):
+    """A function of another bench. A bench or function not written yet fails the run."""
+    try:
+        found = importlib.import_module(module)
+    except ModuleNotFoundError as error:
+        raise BenchError(f"{module} is not written yet ({error}), so this bench has no figure from it") from error
+    # A name that the module imports (such as fintank's measure module) is not its function
+    function = getattr(found, name, None)
+    if not callable(function) or getattr(function, "__module__", None) != module:
+        raise BenchError(f"{module} has no {name}() yet, so this bench has no figure from it")
+    return function
+
+
+# Deck pieces
+
+def controls(pins, vdd):
+    """Static logic pins, each through a 1 kohm driver, as {pin: level}."""
+    return "\n".join(f"V{pin}_source {pin}_source 0 {vdd if level else 0}\nR{pin} {pin}_source {pin} 1k"
+                     for pin, level in pins.items())
+
+
+def bias(loads):
+    """The bias cell with pd low, its outputs on the top level's wires, and every output that no
+    block in the deck receives into a diode of the receiving block's size."""
+    lines = ["Xbias pd ibias_vco ibias_div icp_ref ibias_drv vtap_lo vtap_mid vtap_hi vdda 0 bias",
+             "Vpd_source pd_source 0 0", "Rpd pd_source pd 1k"]
+    for pin in ("ibias_vco", "ibias_div", "icp_ref", "ibias_drv"):
+        lines.append(f"Cwire_{pin} {pin} 0 40f")
+        if pin not in loads:
+            size = "w=8u l=4u ng=2" if pin == "icp_ref" else "w=4u l=1u"
+            lines.append(f"Xload_{pin} {pin} {pin} 0 0 sg13_lv_nmos {size}")
+    lines += [f"Cwire_{tap} {tap} 0 10f" for tap in ("vtap_lo", "vtap_mid", "vtap_hi")]
+    return "\n".join(lines)
+
+
+def oscillator(band, vdd, chain=False):
+    """Coil, core, divider and driver on the tank, fed by the bias cell. With chain, the converter
+    and the TSPC divider follow to fb, which the detector and the controller's flip-flop load."""
+    lines = [
+        controls({f"band{bit}": band >> bit & 1 for bit in range(3)}, vdd),
+        bias({"ibias_vco", "ibias_div", "ibias_drv"}),
+        f"Vdda vdda 0 {vdd}",
+        f"Vddd vddd 0 {vdd}",
+        "Xcoil tankp tankn vdda coil",
+        "Xcore tankp tankn vctrl band0 band1 band2 ibias_vco vdda 0 vco_core",
+        "Cwire_tankp tankp 0 20f",
+        "Cwire_tankn tankn 0 20f",
+        "Cwire_vctrl vctrl 0 20f",
+        "Xdivider tankp tankn div2p div2n ibias_div vddd 0 div2_cml",
+        "Cwire_div2p div2p 0 6f",
+        "Cwire_div2n div2n 0 6f",
+        "Xdriver tankp tankn clk_p clk_n ibias_drv vddd 0 out_driver",
+        "Cclk_p clk_p 0 150f",
+        "Cclk_n clk_n 0 150f",
+        "Ikick tankp tankn pwl(0 0 10p 1m 60p 1m 70p 0)",
+    ]
+    if chain:
+        lines += [
+            "Xconvert div2p div2n div2_clk vddd 0 cml2cmos",
+            "Cwire_div2_clk div2_clk 0 4f",
+            "Xtspc div2_clk fb vddd 0 div16_tspc",
+            "Cwire_fb fb 0 20f",
+            "Cflop_fb fb 0 5f",
+            # The detector's own pins on fb, with ref held low by a kit buffer
+            "Xpfd ref fb up upb dn dnb window_fail vddd 0 pfd",
+            "Xref_buffer ref ref_source vddd 0 sg13g2_buf_4",
+            "Vref_source ref_source 0 0",
+            ".options rshunt=1e12",
+        ]
+    else:
+        # Estimated input of the CML to CMOS converter
+        lines += ["Cconvert_p div2p 0 20f", "Cconvert_n div2n 0 20f"]
+    return "\n".join(lines)
+
+
+def transient(name, stop, vectors):
+    return f"""
+.tran {STEP:.3g} {stop:.4e} 0 {STEP:.3g}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata {name}.dat {' '.join(vectors)}
+.endc
+"""
+
+
+def middle_deck(name, band, vdd):
+    """One band with vctrl on the filter, preset to the bias ladder's middle tap (preset 10)."""
+    return f"""
+{oscillator(band, vdd)}
+{controls({"preset0": 0, "preset1": 1}, vdd)}
+Xfilter vctrl preset0 preset1 vtap_lo vtap_mid vtap_hi vdda 0 loop_filter
+{transient(name, FREQUENCY_STOP, ["v(tankp)", "v(tankn)", "v(vctrl)"])}
+"""
+
+
+def curve_deck(name, band, vdd, vctrl):
+    """One band at a held control voltage, as the vco bench holds it."""
+    return f"""
+{oscillator(band, vdd)}
+Vcontrol vctrl_source 0 {vctrl:.4f}
+Rcontrol vctrl_source vctrl 100
+{transient(name, FREQUENCY_STOP, ["v(tankp)", "v(tankn)"])}
+"""
+
+
+def chain_deck(name, band, vdd, vctrl):
+    """The tank at the lock point through the whole divider chain to fb."""
+    vectors = ["v(tankp)", "v(tankn)", "v(div2p)", "v(div2n)", "v(div2_clk)", "v(xtspc.stage1_q)",
+               "v(xtspc.stage2_q)", "v(xtspc.stage3_q)", "v(xtspc.stage4_q)", "v(fb)"]
+    return f"""
+{oscillator(band, vdd, chain=True)}
+Vcontrol vctrl_source 0 {vctrl:.4f}
+Rcontrol vctrl_source vctrl 100
+{transient(name, CHAIN_STOP, vectors)}
+"""
+
+
+def core_load_deck(band, vdd, vctrl):
+    """The core's small-signal load on vctrl at the lock point, biased by the bias cell."""
+    return f"""
+{oscillator(band, vdd)}
+Vcontrol vctrl 0 dc {vctrl:.4f} ac 1
+.control
+{spice.capacitance_probe({"core_vctrl_c": "vcontrol"})}
+.endc
+"""
+
+
+def filter_deck(name, vdd):
+    """The loop filter alone with preset 00, probed at vctrl, and a second copy with preset 10, whose
+    R-C1 node takes a test current. Each copy has its own bias cell for its taps."""
+    copies = []
+    for copy, preset in (("free", (0, 0)), ("preset", (0, 1))):
+        text = "\n".join([bias(set()), controls({"preset0": preset[0], "preset1": preset[1]}, vdd),
+                          "Xfilter vctrl preset0 preset1 vtap_lo vtap_mid vtap_hi vdda 0 loop_filter"])
+        copies.append(rename(text, f"_{copy}"))
+    free, preset = copies
+    return f"""
+Vdda vdda 0 {vdd}
+{free}
+Vprobe vctrl_free 0 dc {vdd / 2:.4f} ac 1
+{preset}
+Itest 0 xfilter_preset.zero dc 0 ac 1
+.control
+op
+let tap_lo = v(vtap_lo_free)
+let tap_mid = v(vtap_mid_free)
+let tap_hi = v(vtap_hi_free)
+print tap_lo tap_mid tap_hi
+ac dec {FILTER_POINTS_PER_DECADE} {FILTER_SWEEP[0]:g} {FILTER_SWEEP[1]:g}
+let z_real = real(v(vctrl_free) / -i(vprobe))
+let z_imag = imag(v(vctrl_free) / -i(vprobe))
+let preset_real = real(v(xfilter_preset.zero))
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.dat z_real z_imag preset_real
+.endc
+"""
+
+
+NETS = ("pd", "pd_source", "ibias_vco", "ibias_div", "icp_ref", "ibias_drv", "vtap_lo", "vtap_mid", "vtap_hi",
+        "vctrl", "preset0", "preset1", "preset0_source", "preset1_source")
+
+
+def rename(text, suffix):
+    """Suffix the nets of one copy of the bias cell and filter, and its element names."""
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        words[0] += suffix
+        words = [word + suffix if word in NETS else word for word in words]
+        lines.append(" ".join(words))
+    return "\n".join(lines)
+
+
+def pump_deck(name, vdd, vctrl):
+    """Up and down currents of every code into vctrl held at the lock point, then the pump's own load
+    on vctrl with cp_en high and both main switches off, at the lowest and highest code."""
+    # Sweep the code through its bits, because a DC sweep starts each code from the last one's
+    # solution and converges far faster than an operating point from scratch.
+    bits = "\n".join(f"Bcode{bit} code{bit} 0 v = {vdd} * (floor(v(select) / {2 ** bit} + 0.01) - "
+                     f"2 * floor(v(select) / {2 ** (bit + 1)} + 0.01))" for bit in range(4))
+
+    def switches(up, upb, dn, dnb):
+        return "\n".join(f"alter @V{pin}[dc] = {vdd if level else 0}" for pin, level in
+                         (("up", up), ("upb", upb), ("dn", dn), ("dnb", dnb)))
+
+    loads = "\n".join(f"""alter @Vselect[dc] = {code}
+ac lin 1 1e6 1e6
+let pump_vctrl_c_{code} = -imag(i(vvctrl)) / (2 * pi * 1e6)
+print pump_vctrl_c_{code}""" for code in (0, CODES - 1))
+    return f"""
+Vdda vdda 0 {vdd}
+{bias({"icp_ref"})}
+Xcp up upb dn dnb code0 code1 code2 code3 cp_en icp_ref pump_out vdda 0 cp
+Vsense pump_out vctrl 0
+Vvctrl vctrl 0 dc {vctrl:.4f} ac 1
+Vup up 0 0
+Vupb upb 0 {vdd}
+Vdn dn 0 0
+Vdnb dnb 0 {vdd}
+Vselect select 0 0
+{bits}
+Ven cp_en 0 {vdd}
+.control
+set wr_singlescale
+set wr_vecnames
+{switches(1, 0, 0, 1)}
+dc Vselect 0 {CODES - 1} 1
+let up = i(vsense)
+wrdata {name}_up.dat up
+{switches(0, 1, 1, 0)}
+dc Vselect 0 {CODES - 1} 1
+let down = -i(vsense)
+wrdata {name}_down.dat down
+{switches(0, 1, 0, 1)}
+{loads}
+.endc
+"""
+
+
+def detector_program():
+    """fb offset of every reference cycle: lock, lag side stepped outward, lock, lead side."""
+    program = [0.0] * LOCK_CYCLES + list(WINDOW_OFFSETS) + [0.0] * CLEAR_CYCLES + list(-WINDOW_OFFSETS) + [0.0]
+    return np.array(program)
+
+
+def detector_deck(name, vdd, vctrl):
+    """The PFD driving the pump (code PFD_CODE) into the loop filter, every reference from the bias
+    cell, with the clocks and pin loads of the pfdcp bench."""
+    program = detector_program()
+    stop = 1e-9 + len(program) * PERIOD
+    codes = {f"code{bit}": PFD_CODE >> bit & 1 for bit in range(4)}
+    return f"""
+Xpfd ref fb up upb dn dnb window_fail vddd 0 pfd
+.ic v(xpfd.qup)=0 v(xpfd.qdn)=0
+Vddd vddd 0 {vdd}
+Vdda vdda 0 {vdd}
+{pfdcp.clocks(vdd, program)}
+Cwire_up up 0 6f
+Cwire_upb upb 0 6f
+Cwire_dn dn 0 6f
+Cwire_dnb dnb 0 6f
+{bias({"icp_ref"})}
+{controls({**codes, "cp_en": 1, "preset0": 0, "preset1": 0}, vdd)}
+Xcp up upb dn dnb code0 code1 code2 code3 cp_en icp_ref vctrl vdda 0 cp
+Xfilter vctrl preset0 preset1 vtap_lo vtap_mid vtap_hi vdda 0 loop_filter
+Cwire_vctrl vctrl 0 20f
+.ic v(vctrl)={vctrl:.4f} v(xfilter.zero)={vctrl:.4f}
+.tran 5p {stop:.5e} 0 20p
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata {name}.dat v(ref) v(fb) v(upb) v(dn) v(window_fail)
+.endc
+"""
+
+
+# Measurements
+
+def run_jobs(corner, jobs, slots):
+    """Run (name, text) decks side by side on slots workers and return their logs in order."""
+    with ThreadPoolExecutor(slots) as pool:
+        return list(pool.map(lambda job: spice.run(corner, *job), jobs))
+
+
+def table(corner, name):
+    return spice.table(corner.folder / "runs" / f"{name}.dat")
+
+
+def tank_frequency(data):
+    time, difference = data["time"], data["v(tankp)"] - data["v(tankn)"]
+    inside = (time >= FREQUENCY_WINDOW[0]) & (time <= FREQUENCY_WINDOW[1])
+    return measure.frequency(time[inside], difference[inside])
+
+
+def window_mean(data, vector):
+    return float(measure.cycle_means(data["time"], data[vector], list(FREQUENCY_WINDOW))[0])
+
+
+def middle_taps(corner, slots):
+    """Every band's frequency on the preset filter at the ladder's middle tap, and the taps."""
+    names = [f"middle_b{band}" for band in range(BANDS)]
+    jobs = [(name, spice.deck(corner, f"Band {band} at the middle tap", middle_deck(name, band, corner.vdd)))
+            for band, name in enumerate(names)]
+    jobs.append(("filter", spice.deck(corner, "Loop filter", filter_deck("filter", corner.vdd))))
+    log(f"model: runs {names[0]} to {names[-1]} and filter, {len(jobs)} decks")
+    logs = run_jobs(corner, jobs, slots)
+
+    frequencies, vctrls = [], []
+    for band, name in enumerate(names):
+        data = table(corner, name)
+        frequencies.append(tank_frequency(data))
+        vctrls.append(window_mean(data, "v(vctrl)"))
+        log(f"tuning: band {band}, {frequencies[-1] / 1e9:.4f} GHz with vctrl at {vctrls[-1]:.4f} V (run {name})")
+    taps = spice.measures(logs[-1], ["tap_lo", "tap_mid", "tap_hi"])
+    taps = [taps["tap_lo"], taps["tap_mid"], taps["tap_hi"]]
+    log(f"filter: ladder taps {taps[0]:.4f}, {taps[1]:.4f} and {taps[2]:.4f} V (run filter)")
+    # The running tank lifts vctrl a few mV through the preset path. The model ties vctrl to the tap
+    # itself while preset, so these frequencies stand at the tap's own voltage.
+    offset = max(vctrls, key=lambda v: abs(v - taps[1])) - taps[1]
+    log(f"tuning: vctrl sits up to {offset * 1e3:+.1f} mV from the middle tap while the tank runs")
+    if abs(offset) > 50e-3:
+        raise BenchError(f"the preset holds vctrl {offset * 1e3:+.1f} mV away from the middle tap")
+    return frequencies, taps
+
+
+def loop_filter(corner):
+    """R, C1 and C2 from the free filter's impedance, and the preset path's resistance."""
+    data = table(corner, "filter")
+    impedance = data["z_real"] + 1j * data["z_imag"]
+    r_ohm, c1_f, c2_f = fit.filter_rc(data["frequency"], impedance)
+    preset_ohm = float(data["preset_real"][0])
+    if not 0 < preset_ohm < 1e6:
+        raise BenchError(f"preset path reads {preset_ohm:.4g} ohm")
+    log(f"filter: R {r_ohm / 1e3:.3f} kohm, C1 {c1_f * 1e12:.3f} pF, C2 {c2_f * 1e15:.1f} fF fitted from "
+        f"{data['frequency'][0]:g} to {data['frequency'][-1]:g} Hz with preset 00; preset path "
+        f"{preset_ohm / 1e3:.3f} kohm with preset 10 at {data['frequency'][0]:g} Hz (run filter)")
+    return r_ohm, c1_f, c2_f, preset_ohm
+
+
+def curves(corner, bands, slots):
+    vctrls = np.linspace(0.3, corner.vdd - 0.3, CURVE_POINTS)
+    jobs = []
+    for band in bands:
+        for k, vctrl in enumerate(vctrls):
+            name = f"curve_b{band}_{k}"
+            jobs.append((name, spice.deck(corner, f"Band {band} at {vctrl:.3f} V", curve_deck(name, band, corner.vdd, vctrl))))
+    log(f"model: runs curve_b*_0 to curve_b*_{CURVE_POINTS - 1} for bands {', '.join(map(str, bands))}")
+    run_jobs(corner, jobs, slots)
+    found = {}
+    for band in bands:
+        frequencies = [tank_frequency(table(corner, f"curve_b{band}_{k}")) for k in range(CURVE_POINTS)]
+        found[band] = (list(vctrls), frequencies)
+        log(f"tuning: band {band} curve " + ", ".join(f"{f / 1e9:.4f}" for f in frequencies)
+            + f" GHz from {vctrls[0]:.2f} to {vctrls[-1]:.2f} V (runs curve_b{band}_*)")
+    return found
+
+
+def reachable(tuning, low, high):
+    """Bands whose curve, measured or borrowed from the nearest measured band, holds the target."""
+    return [band for band in range(BANDS)
+            if tuning.frequency(band, low) <= TARGET <= tuning.frequency(band, high)]
+
+
+def lock_voltage(tuning, band, low, high):
+    return float(brentq(lambda v: float(tuning.frequency(band, v)) - TARGET, low, high, xtol=1e-6))
+
+
+def tuning_of(corner, middle, taps, slots):
+    """Tuning with curves of the bands that the target can fall in; a band that only a borrowed curve
+    reaches gets its own curve measured too."""
+    low, high = 0.3, corner.vdd - 0.3
+    measured = curves(corner, fit.curve_bands(middle, TARGET), slots)
+    for _ in range(BANDS):
+        tuning = Tuning(taps[1], middle, measured)
+        missing = [band for band in reachable(tuning, low, high) if band not in measured]
+        if not missing:
+            break
+        log(f"tuning: the borrowed curve of band {', '.join(map(str, missing))} reaches the target, so it is measured")
+        measured.update(curves(corner, missing, slots))
+    bands = reachable(tuning, low, high)
+    if not bands:
+        raise BenchError(f"no band reaches {TARGET / 1e9:.1f} GHz between {low:.2f} and {high:.2f} V")
+    return tuning, bands
+
+
+def pump_table(corner, log_text):
+    currents = {}
+    for direction in ("up", "down"):
+        data = table(corner, f"pump_{direction}")
+        if len(data[direction]) != CODES or np.any(np.abs(data["v-sweep"] - np.arange(CODES)) > 1e-6):
+            raise BenchError(f"pump sweep gave {len(data[direction])} codes, not {CODES} (run pump)")
+        currents[direction] = fit.current_table(dict(enumerate(data[direction])))
+    loads = spice.measures(log_text, ["pump_vctrl_c_0", f"pump_vctrl_c_{CODES - 1}"])
+    return currents["up"], currents["down"], max(loads.values()), loads
+
+
+def detector(corner):
+    """Reset pulse in lock, each side of the window and its delay after the reference edge."""
+    vdd = corner.vdd
+    data = table(corner, "detector")
+    time = data["time"]
+    program = detector_program()
+    ref_edges = measure.crossings(time, data["v(ref)"], vdd / 2)
+    fb_edges = measure.crossings(time, data["v(fb)"], vdd / 2)
+    if len(ref_edges) < len(program):
+        raise BenchError(f"{len(ref_edges)} reference edges for {len(program)} cycles (run detector)")
+    offsets = measure.phase_offsets(ref_edges[:len(program)], fb_edges)
+    reset = fit.reset_pulse(time, vdd - data["v(upb)"], data["v(dn)"], vdd / 2, ref_edges, 1, LOCK_CYCLES - 1, PERIOD)
+
+    # A cycle's flag is the one sampled at the next reference edge
+    flags = pump.sampled(time, data["v(window_fail)"], ref_edges[1:len(program)], vdd / 2)
+    lag, lead = fit.window_edges(offsets[:len(program) - 1], flags)
+    rises = measure.crossings(time, data["v(window_fail)"], vdd / 2)
+    delay = fit.window_delay(ref_edges, rises)
+    log(f"detector: up and dn overlap {reset * 1e12:.1f} ps in lock at {offsets[1] * 1e12:+.1f} ps; window "
+        f"{lag * 1e12:.1f} ps lagging and {lead * 1e12:.1f} ps leading, flag {delay * 1e12:.1f} ps after "
+        f"the reference edge at the latest (run detector)")
+    return reset, lag, lead, delay
+
+
+def divider_delay(corner):
+    """Delay from the tank's falling crossing, which clocks the divide-by-2's output latch, to the
+    fb rising edge that the chain makes of it, traced back stage by stage."""
+    vdd = corner.vdd
+    data = table(corner, "chain")
+    time = data["time"]
+    kept = time >= CHAIN_FROM
+
+    def edges(vector, level, rising=True, reference=None):
+        trace = data[vector] - (data[reference] if reference else 0)
+        return measure.crossings(time[kept], trace[kept], level, rising)
+
+    def both(vector, level, reference=None):
+        return np.sort(np.concatenate([edges(vector, level, True, reference), edges(vector, level, False, reference)]))
+
+    stages = [edges("v(tankp)", 0.0, False, "v(tankn)"), both("v(div2p)", 0.0, "v(div2n)"),
+              edges("v(div2_clk)", vdd / 2)]
+    stages += [edges(f"v(xtspc.stage{k}_q)", vdd / 2) for k in (1, 2, 3)]
+    stages += [edges("v(xtspc.stage4_q)", vdd / 2, False), edges("v(fb)", vdd / 2)]
+    delay = fit.path_delay(stages)
+    difference = data["v(tankp)"] - data["v(tankn)"]
+    frequency = measure.frequency(time[kept], difference[kept])
+    log(f"divider: {delay * 1e12:.1f} ps from the tank to fb over {len(stages[-1])} fb edges, tank at "
+        f"{frequency / 1e9:.4f} GHz (run chain)")
+    return delay, frequency
+
+
+def start_up(corner):
+    found = helper("benches.startup", "measure")(corner)
+    startup_s, free_running_hz = startup_figures(found)
+    log(f"startup: {startup_s * 1e9:.1f} ns, fb free-runs at {free_running_hz / 1e6:.1f} MHz before the tank "
+        f"(benches.startup)")
+    return startup_s, free_running_hz
+
+
+def measure_and_fit(corner):
+    """Measure every block at the corner and fit the loop parameters. Returns them and a Measured.
+
+    The start-up run is the longest, so it runs on one worker beside all the others.
+    """
+    slots = spice.workers()
+    with ThreadPoolExecutor(1) as background:
+        startup = background.submit(start_up, corner) if slots > 1 else None
+        parameters, measured = measure_blocks(corner, max(1, slots - 1) if startup else slots)
+        startup_s, free_running_hz = startup.result() if startup else start_up(corner)
+    parameters.startup_s = startup_s
+    parameters.divider.free_running_fb_hz = free_running_hz
+    return parameters, measured
+
+
+def measure_blocks(corner, slots):
+    """Every block's figures but the start-up's, which the parameters hold as zero until it is in."""
+    vdd = corner.vdd
+    log(f"model: corner {corner.name}, {vdd} V, {corner.temp} C, {slots} workers beside the start-up run")
+
+    # Middle taps and the filter
+    middle, taps = middle_taps(corner, slots)
+    r_ohm, c1_f, c2_f, preset_ohm = loop_filter(corner)
+
+    # Tuning curves and the lock point
+    tuning, bands = tuning_of(corner, middle, taps, slots)
+    band = min(bands, key=lambda b: abs(middle[b] - TARGET))
+    vctrl = lock_voltage(tuning, band, 0.3, vdd - 0.3)
+    log(f"tuning: {TARGET / 1e9:.1f} GHz falls in bands {', '.join(map(str, bands))}; band {band} reaches it "
+        f"at {vctrl:.4f} V with {tuning.gain(band, vctrl) / 1e6:.0f} MHz/V (curve runs of band {band})")
+
+    # Pump, loads, detector and divider at the lock point
+    jobs = [("detector", spice.deck(corner, "Detector, pump and filter", detector_deck("detector", vdd, vctrl))),
+            ("chain", spice.deck(corner, "Divider chain", chain_deck("chain", band, vdd, vctrl))),
+            ("pump", spice.deck(corner, "Pump currents and load", pump_deck("pump", vdd, vctrl))),
+            ("core_load", spice.deck(corner, "Core load on vctrl", core_load_deck(band, vdd, vctrl)))]
+    log(f"model: runs detector, chain, pump and core_load at {vctrl:.4f} V")
+    logs = run_jobs(corner, jobs, slots)
+    up, down, pump_load, loads = pump_table(corner, logs[2])
+    core_load = spice.measures(logs[3], ["core_vctrl_c"])["core_vctrl_c"]
+    if not (0 < core_load < 10e-12 and 0 < pump_load < 10e-12):
+        raise BenchError(f"vctrl loads of {core_load:.3g} F (core) and {pump_load:.3g} F (pump) are not plausible")
+    mismatch, worst_code = fit.mismatch_pct(up, down)
+    log("pump: up " + " ".join(f"{current * 1e6:.1f}" for current in up) + " uA by code (run pump)")
+    log("pump: down " + " ".join(f"{current * 1e6:.1f}" for current in down) + " uA by code (run pump)")
+    log(f"pump: worst mismatch {mismatch:.3f} % at code {worst_code}; own load on vctrl "
+        f"{loads['pump_vctrl_c_0'] * 1e15:.1f} fF at code 0 and {loads[f'pump_vctrl_c_{CODES - 1}'] * 1e15:.1f} fF "
+        f"at code {CODES - 1} (run pump)")
+    log(f"core: load on vctrl {core_load * 1e15:.1f} fF at {vctrl:.4f} V (run core_load)")
+    reset, lag, lead, window_delay = detector(corner)
+    delay, chain_frequency = divider_delay(corner)
+
+    parameters = LoopParameters(
+        corner=corner.name, vdd=vdd, tuning=tuning, pump=Pump(up, down),
+        filter=Filter(r_ohm, c1_f, c2_f, core_load + pump_load),
+        detector=Detector(reset, min(lag, lead), window_delay),
+        divider=Divider(delay, 0.0), startup_s=0.0, taps_v=taps,
+        ref_hz=REFERENCE, ratio=RATIO)
+    measured = Measured(band=band, vctrl_lock=vctrl, reachable=bands, preset_ohm=preset_ohm,
+                        pump_capacitance_f=pump_load, core_capacitance_f=core_load, mismatch_pct=mismatch,
+                        mismatch_code=worst_code, window_lag_s=lag, window_lead_s=lead,
+                        chain_frequency_hz=chain_frequency)
+    return parameters, measured
+
+
+def startup_figures(found):
+    """Start-up time and free-running fb rate from the start-up bench, in a dict or a pair."""
+    if isinstance(found, dict):
+        values = (found.get("startup_s"), found.get("free_running_fb_hz"))
+    else:
+        values = tuple(found)
+    if len(values) != 2 or not all(isinstance(v, (int, float)) and np.isfinite(v) and v > 0 for v in values):
+        raise BenchError(f"start-up bench gave start-up {values[0]!r} s and free-running fb {values[-1]!r} Hz; "
+                         f"the model needs both, positive")
+    return float(values[0]), float(values[1])
+
+
+# Model runs
+
+def power_up(corner, parameters, name, half_step=None):
+    """One power-up of the real controller around the model, from a parameter file."""
+    path = corner.folder / f"{name}.json"
+    path.write_text(parameters.to_json())
+    run_power_up = helper("benches.logic", "run_power_up")
+    try:
+        lock_s, trim_s, band, code, ready = run_power_up(path, folder=corner.folder / "logic" / name,
+                                                         half_step=half_step)
+    except RuntimeError as error:
+        raise BenchError(f"logic run {name}: {error}") from error
+    if not ready or lock_s is None or trim_s is None:
+        raise BenchError(f"logic run {name}: the controller did not lock and trim around the model "
+                         f"(lock {lock_s}, trim {trim_s}, ready {ready})")
+    log(f"logic: band {band}, code {code}, locked {lock_s * 1e6:.3f} us after power-up, trim took "
+        f"{trim_s * 1e6:.3f} us (logic run {name}, {path.name})")
+    return lock_s, trim_s, int(band), int(code)
+
+
+def linear_view(parameters, band, code, name):
+    linear = helper("fintank.model.linear", "lock_point")
+    vctrl, kvco = linear(parameters, band)
+    crossover, margin = helper("fintank.model.linear", "crossover_and_margin")(parameters, code, kvco)
+    log(f"linear: band {band} locks at {vctrl:.4f} V with {kvco / 1e6:.0f} MHz/V; code {code} gives "
+        f"{crossover / 1e6:.3f} MHz and {margin:.1f} deg (case {name})")
+    return vctrl, kvco, crossover, margin
+
+
+def forced_case(corner, parameters, band, shift, name):
+    """Trim and linear view with band forced to the search, moved by shift at the middle tap."""
+    tuning = fit.force_band(parameters.tuning, band, shift, TARGET, CASE_MARGIN)
+    case = replace(parameters, tuning=tuning)
+    log(f"case {name}: band {band} at {tuning.middle_hz[band] / 1e9:.4f} GHz at the middle tap, every other "
+        f"band moved at least {CASE_MARGIN / 1e6:.0f} MHz farther from the target")
+
+    # Widen the search's half step through its register when the band lies above what the reset value keeps
+    half_step = None
+    count = SEARCH_COUNT * tuning.middle_hz[band] / TARGET
+    if count > SEARCH_COUNT + HALF_STEP_RESET:
+        half_step = math.ceil(count) - SEARCH_COUNT
+        log(f"case {name}: the band counts {count:.2f} against a target of {SEARCH_COUNT}, so half_step is "
+            f"written as {half_step} before the search")
+    _, _, chosen, code = power_up(corner, case, name, half_step)
+    if chosen != band:
+        raise BenchError(f"case {name}: the controller chose band {chosen}, not the forced band {band}, so the "
+                         f"case has no figure")
+    return (code, *linear_view(case, band, code, name))
+
+
+def temperature_deck(name, band, vdd, vctrl, temp):
+    return f".temp {temp:g}\n{curve_deck(name, band, vdd, vctrl)}"
+
+
+def temperature_shift(corner, band, vctrl, slots):
+    """The band's frequency at vctrl at the cold and hot ends, at this corner's process and supply."""
+    jobs = [(name, spice.deck(corner, f"Band {band} at {temp:g} C", temperature_deck(name, band, corner.vdd, vctrl, temp)))
+            for name, temp in (("drift_cold", COLD), ("drift_hot", HOT))]
+    log(f"model: runs drift_cold and drift_hot, band {band} held at {vctrl:.4f} V")
+    run_jobs(corner, jobs, slots)
+    cold, hot = (tank_frequency(table(corner, name)) for name, _ in jobs)
+    log(f"drift: band {band} at {vctrl:.4f} V gives {cold / 1e9:.4f} GHz at {COLD:g} C and {hot / 1e9:.4f} GHz "
+        f"at {HOT:g} C (runs drift_cold, drift_hot)")
+    return cold, hot
+
+
+def shifted(tuning, shift):
+    """The same tuning moved by shift in every band, as a temperature change at fixed vctrl moves it."""
+    curves = {band: (list(vctrl), list(np.asarray(frequency) + shift)) for band, (vctrl, frequency) in tuning.curves.items()}
+    return Tuning(tuning.middle_v, list(np.asarray(tuning.middle_hz) + shift), curves)
+
+
+def ramp_case(corner, parameters, band, start_shift, ramp_shift, name):
+    """Calibrate with the band 88 MHz off at one temperature end, then ramp to the other.
+
+    start_shift moves the measured tuning to the calibration temperature, and ramp_shift is the change
+    of frequency that the ramp brings. The loop runs locked on the edge model from the trimmed lock
+    point. Returns the largest ref-to-fb offset and the least distance of vctrl from the ends of
+    the control range over the ramp and the hold after it.
+    """
+    calibrated = replace(parameters, tuning=shifted(parameters.tuning, start_shift))
+    # A falling frequency pulls vctrl up, so the worst choice is the band below the target, and the reverse
+    below = ramp_shift < 0
+    case_shift = TARGET + (-CASE_SHIFT if below else CASE_SHIFT) - calibrated.tuning.middle_hz[band]
+    log(f"case {name}: the ramp moves the tank {ramp_shift / 1e6:+.1f} MHz, so band {band} is chosen "
+        f"{CASE_SHIFT / 1e6:.0f} MHz {'below' if below else 'above'} the target, where the ramp pulls vctrl "
+        f"further out")
+    code, vctrl, _, _, _ = forced_case(corner, calibrated, band, case_shift, name)
+    case = replace(calibrated, tuning=fit.force_band(calibrated.tuning, band, case_shift, TARGET, CASE_MARGIN))
+
+    loop = edge.EdgeLoop(case, running=True)
+    loop.set_state(vctrl, vctrl, 0.0)
+    controls = edge.Controls(band=band, cp_code=code, cp_en=True, preset=0, pd=False)
+    period = 1 / REFERENCE
+    offsets, vctrls = [], []
+    total = RAMP_SETTLE_CYCLES + RAMP_CYCLES + RAMP_HOLD_CYCLES
+    for cycle in range(1, total + 1):
+        ramped = min(max(cycle - RAMP_SETTLE_CYCLES, 0) / RAMP_CYCLES, 1.0)
+        loop.frequency_offset_hz = ramped * ramp_shift
+        events = loop.advance(cycle * period, controls)
+        if cycle > RAMP_SETTLE_CYCLES:
+            for record in events.cycles:
+                offsets.append(np.inf if record.offset_s is None else abs(record.offset_s))
+                vctrls.append(record.vctrl_v)
+    if not offsets:
+        raise BenchError(f"case {name}: the edge model reported no cycles")
+    worst = max(offsets)
+    headroom = min(min(v - CONTROL_MARGIN, parameters.vdd - CONTROL_MARGIN - v) for v in vctrls)
+    log(f"case {name}: code {code}, vctrl {vctrl:.4f} V at lock and {vctrls[-1]:.4f} V after the ramp of "
+        f"{RAMP_CYCLES} cycles; largest offset {worst * 1e12:.1f} ps, least headroom to the control range "
+        f"{headroom * 1e3:.1f} mV (edge model, case {name})")
+    return worst, headroom
+
+
+def noise_sources(corner, parameters, band, vctrl, code):
+    """Every noise source at the lock point, from the noise bench and the model's reference."""
+    found, _ = helper("benches.noise", "sources")(corner, band, vctrl, code, parameters.detector.reset_pulse_s)
+    return {"reference": helper("fintank.model.noise", "reference_source")(), **found}
+
+
+def write_noise(corner, offsets, spectra):
+    path = corner.folder / "phase_noise.csv"
+    helper("fintank.model.noise", "write_csv")(path, offsets, {**spectra, "total": sum(spectra.values())})
+    return path
+
+
+def main():
+    corner = spice.corner()
+    parameters, measured = measure_and_fit(corner)
+    path = corner.folder / "parameters.json"
+    path.write_text(parameters.to_json())
+    log(f"model: parameters written to {path}")
+
+    # Fitted values
+    log("model: r_kohm, c1_pf, c2_pf and preset_kohm come from run filter, cvctrl_pf from runs core_load and "
+        "pump, mismatch_pct from run pump, reset_pulse_ps and window_ps from run detector, divider_delay_ps "
+        "from run chain, startup_ns from benches.startup")
+    spice.report("r_kohm", parameters.filter.r_ohm / 1e3)
+    spice.report("c1_pf", parameters.filter.c1_f * 1e12)
+    spice.report("c2_pf", parameters.filter.c2_f * 1e12)
+    spice.report("cvctrl_pf", parameters.filter.c_vctrl_f * 1e12)
+    spice.report("preset_kohm", measured.preset_ohm / 1e3)
+    spice.report("mismatch_pct", measured.mismatch_pct)
+    spice.report("reset_pulse_ps", parameters.detector.reset_pulse_s * 1e12)
+    spice.report("window_ps", parameters.detector.window_s * 1e12)
+    spice.report("divider_delay_ps", parameters.divider.delay_s * 1e12)
+    spice.report("startup_ns", parameters.startup_s * 1e9)
+
+    # Power-up of the real controller around the model, and the linear view after trim
+    lock_s, trim_s, band, code = power_up(corner, parameters, "power_up")
+    vctrl, kvco, crossover, margin = linear_view(parameters, band, code, "nominal")
+    log("model: lock_time_us, trim_time_us and trimmed_code come from logic run power_up; bandwidth_mhz, "
+        "phase_margin_deg, kvco_mhz_per_v and icp_ua from the linear view at its band and code")
+    spice.report("lock_time_us", lock_s * 1e6)
+    spice.report("trim_time_us", trim_s * 1e6)
+    spice.report("trimmed_code", code)
+    spice.report("kvco_mhz_per_v", kvco / 1e6)
+    spice.report("icp_ua", parameters.pump.current(code) * 1e6)
+    spice.report("bandwidth_mhz", crossover / 1e6)
+    spice.report("phase_margin_deg", margin)
+
+    # Forced cases: the chosen band off the target by CASE_SHIFT each way, and every other band that holds it
+    cases = [(band, TARGET + CASE_SHIFT - parameters.tuning.middle_hz[band], "above"),
+             (band, TARGET - CASE_SHIFT - parameters.tuning.middle_hz[band], "below")]
+    cases += [(other, 0.0, f"band{other}") for other in measured.reachable if other != band]
+    failures = []
+    for case_band, shift, name in cases:
+        try:
+            _, _, _, case_crossover, case_margin = forced_case(corner, parameters, case_band, shift, name)
+        except BenchError as error:
+            log(f"case {name} failed: {error}")
+            failures.append(str(error))
+            continue
+        log(f"model: the next bandwidth_case_mhz and phase_margin_case_deg come from logic run {name}")
+        spice.report("bandwidth_case_mhz", case_crossover / 1e6)
+        spice.report("phase_margin_case_deg", case_margin)
+
+    # Calibrated at one temperature end and ramped to the other
+    cold, hot = temperature_shift(corner, band, parameters.tuning.middle_v, spice.workers())
+    at_corner = parameters.tuning.middle_hz[band]
+    for name, start, ramp in (("cold_to_hot", cold - at_corner, hot - cold),
+                              ("hot_to_cold", hot - at_corner, cold - hot)):
+        try:
+            worst, headroom = ramp_case(corner, parameters, band, start, ramp, name)
+        except BenchError as error:
+            log(f"case {name} failed: {error}")
+            failures.append(str(error))
+            continue
+        log(f"model: the next ramp_offset_ps and ramp_headroom_mv come from case {name}")
+        spice.report("ramp_offset_ps", worst * 1e12)
+        spice.report("ramp_headroom_mv", headroom * 1e3)
+
+    # Jitter at the nominal lock point
+    parameters.noise = noise_sources(corner, parameters, band, vctrl, code)
+    offsets = helper("fintank.model.noise", "offsets")()
+    spectra = helper("fintank.model.noise", "spectra")(parameters, code, kvco, offsets)
+    jitter = helper("fintank.model.noise", "jitter_s")(spectra, offsets)
+    noise_path = write_noise(corner, offsets, spectra)
+    path.write_text(parameters.to_json())
+    log(f"noise: phase noise by source in {noise_path}, parameters with their noise in {path}; jitter_ps "
+        f"from fintank.model.noise over the sources of benches.noise")
+    spice.report("jitter_ps", jitter * 1e12)
+
+    if failures:
+        raise BenchError(f"{len(failures)} of {len(cases)} forced cases failed: " + "; ".join(failures))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, ValueError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr, flush=True)
+        sys.exit(1)
