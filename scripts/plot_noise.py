@@ -36,12 +36,18 @@ def main():
     names, data = read(options.spectra)
     offsets, levels = data[:, 0], data[:, 1:]
 
-    # Add the sources in power
-    total = 10 * np.log10(np.sum(10 ** (levels / 10), axis=1))
+    # Add the sources in power, and check the file's own total against them
+    sources = [column for column, name in enumerate(names) if name != "total"]
+    total = 10 * np.log10(np.sum(10 ** (levels[:, sources] / 10), axis=1))
+    if "total" in names:
+        written = levels[:, names.index("total")]
+        if np.max(np.abs(written - total)) > 0.1:
+            raise ValueError(f"{options.spectra}: its total column differs from the sum of its sources by up to "
+                             f"{np.max(np.abs(written - total)):.2f} dB")
 
     figure, axis = plt.subplots(figsize=(7, 4.5))
-    for column, name in enumerate(names):
-        axis.semilogx(offsets, levels[:, column], linewidth=1, label=name)
+    for column in sources:
+        axis.semilogx(offsets, levels[:, column], linewidth=1, label=names[column])
     axis.semilogx(offsets, total, color="black", linewidth=1.6, label="total")
     axis.set_xlabel("offset frequency (Hz)")
     axis.set_ylabel("L(f) (dBc/Hz)")
