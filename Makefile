@@ -7,7 +7,7 @@ CORNER ?= tt
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: setup test lock lock-full signoff bench plots clean
+.PHONY: setup test lock lock-full signoff bench crossings plots clean
 
 # Build the Python environment
 setup: .venv/done
@@ -41,6 +41,11 @@ lock lock-full: setup
 # Run one bench at one corner (make bench BENCH=vco CORNER=slow)
 bench: setup
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Run the block benches at the crossings of the specification's ranges, one at a time, outside CI
+# (make crossings BENCHES="vco driver" runs some and redraws the whole table)
+crossings: setup
+	$(PYTHON) scripts/crossings.py $(if $(BENCHES),--benches $(BENCHES))
 
 # Run the whole sign-off
 signoff: setup

@@ -19,6 +19,23 @@ Each was a scratch chain deck at this crossing with 0.24 V a side at 8.9 GHz.
 | output PMOS 6 um instead of 8 um | 42.3 % | 95 ps | no steady division, and 45.7 % at slow |
 | second AC-coupled self-biased inverter before the output | 51.4 % | 107 ps | first TSPC stage glitches, also at slow |
 
+## Crossings pass
+
+The `make crossings` pass (divider bench, schematic, `signoff sim scripts/crossings.toml divider --corner ss_cold`) gave the same miss at ss_cold (ss, 1.14 V, -40 C, wcs passives), with divides_max = 0 and tspc_min_phase_ps = 87.8 and every other divider row met. The other three crossings met every divider row.
+
+Three more converter changes were tried at ss_cold, each as the whole divider bench on a scratch copy of the circuits. The first line is the crossings run itself.
+
+| change | divides_max | shortest phase | duty error | converter power |
+|---|---|---|---|---|
+| none | 0 | 87.8 ps | 2.89 % | 0.44 mW |
+| tail rppd w=2u (about 125 ohm) | 0 | 96.3 ps | 2.73 % | 0.49 mW |
+| tail w=2u, input pair 6 um | 1 | 101.3 ps | 2.81 % | 0.56 mW |
+| tail w=2u, self-biased inverter 4 um / 8 um (ng=2) | 1 | 106.0 ps | 1.22 % | 0.53 mW |
+
+## Fix
+
+The last change (xtail w=2u, xinvert_n w=4u ng=2, xinvert_p w=8u ng=2) met every divider row at tt, slow, fast and all four crossings in the same trial, with a duty error of at most 1.22 % (0.48 % at tt, 1.18 % before). Its cost is converter power, 0.74 mW at tt against 0.63 mW (0.57 against 0.48 mW at slow, 0.97 against 0.82 mW at fast), and twice the self-biased inverter's gate load on the 37 fF coupling capacitor. The change is not in circuits/ yet, and the loop, model and pfdcp benches have not been run with it.
+
 ## Status
 
-Listed, not fixed. At this crossing the chain divides the tank's band 7 frequency and 6.4 GHz, and the TSPC alone divides 100 ps phases (tspc_divides_100ps = 1). A converter with more gain at 4.45 GHz, at a cost in power, is the likely remedy and was not tried. The low end of the oscillator's range was not run at this crossing.
+Fixed. The last change above is now in circuits/cml2cmos.sp, and the crossing is kept as two rows of the divider bench at slow with `at = {temp = -40}` (divider_top_input_cold and tspc_phase_cold). `signoff sim signoff/fintank.toml divider --corner slow --at temp=-40` then gave divides_max = 1, tspc_min_phase_ps = 105.9 and a duty error of 1.22 %, with every divider row met.

@@ -1,0 +1,22 @@
+# Oscillator band reach short of 140 MHz at the crossings
+
+## What failed
+
+The `vco` bench at the four crossings (`make crossings`, schematic) misses the reach rows in the lowest bands, as it already does at tt and slow. Every other oscillator row is met there.
+
+| crossing | reach below, bands 0 and 1 | reach above, bands 0 and 1 |
+|---|---|---|
+| ss_cold | 132.8, 139.6 MHz | 131.1, 136.8 MHz |
+| ff_hot | 131.5, 136.8 MHz | 136.3 MHz, met in band 1 |
+| ss_bcs | 130.2, 135.9 MHz | met (144.5 MHz and up) |
+| ff_wcs | 136.5 MHz, met in band 1 | met (153.7 MHz and up) |
+
+The limit is 140 MHz each way. Bands 2 to 7 reach at least 141.96 MHz at every crossing.
+
+## Cause
+
+The lowest bands have the whole switched bank on, so the varactors are the smallest share of the tank capacitance and their reach is the shortest. The varactor gates also cannot be biased above vdda, so the C-V is not centred on the middle tap (see "Tuning slope error over 8 %"), which takes reach from one side. Below the middle tap the crossings read no worse than the slow corner, where band 0 reaches 122 MHz. Above it ss_cold reads 131.1 MHz, against 135 MHz at slow.
+
+## Status
+
+Listed, not fixed. The shortfall is already pending under vco_reach_below and vco_reach_above. The tuning range and band overlap hold at every crossing, so the loop still has a band for 6.4 GHz with reach to spare on both sides.
