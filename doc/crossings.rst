@@ -116,7 +116,7 @@ ff_wcs    5.717            6.919             66.79        5
 Failures
 --------
 
-The divider chain misses the 8.9 GHz input at ss_cold (divides_max = 0, shortest TSPC phase 87.8 ps), as it did in earlier runs at slow with -40 °C. A converter with a wider tail and a self-biased inverter of twice the width met every divider row at tt, slow, fast and all four crossings on a scratch copy of the circuits, for about 0.1 mW more converter power at tt. It is not in the circuits yet. The case and the trials are in "Divider chain misses 8.9 GHz at slow process and -40 C".
+The divider chain misses the 8.9 GHz input at ss_cold (divides_max = 0, shortest TSPC phase 87.8 ps), as it did in earlier runs at slow with -40 °C. A converter with a wider tail and a self-biased inverter of twice the width met every divider row at tt, slow, fast and all four crossings on a scratch copy of the circuits, for about 0.1 mW more converter power at tt. That converter is now in circuits/cml2cmos.sp, and the crossing is kept as the divider rows divider_top_input_cold and tspc_phase_cold, judged at slow with -40 °C in every sign-off run. ``signoff sim signoff/fintank.toml divider --corner slow --at temp=-40`` then gave divides_max = 1 and a shortest TSPC phase of 105.9 ps (schematic). The vco and divider benches were not run again at the other crossings with it. The case and the trials are in "Divider chain misses 8.9 GHz at slow process and -40 C".
 
 The oscillator misses the 140 MHz reach rows in band 0 at every crossing and in band 1 at three of them, as it does at tt and slow, where the rows are already pending. See "Oscillator band reach short of 140 MHz at the crossings".
 
