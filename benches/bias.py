@@ -6,9 +6,9 @@ from fintank import measure, spice
 
 OUTPUTS = ("vco", "div", "drv", "pump")
 PINS = {"vco": "ibias_vco", "div": "ibias_div", "drv": "ibias_drv", "pump": "icp_ref"}
-FILTER_RESISTOR = "w=1u l=46.5u"
-PRESET_GATE = "w=1u l=7.6u"
-PRESET_CAPACITOR = "w=96.6u l=96.6u"
+FILTER_RESISTOR = "w=1u l=23.08u"
+PRESET_GATE = "w=4u l=4.6u"
+PRESET_CAPACITOR = "w=136.6u l=136.6u"
 RAMP_NS = 20
 PD_HIGH_NS = 300
 PD_LOW_NS = 500
@@ -84,7 +84,8 @@ wrdata startup.dat {names}
 
 
 def preset_deck(vdd):
-    """The middle tap closing onto an empty filter capacitor through a preset gate of 2 kohm.
+    """The middle tap closing onto an empty filter capacitor through a preset gate of about 0.3 kohm,
+    near the filter's middle-tap gate at slow.
 
     The ideal bench switch only times the closure. The gate's resistance is the rppd after it.
     """

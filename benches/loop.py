@@ -2,12 +2,17 @@
 
 import argparse
 import csv
+import importlib
+import math
 import os
 import sys
+import traceback
+from concurrent.futures import ThreadPoolExecutor, wait
+from dataclasses import replace
 
 import numpy as np
 
-from fintank import loop, measure, spice
+from fintank import fit, loop, measure, spice
 
 REFERENCE = 200e6
 PERIOD = 1 / REFERENCE
@@ -30,8 +35,13 @@ SLOPE_STEP = 0.15
 START_OFFSET = 300e-12
 FULL_CYCLES = 60
 SETTLING_CYCLES = 100
-CHECK_OFFSET = 40e-12
+CHECK_OFFSET = 100e-12
 CHECK_CYCLES = 10
+
+# Reference cycles that the pump runs into the held vctrl before a check run is released
+# The PFD's first pulse after start-up lasts nanoseconds, and the pump's charge per cycle takes
+# about six cycles to recover from it (doc/failures/check-runs-pump-start-up-transient.md).
+HOLD_CYCLES = 5
 
 # vctrl capacitance: a held step, integrated over a window that takes in most of the varactor's
 # response through its gate feeds
@@ -47,6 +57,10 @@ TOP = spice.ROOT / "circuits" / "pll_top.sp"
 BEHAVIOURAL = spice.ROOT / "benches" / "behavioural"
 CHAIN = ("coil", "vco_core", "div2_cml", "cml2cmos", "div16_tspc")
 TANK = ["v(xdut.tankp)", "v(xdut.tankn)"]
+DIVIDER = ["v(xdut.div2p)", "v(xdut.div2n)", "v(xdut.div2_clk)"] + [f"v(xdut.xdiv16.stage{k}_q)" for k in range(1, 5)]
+ZERO = "v(xdut.xfilter.zero)"
+# The fitted oscillator's quadrature state, whose rising zero crossing makes each fb rising edge
+FITTED_PHASE = "v(xdut.xvco.x)"
 
 
 def arguments():
@@ -76,10 +90,13 @@ def netlist(corner, replacements, name):
     return [path] + [BEHAVIOURAL / f"{block}.sp" for block in sorted(replacements)]
 
 
-def body(band, code, vctrl, ref_delay, enable_at, stop, vectors, name, step=STEP, enabled=False, step_at=None):
+def body(band, code, vctrl, ref_delay, enable_at, stop, vectors, name, step=STEP, enabled=False, step_at=None,
+         zero=None, idle=False):
     """Loop deck around pll_top. vctrl is held and the pump stays off until enable_at (for ever when None).
     With enabled set, the pump is on from the start and only the hold ends at enable_at. With step_at set,
-    the reference stays low and the held vctrl steps up by CAPACITANCE_STEP at that time."""
+    the reference stays low and the held vctrl steps up by CAPACITANCE_STEP at that time. zero, when given,
+    is the R-C1 node's voltage at the start; otherwise the operating point puts it at vctrl. With idle, the
+    operating point has the PFD's flip-flops reset, so the pump starts with neither branch on."""
     levels = {f"band{bit}": band >> bit & 1 for bit in range(3)}
     levels.update({f"cp_code{bit}": code >> bit & 1 for bit in range(4)})
     levels.update(preset0=0, preset1=0, pd=0)
@@ -101,6 +118,9 @@ def body(band, code, vctrl, ref_delay, enable_at, stop, vectors, name, step=STEP
                 f"{vctrl + CAPACITANCE_STEP:.6f})")
     ports = ("ref clk_p clk_n fb window_fail band0 band1 band2 cp_code0 cp_code1 cp_code2 cp_code3 "
              "cp_en preset0 preset1 pd vdda vddd 0")
+    initial = [] if zero is None else [f"v(xdut.xfilter.zero)={zero:.6f}"]
+    initial += ["v(xdut.xpfd.qup)=0", "v(xdut.xpfd.qdn)=0"] if idle else []
+    initial = f".ic {' '.join(initial)}" if initial else ""
     return f"""
 * Supplies
 vdda vdda 0 {{vdd}}
@@ -134,6 +154,7 @@ vhold hold_source 0 {held}
 {hold}
 * A smooth 1 S conductance, because a hysteresis switch stalls the first time step here
 bhold hold_source xdut.vctrl i = v(hold_source,xdut.vctrl)*v(hold_control)
+{initial}
 
 * Tie every node to ground through 1 Tohm
 * The TSPC stages hold floating nodes before the tank starts, and without this the operating point
@@ -238,7 +259,7 @@ def characterise(corner, includes):
     code = loop.pump_code(kvco)
     print(f"Band {band} chosen: {f_middle / 1e9:.4f} GHz at {middle:.3f} V (run band{band}), "
           f"{f_second / 1e9:.4f} GHz at {second:.3f} V (run slope)", flush=True)
-    print(f"Gain {kvco / 1e6:.0f} MHz/V gives pump code {code} ({80 + 10 * code} uA); "
+    print(f"Gain {kvco / 1e6:.0f} MHz/V gives pump code {code} ({loop.pump_current(code) * 1e6:.0f} uA); "
           f"vctrl preset to {preset:.4f} V", flush=True)
 
     # Third point at the preset, with the fb phase
@@ -280,9 +301,30 @@ def compared_edges(data, first, cycles, level):
     return ref_edges, edges(data, "v(fb)", level)
 
 
-def judge_lock(corner, data, first, cycles, name):
-    """Lock criterion on a closed run, with its per-cycle record written to lock.csv."""
+def window_edges(edges, ref_edges):
+    """Edges within half a period of the compared reference edges."""
+    return edges[(edges > ref_edges[0] - PERIOD / 2) & (edges < ref_edges[-1] + PERIOD / 2)]
+
+
+def fitted_fb_edges(data, ref_edges, fb_edges, name):
+    """fb edges of a run with the fitted oscillator, read from its phase.
+    fb itself is too steep for the 10 ps step, so its sliced edges only calibrate the delay."""
+    sliced = window_edges(fb_edges, ref_edges)
+    smooth, delay = loop.smooth_edges(data["time"], data[FITTED_PHASE], sliced)
+    nearest = smooth[np.abs(smooth[None, :] - sliced[:, None]).argmin(axis=1)]
+    spread = sliced - nearest
+    print(f"fb edges of run {name} are read from {FITTED_PHASE}, {delay * 1e12:.1f} ps before fb; the edges of fb "
+          f"sliced at half the supply lie {spread.min() * 1e12:+.2f} to {spread.max() * 1e12:+.2f} ps about them",
+          flush=True)
+    return smooth
+
+
+def judge_lock(corner, data, first, cycles, name, smooth=False):
+    """Lock criterion on a closed run, with its per-cycle record written to lock.csv. With smooth, the fb
+    edges are read from the fitted oscillator's phase."""
     ref_edges, fb_edges = compared_edges(data, first, cycles, corner.vdd / 2)
+    if smooth:
+        fb_edges = fitted_fb_edges(data, ref_edges, fb_edges, name)
     nearest = loop.nearest_offsets(ref_edges, fb_edges)
     means = measure.cycle_means(data["time"], data["v(xdut.vctrl)"], ref_edges)
     try:
@@ -336,24 +378,39 @@ def full_form(corner, includes, setup, source):
     report_settling(lock)
 
 
-def check_deck(corner, includes, setup, name, offset):
-    """Ten reference cycles started in lock with fb lagging by offset (leading when negative).
-    The pump runs from the start into the held vctrl, so that its own enable transient, which lasts
-    longer than the ten cycles, does not hide the correction."""
+def settled_state(data, lock):
+    """vctrl and the R-C1 node of run settling half a period before its last compared edge, the point of
+    the cycle at which a check run's hold ends, and the offset at that edge."""
+    at = lock["ref_edges"][-1] - PERIOD / 2
+    return dict(vctrl=float(np.interp(at, data["time"], data["v(xdut.vctrl)"])),
+                zero=float(np.interp(at, data["time"], data[ZERO])), offset=float(lock["nearest"][-1]))
+
+
+def check_deck(corner, includes, setup, settled, name, step, swapped):
+    """Ten reference cycles on transistors from the settled state, with fb lagging the settled offset by
+    step (leading when negative). The pump runs from the start into the held vctrl, and the hold ends
+    HOLD_CYCLES cycles after the first regular PFD pulse, so that neither the pump's enable transient nor
+    its recovery from the start-up pulse hides the correction."""
+    offset = settled["offset"] + step
 
     # Predict fb at the lock voltage from the run at the preset, whose tank ran at f_preset
+    # fb then keeps its phase to the reference, so the compared edges move on by whole periods.
     fb_edges = setup["fb_edges"] * setup["f_preset"] / TARGET
-    first, ref_delay, enable_at = placement(fb_edges, setup["ref_edges"], offset, START + PERIOD / 2 + abs(offset))
+    first, ref_delay, _ = placement(fb_edges, setup["ref_edges"], offset, START + PERIOD / 2 + abs(offset))
+    first += HOLD_CYCLES * PERIOD
     stop = first + CHECK_CYCLES * PERIOD + PERIOD / 2
-    print(f"Run {name}: vctrl {setup['locking']:.4f} V, reference {offset * 1e12:+.0f} ps ahead of fb, "
+    print(f"Run {name}: vctrl {settled['vctrl']:.4f} V and the R-C1 node {settled['zero']:.4f} V as run settling "
+          f"ended, reference {offset * 1e12:+.1f} ps ahead of fb, released at {(first - PERIOD / 2) * 1e9:.3f} ns, "
           f"{CHECK_CYCLES} cycles", flush=True)
-    vectors = ["v(ref)", "v(fb)", "v(xdut.vctrl)", "i(vdda)", "i(vddd)"] + TANK
-    text = loop_deck(corner, includes, name, band=setup["band"], code=setup["code"], vctrl=setup["locking"],
-                     ref_delay=ref_delay, enable_at=enable_at, stop=stop, vectors=vectors, enabled=True)
+    traced = not swapped & {"div2_cml", "cml2cmos", "div16_tspc"}
+    vectors = ["v(ref)", "v(fb)", "v(xdut.vctrl)", ZERO, "i(vdda)", "i(vddd)"] + TANK + (DIVIDER if traced else [])
+    text = loop_deck(corner, includes, name, band=setup["band"], code=setup["code"], vctrl=settled["vctrl"],
+                     zero=settled["zero"], idle="pfd" not in swapped, ref_delay=ref_delay, enable_at=first - PERIOD / 2,
+                     stop=stop, vectors=vectors, enabled=True)
     return (name, text), first
 
 
-def check_result(corner, name, first):
+def check_result(corner, name, first, settled):
     middle = corner.vdd / 2
     data = spice.table(corner.folder / "runs" / f"{name}.dat")
     ref_edges, fb_edges = compared_edges(data, first, CHECK_CYCLES, middle)
@@ -363,14 +420,16 @@ def check_result(corner, name, first):
     except measure.MeasurementError as error:
         print(f"fb slipped or stopped in run {name} ({error})", flush=True)
         offsets = None
-    fb_compared = fb_edges[(fb_edges > ref_edges[0] - PERIOD / 2) & (fb_edges < ref_edges[-1] + PERIOD / 2)]
+    fb_compared = window_edges(fb_edges, ref_edges)
     counts = loop.cycle_counts(tank_edges, fb_compared) if len(fb_compared) >= 2 else np.array([])
     means = measure.cycle_means(data["time"], data["v(xdut.vctrl)"], ref_edges)
     print(f"Run {name}: tank cycles per fb cycle {' '.join(str(count) for count in counts) or 'none'}", flush=True)
     if offsets is not None:
         print(f"  offset {offsets[0] * 1e12:+.1f} ps at the first edge, {offsets[-1] * 1e12:+.1f} ps at the last; "
-              f"vctrl mean {np.mean(means) * 1e3:.2f} mV", flush=True)
-    return dict(offsets=offsets, counts=counts, means=means, supply=power(corner, data, ref_edges[0], ref_edges[-1]))
+              f"vctrl mean {np.mean(means) * 1e3:.2f} mV, first cycle {(means[0] - settled['vctrl']) * 1e3:+.2f} mV "
+              f"and last {(means[-1] - settled['vctrl']) * 1e3:+.2f} mV from the settled value", flush=True)
+    return dict(data=data, ref_edges=ref_edges, fb_edges=fb_compared, offsets=offsets, counts=counts, means=means,
+                supply=power(corner, data, ref_edges[0], ref_edges[-1]))
 
 
 def fitted_netlist(corner, swapped, setup, capacitance, name):
@@ -383,7 +442,9 @@ def fitted_netlist(corner, swapped, setup, capacitance, name):
     return netlist(corner, replacements, name)
 
 
-def two_run_form(corner, swapped, setup, source):
+def two_run_form(corner, swapped, setup, source, model):
+    """Settling run, check runs and every lock figure. Returns the check runs and the settled state.
+    model is the model's fit running beside these runs, or None."""
     transistors = netlist(corner, {block: f"{block}_behavioural" for block in swapped}, "check")
 
     # Fit the oscillator's load on vctrl
@@ -411,14 +472,19 @@ def two_run_form(corner, swapped, setup, source):
                     ref_delay=1e-9, enable_at=None, stop=stop, vectors=["v(ref)", "v(fb)"], step=SETTLING_STEP)
     phase = (edges(data, "v(fb)", corner.vdd / 2), edges(data, "v(ref)", corner.vdd / 2))
     data, first = closed_run(corner, includes, setup, "settling", SETTLING_CYCLES, SETTLING_STEP,
-                             ["v(ref)", "v(fb)", "v(xdut.vctrl)"], data_phase=phase)
-    lock = judge_lock(corner, data, first, SETTLING_CYCLES, "settling")
+                             ["v(ref)", "v(fb)", "v(xdut.vctrl)", ZERO, FITTED_PHASE], data_phase=phase)
+    lock = judge_lock(corner, data, first, SETTLING_CYCLES, "settling", smooth=True)
+    settled = settled_state(data, lock)
 
-    # Check count and correction on transistors, started in lock
-    jobs, firsts = zip(*(check_deck(corner, transistors, setup, name, offset)
-                         for name, offset in (("check_lag", CHECK_OFFSET), ("check_lead", -CHECK_OFFSET))))
+    # Check count and correction on transistors, started from the settled state
+    # The check runs take every slot, so the model's block runs finish first.
+    if model and not model.done():
+        print("Waiting for the model's block runs before the check runs", flush=True)
+        wait([model])
+    jobs, firsts = zip(*(check_deck(corner, transistors, setup, settled, name, step, swapped)
+                         for name, step in (("check_lag", CHECK_OFFSET), ("check_lead", -CHECK_OFFSET))))
     spice.run_many(corner, jobs, minutes=40)
-    lag, lead = (check_result(corner, name, first) for (name, _), first in zip(jobs, firsts))
+    lag, lead = (check_result(corner, name, first, settled) for (name, _), first in zip(jobs, firsts))
     counted = [run["counts"] for run in (lag, lead)]
     count_errors = sum(int(np.sum(counts != RATIO)) + max(0, CHECK_CYCLES - len(counts)) for counts in counted)
     slipped = lag["offsets"] is None or lead["offsets"] is None
@@ -426,18 +492,23 @@ def two_run_form(corner, swapped, setup, source):
     if slipped:
         offset_split = np.nan
     else:
-        offset_split = (lead["offsets"][-1] - lead["offsets"][0]) - (lag["offsets"][-1] - lag["offsets"][0])
+        drifts = [run["offsets"][-1] - run["offsets"][0] for run in (lag, lead)]
+        offset_split = drifts[1] - drifts[0]
     right_sign = not slipped and vctrl_split > 0 and offset_split > 0
     print(f"Runs check_lag and check_lead: {count_errors} fb cycles without {RATIO} tank cycles; the lagging start "
           f"holds vctrl {vctrl_split * 1e3:+.2f} mV above the leading one and pulls its offset "
           f"{offset_split * 1e12:+.1f} ps further in, {'the right' if right_sign else 'not the right'} sign",
           flush=True)
+    if not slipped:
+        print(f"The two check runs moved {drifts[0] * 1e12:+.1f} and {drifts[1] * 1e12:+.1f} ps from their first "
+              f"edge to their last, so {np.mean(drifts) * 1e12:+.1f} ps in common, against a lock window of "
+              f"{WINDOW * 1e12:.0f} ps", flush=True)
 
     locked = lock["locked"] and count_errors == 0 and right_sign
     print(f"locked comes from runs settling, check_lag and check_lead; power_mw from run check_lag "
           f"({source}); start_offset_ps, lock_offset_ps and vctrl_drift_mv from run settling "
-          f"(fitted oscillator and dividers); count_errors, correction_vctrl_mv and correction_offset_ps from "
-          f"runs check_lag and check_lead", flush=True)
+          f"(fitted oscillator and dividers); count_errors, correction_vctrl_mv, correction_offset_ps and the "
+          f"check drifts from runs check_lag and check_lead", flush=True)
     spice.report("locked", 1.0 if locked else 0.0)
     spice.report("power_mw", lag["supply"] * 1e3)
     report_settling(lock)
@@ -445,6 +516,113 @@ def two_run_form(corner, swapped, setup, source):
     spice.report("correction_vctrl_mv", vctrl_split * 1e3)
     if not slipped:
         spice.report("correction_offset_ps", offset_split * 1e12)
+        spice.report("check_drift_lag_ps", drifts[0] * 1e12)
+        spice.report("check_drift_lead_ps", drifts[1] * 1e12)
+        spice.report("check_common_drift_ps", np.mean(drifts) * 1e12)
+    return lag, lead, settled
+
+
+def divider_delay(corner, run):
+    """Delay from the tank's falling crossing, which clocks the divide-by-2's output latch, to each
+    compared fb edge, traced back stage by stage."""
+    data, vdd = run["data"], corner.vdd
+    if DIVIDER[-1] not in data:
+        raise loop.LoopError("the check runs have behavioural dividers, whose stages cannot be traced")
+
+    def crossings(vector, level, rising=True, reference=None):
+        trace = data[vector] - (data[reference] if reference else 0)
+        return measure.crossings(data["time"], trace, level, rising)
+
+    def both(vector, level, reference=None):
+        return np.sort(np.concatenate([crossings(vector, level, True, reference),
+                                       crossings(vector, level, False, reference)]))
+
+    stages = [crossings(TANK[0], 0.0, False, TANK[1]), both(DIVIDER[0], 0.0, DIVIDER[1]),
+              crossings(DIVIDER[2], vdd / 2)]
+    stages += [crossings(vector, vdd / 2) for vector in DIVIDER[3:6]]
+    stages += [crossings(DIVIDER[6], vdd / 2, False), run["fb_edges"]]
+    return fit.path_delay(stages)
+
+
+def smooth_offsets(corner, run, name):
+    """Offsets of a check run with fb read from the tank crossings that made its edges.
+    Returns them, the offsets of fb sliced at half the supply, the calibrated delay and the reference
+    edges' spread about an even grid."""
+    traced = divider_delay(corner, run)
+    smooth, delay = loop.traced_edges(run["data"]["time"], -tank_difference(run["data"]), run["fb_edges"], traced)
+    offsets = measure.phase_offsets(run["ref_edges"], smooth)
+    sliced = measure.phase_offsets(run["ref_edges"], run["fb_edges"])
+    spread = loop.grid_deviation(run["ref_edges"], PERIOD)
+    print(f"Run {name}: the tank's falling crossings make fb {traced * 1e12:.2f} ps later, traced through the "
+          f"divider stages, and fb sliced at half the supply follows them by {delay * 1e12:.2f} ps on average; "
+          f"the two readings of fb differ by up to {np.max(np.abs(offsets - sliced)) * 1e12:.2f} ps, and the "
+          f"reference edges lie within {spread * 1e12:.2f} ps of an even grid", flush=True)
+    return offsets, sliced, delay, spread
+
+
+def running_parameters(parameters):
+    """The fitted parameters for a loop that is already running. It has no start-up, and its divider
+    never free-runs, so the free-running rate is set to infinity rather than to a figure."""
+    divider = replace(parameters.divider, free_running_fb_hz=math.inf)
+    return replace(parameters, startup_s=0.0, divider=divider)
+
+
+def fit_model(corner, slots):
+    """Loop parameters fitted from block runs at this corner, as the model bench fits them."""
+    return importlib.import_module("benches.model").measure_blocks(corner, slots)[0]
+
+
+def compare(corner, setup, settled, lag, lead, parameters):
+    """The model's and the transistors' response to the same reference phase step."""
+    if lag["offsets"] is None or lead["offsets"] is None:
+        raise loop.LoopError("fb slipped in a check run, so the runs have no step response to compare")
+
+    # Read the transistor runs from the tank
+    readings = {name: smooth_offsets(corner, run, name) for name, run in (("check_lag", lag), ("check_lead", lead))}
+    (lag_offsets, lag_sliced, lag_delay, lag_spread), (lead_offsets, lead_sliced, lead_delay, lead_spread) = (
+        readings["check_lag"], readings["check_lead"])
+    odd, even = loop.step_halves(lag_offsets, lead_offsets)
+    step = odd[0]
+    disagreement = max(np.max(np.abs(lag_offsets - lag_sliced)), np.max(np.abs(lead_offsets - lead_sliced)))
+    resolution = disagreement + max(lag_spread, lead_spread) + abs(lag_delay - lead_delay) / 2
+
+    # Start the model from each check run's state
+    running = running_parameters(parameters)
+    band, code, vctrl = setup["band"], setup["code"], settled["vctrl"]
+    frequency, gain = (float(f(band, vctrl)) for f in (parameters.tuning.frequency, parameters.tuning.gain))
+    print(f"Model: band {band} at {vctrl:.4f} V runs at {frequency / 1e9:.4f} GHz with {gain / 1e6:.0f} MHz/V"
+          f"{'' if band in parameters.tuning.curves else ' on a borrowed curve'}; pump code {code} gives "
+          f"{parameters.pump.current(code) * 1e6:.1f} uA", flush=True)
+
+    from fintank.model.edge import Controls
+    controls = Controls(band=band, cp_code=code, cp_en=True, preset=0, pd=False)
+    responses = [loop.model_offsets(running, controls, vctrl, settled["zero"], offsets[0], CHECK_CYCLES)
+                 for offsets in (lag_offsets, lead_offsets)]
+    model_odd, model_even = loop.step_halves(*responses)
+    error = loop.step_error_pct(model_odd, odd, step)
+
+    # Write the per-cycle record
+    record = corner.folder / "step.csv"
+    columns = dict(lag_ps=lag_offsets, lead_ps=lead_offsets, odd_ps=odd, even_ps=even, model_lag_ps=responses[0],
+                   model_lead_ps=responses[1], model_odd_ps=model_odd, model_even_ps=model_even)
+    with record.open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["cycle"] + list(columns))
+        for cycle in range(CHECK_CYCLES + 1):
+            writer.writerow([cycle] + [f"{values[cycle] * 1e12:.3f}" for values in columns.values()])
+    print("cycle  odd half, transistors and model (ps)  even half, transistors and model (ps)", flush=True)
+    for cycle in range(CHECK_CYCLES + 1):
+        print(f"{cycle:5d}  {odd[cycle] * 1e12:+9.2f} {model_odd[cycle] * 1e12:+9.2f}  "
+              f"{even[cycle] * 1e12:+9.2f} {model_even[cycle] * 1e12:+9.2f}", flush=True)
+    print(f"Per-cycle record of runs check_lag and check_lead and the model written to {record}", flush=True)
+    print(f"model_error_pct is the largest difference between the odd halves over cycles 0 to {CHECK_CYCLES}, "
+          f"as a share of the {step * 1e12:.2f} ps step, runs check_lag and check_lead (every block on "
+          f"transistors) against the edge model fitted from this corner's block runs; its resolution "
+          f"{resolution * 1e12:.2f} ps is the two readings' largest difference, the reference edges' spread and "
+          f"half the difference of the runs' delays ({lag_delay * 1e12:.2f} and {lead_delay * 1e12:.2f} ps)",
+          flush=True)
+    spice.report("model_error_pct", error)
+    spice.report("comparison_resolution_pct", 100 * resolution / abs(step))
 
 
 def main():
@@ -460,11 +638,28 @@ def main():
         source = "every block on transistors"
         print(f"Corner {corner.name}, {options.form} form: {source}", flush=True)
 
-    setup = characterise(corner, includes)
     if options.form == "full":
+        setup = characterise(corner, includes)
         full_form(corner, includes, setup, source)
-    else:
-        two_run_form(corner, swapped, setup, source)
+        print("The full form makes no check runs, so it gives no model_error_pct", flush=True)
+        return
+
+    # Fit the model beside the loop's own runs, which use one slot until the check runs
+    # A failed fit surfaces in the comparison, after the lock figures.
+    slots = spice.workers()
+    with ThreadPoolExecutor(1) as background:
+        model = background.submit(fit_model, corner, slots - 1) if slots > 1 else None
+        setup = characterise(corner, includes)
+        lag, lead, settled = two_run_form(corner, swapped, setup, source, model)
+
+        # Compare with the model once every lock figure is out
+        try:
+            parameters = model.result() if model else fit_model(corner, slots)
+            compare(corner, setup, settled, lag, lead, parameters)
+        except Exception as error:
+            traceback.print_exc()
+            print(f"loop bench failed in the comparison with the model: {error}", file=sys.stderr, flush=True)
+            sys.exit(1)
 
 
 if __name__ == "__main__":

@@ -108,7 +108,7 @@ def bias(loads):
     for pin in ("ibias_vco", "ibias_div", "icp_ref", "ibias_drv"):
         lines.append(f"Cwire_{pin} {pin} 0 40f")
         if pin not in loads:
-            size = "w=8u l=4u ng=2" if pin == "icp_ref" else "w=4u l=1u"
+            size = "w=16u l=4u ng=4" if pin == "icp_ref" else "w=4u l=1u"
             lines.append(f"Xload_{pin} {pin} {pin} 0 0 sg13_lv_nmos {size}")
     lines += [f"Cwire_{tap} {tap} 0 10f" for tap in ("vtap_lo", "vtap_mid", "vtap_hi")]
     return "\n".join(lines)

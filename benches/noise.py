@@ -36,7 +36,8 @@ WHITE_LOW_HZ = 1e7
 # Divider chain run: the TSPC needs about 6 ns to start, then one fb period, at 50 steps a tank cycle
 CHAIN_START = 6e-9
 CHAIN_STEP = 1 / (50 * TARGET)
-CHAIN_WINDOW = (0.8e-9, 0.4e-9)
+# The snapshot starts 1.2 ns before the fb edge, to take in the converter's input edge at slow
+CHAIN_WINDOW = (1.2e-9, 0.4e-9)
 
 # A 1 MH choke holds a node's bias and leaves it free at every offset above 1 kHz
 CHOKE = "1e6"
@@ -57,7 +58,7 @@ def oscillator(band, vctrl, vdd, chain=False):
         "Cwire_ibias_driver ibias_driver 0 40f",
         "Cwire_icp_ref icp_ref 0 40f",
         # The pump's reference diode loads icp_ref
-        "Xpump_reference icp_ref icp_ref 0 0 sg13_lv_nmos w=8u l=4u ng=2",
+        "Xpump_reference icp_ref icp_ref 0 0 sg13_lv_nmos w=16u l=4u ng=4",
         "Xcoil outp outn vdda coil",
         "Xcore outp outn vctrl band0 band1 band2 ibias_core vdda 0 vco_core",
         "Cwire_p outp 0 20f",
@@ -81,10 +82,10 @@ def oscillator(band, vctrl, vdd, chain=False):
             "Xpfd ref fb up upb dn dnb window_fail vddd 0 pfd",
             "Cwire_ref ref 0 10f",
             # Pump switch gates with their wires, and the controller's flip-flop on window_fail
-            "Cgate_up up 0 14f",
-            "Cgate_upb upb 0 14f",
-            "Cgate_dn dn 0 9f",
-            "Cgate_dnb dnb 0 9f",
+            "Cgate_up up 0 17f",
+            "Cgate_upb upb 0 17f",
+            "Cgate_dn dn 0 14f",
+            "Cgate_dnb dnb 0 14f",
             "Cwindow window_fail 0 15f",
         ]
     return "\n".join(lines)

@@ -6,7 +6,7 @@ from fintank import measure, pump, spice
 
 PERIOD = 5e-9
 EDGE = 40e-12
-CODE = 7
+CODE = 5
 SETTLE = 4
 SEARCH_CYCLES = 2
 LOCK_CYCLES = 3
@@ -60,7 +60,7 @@ Vdda vdda 0 {vdd}
 {codes}
 Ven cp_en 0 {vdd}
 * Bench current in place of the bias cell's pump reference, nominal at every corner
-Ireference bench_supply icp_ref 20u
+Ireference bench_supply icp_ref 40u
 Vsense pump_out vctrl 0
 """
 
@@ -98,11 +98,11 @@ def window_deck(name, vdd, offsets):
     """The PFD alone, for its phase window, loaded with the pump's switch gates."""
     stop = 1e-9 + len(offsets) * PERIOD
     return detector(vdd) + clocks(vdd, offsets) + f"""
-* Pump switch gates (5 um PMOS, 2 um NMOS) and their wires, estimated
-Cgate_up up 0 14f
-Cgate_upb upb 0 14f
-Cgate_dn dn 0 9f
-Cgate_dnb dnb 0 9f
+* Pump switch gates (10 um PMOS, 6 um NMOS) at half the supply, and their 6 fF wires
+Cgate_up up 0 17f
+Cgate_upb upb 0 17f
+Cgate_dn dn 0 14f
+Cgate_dnb dnb 0 14f
 .tran 5p {stop:.5e} 0 20p
 .control
 set wr_singlescale

@@ -66,7 +66,7 @@ xbias pd ibias_vco ibias_div icp_ref ibias_drv vtap_lo vtap_mid vtap_hi vdda 0 b
 
 * Leave out the PFD and the disabled pump, which alone would cost more than the rest of the deck
 * Load icp_ref with the pump's reference diode and capacitor
-xicp_diode icp_ref icp_ref 0 0 sg13_lv_nmos w=8u l=4u ng=2
+xicp_diode icp_ref icp_ref 0 0 sg13_lv_nmos w=16u l=4u ng=4
 xicp_capacitor icp_ref 0 cap_cmim w=10u l=10u
 
 * Add the wire loads of pll_top

@@ -54,16 +54,17 @@ xo1 ibias_vco c2 vdda vdda sg13_lv_pmos w=40u l=1u ng=10
 xo2 ibias_div c2 vdda vdda sg13_lv_pmos w=40u l=1u ng=10
 xo3 ibias_drv c2 vdda vdda sg13_lv_pmos w=40u l=1u ng=10
 
-* 20 uA pump reference, two units
-xo4 icp_ref c2 vdda vdda sg13_lv_pmos w=8u l=1u ng=2
+* 40 uA pump reference, four units
+* Twice the first cut's, as the pump doubled, so that it times the 6 kohm filter rppd still reads 0.24 V
+xo4 icp_ref c2 vdda vdda sg13_lv_pmos w=16u l=1u ng=4
 
-* preset ladder, 4 x 1.5 kohm
-* 200 uA buys about 1.5 kohm at the middle tap for the filter's preset gates.
-* The switch is wide so that its 25 ohm lowers no tap by more than 5 mV.
-xl0 lt pd vdda vdda sg13_lv_pmos w=80u l=0.13u ng=16
-xl1 lt vtap_hi vss rppd w=2u l=11.5u b=0
-xl2 vtap_hi vtap_mid vss rppd w=2u l=11.5u b=0
-xl3 vtap_mid vtap_lo vss rppd w=2u l=11.5u b=0
-xl4 vtap_lo vss vss rppd w=2u l=11.5u b=0
+* preset ladder, 4 x 0.75 kohm
+* 400 uA leaves about 0.63 kohm at the outer taps at slow, so the 28 pF of C1 settles to 1 % of
+* the tap within the preset time. The switch is wide so that its 12 ohm lowers no tap by more than 5 mV.
+xl0 lt pd vdda vdda sg13_lv_pmos w=160u l=0.13u ng=32
+xl1 lt vtap_hi vss rppd w=4u l=11.5u b=0
+xl2 vtap_hi vtap_mid vss rppd w=4u l=11.5u b=0
+xl3 vtap_mid vtap_lo vss rppd w=4u l=11.5u b=0
+xl4 vtap_lo vss vss rppd w=4u l=11.5u b=0
 
 .ends bias

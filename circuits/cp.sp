@@ -42,9 +42,10 @@ xen3p2 en3_n cp_code3 vdda vdda sg13_lv_pmos w=0.5u l=0.13u
 xen3in en3 en3_n vss vss sg13_lv_nmos w=0.5u l=0.13u
 xen3ip en3 en3_n vdda vdda sg13_lv_pmos w=0.8u l=0.13u
 
-* Reference diode, 20 uA in
-* Two NMOS units, so each unit mirrors 10 uA
-xrefdio icp_ref icp_ref vss vss sg13_lv_nmos w=8u l=4u ng=2
+* Reference diode, 40 uA in
+* Four NMOS units, so each unit mirrors 10 uA. The reference doubled with the pump, so that
+* icp_ref times the filter's 6 kohm still reads 0.24 V in the bias cell's check.
+xrefdio icp_ref icp_ref vss vss sg13_lv_nmos w=16u l=4u ng=4
 xrefcap icp_ref vss cap_cmim w=10u l=10u
 
 * PMOS bias, one unit each way
@@ -115,50 +116,50 @@ xrn3n servo cp_code3 rn3 vss sg13_lv_nmos w=0.5u l=0.13u
 xrn3p servo code3_n rn3 vdda sg13_lv_pmos w=0.5u l=0.13u
 xrn3off rn3 code3_n vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* Up source, 80 uA base and 10 uA per code step
-* Unit 6/1 um still gives 92 % of its current with 0.17 V across it at the top of vctrl at slow, and keeps
-* the drain capacitance on up_src small
-xupbase up_src gpb vdda vdda sg13_lv_pmos w=48u l=1u ng=8
-xup0 up_src gp0 vdda vdda sg13_lv_pmos w=6u l=1u
-xup1 up_src gp1 vdda vdda sg13_lv_pmos w=12u l=1u ng=2
-xup2 up_src gp2 vdda vdda sg13_lv_pmos w=24u l=1u ng=4
-xup3 up_src gp3 vdda vdda sg13_lv_pmos w=48u l=1u ng=8
+* Up source, 160 uA base and 20 uA per code step
+* Unit 6/1 um at 10 uA still gives 92 % of its current with 0.17 V across it at the top of vctrl at
+* slow. Doubling the pump doubled the unit count, not the unit, so the headroom is unchanged.
+xupbase up_src gpb vdda vdda sg13_lv_pmos w=96u l=1u ng=16
+xup0 up_src gp0 vdda vdda sg13_lv_pmos w=12u l=1u ng=2
+xup1 up_src gp1 vdda vdda sg13_lv_pmos w=24u l=1u ng=4
+xup2 up_src gp2 vdda vdda sg13_lv_pmos w=48u l=1u ng=8
+xup3 up_src gp3 vdda vdda sg13_lv_pmos w=96u l=1u ng=16
 
 * Down sink, servoed
-* Unit 4/4 um, long for matching and output resistance
-xdnbase dn_src gnb vss vss sg13_lv_nmos w=32u l=4u ng=8
-xdn0 dn_src gn0 vss vss sg13_lv_nmos w=4u l=4u
-xdn1 dn_src gn1 vss vss sg13_lv_nmos w=8u l=4u ng=2
-xdn2 dn_src gn2 vss vss sg13_lv_nmos w=16u l=4u ng=4
-xdn3 dn_src gn3 vss vss sg13_lv_nmos w=32u l=4u ng=8
+* Unit 4/4 um at 10 uA, long for matching and output resistance, as many units as the up source
+xdnbase dn_src gnb vss vss sg13_lv_nmos w=64u l=4u ng=16
+xdn0 dn_src gn0 vss vss sg13_lv_nmos w=8u l=4u ng=2
+xdn1 dn_src gn1 vss vss sg13_lv_nmos w=16u l=4u ng=4
+xdn2 dn_src gn2 vss vss sg13_lv_nmos w=32u l=4u ng=8
+xdn3 dn_src gn3 vss vss sg13_lv_nmos w=64u l=4u ng=16
 
 * Steer up current
-* Small switches, because their channel charge moves the static phase error with vctrl. 5 um
-* still leaves the up source 0.17 V at the top of vctrl at slow.
-xupsw up_src upb vctrl vdda sg13_lv_pmos w=5u l=0.13u
-xupdump up_src up idle vdda sg13_lv_pmos w=5u l=0.13u
+* Twice the first cut's width for twice the current, so the drop and the up source's 0.17 V at the
+* top of vctrl at slow stay as they were. The PFD's drivers doubled with them.
+xupsw up_src upb vctrl vdda sg13_lv_pmos w=10u l=0.13u
+xupdump up_src up idle vdda sg13_lv_pmos w=10u l=0.13u
 
 * Steer down current
-* 3 um, so that the sink keeps 0.2 V at the bottom of vctrl at slow, where its mismatch with the
-* replica would otherwise pass 2 %
-xdnsw dn_src dn vctrl vss sg13_lv_nmos w=3u l=0.13u
-xdndump dn_src dnb idle vss sg13_lv_nmos w=3u l=0.13u
+* 6 um, so that the sink keeps 0.2 V at the bottom of vctrl at slow with twice the current, where
+* its mismatch with the replica would otherwise pass 2 %
+xdnsw dn_src dn vctrl vss sg13_lv_nmos w=6u l=0.13u
+xdndump dn_src dnb idle vss sg13_lv_nmos w=6u l=0.13u
 
 * Replica of the up source and its path
-xrupbase rep_src pbias vdda vdda sg13_lv_pmos w=48u l=1u ng=8
-xrup0 rep_src rp0 vdda vdda sg13_lv_pmos w=6u l=1u
-xrup1 rep_src rp1 vdda vdda sg13_lv_pmos w=12u l=1u ng=2
-xrup2 rep_src rp2 vdda vdda sg13_lv_pmos w=24u l=1u ng=4
-xrup3 rep_src rp3 vdda vdda sg13_lv_pmos w=48u l=1u ng=8
-xrupsw rep_src vss rep vdda sg13_lv_pmos w=5u l=0.13u
+xrupbase rep_src pbias vdda vdda sg13_lv_pmos w=96u l=1u ng=16
+xrup0 rep_src rp0 vdda vdda sg13_lv_pmos w=12u l=1u ng=2
+xrup1 rep_src rp1 vdda vdda sg13_lv_pmos w=24u l=1u ng=4
+xrup2 rep_src rp2 vdda vdda sg13_lv_pmos w=48u l=1u ng=8
+xrup3 rep_src rp3 vdda vdda sg13_lv_pmos w=96u l=1u ng=16
+xrupsw rep_src vss rep vdda sg13_lv_pmos w=10u l=0.13u
 
 * Replica of the down sink and its path
-xrdnsw rep vdda rep_snk vss sg13_lv_nmos w=3u l=0.13u
-xrdnbase rep_snk servo vss vss sg13_lv_nmos w=32u l=4u ng=8
-xrdn0 rep_snk rn0 vss vss sg13_lv_nmos w=4u l=4u
-xrdn1 rep_snk rn1 vss vss sg13_lv_nmos w=8u l=4u ng=2
-xrdn2 rep_snk rn2 vss vss sg13_lv_nmos w=16u l=4u ng=4
-xrdn3 rep_snk rn3 vss vss sg13_lv_nmos w=32u l=4u ng=8
+xrdnsw rep vdda rep_snk vss sg13_lv_nmos w=6u l=0.13u
+xrdnbase rep_snk servo vss vss sg13_lv_nmos w=64u l=4u ng=16
+xrdn0 rep_snk rn0 vss vss sg13_lv_nmos w=8u l=4u ng=2
+xrdn1 rep_snk rn1 vss vss sg13_lv_nmos w=16u l=4u ng=4
+xrdn2 rep_snk rn2 vss vss sg13_lv_nmos w=32u l=4u ng=8
+xrdn3 rep_snk rn3 vss vss sg13_lv_nmos w=64u l=4u ng=16
 
 * Servo amplifier, NMOS half
 * Mirrored to the output, so the output swing does not depend on the input common mode.
@@ -194,17 +195,17 @@ xsvcomp servo servo_zero cap_cmim w=25.8u l=25.8u
 xsvzero servo_zero rep vss rppd w=0.5u l=10u b=0
 
 * Idle-branch buffer, input stage, NMOS half
-* Built as the servo amplifier, with idle on the non-inverting side, so the stage follows idle
-* and its output can sit wherever the output stage needs it.
+* Built as the servo amplifier, with idle on the non-inverting side. Its PMOS mirrors feed the
+* output PMOS gate and its NMOS mirrors the output NMOS gate, with the class-AB pair between them.
 xbftn bf_tn icp_ref vss vss sg13_lv_nmos w=4u l=4u
 xbfin1 bf_a idle bf_tn vss sg13_lv_nmos w=4u l=1u
 xbfin2 bf_b vctrl bf_tn vss sg13_lv_nmos w=4u l=1u
 xbfda bf_a bf_a vdda vdda sg13_lv_pmos w=16u l=2u
 xbfdb bf_b bf_b vdda vdda sg13_lv_pmos w=16u l=2u
-xbfoa bf_out bf_a vdda vdda sg13_lv_pmos w=16u l=2u
+xbfoa bf_p bf_a vdda vdda sg13_lv_pmos w=16u l=2u
 xbfmb bf_c bf_b vdda vdda sg13_lv_pmos w=16u l=2u
 xbfdc bf_c bf_c vss vss sg13_lv_nmos w=4u l=2u
-xbfoc bf_out bf_c vss vss sg13_lv_nmos w=4u l=2u
+xbfoc bf_n bf_c vss vss sg13_lv_nmos w=4u l=2u
 
 * Idle-branch buffer, input stage, PMOS half
 xbftp bf_tp pbias vdda vdda sg13_lv_pmos w=6u l=1u
@@ -212,21 +213,43 @@ xbfip1 bf_d idle bf_tp bf_tp sg13_lv_pmos w=8u l=1u
 xbfip2 bf_e vctrl bf_tp bf_tp sg13_lv_pmos w=8u l=1u
 xbfdd bf_d bf_d vss vss sg13_lv_nmos w=4u l=2u
 xbfde bf_e bf_e vss vss sg13_lv_nmos w=4u l=2u
-xbfod bf_out bf_d vss vss sg13_lv_nmos w=4u l=2u
-xbfme bf_f bf_e vss vss sg13_lv_nmos w=4u l=2u
+xbfod bf_n bf_d vss vss sg13_lv_nmos w=4u l=2u
+xbfme bf_g bf_e vss vss sg13_lv_nmos w=4u l=2u
+* Cascode at two NMOS drops, so xbfme copies bf_e at its diode's Vds. Without it the copy runs
+* 13 % high and idle sits 5 mV below vctrl.
+xbfmc bf_f ab_n bf_g vss sg13_lv_nmos w=4u l=0.5u
 xbfdf bf_f bf_f vdda vdda sg13_lv_pmos w=16u l=2u
-xbfof bf_out bf_f vdda vdda sg13_lv_pmos w=16u l=2u
+xbfof bf_p bf_f vdda vdda sg13_lv_pmos w=16u l=2u
+
+* Idle-branch buffer, class-AB control
+* The floating pair carries the input stage's 10 uA from bf_p to bf_n. Each of its gates sits two
+* diode drops from a rail, which holds the output pair near 45 uA at the middle of the range.
+xbfabp bf_n ab_p bf_p bf_p sg13_lv_pmos w=4u l=0.5u
+xbfabn bf_p ab_n bf_n vss sg13_lv_nmos w=2u l=0.5u
+xbfsrc ab_n pbias vdda vdda sg13_lv_pmos w=6u l=1u
+xbfsn1 ab_n ab_n ab_nx vss sg13_lv_nmos w=4u l=0.5u
+xbfsn2 ab_nx ab_nx vss vss sg13_lv_nmos w=6u l=0.5u
+xbfsnk ab_p icp_ref vss vss sg13_lv_nmos w=4u l=4u
+xbfsp1 ab_p ab_p ab_px ab_px sg13_lv_pmos w=8u l=0.5u
+xbfsp2 ab_px ab_px vdda vdda sg13_lv_pmos w=14u l=0.5u
 
 * Idle-branch buffer, output stage
-* The second stage's gain holds idle within a few millivolts of vctrl while it carries the
-* up/down mismatch current of the dumped branches. 40 uA puts its pole well above the loop's crossover,
-* and the narrow gate sets bf_out near 0.55 V, where the first stage's mirrors balance.
-xbfout idle bf_out vdda vdda sg13_lv_pmos w=5u l=0.5u
-xbfsink idle icp_ref vss vss sg13_lv_nmos w=16u l=4u ng=4
+* During acquisition at code 15 the dumped branches differ by up to 460 uA. Either side carries
+* 500 uA at both ends of the control range at slow with idle within 10 mV of vctrl.
+xbfout idle bf_p vdda vdda sg13_lv_pmos w=56u l=0.5u ng=8
+xbfsink idle bf_n vss vss sg13_lv_nmos w=24u l=0.5u ng=4
 
 * Idle-branch buffer, compensation
-* The 4 kohm in series with the Miller capacitor moves its zero into the left half-plane.
-xbfcomp bf_out bf_zero cap_cmim w=25.8u l=25.8u
-xbfzero bf_zero idle vss rppd w=0.5u l=7.7u b=0
+* The 4 kohm in series with each Miller capacitor moves its zero into the left half-plane.
+xbfcompp bf_p bf_zerop cap_cmim w=18.26u l=18.26u
+xbfzerop bf_zerop idle vss rppd w=0.5u l=7.7u b=0
+xbfcompn bf_n bf_zeron cap_cmim w=18.26u l=18.26u
+xbfzeron bf_zeron idle vss rppd w=0.5u l=7.7u b=0
+
+* Hold idle through a pulse
+* 3 pF takes the charge that a 300 ps pulse of 460 uA dumps into idle, which the buffer is too
+* slow to follow. Without it idle moves 0.4 V away from vctrl, and the up source's drain carries
+* that step into the filter when its switch turns.
+xbfhold idle vss cap_cmim w=44.7u l=44.7u
 
 .ends cp

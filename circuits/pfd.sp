@@ -26,8 +26,8 @@ xdngatep1 dn_n qdn vddd vddd sg13_lv_pmos w=1u l=0.13u
 xdngatep2 dn_n reset_late vddd vddd sg13_lv_pmos w=6u l=0.13u
 
 * Load dn_n as the dump NOR loads up_n
-xdnloadp vddd dn_n vddd vddd sg13_lv_pmos w=6u l=0.13u
-xdnloadn vss dn_n vss vss sg13_lv_nmos w=2u l=0.13u
+xdnloadp vddd dn_n vddd vddd sg13_lv_pmos w=12u l=0.13u
+xdnloadn vss dn_n vss vss sg13_lv_nmos w=4u l=0.13u
 
 * Restore polarity, inverter on one side and always-on pass gate on the other
 xupinvn up_p up_n vss vss sg13_lv_nmos w=1.5u l=0.13u
@@ -38,26 +38,27 @@ xdninvn dn_p dn_n vss vss sg13_lv_nmos w=1.5u l=0.13u
 xdninvp dn_p dn_n vddd vddd sg13_lv_pmos w=3u l=0.13u
 
 * Drive the main switches
-* The 7.5/2.2 um ratio centres the static phase error between the ends of the vctrl range at
+* The 15/4.4 um ratio centres the static phase error between the ends of the vctrl range at
 * every corner. It shortens upb's low time and lengthens dn's high time, against the dn branch's
-* larger loss of charge at its edges.
-xupmainn upb up_p vss vss sg13_lv_nmos w=2.2u l=0.13u
-xupmainp upb up_p vddd vddd sg13_lv_pmos w=7.5u l=0.13u
-xdnmainn dn dn_q vss vss sg13_lv_nmos w=2.2u l=0.13u
-xdnmainp dn dn_q vddd vddd sg13_lv_pmos w=7.5u l=0.13u
+* larger loss of charge at its edges. The drivers doubled with the pump's switches, because with
+* the first cut's 7.5/2.2 um the slower edges spread the error between the ends to 12 ps at tt.
+xupmainn upb up_p vss vss sg13_lv_nmos w=4.4u l=0.13u
+xupmainp upb up_p vddd vddd sg13_lv_pmos w=15u l=0.13u
+xdnmainn dn dn_q vss vss sg13_lv_nmos w=4.4u l=0.13u
+xdnmainp dn dn_q vddd vddd sg13_lv_pmos w=15u l=0.13u
 
 * Drive the dump switches, make before break
 * up = NOR(up_n, upb) turns its dump switch off only once the main switch is on, and back on as
 * soon as the pulse ends, so the pump's PMOS source never sees both switches off. dnb = NAND(dn_p, dn)
 * does the same for the NMOS sink.
-xupdumpp1 up_ds up_n vddd vddd sg13_lv_pmos w=6u l=0.13u
-xupdumpp2 up upb up_ds vddd sg13_lv_pmos w=6u l=0.13u
-xupdumpn1 up up_n vss vss sg13_lv_nmos w=2u l=0.13u
-xupdumpn2 up upb vss vss sg13_lv_nmos w=2u l=0.13u
-xdndumpn1 dnb dn_p dn_ds vss sg13_lv_nmos w=3u l=0.13u
-xdndumpn2 dn_ds dn vss vss sg13_lv_nmos w=3u l=0.13u
-xdndumpp1 dnb dn_p vddd vddd sg13_lv_pmos w=4u l=0.13u
-xdndumpp2 dnb dn vddd vddd sg13_lv_pmos w=4u l=0.13u
+xupdumpp1 up_ds up_n vddd vddd sg13_lv_pmos w=12u l=0.13u
+xupdumpp2 up upb up_ds vddd sg13_lv_pmos w=12u l=0.13u
+xupdumpn1 up up_n vss vss sg13_lv_nmos w=4u l=0.13u
+xupdumpn2 up upb vss vss sg13_lv_nmos w=4u l=0.13u
+xdndumpn1 dnb dn_p dn_ds vss sg13_lv_nmos w=6u l=0.13u
+xdndumpn2 dn_ds dn vss vss sg13_lv_nmos w=6u l=0.13u
+xdndumpp1 dnb dn_p vddd vddd sg13_lv_pmos w=8u l=0.13u
+xdndumpp2 dnb dn vddd vddd sg13_lv_pmos w=8u l=0.13u
 
 * Window clock from ref
 * The rppd-cmim delay spreads less from fast to slow than kit cells do. Its excess over the data

@@ -33,7 +33,7 @@ First review
    * - R4
      - The trim measures a chord while the loop runs on the local slope, so the trimmed bandwidth falls to 2.1 to 3.5 MHz.
      - high
-     - Taps at 0.25, 0.5 and 0.75 of vdda, 1024-cycle counts, local slope within ±8 % of its half's chord, pump steps of 10 µA on 80 µA.
+     - Taps at 0.25, 0.5 and 0.75 of vdda, 1024-cycle counts, local slope within ±8 % of its half's chord, pump steps of 20 µA on 160 µA (10 µA on 80 µA before R16).
      - Bench ``vco`` prints ``slope_error_pct``. The model case with the band 88 MHz off waits for the model.
    * - R5
      - The varactors and pump switches load vctrl with 0.15 to 0.3 pF, so the ripple capacitor is really about 0.7 pF and the phase margin drops to 53 to 55°.
@@ -138,8 +138,8 @@ The first loop was read as a designer reads it at a design review: its netlists,
    * - R16
      - With the core's 0.66 to 0.89 pF and the pump's 0.2 pF on vctrl, R = 12 kΩ and C1 = 14 pF put the pole near 12 MHz, and the phase margin at the codes the loop chose is 52.7 to 55°.
      - high
-     - Planned: R = 6 kΩ, C1 = 28 pF and I_cp = 160 µA + 20 µA × code, with every pump device twice as wide and the idle buffer sized for the larger acquisition current. Reviewed (below), not built yet.
-     - Not built. The model's linear view (fintank/model/linear.py) is built and tested, and the model bench that will read the margin at every corner is not in CI yet (pending ``r16_filter_margin``).
+     - R = 6 kΩ, C1 = 28 pF and I_cp = 160 µA + 20 µA × code, with twice the pump's units and switches, twice the PFD's output drivers and a 40 µA pump reference. The preset ladder is 4 × 0.75 kΩ at 400 µA, so that C1 still presets within 150 ns. Reviewed (below) and built.
+     - Benches ``pfdcp``, ``bias`` and ``loop`` on the re-sized blocks. The model bench that will read the margin at every corner is not in CI yet (pending ``phase_margin``).
    * - R17
      - ``make lock`` exits 1 until model_agreement has a value.
      - low
@@ -248,7 +248,7 @@ The filter and pump re-size, the supply-independent varactor bias and the start-
    * - T9
      - During acquisition at code 15 the pump's idle-branch buffer must take up to 460 µA.
      - low
-     - To be sized with the pump re-size (not built).
-     - Bench ``pfdcp`` and a run at code 15 with a constant 300 ps lead.
+     - Class-AB output stage that carries 500 µA either way at slow, and 3 pF on idle for the charge of a short pulse.
+     - Scratch runs of the ``pfdcp`` lock deck at code 15 with fb 300 ps ahead and behind at every corner (doc/failures/pump-idle-buffer-acquisition-current.md). No bench row.
 
 The reviewer found the re-sized filter sound (zero 0.95 MHz, pole 21 to 25 MHz, crossover 4.07 MHz and 61.8° of margin with the sampling delay and the varactor's delayed share), as well as the doubled pump's headroom, the preset with the larger C1, the trim's own middle-tap count and the window_fail synchroniser.

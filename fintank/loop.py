@@ -8,6 +8,12 @@ from fintank import measure
 
 BLOCKS = ("coil", "vco_core", "div2_cml", "cml2cmos", "div16_tspc", "pfd", "cp", "loop_filter", "bias", "out_driver")
 
+# Pump trim: I_cp = base + step x code, set so that I_cp x Kvco lies nearest the product
+PUMP_BASE = 160e-6
+PUMP_STEP = 20e-6
+PUMP_CODES = 16
+PUMP_PRODUCT = 300e-6 * 470e6
+
 
 class LoopError(ValueError):
     pass
@@ -89,12 +95,19 @@ def lock_voltage(v_first, f_first, v_second, f_second, target, low, high):
     return float(np.clip(voltage, low, high)), float(slope)
 
 
-def pump_code(kvco, product=150e-6 * 470e6, base=80e-6, step=10e-6, codes=16):
+def pump_code(kvco, product=PUMP_PRODUCT, base=PUMP_BASE, step=PUMP_STEP, codes=PUMP_CODES):
     """Pump code whose current times kvco lies nearest the product."""
     if not np.isfinite(kvco) or kvco <= 0:
         raise LoopError(f"oscillator gain {kvco} Hz/V is not positive")
     code = round((product / kvco - base) / step)
     return int(np.clip(code, 0, codes - 1))
+
+
+def pump_current(code, base=PUMP_BASE, step=PUMP_STEP, codes=PUMP_CODES):
+    """Nominal pump current at a code."""
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < codes:
+        raise LoopError(f"pump code {code!r} is not an integer from 0 to {codes - 1}")
+    return base + step * int(code)
 
 
 def nearest_offsets(ref_edges, fb_edges):
@@ -197,3 +210,66 @@ def step_error_pct(model_offsets, measured_offsets, step):
     if not np.isfinite(step) or step == 0:
         raise LoopError(f"step {step} is not a finite, non-zero offset")
     return float(100 * np.max(np.abs(model_offsets - measured_offsets)) / abs(step))
+
+
+def traced_edges(time, signal, sliced_edges, delay):
+    """fb edges from the rising crossings of a fast smooth signal that clocks the divider.
+
+    Each sliced edge is matched to the crossing about delay before it, the one that made it, so a
+    change in the signal's period does not move the result. Returns the matched crossings moved by
+    their mean delay to the sliced edges, and that delay.
+    """
+    sliced_edges = np.asarray(sliced_edges, dtype=float)
+    if not np.isfinite(delay) or delay < 0:
+        raise LoopError(f"delay {delay} is not a finite, non-negative time")
+    edges, found = smooth_edges(time, signal, sliced_edges - delay)
+    matched = edges[np.abs(edges[None, :] - (sliced_edges - delay)[:, None]).argmin(axis=1)]
+    if np.any(np.diff(matched) <= 0):
+        raise LoopError("two sliced edges were matched to the same crossing")
+    return matched + delay, found + delay
+
+
+def grid_deviation(edges, period):
+    """Largest distance of edges, one a period, from the evenly spaced grid that fits them best."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or len(edges) < 2 or not np.all(np.isfinite(edges)):
+        raise LoopError("need two or more finite edges")
+    if not np.isfinite(period) or period <= 0:
+        raise LoopError(f"period {period} is not positive")
+    count = np.round((edges - edges[0]) / period)
+    if np.any(np.diff(count) != 1):
+        raise LoopError("the edges are not one a period")
+    residual = edges - count * period
+    return float(np.max(np.abs(residual - np.mean(residual))))
+
+
+def step_halves(lag_offsets, lead_offsets):
+    """Odd and even halves of two responses started on either side of lock.
+
+    The odd half (lag - lead) / 2 is the response to the step. A drift common to both runs, such as
+    one from an imperfect start, goes into the even half instead.
+    """
+    lag_offsets = np.asarray(lag_offsets, dtype=float)
+    lead_offsets = np.asarray(lead_offsets, dtype=float)
+    if lag_offsets.ndim != 1 or lag_offsets.shape != lead_offsets.shape or not len(lag_offsets):
+        raise LoopError(f"responses of {lag_offsets.shape} and {lead_offsets.shape} cycles do not pair up")
+    if not (np.all(np.isfinite(lag_offsets)) and np.all(np.isfinite(lead_offsets))):
+        raise LoopError("a response holds a value that is not finite")
+    return (lag_offsets - lead_offsets) / 2, (lag_offsets + lead_offsets) / 2
+
+
+def model_offsets(parameters, controls, vctrl_v, zero_v, offset_s, cycles):
+    """Offsets at cycles + 1 reference edges of the edge model, started half a period before the
+    first edge with vctrl, the R-C1 node and fb offset_s from that edge."""
+    from fintank.model.edge import EdgeLoop
+
+    period = 1 / parameters.ref_hz
+    model = EdgeLoop(parameters, ref_delay_s=period / 2, running=True)
+    model.set_state(vctrl_v, zero_v, offset_s)
+    records = []
+    for cycle in range(cycles + 1):
+        records += model.advance(period / 2 + (cycle + 1) * period, controls).cycles
+    offsets = [record.offset_s for record in records]
+    if len(offsets) != cycles + 1 or any(offset is None for offset in offsets):
+        raise LoopError(f"the model gave {len(offsets)} cycles for {cycles + 1}, or fb slipped in it")
+    return np.array(offsets, dtype=float)

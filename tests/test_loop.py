@@ -1,5 +1,7 @@
 """Closed-loop helper tests"""
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -115,7 +117,28 @@ def test_pump_code_meets_product():
     assert loop.pump_code(470e6) == 7
     assert loop.pump_code(940e6) == 0
     assert loop.pump_code(300e6) == 15
-    assert loop.pump_code(470e6 * 150 / 120) == 4
+    assert loop.pump_code(470e6 * 300 / 240) == 4
+
+
+def test_pump_code_at_measured_gains():
+    # Chords the loop bench read at tt and fast with the first cut
+    assert loop.pump_code(549e6) == 5
+    assert loop.pump_code(461e6) == 7
+    current = loop.pump_current(loop.pump_code(549e6))
+    assert current * 549e6 == pytest.approx(300e-6 * 470e6, rel=0.05)
+
+
+def test_pump_current_steps():
+    assert loop.pump_current(0) == pytest.approx(160e-6)
+    assert loop.pump_current(5) == pytest.approx(260e-6)
+    assert loop.pump_current(15) == pytest.approx(460e-6)
+    assert loop.pump_current(np.int64(7)) == pytest.approx(300e-6)
+
+
+def test_pump_current_rejects_codes_off_the_trim():
+    for code in (-1, 16, 2.5, "3", None, True):
+        with pytest.raises(loop.LoopError):
+            loop.pump_current(code)
 
 
 def test_pump_code_rejects_wrong_sign():
@@ -253,3 +276,90 @@ def test_step_error_rejects_garbled_input():
         loop.step_error_pct([1e-12, np.nan], [1e-12, 2e-12], 300e-12)
     with pytest.raises(loop.LoopError):
         loop.step_error_pct([1e-12], [1e-12], 0)
+
+
+# Edges traced to a fast signal
+
+def chirp(time, start_hz, rate_hz_per_s):
+    return start_hz * time + 0.5 * rate_hz_per_s * time ** 2
+
+
+def test_traced_edges_follow_the_crossing_that_made_each_edge():
+    start_hz, rate, delay, step = 6.4e9, 20e6 / 60e-9, 655e-12, 3.125e-12
+    time = np.arange(0, 60e-9, step)
+    signal = np.sin(2 * np.pi * chirp(time, start_hz, rate))
+
+    # Every 32nd rising crossing makes an fb edge delay later, sliced on the time grid
+    cycles = np.arange(32, int(chirp(time[-1], start_hz, rate)) - 32, 32)
+    crossings = (-start_hz + np.sqrt(start_hz ** 2 + 2 * rate * cycles)) / rate
+    true_edges = crossings + delay
+    sliced = np.ceil(true_edges / step) * step
+    edges, found = loop.traced_edges(time, signal, sliced, delay + 30e-12)
+    error = edges - true_edges - np.mean(sliced - true_edges)
+    print(f"largest error {np.max(np.abs(error)) * 1e12:.4f} ps over {len(edges)} edges, delay {found * 1e12:.3f} ps")
+    assert len(edges) == len(sliced)
+    assert np.max(np.abs(error)) < 0.02e-12
+    assert found == pytest.approx(delay + np.mean(sliced - true_edges), abs=0.01e-12)
+
+    # The crossing nearest each edge is four cycles late, and its delay moves with the chirp
+    nearest, _ = loop.smooth_edges(time, signal, sliced)
+    nearest = nearest[np.abs(nearest[None, :] - sliced[:, None]).argmin(axis=1)]
+    assert np.ptp(nearest - true_edges) > 10 * np.ptp(edges - true_edges)
+
+
+def test_traced_edges_garbled_delay_raises():
+    time = np.arange(0, 10e-9, 3e-12)
+    signal = np.sin(2 * np.pi * 6.4e9 * time)
+    for delay in (-1e-12, np.nan):
+        with pytest.raises(loop.LoopError):
+            loop.traced_edges(time, signal, [5e-9, 10e-9], delay)
+
+
+# Reference grid and step halves
+
+def test_grid_deviation_finds_the_displaced_edge():
+    edges = 1e-9 + 5e-9 * np.arange(11)
+    edges[4] += 0.3e-12
+    assert loop.grid_deviation(edges, 5e-9) == pytest.approx(0.3e-12 * (1 - 1 / 11), rel=1e-6)
+    assert loop.grid_deviation(edges + 2e-9, 5e-9) == pytest.approx(0.3e-12 * (1 - 1 / 11), rel=1e-6)
+
+
+def test_grid_deviation_garbled_raises():
+    with pytest.raises(loop.LoopError):
+        loop.grid_deviation([1e-9, 11e-9], 5e-9)
+    with pytest.raises(loop.LoopError):
+        loop.grid_deviation([1e-9], 5e-9)
+    with pytest.raises(loop.LoopError):
+        loop.grid_deviation([1e-9, 6e-9], 0.0)
+
+
+def test_step_halves_split_a_common_drift_from_the_step():
+    response = np.array([100e-12, 60e-12, 20e-12])
+    drift = np.array([0.0, 5e-12, 12e-12])
+    odd, even = loop.step_halves(response + drift, -response + drift)
+    assert odd == pytest.approx(response, abs=1e-18)
+    assert even == pytest.approx(drift, abs=1e-18)
+    with pytest.raises(loop.LoopError):
+        loop.step_halves([1e-12, 2e-12], [1e-12])
+    with pytest.raises(loop.LoopError):
+        loop.step_halves([1e-12, np.inf], [1e-12, 2e-12])
+
+
+# Edge model from a given state
+
+def test_model_offsets_start_at_the_offset_and_correct_it():
+    from fintank.model import linear
+    from fintank.model.edge import Controls
+    from fintank.model.parameters import LoopParameters
+
+    parameters = LoopParameters.from_json((Path(__file__).parent / "cases" / "model_loop.json").read_text())
+    v_lock, _ = linear.lock_point(parameters, 3)
+    controls = Controls(band=3, cp_code=5, cp_en=True, preset=0, pd=False)
+    lag = loop.model_offsets(parameters, controls, v_lock, v_lock, 100e-12, 10)
+    lead = loop.model_offsets(parameters, controls, v_lock, v_lock, -100e-12, 10)
+    odd, even = loop.step_halves(lag, lead)
+    print(f"odd half (ps): {np.round(odd * 1e12, 2)}; largest even half {np.max(np.abs(even)) * 1e12:.3f} ps")
+    assert len(lag) == 11
+    assert lag[0] == pytest.approx(100e-12, abs=1e-15) and lead[0] == pytest.approx(-100e-12, abs=1e-15)
+    assert np.all(np.diff(odd) < 0) and odd[-1] < 0.5 * odd[0]
+    assert np.max(np.abs(even)) < 0.05 * odd[0]

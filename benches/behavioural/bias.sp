@@ -1,6 +1,6 @@
 * Behavioural bias cell
 .subckt bias_behavioural pd ibias_vco ibias_div icp_ref ibias_drv vtap_lo vtap_mid vtap_hi vdda vss
-+ i_block=100u i_pump=20u r_ladder=2.5k
++ i_block=100u i_pump=40u r_ladder=750
 
 * Enable from pd, active low
 benable enable vss v = 0.5*(1 - tanh((v(pd,vss) - 0.5*v(vdda,vss))/0.02))

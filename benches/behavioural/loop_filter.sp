@@ -1,6 +1,6 @@
 * Behavioural loop filter
 .subckt loop_filter_behavioural vctrl preset0 preset1 vtap_lo vtap_mid vtap_hi vdda vss
-+ r_zero=12k c_zero=14p c_ripple=0.2p g_preset=0.5m
++ r_zero=6k c_zero=28p c_ripple=0.2p g_preset=4m
 
 * Series RC and ripple capacitor
 rzero vctrl zero {r_zero}

@@ -56,15 +56,39 @@ The whole loop on transistors takes about 3.2 s of CPU for each simulated nanose
 | run | blocks | shows |
 |---|---|---|
 | settling | oscillator and dividers fitted in the same bench run at that corner, every other block on transistors | the lock criterion, from a 300 ps start over 100 reference cycles |
-| check_lag, check_lead | every block on transistors, started in lock with fb 40 ps behind or ahead | 32 tank cycles in every fb cycle, and a correction of the right sign in vctrl and in phase |
+| check_lag, check_lead | every block on transistors, started from the state at the end of run settling with fb 100 ps behind or ahead of its settled offset | 32 tank cycles in every fb cycle, a correction of the right sign in vctrl and in phase, and the step response that the model is compared with |
 
 The fitted oscillator is the quadratic through three tank frequencies that the bench measures on transistors with vctrl held, and it carries the capacitance that the transistor core loads vctrl with, measured in the same run. `make lock-full` runs the whole loop on transistors until it settles instead. That run locked at tt and at slow, and its figures are recorded in doc/failures/loop-runtime.md.
 
+In run settling, fb is read from the zero crossings of the fitted oscillator's own state, because the fitted dividers make an fb edge of a few picoseconds that the 10 ps time step would otherwise quantise. Each check run holds vctrl at its value at the end of run settling, starts the R-C1 node at its value there and starts the PFD with both flip-flops reset. The pump then runs into the held vctrl for five reference cycles, until it has recovered from the long first PFD pulse after start-up (doc/failures/check-runs-pump-start-up-transient.md). The bench prints each run's own drift over its ten cycles (`check_drift_lag_ps`, `check_drift_lead_ps`) and the drift that the two have in common (`check_common_drift_ps`).
+
+`model_error_pct` compares the odd half of the two check runs, (lag − lead)/2, with the odd half of the edge model started from the same vctrl, R-C1 node, band, code and offsets, where the model is fitted from this corner's block runs as the `model` bench fits it. It is the largest difference over reference cycles 0 to 10 as a percentage of the step, which is about 100 ps, and a drift common to both runs drops out of the odd half. fb is read from the tank crossing that makes each edge, and `comparison_resolution_pct` adds the largest difference between this reading and fb sliced at half the supply, the reference edges' spread about an even grid and half the difference of the two runs' calibrated divider delays. In the bench run at tt below it was 0.09 % of the step.
+
 ## Loop design
 
-The loop is designed from the oscillator gain that the benches measure, not from a planned value. The pump current is I_cp = 80 µA + 10 µA × code. The `loop` bench measures the tank frequency at two held control voltages around the lock point, takes the chord as Kvco, and sets the code whose I_cp × Kvco lies nearest 150 µA × 470 MHz/V. With R = 12 kΩ, C1 = 14 pF and N = 32 this puts the crossover f_c ≈ I_cp · R · Kvco / (2π N) near 4.2 MHz, with the zero at 0.95 MHz. The ripple capacitor is 0.2 pF drawn, and the varactors add their own load on vctrl (`cvctrl_low_ff`, `cvctrl_high_ff` of the `vco` bench).
+The loop is designed from the oscillator gain that the benches measure, not from a planned value. The pump current is I_cp = 160 µA + 20 µA × code. The `loop` bench measures the tank frequency at two held control voltages around the lock point, takes the chord as Kvco, and sets the code whose I_cp × Kvco lies nearest 300 µA × 470 MHz/V. With R = 6 kΩ, C1 = 28 pF and N = 32 this puts the crossover f_c ≈ I_cp · R · Kvco / (2π N) near 4.2 MHz, with the zero at 0.95 MHz. The ripple capacitor is 0.2 pF drawn, and the varactors add their own load on vctrl (`cvctrl_low_ff`, `cvctrl_high_ff` of the `vco` bench). With the core's 0.66 to 0.89 pF and the pump's own load on vctrl, the review's loop calculation puts the pole at 21 to 25 MHz and the phase margin at 61.8°. The first cut's 12 kΩ and 14 pF put the pole near 12 MHz and left 52.7 to 55° (design review R16). The model bench that will judge the margin at every corner is not in CI yet.
 
 The pump reference tracks 1/R of the bias cell's rppd, so that I_cp × R holds within ±8 % over corners (`pump_reference_times_r`). The PFD resets its kit flip-flops through a NAND2 and a delay sized to their minimum reset pulse, and two more flip-flops sample each input on the other delayed by about 240 ps, and window_fail rises when either misses.
+
+## Loop model
+
+The bandwidth, phase margin, jitter, lock time and trim time are model figures. The `model` bench measures every block at its corner on the schematic through the same netlist that signoff builds, fits the model in fintank/model/ to what it measured, and then runs the model. Nothing is typed in: the bench reads the middle-tap frequency of every band, whole tuning curves of the bands that 6.4 GHz can fall in, the pump's up and down currents of every code, the filter's R, C1 and C2 from an AC run of loop_filter itself, the core's and the pump's load on vctrl, the PFD's reset pulse and window, and the divider chain's delay. The start-up run (benches/startup.py) gives the time from the supply ramp and pd release until the tank swings, fb runs at the tank rate over 32 and vctrl has settled on the middle tap, and fb's free-running rate before the tank starts.
+
+The edge model steps from event to event (reference and fb edges, the PFD's reset, the end of start-up) and solves the series RC, C2 and the vctrl load exactly in between. The oscillator follows its measured tuning curve, with 81 % of a varactor step at once and the rest with a 5 ns time constant through the gate feeds, from the core's step response noted in circuits/vco_core.sp. The real controller runs around this model in Icarus through cocotb, so lock and trim times come from the RTL itself. The linear view takes the same parameters, adds half a reference period of sampling delay, and gives the crossover and phase margin at the code that the trim chose.
+
+The bench also runs these cases through the controller at each corner:
+
+| case | what is forced | rows |
+|---|---|---|
+| above, below | the chosen band's middle tap 88 MHz above or below 6.4 GHz, every other band moved further off | `bandwidth_case`, `phase_margin_case` |
+| band N | each other band that reaches 6.4 GHz | `bandwidth_case`, `phase_margin_case` |
+| cold_to_hot, hot_to_cold | calibration at one temperature end with the band 88 MHz off on the side that the ramp makes worse, then the chosen band's measured shift to the other end over 1500 reference cycles | `ramp_headroom`, `ramp_offset` |
+
+For a band 88 MHz above the target the search would keep the band below, so these cases write the search's half_step register first. The temperature shift comes from two runs of the chosen band at −40 and 125 °C at the corner's process and supply, with vctrl held at the middle tap.
+
+The jitter figure is an estimate, not a transient noise run. Each source's phase noise at the lock point comes from a noise analysis at the cycle's bias points: the oscillator core through its impulse sensitivity function, measured from small charge kicks in one transient, the pump with its reference from the bias cell, the filter resistor, and the divider chain and PFD from their edge rates. The reference is the plan's −130 dBc/Hz at 10 kHz with a −150 dBc/Hz floor. Each is shaped by the closed loop of the linear view and integrated from 10 kHz to 100 MHz.
+
+![Phase noise by source at the worst corner](doc/plots/noise_worst.png)
 
 ## Controller
 
@@ -109,7 +133,7 @@ On a fresh machine these two commands do all the set-up:
 | `make lock` | builds the Python environment, runs the closed loop at typical through `signoff sim`, and plots its lock transient to doc/plots/lock_tt.png | about 20 min |
 | `make test` | builds the Python environment and passes the unit tests of the project's measurements; .ci/run calls it | under a minute |
 
-`make lock` ends with exit status 1 while the model is not built, because `signoff sim` fails the bench's model_agreement row, which has no value yet. The plot is drawn first.
+`make lock` exits 0 when the bench prints `locked = 1`, and 1 when the loop did not lock or the bench failed. The plot is drawn first in both cases.
 
 ![Lock transient at tt, run settling of the loop bench](doc/plots/lock_tt.png)
 
