@@ -16,7 +16,7 @@ Every analog block is a hand-written SPICE subcircuit of kit devices in circuits
 
 ## Results
 
-Every figure below comes from the schematic (kit devices, estimated layout capacitance on the tank, estimated wire loads), never from an extracted layout, and none from the model, which is not built yet. Where a row names the settling run, its oscillator and dividers are the behavioural ones fitted in the same bench run. Each names the bench of `signoff run signoff/fintank.toml` that made it, in the sign-off run recorded below. Corners are tt (27 °C, 1.2 V), slow (ss, wcs passives, 125 °C, 1.14 V) and fast (ff, bcs passives, −40 °C, 1.26 V).
+Every figure below comes from the schematic (kit devices, estimated layout capacitance on the tank, estimated wire loads), never from an extracted layout. The model rows come from the loop model fitted to the schematic by the `model` bench. Where a row names the settling run, its oscillator and dividers are the behavioural ones fitted in the same bench run. Each names the bench of `signoff run signoff/fintank.toml` that made it, in the sign-off run recorded below. Corners are tt (27 °C, 1.2 V), slow (ss, wcs passives, 125 °C, 1.14 V) and fast (ff, bcs passives, −40 °C, 1.26 V).
 
 | row | limit | tt | slow | fast | bench and run |
 |---|---|---|---|---|---|
@@ -37,7 +37,13 @@ Every figure below comes from the schematic (kit devices, estimated layout capac
 | controller bench failures (`logic.failures`) | 0 | 0 | | | `logic`, 13 cases in Icarus around the loop model on typed-in parameters |
 | calibration failure flagged (`logic.calibration_failure_flagged`) | 1 | 1 | | | `logic`, unreachable cases |
 | unknown outputs after reset (`logic.reset_unknown_outputs`) | 0 | 0 | | | `logic`, Icarus reset test |
-| bandwidth, phase margin, jitter, lock time, model agreement | see the specification | | | | not measured, the model bench is not in CI yet |
+| bandwidth after trim | 3 to 6 MHz | 4.40 | stopped | stopped | `model` (model fitted to the schematic), clean-clone CI run of this issue |
+| phase margin after trim | at least 55° | 62.8 | stopped | stopped | `model`, same run |
+| phase margin, forced bands and the 88 MHz cases, least | at least 55° | 62.9 | stopped | stopped | `model`, same run |
+| jitter, 10 kHz to 100 MHz, estimate | at most 1.5 ps | 0.63 | stopped | stopped | `model`, same run |
+| lock time from power-up | at most 6 µs | 3.78 | stopped | stopped | `model`, the controller's RTL around the model |
+| start-up from supply ramp and pd | at most 200 ns (half the 400 ns wait) | 121 | 155 | stopped | `model`, same run (start-up runs; slow's bench stopped later, so its figure is read from the log, not judged) |
+| model agreement | at most 20 % | | | | pending, see signoff/pending |
 
 The three `logic` rows come from `.venv/bin/python -m benches.logic` run in the development checkout on 2026-12-22 (failures 0, flag 1, unknown outputs 0, lock 4.4 µs and trim 11.4 µs at the typed-in tt parameters), not yet from a clean-clone sign-off run, and from the model rather than the schematic.
 
@@ -88,7 +94,9 @@ For a band 88 MHz above the target the search would keep the band below, so thes
 
 The jitter figure is an estimate, not a transient noise run. Each source's phase noise at the lock point comes from a noise analysis at the cycle's bias points: the oscillator core through its impulse sensitivity function, measured from small charge kicks in one transient, the pump with its reference from the bias cell, the filter resistor, and the divider chain and PFD from their edge rates. The reference is the plan's −130 dBc/Hz at 10 kHz with a −150 dBc/Hz floor. Each is shaped by the closed loop of the linear view and integrated from 10 kHz to 100 MHz.
 
-![Phase noise by source at the worst corner](doc/plots/noise_worst.png)
+![Phase noise by source at tt, model bench of the clean-clone CI run](doc/plots/noise_tt.png)
+
+The plot is drawn by scripts/plot_noise.py from the tt run's phase_noise.csv. At tt the estimate integrates to 0.63 ps. The slow and fast model runs stopped before their noise runs in that CI run (see signoff/pending), so the worst corner is not plotted yet.
 
 ## Controller
 
