@@ -653,13 +653,15 @@ def main():
         lag, lead, settled = two_run_form(corner, swapped, setup, source, model)
 
         # Compare with the model once every lock figure is out
+        # A failed fit or comparison prints no model_error_pct, so the model_agreement row has no figure
+        # and fails in the sign-off, while the lock figures above still stand.
         try:
             parameters = model.result() if model else fit_model(corner, slots)
             compare(corner, setup, settled, lag, lead, parameters)
         except Exception as error:
             traceback.print_exc()
-            print(f"loop bench failed in the comparison with the model: {error}", file=sys.stderr, flush=True)
-            sys.exit(1)
+            print(f"loop bench: the comparison with the model failed, so model_error_pct is not printed and its "
+                  f"row fails: {error}", file=sys.stderr, flush=True)
 
 
 if __name__ == "__main__":
