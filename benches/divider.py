@@ -32,7 +32,7 @@ Cpins fb 0 5f
 OPTIONS = ".options rshunt=1e12"
 TSPC_NODES = [f"stage{k}_{node}" for k in range(1, 5) for node in ("p", "a", "b", "n", "q", "hold")] + ["out"]
 TSPC_INPUTS = ["v(clock)", "v(xtspc.stage1_q)", "v(xtspc.stage2_q)", "v(xtspc.stage3_q)"]
-OWN_CELLS = ("div2_cml", "cml2cmos", "div16_tspc")
+OWN_CELLS = ("div2_cml", "cml2cmos", "div16_tspc", "bias")
 LOAD_CELLS = ("coil", "vco_core", "out_driver")
 
 
@@ -49,16 +49,20 @@ def stubs(netlist, names):
     return found
 
 
+def bias(vdd, receivers):
+    # The bias cell has its own source, so that no block's power includes it
+    return f"Vbias vdd_bias 0 {vdd}\n" + spice.bias_cell("vdd_bias", receivers)
+
+
 def chain(vdd, inputs=("inp", "inn")):
-    """Divider, converter and TSPC, each on its own supply, with the phase detector's pins on fb."""
+    """Divider, converter and TSPC, each on its own supply, with the phase detector's pins on fb.
+    The divider takes its current on net ibias, which the caller's bias cell drives."""
     positive, negative = inputs
     return f"""
 Vdivider vdd_divider 0 {vdd}
 Vconvert vdd_convert 0 {vdd}
 Vtspc vdd_tspc 0 {vdd}
 Vload vdd_load 0 {vdd}
-* The bench current stands in for the bias cell's 100 uA mirror output
-Ibias 0 ibias 100u
 Xdivider {positive} {negative} divided_p divided_n ibias vdd_divider 0 div2_cml
 Xconvert divided_p divided_n clock vdd_convert 0 cml2cmos
 Xtspc clock fb vdd_tspc 0 div16_tspc
@@ -87,12 +91,11 @@ Vcontrol vctrl_source 0 {vdd - 0.3:.4f}
 Rcontrol vctrl_source vctrl 100
 Xcoil tank_p tank_n vdda coil
 Xcore tank_p tank_n vctrl band band band ibias_core vdda 0 vco_core
-Icore 0 ibias_core 100u
+{bias(vdd, {"ibias_vco": "ibias_core", "ibias_div": "ibias", "ibias_drv": "ibias_driver"})}
 * Tank wiring to the divider and driver, as estimated for the top level
 Cwire_p tank_p 0 20f
 Cwire_n tank_n 0 20f
 {chain(vdd, ("tank_p", "tank_n"))}
-Idriver 0 ibias_driver 100u
 Xdriver tank_p tank_n clk_p clk_n ibias_driver vdd_load 0 out_driver
 * The driver's load, 150 fF a side
 Cclk_p clk_p 0 150f
@@ -118,6 +121,7 @@ Vsource_p source_p tank sin(0 {peak:.5g} {frequency:.6g})
 Vsource_n source_n tank sin(0 {-peak:.5g} {frequency:.6g})
 Rsource_p source_p inp {SOURCE_OHMS}
 Rsource_n source_n inn {SOURCE_OHMS}
+{bias(vdd, {"ibias_div": "ibias"})}
 {chain(vdd)}
 .tran {step:.4g} {stop:.4g} 0 {step:.4g}
 .control
@@ -143,7 +147,7 @@ Vsource_p inp 0 dc {vdd} ac 0.5
 Vsource_n inn 0 dc {vdd} ac 0.5 180
 Vdivider vdd_divider 0 {vdd}
 Vconvert vdd_convert 0 {vdd}
-Ibias 0 ibias 100u
+{bias(vdd, {"ibias_div": "ibias"})}
 Xdivider inp inn divided_p divided_n ibias vdd_divider 0 div2_cml
 Xconvert divided_p divided_n clock vdd_convert 0 cml2cmos
 .control

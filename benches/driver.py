@@ -12,10 +12,11 @@ STEPS_PER_CYCLE = 100
 
 
 def common(vdd):
-    # The bench current stands in for the bias cell's 100 uA mirror output.
+    # The bias cell has its own source, so that driver_power_mw stays the driver's
     return f"""
 Vddd vddd 0 {vdd}
-Ibias 0 ibias 100u
+Vbias vdd_bias 0 {vdd}
+{spice.bias_cell("vdd_bias", {"ibias_drv": "ibias"})}
 """
 
 

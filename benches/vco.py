@@ -13,6 +13,8 @@ TARGET = 6.4e9
 WINDOW_NS = (2.2, 4.0)
 COLD = (-40.0, 1.26)
 HOT = (125.0, 1.14)
+# The bias cell has a source of its own at vdda's voltage, so that vco_power_mw stays the core's and coil's
+BIAS_SUPPLY = "Vbias vdd_bias 0 {vdd}"
 
 
 def control_points(vdd):
@@ -20,19 +22,24 @@ def control_points(vdd):
 
 
 def oscillator(suffix, band, vdd, biased=True):
-    """Coil, core and loads with their bench sources. Nodes end in suffix. Unbiased, the core's ibias is grounded."""
+    """Coil, core and loads, fed by their own bias cell on vdd_bias. Nodes end in suffix.
+    Unbiased, the core's ibias is grounded and the cell's core output goes into a diode."""
     s = suffix
     lines = []
     for k in range(3):
         bit = (band >> k) & 1
         lines += [f"Vband{k}{s} band{k}_source{s} 0 {bit * vdd}", f"Rband{k}{s} band{k}_source{s} band{k}{s} 1k"]
+    receivers = {"ibias_div": f"ibias_divider{s}", "ibias_drv": f"ibias_driver{s}"}
+    if biased:
+        receivers["ibias_vco"] = f"ibias_core{s}"
     lines += [
+        spice.bias_cell("vdd_bias", receivers, s),
         f"Xcoil{s} outp{s} outn{s} vdda coil",
         f"Xcore{s} outp{s} outn{s} vctrl{s} band0{s} band1{s} band2{s} ibias_core{s} vdda 0 vco_core",
-        # Bench currents stand in for the bias cell's mirror outputs
-        f"Icore{s} 0 ibias_core{s} 100u" if biased else f"Vcore{s} ibias_core{s} 0 0",
-        f"Idivider{s} 0 ibias_divider{s} 100u",
-        f"Idriver{s} 0 ibias_driver{s} 100u",
+    ]
+    if not biased:
+        lines.append(f"Vcore{s} ibias_core{s} 0 0")
+    lines += [
         # Tank wiring between coil, core, divider and driver, as estimated for the top level
         f"Cwire_p{s} outp{s} 0 20f",
         f"Cwire_n{s} outn{s} 0 20f",
@@ -54,6 +61,7 @@ def point_deck(name, band, vctrl, temp, vdd, corner):
 {temperature}
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vdd}
+{BIAS_SUPPLY.format(vdd=vdd)}
 {oscillator("", band, vdd)}
 Vcontrol vctrl_source 0 {vctrl:.4f}
 Rcontrol vctrl_source vctrl 100
@@ -104,7 +112,7 @@ class Points:
 
 def ac_deck(vdd):
     """Loop gain of every band at the middle tap, and vctrl capacitance at both ends of the range."""
-    lines = [f"Vdda vdda 0 {vdd}", f"Vddd vddd 0 {vdd}"]
+    lines = [f"Vdda vdda 0 {vdd}", f"Vddd vddd 0 {vdd}", BIAS_SUPPLY.format(vdd=vdd)]
     for band in BANDS:
         for state in ("on", "off"):
             s = f"_b{band}_{state}"

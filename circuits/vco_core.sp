@@ -12,11 +12,19 @@ Xpair_n outn outp source_n vss sg13_lv_nmos w=80u l=0.13u ng=8 rfmode=1
 Xcouple source_p source_n cap_cmim w=30u l=30u
 
 * Tail mirror
-* 26 to 1 gives 2.6 mA a side from 100 uA. L = 0.5 um (about four times minimum) for flicker noise.
-* 2 um fingers keep the tails out of triode with 0.5 V across them in the slow corner.
+* L = 0.5 um (about four times minimum) for flicker noise.
+* 2 um fingers keep the tails out of triode with 0.35 V across them in the slow corner.
 Xdiode ibias ibias vss vss sg13_lv_nmos w=4u l=0.5u ng=2
-Xtail_p source_p ibias vss vss sg13_lv_nmos w=104u l=0.5u ng=52
-Xtail_n source_n ibias vss vss sg13_lv_nmos w=104u l=0.5u ng=52
+Xtail_p source_p ibias tail_p vss sg13_lv_nmos w=208u l=0.5u ng=104
+Xtail_n source_n ibias tail_n vss sg13_lv_nmos w=208u l=0.5u ng=104
+
+* Tail degeneration
+* 28 ohm under each tail (26 to 31 ohm over corners) holds it at 2.4 to 2.8 mA over every corner and temperature.
+* The bias cell's current falls by a quarter from -40 to 125 C and the tank moves by about -2 MHz per uA
+* of it, so a plain 26:1 mirror drifted 60 MHz at fixed band and vctrl. The degenerated tail gains on
+* its diode as mobility falls, which cancels most of that.
+Xdegenerate_p tail_p vss vss rppd w=30u l=3u b=0
+Xdegenerate_n tail_n vss vss rppd w=30u l=3u b=0
 
 * Bank switch drive
 * A set band bit turns its switch off, so code 0 has every capacitor in.

@@ -55,6 +55,31 @@ def deck(corner, title, body, extra_includes=()):
     return "\n".join(lines + [body.strip(), ".end", ""])
 
 
+BIAS_OUTPUTS = ("ibias_vco", "ibias_div", "icp_ref", "ibias_drv")
+# Diodes of each receiving block's size for the outputs that no block in a deck takes
+BIAS_DIODES = {"ibias_vco": "w=4u l=1u", "ibias_div": "w=4u l=1u", "icp_ref": "w=16u l=4u ng=4", "ibias_drv": "w=4u l=1u"}
+
+
+def bias_cell(supply, receivers, suffix=""):
+    """The bias cell with pd low, powered from supply. receivers maps an output pin to the net that
+    takes it. Each output has the top level's 40 fF wire, and an output that no block takes feeds a
+    diode instead. The cell's own nets and elements end in suffix."""
+    unknown = set(receivers) - set(BIAS_OUTPUTS)
+    if unknown:
+        raise ValueError(f"the bias cell has no output {', '.join(sorted(unknown))}")
+    s = suffix
+    nets = {pin: receivers.get(pin, f"{pin}_load{s}") for pin in BIAS_OUTPUTS}
+    lines = [f"Xbias{s} pd{s} {' '.join(nets[pin] for pin in BIAS_OUTPUTS)} vtap_lo{s} vtap_mid{s} vtap_hi{s} "
+             f"{supply} 0 bias",
+             f"Vpd_source{s} pd_source{s} 0 0",
+             f"Rpd{s} pd_source{s} pd{s} 1k"]
+    for pin in BIAS_OUTPUTS:
+        lines.append(f"Cwire_{pin}{s} {nets[pin]} 0 40f")
+        if pin not in receivers:
+            lines.append(f"Xload_{pin}{s} {nets[pin]} {nets[pin]} 0 0 sg13_lv_nmos {BIAS_DIODES[pin]}")
+    return "\n".join(lines)
+
+
 def capacitance_probe(sources):
     """.control lines that print, under each name, the capacitance that a voltage source with ac 1
     drives, from the imaginary part of its current at 1 MHz. ngspice gives the current flowing in at

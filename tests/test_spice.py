@@ -79,3 +79,34 @@ print v(b)
     assert float(log.split("v(b) = ")[1].split()[0]) == pytest.approx(0.8)
     with pytest.raises(spice.SimulationError):
         spice.run(corner, "broken", spice.deck(corner, "broken", "x1 a b nosuchcell\n.op"))
+
+
+def bias_lines(text):
+    return {line.split()[0]: line.split() for line in text.splitlines()}
+
+
+def test_bias_cell_feeds_receivers_and_loads_the_rest():
+    lines = bias_lines(spice.bias_cell("vdd_bias", {"ibias_vco": "ibias_core", "ibias_drv": "ibias"}))
+    cell = lines["Xbias"]
+    assert cell[0:2] == ["Xbias", "pd"]
+    assert cell[2:6] == ["ibias_core", "ibias_div_load", "icp_ref_load", "ibias"]
+    assert cell[-3:] == ["vdd_bias", "0", "bias"]
+    assert lines["Vpd_source"][3] == "0"
+    assert {name for name in lines if name.startswith("Xload_")} == {"Xload_ibias_div", "Xload_icp_ref"}
+    assert lines["Xload_ibias_div"][1:3] == ["ibias_div_load", "ibias_div_load"]
+    for pin, net in (("ibias_vco", "ibias_core"), ("ibias_div", "ibias_div_load"), ("icp_ref", "icp_ref_load"),
+                     ("ibias_drv", "ibias")):
+        assert lines[f"Cwire_{pin}"][1:4] == [net, "0", "40f"]
+
+
+def test_bias_cell_copies_keep_apart():
+    first = bias_lines(spice.bias_cell("vdd_bias", {"ibias_vco": "ibias_core_a"}, "_a"))
+    second = bias_lines(spice.bias_cell("vdd_bias", {"ibias_vco": "ibias_core_b"}, "_b"))
+    assert not set(first) & set(second)
+    assert first["Xbias_a"][1] == "pd_a"
+    assert first["Xbias_a"][3] == "ibias_div_load_a"
+
+
+def test_bias_cell_refuses_unknown_output():
+    with pytest.raises(ValueError, match="ibias_pump"):
+        spice.bias_cell("vdd_bias", {"ibias_pump": "icp"})
