@@ -292,7 +292,7 @@ def zero_charge(corner, label):
 
 
 def lock_figures(corner, label, slope, kvco):
-    """Zero-charge offset, overlap, spur and power with fb held near zero charge."""
+    """Zero-charge offset, overlap, spur and power with fb held near zero charge. The spur is None without kvco."""
     vdd = corner.vdd
     data = table(corner, f"lock_{label}")
     time = data["time"]
@@ -310,8 +310,10 @@ def lock_figures(corner, label, slope, kvco):
     overlap = pump.overlap(time, vdd - data["v(upb)"], data["v(dn)"], vdd / 2, bounds)
     if not 0 < overlap < PERIOD / 2:
         raise measure.MeasurementError(f"{label} end: up and dn overlap for {overlap * 1e12:.0f} ps")
-    inside = (time >= start) & (time <= stop)
-    spur = measure.spur_dbc(time[inside], data["v(vctrl)"][inside], 1 / PERIOD, kvco)
+    spur = None
+    if kvco is not None:
+        inside = (time >= start) & (time <= stop)
+        spur = measure.spur_dbc(time[inside], data["v(vctrl)"][inside], 1 / PERIOD, kvco)
     power = (measure.supply_power(time, data["i(vddd)"], vdd, start, stop)
              + measure.supply_power(time, data["i(vdda)"], vdd, start, stop))
     return corrected, overlap, spur, power
@@ -339,35 +341,66 @@ def varactor_loads(corner, log, ends):
     return loads
 
 
+def window_figures(corner, program):
+    """window_fail over the locked cycles and each window case, sampled on the ref edge after each cycle."""
+    data = table(corner, "window")
+    edges = ref_edges(corner, data)
+    if len(edges) < len(program):
+        raise measure.MeasurementError(f"{len(edges)} reference edges for {len(program)} cycles")
+    flags = pump.sampled(data["time"], data["v(window_fail)"], edges, corner.vdd / 2)
+    held = flags[1:WINDOW_LOCK + 1]
+    print(f"window: {int(held.sum())} of {len(held)} cycles raised window_fail at "
+          f"{pin_offset(corner, data, 1, WINDOW_LOCK - 1) * 1e12:+.2f} ps", flush=True)
+    spice.report("window_fail_lock", float(held.any()))
+    for k, (_, figure, must_rise) in enumerate(WINDOW_CASES):
+        first = WINDOW_LOCK + k * WINDOW_CYCLES
+        seen = flags[first + 1:first + WINDOW_CYCLES + 1]
+        print(f"window: {pin_offset(corner, data, first, first + WINDOW_CYCLES - 1) * 1e12:+.1f} ps at the pins "
+              f"raised window_fail in {int(seen.sum())} of {len(seen)} cycles", flush=True)
+        # Count a raised flag only if every cycle raised it, and a clear one only if none did
+        spice.report(figure, float(seen.all() if must_rise else seen.any()))
+
+
 def main():
     corner = spice.corner()
     vdd = corner.vdd
     ends = {"low": 0.3, "high": vdd - 0.3}
-    print(f"pfdcp: corner {corner.name}, code {CODE}, vctrl held at {ends['low']:.2f} and {ends['high']:.2f} V", flush=True)
 
-    # Run the pump's DC currents and the oscillator's gain and vctrl capacitance
+    # A mismatch sample is judged only on phase error and pump mismatch, so it leaves out the
+    # oscillator gain, the preset and the window, which take most of the bench's time.
+    sample = spice.mismatch_sample(corner)
+    kind = "mismatch sample, phase error and pump mismatch only" if sample else "nominal devices"
+    print(f"pfdcp: corner {corner.name}, {kind}, code {CODE}, vctrl held at {ends['low']:.2f} and "
+          f"{ends['high']:.2f} V", flush=True)
+
+    # Run the pump's DC currents, the oscillator's vctrl capacitance and its gain
     jobs = [("mismatch", spice.deck(corner, "Pump currents", mismatch_deck("mismatch", vdd))),
             ("varactor", spice.deck(corner, "Oscillator vctrl capacitance", varactor_deck("varactor", vdd, ends)))]
-    jobs += [(f"kvco_{k}", spice.deck(corner, f"Oscillator at {v:.2f} V", oscillator_deck(f"kvco_{k}", vdd, v)))
-             for k, v in enumerate([vdd / 2 - KVCO_STEP, vdd / 2 + KVCO_STEP])]
-    print(f"pfdcp: {len(jobs)} runs for pump currents, oscillator gain and vctrl load", flush=True)
+    if not sample:
+        jobs += [(f"kvco_{k}", spice.deck(corner, f"Oscillator at {v:.2f} V", oscillator_deck(f"kvco_{k}", vdd, v)))
+                 for k, v in enumerate([vdd / 2 - KVCO_STEP, vdd / 2 + KVCO_STEP])]
+    purpose = "pump currents and vctrl load" if sample else "pump currents, vctrl load and oscillator gain"
+    print(f"pfdcp: {len(jobs)} runs for {purpose}", flush=True)
     logs = spice.run_many(corner, jobs)
     mismatch = pump_mismatch(corner, ends)
     loads = varactor_loads(corner, logs[1], ends)
-    kvco = oscillator_gain(corner)
+    kvco = None if sample else oscillator_gain(corner)
 
     # Run the preset and the zero-charge search, fb at -SEARCH_OFFSET and +SEARCH_OFFSET at each end
-    jobs = [("preset", spice.deck(corner, "Filter preset", preset_deck("preset", vdd, max(loads.values()))))]
+    jobs = [] if sample else [("preset", spice.deck(corner, "Filter preset",
+                                                    preset_deck("preset", vdd, max(loads.values()))))]
     for label, vstart in ends.items():
         for sign, side in ((-1, "minus"), (1, "plus")):
             name = f"search_{label}_{side}"
             program = [sign * SEARCH_OFFSET] * (SETTLE + SEARCH_CYCLES)
             jobs.append((name, spice.deck(corner, f"Search, vctrl {vstart:.2f} V",
                                           lock_deck(name, vdd, vstart, program, loads[label]))))
-    print(f"pfdcp: {len(jobs)} runs for the preset and the zero-charge search", flush=True)
+    print(f"pfdcp: {len(jobs)} runs for " + ("" if sample else "the preset and ") + "the zero-charge search",
+          flush=True)
     spice.run_many(corner, jobs)
-    settle = preset_settling(corner)
-    print(f"preset: vctrl and C1 within 1 % of the tap after {settle * 1e9:.1f} ns", flush=True)
+    if not sample:
+        settle = preset_settling(corner)
+        print(f"preset: vctrl and C1 within 1 % of the tap after {settle * 1e9:.1f} ns", flush=True)
     found = {label: zero_charge(corner, label) for label in ends}
 
     # Hold each end at its zero-charge offset, and take the PFD alone through the window cases
@@ -381,8 +414,9 @@ def main():
     jobs = [(f"lock_{label}", spice.deck(corner, f"Lock, vctrl {vstart:.2f} V", lock_deck(
         f"lock_{label}", vdd, vstart, [found[label][0] - found[label][2]] * (SETTLE + LOCK_CYCLES), loads[label])))
         for label, vstart in ends.items()]
-    jobs.append(("window", spice.deck(corner, "Phase window", window_deck("window", vdd, window_program))))
-    print(f"pfdcp: {len(jobs)} runs in lock and through the window cases", flush=True)
+    if not sample:
+        jobs.append(("window", spice.deck(corner, "Phase window", window_deck("window", vdd, window_program))))
+    print(f"pfdcp: {len(jobs)} runs in lock" + ("" if sample else " and through the window cases"), flush=True)
     spice.run_many(corner, jobs)
 
     # Report each end
@@ -391,27 +425,14 @@ def main():
         spice.report("phase_error_ps", abs(corrected) * 1e12)
         spice.report("reset_pulse_ps", overlap * 1e12)
         spice.report("mismatch_pct", abs(mismatch[label]))
-        spice.report("spur_dbc", spur)
+        if not sample:
+            spice.report("spur_dbc", spur)
         spice.report("pfdcp_power_mw", power * 1e3)
 
-    # Report the window, sampled on the ref edge after each cycle
-    data = table(corner, "window")
-    edges = ref_edges(corner, data)
-    if len(edges) < len(window_program):
-        raise measure.MeasurementError(f"{len(edges)} reference edges for {len(window_program)} cycles")
-    flags = pump.sampled(data["time"], data["v(window_fail)"], edges, vdd / 2)
-    held = flags[1:WINDOW_LOCK + 1]
-    print(f"window: {int(held.sum())} of {len(held)} cycles raised window_fail at "
-          f"{pin_offset(corner, data, 1, WINDOW_LOCK - 1) * 1e12:+.2f} ps", flush=True)
-    spice.report("window_fail_lock", float(held.any()))
-    for k, (_, figure, must_rise) in enumerate(WINDOW_CASES):
-        first = WINDOW_LOCK + k * WINDOW_CYCLES
-        seen = flags[first + 1:first + WINDOW_CYCLES + 1]
-        print(f"window: {pin_offset(corner, data, first, first + WINDOW_CYCLES - 1) * 1e12:+.1f} ps at the pins "
-              f"raised window_fail in {int(seen.sum())} of {len(seen)} cycles", flush=True)
-        # Count a raised flag only if every cycle raised it, and a clear one only if none did
-        spice.report(figure, float(seen.all() if must_rise else seen.any()))
-    spice.report("preset_settle_ns", settle * 1e9)
+    # Report the window and the preset
+    if not sample:
+        window_figures(corner, window_program)
+        spice.report("preset_settle_ns", settle * 1e9)
 
 
 if __name__ == "__main__":

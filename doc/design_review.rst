@@ -63,8 +63,8 @@ First review
    * - R10
      - Leaving the reset delay out shortens the pulse and lowers the phase error, so that planted fault fails nothing.
      - medium
-     - The planted pump fault is one unit of the up source left out.
-     - The fault entry for static_phase_error (not built yet).
+     - The planted pump faults take current out of the up source: two fingers of its base branch (``fault_pump_up_unit``), and the whole branch left at the first cut's 8 fingers after the pump was doubled, while the replica and the sink were doubled (``fault_pump_up_base``).
+     - The fault entry ``fault_pump_up_base`` on static_phase_error. On a patched copy the ``pfdcp`` bench read 107 and 96 ps at tt (schematic, one ``signoff sim`` run). ``fault_pump_up_unit`` moved the error by only 18 ps (24.7 and 19.3 ps at tt) and stands as a listed miss.
    * - R11
      - With the varactor gate at the tank and its source and drain on vctrl, a band reaches only 39 to 56 MHz below its middle tap and up to 250 MHz above.
      - high

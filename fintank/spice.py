@@ -44,6 +44,16 @@ def corner():
                   Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]))
 
 
+def mismatch_sample(corner):
+    """Whether the corner's header draws device mismatch, as signoff's sample runs do."""
+    if not corner.header.exists():
+        raise SimulationError(f"{corner.header}: no model header")
+    sections = re.findall(r"(?im)^\s*\.lib\s+\S+\s+(\S+)", corner.header.read_text())
+    if not sections:
+        raise SimulationError(f"{corner.header}: no .lib section selected")
+    return any(section.lower().endswith("_mismatch") for section in sections)
+
+
 def workers():
     return max(1, int(os.environ.get("FINTANK_JOBS", "2")))
 

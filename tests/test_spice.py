@@ -110,3 +110,19 @@ def test_bias_cell_copies_keep_apart():
 def test_bias_cell_refuses_unknown_output():
     with pytest.raises(ValueError, match="ibias_pump"):
         spice.bias_cell("vdd_bias", {"ibias_pump": "icp"})
+
+
+def test_mismatch_sample_from_the_header(corner):
+    lines = ".lib /kit/models/cornerMOSlv.lib mos_tt{}\n.lib /kit/models/cornerRES.lib res_typ{}\n.temp 27\n"
+    corner.header.write_text(lines.format("", ""))
+    assert not spice.mismatch_sample(corner)
+    corner.header.write_text(lines.format("_mismatch", "_mismatch"))
+    assert spice.mismatch_sample(corner)
+
+
+def test_mismatch_sample_needs_a_header_with_models(corner):
+    with pytest.raises(spice.SimulationError):
+        spice.mismatch_sample(corner)
+    corner.header.unlink()
+    with pytest.raises(spice.SimulationError):
+        spice.mismatch_sample(corner)

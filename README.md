@@ -76,6 +76,8 @@ The loop is designed from the oscillator gain that the benches measure, not from
 
 The pump reference tracks 1/R of the bias cell's rppd, so that I_cp × R holds within ±8 % over corners (`pump_reference_times_r`). The PFD resets its kit flip-flops through a NAND2 and a delay sized to their minimum reset pulse, and two more flip-flops sample each input on the other delayed by about 240 ps, and window_fail rises when either misses.
 
+The `pfdcp` bench runs in full on nominal devices. On a mismatch sample only the phase error and pump mismatch rows are judged, so there it runs the pump currents, the vctrl load, the zero-charge search and the lock runs, and its log has no spur, window or preset figures. It tells a sample from a nominal run by the mismatch libraries in the corner's model header.
+
 ## Loop model
 
 The bandwidth, phase margin, jitter, lock time and trim time are model figures. The `model` bench measures every block at its corner on the schematic through the same netlist that signoff builds, fits the model in fintank/model/ to what it measured, and then runs the model. Nothing is typed in: the bench reads the middle-tap frequency of every band, whole tuning curves of the bands that 6.4 GHz can fall in, the pump's up and down currents of every code, the filter's R, C1 and C2 from an AC run of loop_filter itself, the core's and the pump's load on vctrl, the PFD's reset pulse and window, and the divider chain's delay. The start-up run (benches/startup.py) gives the time from the supply ramp and pd release until the tank swings, fb runs at the tank rate over 32 and vctrl has settled on the middle tap, and fb's free-running rate before the tank starts.
