@@ -1,0 +1,47 @@
+"""Results table"""
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = importlib.util.spec_from_file_location("results", ROOT / "scripts" / "results.py")
+results = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(results)
+
+
+def test_values_keep_each_place(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\nspur,tt,-71.0,dBc,schematic\nspur,slow,-77.5,dBc,schematic\n"
+                    "divides,slow temp=-40,1.0,,schematic\n")
+    found = results.values(path)
+    assert found == {"spur": {"tt": -71.0, "slow": -77.5}, "divides": {"slow temp=-40": 1.0}}
+
+
+def test_values_refuse_other_columns(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,corner,value\nspur,tt,-71.0\n")
+    with pytest.raises(SystemExit):
+        results.values(path)
+
+
+def test_statuses_by_description(tmp_path):
+    path = tmp_path / "table.md"
+    path.write_text("| Row | Limit | Status |\n|---|---|---|\n| reach below | at least 140 | missed |\n"
+                    "| swing | at least 0.4 | met |\n")
+    assert results.statuses(path) == {"reach below": "missed", "swing": "met"}
+
+
+def test_statuses_refuse_a_broken_line(tmp_path):
+    path = tmp_path / "table.md"
+    path.write_text("| Row | Limit | Status |\n|---|---|---|\n| reach below | missed |\n")
+    with pytest.raises(SystemExit):
+        results.statuses(path)
+
+
+def test_limits_in_words():
+    assert results.limit({"min": 3, "max": 6, "unit": "MHz"}) == "3 to 6 MHz"
+    assert results.limit({"max": 30, "unit": "ps"}) == "at most 30 ps"
+    assert results.limit({"min": 1}) == "at least 1"
+    assert results.limit({}) == "no limit"
