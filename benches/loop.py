@@ -43,6 +43,9 @@ CHECK_CYCLES = 10
 # about six cycles to recover from it (doc/failures/check-runs-pump-start-up-transient.md).
 HOLD_CYCLES = 5
 
+# Time simulated past the last compared reference edge, enough for its fb edge
+CHECK_TAIL = 0.5e-9
+
 # vctrl capacitance: a held step, integrated over a window that takes in most of the varactor's
 # response through its gate feeds
 CAPACITANCE_STEP = 50e-3
@@ -233,22 +236,28 @@ def placement(fb_edges, ref_edges, offset, earliest):
     return first, ref_delay, first - PERIOD / 2
 
 
-def characterise(corner, includes):
-    """Band, pump code, preset and fb phase from open-loop runs of the loop as built, vctrl held."""
+def choose_band(corner, includes):
+    """Band nearest the target at the middle tap, from open-loop runs two at a time, and its frequency."""
     middle = corner.vdd / 2
-
-    # Bisect the bands at the middle tap
     print(f"Measuring bands at vctrl {middle:.3f} V, held, pump off", flush=True)
 
-    def frequency_of(band):
-        data = simulate(corner, includes, f"band{band}", band=band, code=0, vctrl=middle, ref_delay=1e-9,
-                        enable_at=None, stop=BAND_STOP, vectors=TANK)
-        frequency = tank_frequency(data)
-        print(f"  run band{band}: {frequency / 1e9:.4f} GHz", flush=True)
-        return frequency
+    def frequencies_of(bands):
+        jobs = [(f"band{band}", loop_deck(corner, includes, f"band{band}", band=band, code=0, vctrl=middle,
+                                          ref_delay=1e-9, enable_at=None, stop=BAND_STOP, vectors=TANK))
+                for band in bands]
+        spice.run_many(corner, jobs, minutes=40)
+        found = [tank_frequency(spice.table(corner.folder / "runs" / f"{name}.dat")) for name, _ in jobs]
+        for band, frequency in zip(bands, found):
+            print(f"  run band{band}: {frequency / 1e9:.4f} GHz", flush=True)
+        return found
 
-    band, measured = loop.band_search(frequency_of, TARGET)
-    f_middle = measured[band]
+    band, measured = loop.paired_band_search(frequencies_of, TARGET)
+    return band, measured[band]
+
+
+def characterise(corner, includes, band, f_middle):
+    """Pump code, preset and fb phase in the chosen band from open-loop runs of the loop as built, vctrl held."""
+    middle = corner.vdd / 2
 
     # Second point in the chosen band for the gain and a first preset
     second = middle + (SLOPE_STEP if f_middle < TARGET else -SLOPE_STEP)
@@ -398,7 +407,7 @@ def check_deck(corner, includes, setup, settled, name, step, swapped):
     fb_edges = setup["fb_edges"] * setup["f_preset"] / TARGET
     first, ref_delay, _ = placement(fb_edges, setup["ref_edges"], offset, START + PERIOD / 2 + abs(offset))
     first += HOLD_CYCLES * PERIOD
-    stop = first + CHECK_CYCLES * PERIOD + PERIOD / 2
+    stop = first + CHECK_CYCLES * PERIOD + CHECK_TAIL
     print(f"Run {name}: vctrl {settled['vctrl']:.4f} V and the R-C1 node {settled['zero']:.4f} V as run settling "
           f"ended, reference {offset * 1e12:+.1f} ps ahead of fb, released at {(first - PERIOD / 2) * 1e9:.3f} ns, "
           f"{CHECK_CYCLES} cycles", flush=True)
@@ -442,17 +451,20 @@ def fitted_netlist(corner, swapped, setup, capacitance, name):
     return netlist(corner, replacements, name)
 
 
-def two_run_form(corner, swapped, setup, source, model):
+def two_run_form(corner, swapped, setup, source, model, background):
     """Settling run, check runs and every lock figure. Returns the check runs and the settled state.
-    model is the model's fit running beside these runs, or None."""
+    model is the model's fit running beside these runs, or None, and background the one-slot executor
+    that runs it, or None."""
     transistors = netlist(corner, {block: f"{block}_behavioural" for block in swapped}, "check")
 
     # Fit the oscillator's load on vctrl
     # The filter, pump and wiring are the same in both decks, so the difference in held charge
-    # is the oscillator's share.
+    # is the oscillator's share. The fitted deck queues behind the model's block runs on the second slot.
+    fitted = fitted_netlist(corner, swapped, setup, 0.0, "capacitance")
+    settings = (corner, fitted, "capacitance_fitted", setup, SETTLING_STEP)
+    rest = background.submit(held_charge, *settings) if background else None
     charge = held_charge(corner, transistors, "capacitance", setup, STEP)
-    rest = held_charge(corner, fitted_netlist(corner, swapped, setup, 0.0, "capacitance"), "capacitance_fitted",
-                       setup, SETTLING_STEP)
+    rest = rest.result() if rest else held_charge(*settings)
     capacitance = (charge - rest) / CAPACITANCE_STEP
     print(f"vctrl takes {charge / CAPACITANCE_STEP * 1e15:.0f} fF in {CAPACITANCE_WINDOW * 1e9:.0f} ns at "
           f"{setup['locking']:.3f} V (run capacitance), {rest / CAPACITANCE_STEP * 1e15:.0f} fF without the "
@@ -567,9 +579,10 @@ def running_parameters(parameters):
     return replace(parameters, startup_s=0.0, divider=divider)
 
 
-def fit_model(corner, slots):
-    """Loop parameters fitted from block runs at this corner, as the model bench fits them."""
-    return importlib.import_module("benches.model").measure_blocks(corner, slots)[0]
+def fit_model(corner, slots, band):
+    """Loop parameters fitted from block runs at this corner, as the model bench fits them, with the
+    tuning curve of the loop's own band alone."""
+    return importlib.import_module("benches.model").measure_blocks(corner, slots, band=band)[0]
 
 
 def compare(corner, setup, settled, lag, lead, parameters):
@@ -639,24 +652,27 @@ def main():
         print(f"Corner {corner.name}, {options.form} form: {source}", flush=True)
 
     if options.form == "full":
-        setup = characterise(corner, includes)
+        setup = characterise(corner, includes, *choose_band(corner, includes))
         full_form(corner, includes, setup, source)
         print("The full form makes no check runs, so it gives no model_error_pct", flush=True)
         return
 
-    # Fit the model beside the loop's own runs, which use one slot until the check runs
-    # A failed fit surfaces in the comparison, after the lock figures.
+    # Fit the model on the second slot once the band is known, beside the loop's own runs
+    # The band search takes both slots first. A failed fit surfaces in the comparison, after the
+    # lock figures.
     slots = spice.workers()
-    with ThreadPoolExecutor(1) as background:
-        model = background.submit(fit_model, corner, slots - 1) if slots > 1 else None
-        setup = characterise(corner, includes)
-        lag, lead, settled = two_run_form(corner, swapped, setup, source, model)
+    band, f_middle = choose_band(corner, includes)
+    with ThreadPoolExecutor(1) as executor:
+        background = executor if slots > 1 else None
+        model = background.submit(fit_model, corner, slots - 1, band) if background else None
+        setup = characterise(corner, includes, band, f_middle)
+        lag, lead, settled = two_run_form(corner, swapped, setup, source, model, background)
 
         # Compare with the model once every lock figure is out
         # A failed fit or comparison prints no model_error_pct, so the model_agreement row has no figure
         # and fails in the sign-off, while the lock figures above still stand.
         try:
-            parameters = model.result() if model else fit_model(corner, slots)
+            parameters = model.result() if model else fit_model(corner, slots, band)
             compare(corner, setup, settled, lag, lead, parameters)
         except Exception as error:
             traceback.print_exc()

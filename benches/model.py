@@ -12,8 +12,8 @@ from scipy.optimize import brentq
 from benches import pfdcp
 from fintank.model import edge
 from fintank import fit, measure, pump, spice
-from fintank.model.parameters import (BANDS, CODES, Detector, Divider, Filter, LoopParameters, ParameterError,
-                                      Pump, Tuning)
+from fintank.model.parameters import (BANDS, CODES, BandTuning, Detector, Divider, Filter, LoopParameters,
+                                      ParameterError, Pump, Tuning)
 
 REFERENCE = 200e6
 PERIOD = 1 / REFERENCE
@@ -519,6 +519,22 @@ def start_up(corner):
     return startup_s, free_running_hz
 
 
+def band_curve(corner, band, slots):
+    """The filter run and one band's tuning curve, for a loop that is already running in that band."""
+    deck = spice.deck(corner, "Loop filter", filter_deck("filter", corner.vdd))
+    found = spice.measures(run_jobs(corner, [("filter", deck)], slots)[0], ["tap_lo", "tap_mid", "tap_hi"])
+    taps = [found["tap_lo"], found["tap_mid"], found["tap_hi"]]
+    log(f"filter: ladder taps {taps[0]:.4f}, {taps[1]:.4f} and {taps[2]:.4f} V (run filter)")
+    tuning = BandTuning(band, *curves(corner, [band], slots)[band])
+
+    # Check that the band reaches the target before the root search
+    low, high = (float(tuning.frequency(band, v)) for v in (0.3, corner.vdd - 0.3))
+    if not low <= TARGET <= high:
+        raise BenchError(f"band {band} runs from {low / 1e9:.4f} to {high / 1e9:.4f} GHz between 0.30 and "
+                         f"{corner.vdd - 0.3:.2f} V, so it never reaches {TARGET / 1e9:.1f} GHz")
+    return tuning, taps
+
+
 def measure_and_fit(corner):
     """Measure every block at the corner and fit the loop parameters. Returns them and a Measured.
 
@@ -534,18 +550,25 @@ def measure_and_fit(corner):
     return parameters, measured
 
 
-def measure_blocks(corner, slots):
-    """Every block's figures but the start-up's, which the parameters hold as zero until it is in."""
+def measure_blocks(corner, slots, band=None):
+    """Every block's figures but the start-up's, which the parameters hold as zero until it is in.
+    With band given, only that band's tuning curve is measured, and no middle tap."""
     vdd = corner.vdd
     log(f"model: corner {corner.name}, {vdd} V, {corner.temp} C, {slots} workers beside the start-up run")
 
     # Middle taps and the filter
-    middle, taps = middle_taps(corner, slots)
+    if band is None:
+        middle, taps = middle_taps(corner, slots)
+    else:
+        tuning, taps = band_curve(corner, band, slots)
     r_ohm, c1_f, c2_f, preset_ohm = loop_filter(corner)
 
     # Tuning curves and the lock point
-    tuning, bands = tuning_of(corner, middle, taps, slots)
-    band = min(bands, key=lambda b: abs(middle[b] - TARGET))
+    if band is None:
+        tuning, bands = tuning_of(corner, middle, taps, slots)
+        band = min(bands, key=lambda b: abs(middle[b] - TARGET))
+    else:
+        bands = [band]
     vctrl = lock_voltage(tuning, band, 0.3, vdd - 0.3)
     log(f"tuning: {TARGET / 1e9:.1f} GHz falls in bands {', '.join(map(str, bands))}; band {band} reaches it "
         f"at {vctrl:.4f} V with {tuning.gain(band, vctrl) / 1e6:.0f} MHz/V (curve runs of band {band})")

@@ -82,6 +82,52 @@ def band_search(frequency_of, target, bands=8):
     return band, measured
 
 
+def paired_band_search(frequencies_of, target, bands=8):
+    """The band that band_search finds, measuring up to two bands at a time, so that eight bands take
+    two rounds instead of three. frequencies_of(list of bands) measures them side by side."""
+    if bands < 2 or bands & (bands - 1):
+        raise LoopError(f"{bands} bands is not a power of two")
+    measured = {}
+
+    def measure(wanted):
+        wanted = [band for band in wanted if band not in measured]
+        if not wanted:
+            return
+        found = list(frequencies_of(wanted))
+        if len(found) != len(wanted):
+            raise LoopError(f"{len(found)} frequencies for bands {wanted}")
+        for band, frequency in zip(wanted, found):
+            measured[band] = float(frequency)
+            if not np.isfinite(measured[band]):
+                raise LoopError(f"band {band} gave no finite frequency")
+
+    # Narrow the highest band at or below the target by thirds
+    low, high = 0, bands - 1
+    while low < high:
+        span = high - low
+        if span <= 2:
+            probes = list(range(low + 1, high + 1))
+            if span == 1 and low not in measured:
+                probes.insert(0, low)
+        else:
+            probes = [low + (span + 1) // 3, low + 2 * (span + 1) // 3]
+        measure(probes)
+        for probe in probes:
+            if probe <= low:
+                continue
+            if measured[probe] <= target:
+                low = probe
+            else:
+                high = probe - 1
+                break
+
+    # Pick the nearer of it and the band above
+    candidates = [low] + ([low + 1] if low + 1 < bands else [])
+    measure(candidates)
+    band = min(candidates, key=lambda code: abs(measured[code] - target))
+    return band, measured
+
+
 def lock_voltage(v_first, f_first, v_second, f_second, target, low, high):
     """Control voltage for the target frequency on the chord of two points, clamped to [low, high],
     and the chord's slope in Hz/V."""

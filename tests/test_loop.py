@@ -88,6 +88,32 @@ def test_band_search_garbled_raises():
         search([6.0e9, 6.2e9, 6.4e9])
 
 
+def test_paired_band_search_finds_the_same_band_in_two_rounds():
+    rng = np.random.default_rng(7)
+    for _ in range(2000):
+        frequencies = np.sort(rng.uniform(6.0e9, 6.8e9, 8))
+        target = rng.choice(np.concatenate([frequencies, rng.uniform(5.9e9, 6.9e9, 4)]))
+        rounds = []
+
+        def frequencies_of(bands):
+            rounds.append(list(bands))
+            return [frequencies[band] for band in bands]
+
+        band, measured = loop.paired_band_search(frequencies_of, target)
+        assert band == search(frequencies, target)[0]
+        assert len(rounds) <= 2 and all(len(bands) <= 2 for bands in rounds)
+        assert all(measured[band] == frequencies[band] for band in measured)
+
+
+def test_paired_band_search_garbled_raises():
+    with pytest.raises(loop.LoopError):
+        loop.paired_band_search(lambda bands: [np.nan] * len(bands), 6.4e9)
+    with pytest.raises(loop.LoopError):
+        loop.paired_band_search(lambda bands: [6.4e9], 6.4e9)
+    with pytest.raises(loop.LoopError):
+        loop.paired_band_search(lambda bands: [6.4e9] * len(bands), 6.4e9, 6)
+
+
 def test_lock_voltage_on_known_line():
     voltage, slope = loop.lock_voltage(0.6, 6.35e9, 0.75, 6.42e9, 6.4e9, 0.3, 0.9)
     assert slope == pytest.approx(0.07e9 / 0.15)

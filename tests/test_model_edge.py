@@ -8,7 +8,7 @@ import pytest
 
 from fintank.model import linear
 from fintank.model.edge import Controls, EdgeLoop, ModelError
-from fintank.model.parameters import Detector, LoopParameters, ParameterError, Pump
+from fintank.model.parameters import BandTuning, Detector, LoopParameters, ParameterError, Pump
 
 CASE = Path(__file__).parent / "cases" / "model_loop.json"
 PERIOD = 5e-9
@@ -197,3 +197,20 @@ def test_garbled_controls_and_parameters_raise():
         EdgeLoop(load(detector=Detector(reset_pulse_s=550e-12, window_s=250e-12, window_delay_s=100e-12)))
     with pytest.raises(ModelError):
         EdgeLoop(parameters).set_state(0.5, 0.5, 0.0)
+
+
+def test_one_band_tuning_runs_the_loop_as_the_full_tuning_does():
+    parameters = load()
+    tuning = BandTuning(3, *parameters.tuning.curves[3])
+    alone = dataclasses.replace(parameters, tuning=tuning)
+    v_lock, _ = linear.lock_point(parameters, 3)
+    offsets = []
+    for case in (parameters, alone):
+        loop = EdgeLoop(case, ref_delay_s=START, running=True)
+        loop.set_state(v_lock, v_lock, 100e-12)
+        offsets.append([record.offset_s for span in run(loop, 0, 10, LOCKED) for record in span.cycles])
+    assert len(offsets[0]) == 10 and offsets[1] == offsets[0]
+    with pytest.raises(ParameterError):
+        tuning.frequency(4, 0.6)
+    with pytest.raises(ParameterError):
+        BandTuning(3, [0.3, 0.6, 0.9], [6.4e9, 6.3e9, 6.5e9])

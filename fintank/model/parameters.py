@@ -37,17 +37,7 @@ class Tuning:
         self.middle_hz = list(_finite("middle_hz", self.middle_hz))
         if len(self.middle_hz) != BANDS or np.any(np.diff(self.middle_hz) <= 0):
             raise ParameterError(f"need {BANDS} middle-tap frequencies that rise with the band code")
-        curves = {}
-        for band, (vctrl, frequency) in self.curves.items():
-            vctrl, frequency = _finite("curve", vctrl), _finite("curve", frequency)
-            if len(vctrl) < 3 or vctrl.shape != frequency.shape or np.any(np.diff(vctrl) <= 0):
-                raise ParameterError(f"band {band}: need three or more rising control points")
-            if np.any(np.diff(frequency) <= 0):
-                raise ParameterError(f"band {band}: frequency does not rise with vctrl")
-            curves[int(band)] = (list(vctrl), list(frequency))
-        if not curves:
-            raise ParameterError("no measured tuning curve")
-        self.curves = curves
+        self.curves = _checked_curves(self.curves)
 
     def _shape(self, band):
         nearest = min(self.curves, key=lambda measured: (abs(measured - band), measured))
@@ -71,6 +61,34 @@ class Tuning:
         """Local slope in Hz/V."""
         step = 1e-3
         return (self.frequency(band, np.asarray(vctrl) + step) - self.frequency(band, np.asarray(vctrl) - step)) / (2 * step)
+
+
+class BandTuning(Tuning):
+    """Tuning curve of one band alone, for a loop that is already running in it. No middle-tap
+    frequency is known, so every other band has no frequency instead of a borrowed shape."""
+
+    def __init__(self, band, vctrl, frequency):
+        self.middle_v, self.middle_hz = None, None
+        self.curves = _checked_curves({band: (vctrl, frequency)})
+
+    def _shape(self, band):
+        if band not in self.curves:
+            raise ParameterError(f"band {band} has no tuning curve, only band {next(iter(self.curves))} was measured")
+        return super()._shape(band)
+
+
+def _checked_curves(curves):
+    checked = {}
+    for band, (vctrl, frequency) in curves.items():
+        vctrl, frequency = _finite("curve", vctrl), _finite("curve", frequency)
+        if len(vctrl) < 3 or vctrl.shape != frequency.shape or np.any(np.diff(vctrl) <= 0):
+            raise ParameterError(f"band {band}: need three or more rising control points")
+        if np.any(np.diff(frequency) <= 0):
+            raise ParameterError(f"band {band}: frequency does not rise with vctrl")
+        checked[int(band)] = (list(vctrl), list(frequency))
+    if not checked:
+        raise ParameterError("no measured tuning curve")
+    return checked
 
 
 @dataclass

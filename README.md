@@ -68,7 +68,7 @@ The fitted oscillator is the quadratic through three tank frequencies that the b
 
 In run settling, fb is read from the zero crossings of the fitted oscillator's own state, because the fitted dividers make an fb edge of a few picoseconds that the 10 ps time step would otherwise quantise. Each check run holds vctrl at its value at the end of run settling, starts the R-C1 node at its value there and starts the PFD with both flip-flops reset. The pump then runs into the held vctrl for five reference cycles, until it has recovered from the long first PFD pulse after start-up (doc/failures/check-runs-pump-start-up-transient.md). The bench prints each run's own drift over its ten cycles (`check_drift_lag_ps`, `check_drift_lead_ps`) and the drift that the two have in common (`check_common_drift_ps`).
 
-`model_error_pct` compares the odd half of the two check runs, (lag − lead)/2, with the odd half of the edge model started from the same vctrl, R-C1 node, band, code and offsets, where the model is fitted from this corner's block runs as the `model` bench fits it. It is the largest difference over reference cycles 0 to 10 as a percentage of the step, which is about 100 ps, and a drift common to both runs drops out of the odd half. fb is read from the tank crossing that makes each edge, and `comparison_resolution_pct` adds the largest difference between this reading and fb sliced at half the supply, the reference edges' spread about an even grid and half the difference of the two runs' calibrated divider delays. In the bench run at tt below it was 0.09 % of the step.
+`model_error_pct` compares the odd half of the two check runs, (lag − lead)/2, with the odd half of the edge model started from the same vctrl, R-C1 node, band, code and offsets, where the model is fitted from this corner's block runs as the `model` bench fits it. Because the loop stays in one band, the bench measures that band's tuning curve alone and no middle tap. It is the largest difference over reference cycles 0 to 10 as a percentage of the step, which is about 100 ps, and a drift common to both runs drops out of the odd half. fb is read from the tank crossing that makes each edge, and `comparison_resolution_pct` adds the largest difference between this reading and fb sliced at half the supply, the reference edges' spread about an even grid and half the difference of the two runs' calibrated divider delays. In the bench run at tt below it was 0.09 % of the step.
 
 ## Loop design
 
