@@ -144,6 +144,9 @@ def oscillator(band, vdd, chain=False):
             "Cflop_fb fb 0 5f",
             # The detector's own pins on fb, with ref held low by a kit buffer
             "Xpfd ref fb up upb dn dnb window_fail vddd 0 pfd",
+            # Start the detector's flip-flops clear, as the detector run does. Without it the operating
+            # point fails at slow, because nothing else settles their state with ref held low.
+            ".ic v(xpfd.qup)=0 v(xpfd.qdn)=0",
             "Xref_buffer ref ref_source vddd 0 sg13g2_buf_4",
             "Vref_source ref_source 0 0",
             ".options rshunt=1e12",
@@ -163,16 +166,6 @@ set wr_vecnames
 run
 wrdata {name}.dat {' '.join(vectors)}
 .endc
-"""
-
-
-def middle_deck(name, band, vdd):
-    """One band with vctrl on the filter, preset to the bias ladder's middle tap (preset 10)."""
-    return f"""
-{oscillator(band, vdd)}
-{controls({"preset0": 0, "preset1": 1}, vdd)}
-Xfilter vctrl preset0 preset1 vtap_lo vtap_mid vtap_hi vdda 0 loop_filter
-{transient(name, FREQUENCY_STOP, ["v(tankp)", "v(tankn)", "v(vctrl)"])}
 """
 
 
@@ -358,34 +351,25 @@ def tank_frequency(data):
     return measure.frequency(time[inside], difference[inside])
 
 
-def window_mean(data, vector):
-    return float(measure.cycle_means(data["time"], data[vector], list(FREQUENCY_WINDOW))[0])
-
-
 def middle_taps(corner, slots):
-    """Every band's frequency on the preset filter at the ladder's middle tap, and the taps."""
-    names = [f"middle_b{band}" for band in range(BANDS)]
-    jobs = [(name, spice.deck(corner, f"Band {band} at the middle tap", middle_deck(name, band, corner.vdd)))
-            for band, name in enumerate(names)]
-    jobs.append(("filter", spice.deck(corner, "Loop filter", filter_deck("filter", corner.vdd))))
-    log(f"model: runs {names[0]} to {names[-1]} and filter, {len(jobs)} decks")
-    logs = run_jobs(corner, jobs, slots)
-
-    frequencies, vctrls = [], []
-    for band, name in enumerate(names):
-        data = table(corner, name)
-        frequencies.append(tank_frequency(data))
-        vctrls.append(window_mean(data, "v(vctrl)"))
-        log(f"tuning: band {band}, {frequencies[-1] / 1e9:.4f} GHz with vctrl at {vctrls[-1]:.4f} V (run {name})")
-    taps = spice.measures(logs[-1], ["tap_lo", "tap_mid", "tap_hi"])
+    """The ladder taps, then every band's frequency with vctrl held at the middle tap."""
+    log("model: runs filter")
+    taps = spice.measures(spice.run(corner, "filter", spice.deck(corner, "Loop filter", filter_deck("filter", corner.vdd))),
+                          ["tap_lo", "tap_mid", "tap_hi"])
     taps = [taps["tap_lo"], taps["tap_mid"], taps["tap_hi"]]
     log(f"filter: ladder taps {taps[0]:.4f}, {taps[1]:.4f} and {taps[2]:.4f} V (run filter)")
-    # The running tank lifts vctrl a few mV through the preset path. The model ties vctrl to the tap
-    # itself while preset, so these frequencies stand at the tap's own voltage.
-    offset = max(vctrls, key=lambda v: abs(v - taps[1])) - taps[1]
-    log(f"tuning: vctrl sits up to {offset * 1e3:+.1f} mV from the middle tap while the tank runs")
-    if abs(offset) > 50e-3:
-        raise BenchError(f"the preset holds vctrl {offset * 1e3:+.1f} mV away from the middle tap")
+
+    # Hold vctrl at the tap rather than preset the filter, because the 28 pF filter about doubles the cost
+    # of each run. The model ties vctrl to the tap while preset, so the frequency at the tap is its figure.
+    names = [f"middle_b{band}" for band in range(BANDS)]
+    jobs = [(name, spice.deck(corner, f"Band {band} at the middle tap", curve_deck(name, band, corner.vdd, taps[1])))
+            for band, name in enumerate(names)]
+    log(f"model: runs {names[0]} to {names[-1]}, vctrl held at {taps[1]:.4f} V")
+    run_jobs(corner, jobs, slots)
+    frequencies = []
+    for band, name in enumerate(names):
+        frequencies.append(tank_frequency(table(corner, name)))
+        log(f"tuning: band {band}, {frequencies[-1] / 1e9:.4f} GHz at the middle tap (run {name})")
     return frequencies, taps
 
 
@@ -538,13 +522,13 @@ def band_curve(corner, band, slots):
 def measure_and_fit(corner):
     """Measure every block at the corner and fit the loop parameters. Returns them and a Measured.
 
-    The start-up run is the longest, so it runs on one worker beside all the others.
+    The start-up runs go in the background from the start, because the oscillator run is the longest.
+    They share the ngspice slots with the block runs.
     """
-    slots = spice.workers()
     with ThreadPoolExecutor(1) as background:
-        startup = background.submit(start_up, corner) if slots > 1 else None
-        parameters, measured = measure_blocks(corner, max(1, slots - 1) if startup else slots)
-        startup_s, free_running_hz = startup.result() if startup else start_up(corner)
+        startup = background.submit(start_up, corner)
+        parameters, measured = measure_blocks(corner, spice.workers())
+        startup_s, free_running_hz = startup.result()
     parameters.startup_s = startup_s
     parameters.divider.free_running_fb_hz = free_running_hz
     return parameters, measured
@@ -554,7 +538,7 @@ def measure_blocks(corner, slots, band=None):
     """Every block's figures but the start-up's, which the parameters hold as zero until it is in.
     With band given, only that band's tuning curve is measured, and no middle tap."""
     vdd = corner.vdd
-    log(f"model: corner {corner.name}, {vdd} V, {corner.temp} C, {slots} workers beside the start-up run")
+    log(f"model: corner {corner.name}, {vdd} V, {corner.temp} C, {slots} ngspice slots shared with the start-up runs")
 
     # Middle taps and the filter
     if band is None:

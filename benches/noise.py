@@ -1,5 +1,8 @@
 """Noise sources of the loop"""
 
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
 import numpy as np
 
 from fintank import isf, measure, spice
@@ -41,6 +44,12 @@ CHAIN_WINDOW = (1.2e-9, 0.4e-9)
 
 # A 1 MH choke holds a node's bias and leaves it free at every offset above 1 kHz
 CHOKE = "1e6"
+
+
+def log(text):
+    # Write each line in one call, since the divider runs print from a second thread
+    sys.stdout.write(text + "\n")
+    sys.stdout.flush()
 
 
 def oscillator(band, vctrl, vdd, chain=False):
@@ -167,8 +176,8 @@ def oscillator_noise(corner, band, vctrl):
     lines = oscillator(band, vctrl, vdd)
 
     # Run the kicked and plain transients and a one-cycle snapshot of every node
-    print(f"noise: oscillator ISF, runs isf_plain and isf_kicked ({KICKS} kicks of {KICK_CHARGE * 1e15:g} fC), "
-          f"and isf_snapshot", flush=True)
+    log(f"noise: oscillator ISF, runs isf_plain and isf_kicked ({KICKS} kicks of {KICK_CHARGE * 1e15:g} fC), "
+        f"and isf_snapshot")
     snapshot_stop = KICK_START + 2.5 / TARGET
     spice.run_many(corner, [
         ("isf_plain", spice.deck(corner, "Oscillator ISF, plain", transient(lines, "isf_plain", stop, "v(outp) v(outn)"))),
@@ -192,8 +201,8 @@ def oscillator_noise(corner, band, vctrl):
     samples = 2 * np.pi * f0 * advances * q_max / KICK_CHARGE
     gamma = isf.Isf.fit(phases, samples, HARMONICS)
     residual = np.std(samples - gamma(phases))
-    print(f"noise: f0 {f0 / 1e9:.4f} GHz, differential amplitude {amplitude:.3f} V, q_max {q_max * 1e15:.0f} fC; "
-          f"ISF rms {gamma.rms:.3f}, dc {gamma.dc:+.4f}, fit residual {residual:.3f}", flush=True)
+    log(f"noise: f0 {f0 / 1e9:.4f} GHz, differential amplitude {amplitude:.3f} V, q_max {q_max * 1e15:.0f} fC; "
+        f"ISF rms {gamma.rms:.3f}, dc {gamma.dc:+.4f}, fit residual {residual:.3f}")
 
     # Freeze the cycle at PHASES points
     data = spice.table(corner.folder / "runs" / "isf_snapshot.dat")
@@ -227,7 +236,7 @@ set wr_vecnames
 {chr(10).join(blocks)}
 .endc
 """
-    print(f"noise: tank current at {PHASES} bias points, run osc_noise ({len(nodes)} held nodes)", flush=True)
+    log(f"noise: tank current at {PHASES} bias points, run osc_noise ({len(nodes)} held nodes)")
     spice.run(corner, "osc_noise", spice.deck(corner, "Oscillator noise at frozen bias points", body))
 
     # Combine
@@ -240,10 +249,9 @@ set wr_vecnames
     white, flicker = np.array(white), np.array(flicker)
     gamma_points = gamma(2 * np.pi * np.arange(PHASES) / PHASES)
     psd = isf.phase_noise(gamma_points, white, flicker, FLICKER_HZ, q_max, OFFSETS)
-    print(f"noise: tank current white {np.mean(white):.3e} A^2/Hz mean over the cycle "
-          f"({white.min():.2e} to {white.max():.2e}), flicker {np.mean(flicker):.3e} A^2/Hz at {FLICKER_HZ:g} Hz",
-          flush=True)
-    print(f"noise: oscillator L(1 MHz) {isf.ssb_dbc(np.interp(1e6, OFFSETS, psd)):.1f} dBc/Hz (estimate)", flush=True)
+    log(f"noise: tank current white {np.mean(white):.3e} A^2/Hz mean over the cycle "
+        f"({white.min():.2e} to {white.max():.2e}), flicker {np.mean(flicker):.3e} A^2/Hz at {FLICKER_HZ:g} Hz")
+    log(f"noise: oscillator L(1 MHz) {isf.ssb_dbc(np.interp(1e6, OFFSETS, psd)):.1f} dBc/Hz (estimate)")
     return NoiseSource("output", list(OFFSETS), list(psd)), dict(
         f0_hz=f0, q_max_c=q_max, isf_rms=gamma.rms, isf_dc=gamma.dc, isf_residual=residual,
         l_1mhz_dbc=float(isf.ssb_dbc(np.interp(1e6, OFFSETS, psd))))
@@ -281,7 +289,7 @@ setplot noise1
 wrdata pump_noise.dat onoise_spectrum
 .endc
 """
-    print(f"noise: pump at code {code}, both switches on, run pump_noise", flush=True)
+    log(f"noise: pump at code {code}, both switches on, run pump_noise")
     spice.run(corner, "pump_noise", spice.deck(corner, "Pump noise, both switches on", body))
     frequencies, density = noise_spectrum(corner, "pump_noise")
 
@@ -293,8 +301,8 @@ wrdata pump_noise.dat onoise_spectrum
     white = at(frequencies, density, WHITE_LOW_HZ)
     on = np.array([at(frequencies, density, offset) for offset in OFFSETS])
     psd = duty * white + duty ** 2 * np.maximum(on - white, 0)
-    print(f"noise: pump on {at(frequencies, density, 1e4):.3e} A^2/Hz at 10 kHz, {at(frequencies, density, 1e6):.3e} "
-          f"at 1 MHz, {white:.3e} at {WHITE_LOW_HZ / 1e6:g} MHz; duty {duty:.3f}", flush=True)
+    log(f"noise: pump on {at(frequencies, density, 1e4):.3e} A^2/Hz at 10 kHz, {at(frequencies, density, 1e6):.3e} "
+        f"at 1 MHz, {white:.3e} at {WHITE_LOW_HZ / 1e6:g} MHz; duty {duty:.3f}")
     return NoiseSource("pump", list(OFFSETS), list(psd)), dict(on_10khz=at(frequencies, density, 1e4), on_white=white,
                                                               duty=duty)
 
@@ -323,7 +331,7 @@ let z_imag = imag(v(vctrl))
 wrdata filter_impedance.dat z_real z_imag
 .endc
 """
-    print("noise: loop filter, preset 00, run filter_noise", flush=True)
+    log("noise: loop filter, preset 00, run filter_noise")
     spice.run(corner, "filter_noise", spice.deck(corner, "Loop filter noise", body))
     frequencies, density = noise_spectrum(corner, "filter_noise")
     impedance = spice.table(corner.folder / "runs" / "filter_impedance.dat")
@@ -333,8 +341,8 @@ wrdata filter_impedance.dat z_real z_imag
     series = density * resistance / np.real(z)
     psd = np.array([at(frequencies, series, offset) for offset in OFFSETS])
     thermal = 4 * BOLTZMANN * (corner.temp + 273.15) * resistance
-    print(f"noise: filter R {resistance / 1e3:.2f} kohm, series density {psd.min():.3e} to {psd.max():.3e} V^2/Hz, "
-          f"{psd.min() / thermal:.3f} to {psd.max() / thermal:.3f} of 4kTR", flush=True)
+    log(f"noise: filter R {resistance / 1e3:.2f} kohm, series density {psd.min():.3e} to {psd.max():.3e} V^2/Hz, "
+        f"{psd.min() / thermal:.3f} to {psd.max() / thermal:.3f} of 4kTR")
     return NoiseSource("resistor", list(OFFSETS), list(psd)), dict(r_ohm=resistance, ratio_to_4ktr=float(psd.max() / thermal))
 
 
@@ -386,7 +394,7 @@ def divider_noise(corner, band, vctrl):
     period = 1 / REFERENCE
 
     # Find an fb rising edge once the chain runs
-    print("noise: divider chain, run chain_edges", flush=True)
+    log("noise: divider chain, run chain_edges")
     stop = CHAIN_START + period + 0.5e-9
     reference = f"Vref ref_source 0 0\nXref_buffer ref ref_source vddd 0 sg13g2_buf_4"
     spice.run(corner, "chain_edges", spice.deck(corner, "Divider chain edges", transient(
@@ -402,7 +410,7 @@ def divider_noise(corner, band, vctrl):
     delay = edge - 40e-12 / 2 - 0.1e-9
     reference = (f"Vref ref_source 0 pulse(0 {vdd} {delay:.6e} 40p 40p {period / 2 - 40e-12:.6e} {period:.6e})\n"
                  "Xref_buffer ref ref_source vddd 0 sg13g2_buf_4")
-    print(f"noise: edge path around the fb edge at {edge * 1e9:.3f} ns, run chain_snapshot", flush=True)
+    log(f"noise: edge path around the fb edge at {edge * 1e9:.3f} ns, run chain_snapshot")
     spice.run(corner, "chain_snapshot", spice.deck(corner, "Divider chain snapshot", transient(
         lines + "\n" + reference, "chain_snapshot", edge + CHAIN_WINDOW[1], "all",
         start=edge - CHAIN_WINDOW[0], step=CHAIN_STEP, options=options)))
@@ -430,7 +438,7 @@ set wr_vecnames
 {chr(10).join(blocks)}
 .endc
 """
-    print(f"noise: {len(path)} nodes of the edge path, run chain_noise ({len(nodes)} held nodes)", flush=True)
+    log(f"noise: {len(path)} nodes of the edge path, run chain_noise ({len(nodes)} held nodes)")
     spice.run(corner, "chain_noise", spice.deck(corner, "Edge path noise at frozen crossings", body))
 
     # Sum the timing noise of every node on the path
@@ -441,20 +449,23 @@ set wr_vecnames
         node_variance = isf.band_power(frequencies, density, REFERENCE / 2, frequencies[-1]) / slew ** 2
         variance += node_variance
         baseband += np.array([at(frequencies, density, offset) for offset in OFFSETS]) / slew ** 2
-        print(f"noise:   {label}: slew {slew / 1e9:.2f} V/ns, jitter {np.sqrt(node_variance) * 1e15:.1f} fs rms", flush=True)
+        log(f"noise:   {label}: slew {slew / 1e9:.2f} V/ns, jitter {np.sqrt(node_variance) * 1e15:.1f} fs rms")
     offsets = OFFSETS[OFFSETS <= REFERENCE / 2]
     psd = isf.edge_phase_noise(offsets, baseband[:len(offsets)], variance, REFERENCE)
-    print(f"noise: divider and PFD jitter {np.sqrt(variance) * 1e15:.1f} fs rms a reference edge, "
-          f"input phase noise {psd[-1]:.3e} rad^2/Hz at {offsets[-1] / 1e6:g} MHz", flush=True)
+    log(f"noise: divider and PFD jitter {np.sqrt(variance) * 1e15:.1f} fs rms a reference edge, "
+        f"input phase noise {psd[-1]:.3e} rad^2/Hz at {offsets[-1] / 1e6:g} MHz")
     return NoiseSource("input", list(offsets), list(psd)), dict(jitter_s=float(np.sqrt(variance)))
 
 
 def sources(corner, band, vctrl, code, reset_pulse_s):
     """Every noise source of the loop at the lock point, as {name: NoiseSource}, with their figures."""
-    found = {
-        "oscillator": oscillator_noise(corner, band, vctrl),
-        "pump": pump_noise(corner, vctrl, code, reset_pulse_s),
-        "resistor": resistor_noise(corner),
-        "dividers": divider_noise(corner, band, vctrl),
-    }
+    # Run the divider chain's serial runs beside the others, which wait on each other too
+    with ThreadPoolExecutor(1) as background:
+        dividers = background.submit(divider_noise, corner, band, vctrl)
+        found = {
+            "oscillator": oscillator_noise(corner, band, vctrl),
+            "pump": pump_noise(corner, vctrl, code, reset_pulse_s),
+            "resistor": resistor_noise(corner),
+            "dividers": dividers.result(),
+        }
     return {name: source for name, (source, _) in found.items()}, {name: figures for name, (_, figures) in found.items()}

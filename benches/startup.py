@@ -1,6 +1,5 @@
 """Start-up bench"""
 
-import resource
 import sys
 
 import numpy as np
@@ -20,10 +19,13 @@ EDGE = 50e-12
 # A trap run without a maximum step, or with 10 ps or more, stops with "timestep too small" where
 # the tank starts (failure note "Start-up deck stops where the tank starts"). Once the tank runs, the
 # truncation error holds the step near 2 ps whatever the maximum, so the maximum only sets the quiet spans.
+# At fast a 5 ps run stopped the same way, so the maximum is 2 ps. Gear got past it at 5 ps too, but at
+# slow it read fb's free-running rate 5 % low (failure note "Start-up oscillator run stops at fast where
+# the tank starts").
 # The stop leaves about 40 ns past the point where the swing settles at slow. vctrl is still rising
 # there, so the settled swing reads slightly low and the tank start slightly early.
 OSCILLATOR_STOP = RELEASE + 120e-9
-OSCILLATOR_STEP = 5e-12
+OSCILLATOR_STEP = 2e-12
 
 # Preset run
 PRESET_STOP = RELEASE + 570e-9
@@ -125,6 +127,7 @@ TRANSIENT = """
 .control
 save {vectors}
 run
+rusage time
 set wr_singlescale
 set wr_vecnames
 wrdata {name}.dat {vectors}
@@ -166,12 +169,12 @@ def body(name, oscillator=True, stop=OSCILLATOR_STOP, max_step=OSCILLATOR_STEP, 
 
 
 def simulate(corner, name, oscillator, stop, max_step):
-    """Run a start-up deck and return its vectors and the CPU seconds that ngspice took."""
+    """Run a start-up deck and return its vectors and the CPU seconds of its analysis."""
     text = spice.deck(corner, f"Start-up bench {name}", body(name, oscillator, stop, max_step))
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    spice.run(corner, name, text, minutes=30)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    # Read the CPU time from ngspice itself, because the process's child times also count every
+    # other run that ends meanwhile on another slot
+    log = spice.run(corner, name, text, minutes=30)
+    cpu = spice.measures(log, ["Total analysis time (seconds)"])["Total analysis time (seconds)"]
     return spice.table(corner.folder / "runs" / f"{name}.dat"), cpu
 
 
@@ -319,7 +322,7 @@ def run_transient(corner, name, oscillator, stop, max_step):
     print(f"startup: run {name}, corner {corner.name}, {stop * 1e9:.0f} ns, maximum step "
           f"{max_step * 1e12:.0f} ps", flush=True)
     data, cpu = simulate(corner, name, oscillator, stop, max_step)
-    print(f"startup: run {name} took {cpu:.1f} s of CPU for {len(data['time'])} time points", flush=True)
+    print(f"startup: run {name} took {cpu:.1f} s of ngspice analysis time for {len(data['time'])} time points", flush=True)
     return data, cpu
 
 

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -58,6 +59,11 @@ def workers():
     return max(1, int(os.environ.get("FINTANK_JOBS", "2")))
 
 
+# Every ngspice run of the process takes one of these slots, so that a bench's background runs and
+# its worker pools together never exceed FINTANK_JOBS.
+SLOTS = threading.BoundedSemaphore(workers())
+
+
 def deck(corner, title, body, extra_includes=()):
     """A whole deck: models and cells of the corner, then the body."""
     includes = [corner.header, corner.netlist, STDCELLS, *extra_includes]
@@ -107,8 +113,9 @@ def run(corner, name, text, minutes=30):
     path, log = folder / f"{name}.sp", folder / f"{name}.log"
     path.write_text(text)
     try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                              timeout=minutes * 60)
+        with SLOTS:
+            done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                                  timeout=minutes * 60)
     except subprocess.TimeoutExpired as error:
         raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from error
     output = done.stdout + done.stderr
