@@ -72,7 +72,7 @@ In run settling, fb is read from the zero crossings of the fitted oscillator's o
 
 ## Loop design
 
-The loop is designed from the oscillator gain that the benches measure, not from a planned value. The pump current is I_cp = 160 µA + 20 µA × code. The `loop` bench measures the tank frequency at two held control voltages around the lock point, takes the chord as Kvco, and sets the code whose I_cp × Kvco lies nearest 300 µA × 470 MHz/V. With R = 6 kΩ, C1 = 28 pF and N = 32 this puts the crossover f_c ≈ I_cp · R · Kvco / (2π N) near 4.2 MHz, with the zero at 0.95 MHz. The ripple capacitor is 0.2 pF drawn, and the varactors add their own load on vctrl (`cvctrl_low_ff`, `cvctrl_high_ff` of the `vco` bench). With the core's 0.66 to 0.89 pF and the pump's own load on vctrl, the review's loop calculation puts the pole at 21 to 25 MHz and the phase margin at 61.8°. The first cut's 12 kΩ and 14 pF put the pole near 12 MHz and left 52.7 to 55° (design review R16). The model bench that will judge the margin at every corner is not in CI yet.
+The loop is designed from the oscillator gain that the benches measure, not from a planned value. The pump current is I_cp = 160 µA + 20 µA × code. The `loop` bench measures the tank frequency at two held control voltages around the lock point, takes the chord as Kvco, and sets the code whose I_cp × Kvco lies nearest 300 µA × 470 MHz/V. With R = 6 kΩ, C1 = 28 pF and N = 32 this puts the crossover f_c ≈ I_cp · R · Kvco / (2π N) near 4.2 MHz, with the zero at 0.95 MHz. The ripple capacitor is 0.2 pF drawn, and the varactors add their own load on vctrl (`cvctrl_low_ff`, `cvctrl_high_ff` of the `vco` bench). With the core's 0.66 to 0.89 pF and the pump's own load on vctrl, the review's loop calculation puts the pole at 21 to 25 MHz and the phase margin at 61.8°. The first cut's 12 kΩ and 14 pF put the pole near 12 MHz and left 52.7 to 55° (design review R16). The `model` bench judges the margin at every corner with the measured loads (see Loop model).
 
 The pump reference tracks 1/R of the bias cell's rppd, so that I_cp × R holds within ±8 % over corners (`pump_reference_times_r`). The PFD resets its kit flip-flops through a NAND2 and a delay sized to their minimum reset pulse, and two more flip-flops sample each input on the other delayed by about 240 ps, and window_fail rises when either misses.
 
