@@ -28,9 +28,17 @@ test: setup
 lock: override CORNER := tt
 lock: PLOT = doc/plots/lock_tt.png
 
-# Run the whole loop on transistors until it settles, at one corner (about 30 min at tt, over 50 at slow)
+# Run the whole loop on transistors for 100 cycles, at one corner
+# The run takes longer than the loop bench's sign-off limit, so it goes through a configuration
+# that includes the sign-off one and triples every time limit.
 lock-full: export FINTANK_LOOP_FORM := full
 lock-full: PLOT = build/lock_full_$(CORNER).png
+lock-full: CONFIG = build/lock_full.toml
+lock-full: build/lock_full.toml
+
+build/lock_full.toml: signoff/fintank.toml
+	mkdir -p build
+	printf 'include = "signoff/fintank.toml"\nname = "fintank"\npatience = 3\n' > $@
 
 lock lock-full: RUN = build/signoff/fintank.sim.loop/spec/loop/$(CORNER)
 lock lock-full: setup

@@ -33,8 +33,11 @@ SLOPE_STEP = 0.15
 
 # Closed runs
 START_OFFSET = 300e-12
-FULL_CYCLES = 60
 SETTLING_CYCLES = 100
+FULL_CYCLES = SETTLING_CYCLES
+
+# Time limit of the full form's closed run, which runs past the 40 minutes allowed to every other run
+FULL_MINUTES = 150
 CHECK_OFFSET = 100e-12
 CHECK_CYCLES = 10
 
@@ -178,8 +181,8 @@ def loop_deck(corner, includes, name, **settings):
     return spice.deck(corner, f"Loop bench {name}", body(name=name, **settings), includes)
 
 
-def simulate(corner, includes, name, **settings):
-    spice.run(corner, name, loop_deck(corner, includes, name, **settings), minutes=40)
+def simulate(corner, includes, name, minutes=40, **settings):
+    spice.run(corner, name, loop_deck(corner, includes, name, **settings), minutes=minutes)
     return spice.table(corner.folder / "runs" / f"{name}.dat")
 
 
@@ -289,7 +292,7 @@ def characterise(corner, includes, band, f_middle):
                 fb_edges=fb_edges, ref_edges=ref_edges)
 
 
-def closed_run(corner, includes, setup, name, cycles, step, vectors, data_phase=None):
+def closed_run(corner, includes, setup, name, cycles, step, vectors, data_phase=None, minutes=40):
     """Closed loop from the preset with fb lagging by START_OFFSET at the first compared edge."""
     fb_edges, ref_edges = data_phase if data_phase else (setup["fb_edges"], setup["ref_edges"])
     first, ref_delay, enable_at = placement(fb_edges, ref_edges, START_OFFSET, START + PERIOD / 2 + START_OFFSET)
@@ -297,7 +300,7 @@ def closed_run(corner, includes, setup, name, cycles, step, vectors, data_phase=
     print(f"Run {name}: reference {START_OFFSET * 1e12:.0f} ps ahead of fb, pump enabled at "
           f"{enable_at * 1e9:.3f} ns, {cycles} reference cycles, {stop * 1e9:.0f} ns in all", flush=True)
     data = simulate(corner, includes, name, band=setup["band"], code=setup["code"], vctrl=setup["preset"],
-                    ref_delay=ref_delay, enable_at=enable_at, stop=stop, vectors=vectors, step=step)
+                    ref_delay=ref_delay, enable_at=enable_at, stop=stop, vectors=vectors, step=step, minutes=minutes)
     return data, first
 
 
@@ -377,7 +380,7 @@ def report_settling(lock):
 
 def full_form(corner, includes, setup, source):
     data, first = closed_run(corner, includes, setup, "closed", FULL_CYCLES, STEP,
-                             ["v(ref)", "v(fb)", "v(xdut.vctrl)", "i(vdda)", "i(vddd)"])
+                             ["v(ref)", "v(fb)", "v(xdut.vctrl)", "i(vdda)", "i(vddd)"], minutes=FULL_MINUTES)
     lock = judge_lock(corner, data, first, FULL_CYCLES, "closed")
     ref_edges = lock["ref_edges"]
     supply = power(corner, data, ref_edges[-LAST - 1], ref_edges[-1])

@@ -64,7 +64,7 @@ The whole loop on transistors takes about 3.2 s of CPU for each simulated nanose
 | settling | oscillator and dividers fitted in the same bench run at that corner, every other block on transistors | the lock criterion, from a 300 ps start over 100 reference cycles |
 | check_lag, check_lead | every block on transistors, started from the state at the end of run settling with fb 100 ps behind or ahead of its settled offset | 32 tank cycles in every fb cycle, a correction of the right sign in vctrl and in phase, and the step response that the model is compared with |
 
-The fitted oscillator is the quadratic through three tank frequencies that the bench measures on transistors with vctrl held, and it carries the capacitance that the transistor core loads vctrl with, measured in the same run. `make lock-full` runs the whole loop on transistors until it settles instead. That run locked at tt and at slow, and its figures are recorded in doc/failures/loop-runtime.md.
+The fitted oscillator is the quadratic through three tank frequencies that the bench measures on transistors with vctrl held, and it carries the capacitance that the transistor core loads vctrl with, measured in the same run. `make lock-full` runs the whole loop on transistors for the same 100 cycles instead, outside CI. At slow it locked with a lock offset of 31.0 ps, and its runs are recorded in [Full-form loop runs](doc/loop-full-runs.md).
 
 In run settling, fb is read from the zero crossings of the fitted oscillator's own state, because the fitted dividers make an fb edge of a few picoseconds that the 10 ps time step would otherwise quantise. Each check run holds vctrl at its value at the end of run settling, starts the R-C1 node at its value there and starts the PFD with both flip-flops reset. The pump then runs into the held vctrl for five reference cycles, until it has recovered from the long first PFD pulse after start-up (doc/failures/check-runs-pump-start-up-transient.md). The bench prints each run's own drift over its ten cycles (`check_drift_lag_ps`, `check_drift_lead_ps`) and the drift that the two have in common (`check_common_drift_ps`).
 
@@ -156,7 +156,7 @@ Other targets:
 | command | what it does |
 |---|---|
 | `make bench BENCH=vco CORNER=slow` | one bench at one corner |
-| `make lock-full CORNER=tt` | the whole loop on transistors until it settles, outside CI |
+| `make lock-full CORNER=tt` | the whole loop on transistors for 100 cycles, outside CI |
 | `make signoff` | `signoff run signoff/fintank.toml`, every bench at every corner (about 25 min on 8 cores) |
 | `make plots` | redraws the tuning curves at typical |
 

@@ -42,9 +42,11 @@ Times of the `loop` bench at tt through `signoff sim`, every block on transistor
 
 With the default of two jobs the check runs go side by side, which brings the bench to about 15 minutes. The settling run's maximum step also bounds how finely it resolves the PFD and pump pulses, because the step stays at its maximum through the edges. At 25 ps the lock offsets moved in 21 ps jumps and the run took 2.3 min. At 5 ps it took 9.6 min for the same verdict. The bench uses 10 ps, a fifth of the lock window.
 
-The full form (FINTANK_LOOP_FORM=full) makes the same open-loop runs and then 60 reference cycles on transistors. At about 4.5 s per simulated ns at tt it needs about 26 minutes. This is over the 25 minutes allowed for the tt run, so CI uses the two-run form at every corner. The full form stays available for a recorded run outside CI.
+The full form (FINTANK_LOOP_FORM=full) makes the same open-loop runs and then 100 reference cycles on transistors, the same count as run settling. At slow the closed run took 71 minutes of CPU for 513 ns, and the runs at tt and fast were still going after 81 CPU-minutes. CI uses the two-run form at every corner, and the full form stays available for a recorded run outside CI (`make lock-full`). Its closed run is allowed 150 minutes, because the 40 minutes that every other run of the bench is allowed would stop it.
 
 ## Recorded full-form runs
+
+The runs at 100 cycles, and what the figures show about the offset at which run settling ends, are recorded in [Full-form loop runs](../loop-full-runs.md). The 60-cycle runs below were judged over cycles 40 to 60, which the design review's finding R18 reads as the main reason for their larger offsets.
 
 The full form was run once at tt and once at slow with `FINTANK_LOOP_FORM=full signoff sim signoff/fintank.toml loop --corner CORNER`, outside CI. Those runs predate the 1 TΩ node ties of the loop decks (loop-operating-point.md) and have not been repeated since. Every figure below comes from the run `closed` of those benches, every block on transistors, started 300 ps off.
 
