@@ -6,6 +6,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from crossings import signoff_table
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "fintank.toml"
 RUN = ROOT / "build" / "signoff" / "fintank" / "spec"
@@ -46,16 +48,7 @@ def values(path):
 
 def statuses(path):
     """Status of each row by its description, as the run's table gives it."""
-    lines = [line for line in path.read_text().splitlines() if line.startswith("|")]
-    header = [cell.strip() for cell in lines[0].strip("|").split("|")]
-    found = {}
-    for line in lines[2:]:
-        cells = [cell.strip() for cell in line.strip("|").split("|")]
-        if len(cells) != len(header):
-            raise SystemExit(f"{path}: unreadable line '{line}'")
-        entry = dict(zip(header, cells))
-        found.setdefault(entry["Row"], entry["Status"])
-    return found
+    return {row: entry["Status"] for row, entry in signoff_table(path).items()}
 
 
 def figure(value):

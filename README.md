@@ -96,9 +96,9 @@ For a band 88 MHz above the target the search would keep the band below, so thes
 
 The jitter figure is an estimate, not a transient noise run. Each source's phase noise at the lock point comes from a noise analysis at the cycle's bias points: the oscillator core through its impulse sensitivity function, measured from small charge kicks in one transient, the pump with its reference from the bias cell, the filter resistor, and the divider chain and PFD from their edge rates. The reference is the plan's −130 dBc/Hz at 10 kHz with a −150 dBc/Hz floor. Each is shaped by the closed loop of the linear view and integrated from 10 kHz to 100 MHz.
 
-![Phase noise by source at tt, model bench of the clean-clone CI run](doc/plots/noise_tt.png)
+![Phase noise by source at slow, model bench of the clean-clone CI run](doc/plots/noise_slow.png)
 
-The plot is drawn by scripts/plot_noise.py from the tt run's phase_noise.csv. At tt the estimate integrates to 0.63 ps. The slow and fast model runs stopped before their noise runs in that CI run (see signoff/pending), so the worst corner is not plotted yet.
+The plot is drawn by scripts/plot_noise.py from phase_noise.csv of the slow run, the worst corner, in the clean-clone CI run named under Results. At slow the estimate integrates to 0.91 ps, against 0.64 ps at tt and 0.42 ps at fast. The divider chain's noise, multiplied by 32 in the loop, is the largest source up to about 2 MHz, and the pump's above it.
 
 ## Controller
 
@@ -160,7 +160,7 @@ Other targets:
 | `make signoff` | `signoff run signoff/fintank.toml`, every bench at every corner (about 25 min on 8 cores) |
 | `make plots` | redraws the tuning curves at typical |
 
-.ci/run checks the machine's tools and the kit, runs `make setup` and `make test`, then `signoff run` on every configuration in signoff/, and fails on any verdict other than SIGNOFF PASS or SIGNOFF OPEN. It prints signoff/pending at the end.
+.ci/run checks the machine's tools and the kit, runs `make setup` and `make test`, then `signoff run -j 5` on every configuration in signoff/ (five benches at a time, each with up to two ngspice runs), and fails on any verdict other than SIGNOFF PASS or SIGNOFF OPEN. It prints signoff/pending at the end.
 
 ## Files
 
