@@ -15,10 +15,20 @@ SPEC.loader.exec_module(results)
 
 def test_values_keep_each_place(tmp_path):
     path = tmp_path / "values.csv"
-    path.write_text("row,where,value,unit,netlist\nspur,tt,-71.0,dBc,schematic\nspur,slow,-77.5,dBc,schematic\n"
+    path.write_text("row,where,value,unit,netlist\nspur,tt,-71.0,dBc,schematic\nspur,tt,-80.5,dBc,schematic\n"
+                    "spur,slow,-77.5,dBc,schematic\nerror,tt sample 2,15.0,ps,schematic\n"
                     "divides,slow temp=-40,1.0,,schematic\n")
     found = results.values(path)
-    assert found == {"spur": {"tt": -71.0, "slow": -77.5}, "divides": {"slow temp=-40": 1.0}}
+    assert found == {"spur": {"tt": [-71.0, -80.5], "slow": [-77.5]}, "error": {"tt": [15.0]},
+                     "divides": {"slow temp=-40": [1.0]}}
+
+
+def test_worst_by_the_limit_in_both_orders():
+    for numbers in ([1.0, 3.0], [3.0, 1.0]):
+        assert results.worst({"max": 30}, numbers) == "3"
+        assert results.worst({"min": 0}, numbers) == "1"
+        assert results.worst({"min": 0, "max": 6}, numbers) == "1 to 3"
+    assert results.worst({"max": 30}, []) == ""
 
 
 def test_values_refuse_other_columns(tmp_path):
