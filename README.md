@@ -45,7 +45,7 @@ The figures come from `.ci/run` on a clean clone of commit "Pending: the model r
 | calibration failure flagged | 1 | 1 | | | `logic` |
 | unknown outputs after reset | 0 | 0 | | | `logic`, Icarus reset test |
 
-In the same run the settling run at tt settled within 50 ps after 20 reference cycles and held 11.6 ps over the last 20, and the check runs counted 32 tank cycles in every fb cycle. The two check runs drifted −85.9 and +96.5 ps at tt from their 100 ps steps, with 5.3 ps in common (2.5 ps at slow). The CI run took 4200 s for its spec stage on 8 cores.
+In the same run the settling run at tt settled within 50 ps after 20 reference cycles and held 11.6 ps over the last 20, and the check runs counted 32 tank cycles in every fb cycle. The two check runs drifted −85.9 and +96.5 ps at tt from their 100 ps steps, with 5.3 ps in common (2.5 ps at slow). The whole CI run took 6300 s and 462 CPU-minutes on 8 cores, 4200 s of it in the spec stage and 2060 s in the faults.
 
 The figures still short of the specification, and every part not built yet, are listed in signoff/pending with their reasons. CI prints that list at the end of every run.
 
@@ -60,7 +60,7 @@ Each fault is a patch in tests/faults/ that the sign-off applies to a copy of th
 | fault_pump_up_base | the up base branch left at 8 fingers when the rest of the pump was doubled | static_phase_error (`pfdcp`) |
 | fault_band_search_comparison | the band search's comparison inverted | logic_bench (`logic`) |
 
-fault_pump_up_unit is a listed miss. The 20 µA it takes from the up source moves the static phase error to 24.7 and 19.3 ps at tt, inside the 30 ps limit (doc/failures/pump-fault-inside-the-limit.md).
+In the CI run named under Results the filter fault brought the phase margin to 9.4, 10.6 and 7.4° at tt, slow and fast, and fault_pump_up_base brought the static phase error to 106.7, 137.1 and 77.2 ps. fault_pump_up_unit is a listed miss. The 20 µA that it takes from the up source moves the static phase error to at most 24.7, 20.1 and 18.7 ps, inside the 30 ps limit (doc/failures/pump-fault-inside-the-limit.md).
 
 ## Lock criterion
 
@@ -166,7 +166,7 @@ Other targets:
 |---|---|
 | `make bench BENCH=vco CORNER=slow` | one bench at one corner |
 | `make lock-full CORNER=tt` | the whole loop on transistors for 100 cycles, outside CI |
-| `make signoff` | `signoff run signoff/fintank.toml`, every bench at every corner and the faults (about 90 min on 8 cores) |
+| `make signoff` | `signoff run signoff/fintank.toml`, every bench at every corner and the faults (about 105 min on 8 cores) |
 | `make plots` | redraws the tuning curves at typical |
 
 .ci/run checks the machine's tools and the kit, runs `make setup` and `make test`, then `signoff run -j 5` on every configuration in signoff/ (five benches at a time, each with up to two ngspice runs), and fails on any verdict other than SIGNOFF PASS or SIGNOFF OPEN. It prints signoff/pending at the end.
