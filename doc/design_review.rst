@@ -148,7 +148,7 @@ The first loop was read as a designer reads it at a design review: its netlists,
    * - R18
      - The full transistor run is judged over cycles 40 to 60 and the fitted run over 80 to 100, which explains most of 41.4 against 15.5 ps.
      - medium
-     - Not run yet (pending ``r18_full_runs``).
+     - The full form now runs 100 cycles and is judged over cycles 80 to 100, as the settling run is. At slow it locked with 31.0 ps, and the runs at tt and fast were stopped unfinished (pending ``r18_full_runs``, doc/loop-full-runs.md).
      - ``make lock-full`` at the three corners, outside CI.
    * - R19
      - The bands chosen at 6.4 GHz have slope errors of 9.5 to 11.6 %.
@@ -163,7 +163,7 @@ The first loop was read as a designer reads it at a design review: its netlists,
    * - R21
      - CI used about 170 CPU-minutes before the model, logic and start-up runs were added.
      - high
-     - .ci/run prints its wall and CPU time. The benches are not trimmed yet (pending ``r21_ci_time``).
+     - .ci/run prints its wall and CPU time and runs five benches at a time. The pfdcp mismatch samples run only what their rows judge, the model bench holds its middle taps at the measured tap, and the loop bench fits its own band only. The clean-clone run of 2026-12-23 still took 462 CPU-minutes and 6300 s (pending ``r21_ci_time``).
      - The CI log.
    * - R22
      - window_fail is asynchronous to the controller's clock.
@@ -188,7 +188,7 @@ The first loop was read as a designer reads it at a design review: its netlists,
    * - R27
      - At slow the two ten-cycle transistor runs drift the same way by 80 to 140 ps.
      - medium
-     - Not mended yet (pending ``r27_check_runs``).
+     - The check runs start from the settled state of the settling run, hold five cycles and print their own drift. In the clean-clone run of 2026-12-23 the drift common to both runs was 5.3 ps at tt, 2.5 ps at slow and 0.1 ps at fast, against their ±100 ps steps.
      - Bench ``loop``, the check runs.
 
 Review of the changed plan
