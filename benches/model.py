@@ -351,13 +351,19 @@ def tank_frequency(data):
     return measure.frequency(time[inside], difference[inside])
 
 
+def ladder_taps(corner):
+    """The bias ladder's three taps from the filter run, whose impedance loop_filter() reads later."""
+    log("model: runs filter")
+    found = spice.measures(spice.run(corner, "filter", spice.deck(corner, "Loop filter", filter_deck("filter", corner.vdd))),
+                           ["tap_lo", "tap_mid", "tap_hi"])
+    taps = [found["tap_lo"], found["tap_mid"], found["tap_hi"]]
+    log(f"filter: ladder taps {taps[0]:.4f}, {taps[1]:.4f} and {taps[2]:.4f} V (run filter)")
+    return taps
+
+
 def middle_taps(corner, slots):
     """The ladder taps, then every band's frequency with vctrl held at the middle tap."""
-    log("model: runs filter")
-    taps = spice.measures(spice.run(corner, "filter", spice.deck(corner, "Loop filter", filter_deck("filter", corner.vdd))),
-                          ["tap_lo", "tap_mid", "tap_hi"])
-    taps = [taps["tap_lo"], taps["tap_mid"], taps["tap_hi"]]
-    log(f"filter: ladder taps {taps[0]:.4f}, {taps[1]:.4f} and {taps[2]:.4f} V (run filter)")
+    taps = ladder_taps(corner)
 
     # Hold vctrl at the tap rather than preset the filter, because the 28 pF filter about doubles the cost
     # of each run. The model ties vctrl to the tap while preset, so the frequency at the tap is its figure.
@@ -505,10 +511,7 @@ def start_up(corner):
 
 def band_curve(corner, band, slots):
     """The filter run and one band's tuning curve, for a loop that is already running in that band."""
-    deck = spice.deck(corner, "Loop filter", filter_deck("filter", corner.vdd))
-    found = spice.measures(run_jobs(corner, [("filter", deck)], slots)[0], ["tap_lo", "tap_mid", "tap_hi"])
-    taps = [found["tap_lo"], found["tap_mid"], found["tap_hi"]]
-    log(f"filter: ladder taps {taps[0]:.4f}, {taps[1]:.4f} and {taps[2]:.4f} V (run filter)")
+    taps = ladder_taps(corner)
     tuning = BandTuning(band, *curves(corner, [band], slots)[band])
 
     # Check that the band reaches the target before the root search
