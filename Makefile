@@ -4,10 +4,11 @@ PYTHON := .venv/bin/python
 SIGNOFF := signoff
 CONFIG := signoff/fintank.toml
 CORNER ?= tt
+PYTHON_EXE ?= python3
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: setup test lock lock-full signoff bench crossings plots clean
+.PHONY: setup test lock lock-full signoff bench crossings plots layout layout-plot extract clean
 
 # Build the Python environment
 setup: .venv/done
@@ -41,7 +42,7 @@ build/lock_full.toml: signoff/fintank.toml
 	printf 'include = "signoff/fintank.toml"\nname = "fintank"\npatience = 3\n' > $@
 
 lock lock-full: RUN = build/signoff/fintank.sim.loop/spec/loop/$(CORNER)
-lock lock-full: setup
+lock lock-full: setup extract
 	rm -f $(RUN)/lock.csv
 	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) || true
 	$(PYTHON) scripts/plot_lock.py $(RUN)/lock.csv $(PLOT)
@@ -49,22 +50,38 @@ lock lock-full: setup
 		{ echo "make: the loop did not lock at $(CORNER), or its bench failed (see $(RUN)/command.log)"; exit 1; }
 
 # Run one bench at one corner (make bench BENCH=vco CORNER=slow)
-bench: setup
+bench: setup extract
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Run the block benches at the crossings of the specification's ranges, one at a time, outside CI
 # (make crossings BENCHES="vco driver" runs some and redraws the whole table)
-crossings: setup
+crossings: setup extract
 	$(PYTHON) scripts/crossings.py $(if $(BENCHES),--benches $(BENCHES))
 
 # Run the whole sign-off
-signoff: setup
-	$(SIGNOFF) run $(CONFIG)
+signoff: setup extract
+	for config in signoff/fintank.toml signoff/vco_core.toml; do $(SIGNOFF) run $$config || exit 1; done
 
 # Redraw the tuning curves
-plots: setup
+plots: setup extract
 	$(SIGNOFF) sim $(CONFIG) vco --corner tt
 	$(PYTHON) scripts/plot_tuning.py build/signoff/fintank.sim.vco/spec/vco/tt/tuning.csv doc/plots/tuning_tt.png
+
+# Draw the oscillator core's layout (KLayout's Python module and the kit's PCells)
+layout:
+	mkdir -p build/gds
+	$(PYTHON_EXE) layout/vco_core.py build/gds/vco_core.gds
+
+# Extract the drawn core, with its fingers merged for simulation
+# Magic gives every finger as a device of its own, and the RF model's networks of 144 RF fingers
+# slowed the oscillator's runs tenfold. The merged netlist keeps every extracted capacitor.
+extract: setup layout
+	$(SIGNOFF) extract signoff/vco_core.toml vco_core
+	$(PYTHON) scripts/merge_fingers.py build/extracted/vco_core.spice build/extracted/vco_core_merged.spice
+
+# Redraw the picture of the core's layout
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot_vco_core.py build/gds/vco_core.gds doc/plots/vco_core_layout.png
 
 clean:
 	rm -rf build

@@ -13,6 +13,8 @@ TARGET = 6.4e9
 WINDOW_NS = (2.2, 4.0)
 COLD = (-40.0, 1.26)
 HOT = (125.0, 1.14)
+# A 3 ps step stopped the extracted core's cold start at slow with "timestep too small" as the tank grew
+STEP_PS = 2
 # The bias cell has a source of its own at vdda's voltage, so that vco_power_mw stays the core's and coil's
 BIAS_SUPPLY = "Vbias vdd_bias 0 {vdd}"
 
@@ -66,7 +68,7 @@ Vddd vddd 0 {vdd}
 Vcontrol vctrl_source 0 {vctrl:.4f}
 Rcontrol vctrl_source vctrl 100
 Ikick outp outn pwl(0 0 10p 1m 60p 1m 70p 0)
-.tran 3p {WINDOW_NS[1] + 0.05}n 0 3p
+.tran {STEP_PS}p {WINDOW_NS[1] + 0.05}n 0 {STEP_PS}p
 .control
 set wr_singlescale
 set wr_vecnames

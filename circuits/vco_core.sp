@@ -128,10 +128,4 @@ Xvaractor_high_n vctrl var_high_n vctrl vss sg13_lv_nmos w=73u l=0.35u ng=4 rfmo
 * 95 fF (7.9 um square) sets band 7 at vdda - 0.3 V to 7.1 GHz at typical.
 Xfixed outp outn cap_cmim w=7.9u l=7.9u
 
-* Estimated layout capacitance of the tank nets
-* About 150 um of Metal5 and TopMetal1 across the pair, bank, varactors and fixed capacitor at 0.15 fF/um
-* with fringe, plus 8 fF of via stacks and device contacts.
-cwire_outp outp vss 30f
-cwire_outn outn vss 30f
-
 .ends vco_core
