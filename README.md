@@ -59,8 +59,21 @@ Each fault is a patch in tests/faults/ that the sign-off applies to a copy of th
 | fault_pump_up_unit | two of the sixteen fingers of the pump's up base branch left out | static_phase_error (`pfdcp`) |
 | fault_pump_up_base | the up base branch left at 8 fingers when the rest of the pump was doubled | static_phase_error (`pfdcp`) |
 | fault_band_search_comparison | the band search's comparison inverted | logic_bench (`logic`) |
+| fault_coupling_capacitor_layout | the source coupling capacitor's bottom plate left unjoined to the outn tail in layout/vco_core.py | lvs of signoff/vco_core.toml |
 
 In the CI run named under Results the filter fault brought the phase margin to 9.4, 10.6 and 7.4° at tt, slow and fast, and fault_pump_up_base brought the static phase error to 106.7, 137.1 and 77.2 ps. fault_pump_up_unit is a listed miss. The 20 µA that it takes from the up source moves the static phase error to at most 24.7, 20.1 and 18.7 ps, inside the 30 ps limit (doc/failures/pump-fault-inside-the-limit.md).
+
+## Oscillator core layout
+
+The oscillator core is the one drawn block. layout/vco_core.py places the kit's own PCells (SG13_dev) with KLayout's Python module and draws the wires between them, and `make layout` writes build/gds/vco_core.gds, which is never committed. The coil is not drawn. It stays the pi model of circuits/coil.sp outside the cell, and the benches include it as a schematic.
+
+![Oscillator core layout, drawn by layout/plot_vco_core.py from the GDS](doc/plots/vco_core_layout.png)
+
+The outp half is drawn on the left and mirrored about the vertical axis for outn, and every bus changes level at the axis so that both halves see the same wiring. The cross-coupled pair sits in the middle as one row of 2-finger units, A B B A on each side with a shorted dummy at each end, inside a substrate tie ring. The source coupling capacitor lies on the axis between the split tails, with the mirror's diode above it, and the tails with their degeneration resistors sit below. Above the pair the bank units, their switches on the axis and the 78 µm pull-ups at the outer edges, the varactors with their couplers and gate feeds, the bias ladder and the fixed capacitor are mirrored in the same way. The tank nets run on TopMetal1 and TopMetal2 spines from the outp and outn pins at the top edge, where the external coil lands. vctrl and the band lines cross the core in one bundle below the capacitors, each between two vss lines, and a vss plane lies under the tank spines.
+
+signoff/vco_core.toml (kind analog) judges the drawn cell: DRC in the kit's KLayout deck, LVS by Magic and netgen against circuits/vco_core.sp, and the `core` bench on Magic's extraction (capacitance only) with the coil, divider, driver and bias cell as schematics around it. The core's own rows are the specification's core_tuning_high and the project's start-up loop gain and swing of the review's case R13.
+
+Magic writes every finger as a device of its own, and the extracted core then ran ten to a hundred times slower than its schematic (doc/failures/vco-extracted-fingers-slow.md). `make extract` therefore also writes build/extracted/vco_core_merged.spice, in which scripts/merge_fingers.py joins parallel fingers into one device of ng fingers and keeps every extracted capacitor. signoff/fintank.toml simulates that netlist in every bench of the PLL. The two extractions differ by about 2.7 % in frequency at slow, the merged one higher, because the kit's RF model carries more gate capacitance on lone fingers than on one device of many fingers.
 
 ## Lock criterion
 
