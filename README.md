@@ -156,13 +156,13 @@ Register writes take effect on the next ref edge, and reads return data one cycl
 
 ## Using it
 
-You need ngspice, the IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk), python3 with venv, make, and the `signoff` command. `signoff` is a tool that the project needs and does not contain. It runs the benches at every corner and holds each figure to the specification's limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which is not a sign-off.
+You need ngspice, the IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk), python3 with venv, make, Magic and netgen (which signoff runs for LVS and extraction), a Python with KLayout's module in $PYTHON_EXE (python3 if unset), and the `signoff` command. `signoff` is a tool that the project needs and does not contain. It runs the benches at every corner and holds each figure to the specification's limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which is not a sign-off.
 
 On a fresh machine these two commands do all the set-up:
 
 | command | what it does | time |
 |---|---|---|
-| `make lock` | builds the Python environment, runs the closed loop at typical through `signoff sim`, and plots its lock transient to doc/plots/lock_tt.png | about 20 min |
+| `make lock` | builds the Python environment, draws and extracts the oscillator core, runs the closed loop at typical through `signoff sim`, and plots its lock transient to doc/plots/lock_tt.png | about 40 min |
 | `make test` | builds the Python environment and passes the unit tests of the project's measurements; .ci/run calls it | under a minute |
 
 `make lock` exits 0 when the bench prints `locked = 1`, and 1 when the loop did not lock or the bench failed. The plot is drawn first in both cases.
@@ -179,21 +179,26 @@ Other targets:
 |---|---|
 | `make bench BENCH=vco CORNER=slow` | one bench at one corner |
 | `make lock-full CORNER=tt` | the whole loop on transistors for 100 cycles, outside CI |
-| `make signoff` | `signoff run signoff/fintank.toml`, every bench at every corner and the faults (about 105 min on 8 cores) |
+| `make signoff` | `signoff run` on signoff/fintank.toml and signoff/vco_core.toml, every bench at every corner and the faults |
 | `make plots` | redraws the tuning curves at typical |
+| `make layout` | draws the oscillator core into build/gds/vco_core.gds |
+| `make extract` | extracts the drawn core with `signoff extract` and writes the merged netlist that the PLL's benches simulate |
+| `make layout-plot` | redraws doc/plots/vco_core_layout.png from the GDS |
 
-.ci/run checks the machine's tools and the kit, runs `make setup` and `make test`, then `signoff run -j 5` on every configuration in signoff/ (five benches at a time, each with up to two ngspice runs), and fails on any verdict other than SIGNOFF PASS or SIGNOFF OPEN. It prints signoff/pending at the end.
+.ci/run checks the machine's tools and the kit, runs `make setup`, `make test` and `make extract`, then `signoff run -j 5` on every configuration in signoff/ (five benches at a time, each with up to two ngspice runs), and fails on any verdict other than SIGNOFF PASS or SIGNOFF OPEN. It prints signoff/pending at the end.
 
 ## Files
 
 | path | contents |
 |---|---|
 | circuits/ | one subcircuit a block, and pll_top.sp |
+| layout/ | the oscillator core's layout script and the script that draws its picture |
 | benches/ | the benches that signoff runs, and behavioural stand-ins for closing the loop in steps |
 | fintank/ | the measurements (frequency, phase offset, spur, overlap, power), the deck helpers, and the loop model in fintank/model/ |
 | rtl/ | the controller, one module a file |
 | tests/ | unit tests of the measurements on signals with known answers |
-| signoff/ | the sign-off configuration, the copy of the specification's limits, and the pending list |
+| scripts/ | plots, the results and extraction-shift tables, the crossing runs and the finger merge of the extracted core |
+| signoff/ | the sign-off configurations of the PLL and of the drawn core, the copies of the specification's limits, and the pending list |
 | doc/design_review.rst | the review's findings and what covers each |
 | doc/failures/ | one note for each design failure, with its cause and fix |
-| doc/plots/ | tuning curves and the lock transient |
+| doc/plots/ | tuning curves, the lock transient, phase noise by source and the core layout |
