@@ -55,7 +55,7 @@ Each fault is a patch in tests/faults/ that the sign-off applies to a copy of th
 
 | fault | slip | row that must fail |
 |---|---|---|
-| fault_filter_resistor | the filter's zero resistor a tenth of its length | phase_margin (`model`) |
+| fault_filter_resistor | the filter's zero resistor a tenth of its length | design_phase_margin (`stability`, the model's linear view on the blocks measured at that corner) |
 | fault_pump_up_unit | two of the sixteen fingers of the pump's up base branch left out | static_phase_error (`pfdcp`) |
 | fault_pump_up_base | the up base branch left at 8 fingers when the rest of the pump was doubled | static_phase_error (`pfdcp`) |
 | fault_band_search_comparison | the band search's comparison inverted | logic_bench (`logic`) |
