@@ -73,7 +73,7 @@ The outp half is drawn on the left and mirrored about the vertical axis for outn
 
 signoff/vco_core.toml (kind analog) judges the drawn cell: DRC in the kit's KLayout deck, LVS by Magic and netgen against circuits/vco_core.sp, and the `core` bench on Magic's extraction (capacitance only) with the coil, divider, driver and bias cell as schematics around it. The core's own rows are the specification's core_tuning_high and the project's start-up loop gain and swing of the review's case R13.
 
-Magic writes every finger as a device of its own, and the extracted core then ran ten to a hundred times slower than its schematic (doc/failures/vco-extracted-fingers-slow.md). `make extract` therefore also writes build/extracted/vco_core_merged.spice, in which scripts/merge_fingers.py joins parallel fingers into one device of ng fingers and keeps every extracted capacitor. signoff/fintank.toml simulates that netlist in every bench of the PLL. The two extractions differ by about 2.7 % in frequency at slow, the merged one higher, because the kit's RF model carries more gate capacitance on lone fingers than on one device of many fingers.
+Magic writes every finger as a device of its own, and the extracted core then ran ten to a hundred times slower than its schematic (doc/failures/vco-extracted-fingers-slow.md). `make extract` therefore also writes build/extracted/vco_core_merged.spice, in which scripts/merge_fingers.py joins parallel fingers into one device of ng fingers and keeps every extracted capacitor. signoff/fintank.toml simulates that netlist in every bench of the PLL. The two extractions differ by about 2.7 % in frequency at slow, the merged one higher, because the kit's RF model carries more gate capacitance on lone fingers than on one device of many fingers. Both run higher than the schematic's devices would with the same wiring, because signoff gives extracted devices pre_layout=0, with which the kit's models drop their estimated gate overlap and fringe. The note on that failure gives one point through all five netlists.
 
 ## Lock criterion
 
