@@ -537,9 +537,10 @@ def measure_and_fit(corner):
     return parameters, measured
 
 
-def measure_blocks(corner, slots, band=None):
+def measure_blocks(corner, slots, band=None, linear=False):
     """Every block's figures but the start-up's, which the parameters hold as zero until it is in.
-    With band given, only that band's tuning curve is measured, and no middle tap."""
+    With band given, only that band's tuning curve is measured, and no middle tap. With linear set,
+    only what the linear view takes is measured, and the detector and divider hold NaN."""
     vdd = corner.vdd
     log(f"model: corner {corner.name}, {vdd} V, {corner.temp} C, {slots} ngspice slots shared with the start-up runs")
 
@@ -561,14 +562,15 @@ def measure_blocks(corner, slots, band=None):
         f"at {vctrl:.4f} V with {tuning.gain(band, vctrl) / 1e6:.0f} MHz/V (curve runs of band {band})")
 
     # Pump, loads, detector and divider at the lock point
-    jobs = [("detector", spice.deck(corner, "Detector, pump and filter", detector_deck("detector", vdd, vctrl))),
-            ("chain", spice.deck(corner, "Divider chain", chain_deck("chain", band, vdd, vctrl))),
-            ("pump", spice.deck(corner, "Pump currents and load", pump_deck("pump", vdd, vctrl))),
-            ("core_load", spice.deck(corner, "Core load on vctrl", core_load_deck(band, vdd, vctrl)))]
-    log(f"model: runs detector, chain, pump and core_load at {vctrl:.4f} V")
-    logs = run_jobs(corner, jobs, slots)
-    up, down, pump_load, loads = pump_table(corner, logs[2])
-    core_load = spice.measures(logs[3], ["core_vctrl_c"])["core_vctrl_c"]
+    jobs = [] if linear else [
+        ("detector", spice.deck(corner, "Detector, pump and filter", detector_deck("detector", vdd, vctrl))),
+        ("chain", spice.deck(corner, "Divider chain", chain_deck("chain", band, vdd, vctrl)))]
+    jobs += [("pump", spice.deck(corner, "Pump currents and load", pump_deck("pump", vdd, vctrl))),
+             ("core_load", spice.deck(corner, "Core load on vctrl", core_load_deck(band, vdd, vctrl)))]
+    log(f"model: runs {', '.join(name for name, _ in jobs)} at {vctrl:.4f} V")
+    logs = dict(zip((name for name, _ in jobs), run_jobs(corner, jobs, slots)))
+    up, down, pump_load, loads = pump_table(corner, logs["pump"])
+    core_load = spice.measures(logs["core_load"], ["core_vctrl_c"])["core_vctrl_c"]
     if not (0 < core_load < 10e-12 and 0 < pump_load < 10e-12):
         raise BenchError(f"vctrl loads of {core_load:.3g} F (core) and {pump_load:.3g} F (pump) are not plausible")
     mismatch, worst_code = fit.mismatch_pct(up, down)
@@ -578,8 +580,11 @@ def measure_blocks(corner, slots, band=None):
         f"{loads['pump_vctrl_c_0'] * 1e15:.1f} fF at code 0 and {loads[f'pump_vctrl_c_{CODES - 1}'] * 1e15:.1f} fF "
         f"at code {CODES - 1} (run pump)")
     log(f"core: load on vctrl {core_load * 1e15:.1f} fF at {vctrl:.4f} V (run core_load)")
-    reset, lag, lead, window_delay = detector(corner)
-    delay, chain_frequency = divider_delay(corner)
+    if linear:
+        reset = lag = lead = window_delay = delay = chain_frequency = math.nan
+    else:
+        reset, lag, lead, window_delay = detector(corner)
+        delay, chain_frequency = divider_delay(corner)
 
     parameters = LoopParameters(
         corner=corner.name, vdd=vdd, tuning=tuning, pump=Pump(up, down),

@@ -10,8 +10,8 @@ from fintank.model import linear
 def main():
     corner = spice.corner()
 
-    # Measure the blocks as the model bench does, without its start-up runs
-    parameters, measured = model.measure_blocks(corner, spice.workers())
+    # Measure what the linear view takes, as the model bench does
+    parameters, measured = model.measure_blocks(corner, spice.workers(), linear=True)
     band = measured.band
 
     # Take the pump code that the loop's design rule gives at the lock point

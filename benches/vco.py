@@ -112,23 +112,25 @@ class Points:
         return vctrls, np.array(frequencies)
 
 
-def ac_deck(vdd):
-    """Loop gain of every band at the middle tap, and vctrl capacitance at both ends of the range."""
+def ac_deck(vdd, bands=BANDS, capacitance=True):
+    """Loop gain of each band at the middle tap, and vctrl capacitance at both ends of the range."""
     lines = [f"Vdda vdda 0 {vdd}", f"Vddd vddd 0 {vdd}", BIAS_SUPPLY.format(vdd=vdd)]
-    for band in BANDS:
+    for band in bands:
         for state in ("on", "off"):
             s = f"_b{band}_{state}"
             lines += [oscillator(s, band, vdd, state == "on"), f"Vcontrol{s} vctrl{s} 0 {vdd / 2}",
                       f"Itest{s} outn{s} outp{s} dc 0 ac 1"]
-    for end, vctrl in (("low", 0.3), ("high", vdd - 0.3)):
+    ends = (("low", 0.3), ("high", vdd - 0.3)) if capacitance else ()
+    for end, vctrl in ends:
         s = f"_{end}"
         lines += [oscillator(s, 3, vdd), f"Vcontrol{s} vctrl{s} 0 dc {vctrl} ac 1"]
     impedances = []
-    for band in BANDS:
+    for band in bands:
         for state in ("on", "off"):
             s = f"_b{band}_{state}"
             impedances += [f"let zr{s} = real(v(outp{s}) - v(outn{s}))", f"let zi{s} = imag(v(outp{s}) - v(outn{s}))"]
-    names = " ".join(f"zr_b{band}_{state} zi_b{band}_{state}" for band in BANDS for state in ("on", "off"))
+    names = " ".join(f"zr_b{band}_{state} zi_b{band}_{state}" for band in bands for state in ("on", "off"))
+    probe = spice.capacitance_probe({f"cvctrl_{end}": f"vcontrol_{end}" for end, _ in ends}) if ends else ""
     nl = "\n"
     return f"""
 {nl.join(lines)}
@@ -138,21 +140,22 @@ set wr_vecnames
 ac lin 251 4e9 9e9
 {nl.join(impedances)}
 wrdata tank_impedance.dat {names}
-{spice.capacitance_probe({f"cvctrl_{end}": f"vcontrol_{end}" for end in ("low", "high")})}
+{probe}
 .endc
 """
 
 
-def loop_gains(corner):
+def loop_gains(corner, bands=BANDS, capacitance=True):
     # Loop gain is the pair's negative conductance over the tank's loss conductance at resonance, from
     # the impedance across the tank with the core biased and with its ibias grounded.
-    log = spice.run(corner, "ac", spice.deck(corner, "Oscillator loop gain and control capacitance", ac_deck(corner.vdd)))
+    log = spice.run(corner, "ac", spice.deck(corner, "Oscillator loop gain and control capacitance",
+                                             ac_deck(corner.vdd, bands, capacitance)))
     data = spice.table(corner.folder / "runs" / "tank_impedance.dat")
     gains = []
-    for band in BANDS:
+    for band in bands:
         y = {state: 1 / (data[f"zr_b{band}_{state}"] + 1j * data[f"zi_b{band}_{state}"]) for state in ("on", "off")}
         gains.append(tank.loop_gain(data["frequency"], y["on"], y["off"])[1])
-    return gains, spice.measures(log, ["cvctrl_low", "cvctrl_high"])
+    return gains, spice.measures(log, ["cvctrl_low", "cvctrl_high"]) if capacitance else {}
 
 
 def nearest_band(points, start, temp, vdd):
