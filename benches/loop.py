@@ -162,10 +162,11 @@ vhold hold_source 0 {held}
 bhold hold_source xdut.vctrl i = v(hold_source,xdut.vctrl)*v(hold_control)
 {initial}
 
-* Tie every node to ground through 1 Tohm
+* Tie every node to ground through 10 Gohm
 * The TSPC stages hold floating nodes before the tank starts, and without this the operating point
-* fails on changes as small as 0.2 mV in the held vctrl. 1 pA is far below the devices' own leakage.
-.options rshunt=1e12
+* fails on changes as small as 0.2 mV in the held vctrl. 1 Tohm no longer sufficed for the phase run
+* at slow on the extracted core. 100 pA a volt is far below the devices' own leakage.
+.options rshunt=1e10
 .tran 1p {stop:.6e} 0 {step:.6e}
 .control
 save {' '.join(vectors)}
