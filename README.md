@@ -185,7 +185,7 @@ Other targets:
 | `make extract` | extracts the drawn core with `signoff extract` and writes the merged netlist that the PLL's benches simulate |
 | `make layout-plot` | redraws doc/plots/vco_core_layout.png from the GDS |
 
-.ci/run checks the machine's tools and the kit, runs `make setup`, `make test` and `make extract`, then `signoff run -j 5` on every configuration in signoff/ (five benches at a time, each with up to two ngspice runs), and fails on any verdict other than SIGNOFF PASS or SIGNOFF OPEN. It prints signoff/pending at the end.
+.ci/run checks the machine's tools and the kit, runs `make setup`, `make test` and `make extract`, then `signoff run` on both configurations in signoff/ side by side (the PLL's ten benches at a time, the drawn core's two at a time at a lower priority), and fails on any verdict other than SIGNOFF PASS or SIGNOFF OPEN. It prints both logs and signoff/pending at the end.
 
 ## Files
 
