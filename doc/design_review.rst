@@ -29,7 +29,7 @@ First review
      - A 5.95 to 6.85 GHz band plan loses 6.56 GHz at slow once the wcs capacitors, ss junctions and extraction lower the tank.
      - high
      - Typical plan of 5.95 to 7.10 GHz, with estimated layout capacitance on the tank in the schematic.
-     - Bench ``vco`` at slow on the schematic (``f_high_ghz``). The re-read on the extracted core waits for the layout.
+     - Bench ``vco`` at slow on the extracted core gives 7.124 GHz (``f_high_ghz``, merged extraction), and bench ``core`` of signoff/vco_core.toml 6.937 GHz on Magic's extraction finger by finger, against 6.56 GHz (doc/core-extraction-slow.md).
    * - R4
      - The trim measures a chord while the loop runs on the local slope, so the trimmed bandwidth falls to 2.1 to 3.5 MHz.
      - high
@@ -79,7 +79,7 @@ First review
      - With the bank switched in the tank Q fell to about 5.7, and the lowest bands barely started at slow.
      - medium
      - Loop gain of 2 or more in every band at slow, bank capacitors with Q of 20 or more, and 0.4 V differential peak at slow.
-     - Bench ``vco`` at slow prints ``loop_gain`` and ``amplitude_v`` for every band.
+     - Bench ``vco`` prints ``loop_gain`` and ``amplitude_v`` for every band, on the extracted core. Bench ``core`` of signoff/vco_core.toml holds the drawn core to a loop gain of 2 and a 0.4 V swing on Magic's extraction (2.77 and 0.98 V at slow).
    * - R14
      - A CML latch with a current-source tail ran out of headroom at 1.14 V and failed to divide.
      - medium
