@@ -212,12 +212,24 @@ def fitted_voltage(fit, target, near, low, high):
 
 
 def cycle_counts(fast_edges, slow_edges):
-    """Number of fast edges in each interval [slow_edges[k], slow_edges[k + 1])."""
+    """Number of fast edges in each interval between slow edges, with every slow edge moved by one
+    common shift to the middle between fast edges.
+
+    A slow edge that lands within a fraction of a picosecond of a fast edge would otherwise count
+    33 and then 31 as it wanders across it, though no cycle was lost. One shift for all edges keeps
+    the total, so a real slip still shows as a count off by one."""
     fast_edges, slow_edges = np.asarray(fast_edges, dtype=float), np.asarray(slow_edges, dtype=float)
     if fast_edges.ndim != 1 or slow_edges.ndim != 1 or len(slow_edges) < 2:
         raise LoopError("need two or more slow edges and a list of fast edges")
     if np.any(np.diff(slow_edges) <= 0) or np.any(np.diff(fast_edges) <= 0):
         raise LoopError("edge times do not increase")
+    inside = (slow_edges > fast_edges[0]) & (slow_edges < fast_edges[-1]) if len(fast_edges) >= 2 else []
+    if np.any(inside):
+        # Take the slow edges' mean phase within a fast cycle, on the circle
+        period = float(np.median(np.diff(fast_edges)))
+        earlier = fast_edges[np.searchsorted(fast_edges, slow_edges[inside], side="right") - 1]
+        angle = np.angle(np.mean(np.exp(2j * np.pi * (slow_edges[inside] - earlier) / period)))
+        slow_edges = slow_edges + (0.5 - (angle / (2 * np.pi)) % 1.0) * period
     return np.diff(np.searchsorted(fast_edges, slow_edges, side="left"))
 
 

@@ -254,6 +254,19 @@ def test_cycle_counts_sees_a_missing_edge():
     assert list(loop.cycle_counts(fast, slow)) == [32, 31]
 
 
+def test_cycle_counts_hold_when_the_slow_edge_sits_on_a_fast_edge():
+    fast = np.arange(0, 200) * 156.25e-12
+    slow = fast[5:190:32] + np.array([0.1e-12, -0.1e-12] * 3)
+    assert list(loop.cycle_counts(fast, slow)) == [32] * 5
+
+
+def test_cycle_counts_see_a_slip_on_a_fast_edge():
+    fast = np.delete(np.arange(0, 200) * 156.25e-12, 60)
+    slow = np.arange(5, 190, 32) * 156.25e-12 + np.array([0.1e-12, -0.1e-12] * 3)
+    counts = list(loop.cycle_counts(fast, slow))
+    assert counts == [32, 31, 32, 32, 32]
+
+
 def test_cycle_counts_garbled_raises():
     with pytest.raises(loop.LoopError):
         loop.cycle_counts([1.0, 2.0], [5.0])
