@@ -163,7 +163,7 @@ The first loop was read as a designer reads it at a design review: its netlists,
    * - R21
      - CI used about 170 CPU-minutes before the model, logic and start-up runs were added.
      - high
-     - .ci/run prints its wall and CPU time and runs five benches at a time. The pfdcp mismatch samples run only what their rows judge, the model bench holds its middle taps at the measured tap, and the loop bench fits its own band only. The clean-clone run of 2026-12-23 still took 462 CPU-minutes and 6300 s (pending ``r21_ci_time``).
+     - .ci/run prints its wall and CPU time and runs five benches at a time. The pfdcp mismatch samples run only what their rows judge, the model bench holds its middle taps at the measured tap, and the loop bench fits its own band only. On the extracted core the clean-clone run of 2026-12-23 took 609 CPU-minutes and 6182 s. The filter fault now fails the short ``stability`` bench instead of the whole model bench, and CI runs both configurations side by side, ten PLL benches at a time (pending ``r21_ci_time``).
      - The CI log.
    * - R22
      - window_fail is asynchronous to the controller's clock.

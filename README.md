@@ -48,7 +48,7 @@ The figures come from `.ci/run` on a clean clone of commit "Stability bench: the
 | calibration failure flagged | 1 | 1 | | | `logic` |
 | unknown outputs after reset | 0 | 0 | | | `logic`, Icarus reset test |
 
-In the CI run the settling run at tt settled within 50 ps after 20 reference cycles and held 12.1 ps over the last 20 (19 cycles and 9.4 ps at fast), and the check runs counted 32 tank cycles in every fb cycle. SLOW_SENTENCE The oscillator's extraction shift at slow, figure by figure against the schematic, is in [Extraction shift of the oscillator at slow](doc/core-extraction-slow.md). CI_TIME_SENTENCE
+In the CI run the settling run at tt settled within 50 ps after 20 reference cycles and held 12.1 ps over the last 20 (19 cycles and 9.4 ps at fast), and the check runs counted 32 tank cycles in every fb cycle. SLOW_SENTENCE The oscillator's extraction shift at slow, figure by figure against the schematic, is in [Extraction shift of the oscillator at slow](doc/core-extraction-slow.md). That CI run took 6182 s of wall time and 609 CPU-minutes on 8 cores, 5384 s of it in the PLL's spec stage and 729 s in its faults. The loop benches started only 39 minutes in, behind the pfdcp mismatch samples, which is why CI now runs ten benches at a time.
 
 The figures still short of the specification, and every part not built yet, are listed in signoff/pending with their reasons. CI prints that list at the end of every run.
 
@@ -64,7 +64,7 @@ Each fault is a patch in tests/faults/ that the sign-off applies to a copy of th
 | fault_band_search_comparison | the band search's comparison inverted | logic_bench (`logic`) |
 | fault_coupling_capacitor_layout | the source coupling capacitor's bottom plate left unjoined to the outn tail in layout/vco_core.py | lvs of signoff/vco_core.toml |
 
-In the CI run named under Results the filter fault brought the phase margin to 9.4, 10.6 and 7.4° at tt, slow and fast, and fault_pump_up_base brought the static phase error to 106.7, 137.1 and 77.2 ps. fault_pump_up_unit is a listed miss. The 20 µA that it takes from the up source moves the static phase error to at most 24.7, 20.1 and 18.7 ps, inside the 30 ps limit (doc/failures/pump-fault-inside-the-limit.md).
+In the CI run named under Results the filter fault brought the stability bench's phase margin to 9.0, 10.0 and 7.8° at tt, slow and fast, and fault_pump_up_base brought the static phase error to 106.7, 137.2 and 77.2 ps. fault_pump_up_unit is a listed miss. The 20 µA that it takes from the up source moves the static phase error to at most 24.7, 20.1 and 18.8 ps, inside the 30 ps limit (doc/failures/pump-fault-inside-the-limit.md). In the same run fault_coupling_capacitor_layout failed LVS of the drawn core, as it must.
 
 ## Oscillator core layout
 
