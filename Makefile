@@ -65,7 +65,7 @@ signoff: setup extract
 # Redraw the tuning curves
 plots: setup extract
 	$(SIGNOFF) sim $(CONFIG) vco --corner tt
-	$(PYTHON) scripts/plot_tuning.py build/signoff/fintank.sim.vco/spec/vco/tt/tuning.csv doc/plots/tuning_tt.png
+	$(PYTHON) scripts/plot_tuning.py build/signoff/fintank.sim.vco/spec/vco/tt/tuning.csv --out doc/plots/tuning_tt.png
 
 # Draw the oscillator core's layout (KLayout's Python module and the kit's PCells)
 layout:

@@ -105,7 +105,7 @@ The `pfdcp` bench runs in full on nominal devices. On a mismatch sample only the
 
 ## Loop model
 
-The bandwidth, phase margin, jitter, lock time and trim time are model figures. The `model` bench measures every block at its corner on the schematic through the same netlist that signoff builds, fits the model in fintank/model/ to what it measured, and then runs the model. Nothing is typed in: the bench reads the middle-tap frequency of every band, whole tuning curves of the bands that 6.4 GHz can fall in, the pump's up and down currents of every code, the filter's R, C1 and C2 from an AC run of loop_filter itself, the core's and the pump's load on vctrl, the PFD's reset pulse and window, and the divider chain's delay. The start-up run (benches/startup.py) gives the time from the supply ramp and pd release until the tank swings, fb runs at the tank rate over 32 and vctrl has settled on the middle tap, and fb's free-running rate before the tank starts.
+The bandwidth, phase margin, jitter, lock time and trim time are model figures. The `model` bench measures every block at its corner, the oscillator core on its extracted layout and the rest on their schematics, through the same netlist that signoff builds, fits the model in fintank/model/ to what it measured, and then runs the model. Nothing is typed in: the bench reads the middle-tap frequency of every band, whole tuning curves of the bands that 6.4 GHz can fall in, the pump's up and down currents of every code, the filter's R, C1 and C2 from an AC run of loop_filter itself, the core's and the pump's load on vctrl, the PFD's reset pulse and window, and the divider chain's delay. The start-up run (benches/startup.py) gives the time from the supply ramp and pd release until the tank swings, fb runs at the tank rate over 32 and vctrl has settled on the middle tap, and fb's free-running rate before the tank starts.
 
 The edge model steps from event to event (reference and fb edges, the PFD's reset, the end of start-up) and solves the series RC, C2 and the vctrl load exactly in between. The oscillator follows its measured tuning curve, with 81 % of a varactor step at once and the rest with a 5 ns time constant through the gate feeds, from the core's step response noted in circuits/vco_core.sp. The real controller runs around this model in Icarus through cocotb, so lock and trim times come from the RTL itself. The linear view takes the same parameters, adds half a reference period of sampling delay, and gives the crossover and phase margin at the code that the trim chose.
 
@@ -123,7 +123,7 @@ The jitter figure is an estimate, not a transient noise run. Each source's phase
 
 ![Phase noise by source at slow, model bench of the clean-clone CI run](doc/plots/noise_slow.png)
 
-The plot is drawn by scripts/plot_noise.py from phase_noise.csv of the slow run, the worst corner, in the clean-clone CI run named under Results. At slow the estimate integrates to 0.91 ps, against 0.64 ps at tt and 0.42 ps at fast. The divider chain's noise, multiplied by 32 in the loop, is the largest source up to about 2 MHz, and the pump's above it.
+The plot is drawn by scripts/plot_noise.py from phase_noise.csv of the slow run, the worst corner, in the clean-clone CI run named under Results. At slow the estimate integrates to 0.92 ps, against 0.61 ps at tt and 0.41 ps at fast. The divider chain's noise, multiplied by 32 in the loop, is the largest source up to about 2 MHz, and the pump's above it.
 
 ## Controller
 
@@ -174,7 +174,7 @@ On a fresh machine these two commands do all the set-up:
 
 The plot shows the settling run at tt: fb starts 305 ps behind the reference and is within 50 ps after 18 reference cycles. The vctrl means are taken over each reference cycle.
 
-![Tuning curves at tt](doc/plots/tuning_tt.png)
+![Tuning curves at tt on the extracted core, vco bench of the clean-clone CI run](doc/plots/tuning_tt.png)
 
 Other targets:
 
