@@ -74,7 +74,7 @@ The oscillator core is the one drawn block. layout/vco_core.py places the kit's 
 
 The outp half is drawn on the left and mirrored about the vertical axis for outn, and every bus changes level at the axis so that both halves see the same wiring. The cross-coupled pair sits in the middle as one row of 2-finger units, A B B A on each side with a shorted dummy at each end, inside a substrate tie ring. The source coupling capacitor lies on the axis between the split tails, with the mirror's diode above it, and the tails with their degeneration resistors sit below. Above the pair the bank units, their switches on the axis and the 78 µm pull-ups at the outer edges, the varactors with their couplers and gate feeds, the bias ladder and the fixed capacitor are mirrored in the same way. The tank nets run on TopMetal1 and TopMetal2 spines from the outp and outn pins at the top edge, where the external coil lands. vctrl and the band lines cross the core in one bundle below the capacitors, each between two vss lines, and a vss plane lies under the tank spines.
 
-signoff/vco_core.toml (kind analog) judges the drawn cell: DRC in the kit's KLayout deck, LVS by Magic and netgen against circuits/vco_core.sp, and the `core` bench on Magic's extraction (capacitance only) with the coil, divider, driver and bias cell as schematics around it. The core's own rows are the specification's core_tuning_high and the project's start-up loop gain and swing of the review's case R13.
+The cell is 114.0 × 150.4 µm (vco_core.area_um2 = 17149). Its extraction puts 50.4 fF of wiring on outp and 51.6 fF on outn, 9.0 fF of it between them, and 52 fF on vctrl, most of it to the vss shields (801 fF of wiring in all). signoff/vco_core.toml (kind analog) judges the drawn cell: DRC in the kit's KLayout deck, LVS by Magic and netgen against circuits/vco_core.sp, and the `core` bench on Magic's extraction (capacitance only) with the coil, divider, driver and bias cell as schematics around it. The core's own rows are the specification's core_tuning_high and the project's start-up loop gain and swing of the review's case R13. In the CI run named under Results, DRC found no error, LVS matched and the layout fault failed LVS. The `core` bench ran past its former 30-minute limit at tt and slow there, and `signoff sim signoff/vco_core.toml core --corner slow` on the later bench gave 6.937 GHz at the top of band 7, a loop gain of 2.77 and a swing of 0.98 V at slow, against 6.56 GHz, 2 and 0.4 V. tt and fast of that bench were not run after the change.
 
 Magic writes every finger as a device of its own, and the extracted core then ran ten to a hundred times slower than its schematic (doc/failures/vco-extracted-fingers-slow.md). `make extract` therefore also writes build/extracted/vco_core_merged.spice, in which scripts/merge_fingers.py joins parallel fingers into one device of ng fingers and keeps every extracted capacitor. signoff/fintank.toml simulates that netlist in every bench of the PLL. The two extractions differ by about 2.7 % in frequency at slow, the merged one higher, because the kit's RF model carries more gate capacitance on lone fingers than on one device of many fingers. Both run higher than the schematic's devices would with the same wiring, because signoff gives extracted devices pre_layout=0, with which the kit's models drop their estimated gate overlap and fringe. The note on that failure gives one point through all five netlists.
 
