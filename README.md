@@ -36,8 +36,8 @@ The figures come from `.ci/run` on a clean clone of commit "Stability bench: the
 | lock time from power-up, the RTL around the model (µs) | at most 6 | 3.78 | 4.42 | 4.42 | `model` |
 | start-up from supply ramp and pd (ns) | at most 200 (half the 400 ns wait) | 121 | 155 | 95 | `model`, start-up runs |
 | ramp headroom, calibrated at one temperature end (mV) | at least 0 | 25.5 | −16.5 | 82.2 | `model`, missed at slow and pending |
-| closed loop locked (`locked`) | 1 | 1 | SLOW_LOCKED | 1 | `loop`, runs settling, check_lag and check_lead |
-| model agreement, step response (%) | at most 20 | 4.30 | SLOW_AGREE | 2.36 | `loop`, runs check_lag and check_lead against the model |
+| closed loop locked (`locked`) | 1 | 1 | 1 | 1 | `loop`, runs settling, check_lag and check_lead |
+| model agreement, step response (%) | at most 20 | 4.30 | 2.42 | 2.36 | `loop`, runs check_lag and check_lead against the model |
 | power, every supply of the locked loop (mW) | at most 30 at tt | 14.31 | | | `loop`, run check_lag |
 | oscillator loop gain at start-up, least band | at least 2 (plan) | 2.83 | 2.34 | 3.13 | `vco` |
 | fixed-band drift over temperature and supply (MHz) | at most 50 (plan) | 6.0 | 2.2 | 14.8 | `vco`, on the bias cell's currents |
@@ -48,7 +48,7 @@ The figures come from `.ci/run` on a clean clone of commit "Stability bench: the
 | calibration failure flagged | 1 | 1 | | | `logic` |
 | unknown outputs after reset | 0 | 0 | | | `logic`, Icarus reset test |
 
-In the CI run the settling run at tt settled within 50 ps after 20 reference cycles and held 12.1 ps over the last 20 (19 cycles and 9.4 ps at fast), and the check runs counted 32 tank cycles in every fb cycle. SLOW_SENTENCE The oscillator's extraction shift at slow, figure by figure against the schematic, is in [Extraction shift of the oscillator at slow](doc/core-extraction-slow.md). That CI run took 6182 s of wall time and 609 CPU-minutes on 8 cores, 5384 s of it in the PLL's spec stage and 729 s in its faults. The loop benches started only 39 minutes in, behind the pfdcp mismatch samples, which is why CI now runs ten benches at a time.
+In the CI run the settling run at tt settled within 50 ps after 20 reference cycles and held 12.1 ps over the last 20 (19 cycles and 9.4 ps at fast), and the check runs counted 32 tank cycles in every fb cycle. At slow, outside CI on the last loop bench, the settling run settled after 23 cycles and held 13.7 ps, the check runs counted 32 in every cycle, and the loop drew 11.94 mW. The oscillator's extraction shift at slow, figure by figure against the schematic, is in [Extraction shift of the oscillator at slow](doc/core-extraction-slow.md). That CI run took 6182 s of wall time and 609 CPU-minutes on 8 cores, 5384 s of it in the PLL's spec stage and 729 s in its faults. The loop benches started only 39 minutes in, behind the pfdcp mismatch samples, which is why CI now runs ten benches at a time.
 
 The figures still short of the specification, and every part not built yet, are listed in signoff/pending with their reasons. CI prints that list at the end of every run.
 
