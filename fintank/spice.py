@@ -1,7 +1,9 @@
 """ngspice runs"""
 
+import atexit
 import os
 import re
+import resource
 import subprocess
 import threading
 from concurrent.futures import ThreadPoolExecutor
@@ -106,25 +108,76 @@ def capacitance_probe(sources):
     return "\n".join(lines)
 
 
+# CPU seconds of every ngspice run of the process, in the order they ended
+CPU = []
+CPU_LOCK = threading.Lock()
+
+
+def execute(folder, deck_name, minutes):
+    """ngspice on one deck, reaped with its own resource use. Returns exit code, output, CPU seconds
+    and whether it timed out."""
+    expired = threading.Event()
+    with (folder / f"{deck_name}.stdout").open("w+") as stdout, (folder / f"{deck_name}.stderr").open("w+") as stderr:
+        process = subprocess.Popen(["ngspice", "-b", deck_name], cwd=folder, stdout=stdout, stderr=stderr)
+
+        # Kill on time-out, then reap through wait4 for the run's own CPU time
+        def expire():
+            expired.set()
+            process.kill()
+
+        timer = threading.Timer(minutes * 60, expire)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+        process.returncode = os.waitstatus_to_exitcode(status)
+        stdout.seek(0)
+        stderr.seek(0)
+        output = stdout.read() + stderr.read()
+    for stream in ("stdout", "stderr"):
+        (folder / f"{deck_name}.{stream}").unlink()
+    return process.returncode, output, usage.ru_utime + usage.ru_stime, expired.is_set()
+
+
 def run(corner, name, text, minutes=30):
     """Run one deck in the corner's folder and return its log. Any ngspice error raises."""
     folder = corner.folder / "runs"
     folder.mkdir(parents=True, exist_ok=True)
     path, log = folder / f"{name}.sp", folder / f"{name}.log"
     path.write_text(text)
-    try:
-        with SLOTS:
-            done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                                  timeout=minutes * 60)
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from error
-    output = done.stdout + done.stderr
+    with SLOTS:
+        code, output, seconds, expired = execute(folder, path.name, minutes)
+    with CPU_LOCK:
+        CPU.append((name, seconds))
     log.write_text(output)
+    if expired:
+        raise SimulationError(f"{name}: ngspice ran past {minutes} minutes")
     failures = [line.strip() for line in output.splitlines() if FAILURE.search(line)]
-    if done.returncode or failures:
-        reason = failures[0] if failures else f"exit code {done.returncode}"
+    if code or failures:
+        reason = failures[0] if failures else f"exit code {code}"
         raise SimulationError(f"{name}: {reason[:200]} (see {log})")
     return output
+
+
+def cpu_report():
+    """The CPU time of the process's ngspice runs, run by run, and of the process and all its children."""
+    with CPU_LOCK:
+        runs = list(CPU)
+    if not runs:
+        return
+    own, children = (resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
+    print("CPU time of this bench's ngspice runs", flush=True)
+    print(f"  {'run':<32} {'CPU s':>9}", flush=True)
+    for name, seconds in runs:
+        print(f"  {name:<32} {seconds:9.1f}", flush=True)
+    total = sum(seconds for _, seconds in runs)
+    print(f"CPU: {total / 60:.2f} min in {len(runs)} ngspice runs; {(own.ru_utime + own.ru_stime) / 60:.2f} min in "
+          f"the bench's own Python and {(children.ru_utime + children.ru_stime) / 60:.2f} min in all its children",
+          flush=True)
+
+
+atexit.register(cpu_report)
 
 
 def run_many(corner, jobs, minutes=30):
