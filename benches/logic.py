@@ -13,8 +13,9 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ROOT / "tests" / "cases" / "logic_corners.json"
 
 
-def corner_parameters(corner, shift_hz=0.0, startup_s=None):
-    """LoopParameters of one corner of the typed-in set, with every band moved by shift_hz."""
+def corner_parameters(corner, shift_hz=0.0, startup_s=None, free_running_fb_hz=None):
+    """LoopParameters of one corner of the typed-in set, with every band moved by shift_hz and the
+    start-up time and free-running fb rate replaced when given."""
     data = json.loads(CORNERS.read_text())
     common, values = data["common"], data["corners"][corner]
     vdd = values["vdd"]
@@ -38,13 +39,17 @@ def corner_parameters(corner, shift_hz=0.0, startup_s=None):
         filter=Filter(r_ohm=common["r_ohm"], c1_f=common["c1_f"], c2_f=common["c2_f"], c_vctrl_f=values["c_vctrl_f"]),
         detector=Detector(reset_pulse_s=values["reset_pulse_s"], window_s=common["window_s"],
                           window_delay_s=common["window_delay_s"]),
-        divider=Divider(delay_s=common["divider_delay_s"], free_running_fb_hz=common["free_running_fb_hz"]),
+        divider=Divider(delay_s=common["divider_delay_s"],
+                        free_running_fb_hz=values["free_running_fb_hz"] if free_running_fb_hz is None
+                        else free_running_fb_hz),
         startup_s=common["startup_s"] if startup_s is None else startup_s,
         taps_v=[vdd / 4, vdd / 2, 3 * vdd / 4],
     )
 
 
 TARGET_HZ = 32 * 200e6
+LATE_STARTUP_S = 1.2e-6
+BAND_4_STARTUP_S = 2.0e-6
 SOURCES = sorted((ROOT / "rtl").glob("*.sv"))
 TESTS = ROOT / "benches" / "cocotb"
 TOP = "pll_ctrl"
@@ -80,8 +85,21 @@ def cases():
          corner_parameters("tt", shift_hz=TARGET_HZ - 50e6 - band_middle("tt", 2))),
         ("frequency_step", "frequency_step", corner_parameters("tt")),
         ("reset_mid_search", "reset_mid_search", corner_parameters("tt")),
-        ("no_fb", "no_fb", corner_parameters("tt")),
-        ("late_startup", "late_startup", corner_parameters("tt", startup_s=1.2e-6)),
+    ]
+    listed += [(f"no_fb_{corner}", "no_fb", corner_parameters(corner)) for corner in ("tt", "slow", "fast")]
+
+    # The first count sees each corner's free-running divider
+    listed += [(f"late_startup_{corner}", "late_startup", corner_parameters(corner, startup_s=LATE_STARTUP_S))
+               for corner in ("tt", "slow", "fast")]
+    listed += [
+        # 175 MHz counts exactly 224, which a low limit of the target minus 32 passes
+        ("free_running_old_limit", "free_running_rejected",
+         corner_parameters("fast", free_running_fb_hz=175e6, startup_s=LATE_STARTUP_S)),
+        # A divider free-running at the target passes both limits, and only the band-4 count rejects it
+        ("free_running_at_target", "late_startup",
+         corner_parameters("tt", free_running_fb_hz=TARGET_HZ / 32, startup_s=BAND_4_STARTUP_S)),
+        # The tank starts after the last retry
+        ("startup_beyond_retries_fast", "startup_beyond_retries", corner_parameters("fast", startup_s=4e-6)),
         ("reset_outputs", "reset_outputs", corner_parameters("tt")),
     ]
     return listed

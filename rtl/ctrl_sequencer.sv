@@ -62,7 +62,8 @@ module ctrl_sequencer #(
     localparam int TRIM_GATE_CYCLES = 1024;
     localparam int LOCK_TIMEOUT_CYCLES = 600;
     localparam int RETRY_LIMIT = 2;
-    localparam int RUNNING_LOW_MARGIN = 32;
+    localparam int RUNNING_LOW_MARGIN = 24;
+    localparam int RUNNING_RISE_MARGIN = 6;
 
     state_t           current;
     logic [10:0]      timer;
@@ -82,6 +83,8 @@ module ctrl_sequencer #(
     logic [13:0]      top_limit;
     logic [13:0]      keep_limit;
     logic             not_running;
+    logic             band_followed;
+    logic             no_tank;
     logic             keep_bit;
     logic [2:0]       chosen;
     logic [WIDTH-1:0] chosen_count;
@@ -97,12 +100,15 @@ module ctrl_sequencer #(
     assign trial = kept | (3'b001 << bit_index);
 
     // Search limits, from the 128-cycle target
-    // The running check counts in band 0, whose highest middle-tap frequency lies well below the
-    // divider's free-running rate, so that a free-running fb never passes for a running tank.
-    assign top_limit   = {2'b00, target} + {6'd0, top_margin};
-    assign keep_limit  = {2'b00, target} + {6'd0, half_step};
-    assign not_running = ({2'b00, count} > top_limit) || ({2'b00, count} + RUNNING_LOW_MARGIN < {2'b00, target});
-    assign keep_bit    = {2'b00, count} <= keep_limit;
+    // The low limit (5.8 GHz) lies between the fastest free-running divider and band 0's bottom
+    // at slow. A divider free-running inside the limits still fails the band-4 count, because
+    // its rate does not follow the band.
+    assign top_limit     = {2'b00, target} + {6'd0, top_margin};
+    assign keep_limit    = {2'b00, target} + {6'd0, half_step};
+    assign not_running   = ({2'b00, count} > top_limit) || ({2'b00, count} + RUNNING_LOW_MARGIN < {2'b00, target});
+    assign band_followed = {2'b00, count} > {2'b00, kept_count} + RUNNING_RISE_MARGIN;
+    assign no_tank       = running_check ? not_running : (bit_index == 2'd2) && !band_followed;
+    assign keep_bit      = {2'b00, count} <= keep_limit;
 
     // Band and count that the search ends with
     assign chosen       = keep_bit ? trial : kept;
@@ -205,25 +211,25 @@ module ctrl_sequencer #(
                 BAND_COUNT: begin
                     if (timer == 0) begin
                         last_count <= count;
-                        if (running_check) begin
-                            if (not_running) begin
-                                // fb is stuck or still runs at the divider's free-running rate
-                                if (retries == RETRY_LIMIT) begin
-                                    current  <= FAILED;
-                                    cal_fail <= 1'b1;
-                                end else begin
-                                    current <= RETRY_WAIT;
-                                    timer   <= startup_cycles;
-                                    retries <= retries + 1'b1;
-                                end
+                        if (no_tank) begin
+                            // fb is stuck or still runs at the divider's free-running rate
+                            running_check <= 1'b1;
+                            band          <= 3'd0;
+                            if (retries == RETRY_LIMIT) begin
+                                current  <= FAILED;
+                                cal_fail <= 1'b1;
                             end else begin
-                                // Band 0's count stands for band 0 if every search bit is rejected
-                                running_check <= 1'b0;
-                                kept_count    <= count;
-                                band          <= 3'b100;
-                                current       <= BAND_SETTLE;
-                                timer         <= BANK_SETTLE_CYCLES - 1;
+                                current <= RETRY_WAIT;
+                                timer   <= startup_cycles;
+                                retries <= retries + 1'b1;
                             end
+                        end else if (running_check) begin
+                            // Band 0's count stands for band 0 if every search bit is rejected
+                            running_check <= 1'b0;
+                            kept_count    <= count;
+                            band          <= 3'b100;
+                            current       <= BAND_SETTLE;
+                            timer         <= BANK_SETTLE_CYCLES - 1;
                         end else if (bit_index == 0) begin
                             band <= chosen;
                             if (band_unreachable) begin

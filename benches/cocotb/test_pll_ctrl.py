@@ -17,10 +17,13 @@ POWER_UP_LIMIT = 9000
 STOP_CYCLES = 300
 COUNT_HZ_1024 = 3.125e6
 TRIM_TARGET = 677
+FIRST_COUNT_CYCLES = 240
 
 # Register map
 STATUS, BAND, TARGET_LOW, TARGET_HIGH, HALF_STEP = 0x1, 0x2, 0x5, 0x6, 0x7
-FAILED_STATE = 14
+LAST_COUNT_LOW, LAST_COUNT_HIGH = 0xE, 0xF
+RETRY_WAIT_STATE, FAILED_STATE = 4, 14
+RETRY_LIMIT = 2
 PRESET_LOW, PRESET_HIGH = 1, 3
 
 
@@ -272,10 +275,64 @@ async def no_fb(dut):
 async def late_startup(dut):
     """Case 7: the first count sees the free-running divider"""
     loop_parameters = parameters()
-    await check_power_up(dut, loop_parameters, f"start-up of {loop_parameters.startup_s * 1e9:.0f} ns")
+    driver, release = await check_power_up(dut, loop_parameters,
+                                           f"start-up of {loop_parameters.startup_s * 1e9:.0f} ns")
     retries = (await read_register(dut, BAND) >> 4) & 0x7
-    dut._log.info("late start-up: %d retries", retries)
+
+    # Bands in the order the search set them, up to the first lock
+    first_lock = driver.history.first("locked", 1, release)
+    bands = []
+    for sample in driver.history.changes:
+        if release <= sample.cycle < first_lock and sample.outputs["band"] not in bands[-1:]:
+            bands.append(sample.outputs["band"])
+    result = json.loads(Path(os.environ["FINTANK_LOGIC_RESULT"]).read_text())
+    write_result(**result, retries=retries, bands=bands)
+    dut._log.info("late start-up: %d retries, bands %s", retries, bands)
     assert retries >= 1, "no count was retried"
+
+
+@cocotb.test()
+async def startup_beyond_retries(dut):
+    """Every count of the running check sees the free-running divider"""
+    loop_parameters = parameters()
+    driver = PlantDriver(dut, loop_parameters)
+    driver.start()
+    await reset(dut)
+    taken = await run_until(dut, driver, lambda: settled(dut), POWER_UP_LIMIT)
+    retries = (await read_register(dut, BAND) >> 4) & 0x7
+    status = await read_register(dut, STATUS)
+    write_result(cal_fail=level(dut.cal_fail), band=level(dut.band), retries=retries, state=status >> 4)
+    dut._log.info("start-up of %.1f us: %s, band %s, %d retries, status 0x%02x", loop_parameters.startup_s * 1e6,
+                  "stopped" if taken is not None else "still running", level(dut.band), retries, status)
+    assert taken is not None and level(dut.cal_fail) == 1, "no cal_fail"
+    assert status >> 4 == FAILED_STATE and retries == RETRY_LIMIT, "stopped before the last retry"
+    assert level(dut.band) == 0, "the search ran on the free-running divider"
+    assert driver.history.first("band", 4) is None, "a free-running count passed the running check"
+    assert level(dut.ready) == 0
+    assert driver.history.unknown_cycles == 0 and unknown_bits(dut) == 0, "an output was unknown"
+
+
+@cocotb.test()
+async def free_running_rejected(dut):
+    """The first count reads the free-running divider and is retried"""
+    loop_parameters = parameters()
+    driver = PlantDriver(dut, loop_parameters)
+    driver.start()
+    await reset(dut)
+
+    # Read the registers in the retry wait, after the first count and before the second
+    await ClockCycles(dut.ref, FIRST_COUNT_CYCLES)
+    retries = (await read_register(dut, BAND) >> 4) & 0x7
+    count = await read_register(dut, LAST_COUNT_LOW) | (await read_register(dut, LAST_COUNT_HIGH) << 8)
+    status = await read_register(dut, STATUS)
+    expected = 2 * loop_parameters.divider.free_running_fb_hz * 128 / loop_parameters.ref_hz
+    write_result(count=count, expected_count=expected, retries=retries, state=status >> 4)
+    dut._log.info("free-running fb at %.1f MHz: first count %d (%.1f expected), %d retries, state %d",
+                  loop_parameters.divider.free_running_fb_hz / 1e6, count, expected, retries, status >> 4)
+    assert abs(count - expected) <= 1, f"count {count}, the divider gives {expected:.1f}"
+    assert status >> 4 == RETRY_WAIT_STATE and retries == 1, "the free-running count was not retried"
+    assert level(dut.band) == 0 and level(dut.cal_fail) == 0
+    assert driver.history.unknown_cycles == 0, "an output was unknown"
 
 
 @cocotb.test()
