@@ -137,3 +137,66 @@ def test_plot_of_a_missing_or_garbled_record_fails(tmp_path, text):
                             capture_output=True, text=True)
     assert result.returncode == 1 and "plot_noise failed" in result.stderr
     assert not (tmp_path / "noise.png").exists()
+
+
+# Supply noise
+
+def test_density_limit_of_a_known_transfer():
+    # A transfer of 1e14 / f^2 integrates to 1e14 (1 / 10 kHz - 1 / 100 MHz) for 1 unit^2/Hz
+    offsets = noise.offsets(points_per_decade=200)
+    shaping = 1e14 / offsets ** 2
+    spectra = {"flat": np.full_like(offsets, 1e-14)}
+    budget = (2 * math.pi * 6.4e9 * 1.5e-12) ** 2
+    spent = 1e-14 * (100e6 - 10e3)
+    expected = math.sqrt((budget - spent) / (1e14 * (1 / 10e3 - 1 / 100e6)))
+    found = noise.density_limit(shaping, spectra, offsets, 1.5e-12)
+    print(f"density limit {found:.4e} per sqrt(Hz) against {expected:.4e}")
+    assert found == pytest.approx(expected, rel=1e-4)
+
+    # The source at that density brings the jitter to the limit exactly
+    together = {**spectra, "supply": found ** 2 * shaping}
+    assert noise.jitter_s(together, offsets) == pytest.approx(1.5e-12, rel=1e-6)
+
+    # Four times the transfer halves the density
+    assert noise.density_limit(4 * shaping, spectra, offsets, 1.5e-12) == pytest.approx(expected / 2, rel=1e-4)
+
+
+def test_density_limit_is_zero_once_the_sources_reach_the_limit():
+    offsets = noise.offsets()
+    spectra = {"flat": np.full_like(offsets, 1e-10)}
+    assert noise.jitter_s(spectra, offsets) > 1.5e-12
+    assert noise.density_limit(1 / offsets ** 2, spectra, offsets, 1.5e-12) == 0.0
+
+
+def test_supply_transfer_is_the_pushed_oscillator():
+    parameters = load()
+    offsets = np.array([10e3, 100e6])
+    shaping = noise.supply_transfer(parameters, CODE, KVCO, -430e6, offsets)
+    oscillator = noise.transfers(parameters, CODE, KVCO, offsets)["output"]
+    print(f"vdda to phase: {shaping[0]:.3e} and {shaping[1]:.3e} rad^2 per V^2 at 10 kHz and 100 MHz")
+    assert shaping == pytest.approx((430e6 / offsets) ** 2 * oscillator, rel=1e-12)
+    assert shaping[1] == pytest.approx(4.3 ** 2, rel=0.1)
+    assert shaping[0] < 1e-6 * (430e6 / 10e3) ** 2
+
+
+def test_vdda_limit_of_the_case():
+    parameters = load(noise={"vco": NoiseSource("output", [1e6], [1e-12])})
+    offsets = noise.offsets()
+    spectra = noise.spectra(parameters, CODE, KVCO, offsets)
+    limit = noise.vdda_limit(parameters, CODE, KVCO, -430e6, spectra, offsets, 1.5e-12)
+    supply = limit ** 2 * noise.supply_transfer(parameters, CODE, KVCO, -430e6, offsets)
+    print(f"vdda limit of the case {limit * 1e9:.1f} nV/sqrt(Hz)")
+    assert noise.jitter_s({**spectra, "supply": supply}, offsets) == pytest.approx(1.5e-12, rel=1e-6)
+    assert noise.vdda_limit(parameters, CODE, KVCO, 430e6, spectra, offsets, 1.5e-12) == pytest.approx(limit, rel=1e-12)
+
+
+@pytest.mark.parametrize("pushing, limit, spectra", [
+    (np.nan, 1.5e-12, True), (0.0, 1.5e-12, True), (None, 1.5e-12, True),
+    (-430e6, 0.0, True), (-430e6, np.nan, True), (-430e6, 1.5e-12, False),
+])
+def test_vdda_limit_of_a_missing_or_garbled_input_fails(pushing, limit, spectra):
+    parameters = load()
+    offsets = noise.offsets()
+    found = {"flat": np.full_like(offsets, 1e-14)} if spectra else {}
+    with pytest.raises(noise.NoiseError):
+        noise.vdda_limit(parameters, CODE, KVCO, pushing, found, offsets, limit)

@@ -108,6 +108,38 @@ def jitter_s(spectra, offsets_hz, output_hz=OUTPUT_HZ):
     return np.sqrt(total) / (2 * np.pi * output_hz)
 
 
+def density_limit(shaping, spectra, offsets_hz, jitter_limit_s, output_hz=OUTPUT_HZ):
+    """Largest white density at one more source's input, in unit/sqrt(Hz), for which the jitter of
+    all the spectra and that source together stays at jitter_limit_s. shaping is |H|^2 from the
+    source's input to the output phase on offsets_hz. Zero when the spectra alone reach the limit."""
+    shaping = np.asarray(shaping, dtype=float)
+    if jitter_limit_s is None or not np.isfinite(jitter_limit_s) or jitter_limit_s <= 0:
+        raise NoiseError(f"jitter limit {jitter_limit_s!r} is not a positive time")
+    unit = integral(shaping, offsets_hz)
+    if unit <= 0:
+        raise NoiseError("the source's transfer integrates to nothing over the band")
+    budget = (2 * np.pi * output_hz * jitter_limit_s) ** 2
+    spent = (2 * np.pi * output_hz * jitter_s(spectra, offsets_hz, output_hz)) ** 2
+    return float(np.sqrt(max(budget - spent, 0.0) / unit))
+
+
+def supply_transfer(parameters, code, kvco_hz_per_v, pushing_hz_per_v, offsets_hz):
+    """|H|^2 from vdda noise in V^2/Hz to the output phase: the oscillator pushed by K_push, whose
+    phase (K_push / f)^2 the loop shapes as it does the oscillator's own noise."""
+    if pushing_hz_per_v is None or not np.isfinite(pushing_hz_per_v) or pushing_hz_per_v == 0:
+        raise NoiseError(f"supply pushing {pushing_hz_per_v!r} is not a finite, non-zero gain")
+    offsets_hz = np.asarray(offsets_hz, dtype=float)
+    oscillator = transfers(parameters, code, kvco_hz_per_v, offsets_hz)["output"]
+    return (pushing_hz_per_v / offsets_hz) ** 2 * oscillator
+
+
+def vdda_limit(parameters, code, kvco_hz_per_v, pushing_hz_per_v, spectra, offsets_hz, jitter_limit_s):
+    """White vdda noise density in V/sqrt(Hz) for which the jitter stays at jitter_limit_s with
+    every source of spectra as it is."""
+    shaping = supply_transfer(parameters, code, kvco_hz_per_v, pushing_hz_per_v, offsets_hz)
+    return density_limit(shaping, spectra, offsets_hz, jitter_limit_s)
+
+
 def single_sideband_dbc(density):
     """L(f) in dBc/Hz of a one-sided S_phi in rad^2/Hz."""
     return 10 * np.log10(np.maximum(np.asarray(density, dtype=float), 1e-30) / 2)
