@@ -7,6 +7,10 @@ CORNER ?= tt
 PYTHON_EXE ?= python3
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
+# One BLAS thread a process, since idle BLAS threads spin on a loaded machine
+export OPENBLAS_NUM_THREADS ?= 1
+export OMP_NUM_THREADS ?= 1
+export MKL_NUM_THREADS ?= 1
 
 .PHONY: setup test lock lock-full signoff bench crossings plots layout layout-plot extract clean
 

@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+# spice prints the bench's CPU time at exit, its Icarus runs under all children
+from fintank import spice  # noqa: F401
 from fintank.model.parameters import BANDS, CODES, Detector, Divider, Filter, LoopParameters, Pump, Tuning
 
 ROOT = Path(__file__).resolve().parent.parent

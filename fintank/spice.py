@@ -160,19 +160,21 @@ def run(corner, name, text, minutes=30):
     return output
 
 
-def cpu_report():
-    """The CPU time of the process's ngspice runs, run by run, and of the process and all its children."""
+def cpu_report(simulator="ngspice"):
+    """The CPU time of the process's ngspice runs, run by run, and of the process and all its children.
+    Printed under signoff, or wherever a run was made."""
     with CPU_LOCK:
         runs = list(CPU)
-    if not runs:
+    if not runs and not os.environ.get("SIGNOFF_DIR"):
         return
     own, children = (resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
-    print("CPU time of this bench's ngspice runs", flush=True)
-    print(f"  {'run':<32} {'CPU s':>9}", flush=True)
-    for name, seconds in runs:
-        print(f"  {name:<32} {seconds:9.1f}", flush=True)
+    if runs:
+        print("CPU time of this bench's ngspice runs", flush=True)
+        print(f"  {'run':<32} {'CPU s':>9}", flush=True)
+        for name, seconds in runs:
+            print(f"  {name:<32} {seconds:9.1f}", flush=True)
     total = sum(seconds for _, seconds in runs)
-    print(f"CPU: {total / 60:.2f} min in {len(runs)} ngspice runs; {(own.ru_utime + own.ru_stime) / 60:.2f} min in "
+    print(f"CPU: {total / 60:.2f} min in {len(runs)} {simulator} runs; {(own.ru_utime + own.ru_stime) / 60:.2f} min in "
           f"the bench's own Python and {(children.ru_utime + children.ru_stime) / 60:.2f} min in all its children",
           flush=True)
 
