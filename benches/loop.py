@@ -515,13 +515,18 @@ def two_run_form(corner, swapped, setup, source, model, background):
           f"holds vctrl {vctrl_split * 1e3:+.2f} mV above the leading one and pulls its offset "
           f"{offset_split * 1e12:+.1f} ps further in, {'the right' if right_sign else 'not the right'} sign",
           flush=True)
+    held = False
     if not slipped:
+        held, common, ends = loop.check_verdict(settled["offset"], lag["offsets"], lead["offsets"], WINDOW)
         print(f"The two check runs moved {drifts[0] * 1e12:+.1f} and {drifts[1] * 1e12:+.1f} ps from their first "
-              f"edge to their last, so {np.mean(drifts) * 1e12:+.1f} ps in common, against a lock window of "
-              f"{WINDOW * 1e12:.0f} ps", flush=True)
+              f"edge to their last, so {common * 1e12:+.1f} ps in common, and ended {ends[0] * 1e12:+.1f} and "
+              f"{ends[1] * 1e12:+.1f} ps from the settled offset of run settling, against a lock window of "
+              f"{WINDOW * 1e12:.0f} ps for each: {'held' if held else 'not held'}", flush=True)
 
-    locked = lock["locked"] and count_errors == 0 and right_sign
-    print(f"locked comes from runs settling, check_lag and check_lead; power_mw from run check_lag "
+    locked = lock["locked"] and count_errors == 0 and right_sign and held
+    print(f"locked comes from runs settling, check_lag and check_lead (the lock criterion on run settling, "
+          f"{RATIO} tank cycles in every fb cycle, a correction of the right sign, and a common drift and last "
+          f"offsets within {WINDOW * 1e12:.0f} ps of the settled offset); power_mw from run check_lag "
           f"({source}); start_offset_ps, lock_offset_ps and vctrl_drift_mv from run settling "
           f"(fitted oscillator and dividers); count_errors, correction_vctrl_mv, correction_offset_ps and the "
           f"check drifts from runs check_lag and check_lead", flush=True)
@@ -534,7 +539,9 @@ def two_run_form(corner, swapped, setup, source, model, background):
         spice.report("correction_offset_ps", offset_split * 1e12)
         spice.report("check_drift_lag_ps", drifts[0] * 1e12)
         spice.report("check_drift_lead_ps", drifts[1] * 1e12)
-        spice.report("check_common_drift_ps", np.mean(drifts) * 1e12)
+        spice.report("check_common_drift_ps", common * 1e12)
+        spice.report("check_end_lag_ps", ends[0] * 1e12)
+        spice.report("check_end_lead_ps", ends[1] * 1e12)
     return lag, lead, settled
 
 

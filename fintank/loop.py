@@ -316,6 +316,24 @@ def step_halves(lag_offsets, lead_offsets):
     return (lag_offsets - lead_offsets) / 2, (lag_offsets + lead_offsets) / 2
 
 
+def check_verdict(settled_offset, lag_offsets, lead_offsets, window):
+    """Whether two check runs started either side of the settled offset stay in lock with it.
+
+    Each run's last offset must lie within window of the settled offset, and so must the drift that
+    the two runs share, since a common drift drops out of their difference. Returns the verdict, the
+    common drift and each run's last offset less the settled offset.
+    """
+    runs = [np.asarray(offsets, dtype=float) for offsets in (lag_offsets, lead_offsets)]
+    if any(run.ndim != 1 or len(run) < 2 or not np.all(np.isfinite(run)) for run in runs):
+        raise LoopError("a check run needs two or more finite offsets")
+    if not (np.isfinite(settled_offset) and window > 0):
+        raise LoopError(f"settled offset {settled_offset!r} or window {window!r} is not usable")
+    common = float(np.mean([run[-1] - run[0] for run in runs]))
+    ends = [float(run[-1] - settled_offset) for run in runs]
+    held = abs(common) <= window and all(abs(end) <= window for end in ends)
+    return held, common, ends
+
+
 def model_offsets(parameters, controls, vctrl_v, zero_v, offset_s, cycles):
     """Offsets at cycles + 1 reference edges of the edge model, started half a period before the
     first edge with vctrl, the R-C1 node and fb offset_s from that edge."""

@@ -384,6 +384,43 @@ def test_step_halves_split_a_common_drift_from_the_step():
         loop.step_halves([1e-12, np.inf], [1e-12, 2e-12])
 
 
+# Lock verdict of the check runs
+
+def test_check_verdict_holds_runs_that_close_on_the_settled_offset():
+    held, common, ends = loop.check_verdict(10e-12, [110e-12, 60e-12, 30e-12], [-90e-12, -40e-12, -5e-12], 50e-12)
+    assert held
+    assert common == pytest.approx(2.5e-12, abs=1e-18)
+    assert ends == pytest.approx([20e-12, -15e-12], abs=1e-18)
+
+
+def test_check_verdict_fails_a_shared_drift_that_the_difference_hides():
+    # Both runs walk 120 ps the same way, so lag - lead still shows the correction
+    lag = np.array([100e-12, 150e-12, 220e-12])
+    lead = np.array([-100e-12, -50e-12, 20e-12])
+    held, common, ends = loop.check_verdict(0.0, lag, lead, 50e-12)
+    assert not held and common == pytest.approx(120e-12, abs=1e-18)
+    held, common, _ = loop.check_verdict(0.0, -lead, -lag, 50e-12)
+    assert not held and common == pytest.approx(-120e-12, abs=1e-18)
+
+
+def test_check_verdict_fails_one_run_far_from_the_settled_offset():
+    # The common drift is small, but the leading run ends 70 ps off, in either order
+    lag, lead = [100e-12, 40e-12], [-100e-12, -70e-12]
+    held, common, ends = loop.check_verdict(0.0, lag, lead, 50e-12)
+    assert not held and abs(common) < 50e-12 and ends[1] == pytest.approx(-70e-12, abs=1e-18)
+    held, _, ends = loop.check_verdict(0.0, [100e-12, 70e-12], [-100e-12, -40e-12], 50e-12)
+    assert not held and ends[0] == pytest.approx(70e-12, abs=1e-18)
+
+
+def test_check_verdict_garbled_raises():
+    with pytest.raises(loop.LoopError):
+        loop.check_verdict(0.0, [1e-12], [1e-12, 2e-12], 50e-12)
+    with pytest.raises(loop.LoopError):
+        loop.check_verdict(0.0, [1e-12, np.nan], [1e-12, 2e-12], 50e-12)
+    with pytest.raises(loop.LoopError):
+        loop.check_verdict(np.nan, [1e-12, 2e-12], [1e-12, 2e-12], 50e-12)
+
+
 # Edge model from a given state
 
 def test_model_offsets_start_at_the_offset_and_correct_it():
