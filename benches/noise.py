@@ -1,11 +1,14 @@
 """Noise sources of the loop"""
 
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 
 import numpy as np
 
 from fintank import isf, measure, spice
+from fintank.model import noise as model_noise
 from fintank.model.parameters import NoiseSource
 
 REFERENCE = 200e6
@@ -36,14 +39,27 @@ PHASES = 12
 FLICKER_HZ = 1e4
 WHITE_LOW_HZ = 1e7
 
-# Divider chain run: the TSPC needs about 6 ns to start, then one fb period, at 50 steps a tank cycle
+# Edge path run: the TSPC needs about 6 ns to start, and the saved window then holds a whole fb
+# period after the snapshot's lead-in, at 50 steps a tank cycle
 CHAIN_START = 6e-9
 CHAIN_STEP = 1 / (50 * TARGET)
-# The snapshot starts 1.2 ns before the fb edge, to take in the converter's input edge at slow
-CHAIN_WINDOW = (1.2e-9, 0.4e-9)
+# The snapshot starts 1.2 ns before the fb edge, to take in the converter's input edge at slow, and
+# ends once the pump's switch gates have moved
+CHAIN_WINDOW = (1.2e-9, 1.0e-9)
 
-# A 1 MH choke holds a node's bias and leaves it free at every offset above 1 kHz
+# A 1 MH choke holds a node's bias and leaves it free at every offset above 1 kHz. A stage's inputs
+# get a 1 fH choke in that stage's own run, which holds them for AC as well.
 CHOKE = "1e6"
+SHORT = "1e-15"
+# A stage slower than 10 mV/ns at its crossing is not switching
+MIN_SLEW = 1e7
+
+# Supply pushing: vdda moved each way at the lock point, frequency over the vco bench's window
+PUSH_V = 0.06
+PUSH_WINDOW = (2.2e-9, 4.0e-9)
+PUSH_STEP = 1 / (50 * TARGET)
+
+LIMITS = spice.ROOT / "signoff" / "fintank.limits.toml"
 
 
 def log(text):
@@ -52,11 +68,13 @@ def log(text):
     sys.stdout.flush()
 
 
-def oscillator(band, vctrl, vdd, chain=False):
+def oscillator(band, vctrl, vdd, chain=False, vdda=None):
     """Coil and core in band at vctrl, biased by the bias cell with pd low, loaded by the divider and
     driver as benches/vco.py loads them. With chain, the converter, TSPC divider and PFD follow the
-    divide-by-2 instead of its estimated load."""
-    lines = [f"Vdda vdda 0 {vdd}", f"Vddd vddd 0 {vdd}", "Vpd pd_source 0 0", "Rpd pd_source pd 1k"]
+    divide-by-2 instead of its estimated load. vdda, when given, moves the supply of the core, coil
+    and bias cell alone."""
+    vdda = vdd if vdda is None else vdda
+    lines = [f"Vdda vdda 0 {vdda:.6f}", f"Vddd vddd 0 {vdd}", "Vpd pd_source 0 0", "Rpd pd_source pd 1k"]
     for bit in range(3):
         lines += [f"Vband{bit} band{bit}_source 0 {vdd if band >> bit & 1 else 0}",
                   f"Rband{bit} band{bit}_source band{bit} 1k"]
@@ -90,11 +108,13 @@ def oscillator(band, vctrl, vdd, chain=False):
             "Cwire_fb fb 0 20f",
             "Xpfd ref fb up upb dn dnb window_fail vddd 0 pfd",
             "Cwire_ref ref 0 10f",
-            # Pump switch gates with their wires, and the controller's flip-flop on window_fail
+            # Pump switch gates with their wires. Their edges are within 2 % of those that the pump
+            # itself gives at slow, so the pump's own nodes stay out of the edge path runs.
             "Cgate_up up 0 17f",
             "Cgate_upb upb 0 17f",
             "Cgate_dn dn 0 14f",
             "Cgate_dnb dnb 0 14f",
+            # The controller's flip-flop on window_fail
             "Cwindow window_fail 0 15f",
         ]
     return "\n".join(lines)
@@ -346,89 +366,152 @@ wrdata filter_impedance.dat z_real z_imag
     return NoiseSource("resistor", list(OFFSETS), list(psd)), dict(r_ohm=resistance, ratio_to_4ktr=float(psd.max() / thermal))
 
 
-def chain_nodes(data, vdd):
-    """The edge path of one fb rising edge and of the reference edge beside it, as (label, node,
-    crossing time, level). Each upstream node's crossing is its last one before the next node's, and
-    each flip-flop node's the first after the clock's."""
-    fb_edge = measure.crossings(data["time"], data["fb"], vdd / 2)
-    if len(fb_edge) != 1:
-        raise spice.SimulationError(f"chain_snapshot: {len(fb_edge)} fb rising edges in the window, 1 wanted")
-    path = [("fb", "fb", fb_edge[0], vdd / 2)]
-
-    def crossing(node, after=None, before=None):
-        values = data[node] if node != "divided" else data["divided_p"] - data["divided_n"]
-        level = 0.0 if node == "divided" else 0.5 * (values.max() + values.min())
-        times = np.sort(np.concatenate([measure.crossings(data["time"], values, level, rising)
-                                        for rising in (True, False)]))
-        chosen = times[times < before][-1:] if before is not None else times[times > after][:1]
-        if not len(chosen) or values.max() - values.min() < 0.2:
-            raise spice.SimulationError(f"chain_snapshot: node {node} does not switch in the window")
-        return chosen[0], level
-
-    # Upstream of fb
-    for node in ("xdiv16.stage4_q", "xdiv16.stage3_q", "xdiv16.stage2_q", "xdiv16.stage1_q", "div2_clk",
-                 "xconvert.inverted", "xconvert.amplified", "divided"):
-        time, level = crossing(node, before=path[-1][2])
-        path.append((node, node, time, level))
-
-    # Through each detector flip-flop, leaving out the bench's reference buffer
-    ref_edge = measure.crossings(data["time"], data["ref"], vdd / 2)[:1]
-    if not len(ref_edge):
-        raise spice.SimulationError("chain_snapshot: no reference edge in the window")
-    for start, flop in ((fb_edge[0], "xpfd.xdnff"), (ref_edge[0], "xpfd.xupff")):
-        time = start
-        for node in (f"{flop}.clkneg", f"{flop}.clkpos"):
-            time, level = crossing(node, after=time)
-            path.append((node, node, time, level))
-    return path
+@dataclass
+class Stage:
+    """One stage of the edge path: its output (a node, or a differential pair), the nodes that drive
+    it, which its own run holds, and where its output crosses."""
+    name: str
+    side: str
+    output: tuple
+    inputs: tuple
+    time: float
 
 
-def divider_noise(corner, band, vctrl):
-    """Phase noise that the divider chain and the PFD add to each edge, in reference-rate radians at
-    the PFD input, kind input. An estimate: the noise of each node of the edge path is taken by .noise
-    with every node frozen at the instant that node crosses, and divided by its slew there."""
-    vdd = corner.vdd
-    lines = oscillator(band, vctrl, vdd, chain=True)
-    # Tie every node to ground through 1 Tohm, since the TSPC holds floating nodes at the operating point
-    options = ".options rshunt=1e12"
-    period = 1 / REFERENCE
+def trace(data, output):
+    values = data[output[0]]
+    return values - data[output[1]] if len(output) == 2 else values
 
-    # Find an fb rising edge once the chain runs
-    log("noise: divider chain, run chain_edges")
-    stop = CHAIN_START + period + 0.5e-9
-    reference = f"Vref ref_source 0 0\nXref_buffer ref ref_source vddd 0 sg13g2_buf_4"
-    spice.run(corner, "chain_edges", spice.deck(corner, "Divider chain edges", transient(
-        lines + "\n" + reference, "chain_edges", stop, "v(fb)", step=CHAIN_STEP, options=options)))
-    edges_data = spice.table(corner.folder / "runs" / "chain_edges.dat")
-    fb_edges = measure.crossings(edges_data["time"], edges_data["v(fb)"], vdd / 2)
-    fb_edges = fb_edges[fb_edges > CHAIN_START]
-    if not len(fb_edges):
-        raise spice.SimulationError(f"chain_edges: fb has no rising edge after {CHAIN_START * 1e9:g} ns")
-    edge = fb_edges[0]
 
-    # Rerun to that edge with the reference edge beside it, saving every node around it
-    delay = edge - 40e-12 / 2 - 0.1e-9
-    reference = (f"Vref ref_source 0 pulse(0 {vdd} {delay:.6e} 40p 40p {period / 2 - 40e-12:.6e} {period:.6e})\n"
-                 "Xref_buffer ref ref_source vddd 0 sg13g2_buf_4")
-    log(f"noise: edge path around the fb edge at {edge * 1e9:.3f} ns, run chain_snapshot")
-    spice.run(corner, "chain_snapshot", spice.deck(corner, "Divider chain snapshot", transient(
-        lines + "\n" + reference, "chain_snapshot", edge + CHAIN_WINDOW[1], "all",
-        start=edge - CHAIN_WINDOW[0], step=CHAIN_STEP, options=options)))
-    data = spice.table(corner.folder / "runs" / "chain_snapshot.dat")
-    path = chain_nodes(data, vdd)
+def crossing(data, output, after=None, before=None):
+    """The first crossing of its mid level after a time, or the last before one, either way."""
+    values = trace(data, output)
+    if values.max() - values.min() < 0.2:
+        raise spice.SimulationError(f"edge path: {','.join(output)} does not switch in the window")
+    level = 0.0 if len(output) == 2 else 0.5 * (values.max() + values.min())
+    found = np.sort(np.concatenate([measure.crossings(data["time"], values, level, rising)
+                                    for rising in (True, False)]))
+    found = found[found > after][:1] if after is not None else found[found < before][-1:]
+    if not len(found):
+        raise spice.SimulationError(f"edge path: {','.join(output)} has no crossing "
+                                    f"{'after' if after is not None else 'before'} the stage that drives it")
+    return float(found[0])
+
+
+def divider_path(data, edge):
+    """Stages from the tank to the fb edge at edge. Each is found back from the stage it drives, as
+    its last crossing before that one."""
+    # A TSPC stage's evaluate node stays inside its stage. At its own crossing it hangs on the
+    # evaluate stack alone, and the frozen circuit puts its noise below 1 MHz, where an edge tens of
+    # ps long never holds the node.
+    stages = [Stage("tspc buffer", "fb", ("fb",), ("xdiv16.stage4_q",), edge)]
+    before = edge
+    for number in (4, 3, 2, 1):
+        clock = f"xdiv16.stage{number - 1}_q" if number > 1 else "div2_clk"
+        before = crossing(data, (f"xdiv16.stage{number}_q",), before=before)
+        stages.append(Stage(f"tspc {number}", "fb", (f"xdiv16.stage{number}_q",), (clock,), before))
+    for name, output, inputs in (("converter driver", ("div2_clk",), ("xconvert.inverted",)),
+                                 ("converter inverter", ("xconvert.inverted",), ("xconvert.coupled",)),
+                                 ("converter coupling", ("xconvert.coupled",), ("xconvert.amplified",)),
+                                 ("converter pair", ("xconvert.amplified",), ("divided_p", "divided_n")),
+                                 ("divide-by-2", ("divided_p", "divided_n"), ("outp", "outn"))):
+        time = crossing(data, output, before=before)
+        stages.append(Stage(name, "fb", output, inputs, time))
+        before = time
+    return stages[::-1]
+
+
+# Detector and pump gates of each side, in the order the edge passes them. Both flip-flops'
+# reset path (NAND, delay and the gates' reset_late inputs) stays out: it ends the up and dn pulses
+# together, so its noise moves both ends alike and leaves their difference.
+DETECTOR_PATH = {
+    "fb": [("dn flop clkneg", "xpfd.xdnff.clkneg", ("fb",)),
+           ("dn flop clkpos", "xpfd.xdnff.clkpos", ("xpfd.xdnff.clkneg",)),
+           ("dn flop slave", "xpfd.xdnff.net5", ("xpfd.xdnff.clkneg", "xpfd.xdnff.clkpos")),
+           ("dn flop buffer", "xpfd.xdnff.net1", ("xpfd.xdnff.net5",)),
+           ("dn flop Q", "xpfd.qdn", ("xpfd.xdnff.net1",)),
+           ("dn gate", "xpfd.dn_n", ("xpfd.qdn",)),
+           ("dn pass gate", "xpfd.dn_q", ("xpfd.dn_n",)),
+           ("dn driver", "dn", ("xpfd.dn_q",)),
+           ("dnb inverter", "xpfd.dn_p", ("xpfd.dn_n",)),
+           ("dnb gate", "dnb", ("xpfd.dn_p", "dn"))],
+    "ref": [("up flop clkneg", "xpfd.xupff.clkneg", ("ref",)),
+            ("up flop clkpos", "xpfd.xupff.clkpos", ("xpfd.xupff.clkneg",)),
+            ("up flop slave", "xpfd.xupff.net5", ("xpfd.xupff.clkneg", "xpfd.xupff.clkpos")),
+            ("up flop buffer", "xpfd.xupff.net1", ("xpfd.xupff.net5",)),
+            ("up flop Q", "xpfd.qup", ("xpfd.xupff.net1",)),
+            ("up gate", "xpfd.up_n", ("xpfd.qup",)),
+            ("up inverter", "xpfd.up_p", ("xpfd.up_n",)),
+            ("upb driver", "upb", ("xpfd.up_p",)),
+            ("up dump gate", "up", ("xpfd.up_n", "upb"))],
+}
+
+
+def detector_path(data, side, edge):
+    """Stages of one side from its clock edge at edge to the pump's gates. Each crosses first after
+    the latest of the stages that drive it."""
+    times = {DETECTOR_PATH[side][0][2][0]: edge}
+    stages = []
+    for name, output, inputs in DETECTOR_PATH[side]:
+        time = crossing(data, (output,), after=max(times[node] for node in inputs))
+        times[output] = time
+        stages.append(Stage(name, side, (output,), inputs, time))
+    return stages
+
+
+def edge_path(data, vdd):
+    """Every stage of the edge path around the one fb rising edge in the window."""
+    fb_edges = measure.crossings(data["time"], data["fb"], vdd / 2)
+    inside = fb_edges[(fb_edges > data["time"][0] + CHAIN_WINDOW[0]) & (fb_edges < data["time"][-1] - CHAIN_WINDOW[1])]
+    if not len(inside):
+        raise spice.SimulationError(f"chain_snapshot: no fb rising edge with {CHAIN_WINDOW[0] * 1e9:g} ns before "
+                                    f"and {CHAIN_WINDOW[1] * 1e9:g} ns after it in the run")
+    edge = inside[0]
+    window = (data["time"] > edge - CHAIN_WINDOW[0]) & (data["time"] < edge + CHAIN_WINDOW[1])
+    data = {name: values[window] for name, values in data.items()}
+    ref_edges = measure.crossings(data["time"], data["ref"], vdd / 2)
+    ref_edges = ref_edges[ref_edges > edge - 0.5e-9]
+    if not len(ref_edges):
+        raise spice.SimulationError("chain_snapshot: no reference edge beside the fb edge")
+    return data, divider_path(data, edge) + detector_path(data, "fb", edge) + detector_path(data, "ref", ref_edges[0])
+
+
+@dataclass
+class StageNoise:
+    stage: Stage
+    slew: float
+    frequencies: np.ndarray
+    density: np.ndarray
+
+    def variance(self, low):
+        """Timing variance in s^2 of the stage's noise from low up, over its slew."""
+        return isf.band_power(self.frequencies, self.density, low, self.frequencies[-1]) / self.slew ** 2
+
+    def baseband(self, offsets):
+        """Timing noise density in s^2/Hz at the offsets."""
+        return np.array([at(self.frequencies, self.density, offset) for offset in offsets]) / self.slew ** 2
+
+
+def stage_noise(corner, name, lines, data, stages, options="", sweep=NOISE_SWEEP):
+    """Each stage's own output noise: .noise with every node frozen at the instant that the stage
+    crosses and its inputs held for AC, so noise from upstream is not counted again."""
     nodes = held_nodes(data)
-
-    # Freeze the circuit at each node's crossing and take that node's noise
-    blocks, slews = [], []
-    for k, (label, node, time, level) in enumerate(path):
-        output = "v(divided_p, divided_n)" if node == "divided" else f"v({node})"
-        values = data["divided_p"] - data["divided_n"] if node == "divided" else data[node]
-        slews.append(abs(np.interp(time, data["time"], np.gradient(values, data["time"]))))
-        blocks += [alter_lines(snapshot(data, nodes, time)), f"noise {output} vnoise_input {NOISE_SWEEP}",
-                   f"setplot noise{2 * k + 1}", f"wrdata chain_noise{k}.dat onoise_spectrum"]
+    index = {node: k for k, node in enumerate(nodes)}
+    blocks, results = [], []
+    for k, stage in enumerate(stages):
+        missing = [node for node in stage.output + stage.inputs if node not in data]
+        unheld = [node for node in stage.inputs if node not in index]
+        if missing or unheld:
+            raise spice.SimulationError(f"{name}: stage {stage.name} names {', '.join(missing + unheld)}, which "
+                                        f"the snapshot does not hold")
+        output = f"v({', '.join(stage.output)})"
+        held = [index[node] for node in stage.inputs]
+        blocks += [alter_lines(snapshot(data, nodes, stage.time)),
+                   *(f"alter lhold{j} = {SHORT}" for j in held),
+                   f"noise {output} vnoise_input {sweep}", f"setplot noise{2 * k + 1}",
+                   f"wrdata {name}{k}.dat onoise_spectrum",
+                   *(f"alter lhold{j} = {CHOKE}" for j in held)]
     body = f"""
 {lines}
-{reference}
 {hold_lines(nodes)}
 {NOISE_INPUT}
 {options}
@@ -438,23 +521,135 @@ set wr_vecnames
 {chr(10).join(blocks)}
 .endc
 """
-    log(f"noise: {len(path)} nodes of the edge path, run chain_noise ({len(nodes)} held nodes)")
-    spice.run(corner, "chain_noise", spice.deck(corner, "Edge path noise at frozen crossings", body))
+    spice.run(corner, name, spice.deck(corner, "Edge path noise, stage by stage", body))
+    for k, stage in enumerate(stages):
+        values = trace(data, stage.output)
+        slew = abs(float(np.interp(stage.time, data["time"], np.gradient(values, data["time"]))))
+        if not np.isfinite(slew) or slew < MIN_SLEW:
+            raise spice.SimulationError(f"{name}: stage {stage.name} has no slew at its crossing")
+        frequencies, density = noise_spectrum(corner, f"{name}{k}")
+        if not np.all(np.isfinite(density)) or np.any(density < 0):
+            raise spice.SimulationError(f"{name}{k}: stage {stage.name} has a density that is not finite")
+        results.append(StageNoise(stage, slew, frequencies, density))
+    return results
 
-    # Sum the timing noise of every node on the path
-    baseband = np.zeros_like(OFFSETS)
-    variance = 0.0
-    for k, ((label, node, time, level), slew) in enumerate(zip(path, slews)):
-        frequencies, density = noise_spectrum(corner, f"chain_noise{k}")
-        node_variance = isf.band_power(frequencies, density, REFERENCE / 2, frequencies[-1]) / slew ** 2
-        variance += node_variance
-        baseband += np.array([at(frequencies, density, offset) for offset in OFFSETS]) / slew ** 2
-        log(f"noise:   {label}: slew {slew / 1e9:.2f} V/ns, jitter {np.sqrt(node_variance) * 1e15:.1f} fs rms")
+
+def stage_table(results, low):
+    """Rows (stage, node, slew V/s, jitter s rms) and the sum in quadrature of each side and of all."""
+    rows = [(result.stage.name, ",".join(result.stage.output), result.slew, float(np.sqrt(result.variance(low))))
+            for result in results]
+    sides = {}
+    for result, row in zip(results, rows):
+        sides[result.stage.side] = sides.get(result.stage.side, 0.0) + row[3] ** 2
+    total = float(np.sqrt(sum(sides.values())))
+    return rows, {side: float(np.sqrt(variance)) for side, variance in sides.items()}, total
+
+
+def log_table(rows, sides, total, run):
+    log(f"noise: edge path stage by stage, each with its inputs held (run {run})")
+    log(f"noise:   {'stage':<20} {'node':<24} {'slew V/ns':>9} {'jitter fs':>9}")
+    for name, node, slew, jitter in rows:
+        log(f"noise:   {name:<20} {node:<24} {slew / 1e9:9.2f} {jitter * 1e15:9.1f}")
+    for side, jitter in sides.items():
+        log(f"noise:   {side + ' side':<20} {'':<24} {'':>9} {jitter * 1e15:9.1f}")
+    log(f"noise:   {'sum':<20} {'':<24} {'':>9} {total * 1e15:9.1f}")
+
+
+def divider_noise(corner, band, vctrl):
+    """Phase noise that the divider chain, the PFD and the pump's switch gates add to each edge, in
+    reference-rate radians at the PFD input, kind input. An estimate: each stage's own noise is taken
+    by .noise at its output with the circuit frozen at the instant that output crosses and the
+    stage's inputs held, and divided by its slew there. The stages add in quadrature, and the dump
+    gates count in full beside the main switch gates, which overstates their share of the charge."""
+    vdd = corner.vdd
+    # ref copies fb through 200 ohm, so that both sides switch within a few ps of each other as in lock
+    lines = oscillator(band, vctrl, vdd, chain=True) + "\nEref ref_source 0 fb 0 1\nRref ref_source ref 200"
+    # Tie every node to ground through 1 Tohm, since the TSPC holds floating nodes at the operating point
+    options = ".options rshunt=1e12"
+
+    # Save one fb period once the chain runs, with the lead-in before its edge
+    start = CHAIN_START
+    stop = start + CHAIN_WINDOW[0] + 1 / REFERENCE + CHAIN_WINDOW[1]
+    log(f"noise: edge path from the tank to the pump's gates, run chain_snapshot "
+        f"({start * 1e9:g} to {stop * 1e9:g} ns)")
+    # Start the detector's flip-flops clear, as the model bench's chain run does, so that the
+    # operating point does not have to settle their state
+    clear = ".ic v(xpfd.qup)=0 v(xpfd.qdn)=0"
+    spice.run(corner, "chain_snapshot", spice.deck(corner, "Edge path snapshot", transient(
+        lines + "\n" + clear, "chain_snapshot", stop, "all", start=start, step=CHAIN_STEP, options=options)))
+    data, stages = edge_path(spice.table(corner.folder / "runs" / "chain_snapshot.dat"), vdd)
+    times = {stage.name: stage.time for stage in stages}
+    log(f"noise: fb edge at {times['tspc buffer'] * 1e9:.3f} ns, up side "
+        f"{(times['up flop clkneg'] - times['dn flop clkneg']) * 1e12:+.1f} ps from the dn side at the flip-flops' "
+        f"clkneg; {len(stages)} stages, run chain_noise")
+
+    # Each stage's own noise, and the sum
+    results = stage_noise(corner, "chain_noise", lines, data, stages, options)
+    rows, sides, total = stage_table(results, REFERENCE / 2)
+    log_table(rows, sides, total, "chain_noise")
     offsets = OFFSETS[OFFSETS <= REFERENCE / 2]
-    psd = isf.edge_phase_noise(offsets, baseband[:len(offsets)], variance, REFERENCE)
-    log(f"noise: divider and PFD jitter {np.sqrt(variance) * 1e15:.1f} fs rms a reference edge, "
-        f"input phase noise {psd[-1]:.3e} rad^2/Hz at {offsets[-1] / 1e6:g} MHz")
-    return NoiseSource("input", list(offsets), list(psd)), dict(jitter_s=float(np.sqrt(variance)))
+    baseband = sum(result.baseband(offsets) for result in results)
+    psd = isf.edge_phase_noise(offsets, baseband, total ** 2, REFERENCE)
+    log(f"noise: divider and PFD jitter {total * 1e15:.1f} fs rms a reference edge, input phase noise "
+        f"{psd[-1]:.3e} rad^2/Hz at {offsets[-1] / 1e6:g} MHz")
+    return NoiseSource("input", list(offsets), list(psd)), dict(jitter_s=total, stages=rows, sides=sides)
+
+
+def jitter_limit(path=LIMITS):
+    """The jitter row's limit in seconds."""
+    try:
+        rows = [row for row in tomllib.loads(path.read_text()).get("spec", []) if row.get("name") == "jitter"]
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise spice.SimulationError(f"{path}: {error}") from error
+    if len(rows) != 1 or rows[0].get("unit") != "ps" or not isinstance(rows[0].get("max"), (int, float)):
+        raise spice.SimulationError(f"{path}: no single jitter row with a max in ps")
+    return rows[0]["max"] * 1e-12
+
+
+def pushing(low, high, step_v, start):
+    """Supply pushing in Hz/V from two tank traces, (time, voltage) with vdda step_v below and above."""
+    if step_v <= 0:
+        raise spice.SimulationError(f"supply step {step_v} V is not positive")
+    frequencies = [measure.frequency(time, tank, start=start) for time, tank in (low, high)]
+    return (frequencies[1] - frequencies[0]) / (2 * step_v), frequencies
+
+
+def supply_pushing(corner, band, vctrl):
+    """The oscillator's supply pushing in Hz/V at the lock point, with vdda moved on the core, coil
+    and bias cell as the oscillator's own runs supply them."""
+    vdd = corner.vdd
+    runs = [(name, spice.deck(corner, f"Oscillator with vdda {shift * 1e3:+.0f} mV", transient(
+        oscillator(band, vctrl, vdd, vdda=vdd + shift), name, PUSH_WINDOW[1] + 0.05e-9, "v(outp) v(outn)",
+        start=PUSH_WINDOW[0] - 0.1e-9, step=PUSH_STEP)))
+        for name, shift in (("push_low", -PUSH_V), ("push_high", PUSH_V))]
+    log(f"noise: vdda moved {PUSH_V * 1e3:g} mV each way at band {band}, {vctrl:.4f} V, runs push_low and push_high")
+    spice.run_many(corner, runs)
+    traces = []
+    for name, _ in runs:
+        data = spice.table(corner.folder / "runs" / f"{name}.dat")
+        traces.append((data["time"], data["v(outp)"] - data["v(outn)"]))
+    gain, (low, high) = pushing(*traces, PUSH_V, PUSH_WINDOW[0])
+    log(f"noise: tank at {low / 1e9:.4f} GHz and {high / 1e9:.4f} GHz over {PUSH_WINDOW[0] * 1e9:g} to "
+        f"{PUSH_WINDOW[1] * 1e9:g} ns, pushing {gain / 1e6:.0f} MHz/V (runs push_low and push_high)")
+    return gain
+
+
+def supply(corner, parameters, band, vctrl, code, kvco):
+    """The oscillator's supply pushing, and the white vdda noise density above the loop bandwidth for
+    which the jitter row still holds with every source in parameters.noise."""
+    if not parameters.noise:
+        raise spice.SimulationError("the parameters hold no measured noise source, so no vdda density can be set")
+    gain = supply_pushing(corner, band, vctrl)
+    spice.report("supply_pushing_mhz_per_v", gain / 1e6)
+
+    offsets = model_noise.offsets()
+    spectra = model_noise.spectra(parameters, code, kvco, offsets)
+    limit_s = jitter_limit()
+    density = model_noise.vdda_limit(parameters, code, kvco, gain, spectra, offsets, limit_s)
+    log(f"noise: the other sources give {model_noise.jitter_s(spectra, offsets) * 1e12:.3f} ps, so white vdda noise "
+        f"up to {density * 1e9:.1f} nV/sqrt(Hz) keeps the jitter at {limit_s * 1e12:g} ps (fintank.model.noise)")
+    spice.report("vdda_noise_limit_nv", density * 1e9)
+    return gain, density
 
 
 def sources(corner, band, vctrl, code, reset_pulse_s):
