@@ -9,7 +9,9 @@ from fintank import measure, spice, tank
 BANDS = range(8)
 POINTS = 7
 TARGET = 6.4e9
-# Measure late enough for the varactor gate bias, which shifts as the swing builds, to settle within 0.1 MHz
+# Measure once the swing has peaked. The varactor gate bias still follows the swing through the ladder,
+# so the frequency rises by up to 1 MHz a ns here and settles 1 to 2.6 MHz higher after about 9 ns.
+# A later window or another kick moves every frequency figure by that much.
 WINDOW_NS = (2.2, 4.0)
 COLD = (-40.0, 1.26)
 HOT = (125.0, 1.14)
@@ -17,6 +19,11 @@ HOT = (125.0, 1.14)
 STEP_PS = 2
 # The bias cell has a source of its own at vdda's voltage, so that vco_power_mw stays the core's and coil's
 BIAS_SUPPLY = "Vbias vdd_bias 0 {vdd}"
+# KLU factors these decks three to four times faster than the default solver, and the frequencies
+# agree within 0.04 MHz. It is not for .noise.
+SOLVER = ".options klu"
+# The impedance sweep keeps the 20 MHz grid of 4 to 9 GHz, over the part that holds every band's resonance
+SWEEP = "ac lin 176 5e9 8.5e9"
 
 
 def control_points(vdd):
@@ -68,6 +75,7 @@ Vddd vddd 0 {vdd}
 Vcontrol vctrl_source 0 {vctrl:.4f}
 Rcontrol vctrl_source vctrl 100
 Ikick outp outn pwl(0 0 10p 1m 60p 1m 70p 0)
+{SOLVER}
 .tran {STEP_PS}p {WINDOW_NS[1] + 0.05}n 0 {STEP_PS}p
 .control
 set wr_singlescale
@@ -134,10 +142,11 @@ def ac_deck(vdd, bands=BANDS, capacitance=True):
     nl = "\n"
     return f"""
 {nl.join(lines)}
+{SOLVER}
 .control
 set wr_singlescale
 set wr_vecnames
-ac lin 251 4e9 9e9
+{SWEEP}
 {nl.join(impedances)}
 wrdata tank_impedance.dat {names}
 {probe}
@@ -159,16 +168,18 @@ def loop_gains(corner, bands=BANDS, capacitance=True):
 
 
 def nearest_band(points, start, temp, vdd):
-    """Band whose middle-tap frequency is nearest the target, searched outward from start.
-    Middle-tap frequency rises with the band code, so the search stops once the target is bracketed."""
-    tried = {}
-    candidates = [band for band in (start - 1, start, start + 1) if band in BANDS]
-    while candidates:
-        for band, found in zip(candidates, points.run([points.key(band, vdd / 2, temp, vdd) for band in candidates])):
-            tried[band] = found[0]
-        best = min(tried, key=lambda band: abs(tried[band] - TARGET))
-        step = 1 if tried[best] < TARGET else -1
-        candidates = [best + step] if best + step in BANDS and best + step not in tried else []
+    """Band whose middle-tap frequency is nearest the target, walked from start toward the target.
+    Middle-tap frequency rises with the band code, so the walk stops at the first band that is no nearer."""
+    def middle(band):
+        return points.run([points.key(band, vdd / 2, temp, vdd)])[0][0]
+
+    best, found = start, middle(start)
+    step = 1 if found < TARGET else -1
+    while best + step in BANDS:
+        frequency = middle(best + step)
+        if abs(frequency - TARGET) >= abs(found - TARGET):
+            break
+        best, found = best + step, frequency
     return best
 
 
@@ -197,23 +208,29 @@ def drift(points, start):
     print(f"drift: band {chosen['cold']} chosen cold, band {chosen['hot']} hot", flush=True)
 
     held = {label: calibrate(points, chosen[label], *conditions[label]) for label in conditions}
-    keys = [points.key(chosen[label], held[label], *conditions[where]) for label in conditions for where in conditions]
-    for label in conditions:
-        temp, vdd = conditions[others[label]]
-        keys += [points.key(chosen[label], v, temp, vdd) for v in control_points(vdd)[[0, -1]]]
-    points.run(keys)
+    points.run([points.key(chosen[label], held[label], *conditions[where]) for label in conditions for where in conditions])
 
     # Move each calibration to the other end
+    calibrated, moved = {}, {}
+    for label, condition in conditions.items():
+        calibrated[label] = points.run([points.key(chosen[label], held[label], *condition)])[0][0]
+        moved[label] = points.run([points.key(chosen[label], held[label], *conditions[others[label]])])[0][0]
+
+    # Read the end of the range that the loop would correct toward
+    ends = {}
+    for label in conditions:
+        temp, vdd = conditions[others[label]]
+        index = -1 if tank.correction_end(TARGET, moved[label]) == "high" else 0
+        ends[label] = points.key(chosen[label], control_points(vdd)[index], temp, vdd)
+    points.run(list(ends.values()))
+
     shifts, margins = [], []
-    for label, (temp, vdd) in conditions.items():
-        other = others[label]
-        calibrated = points.run([points.key(chosen[label], held[label], temp, vdd)])[0][0]
-        moved = points.run([points.key(chosen[label], held[label], *conditions[other])])[0][0]
-        low, high = points.run([points.key(chosen[label], v, *conditions[other]) for v in control_points(conditions[other][1])[[0, -1]]])
-        shifts.append(moved - calibrated)
-        margins.append(tank.reach_margin(low[0], high[0], TARGET, moved))
-        print(f"drift: band {chosen[label]} held at {held[label]:.3f} V gives {calibrated / 1e9:.4f} GHz {label} "
-              f"and {moved / 1e9:.4f} GHz {other}", flush=True)
+    for label in conditions:
+        end = points.run([ends[label]])[0][0]
+        shifts.append(moved[label] - calibrated[label])
+        margins.append(tank.reach_margin(end, TARGET, moved[label]))
+        print(f"drift: band {chosen[label]} held at {held[label]:.3f} V gives {calibrated[label] / 1e9:.4f} GHz {label} "
+              f"and {moved[label] / 1e9:.4f} GHz {others[label]}", flush=True)
     return max(abs(shift) for shift in shifts), min(margins)
 
 

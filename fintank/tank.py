@@ -70,19 +70,24 @@ def slope_at(vctrl, frequency, target):
     return (frequency[i + 1] - frequency[i]) / (vctrl[i + 1] - vctrl[i])
 
 
-def reach_margin(low, high, target, held):
+def correction_end(target, held):
+    """End of the control range ("low" or "high") toward which the loop must pull a frequency that has
+    moved to held, to bring it back to target."""
+    if not (np.isfinite(target) and np.isfinite(held)):
+        raise MeasurementError("target and held frequency must be finite")
+    return "high" if held < target else "low"
+
+
+def reach_margin(end, target, held):
     """Reach left past target once the frequency at the held control voltage has moved to held.
 
-    low and high are the band's frequencies at the ends of the control range. The loop must pull the
-    frequency back to target, so the margin is taken toward the end on the far side of target. A
-    negative margin means the band can no longer reach target.
+    end is the band's frequency at the end of the control range that correction_end names. A negative
+    margin means the band can no longer reach target.
     """
-    values = np.array([low, high, target, held], dtype=float)
+    values = np.array([end, target, held], dtype=float)
     if not np.all(np.isfinite(values)):
-        raise MeasurementError("band ends, target and held frequency must be finite")
-    if high <= low:
-        raise MeasurementError("the band's high end is not above its low end")
-    return high - target if held < target else target - low
+        raise MeasurementError("band end, target and held frequency must be finite")
+    return end - target if correction_end(target, held) == "high" else target - end
 
 
 def loop_gain(frequency, y_on, y_off):

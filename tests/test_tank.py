@@ -70,15 +70,22 @@ def test_crossing_and_slope_at():
 
 def test_reach_margin_looks_toward_the_correction():
     # Fell 40 MHz in a band now 6.21 to 6.51 GHz: the loop must go up, and 110 MHz is left above 6.4 GHz.
-    assert tank.reach_margin(6.21e9, 6.51e9, 6.4e9, 6.36e9) == pytest.approx(110e6)
+    assert tank.correction_end(6.4e9, 6.36e9) == "high"
+    assert tank.reach_margin(6.51e9, 6.4e9, 6.36e9) == pytest.approx(110e6)
     # Rose 40 MHz in a band now 6.29 to 6.59 GHz: the loop must go down.
-    assert tank.reach_margin(6.29e9, 6.59e9, 6.4e9, 6.44e9) == pytest.approx(110e6)
+    assert tank.correction_end(6.4e9, 6.44e9) == "low"
+    assert tank.reach_margin(6.29e9, 6.4e9, 6.44e9) == pytest.approx(110e6)
     # Fell past the whole upper reach: lock is lost.
-    assert tank.reach_margin(6.05e9, 6.35e9, 6.4e9, 6.2e9) == pytest.approx(-50e6)
+    assert tank.reach_margin(6.35e9, 6.4e9, 6.2e9) == pytest.approx(-50e6)
+    # The wrong end reads negative
+    assert tank.reach_margin(6.21e9, 6.4e9, 6.36e9) == pytest.approx(-190e6)
+    assert tank.reach_margin(6.59e9, 6.4e9, 6.44e9) == pytest.approx(-190e6)
     with pytest.raises(MeasurementError):
-        tank.reach_margin(6.21e9, 6.51e9, 6.4e9, np.nan)
+        tank.reach_margin(6.51e9, 6.4e9, np.nan)
     with pytest.raises(MeasurementError):
-        tank.reach_margin(6.51e9, 6.21e9, 6.4e9, 6.36e9)
+        tank.reach_margin(np.nan, 6.4e9, 6.36e9)
+    with pytest.raises(MeasurementError):
+        tank.correction_end(6.4e9, np.inf)
 
 
 def tank_admittance(frequency, conductance, inductance=1.2e-9, capacitance=515e-15):
