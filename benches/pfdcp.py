@@ -7,10 +7,20 @@ from fintank import measure, pump, spice
 PERIOD = 5e-9
 EDGE = 40e-12
 CODE = 5
-SETTLE = 4
-SEARCH_CYCLES = 2
-LOCK_CYCLES = 3
+# Largest time steps. The lock decks keep 20 ps: at 25 ps one lock run's zero-charge offset moved
+# 0.8 ps from the 10 ps run's. The window's flags are decided 50 ps or more from its edges, so it
+# takes 25 ps, 200 points a cycle.
+LOCK_STEP = 20e-12
+WINDOW_STEP = 25e-12
+# Run time after the last cycle's start, past the end of its bounds
+TAIL = PERIOD / 2 + 0.5e-9
+SEARCH_SETTLE = 1
+SEARCH_CYCLES = 1
 SEARCH_OFFSET = 25e-12
+LOCK_SETTLE = 2
+# The spur's DFT needs two whole cycles inside the nominal run's bounds
+LOCK_CYCLES = 3
+SAMPLE_LOCK_CYCLES = 2
 WINDOW_LOCK = 32
 # Offset, figure, and whether the flag must rise there
 WINDOW_CASES = ((200e-12, "window_fail_200ps", False), (-200e-12, "window_fail_200ps", False),
@@ -20,6 +30,10 @@ KVCO_BAND = 3
 KVCO_STEP = 0.1
 OSCILLATOR_WINDOW = (2.0e-9, 4.0e-9)
 PRESET_HOLD = 200e-9
+
+
+def stop_time(offsets):
+    return 1e-9 + (len(offsets) - 1) * PERIOD + TAIL
 
 
 def clocks(vdd, offsets):
@@ -68,7 +82,6 @@ Vsense pump_out vctrl 0
 def lock_deck(name, vdd, vstart, offsets, load):
     """PFD, pump and filter with vctrl started at vstart, loaded by the core's vctrl capacitance, and fb
     following an offset program."""
-    stop = 1e-9 + len(offsets) * PERIOD
     return detector(vdd) + pump_lines(vdd) + f"""
 Xfilter vctrl 0 0 vtap_lo vtap_mid vtap_hi filter_supply 0 loop_filter
 Vfilter filter_supply 0 {vdd}
@@ -84,7 +97,7 @@ Cwire_upb upb 0 6f
 Cwire_dn dn 0 6f
 Cwire_dnb dnb 0 6f
 Cwire_vctrl vctrl 0 20f
-.tran 5p {stop:.5e} 0 20p
+.tran 5p {stop_time(offsets):.5e} 0 {LOCK_STEP:g}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -96,14 +109,13 @@ wrdata {name}.dat v(ref) v(fb) v(upb) v(dn) v(vctrl) i(vsense) i(vddd) i(vdda)
 
 def window_deck(name, vdd, offsets):
     """The PFD alone, for its phase window, loaded with the pump's switch gates."""
-    stop = 1e-9 + len(offsets) * PERIOD
     return detector(vdd) + clocks(vdd, offsets) + f"""
 * Pump switch gates (10 um PMOS, 6 um NMOS) at half the supply, and their 6 fF wires
 Cgate_up up 0 17f
 Cgate_upb upb 0 17f
 Cgate_dn dn 0 14f
 Cgate_dnb dnb 0 14f
-.tran 5p {stop:.5e} 0 20p
+.tran 5p {stop_time(offsets):.5e} 0 {WINDOW_STEP:g}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -113,29 +125,29 @@ wrdata {name}.dat v(ref) v(fb) v(window_fail)
 """
 
 
-def mismatch_deck(name, vdd):
-    """Up and down currents into a held vctrl at both ends of the range, from DC sweeps."""
-    low, high = 0.3, vdd - 0.3
+def mismatch_deck(name, vdd, ends):
+    """Pump output current into a held vctrl at both ends of the range, with both switches on and
+    with up alone, from one DC sweep."""
+    low, high = ends["low"], ends["high"]
+    span = high - low
     return detector(vdd, "spare_up spare_upb spare_dn spare_dnb") + pump_lines(vdd) + f"""
 Vref ref 0 0
 Vfb fb 0 0
 Vbench bench_supply 0 {vdd}
-Vvctrl vctrl 0 {low}
 Vup up 0 {vdd}
 Vupb upb 0 0
-Vdn dn 0 {vdd}
-Vdnb dnb 0 0
+* Walk vctrl and dn through the four held points in half steps, so that only the first point
+* needs gmin stepping: both on at {low:.2f} and {high:.2f} V, then up alone at {high:.2f} and {low:.2f} V.
+Vwalk walk 0 0
+Bvctrl vctrl 0 v = v(walk) < 1 ? {low:.4f} + {span:.4f} * v(walk) : (v(walk) < 2 ? {high:.4f} : {high:.4f} - {span:.4f} * (v(walk) - 2))
+Bdn dn 0 v = v(walk) < 1 ? {vdd:g} : (v(walk) < 2 ? {vdd:g} * (2 - v(walk)) : 0)
+Bdnb dnb 0 v = {vdd:g} - v(dn)
 .control
 set wr_singlescale
 set wr_vecnames
-dc Vvctrl {low} {high} {high - low}
+dc Vwalk 0 3 0.5
 let net = i(vsense)
-wrdata {name}_both.dat net
-alter @Vdn[dc] = 0
-alter @Vdnb[dc] = {vdd}
-dc Vvctrl {low} {high} {high - low}
-let up_only = i(vsense)
-wrdata {name}_up.dat up_only
+wrdata {name}.dat net v(vctrl) v(dn)
 .endc
 """
 
@@ -263,11 +275,11 @@ def oscillator_gain(corner):
 
 def pump_mismatch(corner, ends):
     """Up against down current at each end, in percent of the up current."""
-    both, up = table(corner, "mismatch_both"), table(corner, "mismatch_up")
+    data = table(corner, "mismatch")
     found = {}
-    for k, label in enumerate(ends):
-        up_current = up["up_only"][k]
-        down_current = up_current - both["net"][k]
+    for label, vctrl in ends.items():
+        up_current, down_current = pump.up_down_currents(data["v(vctrl)"], data["v(dn)"], data["net"], vctrl,
+                                                         corner.vdd)
         if not (up_current > 0 and down_current > 0):
             raise measure.MeasurementError(f"{label} end: up {up_current:.3g} A, down {down_current:.3g} A")
         found[label] = 100 * (up_current - down_current) / up_current
@@ -276,31 +288,39 @@ def pump_mismatch(corner, ends):
     return found
 
 
+def search_program():
+    return pump.two_level_program(-SEARCH_OFFSET, SEARCH_OFFSET, SEARCH_SETTLE, SEARCH_CYCLES)
+
+
 def zero_charge(corner, label):
-    """Pin offset of zero net charge between the two search runs, the line's slope, and the pins' lag on the program."""
+    """Pin offset of zero net charge between the search's two offsets, the line's slope, and the pins' lag on the program."""
+    data = table(corner, f"search_{label}")
+    edges = ref_edges(corner, data)
+    _, minus, plus = search_program()
     points, lags = [], []
-    for sign in ("minus", "plus"):
-        data = table(corner, f"search_{label}_{sign}")
-        bounds = pump.cycle_bounds(ref_edges(corner, data), SETTLE, SETTLE + SEARCH_CYCLES - 1, PERIOD)
-        offset = pin_offset(corner, data, SETTLE, SETTLE + SEARCH_CYCLES - 1)
+    for (first, last), programmed in ((minus, -SEARCH_OFFSET), (plus, SEARCH_OFFSET)):
+        bounds = pump.cycle_bounds(edges, first, last, PERIOD)
+        offset = pin_offset(corner, data, first, last)
         points.append((offset, pump.cycle_charges(data["time"], data["i(vsense)"], bounds).mean()))
-        lags.append(offset - (SEARCH_OFFSET if sign == "plus" else -SEARCH_OFFSET))
+        lags.append(offset - programmed)
     offset, slope = pump.zero_crossing(*points)
     print(f"search: {label} end, {points[0][1] * 1e15:+.3f} fC at {points[0][0] * 1e12:+.2f} ps and "
           f"{points[1][1] * 1e15:+.3f} fC at {points[1][0] * 1e12:+.2f} ps, zero at {offset * 1e12:+.2f} ps", flush=True)
     return offset, slope, float(np.mean(lags))
 
 
-def lock_figures(corner, label, slope, kvco):
-    """Zero-charge offset, overlap, spur and power with fb held near zero charge. The spur is None without kvco."""
+def lock_figures(corner, label, slope, kvco, cycles):
+    """Zero-charge offset, overlap, spur and power with fb held near zero charge for cycles after the
+    settling ones. The spur is None without kvco."""
     vdd = corner.vdd
     data = table(corner, f"lock_{label}")
     time = data["time"]
-    bounds = pump.cycle_bounds(ref_edges(corner, data), SETTLE, SETTLE + LOCK_CYCLES - 1, PERIOD)
+    last = LOCK_SETTLE + cycles - 1
+    bounds = pump.cycle_bounds(ref_edges(corner, data), LOCK_SETTLE, last, PERIOD)
     start, stop = bounds[0], bounds[-1]
 
     # Correct the held offset by one secant step from its residual charge
-    held = pin_offset(corner, data, SETTLE, SETTLE + LOCK_CYCLES - 1)
+    held = pin_offset(corner, data, LOCK_SETTLE, last)
     residual = pump.cycle_charges(time, data["i(vsense)"], bounds).mean()
     corrected = held - residual / slope
     print(f"lock: {label} end held at {held * 1e12:+.2f} ps leaves {residual * 1e15:+.4f} fC a cycle, "
@@ -374,7 +394,7 @@ def main():
           f"{ends['high']:.2f} V", flush=True)
 
     # Run the pump's DC currents, the oscillator's vctrl capacitance and its gain
-    jobs = [("mismatch", spice.deck(corner, "Pump currents", mismatch_deck("mismatch", vdd))),
+    jobs = [("mismatch", spice.deck(corner, "Pump currents", mismatch_deck("mismatch", vdd, ends))),
             ("varactor", spice.deck(corner, "Oscillator vctrl capacitance", varactor_deck("varactor", vdd, ends)))]
     if not sample:
         jobs += [(f"kvco_{k}", spice.deck(corner, f"Oscillator at {v:.2f} V", oscillator_deck(f"kvco_{k}", vdd, v)))
@@ -386,15 +406,13 @@ def main():
     loads = varactor_loads(corner, logs[1], ends)
     kvco = None if sample else oscillator_gain(corner)
 
-    # Run the preset and the zero-charge search, fb at -SEARCH_OFFSET and +SEARCH_OFFSET at each end
+    # Run the preset and the zero-charge search, fb at -SEARCH_OFFSET and then +SEARCH_OFFSET at each end
     jobs = [] if sample else [("preset", spice.deck(corner, "Filter preset",
                                                     preset_deck("preset", vdd, max(loads.values()))))]
+    program, _, _ = search_program()
     for label, vstart in ends.items():
-        for sign, side in ((-1, "minus"), (1, "plus")):
-            name = f"search_{label}_{side}"
-            program = [sign * SEARCH_OFFSET] * (SETTLE + SEARCH_CYCLES)
-            jobs.append((name, spice.deck(corner, f"Search, vctrl {vstart:.2f} V",
-                                          lock_deck(name, vdd, vstart, program, loads[label]))))
+        jobs.append((f"search_{label}", spice.deck(corner, f"Search, vctrl {vstart:.2f} V",
+                                                   lock_deck(f"search_{label}", vdd, vstart, program, loads[label]))))
     print(f"pfdcp: {len(jobs)} runs for " + ("" if sample else "the preset and ") + "the zero-charge search",
           flush=True)
     spice.run_many(corner, jobs)
@@ -411,8 +429,9 @@ def main():
     for offset, _, _ in WINDOW_CASES:
         window_program += [offset - lag] * WINDOW_CYCLES
     window_program.append(lock_offset - lag)
+    cycles = SAMPLE_LOCK_CYCLES if sample else LOCK_CYCLES
     jobs = [(f"lock_{label}", spice.deck(corner, f"Lock, vctrl {vstart:.2f} V", lock_deck(
-        f"lock_{label}", vdd, vstart, [found[label][0] - found[label][2]] * (SETTLE + LOCK_CYCLES), loads[label])))
+        f"lock_{label}", vdd, vstart, [found[label][0] - found[label][2]] * (LOCK_SETTLE + cycles), loads[label])))
         for label, vstart in ends.items()]
     if not sample:
         jobs.append(("window", spice.deck(corner, "Phase window", window_deck("window", vdd, window_program))))
@@ -421,7 +440,7 @@ def main():
 
     # Report each end
     for label in ends:
-        corrected, overlap, spur, power = lock_figures(corner, label, found[label][1], kvco)
+        corrected, overlap, spur, power = lock_figures(corner, label, found[label][1], kvco, cycles)
         spice.report("phase_error_ps", abs(corrected) * 1e12)
         spice.report("reset_pulse_ps", overlap * 1e12)
         spice.report("mismatch_pct", abs(mismatch[label]))

@@ -14,6 +14,33 @@ def _trace(t, v):
     return t, v
 
 
+def two_level_program(first, second, settle, cycles):
+    """fb offsets of a run that holds first for settle cycles and then cycles measured ones, turns to
+    second in one cycle that is not measured, and holds it for cycles measured ones. Returns the
+    offsets and the (first, last) measured cycle of each level."""
+    if settle < 0 or cycles < 1:
+        raise MeasurementError(f"{settle} settling and {cycles} measured cycles a level")
+    program = [first] * (settle + cycles) + [second] * (1 + cycles)
+    return program, (settle, settle + cycles - 1), (settle + cycles + 1, settle + 2 * cycles)
+
+
+def up_down_currents(vctrl, dn, net, level, vdd, tolerance=1e-3):
+    """Up and down currents at one held vctrl from a DC sweep's points. net is the pump's output
+    current. Up alone (dn low) gives the up current, and both on give up less down."""
+    vctrl, dn, net = (np.asarray(trace, dtype=float) for trace in (vctrl, dn, net))
+    if vctrl.ndim != 1 or not vctrl.shape == dn.shape == net.shape:
+        raise MeasurementError(f"sweep columns of unequal shapes {vctrl.shape}, {dn.shape} and {net.shape}")
+    at_level = np.abs(vctrl - level) < tolerance
+    currents = []
+    for dn_level in (0.0, vdd):
+        rows = np.flatnonzero(at_level & (np.abs(dn - dn_level) < tolerance))
+        if len(rows) != 1 or not np.isfinite(net[rows[0]]):
+            raise MeasurementError(f"{len(rows)} finite sweep points at vctrl {level:.3f} V with dn at {dn_level:.2f} V")
+        currents.append(net[rows[0]])
+    up, both = currents
+    return up, up - both
+
+
 def cycle_bounds(edges, first, last, period):
     """Bounds of cycles first to last, each centred on its edge, so that pulses near an edge fall inside one cycle."""
     edges = np.asarray(edges, dtype=float)

@@ -133,3 +133,69 @@ def test_unsettled_trace_raises():
         pump.settling_time(t, v, 0.9, 0.01, 0, 100e-9)
     with pytest.raises(MeasurementError):
         pump.settling_time(t, v, 0.9, 0.01, 0, 200e-9)
+
+
+# Two-level program
+
+def test_two_level_program_measures_around_the_turn():
+    program, first, second = pump.two_level_program(-25e-12, 25e-12, 1, 2)
+    assert program == [-25e-12] * 3 + [25e-12] * 3
+    assert first == (1, 2) and second == (4, 5)
+    # The turning cycle is measured in neither level
+    assert all(program[k] == -25e-12 for k in range(first[0], first[1] + 1))
+    assert all(program[k] == 25e-12 for k in range(second[0], second[1] + 1))
+
+
+def test_two_level_program_with_one_cycle_a_level():
+    program, first, second = pump.two_level_program(-25e-12, 25e-12, 1, 1)
+    assert program == [-25e-12, -25e-12, 25e-12, 25e-12]
+    assert (first, second) == ((1, 1), (3, 3))
+
+
+def test_two_level_program_needs_measured_cycles():
+    with pytest.raises(MeasurementError):
+        pump.two_level_program(-25e-12, 25e-12, 1, 0)
+    with pytest.raises(MeasurementError):
+        pump.two_level_program(-25e-12, 25e-12, -1, 1)
+
+
+# Up and down currents from the DC walk
+
+def walk(up=(258e-6, 240e-6), down=(257e-6, 241e-6), vdd=1.14):
+    """The pump currents at the walk's points: both on at 0.3 and 0.84 V, then up alone at 0.84 and 0.3 V."""
+    vctrl = [0.3, 0.57, 0.84, 0.84, 0.84, 0.57, 0.3]
+    dn = [vdd, vdd, vdd, vdd / 2, 0, 0, 0]
+    net = [up[0] - down[0], 1e-7, up[1] - down[1], 100e-6, up[1], 250e-6, up[0]]
+    return vctrl, dn, net
+
+
+def test_up_and_down_currents_at_each_end():
+    vctrl, dn, net = walk()
+    assert pump.up_down_currents(vctrl, dn, net, 0.3, 1.14) == pytest.approx((258e-6, 257e-6))
+    assert pump.up_down_currents(vctrl, dn, net, 0.84, 1.14) == pytest.approx((240e-6, 241e-6))
+
+
+def test_up_and_down_currents_keep_their_sides():
+    # Swapping the two currents swaps the answer, so a sign slip in the net current shows
+    vctrl, dn, net = walk(up=(257e-6, 241e-6), down=(258e-6, 240e-6))
+    assert pump.up_down_currents(vctrl, dn, net, 0.3, 1.14) == pytest.approx((257e-6, 258e-6))
+    assert pump.up_down_currents(vctrl, dn, net, 0.84, 1.14) == pytest.approx((241e-6, 240e-6))
+
+
+def test_up_and_down_currents_need_each_point_once():
+    vctrl, dn, net = walk()
+    with pytest.raises(MeasurementError):
+        pump.up_down_currents(vctrl, dn, net, 0.5, 1.14)
+    with pytest.raises(MeasurementError):
+        pump.up_down_currents(vctrl[:-1] + [0.84], dn, net, 0.3, 1.14)
+    with pytest.raises(MeasurementError):
+        pump.up_down_currents(vctrl + [0.3], dn + [0], net + [258e-6], 0.3, 1.14)
+    with pytest.raises(MeasurementError):
+        pump.up_down_currents(vctrl, dn, net[:-1], 0.3, 1.14)
+
+
+def test_up_and_down_currents_reject_a_garbled_point():
+    vctrl, dn, net = walk()
+    net[0] = float("nan")
+    with pytest.raises(MeasurementError):
+        pump.up_down_currents(vctrl, dn, net, 0.3, 1.14)
