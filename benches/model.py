@@ -27,11 +27,12 @@ STEP = 3e-12
 CHAIN_STOP = 10.6e-9
 CHAIN_FROM = 4e-9
 
-# Detector run: lock cycles, then fb stepped outward on each side of the window
+# Detector runs: lock cycles, then fb stepped outward on each side of the window, first at the coarse
+# offsets and then on the 5 ps grid between the two coarse offsets that bracket each edge
 PFD_CODE = 8
 LOCK_CYCLES = 4
-WINDOW_OFFSETS = np.arange(200e-12, 300.1e-12, 5e-12)
-CLEAR_CYCLES = 2
+WINDOW_GRID = np.arange(200e-12, 300.1e-12, 5e-12)
+COARSE_OFFSETS = WINDOW_GRID[5:-1:5]
 
 # Filter sweep, and the frequency at which the preset path is read
 FILTER_SWEEP = (1e4, 1e9)
@@ -295,16 +296,35 @@ wrdata {name}_down.dat down
 """
 
 
-def detector_program():
-    """fb offset of every reference cycle: lock, lag side stepped outward, lock, lead side."""
-    program = [0.0] * LOCK_CYCLES + list(WINDOW_OFFSETS) + [0.0] * CLEAR_CYCLES + list(-WINDOW_OFFSETS) + [0.0]
-    return np.array(program)
+def detector_program(lag=(), lead=(), lock=LOCK_CYCLES):
+    """fb offset of every reference cycle, and whether the cycle is a tested one, whose flag counts.
+
+    The lock cycles come first, then the lag offsets and the lead offsets outward, each side followed
+    by a cycle in lock that clears the flag and samples the side's last one. The flag depends on the
+    previous cycle's offset too (by about 10 ps on the lead side at slow), so each tested offset
+    follows its neighbour 5 ps nearer lock on the grid, as in a sweep of the whole grid. A lead-in
+    cycle at that neighbour is put in wherever the previous cycle is not already there.
+    """
+    spacing = WINDOW_GRID[1] - WINDOW_GRID[0]
+    program, tested = [0.0] * lock, [False] * lock
+    for sign, offsets in ((1, lag), (-1, lead)):
+        if not len(offsets):
+            continue
+        for offset in sorted(float(offset) for offset in offsets):
+            before = offset - spacing if offset > WINDOW_GRID[0] + spacing / 100 else 0.0
+            if not program or abs(program[-1] - sign * before) > spacing / 100:
+                program.append(sign * before)
+                tested.append(False)
+            program.append(sign * offset)
+            tested.append(True)
+        program.append(0.0)
+        tested.append(False)
+    return np.array(program), np.array(tested)
 
 
-def detector_deck(name, vdd, vctrl):
+def detector_deck(name, vdd, vctrl, program):
     """The PFD driving the pump (code PFD_CODE) into the loop filter, every reference from the bias
-    cell, with the clocks and pin loads of the pfdcp bench."""
-    program = detector_program()
+    cell, with the clocks and pin loads of the pfdcp bench, and fb offset by program cycle by cycle."""
     stop = 1e-9 + len(program) * PERIOD
     codes = {f"code{bit}": PFD_CODE >> bit & 1 for bit in range(4)}
     return f"""
@@ -393,21 +413,38 @@ def loop_filter(corner):
     return r_ohm, c1_f, c2_f, preset_ohm
 
 
-def curves(corner, bands, slots):
-    vctrls = np.linspace(0.3, corner.vdd - 0.3, CURVE_POINTS)
+def curve_points(vdd, tap):
+    """Control voltages of a tuning curve, evenly spaced from 0.3 V to vdd - 0.3 V but for the middle
+    one, which sits at the ladder's middle tap so that the band's middle-tap run can serve as it."""
+    vctrls = np.linspace(0.3, vdd - 0.3, CURVE_POINTS)
+    vctrls[CURVE_POINTS // 2] = tap
+    if np.any(np.diff(vctrls) <= 0):
+        raise BenchError(f"the middle tap at {tap:.4f} V does not lie between the curve's neighbouring points")
+    return vctrls
+
+
+def curves(corner, bands, slots, taps, middle=()):
+    """Tuning curves of bands. A band whose middle-tap frequency middle holds takes it as its point at
+    the tap instead of a run of its own."""
+    vctrls = curve_points(corner.vdd, taps[1])
+    at_tap = CURVE_POINTS // 2
     jobs = []
     for band in bands:
         for k, vctrl in enumerate(vctrls):
+            if k == at_tap and band < len(middle):
+                continue
             name = f"curve_b{band}_{k}"
             jobs.append((name, spice.deck(corner, f"Band {band} at {vctrl:.3f} V", curve_deck(name, band, corner.vdd, vctrl))))
-    log(f"model: runs curve_b*_0 to curve_b*_{CURVE_POINTS - 1} for bands {', '.join(map(str, bands))}")
+    log(f"model: runs {', '.join(name for name, _ in jobs)}")
     run_jobs(corner, jobs, slots)
     found = {}
     for band in bands:
-        frequencies = [tank_frequency(table(corner, f"curve_b{band}_{k}")) for k in range(CURVE_POINTS)]
+        frequencies = [middle[band] if k == at_tap and band < len(middle) else
+                       tank_frequency(table(corner, f"curve_b{band}_{k}")) for k in range(CURVE_POINTS)]
         found[band] = (list(vctrls), frequencies)
+        runs = f"runs curve_b{band}_* and middle_b{band}" if band < len(middle) else f"runs curve_b{band}_*"
         log(f"tuning: band {band} curve " + ", ".join(f"{f / 1e9:.4f}" for f in frequencies)
-            + f" GHz from {vctrls[0]:.2f} to {vctrls[-1]:.2f} V (runs curve_b{band}_*)")
+            + f" GHz at " + ", ".join(f"{v:.4f}" for v in vctrls) + f" V ({runs})")
     return found
 
 
@@ -421,18 +458,30 @@ def lock_voltage(tuning, band, low, high):
     return float(brentq(lambda v: float(tuning.frequency(band, v)) - TARGET, low, high, xtol=1e-6))
 
 
-def tuning_of(corner, middle, taps, slots):
+def tuning_of(corner, middle, taps, slots, nearest=False):
     """Tuning with curves of the bands that the target can fall in; a band that only a borrowed curve
-    reaches gets its own curve measured too."""
+    reaches gets its own curve measured too. With nearest set, the band nearest the target at the middle
+    tap is measured first, and alone when its own curve reaches the target, since the lock point then
+    lies in it whatever the other bands do."""
     low, high = 0.3, corner.vdd - 0.3
-    measured = curves(corner, fit.curve_bands(middle, TARGET), slots)
+    chosen = fit.curve_bands(middle, TARGET)
+    if nearest:
+        measured = curves(corner, chosen[:1], slots, taps, middle)
+        tuning = Tuning(taps[1], middle, measured)
+        if tuning.frequency(chosen[0], low) <= TARGET <= tuning.frequency(chosen[0], high):
+            log(f"tuning: band {chosen[0]}, the nearest at the middle tap, reaches the target, so no other "
+                f"band's curve is measured")
+            return tuning, chosen[:1]
+        measured.update(curves(corner, chosen[1:], slots, taps, middle))
+    else:
+        measured = curves(corner, chosen, slots, taps, middle)
     for _ in range(BANDS):
         tuning = Tuning(taps[1], middle, measured)
         missing = [band for band in reachable(tuning, low, high) if band not in measured]
         if not missing:
             break
         log(f"tuning: the borrowed curve of band {', '.join(map(str, missing))} reaches the target, so it is measured")
-        measured.update(curves(corner, missing, slots))
+        measured.update(curves(corner, missing, slots, taps, middle))
     bands = reachable(tuning, low, high)
     if not bands:
         raise BenchError(f"no band reaches {TARGET / 1e9:.1f} GHz between {low:.2f} and {high:.2f} V")
@@ -450,27 +499,121 @@ def pump_table(corner, log_text):
     return currents["up"], currents["down"], max(loads.values()), loads
 
 
-def detector(corner):
-    """Reset pulse in lock, each side of the window and its delay after the reference edge."""
+def detector_cycles(corner, name, program):
+    """One detector run read cycle by cycle: its data, reference edges, each cycle's fb offset and
+    window flag (but the last cycle's, whose flag is sampled after the run), and the flag's rises."""
     vdd = corner.vdd
-    data = table(corner, "detector")
+    data = table(corner, name)
     time = data["time"]
-    program = detector_program()
     ref_edges = measure.crossings(time, data["v(ref)"], vdd / 2)
     fb_edges = measure.crossings(time, data["v(fb)"], vdd / 2)
     if len(ref_edges) < len(program):
-        raise BenchError(f"{len(ref_edges)} reference edges for {len(program)} cycles (run detector)")
+        raise BenchError(f"{len(ref_edges)} reference edges for {len(program)} cycles (run {name})")
     offsets = measure.phase_offsets(ref_edges[:len(program)], fb_edges)
-    reset = fit.reset_pulse(time, vdd - data["v(upb)"], data["v(dn)"], vdd / 2, ref_edges, 1, LOCK_CYCLES - 1, PERIOD)
 
     # A cycle's flag is the one sampled at the next reference edge
     flags = pump.sampled(time, data["v(window_fail)"], ref_edges[1:len(program)], vdd / 2)
-    lag, lead = fit.window_edges(offsets[:len(program) - 1], flags)
     rises = measure.crossings(time, data["v(window_fail)"], vdd / 2)
-    delay = fit.window_delay(ref_edges, rises)
-    log(f"detector: up and dn overlap {reset * 1e12:.1f} ps in lock at {offsets[1] * 1e12:+.1f} ps; window "
-        f"{lag * 1e12:.1f} ps lagging and {lead * 1e12:.1f} ps leading, flag {delay * 1e12:.1f} ps after "
-        f"the reference edge at the latest (run detector)")
+    return data, ref_edges, offsets[:len(program) - 1], flags, rises
+
+
+def fine_offsets(tested, flags, grid=WINDOW_GRID):
+    """Grid offsets still to try on one side: those between the largest tested offset that left
+    window_fail low and the smallest that raised it. A side with no such offset tries the grid's end
+    too. Flags that rise inside a clear offset raise."""
+    tested, flags = np.asarray(tested, dtype=float), np.asarray(flags, dtype=bool)
+    if tested.shape != flags.shape or not len(tested):
+        raise BenchError("need one window flag for each tested offset")
+    spacing = grid[1] - grid[0]
+    clear = tested[~flags].max() if (~flags).any() else grid[0] - spacing
+    raised = tested[flags].min() if flags.any() else grid[-1] + spacing
+    if clear > raised:
+        raise BenchError(f"window_fail rose at {raised * 1e12:.1f} ps but not at {clear * 1e12:.1f} ps")
+    margin = spacing / 100
+    return grid[(grid > clear + margin) & (grid < raised - margin)]
+
+
+def tested_side(program, tested, offsets, flags, sign):
+    """Programmed offsets, measured offsets and flags of one side's tested cycles."""
+    chosen = tested[:-1] & (np.sign(program[:-1]) == sign)
+    return sign * program[:-1][chosen], offsets[chosen], flags[chosen]
+
+
+def flag_delays(ref_edges, rises, tested):
+    """Delay of each rise of window_fail after the reference edge that begins its cycle, for the
+    tested cycles alone, as {cycle: delay}."""
+    delays = {}
+    for rise in rises:
+        cycle = int(np.argmin(np.abs(ref_edges - rise)))
+        if cycle < len(tested) and tested[cycle]:
+            delays[cycle] = rise - ref_edges[cycle]
+    return delays
+
+
+def window_figures(runs):
+    """Each side of the window and the flag's latest delay from the tested cycles of detector runs,
+    each given as (program, tested, data, ref_edges, offsets, flags, rises)."""
+    offsets, flags, delays, lag_boundary = [], [], [], None
+    for program, tested, _, ref_edges, run_offsets, run_flags, rises in runs:
+        cycle_delays = flag_delays(ref_edges, rises, tested)
+        delays += cycle_delays.values()
+        for sign in (1, -1):
+            _, side_offsets, side_flags = tested_side(program, tested, run_offsets, run_flags, sign)
+            offsets += list(side_offsets)
+            flags += list(side_flags)
+        raised = tested[:-1] & (program[:-1] > 0) & run_flags
+        if raised.any():
+            first = int(np.flatnonzero(raised)[np.argmin(program[:-1][raised])])
+            if lag_boundary is None or program[first] < lag_boundary[0]:
+                lag_boundary = (program[first], first in cycle_delays)
+    lag, lead = fit.window_edges(offsets, flags)
+
+    # The latest flag is the one on the lag side's first raised offset, so it must be seen there
+    if lag_boundary is None or not lag_boundary[1]:
+        raise BenchError("window_fail was already high before the first lag offset that raised it, so its "
+                         "delay there is not seen (runs detector, detector_fine)")
+    return lag, lead, max(delays)
+
+
+def detector(corner, vctrl, window=True):
+    """Reset pulse in lock, each side of the window and the flag's delay after the reference edge.
+
+    The first run holds the lock cycles and the coarse offsets, and the second the grid offsets that
+    the coarse flags leave open on each side, so the window edges are those of a sweep of the whole
+    grid. Without window, only the lock cycles are run and the window holds NaN.
+    """
+    vdd = corner.vdd
+    runs = {}
+
+    def run(name, title, lag, lead, lock):
+        program, tested = detector_program(lag, lead, lock)
+        spice.run(corner, name, spice.deck(corner, title, detector_deck(name, vdd, vctrl, program)))
+        runs[name] = (program, tested, *detector_cycles(corner, name, program))
+
+    coarse = COARSE_OFFSETS if window else ()
+    run("detector", "Detector, pump and filter", coarse, coarse, LOCK_CYCLES)
+    _, _, data, ref_edges, offsets, _, _ = runs["detector"]
+    reset = fit.reset_pulse(data["time"], vdd - data["v(upb)"], data["v(dn)"], vdd / 2, ref_edges, 1,
+                            LOCK_CYCLES - 1, PERIOD)
+    if not window:
+        log(f"detector: up and dn overlap {reset * 1e12:.1f} ps in lock at {offsets[1] * 1e12:+.1f} ps; "
+            f"lock cycles alone, so no window (run detector)")
+        return reset, math.nan, math.nan, math.nan
+
+    # Try the grid between the coarse offsets that bracket each edge
+    program, tested, _, _, offsets, flags, _ = runs["detector"]
+    sides = []
+    for sign in (1, -1):
+        programmed, _, side_flags = tested_side(program, tested, offsets, flags, sign)
+        sides.append(fine_offsets(programmed, side_flags))
+    log(f"detector: coarse flags leave {', '.join(f'{o * 1e12:.0f}' for o in sides[0])} ps lagging and "
+        f"{', '.join(f'{o * 1e12:.0f}' for o in sides[1])} ps leading to try (runs detector, detector_fine)")
+    run("detector_fine", "Detector, pump and filter, fine window steps", *sides, 1)
+
+    lag, lead, delay = window_figures(runs.values())
+    log(f"detector: up and dn overlap {reset * 1e12:.1f} ps in lock at {runs['detector'][4][1] * 1e12:+.1f} ps; "
+        f"window {lag * 1e12:.1f} ps lagging and {lead * 1e12:.1f} ps leading, flag {delay * 1e12:.1f} ps "
+        f"after the reference edge at the latest (runs detector, detector_fine)")
     return reset, lag, lead, delay
 
 
@@ -512,7 +655,7 @@ def start_up(corner):
 def band_curve(corner, band, slots):
     """The filter run and one band's tuning curve, for a loop that is already running in that band."""
     taps = ladder_taps(corner)
-    tuning = BandTuning(band, *curves(corner, [band], slots)[band])
+    tuning = BandTuning(band, *curves(corner, [band], slots, taps)[band])
 
     # Check that the band reaches the target before the root search
     low, high = (float(tuning.frequency(band, v)) for v in (0.3, corner.vdd - 0.3))
@@ -537,10 +680,12 @@ def measure_and_fit(corner):
     return parameters, measured
 
 
-def measure_blocks(corner, slots, band=None, linear=False):
+def measure_blocks(corner, slots, band=None, linear=False, window=True):
     """Every block's figures but the start-up's, which the parameters hold as zero until it is in.
     With band given, only that band's tuning curve is measured, and no middle tap. With linear set,
-    only what the linear view takes is measured, and the detector and divider hold NaN."""
+    only what the linear view takes is measured, and the detector and divider hold NaN. Without
+    window, the detector run holds the lock cycles alone, for the reset pulse, and the window and
+    its delay hold NaN."""
     vdd = corner.vdd
     log(f"model: corner {corner.name}, {vdd} V, {corner.temp} C, {slots} ngspice slots shared with the start-up runs")
 
@@ -553,7 +698,7 @@ def measure_blocks(corner, slots, band=None, linear=False):
 
     # Tuning curves and the lock point
     if band is None:
-        tuning, bands = tuning_of(corner, middle, taps, slots)
+        tuning, bands = tuning_of(corner, middle, taps, slots, nearest=linear)
         band = min(bands, key=lambda b: abs(middle[b] - TARGET))
     else:
         bands = [band]
@@ -562,13 +707,19 @@ def measure_blocks(corner, slots, band=None, linear=False):
         f"at {vctrl:.4f} V with {tuning.gain(band, vctrl) / 1e6:.0f} MHz/V (curve runs of band {band})")
 
     # Pump, loads, detector and divider at the lock point
-    jobs = [] if linear else [
-        ("detector", spice.deck(corner, "Detector, pump and filter", detector_deck("detector", vdd, vctrl))),
-        ("chain", spice.deck(corner, "Divider chain", chain_deck("chain", band, vdd, vctrl)))]
-    jobs += [("pump", spice.deck(corner, "Pump currents and load", pump_deck("pump", vdd, vctrl))),
-             ("core_load", spice.deck(corner, "Core load on vctrl", core_load_deck(band, vdd, vctrl)))]
-    log(f"model: runs {', '.join(name for name, _ in jobs)} at {vctrl:.4f} V")
-    logs = dict(zip((name for name, _ in jobs), run_jobs(corner, jobs, slots)))
+    # The detector's two runs go first, because the second waits for the first.
+    jobs = [("pump", spice.deck(corner, "Pump currents and load", pump_deck("pump", vdd, vctrl))),
+            ("core_load", spice.deck(corner, "Core load on vctrl", core_load_deck(band, vdd, vctrl)))]
+    if not linear:
+        jobs.insert(0, ("chain", spice.deck(corner, "Divider chain", chain_deck("chain", band, vdd, vctrl))))
+    tasks = [lambda: detector(corner, vctrl, window)] if not linear else []
+    tasks += [lambda job=job: spice.run(corner, *job) for job in jobs]
+    log(f"model: runs {'detector, ' if not linear else ''}{', '.join(name for name, _ in jobs)} at {vctrl:.4f} V")
+    with ThreadPoolExecutor(slots) as pool:
+        results = list(pool.map(lambda task: task(), tasks))
+    if not linear:
+        (reset, lag, lead, window_delay), *results = results
+    logs = dict(zip((name for name, _ in jobs), results))
     up, down, pump_load, loads = pump_table(corner, logs["pump"])
     core_load = spice.measures(logs["core_load"], ["core_vctrl_c"])["core_vctrl_c"]
     if not (0 < core_load < 10e-12 and 0 < pump_load < 10e-12):
@@ -583,7 +734,6 @@ def measure_blocks(corner, slots, band=None, linear=False):
     if linear:
         reset = lag = lead = window_delay = delay = chain_frequency = math.nan
     else:
-        reset, lag, lead, window_delay = detector(corner)
         delay, chain_frequency = divider_delay(corner)
 
     parameters = LoopParameters(
@@ -665,16 +815,21 @@ def temperature_deck(name, band, vdd, vctrl, temp):
     return f".temp {temp:g}\n{curve_deck(name, band, vdd, vctrl)}"
 
 
-def temperature_shift(corner, band, vctrl, slots):
-    """The band's frequency at vctrl at the cold and hot ends, at this corner's process and supply."""
+def temperature_shift(corner, band, vctrl, at_corner, slots):
+    """The band's frequency at vctrl at the cold and hot ends, at this corner's process and supply.
+    An end at the corner's own temperature takes at_corner, the band's middle-tap frequency, because its
+    deck would be that of run middle_b{band}."""
+    ends = {"drift_cold": COLD, "drift_hot": HOT}
     jobs = [(name, spice.deck(corner, f"Band {band} at {temp:g} C", temperature_deck(name, band, corner.vdd, vctrl, temp)))
-            for name, temp in (("drift_cold", COLD), ("drift_hot", HOT))]
-    log(f"model: runs drift_cold and drift_hot, band {band} held at {vctrl:.4f} V")
+            for name, temp in ends.items() if temp != corner.temp]
+    log(f"model: runs {' and '.join(name for name, _ in jobs)}, band {band} held at {vctrl:.4f} V")
     run_jobs(corner, jobs, slots)
-    cold, hot = (tank_frequency(table(corner, name)) for name, _ in jobs)
-    log(f"drift: band {band} at {vctrl:.4f} V gives {cold / 1e9:.4f} GHz at {COLD:g} C and {hot / 1e9:.4f} GHz "
-        f"at {HOT:g} C (runs drift_cold, drift_hot)")
-    return cold, hot
+    found = {name: at_corner if temp == corner.temp else tank_frequency(table(corner, name))
+             for name, temp in ends.items()}
+    runs = [name if temp != corner.temp else f"middle_b{band} at {temp:g} C" for name, temp in ends.items()]
+    log(f"drift: band {band} at {vctrl:.4f} V gives {found['drift_cold'] / 1e9:.4f} GHz at {COLD:g} C and "
+        f"{found['drift_hot'] / 1e9:.4f} GHz at {HOT:g} C (runs {', '.join(runs)})")
+    return found["drift_cold"], found["drift_hot"]
 
 
 def shifted(tuning, shift):
@@ -789,8 +944,8 @@ def main():
         spice.report("phase_margin_case_deg", case_margin)
 
     # Calibrated at one temperature end and ramped to the other
-    cold, hot = temperature_shift(corner, band, parameters.tuning.middle_v, spice.workers())
     at_corner = parameters.tuning.middle_hz[band]
+    cold, hot = temperature_shift(corner, band, parameters.tuning.middle_v, at_corner, spice.workers())
     for name, start, ramp in (("cold_to_hot", cold - at_corner, hot - cold),
                               ("hot_to_cold", hot - at_corner, cold - hot)):
         try:

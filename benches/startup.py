@@ -22,9 +22,11 @@ EDGE = 50e-12
 # At fast a 5 ps run stopped the same way, so the maximum is 2 ps. Gear got past it at 5 ps too, but at
 # slow it read fb's free-running rate 5 % low (failure note "Start-up oscillator run stops at fast where
 # the tank starts").
-# The stop leaves about 40 ns past the point where the swing settles at slow. vctrl is still rising
-# there, so the settled swing reads slightly low and the tank start slightly early.
-OSCILLATOR_STOP = RELEASE + 120e-9
+# The swing first holds within 2 % over the 10 ns settled window 63 ns after release at slow, where
+# the tank starts last, so the stop leaves 12 ns. vctrl is still rising there, so the settled swing reads
+# slightly low and the tank start slightly early. Neither moves start-up, which the preset sets at every
+# corner, nor the free-running rate, which ends where the tank starts.
+OSCILLATOR_STOP = RELEASE + 75e-9
 OSCILLATOR_STEP = 2e-12
 
 # Preset run
@@ -36,7 +38,7 @@ AMPLITUDE_SHARE = 0.9
 RATE_TOLERANCE = 0.01
 RATE_PERIODS = 3
 PRESET_TOLERANCE = 0.01
-SETTLED_WINDOW = 20e-9
+SETTLED_WINDOW = 10e-9
 AVERAGE_WINDOW = 1e-9
 
 # Tank swing, as a share of the settled one, below which the tank counts as stopped, and above
