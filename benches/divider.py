@@ -11,18 +11,24 @@ TYPICAL_INPUT = 6.4e9
 MAX_INPUT = 8.9e9
 SOURCE_OHMS = 150
 STEPS_PER_CYCLE = 50
-SETTLE = 8e-9
+# The chain divides steadily from 3 ns after power-up, and its duty, phases and powers read from 4 ns
+# match those read from 8 ns
+SETTLE = 4e-9
 PERIODS = 5
 OSCILLATOR_STOP = 8e-9
 OSCILLATOR_WINDOWS = ((4e-9, 6e-9), (6e-9, 8e-9))
 KICK = "Ikick tank_p tank_n pwl(0 0 10p 1m 60p 1m 70p 0)"
 TSPC_PHASE = 100e-12
 TSPC_EDGE = 40e-12
+# The TSPC alone divides by 16 from its second output edge, at 4 ns at slow
+TSPC_SETTLE = 2e-9
 START_CLOCK = 3.2e9
 START_STATES = 5
 START_SEEDS = range(1, START_STATES + 1)
 START_STEPS = 25
-# The start-up runs take the two flip-flop pins as their estimated capacitance, to keep them short
+# fb carries the phase detector's two flip-flop pins as their estimated capacitance, over the top level's
+# 20 fF wire. The flip-flops themselves took 40 % of a chain run's CPU time, and without them the chain's
+# figures moved by 0.04 % at most, with fb's edges 2 ps later.
 PIN_ESTIMATE = """
 Cwire_fb fb 0 20f
 Cpins fb 0 5f
@@ -55,28 +61,17 @@ def bias(vdd, receivers):
 
 
 def chain(vdd, inputs=("inp", "inn")):
-    """Divider, converter and TSPC, each on its own supply, with the phase detector's pins on fb.
+    """Divider, converter and TSPC, each on its own supply, with the phase detector's pins estimated on fb.
     The divider takes its current on net ibias, which the caller's bias cell drives."""
     positive, negative = inputs
     return f"""
 Vdivider vdd_divider 0 {vdd}
 Vconvert vdd_convert 0 {vdd}
 Vtspc vdd_tspc 0 {vdd}
-Vload vdd_load 0 {vdd}
 Xdivider {positive} {negative} divided_p divided_n ibias vdd_divider 0 div2_cml
 Xconvert divided_p divided_n clock vdd_convert 0 cml2cmos
 Xtspc clock fb vdd_tspc 0 div16_tspc
-{feedback_load()}
-"""
-
-
-def feedback_load():
-    # fb drives a detector flip-flop's clock and the phase window flip-flop's D, over the top level's 20 fF wire
-    return """
-Cwire_fb fb 0 20f
-Xdetect detect_q detect_qn fb vdd_load vdd_load vdd_load 0 sg13g2_dfrbp_1
-Xwindow window_q window_qn window_clock fb vdd_load vdd_load 0 sg13g2_dfrbp_1
-Vwindow_clock window_clock 0 0
+{PIN_ESTIMATE}
 """
 
 
@@ -96,6 +91,7 @@ Xcore tank_p tank_n vctrl band band band ibias_core vdda 0 vco_core
 Cwire_p tank_p 0 20f
 Cwire_n tank_n 0 20f
 {chain(vdd, ("tank_p", "tank_n"))}
+Vload vdd_load 0 {vdd}
 Xdriver tank_p tank_n clk_p clk_n ibias_driver vdd_load 0 out_driver
 * The driver's load, 150 fF a side
 Cclk_p clk_p 0 150f
@@ -169,11 +165,10 @@ def tspc_deck(name, vdd, high, low, stop, states=None, steps=STEPS_PER_CYCLE):
     # A linear edge crosses half the supply halfway, so each flat top is one edge shorter than its phase
     return f"""
 Vtspc vdd_tspc 0 {vdd}
-Vload vdd_load 0 {vdd}
 Vclock clock_source 0 pulse(0 {vdd} 0 {TSPC_EDGE:.4g} {TSPC_EDGE:.4g} {high - TSPC_EDGE:.4g} {period:.4g})
 Rclock clock_source clock 100
 Xtspc clock fb vdd_tspc 0 div16_tspc
-{feedback_load() if states is None else PIN_ESTIMATE}
+{PIN_ESTIMATE}
 {start}
 .tran {step:.4g} {stop:.4g} 0 {step:.4g}{" uic" if states is not None else ""}
 .control
@@ -295,7 +290,7 @@ def main():
 
     # Clock the TSPC alone with short phases
     print(f"divider: TSPC alone with {TSPC_PHASE * 1e12:.0f} ps phases", flush=True)
-    fast_division, test_phase = tspc_division(corner, "tspc_phase", TSPC_PHASE, TSPC_PHASE, 5e-9, PERIODS)
+    fast_division, test_phase = tspc_division(corner, "tspc_phase", TSPC_PHASE, TSPC_PHASE, TSPC_SETTLE, PERIODS)
 
     # Start the TSPC from random states
     starts = []

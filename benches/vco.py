@@ -9,9 +9,9 @@ from fintank import measure, spice, tank
 BANDS = range(8)
 POINTS = 7
 TARGET = 6.4e9
-# Measure once the swing has peaked. The varactor gate bias still follows the swing through the ladder,
-# so the frequency rises by up to 1 MHz a ns here and settles 1 to 2.6 MHz higher after about 9 ns.
-# A later window or another kick moves every frequency figure by that much.
+# Measure once the swing has peaked and the varactor gates' bias has settled. The tail's bias still sinks
+# for about 10 ns, so the frequency here rises by up to 1 MHz a ns and ends 1 to 2.6 MHz higher. A later
+# window or another kick moves every frequency figure by about that much.
 WINDOW_NS = (2.2, 4.0)
 COLD = (-40.0, 1.26)
 HOT = (125.0, 1.14)
