@@ -42,9 +42,9 @@ CHECK_OFFSET = 100e-12
 CHECK_CYCLES = 10
 
 # Reference cycles that the pump runs into the held vctrl before a check run is released
-# The PFD's first pulse after start-up lasts nanoseconds, and the pump's charge per cycle takes
-# about six cycles to recover from it (doc/failures/check-runs-pump-start-up-transient.md).
-HOLD_CYCLES = 5
+# The reference starts on fb's first edge, so that the PFD's first pulse is a regular one. A first
+# pulse of nanoseconds took the pump six cycles to recover from (doc/failures/check-runs-pump-start-up-transient.md).
+HOLD_CYCLES = 2
 
 # Time simulated past the last compared reference edge, enough for its fb edge
 CHECK_TAIL = 0.5e-9
@@ -199,18 +199,11 @@ def tank_frequency(data):
     return measure.frequency(time[kept], difference[kept], 0.0, start=BAND_STOP - FREQUENCY_WINDOW)
 
 
-def held_charge(corner, includes, name, setup, step):
-    """Charge the vctrl hold delivers for its step, beyond the steady current before it. The reference
-    stays low and the pump off, so the PFD holds dn after fb's first edge and nothing else moves vctrl."""
-    stop = CAPACITANCE_AT + CAPACITANCE_WINDOW + 0.5e-9
-    data = simulate(corner, includes, name, band=setup["band"], code=setup["code"], vctrl=setup["locking"],
-                    ref_delay=0, enable_at=None, stop=stop, vectors=["i(vhold)"] + TANK, step=step,
-                    step_at=CAPACITANCE_AT)
-    time, current = data["time"], -data["i(vhold)"]
-
-    # Integrate over whole tank cycles, since the tank drives a ripple current through the hold
-    # that is far larger than the step's.
-    crossings = measure.crossings(time, tank_difference(data), 0.0)
+def step_charge(time, current, tank):
+    """Charge that a held vctrl source delivers for its step at CAPACITANCE_AT, beyond the steady
+    current before it, integrated over whole tank cycles, since the tank drives a ripple current
+    through the hold that is far larger than the step's."""
+    crossings = measure.crossings(time, tank, 0.0)
     before = crossings[(crossings > CAPACITANCE_AT - 2.5e-9) & (crossings < CAPACITANCE_AT)]
     if len(before) >= 10:
         start = before[-1]
@@ -222,6 +215,43 @@ def held_charge(corner, includes, name, setup, step):
     steady = measure.cycle_means(time, current, [first, start])[0]
     stepped = measure.cycle_means(time, current, [start, stop])[0]
     return (stepped - steady) * (stop - start)
+
+
+def held_charge(corner, includes, name, setup, step):
+    """Charge the vctrl hold of the loop deck delivers for its step. The reference stays low and the
+    pump off, so the PFD holds dn after fb's first edge and nothing else moves vctrl."""
+    stop = CAPACITANCE_AT + CAPACITANCE_WINDOW + 0.5e-9
+    data = simulate(corner, includes, name, band=setup["band"], code=setup["code"], vctrl=setup["locking"],
+                    ref_delay=0, enable_at=None, stop=stop, vectors=["i(vhold)"] + TANK, step=step,
+                    step_at=CAPACITANCE_AT)
+    return step_charge(data["time"], -data["i(vhold)"], tank_difference(data))
+
+
+def core_capacitance(corner, setup):
+    """The oscillator's load on vctrl over the capacitance window, from the core, coil and tank loads
+    alone with vctrl held by a source that steps. The rest of the loop takes no part in it, so the
+    divider chain, detector and pump are left out, and the deck's own vctrl wire is taken off."""
+    model = importlib.import_module("benches.model")
+    oscillator = model.oscillator(setup["band"], corner.vdd)
+    wire = loop.grounded_capacitance(oscillator, "vctrl")
+    vctrl, stop = setup["locking"], CAPACITANCE_AT + CAPACITANCE_WINDOW + 0.5e-9
+    held = (f"pwl(0 {vctrl:.6f} {CAPACITANCE_AT:.6e} {vctrl:.6f} {CAPACITANCE_AT + 50e-12:.6e} "
+            f"{vctrl + CAPACITANCE_STEP:.6f})")
+    body = f"""
+{oscillator}
+Vhold vctrl 0 {held}
+.tran 1p {stop:.6e} 0 {STEP:.6e}
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata capacitance.dat i(vhold) v(tankp) v(tankn)
+.endc
+"""
+    spice.run(corner, "capacitance", spice.deck(corner, "Oscillator load on vctrl, held step", body))
+    data = spice.table(corner.folder / "runs" / "capacitance.dat")
+    charge = step_charge(data["time"], -data["i(vhold)"], data["v(tankp)"] - data["v(tankn)"])
+    return charge / CAPACITANCE_STEP - wire, wire
 
 
 def edges(data, name, level):
@@ -241,22 +271,31 @@ def placement(fb_edges, ref_edges, offset, earliest):
 
 
 def choose_band(corner, includes):
-    """Band nearest the target at the middle tap, from open-loop runs two at a time, and its frequency."""
+    """Band nearest the target at the middle tap, and its frequency in the loop as built.
+    The search runs the oscillator with its tank loads alone, two bands at a time, since the divider
+    chain and the rest of the loop move a band by a few MHz and cost ten times as much a run."""
+    model = importlib.import_module("benches.model")
     middle = corner.vdd / 2
-    print(f"Measuring bands at vctrl {middle:.3f} V, held, pump off", flush=True)
+    print(f"Measuring bands at vctrl {middle:.3f} V, held, oscillator and tank loads alone", flush=True)
 
     def frequencies_of(bands):
-        jobs = [(f"band{band}", loop_deck(corner, includes, f"band{band}", band=band, code=0, vctrl=middle,
-                                          ref_delay=1e-9, enable_at=None, stop=BAND_STOP, vectors=TANK))
+        jobs = [(f"search_band{band}", spice.deck(corner, f"Band {band} at the middle tap",
+                                                   model.curve_deck(f"search_band{band}", band, corner.vdd, middle)))
                 for band in bands]
         spice.run_many(corner, jobs, minutes=40)
-        found = [tank_frequency(spice.table(corner.folder / "runs" / f"{name}.dat")) for name, _ in jobs]
+        found = [model.tank_frequency(spice.table(corner.folder / "runs" / f"{name}.dat")) for name, _ in jobs]
         for band, frequency in zip(bands, found):
-            print(f"  run band{band}: {frequency / 1e9:.4f} GHz", flush=True)
+            print(f"  run search_band{band}: {frequency / 1e9:.4f} GHz", flush=True)
         return found
 
-    band, measured = loop.paired_band_search(frequencies_of, TARGET)
-    return band, measured[band]
+    band, _ = loop.paired_band_search(frequencies_of, TARGET)
+
+    # Measure the chosen band in the loop as built, pump off
+    data = simulate(corner, includes, f"band{band}", band=band, code=0, vctrl=middle, ref_delay=1e-9, enable_at=None,
+                    stop=BAND_STOP, vectors=TANK)
+    frequency = tank_frequency(data)
+    print(f"  run band{band}: {frequency / 1e9:.4f} GHz in the whole loop", flush=True)
+    return band, frequency
 
 
 def characterise(corner, includes, band, f_middle):
@@ -401,16 +440,20 @@ def settled_state(data, lock):
 
 def check_deck(corner, includes, setup, settled, name, step, swapped):
     """Ten reference cycles on transistors from the settled state, with fb lagging the settled offset by
-    step (leading when negative). The pump runs from the start into the held vctrl, and the hold ends
-    HOLD_CYCLES cycles after the first regular PFD pulse, so that neither the pump's enable transient nor
-    its recovery from the start-up pulse hides the correction."""
+    step (leading when negative). The reference's first edge comes offset ahead of fb's first edge, so
+    that the PFD, reset at the operating point, starts with a regular pulse. The pump runs from the start
+    into the held vctrl, and the hold ends HOLD_CYCLES cycles later."""
     offset = settled["offset"] + step
 
     # Predict fb at the lock voltage from the run at the preset, whose tank ran at f_preset
     # fb then keeps its phase to the reference, so the compared edges move on by whole periods.
     fb_edges = setup["fb_edges"] * setup["f_preset"] / TARGET
-    first, ref_delay, _ = placement(fb_edges, setup["ref_edges"], offset, START + PERIOD / 2 + abs(offset))
-    first += HOLD_CYCLES * PERIOD
+    start = fb_edges[0] - offset
+    if fb_edges[0] <= START - PERIOD or start < 0.5e-9:
+        raise spice.SimulationError(f"fb's first edge at {fb_edges[0] * 1e9:.3f} ns (run phase) comes before fb runs at "
+                                    f"the tank rate, or leaves no room for the reference before it")
+    ref_delay = start - (setup["ref_edges"][0] - 1e-9)
+    first = start + HOLD_CYCLES * PERIOD
     stop = first + CHECK_CYCLES * PERIOD + CHECK_TAIL
     print(f"Run {name}: vctrl {settled['vctrl']:.4f} V and the R-C1 node {settled['zero']:.4f} V as run settling "
           f"ended, reference {offset * 1e12:+.1f} ps ahead of fb, released at {(first - PERIOD / 2) * 1e9:.3f} ns, "
@@ -455,24 +498,16 @@ def fitted_netlist(corner, swapped, setup, capacitance, name):
     return netlist(corner, replacements, name)
 
 
-def two_run_form(corner, swapped, setup, source, model, background):
+def two_run_form(corner, swapped, setup, source, model):
     """Settling run, check runs and every lock figure. Returns the check runs and the settled state.
-    model is the model's fit running beside these runs, or None, and background the one-slot executor
-    that runs it, or None."""
+    model is the model's fit running beside these runs, or None."""
     transistors = netlist(corner, {block: f"{block}_behavioural" for block in swapped}, "check")
 
-    # Fit the oscillator's load on vctrl
-    # The filter, pump and wiring are the same in both decks, so the difference in held charge
-    # is the oscillator's share. The fitted deck queues behind the model's block runs on the second slot.
-    fitted = fitted_netlist(corner, swapped, setup, 0.0, "capacitance")
-    settings = (corner, fitted, "capacitance_fitted", setup, SETTLING_STEP)
-    rest = background.submit(held_charge, *settings) if background else None
-    charge = held_charge(corner, transistors, "capacitance", setup, STEP)
-    rest = rest.result() if rest else held_charge(*settings)
-    capacitance = (charge - rest) / CAPACITANCE_STEP
-    print(f"vctrl takes {charge / CAPACITANCE_STEP * 1e15:.0f} fF in {CAPACITANCE_WINDOW * 1e9:.0f} ns at "
-          f"{setup['locking']:.3f} V (run capacitance), {rest / CAPACITANCE_STEP * 1e15:.0f} fF without the "
-          f"oscillator (run capacitance_fitted)", flush=True)
+    # Measure the oscillator's load on vctrl
+    capacitance, wire = core_capacitance(corner, setup)
+    print(f"The oscillator takes {capacitance * 1e15:.0f} fF on vctrl in {CAPACITANCE_WINDOW * 1e9:.0f} ns at "
+          f"{setup['locking']:.3f} V, a {CAPACITANCE_STEP * 1e3:.0f} mV held step less the deck's {wire * 1e15:.0f} fF "
+          f"wire (run capacitance)", flush=True)
     if capacitance < 0:
         raise spice.SimulationError(f"the oscillator's share of vctrl capacitance came out negative, "
                                     f"{capacitance * 1e15:.0f} fF")
@@ -593,7 +628,7 @@ def running_parameters(parameters):
 def fit_model(corner, slots, band):
     """Loop parameters fitted from block runs at this corner, as the model bench fits them, with the
     tuning curve of the loop's own band alone."""
-    return importlib.import_module("benches.model").measure_blocks(corner, slots, band=band)[0]
+    return importlib.import_module("benches.model").measure_blocks(corner, slots, band=band, window=False)[0]
 
 
 def compare(corner, setup, settled, lag, lead, parameters):
@@ -677,7 +712,7 @@ def main():
         background = executor if slots > 1 else None
         model = background.submit(fit_model, corner, slots - 1, band) if background else None
         setup = characterise(corner, includes, band, f_middle)
-        lag, lead, settled = two_run_form(corner, swapped, setup, source, model, background)
+        lag, lead, settled = two_run_form(corner, swapped, setup, source, model)
 
         # Compare with the model once every lock figure is out
         # A failed fit or comparison prints no model_error_pct, so the model_agreement row has no figure

@@ -55,6 +55,23 @@ def swap_blocks(netlist, replacements):
     return "\n".join(lines) + "\n"
 
 
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
+
+def grounded_capacitance(netlist, node):
+    """Sum of the capacitors written from node to ground at the top level of a netlist."""
+    total = 0.0
+    for line in netlist.splitlines():
+        fields = line.split()
+        if len(fields) < 4 or not fields[0].lower().startswith("c") or sorted(fields[1:3]) != sorted([node, "0"]):
+            continue
+        match = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", fields[3].lower())
+        if not match:
+            raise LoopError(f"capacitor value {fields[3]!r} is not read: {line.strip()}")
+        total += float(match[1]) * SCALE[match[2]]
+    return total
+
+
 def band_search(frequency_of, target, bands=8):
     """Band whose frequency lies nearest the target, found by bisection on a tuning that rises with
     the band code. frequency_of(band) measures one band. Returns the band and every measurement."""

@@ -421,6 +421,20 @@ def test_check_verdict_garbled_raises():
         loop.check_verdict(np.nan, [1e-12, 2e-12], [1e-12, 2e-12], 50e-12)
 
 
+# Capacitors on a node
+
+def test_grounded_capacitance_sums_both_orders_and_skips_other_nodes():
+    netlist = "Cwire vctrl 0 20f\nCload 0 vctrl 1.5p\nCother tankp 0 20f\nCbetween vctrl tankp 5f\nRx vctrl 0 1k"
+    assert loop.grounded_capacitance(netlist, "vctrl") == pytest.approx(1.52e-12, rel=1e-12)
+    assert loop.grounded_capacitance(netlist, "tankp") == pytest.approx(20e-15, rel=1e-12)
+    assert loop.grounded_capacitance(netlist, "nowhere") == 0.0
+
+
+def test_grounded_capacitance_garbled_value_raises():
+    with pytest.raises(loop.LoopError):
+        loop.grounded_capacitance("Cwire vctrl 0 {load}", "vctrl")
+
+
 # Edge model from a given state
 
 def test_model_offsets_start_at_the_offset_and_correct_it():

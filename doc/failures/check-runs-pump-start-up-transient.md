@@ -18,3 +18,7 @@ With the PFD's flip-flops reset at the operating point (`.ic` on qup and qdn), t
 ## Fix
 
 The check runs now start with the PFD's flip-flops reset at the operating point, with vctrl held and the R-C1 node set to their values at the end of run settling, and with fb placed 100 ps either side of the offset at which run settling ended. The pump runs into the held vctrl for five more reference cycles before the hold is released, which adds 25 ns to each run. The bench prints each run's own drift and the drift that the two have in common.
+
+## Later: the long first pulse removed at its source
+
+The long first pulse came from reference edges that the PFD saw before fb's first edge, because the reference's pulse source started up to a period early. fb's first rising edge is already a regular one (4.62 ns at slow and 4.09 ns at tt in run phase, with the tank at full swing by 2 ns). The reference now starts exactly offset ahead of that edge, so the first PFD pulse is an ordinary one, and the hold lasts two cycles instead of five. Both check runs at slow were rerun from the same decks with the hold released 20 ns earlier and stopped 20 ns earlier. The odd half of the step response agreed within 0.5 ps with the five-cycle hold (100.2 and 9.9 ps at cycles 0 and 10 against 99.9 and 9.8 ps), and the runs started at +113.1 and −86.7 ps, against +113.4 and −86.6 ps placed, where the five held cycles had let them drift 7 ps. Their common drift was −25.2 ps against −22.6 ps, and each ended within 35 ps of the settled offset. Each check run took 815 to 829 CPU-seconds in place of 1066 to 1073.
