@@ -7,10 +7,11 @@ from fintank import measure, pump, spice
 PERIOD = 5e-9
 EDGE = 40e-12
 CODE = 5
-# Largest time steps. The lock decks keep 20 ps: at 25 ps one lock run's zero-charge offset moved
-# 0.8 ps from the 10 ps run's. The window's flags are decided 50 ps or more from its edges, so it
-# takes 25 ps, 200 points a cycle.
-LOCK_STEP = 20e-12
+# Largest time steps. At 20 ps the lock's zero-charge offset moves by up to 1.5 ps with where the
+# steps fall on the clock edges, and at 10 ps by 0.05 ps, so the lock run takes 10 ps. The search
+# only seeds the lock and keeps 20 ps. The window's flags are decided 50 ps or more from its edges.
+SEARCH_STEP = 20e-12
+LOCK_STEP = 10e-12
 WINDOW_STEP = 25e-12
 # Run time after the last cycle's start, past the end of its bounds
 TAIL = PERIOD / 2 + 0.5e-9
@@ -20,7 +21,7 @@ SEARCH_OFFSET = 25e-12
 LOCK_SETTLE = 2
 # The spur's DFT needs two whole cycles inside the nominal run's bounds
 LOCK_CYCLES = 3
-SAMPLE_LOCK_CYCLES = 2
+SAMPLE_LOCK_CYCLES = 1
 WINDOW_LOCK = 32
 # Offset, figure, and whether the flag must rise there
 WINDOW_CASES = ((200e-12, "window_fail_200ps", False), (-200e-12, "window_fail_200ps", False),
@@ -79,9 +80,9 @@ Vsense pump_out vctrl 0
 """
 
 
-def lock_deck(name, vdd, vstart, offsets, load):
+def lock_deck(name, vdd, vstart, offsets, load, step):
     """PFD, pump and filter with vctrl started at vstart, loaded by the core's vctrl capacitance, and fb
-    following an offset program."""
+    following an offset program, at largest time step step."""
     return detector(vdd) + pump_lines(vdd) + f"""
 Xfilter vctrl 0 0 vtap_lo vtap_mid vtap_hi filter_supply 0 loop_filter
 Vfilter filter_supply 0 {vdd}
@@ -97,7 +98,7 @@ Cwire_upb upb 0 6f
 Cwire_dn dn 0 6f
 Cwire_dnb dnb 0 6f
 Cwire_vctrl vctrl 0 20f
-.tran 5p {stop_time(offsets):.5e} 0 {LOCK_STEP:g}
+.tran 5p {stop_time(offsets):.5e} 0 {step:g}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -412,7 +413,8 @@ def main():
     program, _, _ = search_program()
     for label, vstart in ends.items():
         jobs.append((f"search_{label}", spice.deck(corner, f"Search, vctrl {vstart:.2f} V",
-                                                   lock_deck(f"search_{label}", vdd, vstart, program, loads[label]))))
+                                                   lock_deck(f"search_{label}", vdd, vstart, program, loads[label],
+                                                             SEARCH_STEP))))
     print(f"pfdcp: {len(jobs)} runs for " + ("" if sample else "the preset and ") + "the zero-charge search",
           flush=True)
     spice.run_many(corner, jobs)
@@ -431,7 +433,8 @@ def main():
     window_program.append(lock_offset - lag)
     cycles = SAMPLE_LOCK_CYCLES if sample else LOCK_CYCLES
     jobs = [(f"lock_{label}", spice.deck(corner, f"Lock, vctrl {vstart:.2f} V", lock_deck(
-        f"lock_{label}", vdd, vstart, [found[label][0] - found[label][2]] * (LOCK_SETTLE + cycles), loads[label])))
+        f"lock_{label}", vdd, vstart, [found[label][0] - found[label][2]] * (LOCK_SETTLE + cycles), loads[label],
+        LOCK_STEP)))
         for label, vstart in ends.items()]
     if not sample:
         jobs.append(("window", spice.deck(corner, "Phase window", window_deck("window", vdd, window_program))))

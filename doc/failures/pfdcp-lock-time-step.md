@@ -1,40 +1,29 @@
-# Zero-charge offset moved by the lock deck's time step
+# Static phase error moved by the lock deck's time step
 
 ## What failed
 
-The pfdcp bench was cut down in CPU time, and one of the cuts raised the largest time step of its lock and search decks from 20 ps to 25 ps (200 points a reference cycle). At slow on nominal devices the low end's static phase error then read 6.04 ps, against 6.77 ps before the change (run `build/h-pfdcp/v1-slow-nom`, extracted core).
+The pfdcp bench was cut down in CPU time. Between runs with different programmed offsets, the static phase error of one case moved by more than a picosecond, with no change to the circuit. At tt, mismatch sample 4, the high end read 10.53 ps in the bench as it was and 12.53 ps after the first cut (runs `build/h-pfdcp/base-tt` and `build/h-pfdcp/v2-tt`, extracted core). Raising the lock deck's largest step from 20 ps to 25 ps also moved the slow corner's low end from 6.77 ps to 6.04 ps.
 
 ## Cause
 
-The clock buffers' edges take about 80 ps, and ngspice crosses them at the largest step, so each edge gets four or five points. Where those points fall depends on the programmed offset, and the zero-charge offset (the held offset at the pins less the residual charge over the search line's slope) moves with them.
+The clock buffers' edges take about 80 ps, and at a 20 ps largest step ngspice crosses each of them, and the PFD's and pump's own edges, in four or five steps. Where those steps fall depends on the programmed offset, so the residual charge in lock moves by a few tenths of a femtocoulomb from one offset to the next.
 
-The same lock deck was run at several largest steps and programmed offsets, with the search line's slope of the same run held fixed. Low end, slow, nominal devices, fb programmed 17.6 ps early:
+Lock runs at tt on nominal devices, high end (vctrl 0.9 V), charge of cycle 3:
 
-| largest step | held at the pins | residual, cycles 2 to 4 | zero-charge offset |
-|---|---|---|---|
-| 10 ps | -6.09 ps | +0.160 fC | -6.96 ps |
-| 15 ps | -6.19 ps | +0.134 fC | -6.92 ps |
-| 20 ps | -6.40 ps | +0.091 fC | -6.90 ps |
-| 25 ps | -5.62 ps | +0.098 fC | -6.15 ps |
+| programmed offset | 10 ps step: held at the pins | charge | 20 ps step: held at the pins | charge |
+|---|---|---|---|---|
+| -7 ps | +1.20 ps | +0.002 fC | +1.74 ps | -0.417 fC |
+| -5 ps | +3.12 ps | +0.466 fC | +2.88 ps | +0.392 fC |
+| -3 ps | +5.13 ps | +0.905 fC | +4.81 ps | +0.560 fC |
 
-High end, slow, mismatch sample 1, cycles 2 and 3:
+At 10 ps the charge grows evenly with the offset (0.23 fC/ps), and zero charge lies at +1.20 ps. At 20 ps the same three points are not on a line.
 
-| largest step | programmed offset | held at the pins | zero-charge offset |
-|---|---|---|---|
-| 20 ps | +1.30 ps | +10.84 ps | +10.53 ps |
-| 20 ps | +1.53 ps | +10.90 ps | +10.50 ps |
-| 20 ps | +1.67 ps | +10.56 ps | +9.59 ps |
-| 20 ps | +1.81 ps | +10.62 ps | +9.37 ps |
-| 20 ps | +2.00 ps | +10.96 ps | +9.50 ps |
-| 10 ps | +1.53 ps | +10.67 ps | +9.02 ps |
-| 10 ps | +1.81 ps | +10.97 ps | +9.01 ps |
-
-At 20 ps the figure therefore carries a numerical spread of about 1.2 ps, and it reads up to 1.5 ps above the 10 ps figure. At 10 ps two programmed offsets agree within 0.01 ps.
+At slow, mismatch sample 1, high end, five lock runs at 20 ps gave zero-charge offsets from 9.37 to 10.53 ps, while two at 10 ps with different programmed offsets gave 9.02 and 9.01 ps.
 
 ## Fix
 
-The lock and search decks keep the 20 ps step, as before the CPU cut, so that their figures compare with the earlier runs. Only the PFD's window run takes 25 ps, because its flags are decided 50 ps or more from the window's edges.
+The lock runs take a 10 ps largest step. The search runs only seed the lock and keep 20 ps. The window run takes 25 ps, because its flags are decided 50 ps or more from the window's edges.
 
-## Status
+The lock's figure is still one secant step from the held offset, using the search line's slope. That slope is about 14 % below the lock's, so a larger step carries a small error. At slow on nominal devices, the high end read -4.72 ps with a 1.38 ps step, and a further 10 ps lock run at -4.60 ps left -0.006 fC, which puts zero charge at -4.57 ps.
 
-Open. A lock run at 10 ps takes about 30 s instead of 20 s at slow for four cycles, about 0.35 CPU-minutes more for each of the 27 pfdcp benches of a sign-off run. The static phase error's margin (16.4 ps worst sample at slow against 30 ps) is much larger than the spread.
+The figures of the bench before the change therefore carry about ±1 ps of numerical error, and the new figures differ from them by up to 1.5 ps at slow. The margin to the 30 ps limit (16.7 ps worst sample at slow) is much larger.
