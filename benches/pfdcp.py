@@ -7,10 +7,9 @@ from fintank import measure, pump, spice
 PERIOD = 5e-9
 EDGE = 40e-12
 CODE = 5
-# Largest time steps. At 20 ps the lock's zero-charge offset moves by up to 1.5 ps with where the
-# steps fall on the clock edges, and at 10 ps by 0.05 ps, so the lock run takes 10 ps. The search
-# only seeds the lock and keeps 20 ps. The window's flags are decided 50 ps or more from its edges.
-SEARCH_STEP = 20e-12
+# Largest time steps. At 20 ps the zero-charge offset moves by up to 1.5 ps with where the steps
+# fall on the clock edges, and at 10 ps by 0.05 ps. The window's flags are decided 50 ps or more
+# from its edges.
 LOCK_STEP = 10e-12
 WINDOW_STEP = 25e-12
 # Run time after the last cycle's start, past the end of its bounds
@@ -80,9 +79,9 @@ Vsense pump_out vctrl 0
 """
 
 
-def lock_deck(name, vdd, vstart, offsets, load, step):
+def lock_deck(name, vdd, vstart, offsets, load):
     """PFD, pump and filter with vctrl started at vstart, loaded by the core's vctrl capacitance, and fb
-    following an offset program, at largest time step step."""
+    following an offset program."""
     return detector(vdd) + pump_lines(vdd) + f"""
 Xfilter vctrl 0 0 vtap_lo vtap_mid vtap_hi filter_supply 0 loop_filter
 Vfilter filter_supply 0 {vdd}
@@ -98,7 +97,7 @@ Cwire_upb upb 0 6f
 Cwire_dn dn 0 6f
 Cwire_dnb dnb 0 6f
 Cwire_vctrl vctrl 0 20f
-.tran 5p {stop_time(offsets):.5e} 0 {step:g}
+.tran 5p {stop_time(offsets):.5e} 0 {LOCK_STEP:g}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -413,8 +412,7 @@ def main():
     program, _, _ = search_program()
     for label, vstart in ends.items():
         jobs.append((f"search_{label}", spice.deck(corner, f"Search, vctrl {vstart:.2f} V",
-                                                   lock_deck(f"search_{label}", vdd, vstart, program, loads[label],
-                                                             SEARCH_STEP))))
+                                                   lock_deck(f"search_{label}", vdd, vstart, program, loads[label]))))
     print(f"pfdcp: {len(jobs)} runs for " + ("" if sample else "the preset and ") + "the zero-charge search",
           flush=True)
     spice.run_many(corner, jobs)
@@ -433,8 +431,7 @@ def main():
     window_program.append(lock_offset - lag)
     cycles = SAMPLE_LOCK_CYCLES if sample else LOCK_CYCLES
     jobs = [(f"lock_{label}", spice.deck(corner, f"Lock, vctrl {vstart:.2f} V", lock_deck(
-        f"lock_{label}", vdd, vstart, [found[label][0] - found[label][2]] * (LOCK_SETTLE + cycles), loads[label],
-        LOCK_STEP)))
+        f"lock_{label}", vdd, vstart, [found[label][0] - found[label][2]] * (LOCK_SETTLE + cycles), loads[label])))
         for label, vstart in ends.items()]
     if not sample:
         jobs.append(("window", spice.deck(corner, "Phase window", window_deck("window", vdd, window_program))))

@@ -22,8 +22,8 @@ At slow, mismatch sample 1, high end, five lock runs at 20 ps gave zero-charge o
 
 ## Fix
 
-The lock runs take a 10 ps largest step. The search runs only seed the lock and keep 20 ps. The window run takes 25 ps, because its flags are decided 50 ps or more from the window's edges.
+The search and lock runs take a 10 ps largest step. The window run takes 25 ps, because its flags are decided 50 ps or more from the window's edges.
 
-The lock's figure is still one secant step from the held offset, using the search line's slope. That slope is about 14 % below the lock's, so a larger step carries a small error. At slow on nominal devices, the high end read -4.72 ps with a 1.38 ps step, and a further 10 ps lock run at -4.60 ps left -0.006 fC, which puts zero charge at -4.57 ps.
+The lock's figure is still one secant step from the held offset, using the search line's slope. That slope is 10 to 15 % below the lock's, because the search's charges are measured while vctrl moves, so a larger step carries a larger error. With the search at 20 ps the lock at tt was held 2 to 4 ps late and the figure came out up to about 0.5 ps low (nominal devices, high end: 0.79 ps against 1.20 ps). At 10 ps the search at tt, high end, puts zero charge at +1.87 ps, 0.7 ps late, and the figure reads 1.05 ps against 1.20 ps. At slow on nominal devices, the high end now reads -4.59 ps after a 0.39 ps step, and a separate 10 ps lock run held at -4.60 ps left -0.006 fC, which puts zero charge at -4.57 ps.
 
-The figures of the bench before the change therefore carry about ±1 ps of numerical error, and the new figures differ from them by up to 1.5 ps at slow. The margin to the 30 ps limit (16.7 ps worst sample at slow) is much larger.
+The figures of the bench before the change therefore carry up to about 1.5 ps of numerical error, and the new figures differ from them by as much. The margin to the 30 ps limit is much larger.
