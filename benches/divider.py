@@ -27,8 +27,8 @@ START_STATES = 5
 START_SEEDS = range(1, START_STATES + 1)
 START_STEPS = 25
 # fb carries the phase detector's two flip-flop pins as their estimated capacitance, over the top level's
-# 20 fF wire. The flip-flops themselves took 40 % of a chain run's CPU time, and without them the chain's
-# figures moved by 0.04 % at most, with fb's edges 2 ps later.
+# 20 fF wire. The flip-flops themselves took 40 % of a chain run's CPU time. Without them the TSPC's power
+# moved by 0.15 % at most and every other figure by less, with fb's edges 2 ps later.
 PIN_ESTIMATE = """
 Cwire_fb fb 0 20f
 Cpins fb 0 5f
