@@ -619,10 +619,12 @@ def smooth_offsets(corner, run, name):
 
 
 def running_parameters(parameters):
-    """The fitted parameters for a loop that is already running. It has no start-up, and its divider
-    never free-runs, so the free-running rate is set to infinity rather than to a figure."""
+    """The fitted parameters for a loop that is already running. It has no start-up, its divider never
+    free-runs and it stays far inside the PFD's window, which its fit does not measure, so the
+    free-running rate, the window and the window's delay are set to infinity rather than to a figure."""
     divider = replace(parameters.divider, free_running_fb_hz=math.inf)
-    return replace(parameters, startup_s=0.0, divider=divider)
+    detector = replace(parameters.detector, window_s=math.inf, window_delay_s=math.inf)
+    return replace(parameters, startup_s=0.0, divider=divider, detector=detector)
 
 
 def fit_model(corner, slots, band):

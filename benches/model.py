@@ -964,10 +964,14 @@ def main():
     spectra = helper("fintank.model.noise", "spectra")(parameters, code, kvco, offsets)
     jitter = helper("fintank.model.noise", "jitter_s")(spectra, offsets)
     noise_path = write_noise(corner, offsets, spectra)
+    by_source = helper("fintank.model.noise", "jitter_by_source")(spectra, offsets)
+    log("noise: jitter by source, " + ", ".join(f"{name} {value * 1e15:.0f} fs" for name, value in by_source.items())
+        + " rms from 10 kHz to 100 MHz (fintank.model.noise)")
     path.write_text(parameters.to_json())
     log(f"noise: phase noise by source in {noise_path}, parameters with their noise in {path}; jitter_ps "
         f"from fintank.model.noise over the sources of benches.noise")
     spice.report("jitter_ps", jitter * 1e12)
+    helper("benches.noise", "supply")(corner, parameters, band, vctrl, code, kvco)
 
     if failures:
         raise BenchError(f"{len(failures)} of {len(cases)} forced cases failed: " + "; ".join(failures))

@@ -16,12 +16,16 @@ CASE = Path(__file__).parent / "cases" / "model_loop.json"
 def test_running_parameters_let_a_running_model_start_without_start_up_figures():
     case = LoopParameters.from_json(CASE.read_text())
     measured = dataclasses.replace(case, startup_s=0.0,
-                                   divider=dataclasses.replace(case.divider, free_running_fb_hz=0.0))
+                                   divider=dataclasses.replace(case.divider, free_running_fb_hz=0.0),
+                                   detector=dataclasses.replace(case.detector, window_s=np.nan,
+                                                                window_delay_s=np.nan))
     with pytest.raises(ParameterError):
         EdgeLoop(measured, running=True)
     running = bench.running_parameters(measured)
     EdgeLoop(running, running=True).set_state(0.6, 0.6, 0.0)
     assert running.startup_s == 0 and running.divider.free_running_fb_hz == np.inf
+    assert running.detector.window_s == np.inf and running.detector.window_delay_s == np.inf
+    assert running.detector.reset_pulse_s == case.detector.reset_pulse_s
     assert running.divider.delay_s == case.divider.delay_s and running.filter == case.filter
 
 
