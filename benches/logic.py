@@ -22,7 +22,9 @@ def corner_parameters(corner, shift_hz=0.0, startup_s=None, free_running_fb_hz=N
     common, values = data["common"], data["corners"][corner]
     vdd = values["vdd"]
     middle_v = vdd / 2
-    middle_hz = np.linspace(values["middle_low_hz"], values["middle_high_hz"], BANDS) + shift_hz
+    middle_hz = np.array(values["middle_hz"], dtype=float) + shift_hz
+    if middle_hz.shape != (BANDS,):
+        raise ValueError(f"corner {corner} has {middle_hz.size} middle-tap frequencies, not {BANDS}")
 
     # Curve of the band nearest the target, the others follow its shape
     target = 32 * 200e6
@@ -39,12 +41,12 @@ def corner_parameters(corner, shift_hz=0.0, startup_s=None, free_running_fb_hz=N
         pump=Pump(up_a=[current * (1 + half) for current in currents],
                   down_a=[current * (1 - half) for current in currents]),
         filter=Filter(r_ohm=common["r_ohm"], c1_f=common["c1_f"], c2_f=common["c2_f"], c_vctrl_f=values["c_vctrl_f"]),
-        detector=Detector(reset_pulse_s=values["reset_pulse_s"], window_s=common["window_s"],
-                          window_delay_s=common["window_delay_s"]),
-        divider=Divider(delay_s=common["divider_delay_s"],
+        detector=Detector(reset_pulse_s=values["reset_pulse_s"], window_s=values["window_s"],
+                          window_delay_s=values["window_delay_s"]),
+        divider=Divider(delay_s=values["divider_delay_s"],
                         free_running_fb_hz=values["free_running_fb_hz"] if free_running_fb_hz is None
                         else free_running_fb_hz),
-        startup_s=common["startup_s"] if startup_s is None else startup_s,
+        startup_s=values["startup_s"] if startup_s is None else startup_s,
         taps_v=[vdd / 4, vdd / 2, 3 * vdd / 4],
     )
 
@@ -61,14 +63,12 @@ MODULE = "test_pll_ctrl"
 SINGLE_THREAD = {name: "1" for name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS")}
 
 
-def corner_span(corner):
-    values = json.loads(CORNERS.read_text())["corners"][corner]
-    return values["middle_low_hz"], values["middle_high_hz"]
-
-
 def band_middle(corner, band):
-    low, high = corner_span(corner)
-    return low + (high - low) * band / (BANDS - 1)
+    return float(json.loads(CORNERS.read_text())["corners"][corner]["middle_hz"][band])
+
+
+def corner_span(corner):
+    return band_middle(corner, 0), band_middle(corner, BANDS - 1)
 
 
 def cases():
@@ -80,11 +80,12 @@ def cases():
         ("unreachable_above", "unreachable", corner_parameters("tt", shift_hz=TARGET_HZ + 400e6 - low)),
         ("unreachable_below", "unreachable", corner_parameters("tt", shift_hz=TARGET_HZ - 400e6 - high)),
         ("unreachable_target", "unreachable", corner_parameters("tt"), {"FINTANK_LOGIC_TARGET_COUNT": "230"}),
-        # Band 2 kept and band 3 rejected, with band 2's middle tap 1.5 counts above or 2 counts below the target
+        # Band 2 kept and band 3 rejected, with band 2's middle tap 1.5 counts above or 1 count below the target
+        # Band 3 then lies 3.1 counts above the target in the second case, clear of the 2-count half step.
         ("last_bit_rejected_lock_below_middle", "last_bit_rejected",
          corner_parameters("tt", shift_hz=TARGET_HZ + 37.5e6 - band_middle("tt", 2))),
         ("last_bit_rejected_lock_above_middle", "last_bit_rejected",
-         corner_parameters("tt", shift_hz=TARGET_HZ - 50e6 - band_middle("tt", 2))),
+         corner_parameters("tt", shift_hz=TARGET_HZ - 25e6 - band_middle("tt", 2))),
         ("frequency_step", "frequency_step", corner_parameters("tt")),
         ("reset_mid_search", "reset_mid_search", corner_parameters("tt")),
     ]

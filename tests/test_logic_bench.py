@@ -11,10 +11,10 @@ from benches import logic
 def test_typical_corner_parameters():
     parameters = logic.corner_parameters("tt")
     middle = np.array(parameters.tuning.middle_hz)
-    assert middle[0] == pytest.approx(5.945e9) and middle[-1] == pytest.approx(7.109e9)
-    assert np.diff(middle) == pytest.approx(np.full(7, 166.3e6), rel=1e-3)
-    assert int(np.argmin(abs(middle - 6.4e9))) == 3
-    assert parameters.tuning.gain(3, 0.6) == pytest.approx(550e6, rel=1e-3)
+    assert middle[0] == pytest.approx(6.2203e9) and middle[-1] == pytest.approx(6.9951e9)
+    assert np.all(np.diff(middle) > 80e6) and np.all(np.diff(middle) < 130e6)
+    assert int(np.argmin(abs(middle - 6.4e9))) == 2
+    assert parameters.tuning.gain(2, 0.6) == pytest.approx(530e6, rel=1e-3)
     assert parameters.taps_v == pytest.approx([0.3, 0.6, 0.9])
 
 
@@ -29,7 +29,7 @@ def test_shift_and_start_up():
     base = logic.corner_parameters("slow")
     moved = logic.corner_parameters("slow", shift_hz=-400e6, startup_s=1.2e-6)
     assert np.array(moved.tuning.middle_hz) - np.array(base.tuning.middle_hz) == pytest.approx(np.full(8, -400e6))
-    assert moved.startup_s == 1.2e-6 and base.startup_s == 300e-9
+    assert moved.startup_s == 1.2e-6 and base.startup_s == 155e-9
 
 
 def test_free_running_rate_of_each_corner():
@@ -99,7 +99,7 @@ def test_last_bit_cases_place_band_2_on_both_sides():
     below = cases["last_bit_rejected_lock_below_middle"].tuning.middle_hz
     above = cases["last_bit_rejected_lock_above_middle"].tuning.middle_hz
     assert below[2] - 6.4e9 == pytest.approx(37.5e6) and below[3] > 6.4e9 + 2 * 25e6
-    assert above[2] - 6.4e9 == pytest.approx(-50e6) and above[3] > 6.4e9 + 2 * 25e6
+    assert above[2] - 6.4e9 == pytest.approx(-25e6) and above[3] > 6.4e9 + 3 * 25e6
 
 
 class SilentRunner:
