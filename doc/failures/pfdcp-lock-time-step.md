@@ -24,6 +24,12 @@ At slow, mismatch sample 1, high end, five lock runs at 20 ps gave zero-charge o
 
 The search and lock runs take a 10 ps largest step. The window run takes 25 ps, because its flags are decided 50 ps or more from the window's edges.
 
-The lock's figure is still one secant step from the held offset, using the search line's slope. That slope is 10 to 15 % below the lock's, because the search's charges are measured while vctrl moves, so a larger step carries a larger error. With the search at 20 ps the lock at tt was held 2 to 4 ps late and the figure came out up to about 0.5 ps low (nominal devices, high end: 0.79 ps against 1.20 ps). At 10 ps the search at tt, high end, puts zero charge at +1.87 ps, 0.7 ps late, and the figure reads 1.05 ps against 1.20 ps. At slow on nominal devices, the high end now reads -4.59 ps after a 0.39 ps step, and a separate 10 ps lock run held at -4.60 ps left -0.006 fC, which puts zero charge at -4.57 ps.
+The lock's figure is still one secant step from the held offset, using the search line's slope. That slope is 10 to 15 % below the lock's, because the search's charges are measured while vctrl moves, so a larger step carries a larger error. With the search at 20 ps the lock at tt was held 2 to 4 ps late and the figure came out up to about 0.5 ps low (nominal devices, high end: 0.79 ps against 1.20 ps). At 10 ps the search at tt, high end, puts zero charge at +1.87 ps, 0.7 ps late, and the figure reads 1.05 ps against 1.20 ps. At slow on nominal devices, the high end now reads -4.59 ps after a 0.39 ps step, and a separate 10 ps lock run held at -4.60 ps left -0.006 fC, which puts zero charge at -4.57 ps. At tt a second 10 ps lock run, held where the bench put zero charge, left -0.02 to -0.05 fC, so the bench reads at most 0.2 ps low there:
+
+| tt case | bench | second lock run |
+|---|---|---|
+| nominal, low end | 5.53 ps | 5.71 ps |
+| sample 6, low end | 14.83 ps | 14.94 ps |
+| sample 6, high end | 9.95 ps | 10.02 ps |
 
 The figures of the bench before the change therefore carry up to about 1.5 ps of numerical error, and the new figures differ from them by as much. The margin to the 30 ps limit is much larger.
