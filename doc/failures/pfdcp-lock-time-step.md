@@ -24,12 +24,20 @@ At slow, mismatch sample 1, high end, five lock runs at 20 ps gave zero-charge o
 
 The search and lock runs take a 10 ps largest step. The window run takes 25 ps, because its flags are decided 50 ps or more from the window's edges.
 
-The lock's figure is still one secant step from the held offset, using the search line's slope. That slope is 10 to 15 % below the lock's, because the search's charges are measured while vctrl moves, so a larger step carries a larger error. With the search at 20 ps the lock at tt was held 2 to 4 ps late and the figure came out up to about 0.5 ps low (nominal devices, high end: 0.79 ps against 1.20 ps). At 10 ps the search at tt, high end, puts zero charge at +1.87 ps, 0.7 ps late, and the figure reads 1.05 ps against 1.20 ps. At slow on nominal devices, the high end now reads -4.59 ps after a 0.39 ps step, and a separate 10 ps lock run held at -4.60 ps left -0.006 fC, which puts zero charge at -4.57 ps. At tt a second 10 ps lock run, held where the bench put zero charge, left -0.02 to -0.05 fC, so the bench reads at most 0.2 ps low there:
+The lock's figure is still one secant step from the held offset, using the search line's slope. That slope is 10 to 15 % below the lock's, because the search's charges are measured while vctrl moves, so a larger step carries a larger error. With the search at 20 ps the lock at tt was held 2 to 4 ps late and the figure came out up to about 0.5 ps low (nominal devices, high end: 0.79 ps against 1.20 ps). At 10 ps the search at tt, high end, puts zero charge at +1.87 ps, 0.7 ps late, and the figure reads 1.05 ps against 1.20 ps. At slow on nominal devices, the high end now reads -4.59 ps after a 0.39 ps step, and a separate 10 ps lock run held at -4.60 ps left -0.006 fC, which puts zero charge at -4.57 ps. Second 10 ps lock runs, held near where the bench put zero charge, show how far the bench's figure lies from the zero that they find (the fast case also at a 5 ps step):
 
-| tt case | bench | second lock run |
-|---|---|---|
-| nominal, low end | 5.53 ps | 5.71 ps |
-| sample 6, low end | 14.83 ps | 14.94 ps |
-| sample 6, high end | 9.95 ps | 10.02 ps |
+| case | bench before the change (20 ps) | bench now | second lock runs |
+|---|---|---|---|
+| tt, nominal, low end | 6.95 ps | 5.53 ps | 5.71 ps |
+| tt, sample 6, low end | 15.96 ps | 14.83 ps | 14.94 ps |
+| tt, sample 6, high end | 11.99 ps | 9.95 ps | 10.02 ps |
+| fast, sample 1, low end | 13.74 ps | 10.73 ps | 11.10 ps (5 ps step: 10.98 ps) |
+| fast, sample 3, high end | 5.91 ps | 1.61 ps | 1.69 ps |
 
-The figures of the bench before the change therefore carry up to about 1.5 ps of numerical error, and the new figures differ from them by as much. The margin to the 30 ps limit is much larger.
+The bench now reads up to 0.4 ps low where its secant step is largest (3 ps at fast), because of the search slope.
+
+The figures of the bench before the change therefore carried up to about 4 ps of numerical error at fast and 2 ps at tt, and the new figures differ from them by as much. The margin to the 30 ps limit is much larger.
+
+## Status
+
+A second lock run at the corrected offset, with the secant between the two lock runs, would remove the remaining 0.4 ps, at about 20 s of CPU for each end and run.
