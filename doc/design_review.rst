@@ -173,22 +173,22 @@ The first loop was read as a designer reads it at a design review: its netlists,
    * - R23
      - The settling run's offsets move in steps of exactly 10 ps.
      - low
-     - The comparison will take fb's edges from the fitted oscillator's smooth signal (fintank.loop.smooth_edges, tested).
-     - Not in the loop bench yet.
+     - The settling run reads fb's edges from the fitted oscillator's smooth state (fintank.loop.smooth_edges, tested), and the check runs from the tank crossing that makes each edge.
+     - Bench ``loop``, ``comparison_resolution_pct``.
    * - R24
      - The varactor gates are biased from vdda, so the core pushes by about −410 to −450 MHz/V of supply, and the drift row checks only the pair of temperature and supply ends that cancel.
      - high
      - A supply-independent gate bias was planned and reviewed (third review below), which found that a current-fed string runs out of headroom at slow and cold.
      - Not built. It stands on the pending list.
    * - R26
-     - Before the tank starts, the free-running CML ÷2 makes fb read as 7.2 to 7.8 GHz, so an early count reads high.
+     - Before the tank starts, the free-running CML ÷2 makes fb read 108.0, 80.3 and 175.4 MHz at tt, slow and fast (138 to 224.5 counts), so an early count reads low.
      - medium
-     - The sequencer waits a start-up time, then checks in band 0 that the oscillator runs, and retries twice.
-     - Bench ``logic``, case ``late_startup``. The start-up run on transistors is not in CI yet (pending ``startup_wait``).
+     - The sequencer waits a start-up time, then checks in band 0 that the oscillator runs, and retries twice (R29).
+     - Bench ``logic``, cases ``late_startup_tt``, ``late_startup_slow`` and ``late_startup_fast``, and the ``model`` bench's start-up runs.
    * - R27
      - At slow the two ten-cycle transistor runs drift the same way by 80 to 140 ps.
      - medium
-     - The check runs start from the settled state of the settling run, hold five cycles and print their own drift. In the clean-clone run of 2026-12-23 the drift common to both runs was 5.3 ps at tt, 2.5 ps at slow and 0.1 ps at fast, against their ±100 ps steps.
+     - The check runs start from the settled state of the settling run, with the reference's first edge on fb's first edge, hold two cycles and print their own drift (doc/failures/check-runs-pump-start-up-transient.md). The verdict now judges the common drift (R30). In the clean-clone run of 2026-12-23 the drift common to both runs was 5.3 ps at tt, 2.5 ps at slow and 0.1 ps at fast, against their ±100 ps steps.
      - Bench ``loop``, the check runs.
 
 Review of the changed plan
@@ -252,3 +252,48 @@ The filter and pump re-size, the supply-independent varactor bias and the start-
      - Scratch runs of the ``pfdcp`` lock deck at code 15 with fb 300 ps ahead and behind at every corner (doc/failures/pump-idle-buffer-acquisition-current.md). No bench row.
 
 The reviewer found the re-sized filter sound (zero 0.95 MHz, pole 21 to 25 MHz, crossover 4.07 MHz and 61.8° of margin with the sampling delay and the varactor's delayed share), as well as the doubled pump's headroom, the preset with the larger C1, the trim's own middle-tap count and the window_fail synchroniser.
+
+Review of the controller, model and drawn core
+----------------------------------------------
+
+The landed project was run whole on a clean clone and read as a designer reads it: the controller, the model and its fitted parameters, the noise runs, the loop bench's per-cycle records and logs at three corners, and the core's layout plot. A textbook charge-pump loop computed from each corner's fitted parameters reproduced the model's bandwidth and phase margin. One fresh reviewer then read the controller, the model and the benches against the run's figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R28
+     - The whole sign-off took about 240 CPU-minutes, so a two-core machine needs more than CI's 120 minutes before the flow bench is added. The loop bench alone measured 67 and 75 CPU-minutes at slow and tt on this machine.
+     - high
+     - Each bench prints its runs' CPU time and .ci/run tables it by bench and corner. Runs, cycles and points that judged nothing were cut in every large bench, with every row, corner, sample and fault kept (README, Sign-off time). One BLAS thread a process stopped idle threads from spinning.
+     - .ci/run's closing line and its CPU table on a clean clone.
+   * - R29
+     - The start-up runs measure fb free-running at 108.0, 80.3 and 175.4 MHz at tt, slow and fast. At fast that counts 224.5, which passed the running check's lower limit of target − 32, so a late tank ended the search on band 7 with cal_fail and no retry.
+     - medium
+     - The lower limit is target − 24 (5.8 GHz), and band 4's count must exceed band 0's by more than 6, because a free-running divider does not follow the band. Either rejection waits a start-up interval and retries, at most twice.
+     - Bench ``logic``, cases ``late_startup_*`` and ``no_fb_*`` at each corner's measured free-running rate, ``free_running_old_limit``, ``free_running_at_target`` and ``startup_beyond_retries_fast``.
+   * - R30
+     - ``locked = 1`` needed no count error and a right-sign difference of the two check runs, so a drift common to both runs dropped out.
+     - medium
+     - The verdict also needs the common drift and each check run's last offset within 50 ps of the settled offset (fintank.loop.check_verdict, tested). The bench prints ``check_common_drift_ps``, ``check_end_lag_ps`` and ``check_end_lead_ps``.
+     - Bench ``loop`` at every corner.
+   * - R31
+     - The divider and PFD term took each edge node's noise with every other node free, so upstream noise was counted again downstream, and it stopped at the flip-flops' clock pins. No vdda noise was stated.
+     - medium
+     - Each of 29 stages from the divide-by-2 to the pump's switch gates is taken with its own inputs held for AC, through the flip-flops' Q and the PFD's drivers on both sides. The common reset path stays out because its delay ends the up and dn pulses together. The bench measures the supply pushing and prints the white vdda density for which the jitter row holds.
+     - Bench ``model`` at every corner, with the stage table in its log (``jitter_ps``, ``supply_pushing_mhz_per_v``, ``vdda_noise_limit_nv``).
+   * - R32
+     - The ramp cases force the band 88 MHz off, where the controller's half step and the measured band steps leave at most about 75 MHz at slow.
+     - low
+     - Not built. It belongs to the supply-independent reference, with R33.
+     - Pending.
+   * - R33
+     - The varactor gates follow vdda, so the core pushes by about −400 MHz/V, and the pump reference is a Vgs/R current whose product with R reads 0.282 V at ss_cold and 0.178 V at ff_hot.
+     - high
+     - Not built. A supply-independent reference in the bias cell is planned (architecture, bias row).
+     - Pending (``r24_supply_pushing``).

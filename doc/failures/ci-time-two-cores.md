@@ -1,0 +1,37 @@
+# Sign-off over the two-core budget
+
+## What failed
+
+The whole sign-off must fit in 160 CPU-minutes, so that a two-core machine finishes it within CI's 120 minutes. The clean-clone run of commit "CI: count the cores without the OpenMP limit, which nproc honours" took 397 CPU-minutes and 3785 s of wall time on 8 cores, with every bench, corner, sample, row and fault kept. Its CPU table by bench and corner is in the README (Sign-off time).
+
+## Cause
+
+The transistor runs of the `loop` bench alone take 124 CPU-minutes in that run: the two ten-cycle check runs 28 to 32 CPU-minutes a corner, and the 100-cycle settling run 11 a corner. Each check run is the whole PLL on transistors (about 25 ms a time point, 85 % of it in device evaluation) for 65 ns at the notes' 50 steps a tank cycle, and ngspice's truncation control already holds the step near 2 ps, below that maximum. The other benches take 240 CPU-minutes with their faults, so the budget can't be met by cutting the rest either.
+
+## Attempts
+
+1. Cuts in every large bench, measured against each bench's own baseline at slow on the same machine (runs of `signoff sim`, 2026-12-23):
+
+   | bench at slow | before | after (CI run above) |
+   |---|---|---|
+   | loop | 66.8 | 49.9 |
+   | model, with its noise runs | about 29 | 21.1 |
+   | pfdcp, nominal and 8 samples | 25.7 | 19.0 |
+   | vco | 12.5 | 9.8 |
+   | divider, both temperatures | 9.9 | 3.9 |
+
+   The loop bench searches bands on the oscillator alone, takes the oscillator's vctrl load from the core deck, fits its model without the window sweep, and starts its check runs on fb's first edge with two held cycles instead of five. The model bench finds the window in two short runs and stops its start-up run at what it reads. The pfdcp bench makes one search run an end. The vco and core benches use KLU, and the divider reads its chain from 4 ns. One BLAS thread a process took the unit tests from 6.5 to 0.3 CPU-minutes. The whole run gave 397 CPU-minutes.
+
+2. Coarser steps where a figure allowed it, tried and not kept:
+   - The settling run at a 25 ps maximum step instead of 10 ps took 430 CPU-seconds instead of 766 at slow, but moved the settled offset from 13.4 to 8.0 ps and the settled vctrl by 1.3 mV (0.75 MHz), which the check runs start from.
+   - The pfdcp search and lock runs at 20 and 25 ps moved the static phase error by up to 4 ps, so they went to 10 ps, which costs more (doc/failures/pfdcp-lock-time-step.md).
+   - The vco points at a step above 2 ps lower every frequency by several MHz, and a measuring window that opens earlier is not settled (doc/failures/vco-window-still-settling.md).
+   - KLU on the whole loop deck took 63.2 CPU-seconds against 63.9 for an open-loop band run at slow, since the matrix solve is 10 % of the run.
+
+3. Fewer runs in place of measured ones:
+   - A mismatch sample's static phase error taken from the search line alone, without its lock run, was tried and differed from the lock run by up to 2.9 ps at fast, so it was not kept.
+   - One check run in place of two was not tried, because it would leave the drift that both runs share (−19 to −25 ps over ten cycles in the CI run) in the comparison with the model, close to the 20 % row on a 100 ps step.
+
+## Fix
+
+None within the budget. r28_ci_time stays on the pending list with the best figure and the CPU table. The run still lands within CI's 120 minutes on this machine's 8 cores (63 minutes), not on a two-core machine.
