@@ -96,11 +96,10 @@ def netlist(corner, replacements, name):
     return [path] + [BEHAVIOURAL / f"{block}.sp" for block in sorted(replacements)]
 
 
-def body(band, code, vctrl, ref_delay, enable_at, stop, vectors, name, step=STEP, enabled=False, step_at=None,
+def body(band, code, vctrl, ref_delay, enable_at, stop, vectors, name, step=STEP, enabled=False,
          zero=None, idle=False):
     """Loop deck around pll_top. vctrl is held and the pump stays off until enable_at (for ever when None).
-    With enabled set, the pump is on from the start and only the hold ends at enable_at. With step_at set,
-    the reference stays low and the held vctrl steps up by CAPACITANCE_STEP at that time. zero, when given,
+    With enabled set, the pump is on from the start and only the hold ends at enable_at. zero, when given,
     is the R-C1 node's voltage at the start; otherwise the operating point puts it at vctrl. With idle, the
     operating point has the PFD's flip-flops reset, so the pump starts with neither branch on."""
     levels = {f"band{bit}": band >> bit & 1 for bit in range(3)}
@@ -118,10 +117,6 @@ def body(band, code, vctrl, ref_delay, enable_at, stop, vectors, name, step=STEP
     high = PERIOD / 2 - 40e-12
     reference = f"pulse(0 {{vdd}} {ref_delay:.6e} 40p 40p {high:.6e} {PERIOD:.6e})"
     held = f"{vctrl:.6f}"
-    if step_at is not None:
-        reference = "0"
-        held = (f"pwl(0 {vctrl:.6f} {step_at:.6e} {vctrl:.6f} {step_at + 50e-12:.6e} "
-                f"{vctrl + CAPACITANCE_STEP:.6f})")
     ports = ("ref clk_p clk_n fb window_fail band0 band1 band2 cp_code0 cp_code1 cp_code2 cp_code3 "
              "cp_en preset0 preset1 pd vdda vddd 0")
     initial = [] if zero is None else [f"v(xdut.xfilter.zero)={zero:.6f}"]
@@ -215,16 +210,6 @@ def step_charge(time, current, tank):
     steady = measure.cycle_means(time, current, [first, start])[0]
     stepped = measure.cycle_means(time, current, [start, stop])[0]
     return (stepped - steady) * (stop - start)
-
-
-def held_charge(corner, includes, name, setup, step):
-    """Charge the vctrl hold of the loop deck delivers for its step. The reference stays low and the
-    pump off, so the PFD holds dn after fb's first edge and nothing else moves vctrl."""
-    stop = CAPACITANCE_AT + CAPACITANCE_WINDOW + 0.5e-9
-    data = simulate(corner, includes, name, band=setup["band"], code=setup["code"], vctrl=setup["locking"],
-                    ref_delay=0, enable_at=None, stop=stop, vectors=["i(vhold)"] + TANK, step=step,
-                    step_at=CAPACITANCE_AT)
-    return step_charge(data["time"], -data["i(vhold)"], tank_difference(data))
 
 
 def core_capacitance(corner, setup):

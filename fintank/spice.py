@@ -160,7 +160,7 @@ def run(corner, name, text, minutes=30):
     return output
 
 
-def cpu_report(simulator="ngspice"):
+def cpu_report():
     """The CPU time of the process's ngspice runs, run by run, and of the process and all its children.
     Printed under signoff, or wherever a run was made."""
     with CPU_LOCK:
@@ -174,7 +174,7 @@ def cpu_report(simulator="ngspice"):
         for name, seconds in runs:
             print(f"  {name:<32} {seconds:9.1f}", flush=True)
     total = sum(seconds for _, seconds in runs)
-    print(f"CPU: {total / 60:.2f} min in {len(runs)} {simulator} runs; {(own.ru_utime + own.ru_stime) / 60:.2f} min in "
+    print(f"CPU: {total / 60:.2f} min in {len(runs)} ngspice runs; {(own.ru_utime + own.ru_stime) / 60:.2f} min in "
           f"the bench's own Python and {(children.ru_utime + children.ru_stime) / 60:.2f} min in all its children",
           flush=True)
 
