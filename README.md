@@ -175,10 +175,10 @@ Jitter by source, in fs rms from 10 kHz to 100 MHz, model bench of the CI run na
 | filter resistor | 79 | 105 | 61 |
 | dividers and PFD | 442 | 779 | 257 |
 | all together | 660 | 986 | 434 |
-| dividers and PFD, a reference edge | 599 | 1001 | 364 |
+| dividers and PFD, a reference edge | 599 | 1000 | 364 |
 | oscillator L(1 MHz), dBc/Hz | −112.3 | −111.0 | −113.1 |
 
-The jitter row holds for a clean supply. The oscillator is pushed by vdda, because its varactor gates are biased from it (pending r24_supply_pushing): the same bench measures −383, −404 and −313 MHz/V at tt, slow and fast from vdda moved ±60 mV at the lock point. White noise on vdda above the loop bandwidth keeps the jitter within 1.5 ps up to 210, 163 and 263 nV/√Hz at tt, slow and fast (`vdda_noise_limit_nv`), so you must keep vdda's noise below 163 nV/√Hz.
+The jitter row holds for a clean supply. The oscillator is pushed by vdda, because its varactor gates are biased from it (pending r24_supply_pushing): the same bench measures −383, −404 and −312 MHz/V at tt, slow and fast from vdda moved ±60 mV at the lock point. White noise on vdda above the loop bandwidth keeps the jitter within 1.5 ps up to 210, 163 and 263 nV/√Hz at tt, slow and fast (`vdda_noise_limit_nv`), so you must keep vdda's noise below 163 nV/√Hz.
 
 ![Phase noise by source at slow, model bench of the clean-clone CI run](doc/plots/noise_slow.png)
 
@@ -261,6 +261,7 @@ Other targets:
 | tests/ | unit tests of the measurements on signals with known answers |
 | scripts/ | plots, the results, CPU and extraction-shift tables, the crossing runs and the finger merge of the extracted core |
 | signoff/ | the sign-off configurations of the PLL and of the drawn core, the copies of the specification's limits, and the pending list |
+| doc/datasheet.rst | the datasheet for a SoC integrator |
 | doc/design_review.rst | the review's findings and what covers each |
 | doc/failures/ | one note for each design failure, with its cause and fix |
 | doc/plots/ | tuning curves, the lock transient, phase noise by source and the core layout |
