@@ -88,7 +88,7 @@ Every bench prints the CPU time of each of its ngspice runs at the end of its lo
 | vco_core | `core` | 5.0 | 4.3 | 4.5 |  | 13.9 |
 | all | |  |  |  |  | 394.8 |
 
-The run's closing line read `CI: wall 3785 s, CPU 397.2 min` on 8 cores, which is over the 160 CPU-minutes that a two-core machine can finish within CI's 120 minutes. The loop bench's transistor runs alone take 124 CPU-minutes (two check runs of 14 to 16 minutes and a settling run of 11 a corner), so the budget can't be met with every bench, corner, sample, row and fault kept. It stands on the pending list as r28_ci_time, with its attempts in doc/failures/ci-time-two-cores.md. CI runs as many PLL benches at a time as the machine has cores, and the drawn core's configuration one at a time beside them at a lower priority.
+The run's closing line read `CI: wall 3785 s, CPU 397.2 min` on 8 cores, which is over the 160 CPU-minutes that a two-core machine can finish within CI's 120 minutes. The loop bench's transistor runs alone take 124 CPU-minutes (two check runs of 14 to 16 minutes and a settling run of 11 a corner), so the budget can't be met with every bench, corner, sample, row and fault kept. It stands on the pending list as r28_ci_time, with its attempts in doc/failures/ci-time-two-cores.md. CI runs as many PLL benches at a time as the machine has cores, and the drawn core's configuration one at a time beside them at a lower priority. The main job, `make lock`, shares the loop bench's cuts: on a clean clone of the same commit it took 2206 s of wall time and 56 CPU-minutes, where the README gave about 40 minutes before.
 
 These cuts were made, each against its own bench's figures at the same corner:
 
@@ -224,7 +224,7 @@ On a fresh machine these two commands do all the set-up:
 
 | command | what it does | time |
 |---|---|---|
-| `make lock` | builds the Python environment, draws and extracts the oscillator core, runs the closed loop at typical through `signoff sim`, and plots its lock transient to doc/plots/lock_tt.png | about 40 min |
+| `make lock` | builds the Python environment, draws and extracts the oscillator core, runs the closed loop at typical through `signoff sim`, and plots its lock transient to doc/plots/lock_tt.png | 37 min (2206 s of wall time and 56 CPU-minutes on a clean clone of the commit named under Results, beside a flow run) |
 | `make test` | builds the Python environment and passes the unit tests of the project's measurements; .ci/run calls it | under a minute |
 
 `make lock` exits 0 when the bench prints `locked = 1`, and 1 when the loop did not lock or the bench failed. The plot is drawn first in both cases.
