@@ -12,7 +12,7 @@ export OPENBLAS_NUM_THREADS ?= 1
 export OMP_NUM_THREADS ?= 1
 export MKL_NUM_THREADS ?= 1
 
-.PHONY: setup test lock lock-full signoff bench crossings plots layout layout-plot extract clean
+.PHONY: setup test lock lock-full signoff bench crossings plots layout layout-plot extract flow clean
 
 # Build the Python environment
 setup: .venv/done
@@ -61,6 +61,12 @@ bench: setup extract
 # (make crossings BENCHES="vco driver" runs some and redraws the whole table)
 crossings: setup extract
 	$(PYTHON) scripts/crossings.py $(if $(BENCHES),--benches $(BENCHES))
+
+# Place and route the controller through OpenROAD-flow-scripts, and print its slack, violations and size
+# (work folder build/flow)
+export FLOW_HOME ?= /opt/orfs/flow
+flow: setup
+	$(PYTHON) -m benches.flow
 
 # Run the whole sign-off
 signoff: setup extract

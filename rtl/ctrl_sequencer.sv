@@ -64,6 +64,9 @@ module ctrl_sequencer #(
     localparam int RETRY_LIMIT = 2;
     localparam int RUNNING_LOW_MARGIN = 24;
     localparam int RUNNING_RISE_MARGIN = 6;
+    // count is registered, and so is every judgement of it, so a gate's count and its judgements are
+    // read two cycles after the gate's last cycle
+    localparam int COUNT_LATENCY = 2;
 
     state_t           current;
     logic [10:0]      timer;
@@ -82,6 +85,10 @@ module ctrl_sequencer #(
     logic [2:0]       trial;
     logic [13:0]      top_limit;
     logic [13:0]      keep_limit;
+    logic [13:0]      low_limit;
+    logic [13:0]      rise_limit;
+    logic [13:0]      high_reach;
+    logic [13:0]      low_reach;
     logic             not_running;
     logic             band_followed;
     logic             no_tank;
@@ -90,23 +97,53 @@ module ctrl_sequencer #(
     logic [WIDTH-1:0] chosen_count;
     logic             band_unreachable;
     logic [17:0]      code_error;
+    logic [17:0]      error_q;
+    logic [3:0]       error_code;
+    logic             error_valid;
     logic [WIDTH-1:0] side_slope;
     logic             above_target;
+    logic [WIDTH-1:0] count_d;
+    logic             no_tank_d;
+    logic             keep_bit_d;
+    logic [2:0]       chosen_d;
+    logic             unreachable_d;
+    logic [WIDTH-1:0] side_slope_d;
+    logic             above_target_d;
     logic [10:0]      startup_cycles;
     logic [10:0]      settle_cycles;
 
     assign state = current;
-    assign count = edges - gate_start;
     assign trial = kept | (3'b001 << bit_index);
 
     // Search limits, from the 128-cycle target
     // The low limit (5.8 GHz) lies between the fastest free-running divider and band 0's bottom
     // at slow. A divider free-running inside the limits still fails the band-4 count, because
-    // its rate does not follow the band.
-    assign top_limit     = {2'b00, target} + {6'd0, top_margin};
-    assign keep_limit    = {2'b00, target} + {6'd0, half_step};
-    assign not_running   = ({2'b00, count} > top_limit) || ({2'b00, count} + RUNNING_LOW_MARGIN < {2'b00, target});
-    assign band_followed = {2'b00, count} > {2'b00, kept_count} + RUNNING_RISE_MARGIN;
+    // its rate does not follow the band. The end bands' reach is judged by the count against the
+    // target and half a band's width: above it from band 0, or below it from band 7. A limit below
+    // zero is held at zero, where no count lies under it.
+    // Every limit is registered, away from the count's comparisons: the registers and kept_count
+    // that they come from change many cycles before a gate ends, and a write mid-gate reaches the
+    // limit on the next cycle.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            top_limit  <= '0;
+            keep_limit <= '0;
+            low_limit  <= '0;
+            rise_limit <= '0;
+            high_reach <= '0;
+            low_reach  <= '0;
+        end else begin
+            top_limit  <= {2'b00, target} + {6'd0, top_margin};
+            keep_limit <= {2'b00, target} + {6'd0, half_step};
+            low_limit  <= (target > RUNNING_LOW_MARGIN) ? {2'b00, target} - RUNNING_LOW_MARGIN : '0;
+            rise_limit <= {2'b00, kept_count} + RUNNING_RISE_MARGIN;
+            high_reach <= {2'b00, target} + {6'd0, half_width};
+            low_reach  <= (target > {4'd0, half_width}) ? {2'b00, target} - {6'd0, half_width} : '0;
+        end
+    end
+
+    assign not_running   = ({2'b00, count} > top_limit) || ({2'b00, count} < low_limit);
+    assign band_followed = {2'b00, count} > rise_limit;
     assign no_tank       = running_check ? not_running : (bit_index == 2'd2) && !band_followed;
     assign keep_bit      = {2'b00, count} <= keep_limit;
 
@@ -116,14 +153,12 @@ module ctrl_sequencer #(
 
     // Flag a target beyond the reach of the end bands
     function automatic logic unreachable(input logic [2:0] final_band, input logic [WIDTH-1:0] final_count_value);
-        logic [13:0] measured, wanted, margin;
+        logic [13:0] measured;
         measured = {2'b00, final_count_value};
-        wanted   = {2'b00, target};
-        margin   = {6'd0, half_width};
         if (final_band == 3'd0)
-            return measured > wanted + margin;
+            return measured > high_reach;
         else if (final_band == 3'd7)
-            return measured + margin < wanted;
+            return measured < low_reach;
         else
             return 1'b0;
     endfunction
@@ -141,6 +176,53 @@ module ctrl_sequencer #(
     // Wait lengths, one cycle at least
     assign startup_cycles = (startup_wait == 0) ? 11'd0 : {1'b0, startup_wait, 2'b00} - 11'd1;
     assign settle_cycles  = (preset_settle == 0) ? 11'd0 : {3'd0, preset_settle} - 11'd1;
+
+    // Edges since the gate started, one cycle late
+    // The subtraction takes a ref cycle of its own, away from the comparisons and the state's update.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            count <= '0;
+        else
+            count <= edges - gate_start;
+    end
+
+    // Judgements of the count, one cycle later
+    // The comparisons with the limits, the band and count that the search ends with, and the end
+    // bands' reach take a cycle of their own, away from the state's update. trial, kept, kept_count,
+    // middle_count and the limits hold still over the cycles in which a gate's count is judged.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            count_d        <= '0;
+            no_tank_d      <= 1'b0;
+            keep_bit_d     <= 1'b0;
+            unreachable_d  <= 1'b0;
+            side_slope_d   <= '0;
+            above_target_d <= 1'b0;
+        end else begin
+            count_d        <= count;
+            no_tank_d      <= no_tank;
+            keep_bit_d     <= keep_bit;
+            unreachable_d  <= band_unreachable;
+            side_slope_d   <= side_slope;
+            above_target_d <= above_target;
+        end
+    end
+
+    assign chosen_d = keep_bit_d ? trial : kept;
+
+    // Each code's distance from the trim target, one cycle late
+    // The subtraction and the comparison with the best distance so far take a cycle each.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            error_q     <= '1;
+            error_code  <= '0;
+            error_valid <= 1'b0;
+        end else begin
+            error_q     <= code_error;
+            error_code  <= code_index;
+            error_valid <= (current == TRIM_CODE);
+        end
+    end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -203,15 +285,15 @@ module ctrl_sequencer #(
                 BAND_SETTLE: begin
                     if (timer == 0) begin
                         current    <= BAND_COUNT;
-                        timer      <= SEARCH_GATE_CYCLES - 1;
+                        timer      <= SEARCH_GATE_CYCLES - 1 + COUNT_LATENCY;
                         gate_start <= edges;
                     end
                 end
 
                 BAND_COUNT: begin
                     if (timer == 0) begin
-                        last_count <= count;
-                        if (no_tank) begin
+                        last_count <= count_d;
+                        if (no_tank_d) begin
                             // fb is stuck or still runs at the divider's free-running rate
                             running_check <= 1'b1;
                             band          <= 3'd0;
@@ -224,15 +306,15 @@ module ctrl_sequencer #(
                                 retries <= retries + 1'b1;
                             end
                         end else if (running_check) begin
-                            // Band 0's count stands for band 0 if every search bit is rejected
+                            // Band 0's count_d stands for band 0 if every search bit is rejected
                             running_check <= 1'b0;
-                            kept_count    <= count;
+                            kept_count    <= count_d;
                             band          <= 3'b100;
                             current       <= BAND_SETTLE;
                             timer         <= BANK_SETTLE_CYCLES - 1;
                         end else if (bit_index == 0) begin
-                            band <= chosen;
-                            if (band_unreachable) begin
+                            band <= chosen_d;
+                            if (unreachable_d) begin
                                 current  <= FAILED;
                                 cal_fail <= 1'b1;
                             end else begin
@@ -244,12 +326,12 @@ module ctrl_sequencer #(
                                 detector_enable <= 1'b1;
                             end
                         end else begin
-                            if (keep_bit) begin
+                            if (keep_bit_d) begin
                                 kept       <= trial;
-                                kept_count <= count;
+                                kept_count <= count_d;
                             end
                             bit_index <= bit_index - 1'b1;
-                            band      <= chosen | (3'b001 << (bit_index - 1'b1));
+                            band      <= chosen_d | (3'b001 << (bit_index - 1'b1));
                             current   <= BAND_SETTLE;
                             timer     <= BANK_SETTLE_CYCLES - 1;
                         end
@@ -283,17 +365,17 @@ module ctrl_sequencer #(
                 TRIM_MID_SETTLE: begin
                     if (timer == 0) begin
                         current    <= TRIM_MID_COUNT;
-                        timer      <= TRIM_GATE_CYCLES - 1;
+                        timer      <= TRIM_GATE_CYCLES - 1 + COUNT_LATENCY;
                         gate_start <= edges;
                     end
                 end
 
                 TRIM_MID_COUNT: begin
                     if (timer == 0) begin
-                        // Take the side from this count, never from a search count
-                        last_count   <= count;
-                        middle_count <= count;
-                        preset       <= above_target ? PRESET_LOW : PRESET_HIGH;
+                        // Take the side from this count_d, never from a search count_d
+                        last_count   <= count_d;
+                        middle_count <= count_d;
+                        preset       <= above_target_d ? PRESET_LOW : PRESET_HIGH;
                         current      <= TRIM_SIDE_SETTLE;
                         timer        <= settle_cycles;
                     end
@@ -302,16 +384,16 @@ module ctrl_sequencer #(
                 TRIM_SIDE_SETTLE: begin
                     if (timer == 0) begin
                         current    <= TRIM_SIDE_COUNT;
-                        timer      <= TRIM_GATE_CYCLES - 1;
+                        timer      <= TRIM_GATE_CYCLES - 1 + COUNT_LATENCY;
                         gate_start <= edges;
                     end
                 end
 
                 TRIM_SIDE_COUNT: begin
                     if (timer == 0) begin
-                        last_count <= count;
-                        slope      <= side_slope;
-                        product    <= {3'd0, side_slope, 3'b000};
+                        last_count <= count_d;
+                        slope      <= side_slope_d;
+                        product    <= {3'd0, side_slope_d, 3'b000};
                         code_index <= '0;
                         best_error <= '1;
                         current    <= TRIM_CODE;
@@ -319,14 +401,15 @@ module ctrl_sequencer #(
                 end
 
                 TRIM_CODE: begin
-                    // Step (8 + code) times the slope through the 16 codes, one a cycle
-                    if (code_error < best_error) begin
-                        best_error <= code_error;
-                        cp_code    <= code_index;
+                    // Step (8 + code) times the slope through the 16 codes, one a cycle, and judge
+                    // each code's distance a cycle later
+                    if (error_valid && error_q < best_error) begin
+                        best_error <= error_q;
+                        cp_code    <= error_code;
                     end
                     product    <= product + {6'd0, slope};
                     code_index <= code_index + 1'b1;
-                    if (code_index == 4'd15) begin
+                    if (error_valid && error_code == 4'd15) begin
                         current         <= RELOCK;
                         timer           <= LOCK_TIMEOUT_CYCLES - 1;
                         preset          <= PRESET_NONE;

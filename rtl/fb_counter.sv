@@ -61,8 +61,16 @@ module fb_counter #(
     );
 
     // Sum both edges
+    // The sum is registered so that the Gray decode and the adder take a ref cycle of their own. Every
+    // reading is a difference of two samples of edges, so the cycle of latency drops out of it.
     assign rise_binary = to_binary(rise_gray_sync);
     assign fall_binary = to_binary(fall_gray_sync);
-    assign edges = rise_binary + fall_binary;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            edges <= '0;
+        else
+            edges <= rise_binary + fall_binary;
+    end
 
 endmodule

@@ -32,7 +32,7 @@ module lock_detector #(
     logic [2:0]       fails_now;
     logic             fails_reached;
     logic [WIDTH-1:0] gate_count;
-    logic [WIDTH:0]   gate_error;
+    logic             count_fresh;
 
     // Distance of a count from the target
     function automatic logic [WIDTH:0] distance(input logic [WIDTH-1:0] a, input logic [WIDTH-1:0] b);
@@ -43,10 +43,11 @@ module lock_detector #(
     assign fails_reached = (fails_now >= FAIL_LIMIT);
     assign gate_end   = (gate_cycle == GATE_CYCLES - 1);
     assign gate_count = edges - gate_start;
-    assign gate_error = distance(gate_count, target);
     assign error      = distance(count, target);
     assign count_near = count_valid && (error <= 1);
-    assign count_far  = gate_end && (gate_error >= 2);
+    // A gate's count is judged far in the cycle after the gate, from its register, so that the
+    // subtraction and the distance take a cycle each
+    assign count_far  = count_fresh && (error >= 2);
 
     // Count back-to-back 128-cycle gates
     always_ff @(posedge clk or negedge rst_n) begin
@@ -55,12 +56,15 @@ module lock_detector #(
             gate_start  <= '0;
             count       <= '0;
             count_valid <= 1'b0;
+            count_fresh <= 1'b0;
         end else if (!enable) begin
             gate_cycle  <= '0;
             gate_start  <= edges;
             count_valid <= 1'b0;
+            count_fresh <= 1'b0;
         end else begin
-            gate_cycle <= gate_cycle + 1'b1;
+            gate_cycle  <= gate_cycle + 1'b1;
+            count_fresh <= gate_end;
             if (gate_end) begin
                 gate_start  <= edges;
                 count       <= gate_count;

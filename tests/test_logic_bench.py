@@ -56,7 +56,9 @@ def count_128(fb_hz):
 
 def test_start_up_cases_run_at_each_corner_rate():
     cases = {name: (testcase, parameters) for name, testcase, parameters, *_ in logic.cases()}
-    first_count_end_s = (1 + 80 + 8 + 128) * 5e-9
+    # Reset, start-up wait, band settling, the gate and the two cycles in which the count and its
+    # judgements are registered
+    first_count_end_s = (1 + 80 + 8 + 128 + 2) * 5e-9
     for corner in ("tt", "slow", "fast"):
         reference = logic.corner_parameters(corner)
         for name in (f"late_startup_{corner}", f"no_fb_{corner}"):
@@ -79,7 +81,7 @@ def test_free_running_counts_against_the_limits():
     assert count_128(cases["free_running_at_target"].divider.free_running_fb_hz) == pytest.approx(256)
 
     # Band 4's count comes after the band-0 count, so the whole of it sees the divider
-    band_4_end_s = (1 + 80 + 8 + 128 + 8 + 128) * 5e-9
+    band_4_end_s = (1 + 80 + 8 + 128 + 2 + 8 + 128 + 2) * 5e-9
     assert cases["free_running_at_target"].startup_s > band_4_end_s
 
 
