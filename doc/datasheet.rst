@@ -22,7 +22,7 @@ Only the oscillator core is drawn, and the coil lies outside it. The figures ass
 Figures in this datasheet
 -------------------------
 
-Every figure comes from one run, the clean-clone CI run of commit "CI: count the cores without the OpenMP limit, which nproc honours" (2026-12-23, ``.ci/run`` on a fresh clone). In that run signoff/fintank.toml ended SIGNOFF OPEN with 48 of its 56 rows met and every failure on the pending list, and signoff/vco_core.toml ended SIGNOFF PASS. Each figure names its source:
+Every figure comes from one run, the release run (``signoff run --release`` on both configurations) on a clean clone of commit fe0bf21, "Controller through OpenROAD-flow-scripts: flow/run.sh at slow and fast with a 5 % derate, the flow bench and its tests" (2026-12-24, with an empty HOME), which runs the same benches as ``.ci/run``. In that run signoff/fintank.toml met 53 of its 56 spec items and ended SIGNOFF FAIL, because a release allows no open item (Open items), and signoff/vco_core.toml ended SIGNOFF PASS. Each figure names its source:
 
 - *model* is the loop model fitted at that corner by the ``model`` bench to block runs of the same corner.
 - *extracted layout* is a bench that holds the oscillator core. It simulates Magic's extraction of the drawn core (capacitance only) with parallel fingers merged, and every other block as its schematic with estimated wire loads.
@@ -31,7 +31,7 @@ Every figure comes from one run, the clean-clone CI run of commit "CI: count the
 
 .. begin generated run
 
-The tables marked as generated were written by scripts/datasheet_tables.py from the clean-clone CI run of commit "CI: count the cores without the OpenMP limit, which nproc honours" (2026-12-23, build/signoff/ of that run).
+The tables marked as generated were written by scripts/datasheet_tables.py from the release run (`signoff run --release` on both configurations) on a clean clone of commit fe0bf21, "Controller through OpenROAD-flow-scripts: flow/run.sh at slow and fast with a 5 % derate, the flow bench and its tests", 2026-12-24, with an empty HOME.
 
 .. end generated run
 
@@ -168,7 +168,7 @@ Both supplies are 1.2 V ± 5 %, and the IP is specified from −40 to 125 °C. I
 
 The oscillator's varactor gates are biased from vdda, so vdda noise moves the output phase. The jitter row holds only while white noise on vdda above the loop bandwidth stays below 163 nV/√Hz, the least of the three corners in the jitter table (Jitter budget). Give vdda its own filtered supply.
 
-``pll_ctrl`` has no supply port. You synthesise it with your digital flow. The project's own OpenROAD flow for it is not built yet (Open items).
+``pll_ctrl`` has no supply port; its cells run on the digital supply of the block that places them. The project places and routes it through OpenROAD-flow-scripts on the kit's platform (flow/run.sh), where it takes 3,527 cells and 58,649 µm² of cell area on a die of about 401 µm square, and meets setup and hold at the kit's slow and fast Liberty with a 5 % derate (rows ``flow_*``). If you synthesise it with your own flow, constrain it as flow/pll_ctrl.sdc does: ref at 200 MHz, fb at 250 MHz, each Gray count's path into its synchroniser's first stage within one fb period, and the synchronised reset's release into fb's registers within one fb period.
 
 Reference input
 ~~~~~~~~~~~~~~~
@@ -263,21 +263,21 @@ Each search count covers 128 reference cycles and counts both edges of fb, so 6.
      - 6
      - 7
    * - Lock time from power-up (µs)
-     - 3.775
-     - 4.415
-     - 4.415
+     - 3.815
+     - 3.815
+     - 3.815
    * - Trim time, from lock to ready (µs)
-     - 11.375
-     - 11.375
-     - 11.375
+     - 11.400
+     - 11.400
+     - 11.400
    * - Lock time, power-up and every forced case (µs)
-     - 3.775 to 4.415
-     - 3.775 to 4.415
-     - 3.775 to 4.415
+     - 3.815 to 4.455
+     - 3.815 to 4.455
+     - 3.815 to 4.455
    * - Trim time, power-up and every forced case (µs)
-     - 11.375 to 12.015
-     - 11.375 to 12.015
-     - 11.375 to 12.015
+     - 11.400 to 12.040
+     - 11.400 to 12.040
+     - 11.400 to 12.040
 
 .. end generated timing
 
@@ -525,16 +525,16 @@ The first table gives every row of the specification at each corner, and the sec
      - met (stretch)
    * - ``lock_time``: from power-up, band search included
      - at most 6 µs
-     - 3.775
-     - 4.415
-     - 4.415
+     - 3.815
+     - 3.815
+     - 3.815
      - model (``model``)
      - met
    * - ``trim_time``: bandwidth trim after lock, reported
      - reported
-     - 11.38
-     - 11.38
-     - 11.38
+     - 11.4
+     - 11.4
+     - 11.4
      - model (``model``)
      - measured (stretch)
    * - ``lock_typical``: closed loop reaches and holds lock from preset codes with a phase error
@@ -595,39 +595,39 @@ The first table gives every row of the specification at each corner, and the sec
      - met
    * - ``flow_setup_slow``: routed logic, slow corner, 5 % derate
      - at least 0 ns
+     - 0.18
      - 
      - 
-     - 
-     - not built (``flow``)
-     - not measured, open
+     - routed layout (OpenROAD flow, RC extracted by OpenRCX) (``flow``)
+     - met
    * - ``flow_hold_slow``: routed logic, slow corner, 5 % derate
      - at least 0 ns
+     - 0.14
      - 
      - 
-     - 
-     - not built (``flow``)
-     - not measured, open
+     - routed layout (OpenROAD flow, RC extracted by OpenRCX) (``flow``)
+     - met
    * - ``flow_setup_fast``: routed logic, fast corner, 5 % derate
      - at least 0 ns
+     - 2.63
      - 
      - 
-     - 
-     - not built (``flow``)
-     - not measured, open
+     - routed layout (OpenROAD flow, RC extracted by OpenRCX) (``flow``)
+     - met
    * - ``flow_hold_fast``: routed logic, fast corner, 5 % derate
      - at least 0 ns
+     - 0.05
      - 
      - 
-     - 
-     - not built (``flow``)
-     - not measured, open
+     - routed layout (OpenROAD flow, RC extracted by OpenRCX) (``flow``)
+     - met
    * - ``flow_routing``: router violations after detailed routing
      - at most 0
+     - 0
      - 
      - 
-     - 
-     - not built (``flow``)
-     - not measured, open
+     - routed layout (OpenROAD flow, RC extracted by OpenRCX) (``flow``)
+     - met
    * - ``core_tuning_high``: highest frequency of the highest band, at the high end of the control range, with the coil's pi model outside the cell
      - at least 6.56 GHz
      - 6.982
@@ -638,7 +638,7 @@ The first table gives every row of the specification at each corner, and the sec
 
 .. end generated spec_rows
 
-The five flow rows are not built in that run, so they have no figure. They judge the controller's routed netlist from the kit's stock OpenROAD flow, and another piece of work is adding that flow. The ``pfdcp`` bench takes the oscillator gain for the spur from the extracted core, and every other figure of it from the PFD, pump and filter schematics. The ``logic`` bench runs the RTL in Icarus through cocotb around the loop model with typed-in parameter sets of each corner, so its lock and trim times differ from the ``model`` bench's, which come from the fit of the run.
+The five flow rows come from the controller's routed layout, and stand under tt because the specification runs the flow once; each row's name gives its Liberty corner: the ``flow`` bench runs flow/run.sh through OpenROAD-flow-scripts and reads the worst slack at each Liberty corner, on the RC that OpenRCX extracts, with the 5 % derate, and the detailed router's violations. The flow's LVS is not run, because its ``make lvs`` fails as installed. The ``pfdcp`` bench takes the oscillator gain for the spur from the extracted core, and every other figure of it from the PFD, pump and filter schematics. The ``logic`` bench runs the RTL in Icarus through cocotb around the loop model with typed-in parameter sets of each corner, so its lock and trim times differ from the ``model`` bench's, which come from the fit of the run.
 
 .. begin generated design_rows
 
@@ -859,21 +859,21 @@ The five flow rows are not built in that run, so they have no figure. They judge
    * - ``bandwidth_case``: after trim with the chosen band 88 MHz above and below 6.4 GHz, and in every other band that reaches it
      - 3 to 6 MHz
      - 3.944 to 4.259
-     - 3.946 to 4.217
+     - 3.946 to 4.253
      - 4.038 to 4.624
      - model (``model``)
      - met
    * - ``phase_margin_case``: after trim, the same cases
      - at least 55°
      - 62.93
-     - 64.07
+     - 64.03
      - 60.92
      - model (``model``)
      - met
    * - ``ramp_headroom``: calibrated with the band 88 MHz off at one temperature end and ramped to the other, vctrl stays inside 0.3 V to vdd - 0.3 V
      - at least 0 mV
      - 25.45
-     - −16.54
+     - −16.52
      - 82.22
      - model (``model``)
      - missed, open
@@ -904,7 +904,7 @@ The whole loop on transistors would take too long to settle within CI, so the ``
 .. image:: plots/lock_tt.png
    :alt: Lock transient at tt, run settling of the loop bench
 
-The plot shows run settling at tt in the CI run named above, drawn by scripts/plot_lock.py from the bench's lock.csv. The vctrl means are taken over each reference cycle.
+The plot shows run settling at tt in the run named above, drawn by scripts/plot_lock.py from the bench's lock.csv. The vctrl means are taken over each reference cycle.
 
 Band map
 --------
@@ -1002,7 +1002,7 @@ The search picks the band whose middle tap lies nearest 6.4 GHz, and the loop th
 .. image:: plots/tuning_tt.png
    :alt: Tuning curves at tt on the extracted core, vco bench
 
-The tuning curves at tt are drawn by scripts/plot_tuning.py from tuning.csv of the ``vco`` bench in the CI run named above.
+The tuning curves at tt are drawn by scripts/plot_tuning.py from tuning.csv of the ``vco`` bench in the run named above.
 
 Jitter budget
 -------------
@@ -1067,7 +1067,7 @@ The sources add in power, so the total is less than their sum. The divider chain
 .. image:: plots/noise_slow.png
    :alt: Phase noise by source at slow, model bench
 
-The phase noise by source at slow, the worst corner, is drawn by scripts/plot_noise.py from phase_noise.csv of the ``model`` bench in the CI run named above.
+The phase noise by source at slow, the worst corner, is drawn by scripts/plot_noise.py from phase_noise.csv of the ``model`` bench in the run named above.
 
 Power
 -----
@@ -1119,14 +1119,14 @@ The locked loop, every block on transistors with the extracted core, draws the p
 
 .. end generated power
 
-The ``pfdcp`` bench feeds the pump an ideal reference current instead of the bias cell's, so its line leaves out the bias cell's pump reference (Open items). The loop filter has no bench of its own that measures its supply current, and the controller's power is not known until its flow is built. The oscillator line holds the coil's losses. The block lines are taken under their own benches' conditions, so their sum need not match the locked loop.
+The ``pfdcp`` bench feeds the pump an ideal reference current instead of the bias cell's, so its line leaves out the bias cell's pump reference (Open items). The loop filter has no bench of its own that measures its supply current, and the controller's power is not estimated: its flow gives cells and area, and no run gives its switching activity. The oscillator line holds the coil's losses. The block lines are taken under their own benches' conditions, so their sum need not match the locked loop.
 
 Loss of lock and restart
 ------------------------
 
 Once ready is high, the lock detector drops locked and ready when window_fail is seen in 4 of 32 reference cycles, or when a 128-cycle count lies two or more counts from the target. What follows depends on restart_enable (register 0, bit 0, set at reset).
 
-With restart enabled, the controller opens the loop at once. It turns the pump off, presets vctrl to the middle tap and starts the search again from the running check in band 0, with the bias kept on and without the start-up wait. The search steps the output through other bands, band 0 and band 4 among them, for about 4 µs before the loop locks again. This follows from the lock times of the start-up table less the 400 ns start-up wait, which a restart skips. The CI run has no case that times a restart from lock. The trim then runs again with the loop open, and ready returns at its end. Treat the clock as unusable until ready is high again.
+With restart enabled, the controller opens the loop at once. It turns the pump off, presets vctrl to the middle tap and starts the search again from the running check in band 0, with the bias kept on and without the start-up wait. The search steps the output through other bands, band 0 and band 4 among them, for about 4 µs before the loop locks again. This follows from the lock times of the start-up table less the 400 ns start-up wait, which a restart skips. The run has no case that times a restart from lock. The trim then runs again with the loop open, and ready returns at its end. Treat the clock as unusable until ready is high again.
 
 With restart disabled, the sequencer stops in state LOST. The loop stays closed at its band and code, ready stays low, and locked follows the lock detector. You can then write start (register 0, bit 1) to run the whole start-up sequence again. rst_n does the same and also powers the bias cell down.
 
@@ -1206,9 +1206,8 @@ The benches of signoff/fintank.toml simulate a copy of the extraction in which p
 Open items
 ----------
 
-The run ended SIGNOFF OPEN, and no release can be cut while these items stand. Each is on the pending list (signoff/pending) with its reason, and CI prints that list after every run.
+The release run ended SIGNOFF FAIL on these items: the spec rows ``vco_reach_below``, ``vco_reach_above`` and ``ramp_headroom``, and the listed miss ``fault_pump_up_unit``. No release can be cut while they stand. Each is on the pending list (signoff/pending) with its reason, and CI prints that list after every run.
 
-- The controller's OpenROAD flow is not built. Its five rows (setup and hold slack at slow and fast with a 5 % derate, and router violations) have no figure, and the controller's area and power are unknown. Another piece of work is adding it.
 - The low bands do not reach 140 MHz, half the planned band width, on both sides of their middle tap (rows ``vco_reach_below`` and ``vco_reach_above``). Bands 0 and 1 reach 134.0 and 138.8 MHz below it at tt, and bands 0 to 2 reach 123.2, 128.5 and 134.3 MHz below it at slow. At slow, bands 0 and 1 reach 130.7 and 136.2 MHz above it. The varactors' C-V is not symmetric about the middle tap (`Tuning slope error over 8 % <failures/vco-slope-error-over-8-percent.md>`_). 6.4 GHz still lies inside the chosen band at every corner (Band map), and the drift margin row holds.
 - The plan's oscillator gain of at most 650 MHz/V and local slope within 8 % of its half's chord are missed. In the run named above the upper bands reach 766, 768 and 754 MHz/V at tt, slow and fast, and the slope error is 11.9 to 19.6 %. The model and the loop bench fit the measured curves, and the bandwidth and phase margin rows hold.
 - The core loads vctrl with 375 to 1069 fF over the control range, against the plan's 450 fF. The model and the loop bench fit the measured load.
@@ -1216,7 +1215,7 @@ The run ended SIGNOFF OPEN, and no release can be cut while these items stand. E
 - In the ramp case at slow, calibrated hot with the band 88 MHz off and then cooled, vctrl falls 16.5 mV below the 0.3 V end of the control range at its lowest and ends the ramp at 0.285 V (row ``ramp_headroom``). The loop stays in lock with an 11.0 ps offset (`Ramp headroom lost at slow on the extracted core <failures/ramp-headroom-extracted-slow.md>`_). After a large temperature change you can write start to calibrate again, although no run shows this.
 - The varactor gates are biased from vdda, which gives the supply pushing of the jitter table. A current-fed bias was reviewed and found out of headroom at slow and cold, so no fix is built, and the vdda noise limit under Pins and supplies stands in its place.
 - The ``pfdcp`` bench still feeds the pump an ideal reference current. The ``vco``, ``divider`` and ``driver`` benches take their currents from the bias cell.
-- Each block bench was run at four crossings of the supply and temperature ranges (slow devices cold, fast devices hot at low supply, and passives swapped against the transistors) on the schematic core before it was drawn, and not yet on the extracted core. The oscillator's reach, the pump reference times the filter resistor, the preset settling and the phase window missed rows there. Those runs are not part of the CI run, and `Block benches at the crossings <crossings.rst>`_ gives them.
+- Each block bench was run at four crossings of the supply and temperature ranges (slow devices cold, fast devices hot at low supply, and passives swapped against the transistors) on the schematic core before it was drawn, and not yet on the extracted core. The oscillator's reach, the pump reference times the filter resistor, the preset settling and the phase window missed rows there. Those runs are not part of CI or of the release run, and `Block benches at the crossings <crossings.rst>`_ gives them.
 - The whole loop on transistors, outside CI and on the schematic core, locked at slow over 100 cycles. The runs at tt and fast were stopped unfinished, and the cause of run settling's zero-charge offset is not shown (`Full-form loop runs <loop-full-runs.md>`_).
-- The sign-off takes longer than its budget of 160 CPU-minutes, which a two-core machine would finish within CI's 120 minutes. The run took 397.2 CPU-minutes and 3785 s of wall time on 8 cores, and the loop bench's transistor runs alone took 124 CPU-minutes. The README's Sign-off time gives the table by bench and corner and the cuts that were made, and `Sign-off over the two-core budget <failures/ci-time-two-cores.md>`_ records the three attempts.
+- The sign-off takes longer than its budget of 160 CPU-minutes, which a two-core machine would finish within CI's 120 minutes. The release run took 222 CPU-minutes and 2090 s of wall time on this machine's 8 cores, the flow bench included, and the loop bench's transistor runs alone took 63 CPU-minutes. The README's Sign-off time gives the table by bench and corner and the cuts that were made, and `Sign-off over the two-core budget <failures/ci-time-two-cores.md>`_ records the three attempts.
 - One planted fault, two fingers left out of the pump's up source, stays inside the 30 ps limit of the static phase error, and is kept as a listed miss. The fault that leaves the whole up base branch short is caught.

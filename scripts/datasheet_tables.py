@@ -39,7 +39,7 @@ SOURCES = {
     "bias": "schematic",
     "driver": "schematic",
     "core": "extracted layout, finger by finger",
-    "flow": "not built",
+    "flow": "routed layout (OpenROAD flow, RC extracted by OpenRCX)",
 }
 ROW_SOURCES = {
     "model_agreement": "model against extracted layout",
