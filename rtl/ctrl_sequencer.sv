@@ -306,7 +306,7 @@ module ctrl_sequencer #(
                                 retries <= retries + 1'b1;
                             end
                         end else if (running_check) begin
-                            // Band 0's count_d stands for band 0 if every search bit is rejected
+                            // Band 0's count stands for band 0 if every search bit is rejected
                             running_check <= 1'b0;
                             kept_count    <= count_d;
                             band          <= 3'b100;
@@ -372,7 +372,7 @@ module ctrl_sequencer #(
 
                 TRIM_MID_COUNT: begin
                     if (timer == 0) begin
-                        // Take the side from this count_d, never from a search count_d
+                        // Take the side from this count, never from a search count
                         last_count   <= count_d;
                         middle_count <= count_d;
                         preset       <= above_target_d ? PRESET_LOW : PRESET_HIGH;
