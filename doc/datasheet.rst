@@ -1217,5 +1217,5 @@ The release run ended SIGNOFF FAIL on these items: the spec rows ``vco_reach_bel
 - The ``pfdcp`` bench still feeds the pump an ideal reference current. The ``vco``, ``divider`` and ``driver`` benches take their currents from the bias cell.
 - Each block bench was run at four crossings of the supply and temperature ranges (slow devices cold, fast devices hot at low supply, and passives swapped against the transistors) on the schematic core before it was drawn, and not yet on the extracted core. The oscillator's reach, the pump reference times the filter resistor, the preset settling and the phase window missed rows there. Those runs are not part of CI or of the release run, and `Block benches at the crossings <crossings.rst>`_ gives them.
 - The whole loop on transistors, outside CI and on the schematic core, locked at slow over 100 cycles. The runs at tt and fast were stopped unfinished, and the cause of run settling's zero-charge offset is not shown (`Full-form loop runs <loop-full-runs.md>`_).
-- The sign-off takes longer than its budget of 160 CPU-minutes, which a two-core machine would finish within CI's 120 minutes. The release run took 222 CPU-minutes and 2090 s of wall time on this machine's 8 cores, the flow bench included, and the loop bench's transistor runs alone took 63 CPU-minutes. The README's Sign-off time gives the table by bench and corner and the cuts that were made, and `Sign-off over the two-core budget <failures/ci-time-two-cores.md>`_ records the three attempts.
+- The sign-off takes longer than its budget of 160 CPU-minutes, which a two-core machine would finish within CI's 120 minutes. The release run took 222 CPU-minutes and 2090 s of wall time on 8 cores, the flow bench included, and a .ci/run of the next commit on a clean clone took 201.6 CPU-minutes and 1901 s with the same figures; the loop bench's transistor runs alone took 57 CPU-minutes there. With the flow bench in, the budget is 180 CPU-minutes. The README's Sign-off time gives the table by bench and corner and the cuts that were made, and `Sign-off over the two-core budget <failures/ci-time-two-cores.md>`_ records the three attempts.
 - One planted fault, two fingers left out of the pump's up source, stays inside the 30 ps limit of the static phase error, and is kept as a listed miss. The fault that leaves the whole up base branch short is caught.

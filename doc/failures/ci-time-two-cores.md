@@ -36,4 +36,4 @@ The transistor runs of the `loop` bench alone take 124 CPU-minutes in that run: 
 
 None within the budget. r28_ci_time stays on the pending list with the best figure and the CPU table. The run still lands within CI's 120 minutes on this machine's 8 cores (63 minutes), not on a two-core machine.
 
-The release run on a clean clone of commit fe0bf21 ("Controller through OpenROAD-flow-scripts: ...") took 222 CPU-minutes and 2090 s of wall time on the 8 cores of the machine of a later session, with the flow bench's 11.2 CPU-minutes included. Every bench's CPU time there was 0.5 to 0.6 of its figure in the run above, with the benches unchanged, which points to the machine; no run compared the two machines. It is still over the 160 CPU-minutes.
+The release run on a clean clone of commit fe0bf21 ("Controller through OpenROAD-flow-scripts: ...") took 222 CPU-minutes and 2090 s of wall time on the 8 cores of the machine of a later session, with the flow bench's 11.2 CPU-minutes included. Every bench's CPU time there was 0.5 to 0.6 of its figure in the run above, with the benches unchanged, which points to the machine; no run compared the two machines. It is still over the 160 CPU-minutes. A .ci/run of the next commit on a clean clone of the same machine closed with `CI: wall 1901 s, CPU 201.6 min`, over the 180 CPU-minutes allowed with the flow bench in.
