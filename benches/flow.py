@@ -3,11 +3,12 @@
 import json
 import os
 import re
-import resource
 import subprocess
 import sys
 import time
 from pathlib import Path
+
+from fintank.cpu import closing_line
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "flow" / "run.sh"
@@ -159,10 +160,7 @@ def run_flow(work):
 def report_cpu(work):
     logs = flow_folder(work, "logs")
     seconds, runs = flow_cpu(logs) if logs.is_dir() else (0.0, 0)
-    own, children = (resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
-    print(f"CPU: {seconds / 60:.2f} min in {runs} flow runs; {(own.ru_utime + own.ru_stime) / 60:.2f} min in "
-          f"the bench's own Python and {(children.ru_utime + children.ru_stime) / 60:.2f} min in all its children",
-          flush=True)
+    print(closing_line(seconds, runs, "flow"), flush=True)
 
 
 def measure(work):

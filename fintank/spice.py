@@ -3,7 +3,6 @@
 import atexit
 import os
 import re
-import resource
 import subprocess
 import threading
 from concurrent.futures import ThreadPoolExecutor
@@ -11,6 +10,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+
+from fintank.cpu import closing_line
 
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 ROOT = Path(__file__).resolve().parent.parent
@@ -167,16 +168,13 @@ def cpu_report():
         runs = list(CPU)
     if not runs and not os.environ.get("SIGNOFF_DIR"):
         return
-    own, children = (resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
     if runs:
         print("CPU time of this bench's ngspice runs", flush=True)
         print(f"  {'run':<32} {'CPU s':>9}", flush=True)
         for name, seconds in runs:
             print(f"  {name:<32} {seconds:9.1f}", flush=True)
     total = sum(seconds for _, seconds in runs)
-    print(f"CPU: {total / 60:.2f} min in {len(runs)} ngspice runs; {(own.ru_utime + own.ru_stime) / 60:.2f} min in "
-          f"the bench's own Python and {(children.ru_utime + children.ru_stime) / 60:.2f} min in all its children",
-          flush=True)
+    print(closing_line(total, len(runs), "ngspice"), flush=True)
 
 
 atexit.register(cpu_report)
