@@ -18,7 +18,7 @@ CORNERS = ("slow", "fast")
 SIDES = {"max": "setup", "min": "hold"}
 DERATE = {"early": 0.95, "late": 1.05}
 
-SECTION = re.compile(r"^==== (\S+) (\S+) ====$", re.M)
+SECTION = re.compile(r"^==== (\S+)(?: (\S+))? ====$", re.M)
 SLACK = re.compile(r"^\s*(-?\d+\.\d+)\s+slack \((MET|VIOLATED)\)\s*$", re.M)
 STEP = re.compile(r"^Running (\S+)\.tcl, stage (\S+)$")
 ELAPSED = re.compile(r"^Elapsed time: \S+\[h:\]min:sec\. CPU time: user ([0-9.]+) sys ([0-9.]+) ", re.M)
@@ -55,7 +55,8 @@ def read_checks(text):
         corner, side = header.groups()
         end = headers[index + 1].start() if index + 1 < len(headers) else len(text)
         body = text[header.end():end]
-        if corner == "check_setup" or side == "====":
+        if corner == "check_setup" and side is None:
+            # check_setup's list of what the constraints leave untimed, kept for reading
             continue
         if side not in SIDES:
             raise FlowError(f"section '{header.group(0)}' names no path side")

@@ -95,3 +95,9 @@ def test_flow_cpu_from_step_logs(tmp_path):
     (tmp_path / "1_2_yosys.log").write_text(
         "Elapsed time: 0:10.00[h:]min:sec. CPU time: user 9.50 sys 0.50 (100%). Peak memory: 1KB.\n")
     assert flow.flow_cpu(tmp_path) == (130.0, 2)
+
+
+def test_check_setup_section_ends_the_last_corner():
+    # check_setup's lines come after its own header and never count as a path of fast min
+    text = corner_checks() + "\nWarning: 1 unclocked register/latch pin.\nStartpoint: listed by check_setup\n"
+    assert flow.read_checks(text)[("fast", "min")] == -0.0150
