@@ -42,38 +42,37 @@ SOURCE_UPPER = (42.0, 42.6)
 SOURCE_LOWER = (40.9, 41.5)
 
 # Control bundle across the core, each quiet line between two vss lines
-BUNDLE = ["vss", "band0", "vss", "band1", "vss", "band2", "vss", "vctrl", "vss", "vdda", "vss"]
+BUNDLE = ["vss", "band0", "vss", "band1", "vss", "band2", "vss", "vctrl", "vss", "vdda", "vss", "vbias_hi", "vss",
+          "vbias_lo", "vss"]
 BUNDLE_Y = 59.0
-EDGE = 57.0
+EDGE = 55.4
 
 # Capacitor column of the outp side (x, y and side of each MIM)
-COUPLER_LOW = (-45.1, 70.6, 28.6)
-COUPLER_HIGH = (-33.8, 101.0, 17.3)
+COUPLER_LOW = (-41.5, 74.6, 25.0)
+COUPLER_HIGH = (-36.5, 101.4, 20.0)
 UNIT = 5.8
-BANK_ROWS = [(0, 120.5, 1), (1, 128.1, 2), (2, 135.7, 2), (2, 143.1, 2)]
+BANK_ROWS = [(0, 123.2, 1), (1, 130.8, 2), (2, 138.4, 2), (2, 145.8, 2)]
 UNIT_X = [-22.3, -29.7]
 SPINE = (-36.0, -26.0)
-TOP_Y = 151.0
+TOP_Y = 153.7
 
 # Bank switches on the axis and the bank_on lines that feed them
 SWITCH_INNER = 2.7
 SWITCH_LINES = {0: -2.0, 1: 0.0, 2: 2.0}
 
 # Pull-ups at the outer edge, grouped by bit from the outside in
-PULL_X = -55.0
+PULL_X = -53.4
 PULL_PITCH = 0.85
 PULL_Y = 58.5
 PULL_GROUPS = {0: [0], 1: [1, 2], 2: [3, 4, 5, 6]}
 
-# Varactors, gate feeds, ladder and risers
+# Varactors (y, finger, fingers, bias line and the riser's metal), gate feeds and risers
+VARACTORS = [(77.0, 10.0, 4, "vbias_lo", "Metal3"), (98.9, 18.0, 5, "vbias_hi", "Metal4")]
 VARACTOR_X = -14.4
-FEED_X = -10.6
+FEED_X = -9.85
 VCTRL_X = (-15.6, -14.8)
-VSS_X = (-9.6, -9.2)
-VDDA_X = (-10.6, -10.1)
-LADDER_Y = 81.77
-VBIAS_LINE = (80.2, 80.7)
-INVERTER_Y = 71.0
+VSS_X = (-8.85, -8.45)
+INVERTER_Y = 75.0
 
 
 # Load the kit's PCell library
@@ -416,10 +415,11 @@ def draw_switch_half(s):
 
     # Tap column, tied to the vss riser
     first, last = BANK_ROWS[0][1], BANK_ROWS[-1][1] + 4.7
+    tie = first - 1.75, first - 1.25
     tap(s, -12.6, first, -11.82, last)
-    s.rect("Metal1", -12.46, 118.75, -11.96, last - 0.14)
-    s.cuts("Via1", -12.46, 118.75, -11.96, 119.25)
-    s.rect("Metal2", -12.46, 118.75, VSS_X[1], 119.25)
+    s.rect("Metal1", -12.46, tie[0], -11.96, last - 0.14)
+    s.cuts("Via1", -12.46, tie[0], -11.96, tie[1])
+    s.rect("Metal2", -12.46, tie[0], VSS_X[1], tie[1])
 
 
 def draw_switch_axis(s):
@@ -450,7 +450,7 @@ def draw_pullups(s):
 
         # Bank end over to the bank plate
         plate = bank_plate(bit)
-        bank = (top[1] + 0.8, top[1] + 1.4) if bit == 2 else (plate[0] + 3.0, plate[0] + 3.6)
+        bank = plate[0] + 3.0, plate[0] + 3.6
         s.stack(x1, top[0], x2, top[1], "Metal1", "Metal4")
         s.rect("Metal4", x1, min(top[0], bank[0]), x2, max(top[1], bank[1]))
         s.rect("Metal4", x1, bank[0], -20.0, bank[1])
@@ -471,77 +471,48 @@ def draw_bundle(s):
 
 
 def draw_varactors(s):
-    for y, finger, feed_to in ((73.0, 12.125, "vbias"), (98.5, 18.25, "vdda")):
-        varactor = Mos(s, "nmos", VARACTOR_X, y, finger, 0.35, 4)
+    for y, finger, fingers, bias, riser in VARACTORS:
+        varactor = Mos(s, "nmos", VARACTOR_X, y, finger, 0.35, fingers)
 
         # Gate up to the coupler's bottom plate
         bar = varactor.gate_strap()
         gate_top = bar[0] + 1.15
-        s.rect("Metal1", -14.0, bar[0], -10.12, bar[1])
+        s.rect("Metal1", -14.0, bar[0], FEED_X + 0.48, bar[1])
         s.rect("Metal1", -14.0, bar[0], -11.6, gate_top)
         s.stack(-14.0, bar[1] + 0.05, -11.6, gate_top, "Metal1", "Metal5")
         s.rect("Metal5", -15.9, bar[1] + 0.05, -11.6, gate_top)
 
         # Source and drain to the vctrl riser
-        varactor.strips_down(list(range(5)), y - 0.75, y - 0.35, left=VCTRL_X[0])
+        varactor.strips_down(list(range(fingers + 1)), y - 0.75, y - 0.35, left=VCTRL_X[0])
         s.stack(VCTRL_X[0], y - 0.75, VCTRL_X[1], y - 0.35, "Metal1", "Metal3")
 
-        # Gate feed to the ladder tap or to vdda
+        # Gate feed down to its bias line
+        # The low feed drops on Metal3 to the upper bias line, so the high feed can pass over it on Metal4.
         feed_y = bar[0] - 3.83
         s.device("rppd", FEED_X, feed_y, w="0.5u", l="3.7u", b="0")
         head = feed_y - 0.43, feed_y - 0.13
-        if feed_to == "vbias":
-            s.cuts("Via1", FEED_X + 0.08, head[0], FEED_X + 0.42, head[1])
-            s.rect("Metal2", FEED_X + 0.08, VBIAS_LINE[0], FEED_X + 0.42, head[1])
-            s.cuts("Via2", FEED_X + 0.08, VBIAS_LINE[0], FEED_X + 0.42, VBIAS_LINE[1])
-        else:
-            s.stack(FEED_X + 0.02, head[0], FEED_X + 0.48, head[1], "Metal1", "Metal4")
-            s.rect("Metal4", VDDA_X[0], line("vdda")[0], VDDA_X[1], head[1])
+        target = line(bias)
+        s.stack(FEED_X + 0.02, head[0], FEED_X + 0.48, head[1], "Metal1", riser)
+        s.rect(riser, FEED_X + 0.02, target[0], FEED_X + 0.48, head[1])
+        s.stack(FEED_X + 0.02, target[0], FEED_X + 0.48, target[1], "Metal2", riser)
 
-        # Tap row below, tied to vss
+        # Tap row below, tied to the vss riser
         y_tap = y - 2.2
         tap(s, VARACTOR_X, y_tap, VARACTOR_X + 3.2, y_tap + 0.78)
         s.rect("Metal1", VARACTOR_X + 0.14, y_tap + 0.14, VARACTOR_X + 3.06, y_tap + 0.64)
         s.cuts("Via1", -13.4, y_tap + 0.14, -12.2, y_tap + 0.64)
-        if feed_to == "vbias":
-            s.rect("Metal2", -13.4, line("vss", 5)[0], -12.2, y_tap + 0.64)
-        else:
-            s.rect("Metal2", -13.4, y_tap + 0.14, VSS_X[1], y_tap + 0.64)
+        s.rect("Metal2", -13.4, y_tap + 0.14, VSS_X[1], y_tap + 0.64)
 
     # vctrl riser under a vss shield
+    high_y = VARACTORS[-1][0]
     s.stack(VCTRL_X[0], line("vctrl")[0], VCTRL_X[1], line("vctrl")[1], "Metal2", "Metal3")
-    s.rect("Metal3", VCTRL_X[0], line("vctrl")[0], VCTRL_X[1], 98.15)
+    s.rect("Metal3", VCTRL_X[0], line("vctrl")[0], VCTRL_X[1], high_y - 0.35)
     shield = VCTRL_X[0] - 0.2, VCTRL_X[1] + 0.2
     s.stack(shield[0], line("vss", 3)[0], shield[1], line("vss", 3)[1], "Metal2", "Metal4")
-    s.rect("Metal4", shield[0], line("vss", 3)[0], shield[1], 98.5)
+    s.rect("Metal4", shield[0], line("vss", 3)[0], shield[1], high_y)
 
-    # vdda and vss risers
-    s.stack(VDDA_X[0], line("vdda")[0], VDDA_X[1], line("vdda")[1], "Metal2", "Metal4")
-    s.rect("Metal2", VSS_X[0], line("vss", 5)[0], VSS_X[1], 119.25)
-
-
-# Bias ladder on the axis: 21 units in series, their heads joined alternately at top and bottom
-def draw_ladder(s):
-    x = [(j - 10) * 0.85 - 0.25 for j in range(21)]
-    bottom = LADDER_Y - 0.43, LADDER_Y - 0.13
-    top = LADDER_Y + 1.83, LADDER_Y + 2.13
-    for j in range(21):
-        s.device("rppd", x[j], LADDER_Y, w="0.5u", l="1.7u", b="0")
-    for j in range(20):
-        head = top if j % 2 == 0 else bottom
-        s.rect("Metal1", x[j] + 0.02, head[0], x[j + 1] + 0.48, head[1])
-
-    # Tap between the tenth and eleventh units, out to both low feeds
-    s.cuts("Via1", -0.95, bottom[0], -0.71, bottom[1])
-    s.rect("Metal2", -0.95, VBIAS_LINE[0], -0.71, bottom[1])
-    s.cuts("Via2", -0.95, VBIAS_LINE[0], -0.71, VBIAS_LINE[1])
-    s.rect("Metal3", FEED_X + 0.08, VBIAS_LINE[0], -(FEED_X + 0.08), VBIAS_LINE[1])
-
-    # Ends to vdda and vss
-    s.stack(x[0] + 0.02, bottom[0], x[0] + 0.48, bottom[1], "Metal1", "Metal4")
-    s.rect("Metal4", VDDA_X[0], bottom[0], x[0] + 0.48, bottom[1])
-    s.rect("Metal1", x[20] + 0.02, top[0], -VSS_X[0], top[1])
-    s.cuts("Via1", -VSS_X[1] + 0.005, top[0], -VSS_X[0] - 0.005, top[1])
+    # vss riser from the top line to the switch taps
+    s.rect("Metal2", VSS_X[0], line("vss", -1)[0], VSS_X[1], BANK_ROWS[0][1] - 1.25)
 
 
 def draw_inverters(s):
@@ -590,17 +561,17 @@ def draw_inverters(s):
 
 # Fixed capacitor on the axis: top plate to the outp spine, bottom plate to the outn spine
 def draw_fixed(s):
-    cap(s, (-3.95, 88.0, 7.9))
-    s.rect("TopMetal2", SPINE[1], 88.5, -3.45, 95.4)
-    s.rect("Metal5", 4.55, 89.5, 8.5, 94.4)
-    s.stack(6.0, 89.5, 8.5, 94.4, "Metal5", "TopMetal2")
-    s.rect("TopMetal2", 6.0, 89.5, -SPINE[1], 94.4)
+    cap(s, (-3.95, 92.0, 7.9))
+    s.rect("TopMetal2", SPINE[1], 92.5, -3.45, 99.4)
+    s.rect("Metal5", 4.55, 93.5, 8.5, 98.4)
+    s.stack(6.0, 93.5, 8.5, 98.4, "Metal5", "TopMetal2")
+    s.rect("TopMetal2", 6.0, 93.5, -SPINE[1], 98.4)
 
 
 def draw_pins(s):
     s.pin("TopMetal2", "outp", SPINE[0], TOP_Y - 2.0, SPINE[1], TOP_Y)
     s.mirrored().pin("TopMetal2", "outn", SPINE[0], TOP_Y - 2.0, SPINE[1], TOP_Y)
-    for name in ("band0", "band1", "band2", "vctrl", "vdda", "vss"):
+    for name in ("band0", "band1", "band2", "vctrl", "vbias_hi", "vbias_lo", "vdda", "vss"):
         y = line(name)
         s.pin("Metal2", name, -EDGE, y[0], -EDGE + 1.0, y[1])
     s.rect("Metal3", -EDGE, IBIAS_LINE[0], TAIL_X + 23.55, IBIAS_LINE[1])
@@ -626,11 +597,10 @@ def main(path):
         draw_varactors(s)
 
     # Draw what sits on the axis
-    print("vco_core: drawing the pair, coupling capacitor, switches, ladder and inverters")
+    print("vco_core: drawing the pair, coupling capacitor, switches, inverters and fixed capacitor")
     draw_coupling(axis)
     draw_pair(axis)
     draw_switch_axis(axis)
-    draw_ladder(axis)
     draw_inverters(axis)
     draw_fixed(axis)
     draw_pins(axis)
