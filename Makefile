@@ -58,9 +58,9 @@ bench: setup extract
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Run the block benches at the crossings of the specification's ranges, one at a time, outside CI
-# (make crossings BENCHES="vco driver" runs some and redraws the whole table)
+# (make crossings BENCHES="vco driver" CROSSINGS="ss_cold ff_hot" runs some and redraws the whole table)
 crossings: setup extract
-	$(PYTHON) scripts/crossings.py $(if $(BENCHES),--benches $(BENCHES))
+	$(PYTHON) scripts/crossings.py $(if $(BENCHES),--benches $(BENCHES)) $(if $(CROSSINGS),--corners $(CROSSINGS))
 
 # Place and route the controller through OpenROAD-flow-scripts, and print its slack, violations and size
 # (work folder build/flow)

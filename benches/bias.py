@@ -15,14 +15,22 @@ PD_LOW_NS = 500
 STOP_NS = 800
 CURRENT_TOLERANCE = 0.05
 PRESET_TOLERANCE = 0.01
+# Varactor gate biases, each into the core's two 2 kohm feeds and gate nodes of about 1.1 and 1.0 pF
+VOLTAGES = ("vbias_hi", "vbias_lo")
+GATE_NODE = {"vbias_hi": "w=26u l=26u", "vbias_lo": "w=27u l=27u"}
+PUSH_V = 0.06
 
 
 def cell(pd):
     """The bias cell with every output into a 4u/1u diode through an ammeter."""
-    lines = [f"Xbias {pd} ibias_vco ibias_div icp_ref ibias_drv vtap_lo vtap_mid vtap_hi vdda 0 bias"]
+    lines = [f"Xbias {pd} ibias_vco ibias_div icp_ref ibias_drv vbias_hi vbias_lo vtap_lo vtap_mid vtap_hi vdda 0 bias"]
     for name in OUTPUTS:
         lines += [f"Vm_{name} {PINS[name]} load_{name} 0",
                   f"Xload_{name} load_{name} load_{name} 0 0 sg13_lv_nmos w=4u l=1u"]
+    for pin in VOLTAGES:
+        for side in ("p", "n"):
+            lines += [f"Xfeed_{pin}_{side} {pin} gate_{pin}_{side} 0 rppd w=0.5u l=3.7u b=0",
+                      f"Xgate_{pin}_{side} gate_{pin}_{side} 0 cap_cmim {GATE_NODE[pin]}"]
     return "\n".join(lines)
 
 
@@ -50,7 +58,20 @@ let idd_on = -i(vdda)
 let tap_lo = v(vtap_lo)
 let tap_mid = v(vtap_mid)
 let tap_hi = v(vtap_hi)
-print {names} r_filter r_gate idd_on tap_lo tap_mid tap_hi
+let hi = v(vbias_hi)
+let lo = v(vbias_lo)
+print {names} r_filter r_gate idd_on tap_lo tap_mid tap_hi hi lo
+alter vdda dc = {vdd - PUSH_V:.4f}
+op
+let hi_low = v(vbias_hi)
+let lo_low = v(vbias_lo)
+print hi_low lo_low
+alter vdda dc = {vdd + PUSH_V:.4f}
+op
+let hi_high = v(vbias_hi)
+let lo_high = v(vbias_lo)
+print hi_high lo_high
+alter vdda dc = {vdd}
 alter vpd dc = {vdd}
 op
 let idd_off = -i(vdda)
@@ -66,7 +87,7 @@ def startup_deck(vdd):
     """Supply ramp with pd low, then pd high and released, through a kit buffer."""
     edges = (f"0 0 {PD_HIGH_NS}n 0 {PD_HIGH_NS + 0.05}n {vdd} "
              f"{PD_LOW_NS}n {vdd} {PD_LOW_NS + 0.05}n 0")
-    names = " ".join(f"i(vm_{name})" for name in OUTPUTS)
+    names = " ".join([f"i(vm_{name})" for name in OUTPUTS] + [f"v({pin})" for pin in VOLTAGES])
     return f"""
 Vdda vdda 0 pwl(0 0 {RAMP_NS}n {vdd})
 Vcontrol_supply control_supply 0 {vdd}
@@ -136,7 +157,8 @@ def main():
 
     print("bias: operating point with pd low and high", flush=True)
     names = [f"i_{name}" for name in OUTPUTS] + ["r_filter", "r_gate", "idd_on", "tap_lo", "tap_mid", "tap_hi",
-                                                 "idd_off", "c_filter"]
+                                                 "hi", "lo", "hi_low", "lo_low", "hi_high", "lo_high", "idd_off",
+                                                 "c_filter"]
     found = spice.measures(spice.run(corner, "operating", spice.deck(corner, "Bias operating point",
                                                                       operating_deck(vdd))), names)
     print(f"bias: filter rppd measures {found['r_filter'] / 1e3:.3f} kohm", flush=True)
@@ -151,6 +173,10 @@ def main():
             settled = settling_time(time, data[f"i(vm_{name})"], start * 1e-9, stop * 1e-9, CURRENT_TOLERANCE)
             times.append(settled)
             print(f"bias: {PINS[name]} settles {settled * 1e9:.1f} ns after the {label} start", flush=True)
+        for pin in VOLTAGES:
+            settled = settling_time(time, data[f"v({pin})"], start * 1e-9, stop * 1e-9, CURRENT_TOLERANCE)
+            times.append(settled)
+            print(f"bias: {pin} settles {settled * 1e9:.1f} ns after the {label} start", flush=True)
     powered_down = (time > (PD_HIGH_NS + 100) * 1e-9) & (time < PD_LOW_NS * 1e-9)
     for name in OUTPUTS:
         left = np.max(np.abs(data[f"i(vm_{name})"][powered_down]))
@@ -170,6 +196,13 @@ def main():
     spice.report("vtap_lo_v", found["tap_lo"])
     spice.report("vtap_mid_v", found["tap_mid"])
     spice.report("vtap_hi_v", found["tap_hi"])
+    spice.report("vbias_hi_v", found["hi"])
+    spice.report("vbias_lo_v", found["lo"])
+    for side in ("hi", "lo"):
+        push = (found[f"{side}_high"] - found[f"{side}_low"]) / (2 * PUSH_V)
+        print(f"bias: vbias_{side} reads {found[f'{side}_low']:.4f} and {found[f'{side}_high']:.4f} V at vdda "
+              f"{vdd - PUSH_V:.2f} and {vdd + PUSH_V:.2f} V", flush=True)
+        spice.report(f"vbias_{side}_push_v_per_v", abs(push))
     spice.report("bias_power_mw", found["idd_on"] * vdd * 1e3)
     spice.report("pd_current_ua", found["idd_off"] * 1e6)
     spice.report("startup_ns", max(times) * 1e9)

@@ -85,8 +85,8 @@ Vband band 0 {vdd}
 Vcontrol vctrl_source 0 {vdd - 0.3:.4f}
 Rcontrol vctrl_source vctrl 100
 Xcoil tank_p tank_n vdda coil
-Xcore tank_p tank_n vctrl band band band ibias_core vdda 0 vco_core
-{bias(vdd, {"ibias_vco": "ibias_core", "ibias_div": "ibias", "ibias_drv": "ibias_driver"})}
+Xcore tank_p tank_n vctrl band band band ibias_core vbias_hi vbias_lo vdda 0 vco_core
+{bias(vdd, {"ibias_vco": "ibias_core", "ibias_div": "ibias", "ibias_drv": "ibias_driver", "vbias_hi": "vbias_hi", "vbias_lo": "vbias_lo"})}
 * Tank wiring to the divider and driver, as estimated for the top level
 Cwire_p tank_p 0 20f
 Cwire_n tank_n 0 20f

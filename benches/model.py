@@ -104,13 +104,14 @@ def controls(pins, vdd):
 def bias(loads):
     """The bias cell with pd low, its outputs on the top level's wires, and every output that no
     block in the deck receives into a diode of the receiving block's size."""
-    lines = ["Xbias pd ibias_vco ibias_div icp_ref ibias_drv vtap_lo vtap_mid vtap_hi vdda 0 bias",
+    lines = ["Xbias pd ibias_vco ibias_div icp_ref ibias_drv vbias_hi vbias_lo vtap_lo vtap_mid vtap_hi vdda 0 bias",
              "Vpd_source pd_source 0 0", "Rpd pd_source pd 1k"]
     for pin in ("ibias_vco", "ibias_div", "icp_ref", "ibias_drv"):
         lines.append(f"Cwire_{pin} {pin} 0 40f")
         if pin not in loads:
             size = "w=16u l=4u ng=4" if pin == "icp_ref" else "w=4u l=1u"
             lines.append(f"Xload_{pin} {pin} {pin} 0 0 sg13_lv_nmos {size}")
+    lines += [f"Cwire_{pin} {pin} 0 40f" for pin in ("vbias_hi", "vbias_lo")]
     lines += [f"Cwire_{tap} {tap} 0 10f" for tap in ("vtap_lo", "vtap_mid", "vtap_hi")]
     return "\n".join(lines)
 
@@ -124,7 +125,7 @@ def oscillator(band, vdd, chain=False):
         f"Vdda vdda 0 {vdd}",
         f"Vddd vddd 0 {vdd}",
         "Xcoil tankp tankn vdda coil",
-        "Xcore tankp tankn vctrl band0 band1 band2 ibias_vco vdda 0 vco_core",
+        "Xcore tankp tankn vctrl band0 band1 band2 ibias_vco vbias_hi vbias_lo vdda 0 vco_core",
         "Cwire_tankp tankp 0 20f",
         "Cwire_tankn tankn 0 20f",
         "Cwire_vctrl vctrl 0 20f",
@@ -235,8 +236,8 @@ wrdata {name}.dat z_real z_imag preset_real
 """
 
 
-NETS = ("pd", "pd_source", "ibias_vco", "ibias_div", "icp_ref", "ibias_drv", "vtap_lo", "vtap_mid", "vtap_hi",
-        "vctrl", "preset0", "preset1", "preset0_source", "preset1_source")
+NETS = ("pd", "pd_source", "ibias_vco", "ibias_div", "icp_ref", "ibias_drv", "vbias_hi", "vbias_lo", "vtap_lo", "vtap_mid",
+        "vtap_hi", "vctrl", "preset0", "preset1", "preset0_source", "preset1_source")
 
 
 def rename(text, suffix):
@@ -838,8 +839,18 @@ def shifted(tuning, shift):
     return Tuning(tuning.middle_v, list(np.asarray(tuning.middle_hz) + shift), curves)
 
 
-def ramp_case(corner, parameters, band, start_shift, ramp_shift, name):
-    """Calibrate with the band 88 MHz off at one temperature end, then ramp to the other.
+def search_error(middle_hz):
+    """Farthest the band search can leave the chosen band's middle tap from the target, below and above.
+    A band is kept while it counts at most half_step above the target, so its middle tap lies less than
+    half_step + 1 counts above. The band above it was dropped, so the chosen one lies less than the widest
+    band step, less half_step counts, below."""
+    count_hz = TARGET / SEARCH_COUNT
+    widest = max(np.diff(np.asarray(middle_hz, dtype=float)))
+    return widest - HALF_STEP_RESET * count_hz, (HALF_STEP_RESET + 1) * count_hz
+
+
+def ramp_case(corner, parameters, band, start_shift, ramp_shift, name, case_error=CASE_SHIFT):
+    """Calibrate with the band case_error off at one temperature end, then ramp to the other.
 
     start_shift moves the measured tuning to the calibration temperature, and ramp_shift is the change
     of frequency that the ramp brings. The loop runs locked on the edge model from the trimmed lock
@@ -849,9 +860,9 @@ def ramp_case(corner, parameters, band, start_shift, ramp_shift, name):
     calibrated = replace(parameters, tuning=shifted(parameters.tuning, start_shift))
     # A falling frequency pulls vctrl up, so the worst choice is the band below the target, and the reverse
     below = ramp_shift < 0
-    case_shift = TARGET + (-CASE_SHIFT if below else CASE_SHIFT) - calibrated.tuning.middle_hz[band]
+    case_shift = TARGET + (-case_error if below else case_error) - calibrated.tuning.middle_hz[band]
     log(f"case {name}: the ramp moves the tank {ramp_shift / 1e6:+.1f} MHz, so band {band} is chosen "
-        f"{CASE_SHIFT / 1e6:.0f} MHz {'below' if below else 'above'} the target, where the ramp pulls vctrl "
+        f"{case_error / 1e6:.0f} MHz {'below' if below else 'above'} the target, where the ramp pulls vctrl "
         f"further out")
     code, vctrl, _, _, _ = forced_case(corner, calibrated, band, case_shift, name)
     case = replace(calibrated, tuning=fit.force_band(calibrated.tuning, band, case_shift, TARGET, CASE_MARGIN))
@@ -957,6 +968,22 @@ def main():
         log(f"model: the next ramp_offset_ps and ramp_headroom_mv come from case {name}")
         spice.report("ramp_offset_ps", worst * 1e12)
         spice.report("ramp_headroom_mv", headroom * 1e3)
+
+    # The same ramps with the band as far off as the search itself can leave it
+    below, above = search_error(parameters.tuning.middle_hz)
+    log(f"model: the search leaves the band at most {below / 1e6:.1f} MHz below and {above / 1e6:.1f} MHz above the "
+        f"target, from half_step {HALF_STEP_RESET} and the widest measured band step")
+    for name, start, ramp in (("cold_to_hot_search", cold - at_corner, hot - cold),
+                              ("hot_to_cold_search", hot - at_corner, cold - hot)):
+        try:
+            worst, headroom = ramp_case(corner, parameters, band, start, ramp, name, below if ramp < 0 else above)
+        except BenchError as error:
+            log(f"case {name} failed: {error}")
+            failures.append(str(error))
+            continue
+        log(f"model: the next search_ramp_offset_ps and search_ramp_headroom_mv come from case {name}")
+        spice.report("search_ramp_offset_ps", worst * 1e12)
+        spice.report("search_ramp_headroom_mv", headroom * 1e3)
 
     # Jitter at the nominal lock point
     parameters.noise = noise_sources(corner, parameters, band, vctrl, code)

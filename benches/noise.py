@@ -58,6 +58,8 @@ MIN_SLEW = 1e7
 PUSH_V = 0.06
 PUSH_WINDOW = (2.2e-9, 4.0e-9)
 PUSH_STEP = 1 / (50 * TARGET)
+# Varactor bias steps for their gains into the tank
+BIAS_STEP_V = 0.01
 
 LIMITS = spice.ROOT / "signoff" / "fintank.limits.toml"
 
@@ -68,7 +70,7 @@ def log(text):
     sys.stdout.flush()
 
 
-def oscillator(band, vctrl, vdd, chain=False, vdda=None):
+def oscillator(band, vctrl, vdd, chain=False, vdda=None, bias_steps=(0.0, 0.0)):
     """Coil and core in band at vctrl, biased by the bias cell with pd low, loaded by the divider and
     driver as benches/vco.py loads them. With chain, the converter, TSPC divider and PFD follow the
     divide-by-2 instead of its estimated load. vdda, when given, moves the supply of the core, coil
@@ -79,15 +81,20 @@ def oscillator(band, vctrl, vdd, chain=False, vdda=None):
         lines += [f"Vband{bit} band{bit}_source 0 {vdd if band >> bit & 1 else 0}",
                   f"Rband{bit} band{bit}_source band{bit} 1k"]
     lines += [
-        "Xbias pd ibias_core ibias_divider icp_ref ibias_driver vtap_lo vtap_mid vtap_hi vdda 0 bias",
+        "Xbias pd ibias_core ibias_divider icp_ref ibias_driver vbias_hi vbias_lo vtap_lo vtap_mid vtap_hi vdda 0 bias",
         "Cwire_ibias_core ibias_core 0 40f",
         "Cwire_ibias_divider ibias_divider 0 40f",
         "Cwire_ibias_driver ibias_driver 0 40f",
         "Cwire_icp_ref icp_ref 0 40f",
+        "Cwire_vbias_hi vbias_hi 0 40f",
+        "Cwire_vbias_lo vbias_lo 0 40f",
         # The pump's reference diode loads icp_ref
         "Xpump_reference icp_ref icp_ref 0 0 sg13_lv_nmos w=16u l=4u ng=4",
         "Xcoil outp outn vdda coil",
-        "Xcore outp outn vctrl band0 band1 band2 ibias_core vdda 0 vco_core",
+        "Xcore outp outn vctrl band0 band1 band2 ibias_core vbias_hi_core vbias_lo_core vdda 0 vco_core",
+        # Steps on the varactor biases, for their gain into the tank
+        f"Vstep_hi vbias_hi_core vbias_hi {bias_steps[0]}",
+        f"Vstep_lo vbias_lo_core vbias_lo {bias_steps[1]}",
         "Cwire_p outp 0 20f",
         "Cwire_n outn 0 20f",
         "Xdivider outp outn divided_p divided_n ibias_divider vddd 0 div2_cml",
@@ -157,7 +164,7 @@ def held_nodes(names, free=()):
     """Nodes of a snapshot to hold: every circuit node except those on a source, those inside the
     coil (its inductors short them to the tank at DC), and nodes inside kit primitives."""
     driven = {"time", "vdda", "vddd", "vctrl", "pd_source", "band0_source", "band1_source", "band2_source",
-              "ref_source", *free}
+              "ref_source", "vbias_hi_core", "vbias_lo_core", *free}
     return [name for name in names if "#" not in name and name not in driven and not name.startswith("xcoil.")
             and not name.endswith((".1", ".dt"))]
 
@@ -277,6 +284,50 @@ set wr_vecnames
         l_1mhz_dbc=float(isf.ssb_dbc(np.interp(1e6, OFFSETS, psd))))
 
 
+def bias_noise(corner, band, vctrl):
+    """Frequency noise that the varactor biases carry into the tank, as open-loop phase noise at the lock
+    point, kind output. Each bias is stepped 10 mV each way for its gain, and one .noise run takes both
+    outputs of the bias cell, weighted by their gains, so that their common part adds coherently."""
+    vdd = corner.vdd
+    steps = {"hi_low": (-BIAS_STEP_V, 0.0), "hi_high": (BIAS_STEP_V, 0.0),
+             "lo_low": (0.0, -BIAS_STEP_V), "lo_high": (0.0, BIAS_STEP_V)}
+    runs = [(f"bias_{label}", spice.deck(corner, f"Oscillator with a varactor bias step, {label}", transient(
+        oscillator(band, vctrl, vdd, bias_steps=step), f"bias_{label}", PUSH_WINDOW[1] + 0.05e-9, "v(outp) v(outn)",
+        start=PUSH_WINDOW[0] - 0.1e-9, step=PUSH_STEP))) for label, step in steps.items()]
+    log(f"noise: varactor biases stepped {BIAS_STEP_V * 1e3:g} mV each way at band {band}, {vctrl:.4f} V, "
+        f"runs {', '.join(name for name, _ in runs)}")
+    spice.run_many(corner, runs)
+    found = {}
+    for name, _ in runs:
+        data = spice.table(corner.folder / "runs" / f"{name}.dat")
+        found[name] = measure.frequency(data["time"], data["v(outp)"] - data["v(outn)"], start=PUSH_WINDOW[0])
+    gains = {side: (found[f"bias_{side}_high"] - found[f"bias_{side}_low"]) / (2 * BIAS_STEP_V) for side in ("hi", "lo")}
+    log(f"noise: the tank moves {gains['hi'] / 1e6:.0f} MHz/V with vbias_hi and {gains['lo'] / 1e6:.0f} MHz/V "
+        f"with vbias_lo")
+
+    # Output noise of the gain-weighted sum, in MHz/sqrt(Hz)
+    body = f"""
+{oscillator(band, vctrl, vdd)}
+Bsum bias_sum 0 v = {gains['hi'] / 1e6:.6e} * v(vbias_hi) + {gains['lo'] / 1e6:.6e} * v(vbias_lo)
+{NOISE_INPUT}
+.control
+set wr_singlescale
+set wr_vecnames
+noise v(bias_sum) vnoise_input {NOISE_SWEEP}
+setplot noise1
+wrdata bias_noise.dat onoise_spectrum
+.endc
+"""
+    log("noise: varactor bias noise, run bias_noise")
+    spice.run(corner, "bias_noise", spice.deck(corner, "Varactor bias noise", body))
+    frequencies, density = noise_spectrum(corner, "bias_noise")
+    # A frequency noise S_f gives S_phi = S_f / f^2
+    psd = np.array([at(frequencies, density * 1e12, offset) / offset ** 2 for offset in OFFSETS])
+    log(f"noise: varactor bias frequency noise {np.sqrt(at(frequencies, density, 1e4)) * 1e6:.1f} Hz/sqrt(Hz) at 10 kHz "
+        f"and {np.sqrt(at(frequencies, density, 1e6)) * 1e6:.1f} at 1 MHz")
+    return NoiseSource("output", list(OFFSETS), list(psd)), dict(gain_hi_hz_per_v=gains["hi"], gain_lo_hz_per_v=gains["lo"])
+
+
 def pump_noise(corner, vctrl, code, reset_pulse_s):
     """Pump current noise into vctrl held at the lock point with both switches on, averaged over the
     reference cycle in lock, kind pump. An estimate from .noise at that one bias point."""
@@ -285,12 +336,14 @@ def pump_noise(corner, vctrl, code, reset_pulse_s):
     body = f"""
 Vdda vdda 0 {vdd}
 Vpd pd 0 0
-Xbias pd ibias_vco ibias_div icp_ref ibias_drv vtap_lo vtap_mid vtap_hi vdda 0 bias
+Xbias pd ibias_vco ibias_div icp_ref ibias_drv vbias_hi vbias_lo vtap_lo vtap_mid vtap_hi vdda 0 bias
 * The other blocks' bias diodes, as fixed gate voltages
 Vload_vco ibias_vco 0 0.45
 Vload_div ibias_div 0 0.45
 Vload_drv ibias_drv 0 0.45
 Cwire_icp_ref icp_ref 0 40f
+Cwire_vbias_hi vbias_hi 0 40f
+Cwire_vbias_lo vbias_lo 0 40f
 Xcp up upb dn dnb code0 code1 code2 code3 cp_en icp_ref vctrl vdda 0 cp
 {codes}
 Ven cp_en 0 {vdd}
@@ -661,6 +714,7 @@ def sources(corner, band, vctrl, code, reset_pulse_s):
             "oscillator": oscillator_noise(corner, band, vctrl),
             "pump": pump_noise(corner, vctrl, code, reset_pulse_s),
             "resistor": resistor_noise(corner),
+            "bias": bias_noise(corner, band, vctrl),
             "dividers": dividers.result(),
         }
     return {name: source for name, (source, _) in found.items()}, {name: figures for name, (_, figures) in found.items()}

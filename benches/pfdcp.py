@@ -73,8 +73,7 @@ Xcp up upb dn dnb code0 code1 code2 code3 cp_en icp_ref pump_out vdda 0 cp
 Vdda vdda 0 {vdd}
 {codes}
 Ven cp_en 0 {vdd}
-* Bench current in place of the bias cell's pump reference, nominal at every corner
-Ireference bench_supply icp_ref 40u
+{spice.bias_cell("vdda", {"icp_ref": "icp_ref"}, "_reference")}
 Vsense pump_out vctrl 0
 """
 
@@ -158,10 +157,9 @@ def oscillator_deck(name, vdd, vctrl):
     return f"""
 Vdda vdda 0 {vdd}
 Xcoil outp outn vdda coil
-Xcore outp outn vctrl band0 band1 band2 ibias vdda 0 vco_core
+Xcore outp outn vctrl band0 band1 band2 ibias vbias_hi vbias_lo vdda 0 vco_core
 {bands}
-* Bench current in place of the bias cell's mirror output
-Icore 0 ibias 100u
+{spice.bias_cell("vdda", {"ibias_vco": "ibias", "vbias_hi": "vbias_hi", "vbias_lo": "vbias_lo"})}
 Vcontrol vctrl 0 {vctrl:.4f}
 Cload_p outp 0 50f
 Cload_n outn 0 50f
@@ -189,7 +187,7 @@ def preset_deck(name, vdd, load):
     preset1 = level([(0, 0), (start, 0), (start + EDGE, vdd), (switch, vdd), (switch + EDGE, 0)])
     return f"""
 Xfilter vctrl preset0 preset1 vtap_lo vtap_mid vtap_hi vdda 0 loop_filter
-Xbias pd ibias_vco ibias_div icp_ref ibias_drv vtap_lo vtap_mid vtap_hi vdda 0 bias
+Xbias pd ibias_vco ibias_div icp_ref ibias_drv vbias_hi vbias_lo vtap_lo vtap_mid vtap_hi vdda 0 bias
 Vdda vdda 0 {vdd}
 Vpd pd 0 0
 * The receiving blocks' diodes, as fixed gate voltages
@@ -226,9 +224,9 @@ def varactor_deck(name, vdd, ends):
         bands = "\n".join(f"Vband{k}_{label} band{k}_{label} 0 {vdd if KVCO_BAND >> k & 1 else 0}" for k in range(3))
         cores.append(f"""
 Xcoil_{label} outp_{label} outn_{label} vdda coil
-Xcore_{label} outp_{label} outn_{label} vctrl_{label} band0_{label} band1_{label} band2_{label} ibias_{label} vdda 0 vco_core
+Xcore_{label} outp_{label} outn_{label} vctrl_{label} band0_{label} band1_{label} band2_{label} ibias_{label} vbias_hi_{label} vbias_lo_{label} vdda 0 vco_core
 {bands}
-Icore_{label} 0 ibias_{label} 100u
+{spice.bias_cell("vdda", {"ibias_vco": f"ibias_{label}", "vbias_hi": f"vbias_hi_{label}", "vbias_lo": f"vbias_lo_{label}"}, f"_{label}")}
 Cload_p_{label} outp_{label} 0 50f
 Cload_n_{label} outn_{label} 0 50f
 Vcontrol_{label} vctrl_{label} 0 dc {vctrl:.4f} ac 1""")

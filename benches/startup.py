@@ -66,7 +66,7 @@ xpd_buffer pd pd_source control 0 sg13g2_buf_2
 
 * Filter, bias and ladder
 xfilter vctrl preset0 preset1 vtap_lo vtap_mid vtap_hi vdda 0 loop_filter
-xbias pd ibias_vco ibias_div icp_ref ibias_drv vtap_lo vtap_mid vtap_hi vdda 0 bias
+xbias pd ibias_vco ibias_div icp_ref ibias_drv vbias_hi vbias_lo vtap_lo vtap_mid vtap_hi vdda 0 bias
 
 * Leave out the PFD and the disabled pump, which alone would cost more than the rest of the deck
 * Load icp_ref with the pump's reference diode and capacitor
@@ -81,6 +81,8 @@ cwire_ibias_vco ibias_vco 0 40f
 cwire_ibias_div ibias_div 0 40f
 cwire_icp_ref icp_ref 0 40f
 cwire_ibias_drv ibias_drv 0 40f
+cwire_vbias_hi vbias_hi 0 40f
+cwire_vbias_lo vbias_lo 0 40f
 cwire_vtap_lo vtap_lo 0 10f
 cwire_vtap_mid vtap_mid 0 10f
 cwire_vtap_hi vtap_hi 0 10f
@@ -93,7 +95,7 @@ cwire_vtap_hi vtap_hi 0 10f
 RUNNING = """
 * Oscillator, tank, divider chain and driver
 xcoil tankp tankn vdda coil
-xvco tankp tankn vctrl band0 band1 band2 ibias_vco vdda 0 vco_core
+xvco tankp tankn vctrl band0 band1 band2 ibias_vco vbias_hi vbias_lo vdda 0 vco_core
 xdiv2 tankp tankn div2p div2n ibias_div vddd 0 div2_cml
 xconvert div2p div2n div2_clk vddd 0 cml2cmos
 xdiv16 div2_clk fb vddd 0 div16_tspc
@@ -121,7 +123,7 @@ cwire_fb fb 0 20f
 HELD = """
 * Oscillator core with its tail mirror grounded, so that it loads vctrl but never starts
 xcoil tankp tankn vdda coil
-xvco tankp tankn vctrl band0 band1 band2 0 vdda 0 vco_core
+xvco tankp tankn vctrl band0 band1 band2 0 vbias_hi vbias_lo vdda 0 vco_core
 """
 
 TRANSIENT = """

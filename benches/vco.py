@@ -15,6 +15,19 @@ TARGET = 6.4e9
 WINDOW_NS = (2.2, 4.0)
 COLD = (-40.0, 1.26)
 HOT = (125.0, 1.14)
+# Drift over every pair of temperature and supply ends, with the band held where its middle tap lies
+# 88 MHz off the frequency held, as the band search can leave it
+TEMPERATURE_ENDS = (-40.0, 125.0)
+SUPPLY_ENDS = (1.14, 1.26)
+DRIFT_OFFSET = 88e6
+# Supply pushing at the lock point, with vdda and the bias cell's supply moved together
+PUSH_V = 0.06
+# Control steps of 20 mV each way at the lock point. Their difference cancels the tail's own settling.
+# The fit starts 0.3 ns after the step, once the step has crossed the 100 ohm source.
+STEP_V = 0.02
+STEP_AT_NS = 3.0
+STEP_SPAN_NS = 12.0
+STEP_GUARD_NS = 0.3
 # A 3 ps step stopped the extracted core's cold start at slow with "timestep too small" as the tank grew
 STEP_PS = 2
 # The bias cell has a source of its own at vdda's voltage, so that vco_power_mw stays the core's and coil's
@@ -38,13 +51,14 @@ def oscillator(suffix, band, vdd, biased=True):
     for k in range(3):
         bit = (band >> k) & 1
         lines += [f"Vband{k}{s} band{k}_source{s} 0 {bit * vdd}", f"Rband{k}{s} band{k}_source{s} band{k}{s} 1k"]
-    receivers = {"ibias_div": f"ibias_divider{s}", "ibias_drv": f"ibias_driver{s}"}
+    receivers = {"ibias_div": f"ibias_divider{s}", "ibias_drv": f"ibias_driver{s}", "vbias_hi": f"vbias_hi{s}",
+                 "vbias_lo": f"vbias_lo{s}"}
     if biased:
         receivers["ibias_vco"] = f"ibias_core{s}"
     lines += [
         spice.bias_cell("vdd_bias", receivers, s),
         f"Xcoil{s} outp{s} outn{s} vdda coil",
-        f"Xcore{s} outp{s} outn{s} vctrl{s} band0{s} band1{s} band2{s} ibias_core{s} vdda 0 vco_core",
+        f"Xcore{s} outp{s} outn{s} vctrl{s} band0{s} band1{s} band2{s} ibias_core{s} vbias_hi{s} vbias_lo{s} vdda 0 vco_core",
     ]
     if not biased:
         lines.append(f"Vcore{s} ibias_core{s} 0 0")
@@ -63,14 +77,15 @@ def oscillator(suffix, band, vdd, biased=True):
     return "\n".join(lines)
 
 
-def point_deck(name, band, vctrl, temp, vdd, corner):
-    """One band at one control voltage, started by a current kick and measured once settled."""
+def point_deck(name, band, vctrl, temp, vdd, vdda, corner):
+    """One band at one control voltage, started by a current kick and measured once settled. vdda
+    supplies the core, coil and bias cell, and vdd the band drivers, divider and driver."""
     temperature = "" if temp == corner.temp else f".temp {temp}"
     return f"""
 {temperature}
-Vdda vdda 0 {vdd}
+Vdda vdda 0 {vdda}
 Vddd vddd 0 {vdd}
-{BIAS_SUPPLY.format(vdd=vdd)}
+{BIAS_SUPPLY.format(vdd=vdda)}
 {oscillator("", band, vdd)}
 Vcontrol vctrl_source 0 {vctrl:.4f}
 Rcontrol vctrl_source vctrl 100
@@ -86,6 +101,50 @@ wrdata {name}.dat v(outp) v(outn) i(vdda)
 """
 
 
+def step_deck(name, band, vctrl, step, corner):
+    """One band with a control step at STEP_AT_NS, for the varactor's delayed share."""
+    vdd = corner.vdd
+    at, stop = STEP_AT_NS * 1e-9, (STEP_AT_NS + STEP_SPAN_NS) * 1e-9
+    return f"""
+Vdda vdda 0 {vdd}
+Vddd vddd 0 {vdd}
+{BIAS_SUPPLY.format(vdd=vdd)}
+{oscillator("", band, vdd)}
+Vcontrol vctrl_source 0 pwl(0 {vctrl:.4f} {at:.4e} {vctrl:.4f} {at + 50e-12:.4e} {vctrl + step:.4f})
+Rcontrol vctrl_source vctrl 100
+Ikick outp outn pwl(0 0 10p 1m 60p 1m 70p 0)
+{SOLVER}
+.tran {STEP_PS}p {stop:.4e} 0 {STEP_PS}p
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata {name}.dat v(outp) v(outn)
+.endc
+"""
+
+
+def varactor_delay(corner, band, vctrl):
+    """Share of a control step that moves the tank at once, and the time constant of the rest."""
+    names = {"step_up": STEP_V, "step_down": -STEP_V}
+    print(f"vco: control steps of {STEP_V * 1e3:g} mV each way at band {band}, {vctrl:.3f} V (runs "
+          f"{' and '.join(names)})", flush=True)
+    spice.run_many(corner, [(name, spice.deck(corner, f"Oscillator control step {name}", step_deck(name, band, vctrl, step, corner)))
+                            for name, step in names.items()])
+    curves = {}
+    for name in names:
+        data = spice.table(corner.folder / "runs" / f"{name}.dat")
+        curves[name] = tank.cycle_frequency(measure.crossings(data["time"], data["v(outp)"] - data["v(outn)"]))
+    time, up = curves["step_up"]
+    down = np.interp(time, *curves["step_down"])
+    inside = (time > WINDOW_NS[0] * 1e-9) & (time < curves["step_down"][0][-1])
+    share, tau, change = tank.step_response(time[inside], (up[inside] - down[inside]) / 2, STEP_AT_NS * 1e-9,
+                                            STEP_GUARD_NS * 1e-9)
+    print(f"vco: the step moves the tank {change / 1e6:.2f} MHz, {100 * share:.1f} % at once and the rest with a "
+          f"time constant of {tau * 1e9:.2f} ns", flush=True)
+    return share, tau
+
+
 class Points:
     """Frequency, amplitude and supply power of (band, vctrl, temp, vdd) points, each simulated once."""
 
@@ -93,14 +152,16 @@ class Points:
         self.corner = corner
         self.found = {}
 
-    def key(self, band, vctrl, temp=None, vdd=None):
+    def key(self, band, vctrl, temp=None, vdd=None, vdda=None):
         temp = self.corner.temp if temp is None else temp
         vdd = self.corner.vdd if vdd is None else vdd
-        return (band, round(float(vctrl), 4), float(temp), float(vdd))
+        vdda = vdd if vdda is None else vdda
+        return (band, round(float(vctrl), 4), float(temp), float(vdd), round(float(vdda), 4))
 
     def run(self, keys):
         missing = sorted({key for key in keys if key not in self.found})
-        names = [f"b{band}_{round(vctrl * 1e4)}_{temp:g}c_{round(vdd * 1e3)}mv" for band, vctrl, temp, vdd in missing]
+        names = [f"b{band}_{round(vctrl * 1e4)}_{temp:g}c_{round(vdd * 1e3)}mv" +
+                 ("" if vdda == vdd else f"_a{round(vdda * 1e3)}mv") for band, vctrl, temp, vdd, vdda in missing]
         spice.run_many(self.corner, [(name, spice.deck(self.corner, f"Oscillator point {name}", point_deck(name, *key, self.corner)))
                                      for name, key in zip(names, missing)])
         start, stop = (edge * 1e-9 for edge in WINDOW_NS)
@@ -110,7 +171,7 @@ class Points:
             inside = (time >= start) & (time <= stop)
             self.found[key] = (measure.frequency(time[inside], differential[inside]),
                                measure.amplitude(time[inside], differential[inside]),
-                               measure.supply_power(time, data["i(vdda)"], key[3], start, stop))
+                               measure.supply_power(time, data["i(vdda)"], key[4], start, stop))
         return [self.found[key] for key in keys]
 
     def curve(self, band, temp=None, vdd=None):
@@ -198,7 +259,8 @@ def calibrate(points, band, temp, vdd):
 
 
 def drift(points, start):
-    """Calibrate at one end of temperature and supply, hold band and vctrl, and move to the other end."""
+    """Calibrate at one end of temperature and supply, hold band and vctrl, and move to the other end.
+    Returns the shift and the reach left past the target there."""
     conditions = {"cold": COLD, "hot": HOT}
     others = {"cold": "hot", "hot": "cold"}
 
@@ -234,6 +296,34 @@ def drift(points, start):
     return max(abs(shift) for shift in shifts), min(margins)
 
 
+def pair_drift(points, band, vctrls, frequency):
+    """Largest shift at fixed band and vctrl over the four pairs of temperature and supply ends, with the
+    band held where its middle tap lies DRIFT_OFFSET below and above the frequency held."""
+    held = tank.held_points(vctrls, frequency, DRIFT_OFFSET)
+    ends = [(temp, vdd) for temp in TEMPERATURE_ENDS for vdd in SUPPLY_ENDS]
+    print(f"drift: band {band} held at {held[0]:.3f} and {held[1]:.3f} V at {len(ends)} ends of temperature and supply",
+          flush=True)
+    found = points.run([points.key(band, vctrl, temp, vdd) for vctrl in held for temp, vdd in ends])
+    shifts = []
+    for k, vctrl in enumerate(held):
+        frequencies = {end: value[0] for end, value in zip(ends, found[k * len(ends):(k + 1) * len(ends)])}
+        shifts.append(tank.pair_drift(frequencies))
+        print(f"drift: at {vctrl:.3f} V " + ", ".join(f"{frequencies[end] / 1e9:.4f} GHz at {end[0]:g} C and {end[1]:g} V"
+                                                        for end in ends) + f"; worst pair {shifts[-1] / 1e6:.1f} MHz",
+              flush=True)
+    return max(shifts)
+
+
+def supply_pushing(points, band, vctrl):
+    """|df/dvdda| at the lock point, vdda and the bias cell's supply moved PUSH_V each way."""
+    vdd = points.corner.vdd
+    low, high = (found[0] for found in points.run([points.key(band, vctrl, vdda=vdd + shift) for shift in (-PUSH_V, PUSH_V)]))
+    gain = tank.pushing(low, high, PUSH_V)
+    print(f"vco: band {band} at {vctrl:.3f} V gives {low / 1e9:.4f} GHz at vdda {vdd - PUSH_V:.2f} V and "
+          f"{high / 1e9:.4f} GHz at {vdd + PUSH_V:.2f} V, {gain / 1e6:.1f} MHz/V", flush=True)
+    return gain
+
+
 def main():
     corner = spice.corner()
     points = Points(corner)
@@ -259,7 +349,11 @@ def main():
 
     print("vco: loop gain and vctrl capacitance", flush=True)
     gains, capacitance = loop_gains(corner)
-    shift, margin = drift(points, lock_band)
+    lock_vctrl = tank.crossing(vctrls, frequency[lock_band], TARGET)
+    pushing = supply_pushing(points, lock_band, lock_vctrl)
+    share, tau = varactor_delay(corner, lock_band, lock_vctrl)
+    shift = pair_drift(points, lock_band, vctrls, frequency[lock_band])
+    _, margin = drift(points, lock_band)
 
     # Report the locked rows, then one value a band
     spice.report("f_low_ghz", frequency[0, 0] / 1e9)
@@ -282,8 +376,11 @@ def main():
 
     # Report the lock point and the drift
     spice.report("lock_band", lock_band)
-    spice.report("lock_vctrl_v", tank.crossing(vctrls, frequency[lock_band], TARGET))
+    spice.report("lock_vctrl_v", lock_vctrl)
     spice.report("kvco_lock_mhz_per_v", tank.slope_at(vctrls, frequency[lock_band], TARGET) / 1e6)
+    spice.report("supply_pushing_mhz_per_v", pushing / 1e6)
+    spice.report("varactor_share", share)
+    spice.report("varactor_tau_ns", tau * 1e9)
     spice.report("drift_mhz", shift / 1e6)
     spice.report("drift_margin_mhz", margin / 1e6)
 

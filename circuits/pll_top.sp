@@ -4,7 +4,7 @@
 
 * Oscillator and tank
 xcoil tankp tankn vdda coil
-xvco tankp tankn vctrl band0 band1 band2 ibias_vco vdda vss vco_core
+xvco tankp tankn vctrl band0 band1 band2 ibias_vco vbias_hi vbias_lo vdda vss vco_core
 
 * Divider chain
 xdiv2 tankp tankn div2p div2n ibias_div vddd vss div2_cml
@@ -17,7 +17,7 @@ xcp up upb dn dnb cp_code0 cp_code1 cp_code2 cp_code3 cp_en icp_ref vctrl vdda v
 xfilter vctrl preset0 preset1 vtap_lo vtap_mid vtap_hi vdda vss loop_filter
 
 * Bias and output driver
-xbias pd ibias_vco ibias_div icp_ref ibias_drv vtap_lo vtap_mid vtap_hi vdda vss bias
+xbias pd ibias_vco ibias_div icp_ref ibias_drv vbias_hi vbias_lo vtap_lo vtap_mid vtap_hi vdda vss bias
 xdriver tankp tankn clk_p clk_n ibias_drv vddd vss out_driver
 
 * Estimated wire loads
@@ -50,6 +50,8 @@ cwire_ibias_vco ibias_vco vss 40f
 cwire_ibias_div ibias_div vss 40f
 cwire_icp_ref icp_ref vss 40f
 cwire_ibias_drv ibias_drv vss 40f
+cwire_vbias_hi vbias_hi vss 40f
+cwire_vbias_lo vbias_lo vss 40f
 * ladder taps to the filter, 50 um each
 cwire_vtap_lo vtap_lo vss 10f
 cwire_vtap_mid vtap_mid vss 10f

@@ -1,5 +1,5 @@
 * LC oscillator core
-.subckt vco_core outp outn vctrl band0 band1 band2 ibias vdda vss
+.subckt vco_core outp outn vctrl band0 band1 band2 ibias vbias_hi vbias_lo vdda vss
 
 * Cross-coupled pair
 * 80 um in 10 um fingers gives about 19 mS at 2.6 mA in the slow corner, for a loop gain of 2 in band 0.
@@ -76,56 +76,31 @@ Xpull2b_n bank2_n band2 vss rppd w=0.5u l=78u b=0
 Xpull2c_n bank2_n band2 vss rppd w=0.5u l=78u b=0
 Xpull2d_n bank2_n band2 vss rppd w=0.5u l=78u b=0
 
-* Varactor bias ladder
-* Twenty-one equal 1 kohm units put the low segment's gate bias at 11/21 of vdda for 57 uA.
-* The ladder is kept stiff because both gate feeds pull on the tap together when vctrl moves.
-Xladder1 vdda ladder1 vss rppd w=0.5u l=1.7u b=0
-Xladder2 ladder1 ladder2 vss rppd w=0.5u l=1.7u b=0
-Xladder3 ladder2 ladder3 vss rppd w=0.5u l=1.7u b=0
-Xladder4 ladder3 ladder4 vss rppd w=0.5u l=1.7u b=0
-Xladder5 ladder4 ladder5 vss rppd w=0.5u l=1.7u b=0
-Xladder6 ladder5 ladder6 vss rppd w=0.5u l=1.7u b=0
-Xladder7 ladder6 ladder7 vss rppd w=0.5u l=1.7u b=0
-Xladder8 ladder7 ladder8 vss rppd w=0.5u l=1.7u b=0
-Xladder9 ladder8 ladder9 vss rppd w=0.5u l=1.7u b=0
-Xladder10 ladder9 vbias_low vss rppd w=0.5u l=1.7u b=0
-Xladder11 vbias_low ladder11 vss rppd w=0.5u l=1.7u b=0
-Xladder12 ladder11 ladder12 vss rppd w=0.5u l=1.7u b=0
-Xladder13 ladder12 ladder13 vss rppd w=0.5u l=1.7u b=0
-Xladder14 ladder13 ladder14 vss rppd w=0.5u l=1.7u b=0
-Xladder15 ladder14 ladder15 vss rppd w=0.5u l=1.7u b=0
-Xladder16 ladder15 ladder16 vss rppd w=0.5u l=1.7u b=0
-Xladder17 ladder16 ladder17 vss rppd w=0.5u l=1.7u b=0
-Xladder18 ladder17 ladder18 vss rppd w=0.5u l=1.7u b=0
-Xladder19 ladder18 ladder19 vss rppd w=0.5u l=1.7u b=0
-Xladder20 ladder19 ladder20 vss rppd w=0.5u l=1.7u b=0
-Xladder21 ladder20 vss vss rppd w=0.5u l=1.7u b=0
-
 * Varactors
-* Two offset segments flatten the tuning slope. The low one (gate at 11/21 vdda) tunes the lower half of the
-* control range and the high one (gate at vdda) the upper half. No gate bias above vdda is available, so the
-* high segment is the larger one and its coupler is kept small to narrow its C-V.
-* L = 0.35 um in 12 to 18 um fingers has the best Q that the RF model allows for this tuning range (about 6 to 10).
-* 48.5 um and 73 um give about 320 MHz of tuning at 6.4 GHz. The couplers are 1.23 pF (28.6 um square) and
-* 0.45 pF (17.3 um square).
-* The 2 kohm gate feeds let the gates settle within a few ns. A control step moves the frequency by 81 %
-* of its final change at once and the rest follows within 15 ns, so the tuning gain is flat well past
-* the loop bandwidth. The feeds add about 10 % to the tank loss.
-Xcouple_low_p outp var_low_p cap_cmim w=28.6u l=28.6u
-Xcouple_low_n outn var_low_n cap_cmim w=28.6u l=28.6u
-Xfeed_low_p var_low_p vbias_low vss rppd w=0.5u l=3.7u b=0
-Xfeed_low_n var_low_n vbias_low vss rppd w=0.5u l=3.7u b=0
-Xvaractor_low_p vctrl var_low_p vctrl vss sg13_lv_nmos w=48.5u l=0.35u ng=4 rfmode=1
-Xvaractor_low_n vctrl var_low_n vctrl vss sg13_lv_nmos w=48.5u l=0.35u ng=4 rfmode=1
-Xcouple_high_p outp var_high_p cap_cmim w=17.3u l=17.3u
-Xcouple_high_n outn var_high_n cap_cmim w=17.3u l=17.3u
-Xfeed_high_p var_high_p vdda vss rppd w=0.5u l=3.7u b=0
-Xfeed_high_n var_high_n vdda vss rppd w=0.5u l=3.7u b=0
-Xvaractor_high_p vctrl var_high_p vctrl vss sg13_lv_nmos w=73u l=0.35u ng=4 rfmode=1
-Xvaractor_high_n vctrl var_high_n vctrl vss sg13_lv_nmos w=73u l=0.35u ng=4 rfmode=1
+* Two offset segments flatten the tuning slope. The low one (gate at vbias_lo) tunes the lower half of the
+* control range and the high one (gate at vbias_hi) the upper half. Both biases come from the bias cell's
+* bandgap, so the core does not push with vdda. vbias_hi stays near 1.0 V to leave its buffer headroom at
+* 1.08 V, which puts the high segment's knee about 0.2 V lower than a gate on vdda did, so the high segment
+* is the larger one and has the larger coupler.
+* L = 0.35 um in 10 to 18 um fingers has the best Q that the RF model allows for this tuning range.
+* 40 um and 90 um give 320 to 560 MHz of tuning over the bands, with at least 140 MHz above the middle tap
+* at slow. The couplers are 0.94 pF (25 um square) and 0.60 pF (20 um square).
+* The 2 kohm gate feeds let the gates settle within a few ns. The feeds add about 10 % to the tank loss.
+Xcouple_low_p outp var_low_p cap_cmim w=25u l=25u
+Xcouple_low_n outn var_low_n cap_cmim w=25u l=25u
+Xfeed_low_p var_low_p vbias_lo vss rppd w=0.5u l=3.7u b=0
+Xfeed_low_n var_low_n vbias_lo vss rppd w=0.5u l=3.7u b=0
+Xvaractor_low_p vctrl var_low_p vctrl vss sg13_lv_nmos w=40u l=0.35u ng=4 rfmode=1
+Xvaractor_low_n vctrl var_low_n vctrl vss sg13_lv_nmos w=40u l=0.35u ng=4 rfmode=1
+Xcouple_high_p outp var_high_p cap_cmim w=20u l=20u
+Xcouple_high_n outn var_high_n cap_cmim w=20u l=20u
+Xfeed_high_p var_high_p vbias_hi vss rppd w=0.5u l=3.7u b=0
+Xfeed_high_n var_high_n vbias_hi vss rppd w=0.5u l=3.7u b=0
+Xvaractor_high_p vctrl var_high_p vctrl vss sg13_lv_nmos w=90u l=0.35u ng=5 rfmode=1
+Xvaractor_high_n vctrl var_high_n vctrl vss sg13_lv_nmos w=90u l=0.35u ng=5 rfmode=1
 
 * Fixed tank capacitor
-* 95 fF (7.9 um square) sets band 7 at vdda - 0.3 V to 7.1 GHz at typical.
+* 95 fF (7.9 um square) puts the top of band 7 near 7.3 GHz at typical.
 Xfixed outp outn cap_cmim w=7.9u l=7.9u
 
 .ends vco_core

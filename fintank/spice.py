@@ -74,15 +74,16 @@ def deck(corner, title, body, extra_includes=()):
     return "\n".join(lines + [body.strip(), ".end", ""])
 
 
-BIAS_OUTPUTS = ("ibias_vco", "ibias_div", "icp_ref", "ibias_drv")
-# Diodes of each receiving block's size for the outputs that no block in a deck takes
+BIAS_OUTPUTS = ("ibias_vco", "ibias_div", "icp_ref", "ibias_drv", "vbias_hi", "vbias_lo")
+# Diodes of each receiving block's size for the current outputs that no block in a deck takes
 BIAS_DIODES = {"ibias_vco": "w=4u l=1u", "ibias_div": "w=4u l=1u", "icp_ref": "w=16u l=4u ng=4", "ibias_drv": "w=4u l=1u"}
 
 
 def bias_cell(supply, receivers, suffix=""):
     """The bias cell with pd low, powered from supply. receivers maps an output pin to the net that
-    takes it. Each output has the top level's 40 fF wire, and an output that no block takes feeds a
-    diode instead. The cell's own nets and elements end in suffix."""
+    takes it. Each output has the top level's 40 fF wire, and a current output that no block takes feeds
+    a diode instead. The varactor bias outputs are left on their wires. The cell's own nets and elements
+    end in suffix."""
     unknown = set(receivers) - set(BIAS_OUTPUTS)
     if unknown:
         raise ValueError(f"the bias cell has no output {', '.join(sorted(unknown))}")
@@ -94,7 +95,7 @@ def bias_cell(supply, receivers, suffix=""):
              f"Rpd{s} pd_source{s} pd{s} 1k"]
     for pin in BIAS_OUTPUTS:
         lines.append(f"Cwire_{pin}{s} {nets[pin]} 0 40f")
-        if pin not in receivers:
+        if pin not in receivers and pin in BIAS_DIODES:
             lines.append(f"Xload_{pin}{s} {nets[pin]} {nets[pin]} 0 0 sg13_lv_nmos {BIAS_DIODES[pin]}")
     return "\n".join(lines)
 

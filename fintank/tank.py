@@ -1,6 +1,7 @@
 """Oscillator tuning measurements"""
 
 import numpy as np
+from scipy.optimize import least_squares
 
 from fintank.measure import MeasurementError
 
@@ -117,3 +118,73 @@ def loop_gain(frequency, y_on, y_off):
     if loss <= 0:
         raise MeasurementError("the unbiased tank shows no loss at resonance")
     return resonance, (loss - net) / loss
+
+
+def held_points(vctrl, frequency, offset):
+    """Control voltages at which the curve lies offset below and above its middle-tap frequency, so
+    that the band's middle tap is offset away from the frequency held there."""
+    vctrl, frequency = _curve(vctrl, frequency)
+    if offset <= 0:
+        raise MeasurementError(f"offset {offset} must be positive")
+    middle = frequency[len(frequency) // 2]
+    return crossing(vctrl, frequency, middle - offset), crossing(vctrl, frequency, middle + offset)
+
+
+def pair_drift(found):
+    """Largest shift, in either direction, between a cold end and a hot end of temperature at any pair of
+    supply ends. found maps (temp, vdd) to the frequency held there, for two temperatures and two supplies."""
+    temps = sorted({temp for temp, _ in found})
+    supplies = sorted({vdd for _, vdd in found})
+    if len(temps) != 2 or len(supplies) != 2 or len(found) != 4:
+        raise MeasurementError(f"need every pair of two temperatures and two supplies, got {sorted(found)}")
+    values = np.array(list(found.values()), dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError("a held frequency is not finite")
+    cold, hot = temps
+    return max(abs(found[(hot, high)] - found[(cold, low)]) for low in supplies for high in supplies)
+
+
+def pushing(low, high, step_v):
+    """Magnitude of the frequency's slope with supply, from frequencies step_v below and above."""
+    if step_v <= 0:
+        raise MeasurementError(f"supply step {step_v} V is not positive")
+    if not (np.isfinite(low) and np.isfinite(high)):
+        raise MeasurementError("a pushed frequency is not finite")
+    return abs(high - low) / (2 * step_v)
+
+
+def cycle_frequency(crossings):
+    """Frequency of each cycle between rising crossings, at the middle of the cycle."""
+    crossings = np.asarray(crossings, dtype=float)
+    if crossings.ndim != 1 or len(crossings) < 3 or np.any(np.diff(crossings) <= 0):
+        raise MeasurementError("need three or more rising crossings in order")
+    return (crossings[1:] + crossings[:-1]) / 2, 1 / np.diff(crossings)
+
+
+def step_response(time, response, step_time, guard):
+    """Share of a control step's frequency change that comes at once, and the time constant of the rest.
+
+    response is the frequency change at each time from a step at step_time. The points from guard after
+    the step on are fitted with F (1 - (1 - share) exp(-(t - step_time) / tau)). Returns share, tau and F.
+    """
+    time, response = np.asarray(time, dtype=float), np.asarray(response, dtype=float)
+    if time.ndim != 1 or time.shape != response.shape or not np.all(np.isfinite(response)):
+        raise MeasurementError("need equal 1-D arrays of finite times and responses")
+    after = time >= step_time + guard
+    if after.sum() < 8:
+        raise MeasurementError(f"only {after.sum()} points after the step and its guard")
+    t, y = time[after] - step_time, response[after]
+    final = np.mean(y[-max(3, len(y) // 10):])
+    if final == 0:
+        raise MeasurementError("the step moved the frequency by nothing")
+
+    def residual(values):
+        share, tau, scale = values
+        return scale * (1 - (1 - share) * np.exp(-t / tau)) - y
+
+    span = t[-1] - t[0]
+    fitted = least_squares(residual, [0.8, span / 5, final], bounds=([0, span / 1e3, -np.inf], [1.5, 10 * span, np.inf]))
+    if not fitted.success:
+        raise MeasurementError(f"the step response did not fit: {fitted.message}")
+    share, tau, scale = fitted.x
+    return float(share), float(tau), float(scale)

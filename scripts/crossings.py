@@ -100,6 +100,7 @@ def main():
     parser = argparse.ArgumentParser(description="Run the block benches at the crossings and write their table.")
     parser.add_argument("--config", type=Path, default=CONFIG)
     parser.add_argument("--benches", nargs="*", help="benches to run (default: every bench of the configuration)")
+    parser.add_argument("--corners", nargs="*", help="crossings to run them at (default: every crossing)")
     parser.add_argument("--table-only", action="store_true", help="write the table from the runs already recorded")
     arguments = parser.parse_args()
 
@@ -108,11 +109,15 @@ def main():
     unknown = sorted(set(chosen) - set(benches))
     if unknown:
         raise SystemExit(f"crossings: no bench {', '.join(unknown)} in {arguments.config}")
+    crossings = arguments.corners if arguments.corners is not None else corners
+    unknown = sorted(set(crossings) - set(corners))
+    if unknown:
+        raise SystemExit(f"crossings: no crossing {', '.join(unknown)} in {arguments.config}")
 
     # Run one bench at one crossing at a time
     if not arguments.table_only:
         for bench in chosen:
-            for corner in corners:
+            for corner in crossings:
                 run(arguments.config, name, bench, corner)
 
     # Write the table of every bench, run or not

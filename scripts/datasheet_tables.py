@@ -20,7 +20,7 @@ TARGET_GHZ = 6.4
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (-?[0-9.]+(?:e[-+]?\d+)?)$")
 JITTER = re.compile(r"^noise: jitter by source, reference (\d+) fs, oscillator (\d+) fs, pump (\d+) fs, "
-                    r"resistor (\d+) fs, dividers (\d+) fs rms from 10 kHz to 100 MHz", re.M)
+                    r"resistor (\d+) fs, bias (\d+) fs, dividers (\d+) fs rms from 10 kHz to 100 MHz", re.M)
 EDGE = re.compile(r"^noise: divider and PFD jitter ([0-9.]+) fs rms a reference edge", re.M)
 PHASE_NOISE = re.compile(r"^noise: oscillator L\(1 MHz\) (-[0-9.]+) dBc/Hz", re.M)
 STARTUP = re.compile(r"^startup: ([0-9.]+) ns, fb free-runs at ([0-9.]+) MHz before the tank", re.M)
@@ -174,11 +174,11 @@ def band_map(run):
 def jitter(text, where):
     """Jitter by source in fs, with the total, a reference edge's divider and PFD jitter, L(1 MHz), the
     supply pushing and the vdda density for which the jitter row holds."""
-    reference, oscillator, pump, resistor, dividers = map(int, one_match(JITTER, text, where))
+    reference, oscillator, pump, resistor, bias, dividers = map(int, one_match(JITTER, text, where))
     found = figures(text)
     return {
         "reference": reference, "oscillator": oscillator, "pump": pump, "resistor": resistor,
-        "dividers": dividers, "total": single(found, "jitter_ps", where) * 1e3,
+        "bias": bias, "dividers": dividers, "total": single(found, "jitter_ps", where) * 1e3,
         "edge": float(one_match(EDGE, text, where)), "phase_noise": float(one_match(PHASE_NOISE, text, where)),
         "pushing": single(found, "supply_pushing_mhz_per_v", where),
         "vdda_limit": single(found, "vdda_noise_limit_nv", where),
@@ -193,6 +193,7 @@ def jitter_budget(run):
         ("Oscillator (fs rms)", "oscillator", 0),
         ("Charge pump and its reference current (fs rms)", "pump", 0),
         ("Loop filter resistor (fs rms)", "resistor", 0),
+        ("Varactor biases (fs rms)", "bias", 0),
         ("Dividers and PFD (fs rms)", "dividers", 0),
         ("All sources together, the jitter row (fs rms)", "total", 0),
         ("Dividers and PFD, one reference edge, unfiltered (fs rms)", "edge", 0),

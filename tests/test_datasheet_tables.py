@@ -13,7 +13,7 @@ SPEC.loader.exec_module(tables)
 VOLTAGES = (0.3, 0.6, 0.9)
 JITTER_LOG = """noise: oscillator L(1 MHz) -111.0 dBc/Hz (estimate)
 noise: divider and PFD jitter 1000.5 fs rms a reference edge, input phase noise 1.7e-14 rad^2/Hz at 100 MHz
-noise: jitter by source, reference 113 fs, oscillator 68 fs, pump 581 fs, resistor 105 fs, dividers 779 fs rms from 10 kHz to 100 MHz (fintank.model.noise)
+noise: jitter by source, reference 113 fs, oscillator 68 fs, pump 581 fs, resistor 105 fs, bias 21 fs, dividers 779 fs rms from 10 kHz to 100 MHz (fintank.model.noise)
 jitter_ps = 0.986434
 supply_pushing_mhz_per_v = -404.018
 vdda_noise_limit_nv = 163.001
@@ -88,8 +88,8 @@ def test_tuning_refuses_missing_or_garbled_files(tmp_path):
 
 def test_jitter_by_source_from_the_log():
     found = tables.jitter(JITTER_LOG, "slow")
-    assert (found["reference"], found["oscillator"], found["pump"], found["resistor"], found["dividers"]) == (
-        113, 68, 581, 105, 779)
+    assert (found["reference"], found["oscillator"], found["pump"], found["resistor"], found["bias"],
+            found["dividers"]) == (113, 68, 581, 105, 21, 779)
     assert found["total"] == pytest.approx(986.434)
     assert found["edge"] == pytest.approx(1000.5)
     assert found["phase_noise"] == pytest.approx(-111.0)

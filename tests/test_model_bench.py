@@ -173,3 +173,12 @@ def test_drift_end_at_the_corner_temperature_takes_the_middle_tap_run(monkeypatc
     cold, hot = model.temperature_shift(Here(), 3, 0.5672, 6.4e9, 1)
     assert ran == [run]
     assert (cold, hot) == ((6.3e9, 6.4e9) if temp == model.HOT else (6.4e9, 6.3e9))
+
+
+def test_search_error_from_half_step_and_the_widest_step():
+    middles = [6.00e9, 6.10e9, 6.22e9, 6.31e9, 6.40e9]
+    below, above = model.search_error(middles)
+    # widest step 120 MHz less two 25 MHz counts, and three counts above
+    assert below == pytest.approx(70e6)
+    assert above == pytest.approx(75e6)
+    assert model.search_error([6.00e9, 6.13e9, 6.22e9])[0] == pytest.approx(80e6)

@@ -89,14 +89,20 @@ def test_bias_cell_feeds_receivers_and_loads_the_rest():
     lines = bias_lines(spice.bias_cell("vdd_bias", {"ibias_vco": "ibias_core", "ibias_drv": "ibias"}))
     cell = lines["Xbias"]
     assert cell[0:2] == ["Xbias", "pd"]
-    assert cell[2:6] == ["ibias_core", "ibias_div_load", "icp_ref_load", "ibias"]
+    assert cell[2:8] == ["ibias_core", "ibias_div_load", "icp_ref_load", "ibias", "vbias_hi_load", "vbias_lo_load"]
     assert cell[-3:] == ["vdd_bias", "0", "bias"]
     assert lines["Vpd_source"][3] == "0"
     assert {name for name in lines if name.startswith("Xload_")} == {"Xload_ibias_div", "Xload_icp_ref"}
     assert lines["Xload_ibias_div"][1:3] == ["ibias_div_load", "ibias_div_load"]
     for pin, net in (("ibias_vco", "ibias_core"), ("ibias_div", "ibias_div_load"), ("icp_ref", "icp_ref_load"),
-                     ("ibias_drv", "ibias")):
+                     ("ibias_drv", "ibias"), ("vbias_hi", "vbias_hi_load"), ("vbias_lo", "vbias_lo_load")):
         assert lines[f"Cwire_{pin}"][1:4] == [net, "0", "40f"]
+
+
+def test_bias_cell_varactor_biases_reach_the_core():
+    lines = bias_lines(spice.bias_cell("vdd_bias", {"vbias_hi": "vbias_hi_core", "vbias_lo": "vbias_lo_core"}))
+    assert lines["Xbias"][6:8] == ["vbias_hi_core", "vbias_lo_core"]
+    assert "Xload_vbias_hi" not in lines and "Xload_vbias_lo" not in lines
 
 
 def test_bias_cell_copies_keep_apart():

@@ -117,3 +117,95 @@ def test_loop_gain_rejects_bad_input():
         tank.loop_gain(frequency, y, np.where(frequency > 6e9, np.nan, y))
     with pytest.raises(MeasurementError):
         tank.loop_gain(frequency, y, tank_admittance(frequency, -1e-3))
+
+
+def test_held_points_lie_the_offset_either_side_of_the_middle_tap():
+    vctrl = np.linspace(0.3, 0.9, 7)
+    frequency = 6.4e9 + 800e6 * (vctrl - 0.6)
+    below, above = tank.held_points(vctrl, frequency, 88e6)
+    assert below == pytest.approx(0.6 - 0.11)
+    assert above == pytest.approx(0.6 + 0.11)
+
+
+def test_held_points_follow_an_uneven_curve():
+    vctrl = np.linspace(0.3, 0.9, 7)
+    frequency = 6.4e9 + np.array([-300, -200, -100, 0, 50, 100, 150]) * 1e6
+    below, above = tank.held_points(vctrl, frequency, 88e6)
+    assert below == pytest.approx(0.512)
+    assert above == pytest.approx(0.776)
+
+
+def test_held_points_need_the_reach():
+    vctrl = np.linspace(0.3, 0.9, 7)
+    with pytest.raises(MeasurementError):
+        tank.held_points(vctrl, 6.4e9 + 100e6 * (vctrl - 0.6), 88e6)
+    with pytest.raises(MeasurementError):
+        tank.held_points(vctrl, 6.4e9 + 800e6 * (vctrl - 0.6), 0)
+
+
+def test_pair_drift_takes_the_worst_of_the_four_pairs():
+    found = {(-40, 1.14): 6.40e9, (-40, 1.26): 6.43e9, (125, 1.14): 6.37e9, (125, 1.26): 6.41e9}
+    # cold 1.26 V against hot 1.14 V is the widest, 60 MHz
+    assert tank.pair_drift(found) == pytest.approx(60e6)
+    swapped = {(temp, vdd): -value for (temp, vdd), value in found.items()}
+    assert tank.pair_drift(swapped) == pytest.approx(60e6)
+
+
+def test_pair_drift_does_not_compare_equal_temperatures():
+    # A wide spread between the supplies at one temperature is not a temperature pair
+    found = {(-40, 1.14): 6.30e9, (-40, 1.26): 6.50e9, (125, 1.14): 6.40e9, (125, 1.26): 6.40e9}
+    assert tank.pair_drift(found) == pytest.approx(100e6)
+
+
+def test_pair_drift_needs_all_four_ends():
+    with pytest.raises(MeasurementError):
+        tank.pair_drift({(-40, 1.14): 6.4e9, (125, 1.14): 6.4e9, (125, 1.26): 6.4e9})
+    with pytest.raises(MeasurementError):
+        tank.pair_drift({(-40, 1.14): 6.4e9, (-40, 1.26): np.nan, (125, 1.14): 6.4e9, (125, 1.26): 6.4e9})
+
+
+def test_pushing_is_the_slope_magnitude_either_way():
+    assert tank.pushing(6.400e9, 6.406e9, 0.06) == pytest.approx(50e6)
+    assert tank.pushing(6.406e9, 6.400e9, 0.06) == pytest.approx(50e6)
+    with pytest.raises(MeasurementError):
+        tank.pushing(6.4e9, 6.4e9, 0)
+    with pytest.raises(MeasurementError):
+        tank.pushing(np.nan, 6.4e9, 0.06)
+
+
+def test_cycle_frequency_between_crossings():
+    middle, frequency = tank.cycle_frequency([0.0, 1e-9, 3e-9, 4e-9])
+    assert list(middle) == pytest.approx([0.5e-9, 2e-9, 3.5e-9])
+    assert list(frequency) == pytest.approx([1e9, 0.5e9, 1e9])
+    with pytest.raises(MeasurementError):
+        tank.cycle_frequency([0.0, 1e-9])
+    with pytest.raises(MeasurementError):
+        tank.cycle_frequency([0.0, 2e-9, 1e-9])
+
+
+@pytest.mark.parametrize("share, tau", [(0.8, 3e-9), (0.95, 1e-9), (0.6, 8e-9)])
+def test_step_response_finds_the_share_and_time_constant(share, tau):
+    time = np.arange(0, 20e-9, 0.1e-9)
+    step = 3e-9
+    response = np.where(time < step, 0.0, 17e6 * (1 - (1 - share) * np.exp(-(time - step) / tau)))
+    found_share, found_tau, scale = tank.step_response(time, response, step, 0.3e-9)
+    assert found_share == pytest.approx(share, abs=0.005)
+    assert found_tau == pytest.approx(tau, rel=0.02)
+    assert scale == pytest.approx(17e6, rel=0.01)
+
+
+def test_step_response_of_a_falling_step():
+    time = np.arange(0, 20e-9, 0.1e-9)
+    response = np.where(time < 3e-9, 0.0, -17e6 * (1 - 0.3 * np.exp(-(time - 3e-9) / 2e-9)))
+    share, tau, scale = tank.step_response(time, response, 3e-9, 0.3e-9)
+    assert (share, tau, scale) == pytest.approx((0.7, 2e-9, -17e6), rel=0.01)
+
+
+def test_step_response_needs_points_and_a_change():
+    time = np.arange(0, 20e-9, 0.1e-9)
+    with pytest.raises(MeasurementError):
+        tank.step_response(time, np.zeros_like(time), 3e-9, 0.3e-9)
+    with pytest.raises(MeasurementError):
+        tank.step_response(time, np.ones_like(time), 19.5e-9, 0.3e-9)
+    with pytest.raises(MeasurementError):
+        tank.step_response(time, np.full_like(time, np.nan), 3e-9, 0.3e-9)

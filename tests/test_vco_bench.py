@@ -12,7 +12,7 @@ class FakePoints:
         self.middles = middles
         self.simulated = []
 
-    def key(self, band, vctrl, temp=None, vdd=None):
+    def key(self, band, vctrl, temp=None, vdd=None, vdda=None):
         return band
 
     def run(self, keys):

@@ -1,5 +1,5 @@
 * Behavioural oscillator core
-.subckt vco_core_behavioural outp outn vctrl band0 band1 band2 ibias vdda vss
+.subckt vco_core_behavioural outp outn vctrl band0 band1 band2 ibias vbias_hi vbias_lo vdda vss
 + f_low=5.985e9 f_step=125e6 kvco=470e6 v_reach=0.45 swing=0.6 kick_end=50p
 
 * Decode the band from the CMOS bits
@@ -30,15 +30,17 @@ rout_n tank_n outn 1
 * Varactor and switch load on vctrl
 cvctrl vctrl vss 0.3p
 
-* Mirror diode load on ibias
+* Mirror diode load on ibias, and the varactor gates' feeds on their biases
 ribias ibias vss 5k
+cbias_hi vbias_hi vss 1.2p
+cbias_lo vbias_lo vss 1.5p
 .ends vco_core_behavioural
 
 * Fitted oscillator for the settling run
 * It runs at the fitted frequency divided by 32, so the settling run never resolves the
 * 6.4 GHz tank. The fitted dividers pass this phase on unchanged. The tuning curve is the
 * quadratic through three transistor points of the chosen band, and the band bits are ignored.
-.subckt vco_core_fitted outp outn vctrl band0 band1 band2 ibias vdda vss
+.subckt vco_core_fitted outp outn vctrl band0 band1 band2 ibias vbias_hi vbias_lo vdda vss
 + f_center=6.4e9 v_center=0.6 slope=470e6 curve=0 c_vctrl=0.3p divide=32 swing=0.6 kick_end=1n
 
 * Divided frequency in rad/ns
@@ -64,6 +66,8 @@ rout_n tank_n outn 1
 * Varactor load on vctrl, as measured on the transistor core
 cvctrl vctrl vss {c_vctrl}
 
-* Mirror diode load on ibias
+* Mirror diode load on ibias, and the varactor gates' feeds on their biases
 ribias ibias vss 5k
+cbias_hi vbias_hi vss 1.2p
+cbias_lo vbias_lo vss 1.5p
 .ends vco_core_fitted
