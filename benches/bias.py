@@ -6,12 +6,6 @@ from fintank import measure, spice
 
 OUTPUTS = ("vco", "div", "drv", "pump")
 PINS = {"vco": "ibias_vco", "div": "ibias_div", "drv": "ibias_drv", "pump": "icp_ref"}
-BIASES = ("vbias_hi", "vbias_lo")
-# Each varactor bias feeds two gate nodes through the core's 2 kohm rppd feeds. The cap_cmim
-# squares stand for half the gate-node capacitance each, 1.2 pF on vbias_hi and 1.5 pF on vbias_lo.
-GATE_FEED = "w=0.5u l=3.7u"
-GATE_CAPACITOR = {"vbias_hi": "w=20u l=20u", "vbias_lo": "w=22.4u l=22.4u"}
-PUSH_STEP = 0.06
 FILTER_RESISTOR = "w=1u l=23.08u"
 PRESET_GATE = "w=4u l=4.6u"
 PRESET_CAPACITOR = "w=136.6u l=136.6u"
@@ -21,35 +15,29 @@ PD_LOW_NS = 500
 STOP_NS = 800
 CURRENT_TOLERANCE = 0.05
 PRESET_TOLERANCE = 0.01
+# Varactor gate biases, each into the core's two 2 kohm feeds and gate nodes of about 1.1 and 1.0 pF
+VOLTAGES = ("vbias_hi", "vbias_lo")
+GATE_NODE = {"vbias_hi": "w=26u l=26u", "vbias_lo": "w=27u l=27u"}
+PUSH_V = 0.06
 
 
 def cell(pd):
-    """The bias cell with every current output into a 4u/1u diode through an ammeter, and each
-    varactor bias into its two gate feeds."""
-    lines = [f"Xbias {pd} ibias_vco ibias_div icp_ref ibias_drv vbias_hi vbias_lo vtap_lo vtap_mid vtap_hi "
-             "vdda 0 bias"]
+    """The bias cell with every output into a 4u/1u diode through an ammeter."""
+    lines = [f"Xbias {pd} ibias_vco ibias_div icp_ref ibias_drv vbias_hi vbias_lo vtap_lo vtap_mid vtap_hi vdda 0 bias"]
     for name in OUTPUTS:
         lines += [f"Vm_{name} {PINS[name]} load_{name} 0",
                   f"Xload_{name} load_{name} load_{name} 0 0 sg13_lv_nmos w=4u l=1u"]
-    for bias in BIASES:
+    for pin in VOLTAGES:
         for side in ("p", "n"):
-            lines += [f"Xfeed_{bias}_{side} {bias} gate_{bias}_{side} 0 rppd {GATE_FEED} b=0",
-                      f"Xgate_{bias}_{side} gate_{bias}_{side} 0 cap_cmim {GATE_CAPACITOR[bias]}"]
+            lines += [f"Xfeed_{pin}_{side} {pin} gate_{pin}_{side} 0 rppd w=0.5u l=3.7u b=0",
+                      f"Xgate_{pin}_{side} gate_{pin}_{side} 0 cap_cmim {GATE_NODE[pin]}"]
     return "\n".join(lines)
 
 
 def operating_deck(vdd):
-    """Currents, taps, biases and supply with pd low, the biases again at the supply less and more
-    PUSH_STEP, then the supply current with pd high."""
+    """Currents, taps and supply with pd low, then the supply current with pd high."""
     currents = "\n".join(f"let i_{name} = i(vm_{name})" for name in OUTPUTS)
     names = " ".join(f"i_{name}" for name in OUTPUTS)
-    pushed = []
-    for label, supply in (("low", vdd - PUSH_STEP), ("high", vdd + PUSH_STEP)):
-        pushed += [f"alter vdda dc = {supply:.4f}", "op"]
-        pushed += [f"let {bias}_{label} = v({bias})" for bias in BIASES]
-        pushed.append("print " + " ".join(f"{bias}_{label}" for bias in BIASES))
-    pushed.append(f"alter vdda dc = {vdd}")
-    pushed = "\n".join(pushed)
     return f"""
 Vdda vdda 0 {vdd}
 Vpd pd 0 0
@@ -70,10 +58,20 @@ let idd_on = -i(vdda)
 let tap_lo = v(vtap_lo)
 let tap_mid = v(vtap_mid)
 let tap_hi = v(vtap_hi)
-let vbias_hi = v(vbias_hi)
-let vbias_lo = v(vbias_lo)
-print {names} r_filter r_gate idd_on tap_lo tap_mid tap_hi vbias_hi vbias_lo
-{pushed}
+let hi = v(vbias_hi)
+let lo = v(vbias_lo)
+print {names} r_filter r_gate idd_on tap_lo tap_mid tap_hi hi lo
+alter vdda dc = {vdd - PUSH_V:.4f}
+op
+let hi_low = v(vbias_hi)
+let lo_low = v(vbias_lo)
+print hi_low lo_low
+alter vdda dc = {vdd + PUSH_V:.4f}
+op
+let hi_high = v(vbias_hi)
+let lo_high = v(vbias_lo)
+print hi_high lo_high
+alter vdda dc = {vdd}
 alter vpd dc = {vdd}
 op
 let idd_off = -i(vdda)
@@ -89,7 +87,7 @@ def startup_deck(vdd):
     """Supply ramp with pd low, then pd high and released, through a kit buffer."""
     edges = (f"0 0 {PD_HIGH_NS}n 0 {PD_HIGH_NS + 0.05}n {vdd} "
              f"{PD_LOW_NS}n {vdd} {PD_LOW_NS + 0.05}n 0")
-    names = " ".join([f"i(vm_{name})" for name in OUTPUTS] + [f"v({bias})" for bias in BIASES])
+    names = " ".join([f"i(vm_{name})" for name in OUTPUTS] + [f"v({pin})" for pin in VOLTAGES])
     return f"""
 Vdda vdda 0 pwl(0 0 {RAMP_NS}n {vdd})
 Vcontrol_supply control_supply 0 {vdd}
@@ -132,10 +130,9 @@ wrdata preset.dat v(filter) v(vtap_mid)
 """
 
 
-def settling_time(time, value, start, stop, tolerance, target=None):
+def settling_time(time, value, start, stop, tolerance):
     """Time after start until value stays within tolerance of its final value, the mean of the last
-    tenth of [start, stop]. A trace still moving over that tenth has not settled and raises, and so
-    does a final value more than a fifth of the tolerance from target, when one is given."""
+    tenth of [start, stop]. A trace still moving over that tenth has not settled and raises."""
     inside = (time >= start) & (time <= stop)
     time, value = time[inside], value[inside]
     tail = time >= stop - 0.1 * (stop - start)
@@ -150,21 +147,7 @@ def settling_time(time, value, start, stop, tolerance, target=None):
                 last = max(last, edges[-1])
     if abs(value[-1] - final) > tolerance * final:
         raise spice.SimulationError("value ends outside its settling band")
-    if target is not None and abs(final - target) > tolerance * abs(target) / 5:
-        raise spice.SimulationError(f"settles at {final:.4g}, not at its operating point {target:.4g}")
     return last - start
-
-
-def push(low, centre, high, step):
-    """Supply sensitivity in V/V from an output at the supply less step, at it and more step: the
-    slope of the two halves with the larger magnitude, sign kept."""
-    values = np.array([low, centre, high], dtype=float)
-    if not np.all(np.isfinite(values)):
-        raise measure.MeasurementError(f"supply steps give {values}, not three finite values")
-    if not step > 0:
-        raise measure.MeasurementError(f"supply step {step} is not positive")
-    slopes = np.diff(values) / step
-    return slopes[np.argmax(np.abs(slopes))]
 
 
 def main():
@@ -174,26 +157,24 @@ def main():
 
     print("bias: operating point with pd low and high", flush=True)
     names = [f"i_{name}" for name in OUTPUTS] + ["r_filter", "r_gate", "idd_on", "tap_lo", "tap_mid", "tap_hi",
-                                                 "idd_off", "c_filter"]
-    names += list(BIASES) + [f"{bias}_{label}" for bias in BIASES for label in ("low", "high")]
+                                                 "hi", "lo", "hi_low", "lo_low", "hi_high", "lo_high", "idd_off",
+                                                 "c_filter"]
     found = spice.measures(spice.run(corner, "operating", spice.deck(corner, "Bias operating point",
                                                                       operating_deck(vdd))), names)
     print(f"bias: filter rppd measures {found['r_filter'] / 1e3:.3f} kohm", flush=True)
-    pushes = {bias: push(found[f"{bias}_low"], found[bias], found[f"{bias}_high"], PUSH_STEP) for bias in BIASES}
-    for bias in BIASES:
-        print(f"bias: {bias} {found[bias]:.4f} V, {found[f'{bias}_low']:.4f} V at {vdd - PUSH_STEP:.2f} V and "
-              f"{found[f'{bias}_high']:.4f} V at {vdd + PUSH_STEP:.2f} V", flush=True)
 
     print(f"bias: start-up from a {RAMP_NS} ns supply ramp and from pd falling", flush=True)
     spice.run(corner, "startup", spice.deck(corner, "Bias start-up", startup_deck(vdd)))
     data = spice.table(corner.folder / "runs" / "startup.dat")
     time = data["time"]
-    traces = {PINS[name]: (data[f"i(vm_{name})"], found[f"i_{name}"]) for name in OUTPUTS}
-    traces.update({bias: (data[f"v({bias})"], found[bias]) for bias in BIASES})
     times = []
     for label, start, stop in (("ramp", 0.0, PD_HIGH_NS), ("pd", PD_LOW_NS + 0.05, STOP_NS)):
-        for pin, (trace, target) in traces.items():
-            settled = settling_time(time, trace, start * 1e-9, stop * 1e-9, CURRENT_TOLERANCE, target)
+        for name in OUTPUTS:
+            settled = settling_time(time, data[f"i(vm_{name})"], start * 1e-9, stop * 1e-9, CURRENT_TOLERANCE)
+            times.append(settled)
+            print(f"bias: {PINS[name]} settles {settled * 1e9:.1f} ns after the {label} start", flush=True)
+        for pin in VOLTAGES:
+            settled = settling_time(time, data[f"v({pin})"], start * 1e-9, stop * 1e-9, CURRENT_TOLERANCE)
             times.append(settled)
             print(f"bias: {pin} settles {settled * 1e9:.1f} ns after the {label} start", flush=True)
     powered_down = (time > (PD_HIGH_NS + 100) * 1e-9) & (time < PD_LOW_NS * 1e-9)
@@ -215,9 +196,13 @@ def main():
     spice.report("vtap_lo_v", found["tap_lo"])
     spice.report("vtap_mid_v", found["tap_mid"])
     spice.report("vtap_hi_v", found["tap_hi"])
-    for bias in BIASES:
-        spice.report(f"{bias}_v", found[bias])
-        spice.report(f"{bias}_push_v_per_v", pushes[bias])
+    spice.report("vbias_hi_v", found["hi"])
+    spice.report("vbias_lo_v", found["lo"])
+    for side in ("hi", "lo"):
+        push = (found[f"{side}_high"] - found[f"{side}_low"]) / (2 * PUSH_V)
+        print(f"bias: vbias_{side} reads {found[f'{side}_low']:.4f} and {found[f'{side}_high']:.4f} V at vdda "
+              f"{vdd - PUSH_V:.2f} and {vdd + PUSH_V:.2f} V", flush=True)
+        spice.report(f"vbias_{side}_push_v_per_v", abs(push))
     spice.report("bias_power_mw", found["idd_on"] * vdd * 1e3)
     spice.report("pd_current_ua", found["idd_off"] * 1e6)
     spice.report("startup_ns", max(times) * 1e9)

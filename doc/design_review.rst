@@ -315,8 +315,8 @@ The changed plan for the bias cell and the core's varactors was read before it w
    * - U1
      - Buffers that can pull their outputs down only through their feedback strings overshoot to the supply at start-up and need 0.3 to 6.5 µs to settle, so the band search would start on a wrong bias.
      - high
-     - Each buffer has a booster that pulls up while the output is about 40 mV low and a pull-down that switches in while it is about 20 mV high, neither conducting at balance, and pd clamps every gate. Every output, both biases included, settles within 5 % in 95.6, 91.6 and 81.9 ns at tt, slow and fast, and in 99.5 ns at ss_cold.
-     - Bench ``bias``, row ``bias_startup`` over all six outputs, which also fails when an output's start-up value does not settle to its operating point.
+     - Each buffer has a fast boost amplifier that pulls up while the output is low and a limited pull-down that acts while it is high, and pd clamps every gate (doc/failures/bias-varactor-buffer-start-up.md). Every output, both biases included, settles within 5 % in 97.6, 96.2 and 83.3 ns at tt, slow and fast.
+     - Bench ``bias``, row ``bias_startup`` over all six outputs. It misses at ss_cold (103.5 ns, listed under ``crossings``).
    * - U2
      - A stand-in's bias noise of 0.7 µV/√Hz at 1 MHz gives 6 to 12 ps of jitter through Kvco, against the 0.2 ps budget of the bias.
      - high
@@ -325,13 +325,13 @@ The changed plan for the bias cell and the core's varactors was read before it w
    * - U3
      - The bias cell's supply rejection had no budget, and a stand-in gives 20 to 47 mV/V, which alone would use up the 50 MHz/V of pushing.
      - medium
-     - The buffers regulate from vt, with pass devices that are 4:1 copies of their gate-node diodes. The bias bench prints ``vbias_hi_push_v_per_v`` and ``vbias_lo_push_v_per_v``, at most 24 mV/V over the corners and crossings.
+     - The buffers regulate from vt with a low-impedance gate drive. The bias bench prints ``vbias_hi_push_v_per_v`` and ``vbias_lo_push_v_per_v``, 1.5 to 21 mV/V at tt, slow and fast.
      - Bench ``bias``, and row ``supply_pushing`` of bench ``vco`` at every corner.
    * - U4
      - vbias_hi is highest at −40 °C, where it leaves 46 to 50 mV of headroom at 1.08 V, and a bias written directly as I × R follows the supply by 0.5 V/V.
      - medium
      - The PMOS pass device regulates in triode at that drop, and the bench's pushing figure is taken ±60 mV about each corner's supply.
-     - Bench ``bias`` at ss_cold (``vbias_hi_push_v_per_v`` 0.023, vdda down to 1.08 V).
+     - Bench ``bias`` at ss_cold (``vbias_hi_push_v_per_v`` 0.019, vdda down to 1.08 V).
    * - U5
      - The re-centred varactors raise the slope error over the plan's 8 %, on which the trim's bandwidth spread rests.
      - medium

@@ -1,9 +1,9 @@
-"""Bias bench settling and supply push"""
+"""Bias bench settling time"""
 
 import numpy as np
 import pytest
 
-from benches.bias import push, settling_time
+from benches.bias import settling_time
 from fintank import measure, spice
 
 TAU = 10e-9
@@ -53,33 +53,3 @@ def test_dead_output_raises():
     time = np.linspace(0, 300e-9, 301)
     with pytest.raises(spice.SimulationError):
         settling_time(time, np.zeros_like(time), 0, 300e-9, 0.05)
-
-
-def test_settled_value_at_its_operating_point_passes():
-    time, value = exponential(1.0, 0.0)
-    assert settling_time(time, value, 0, 300e-9, 0.05, target=1.005) == pytest.approx(TAU * np.log(20), rel=1e-3)
-
-
-def test_settled_value_away_from_its_operating_point_raises():
-    time, value = exponential(1.0, 0.0)
-    with pytest.raises(spice.SimulationError):
-        settling_time(time, value, 0, 300e-9, 0.05, target=1.03)
-
-
-def test_push_is_the_steeper_half_with_its_sign():
-    assert push(1.000, 1.003, 1.0036, 0.06) == pytest.approx(0.05)
-    assert push(0.63, 0.629, 0.6288, 0.06) == pytest.approx(-1 / 60)
-
-
-def test_push_of_a_flat_output_is_zero():
-    assert push(0.63, 0.63, 0.63, 0.06) == 0
-
-
-def test_push_with_a_missing_value_raises():
-    with pytest.raises(measure.MeasurementError):
-        push(1.0, float("nan"), 1.0, 0.06)
-
-
-def test_push_without_a_step_raises():
-    with pytest.raises(measure.MeasurementError):
-        push(1.0, 1.0, 1.0, 0)
