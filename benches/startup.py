@@ -22,11 +22,14 @@ EDGE = 50e-12
 # At fast a 5 ps run stopped the same way, so the maximum is 2 ps. Gear got past it at 5 ps too, but at
 # slow it read fb's free-running rate 5 % low (failure note "Start-up oscillator run stops at fast where
 # the tank starts").
-# The swing first holds within 2 % over the 10 ns settled window 63 ns after release at slow, where
-# the tank starts last, so the stop leaves 12 ns. vctrl is still rising there, so the settled swing reads
-# slightly low and the tank start slightly early. Neither moves start-up, which the preset sets at every
-# corner, nor the free-running rate, which ends where the tank starts.
-OSCILLATOR_STOP = RELEASE + 75e-9
+# The swing follows the varactor biases, which the bias cell's buffers bring up 70 to 100 ns after
+# release and which overshoot by about 4 % before they settle. At 75 ns after release the swing was still
+# falling from 1.14 to 1.07 V at tt and slow (failure note "Start-up run ends before the varactor biases
+# settle"), so the stop leaves 115 ns, where the biases move less than 0.5 % over the settled window.
+# vctrl is still rising there, so the settled swing reads slightly low and the tank start slightly early.
+# Neither moves start-up, which the preset sets at every corner, nor the free-running rate, which ends
+# where the tank starts.
+OSCILLATOR_STOP = RELEASE + 115e-9
 OSCILLATOR_STEP = 2e-12
 
 # Preset run

@@ -70,16 +70,16 @@ xl4 vtap_lo vss vss rppd w=4u l=11.5u b=0
 * 2 um PMOS lengths for mirror accuracy and flicker noise
 xm1 a vg vdda vdda sg13_lv_pmos w=8u l=2u ng=4
 xm2 b vg vdda vdda sg13_lv_pmos w=8u l=2u ng=4
-xq1 a a vss vss npn13G2 Nx=1
+xq1 a a vss vss npn13G2 Nx=1 selft=0
 xr1 b e vss rppd w=1u l=77.8u b=0
-xq20 e e vss vss npn13G2 Nx=1
-xq21 e e vss vss npn13G2 Nx=1
-xq22 e e vss vss npn13G2 Nx=1
-xq23 e e vss vss npn13G2 Nx=1
-xq24 e e vss vss npn13G2 Nx=1
-xq25 e e vss vss npn13G2 Nx=1
-xq26 e e vss vss npn13G2 Nx=1
-xq27 e e vss vss npn13G2 Nx=1
+xq20 e e vss vss npn13G2 Nx=1 selft=0
+xq21 e e vss vss npn13G2 Nx=1 selft=0
+xq22 e e vss vss npn13G2 Nx=1 selft=0
+xq23 e e vss vss npn13G2 Nx=1 selft=0
+xq24 e e vss vss npn13G2 Nx=1 selft=0
+xq25 e e vss vss npn13G2 Nx=1 selft=0
+xq26 e e vss vss npn13G2 Nx=1 selft=0
+xq27 e e vss vss npn13G2 Nx=1 selft=0
 
 * 30 units of 4.8 kohm from each diode node
 xr2a0 a r2a1 vss rppd w=1u l=18.37u b=0
@@ -160,10 +160,10 @@ xiv1 gi su vdda vdda sg13_lv_pmos w=0.5u l=0.13u
 xiv2 gi su vss vss sg13_lv_nmos w=0.5u l=0.13u
 xia a gi vdda vdda sg13_lv_pmos w=0.3u l=5u
 xib b gi vdda vdda sg13_lv_pmos w=0.3u l=5u
-xqs0 sc a vss vss npn13G2 Nx=1
-xqs1 sc a vss vss npn13G2 Nx=1
-xqs2 sc a vss vss npn13G2 Nx=1
-xqs3 sc a vss vss npn13G2 Nx=1
+xqs0 sc a vss vss npn13G2 Nx=1 selft=0
+xqs1 sc a vss vss npn13G2 Nx=1 selft=0
+xqs2 sc a vss vss npn13G2 Nx=1 selft=0
+xqs3 sc a vss vss npn13G2 Nx=1 selft=0
 xsc su vdda sc vss sg13_lv_nmos w=1u l=0.13u
 xsu su pd vdda vdda sg13_lv_pmos w=0.3u l=3u
 xsd su pd vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -204,7 +204,7 @@ xicp icp_ref vg vdda vdda sg13_lv_pmos w=42u l=2u ng=21
 * is 0.63 V at 27 C and falls 0.45 mV/K with the varactor threshold.
 xpa vt vg vdda vdda sg13_lv_pmos w=8u l=2u ng=4
 xpq d3 vg vdda vdda sg13_lv_pmos w=2u l=2u
-xq3 d3 d3 vss vss npn13G2 Nx=1
+xq3 d3 d3 vss vss npn13G2 Nx=1 selft=0
 xrt0 vt rt1 vss rppd w=0.5u l=22.2u b=0
 xrt1 rt1 rt2 vss rppd w=0.5u l=22.2u b=0
 xrt2 rt2 rt3 vss rppd w=0.5u l=22.2u b=0
@@ -336,5 +336,13 @@ xc5h vbias_hi pd vss vss sg13_lv_nmos w=1u l=0.13u
 xsinkh shm nb vss vss sg13_lv_nmos w=4u l=2u ng=2
 xsinkhc sh nk shm vss sg13_lv_nmos w=4u l=2u ng=2
 xdech vss vbias_hi vss vss sg13_lv_nmos w=260u l=4u ng=40
+
+* Self-heating and operating point
+* Every HBT here runs below 8 uA at 0.7 V, 6 uW, which heats it by 0.07 K through the kit's 11 kK/W, so
+* each has the kit's self-heating switch off (selft=0). With it on, Newton's first steps in decks of the
+* whole loop at 125 C gave NaN at the thermal nodes and the operating point failed. The nodeset starts the
+* bandgap near its solution. It is only a hint: the supply-ramp and pd runs of the bias and start-up
+* benches start from zero and check the start-up circuit itself.
+.nodeset v(a)=0.58 v(b)=0.58 v(e)=0.52 v(vg)=0.45
 
 .ends bias

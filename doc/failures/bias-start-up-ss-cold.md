@@ -1,0 +1,20 @@
+# Varactor bias start-up past 100 ns at slow devices and -40 C
+
+## What failed
+
+At the crossing ss_cold (ss devices, wcs passives, -40 C, 1.14 V), vbias_hi comes within 5 % of its final value 103.5 ns after the start of the 20 ns supply ramp, against the 100 ns of the bias start-up row (bias bench at the crossing, `make crossings`). Every other output and corner is within it: 97.6, 96.2 and 83.3 ns at tt, slow and fast.
+
+## Cause
+
+The high buffer slews its 260 um MOS decoupling capacitor with the boost device and then carries the bandgap's own start-up overshoot, about 4 % on vbias_hi, which only its 4 uA standing load and a pull-down that turns on late take back.
+
+## Attempts
+
+Scratch copies of the cell, start-up deck of the bias bench at ss_cold and tt, settling to 5 % after the ramp (R) and after pd (P):
+
+1. Decoupling capacitor 200 um: R 97 ns, P 90 ns at ss_cold, but the overshoot grew to 1.071 V against 1.033 V, and at tt the ramp case went past 100 ns once a bleed was added.
+2. 200 um with a 2 uA or 4 uA bleed from vbias_hi: 97 to 125 ns at ss_cold and 128 to 139 ns at tt, because the buffer can source only a few times its tail current and its settled value fell by 10 to 30 mV.
+3. 230 um: R 100 ns, P 93 ns at ss_cold, and 104 ns after pd at tt.
+4. Boost amplifier tails twice and three times as wide, at tt: the buffers' settled values moved by 40 to 80 mV.
+
+None holds 100 ns at every corner with the settled values kept, so the cell keeps 260 um and the miss stays listed with the crossings. A buffer with a real class-AB output, whose pull-down acts on a few mV of overshoot, is the fix that these point to.
