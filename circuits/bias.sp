@@ -165,6 +165,10 @@ xqs1 sc a vss vss npn13G2 Nx=1 selft=0
 xqs2 sc a vss vss npn13G2 Nx=1 selft=0
 xqs3 sc a vss vss npn13G2 Nx=1 selft=0
 xsc su vdda sc vss sg13_lv_nmos w=1u l=0.13u
+* Once the core runs, the sense HBTs saturate on sc. With only their junctions on it, a tank run at ss and
+* -40 C stopped on "timestep too small" at xqs0. 6 fF gives the node a time constant and delays the
+* release by under 2 ns; 37 fF delayed it by 5 to 7 ns.
+xcsc sc vss cap_cmim w=2u l=2u
 xsu su pd vdda vdda sg13_lv_pmos w=0.3u l=3u
 xsd su pd vss vss sg13_lv_nmos w=0.5u l=0.13u
 xvsw vr pd vdda vdda sg13_lv_pmos w=1u l=0.13u
