@@ -230,11 +230,11 @@ xru5 ru5 ru6 vss rppd w=0.5u l=22.2u b=0
 xru6 ru6 vss vss rppd w=0.5u l=22.2u b=0
 
 * Low segment buffer, vbias_lo = vt
-* Error amplifier into a PMOS pass device. The ten-to-nine mirror into a diode gives the gate node a low
+* The error amplifier takes the filtered vtf, the boost amplifier the fast vt. Error amplifier into a PMOS pass device. The ten-to-nine mirror into a diode gives the gate node a low
 * impedance, so the output pole of the decoupling capacitor dominates.
 xtl taill nt vss vss sg13_lv_nmos w=5u l=1u ng=5
 xm1l dll vbias_lo taill vss sg13_lv_nmos w=4u l=0.5u ng=2
-xm2l gl vt taill vss sg13_lv_nmos w=4u l=0.5u ng=2
+xm2l gl vtf taill vss sg13_lv_nmos w=4u l=0.5u ng=2
 xm3l dll dll vdda vdda sg13_lv_pmos w=48.0u l=0.3u ng=10
 xmsl gl dll vdda vdda sg13_lv_pmos w=43.2u l=0.3u ng=9
 xmdl gl gl vdda vdda sg13_lv_pmos w=4.8u l=0.3u
@@ -271,7 +271,7 @@ xdecl vss vbias_lo vss vss sg13_lv_nmos w=400u l=4u ng=40
 * rfb string to vbias_lo carries no current in regulation.
 xth tailh nt vss vss sg13_lv_nmos w=10u l=1u ng=10
 xm1h dlh sh tailh vss sg13_lv_nmos w=1u l=0.5u ng=2
-xm2h gh vt tailh vss sg13_lv_nmos w=1u l=0.5u ng=2
+xm2h gh vtf tailh vss sg13_lv_nmos w=1u l=0.5u ng=2
 xm3h dlh dlh vdda vdda sg13_lv_pmos w=96.0u l=0.3u ng=10
 xmsh gh dlh vdda vdda sg13_lv_pmos w=86.4u l=0.3u ng=9
 xmdh gh gh vdda vdda sg13_lv_pmos w=9.6u l=0.3u
@@ -340,6 +340,36 @@ xc5h vbias_hi pd vss vss sg13_lv_nmos w=1u l=0.13u
 xsinkh shm nb vss vss sg13_lv_nmos w=4u l=2u ng=2
 xsinkhc sh nk shm vss sg13_lv_nmos w=4u l=2u ng=2
 xdech vss vbias_hi vss vss sg13_lv_nmos w=260u l=4u ng=40
+
+* Reference filter for the buffers' error amplifiers
+* The bandgap's own noise (its mirror, xr1 and the amplifier) reached both varactor biases at 0.37 uV/sqrt(Hz)
+* at 1 MHz, which the tank turns into 1.65 ps of jitter at slow. 0.65 Mohm of rhigh into 0.49 pF puts a pole
+* at about 0.5 MHz, a tenth of the loop bandwidth, and the buffers' error amplifiers regulate to vtf.
+xrv vt vtf vss rhigh w=0.5u l=200u b=0
+* While the timer runs the filter is bypassed, so vtf follows vt through the start-up. The capacitor is
+* meanwhile held on vbias_lo, which the buffer keeps at vt, so it never loads the weak vt node, and joins
+* vtf when the bypass opens. Small switches, for little charge on the 0.49 pF. Half the resistor and twice the capacitor
+* of a first try start 1 ns sooner at slow, because the resistor's own capacitance loads vt.
+xsvn vt byp vtf vss sg13_lv_nmos w=0.5u l=0.13u
+xsvp vt bypn vtf vdda sg13_lv_pmos w=0.5u l=0.13u
+xcv cvt vss cap_cmim w=18u l=18u
+xs1n cvt bypn vtf vss sg13_lv_nmos w=0.5u l=0.13u
+xs1p cvt byp vtf vdda sg13_lv_pmos w=0.5u l=0.13u
+xs2n cvt byp vbias_lo vss sg13_lv_nmos w=0.5u l=0.13u
+xs2p cvt bypn vbias_lo vdda sg13_lv_pmos w=0.5u l=0.13u
+
+* Start-up timer
+* 2.5 uA from the Vgs/R mirror into 1.1 pF crosses the inverter about 200 ns after the supply or pd, after
+* every output has settled within 5 %, and pd empties it. A copy of c2 rather than vg, because a load on vg
+* slowed the bandgap's start.
+xtmp tmr c2 vdda vdda sg13_lv_pmos w=1u l=1u
+xtmc tmr vss cap_cmim w=27u l=27u
+xtmr tmr pd vss vss sg13_lv_nmos w=0.5u l=0.13u
+* long first inverter, for little current while tmr crosses
+xti1p byp tmr vdda vdda sg13_lv_pmos w=0.5u l=0.5u
+xti1n byp tmr vss vss sg13_lv_nmos w=0.5u l=0.5u
+xti2p bypn byp vdda vdda sg13_lv_pmos w=0.5u l=0.13u
+xti2n bypn byp vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * Self-heating and operating point
 * Every HBT here runs below 8 uA at 0.7 V, 6 uW, which heats it by 0.07 K through the kit's 11 kK/W, so

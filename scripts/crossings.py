@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -45,13 +46,18 @@ def run(config, name, bench, corner):
     print(f"crossings: {bench} at {corner} exited {done.returncode}: {last[0]}", flush=True)
 
 
+def cells_of(line):
+    """The cells of one table line, where a pipe escaped as \\| belongs to its cell."""
+    return [cell.strip().replace("\\|", "|") for cell in re.split(r"(?<!\\)\|", line.strip().strip("|"))]
+
+
 def signoff_table(path):
     """Rows of a table.md that signoff wrote, by their 'about' words."""
     lines = [line for line in path.read_text().splitlines() if line.startswith("|")]
-    header = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    header = cells_of(lines[0])
     found = {}
     for line in lines[2:]:
-        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        cells = cells_of(line)
         if len(cells) != len(header):
             raise SystemExit(f"{path}: unreadable line '{line}'")
         entry = dict(zip(header, cells))
