@@ -320,7 +320,7 @@ The changed plan for the bias cell and the core's varactors was read before it w
    * - U2
      - A stand-in's bias noise of 0.7 µV/√Hz at 1 MHz gives 6 to 12 ps of jitter through Kvco, against the 0.2 ps budget of the bias.
      - high
-     - The built cell's noise is measured, not assumed: the noise bench steps each bias for its gain into the tank and takes both outputs, weighted by their gains, in one .noise run. The result is the source ``bias`` of the jitter estimate.
+     - The built cell's noise is measured, not assumed: the noise bench steps each bias for its gain into the tank and takes both outputs, weighted by their gains, in one .noise run. The result is the source ``bias`` of the jitter estimate. It read 1654 fs at slow with the buffers regulating straight to the bandgap, so the buffers' error amplifiers now take vt through a 0.5 MHz RC filter, bypassed during start-up (doc/failures/bias-reference-noise-jitter.md).
      - Bench ``model``, the ``bias`` line of the jitter budget and ``jitter_ps`` at every corner.
    * - U3
      - The bias cell's supply rejection had no budget, and a stand-in gives 20 to 47 mV/V, which alone would use up the 50 MHz/V of pushing.

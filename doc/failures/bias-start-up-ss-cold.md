@@ -18,3 +18,13 @@ Scratch copies of the cell, start-up deck of the bias bench at ss_cold and tt, s
 4. Boost amplifier tails twice and three times as wide, at tt: the buffers' settled values moved by 40 to 80 mV.
 
 None holds 100 ns at every corner with the settled values kept, so the cell keeps 260 um and the miss stays listed with the crossings. A buffer with a real class-AB output, whose pull-down acts on a few mV of overshoot, is the fix that these point to.
+
+## With the reference filter
+
+The reference filter (doc/failures/bias-reference-noise-jitter.md) moved the figures to 107.1 ns at ss_cold (vbias_hi) and 100.1 ns at ss_bcs (vbias_lo), against 98.5, 99.0 and 77.2 ns at tt, slow and fast (bias bench at the crossings and corners, commit "Bias cell: the buffers' error amplifiers regulate to vt through a 0.5 MHz filter"). Scratch copies at ss_cold:
+
+5. Bypass switches four times as wide: 107.6 ns, so the switches' resistance is not the cause.
+6. Timer capacitor twice the area: 107.3 ns, so the bypass does not open before the outputs settle.
+7. A quarter of the resistor and four times the capacitor: 105.5 ns at ss_cold, but 110.6 ns at ss_bcs, where the larger capacitor held on vbias_lo slows that output.
+
+Taking the resistor out altogether gave 105.2 ns, so about 2 ns of the 3.6 ns comes from the resistor's own capacitance on vt. The cell keeps the committed filter.
