@@ -376,9 +376,8 @@ xti2n bypn byp vss vss sg13_lv_nmos w=0.5u l=0.13u
 * each has the kit's self-heating switch off (selft=0). With it on, Newton's first steps in decks of the
 * whole loop at 125 C gave NaN at the thermal nodes and the operating point failed. The nodeset starts the
 * bandgap near its solution. It is only a hint: the supply-ramp and pd runs of the bias and start-up
-* benches start from zero and check the start-up circuit itself. The sense node and su are set low, as the
-* running bandgap holds them, because without them the operating point of the pump bench's decks at ss and
-* -40 C failed.
-.nodeset v(a)=0.58 v(b)=0.58 v(e)=0.52 v(vg)=0.45 v(sc)=0.02 v(su)=0.02
+* benches start from zero and check the start-up circuit itself. The sense node and su are left out of it,
+* because setting them stopped tank runs at fast and whole-loop runs at slow at their first step.
+.nodeset v(a)=0.58 v(b)=0.58 v(e)=0.52 v(vg)=0.45
 
 .ends bias
