@@ -13,9 +13,9 @@ You integrate two parts. The analog top ``pll_top`` (circuits/pll_top.sp) holds 
                   │ pll_ctrl: sequencer, band search, trim, lock detector, registers
                   │              ▲ fb, both edges counted
                   └── fb 200 MHz ◄── TSPC ÷16 ◄── CML→CMOS ◄── CML ÷2 ◄── tank
-   bias cell: every reference current and the preset ladder, powered down by pd
+   bias cell: bandgap, every reference current, the varactor biases and the preset ladder, powered down by pd
 
-The tank drives the CML divide-by-2 and the CML output driver, each AC-coupled. The divide-by-2 feeds a CML to CMOS converter and four TSPC divide-by-2 stages, whose output fb returns to the tri-state PFD at 200 MHz. The PFD drives one charge pump with a 4-bit current trim into a series-RC loop filter of rppd and cmim with a small ripple capacitor. The PFD also measures a phase window and raises window_fail when fb leads or lags the reference by more than about 240 ps. The bias cell gives every reference current and the ladder of preset taps.
+The tank drives the CML divide-by-2 and the CML output driver, each AC-coupled. The divide-by-2 feeds a CML to CMOS converter and four TSPC divide-by-2 stages, whose output fb returns to the tri-state PFD at 200 MHz. The PFD drives one charge pump with a 4-bit current trim into a series-RC loop filter of rppd and cmim with a small ripple capacitor. The PFD also measures a phase window and raises window_fail when fb leads or lags the reference by more than about 240 ps. The bias cell holds a current-mode bandgap of the kit's HBTs. It gives the pump reference as the bandgap voltage over rppd, so that icp_ref times the filter's resistor follows a resistor ratio, the varactor gate biases through two buffers, the Vgs/R currents of the oscillator, divider and driver, and the ladder of preset taps.
 
 Only the oscillator core is drawn, and the coil lies outside it. The figures assume the pi model of circuits/coil.sp (1.2 nH differential, Q of 11 at 6.4 GHz with its shunt losses, centre tap on vdda), and a coil that you place must match it. Every other block is a schematic with estimated wire loads, so it needs its layout and a new extraction before tape-out.
 
@@ -166,7 +166,7 @@ Both supplies are 1.2 V ± 5 %, and the IP is specified from −40 to 125 °C. I
      - 1.26 V
      - −40 °C
 
-The oscillator's varactor gates are biased from vdda, so vdda noise moves the output phase. The jitter row holds only while white noise on vdda above the loop bandwidth stays below 163 nV/√Hz, the least of the three corners in the jitter table (Jitter budget). Give vdda its own filtered supply.
+The oscillator's varactor gates are biased from the bias cell's bandgap, and the core is pushed by 32.1, 46.5 and 19.0 MHz/V of vdda at tt, slow and fast (vco bench, commit d45f836, extracted core). The jitter row holds while white noise on vdda above the loop bandwidth stays below 937 nV/√Hz, the figure of the model bench at slow of the same commit.
 
 ``pll_ctrl`` has no supply port; its cells run on the digital supply of the block that places them. The project places and routes it through OpenROAD-flow-scripts on the kit's platform (flow/run.sh), where it takes 3,527 cells and 58,649 µm² of cell area on a die of about 401 µm square, and meets setup and hold at the kit's slow and fast Liberty with a 5 % derate (rows ``flow_*``). If you synthesise it with your own flow, constrain it as flow/pll_ctrl.sdc does: ref at 200 MHz, fb at 250 MHz, each Gray count's path into its synchroniser's first stage within one fb period, and the synchronised reset's release into fb's registers within one fb period.
 
@@ -1213,9 +1213,9 @@ The release run ended SIGNOFF FAIL on these items: the spec rows ``vco_reach_bel
 - The core loads vctrl with 375 to 1069 fF over the control range, against the plan's 450 fF. The model and the loop bench fit the measured load.
 - The oscillator core and the bias cell draw more than the plan's 2.4 and 0.5 mW, while the locked loop stays inside the specification's 30 mW.
 - In the ramp case at slow, calibrated hot with the band 88 MHz off and then cooled, vctrl falls 16.5 mV below the 0.3 V end of the control range at its lowest and ends the ramp at 0.285 V (row ``ramp_headroom``). The loop stays in lock with an 11.0 ps offset (`Ramp headroom lost at slow on the extracted core <failures/ramp-headroom-extracted-slow.md>`_). After a large temperature change you can write start to calibrate again, although no run shows this.
-- The varactor gates are biased from vdda, which gives the supply pushing of the jitter table. A current-fed bias was reviewed and found out of headroom at slow and cold, so no fix is built, and the vdda noise limit under Pins and supplies stands in its place.
+- The varactor gates are biased from the bias cell's bandgap, so the supply pushing row holds at tt, slow and fast. At the slow-transistor crossings the pushing reads 75 to 90 MHz/V (Block benches at the crossings). The jitter table above is from the earlier run, with the gates biased from vdda.
 - The ``pfdcp`` bench still feeds the pump an ideal reference current. The ``vco``, ``divider`` and ``driver`` benches take their currents from the bias cell.
-- Each block bench was run at four crossings of the supply and temperature ranges (slow devices cold, fast devices hot at low supply, and passives swapped against the transistors) on the schematic core before it was drawn, and not yet on the extracted core. The oscillator's reach, the pump reference times the filter resistor, the preset settling and the phase window missed rows there. Those runs are not part of CI or of the release run, and `Block benches at the crossings <crossings.rst>`_ gives them.
+- Each block bench and the model bench were run at four crossings of the supply and temperature ranges on the extracted core and the final bias cell. The oscillator's pushing and reach, band 0's low end at ss_bcs, the bias start-up, the preset settling and the phase window missed rows there, and the model bench at ss_cold gave no figure. Those runs are not part of CI or of the release run, and `Block benches at the crossings <crossings.rst>`_ gives them.
 - The whole loop on transistors, outside CI and on the schematic core, locked at slow over 100 cycles. The runs at tt and fast were stopped unfinished, and the cause of run settling's zero-charge offset is not shown (`Full-form loop runs <loop-full-runs.md>`_).
 - The sign-off takes longer than its budget of 160 CPU-minutes, which a two-core machine would finish within CI's 120 minutes. The release run took 222 CPU-minutes and 2090 s of wall time on 8 cores, the flow bench included, and a .ci/run of the next commit on a clean clone took 201.6 CPU-minutes and 1901 s with the same figures; the loop bench's transistor runs alone took 57 CPU-minutes there. With the flow bench in, the budget is 180 CPU-minutes. The README's Sign-off time gives the table by bench and corner and the cuts that were made, and `Sign-off over the two-core budget <failures/ci-time-two-cores.md>`_ records the three attempts.
 - One planted fault, two fingers left out of the pump's up source, stays inside the 30 ps limit of the static phase error, and is kept as a listed miss. The fault that leaves the whole up base branch short is caught.

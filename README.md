@@ -9,7 +9,7 @@ Fintank is a 6.4 GHz integer-N charge-pump PLL on IHP SG13G2 at transistor level
                 │ controller: sequencer, band search, trim, lock detector, registers
                 │
                 └── fb 200 MHz ◄── TSPC ÷16 ◄── CML→CMOS ◄── CML ÷2 ◄── tank
- bias cell: every reference current and the preset ladder; pd powers it down
+ bias cell: bandgap, every reference current, the varactor biases and the preset ladder; pd powers it down
 ```
 
 Every analog block is a hand-written SPICE subcircuit of kit devices in circuits/, one block a file, with the reason for each size beside the device. circuits/pll_top.sp holds the instances and an estimated wire load on every net between blocks. The analog benches drive the band, pump code, cp_en and preset pins from their own sources. The controller (rtl/) is verified around the loop model (fintank/model/) by the `logic` bench.
@@ -115,7 +115,7 @@ These cuts were made, each against its own bench's figures at the same corner:
 | `loop` | the oscillator's vctrl load comes from a held step on the core deck instead of two whole-loop runs | 731 fF against 717 fF at slow, a 2 % change of a load that is small beside C1. |
 | `loop` | the model fit runs the detector's lock cycles alone | A loop that is already running never reaches the window, so the running model takes it as infinite. |
 | `loop` | each check run's reference starts on fb's first edge, and the hold lasts two cycles instead of five | The odd half of the step agreed within 0.5 ps at slow (doc/failures/check-runs-pump-start-up-transient.md). |
-| `model` | the window is found in a coarse and a fine detector run, the start-up run stops 75 ns after release, and the middle-tap runs serve as the curve points at the tap | The window edges and reset pulse are unchanged at every corner, and the start-up and free-running rate too (doc/failures/model-bench-cpu-share.md). |
+| `model` | the window is found in a coarse and a fine detector run, the start-up run stops 115 ns after release, where the varactor biases have settled, and the middle-tap runs serve as the curve points at the tap | The window edges and reset pulse are unchanged at every corner, and the start-up and free-running rate too (doc/failures/model-bench-cpu-share.md). |
 | `model` | the divider and PFD noise takes one snapshot run | ref is a copy of fb through 200 Ω, which switches the up side 4 ps after the dn side, close to the lock alignment. |
 | `stability` | only the nearest band's curve is measured when it reaches 6.4 GHz | The model bench picks the same band, and the margin is unchanged. |
 | `pfdcp` | one search run an end with a turning cycle, shorter lock runs, one DC walk for the pump currents, the window run at 25 ps | The turning cycle carries no measured charge, and the window flags are unchanged at every corner. The search and lock runs went from 20 to 10 ps steps, which costs time but moved the figure by up to 4 ps (doc/failures/pfdcp-lock-time-step.md). |
@@ -194,7 +194,7 @@ Jitter by source, in fs rms from 10 kHz to 100 MHz, model bench of the run named
 | dividers and PFD, a reference edge | 599 | 1000 | 364 |
 | oscillator L(1 MHz), dBc/Hz | −112.3 | −111.0 | −113.1 |
 
-The jitter row holds for a clean supply. The oscillator is pushed by vdda, because its varactor gates are biased from it (pending r24_supply_pushing): the same bench measures −383, −404 and −312 MHz/V at tt, slow and fast from vdda moved ±60 mV at the lock point. White noise on vdda above the loop bandwidth keeps the jitter within 1.5 ps up to 210, 163 and 263 nV/√Hz at tt, slow and fast (`vdda_noise_limit_nv`), so you must keep vdda's noise below 163 nV/√Hz.
+The varactor gates take their biases from the bias cell's bandgap through two buffers, and the buffers regulate to it through a 0.5 MHz filter. In the model bench at tt and slow of commit d45f836 (blocks on their schematics, core extracted) the jitter estimate is 1.118 and 1.395 ps, of which the bias source gives 818 and 914 fs. The vco bench of the same commit reads a supply pushing of 32.1, 46.5 and 19.0 MHz/V at tt, slow and fast (row supply_pushing, at most 50) from vdda moved ±60 mV at the lock point. White noise on vdda above the loop bandwidth keeps the jitter within 1.5 ps up to 2271 and 937 nV/√Hz at tt and slow, so you must keep vdda's noise below 937 nV/√Hz. The table above is from the earlier run named under Results, before the bandgap references.
 
 ![Phase noise by source at slow, model bench of the run named under Results](doc/plots/noise_slow.png)
 

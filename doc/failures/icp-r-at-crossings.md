@@ -11,3 +11,7 @@ The product is the gate voltage of xn1 times a ratio of rppd, so it follows Vgs.
 ## Status
 
 Listed, not fixed. A MOS-only reference can trade the temperature drift for the process spread (about 12 % either way) but cannot remove both. Holding the product at every crossing needs a bandgap-type current, for example from the kit's pnpMPA, which was not attempted. The bandwidth row is judged at the three corners, where the trim budget holds.
+
+## Fix
+
+The bias cell now holds a current-mode bandgap of npn13G2, and icp_ref is that flat voltage over a rppd, so icp_ref times the filter's rppd is a resistor ratio times the bandgap voltage. The bias bench reads 0.2402, 0.2404, 0.2382 and 0.2409 V at ss_cold, ff_hot, ss_bcs and ff_wcs (crossing runs at commit d45f836, "Bias cell: the buffers' error amplifiers regulate to vt through a 0.5 MHz filter"), inside 0.2208 to 0.2592 V.

@@ -20,3 +20,7 @@ The lowest bands have the whole switched bank on, so the varactors are the small
 ## Status
 
 Listed, not fixed. The shortfall is already pending under vco_reach_below and vco_reach_above. The tuning range and band overlap hold at every crossing, so the loop still has a band for 6.4 GHz with reach to spare on both sides.
+
+## With the bandgap-fed varactor biases
+
+The varactors were re-centred when their gates moved to the bias cell's buffers. On the extracted core every band now reaches at least 166 MHz below its middle tap at all four crossings. Above it the lowest band reaches 136.3 MHz at ss_cold and 132.7 MHz at ss_bcs, and at least 175 MHz at ff_hot and ff_wcs (vco bench at the crossings, commit d45f836). At the sign-off corners only slow misses, with 136.5 MHz above the middle tap, and that row stays pending as vco_reach_above.
