@@ -1208,11 +1208,11 @@ Open items
 
 The release run ended SIGNOFF FAIL on these items: the spec rows ``vco_reach_below``, ``vco_reach_above`` and ``ramp_headroom``, and the listed miss ``fault_pump_up_unit``. No release can be cut while they stand. Each is on the pending list (signoff/pending) with its reason, and CI prints that list after every run.
 
-- The low bands do not reach 140 MHz, half the planned band width, on both sides of their middle tap (rows ``vco_reach_below`` and ``vco_reach_above``). Bands 0 and 1 reach 134.0 and 138.8 MHz below it at tt, and bands 0 to 2 reach 123.2, 128.5 and 134.3 MHz below it at slow. At slow, bands 0 and 1 reach 130.7 and 136.2 MHz above it. The varactors' C-V is not symmetric about the middle tap (`Tuning slope error over 8 % <failures/vco-slope-error-over-8-percent.md>`_). 6.4 GHz still lies inside the chosen band at every corner (Band map), and the drift margin row holds.
+- With the varactors re-centred on the bandgap-fed biases, every band reaches 140 MHz below its middle tap at tt, slow and fast, and above it everywhere but band 0 at slow, which reaches 136.5 MHz (vco bench, commit d45f836, extracted core; row ``vco_reach_above`` stays pending). The figures of the earlier release run were 123.2 MHz below and 130.7 MHz above at slow.
 - The plan's oscillator gain of at most 650 MHz/V and local slope within 8 % of its half's chord are missed. In the run named above the upper bands reach 766, 768 and 754 MHz/V at tt, slow and fast, and the slope error is 11.9 to 19.6 %. The model and the loop bench fit the measured curves, and the bandwidth and phase margin rows hold.
 - The core loads vctrl with 375 to 1069 fF over the control range, against the plan's 450 fF. The model and the loop bench fit the measured load.
 - The oscillator core and the bias cell draw more than the plan's 2.4 and 0.5 mW, while the locked loop stays inside the specification's 30 mW.
-- In the ramp case at slow, calibrated hot with the band 88 MHz off and then cooled, vctrl falls 16.5 mV below the 0.3 V end of the control range at its lowest and ends the ramp at 0.285 V (row ``ramp_headroom``). The loop stays in lock with an 11.0 ps offset (`Ramp headroom lost at slow on the extracted core <failures/ramp-headroom-extracted-slow.md>`_). After a large temperature change you can write start to calibrate again, although no run shows this.
+- The ramp rows hold on the bandgap-fed biases: the model bench reads a ramp headroom of 139.8 and 104.1 mV at tt and slow (commit d45f836). In the earlier release run vctrl fell 16.5 mV below the control range at slow (`Ramp headroom lost at slow on the extracted core <failures/ramp-headroom-extracted-slow.md>`_).
 - The varactor gates are biased from the bias cell's bandgap, so the supply pushing row holds at tt, slow and fast. At the slow-transistor crossings the pushing reads 75 to 90 MHz/V (Block benches at the crossings). The jitter table above is from the earlier run, with the gates biased from vdda.
 - The ``pfdcp`` bench still feeds the pump an ideal reference current. The ``vco``, ``divider`` and ``driver`` benches take their currents from the bias cell.
 - Each block bench and the model bench were run at four crossings of the supply and temperature ranges on the extracted core and the final bias cell. The oscillator's pushing and reach, band 0's low end at ss_bcs, the bias start-up, the preset settling and the phase window missed rows there, and the model bench at ss_cold gave no figure. Those runs are not part of CI or of the release run, and `Block benches at the crossings <crossings.rst>`_ gives them.
