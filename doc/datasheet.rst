@@ -22,7 +22,7 @@ Only the oscillator core is drawn, and the coil lies outside it. The figures ass
 Figures in this datasheet
 -------------------------
 
-Every figure comes from one run, the release run (``signoff run --release`` on both configurations) on a clean clone of commit fe0bf21, "Controller through OpenROAD-flow-scripts: flow/run.sh at slow and fast with a 5 % derate, the flow bench and its tests" (2026-12-24, with an empty HOME), which runs the same benches as ``.ci/run``. In that run signoff/fintank.toml met 53 of its 56 spec items and ended SIGNOFF FAIL, because a release allows no open item (Open items), and signoff/vco_core.toml ended SIGNOFF PASS. Each figure names its source:
+Every figure comes from one run, the clean-clone .ci/run of commit ba85542 ("Pump bench: the mismatch walk starts the bias cell's sense node low", 2026-12-24, with an empty HOME), on the bandgap-fed biases. In that run signoff/fintank.toml met 57 of its 58 spec items, with vco_reach_above open on the pending list, and signoff/vco_core.toml ended SIGNOFF PASS. Each figure names its source:
 
 - *model* is the loop model fitted at that corner by the ``model`` bench to block runs of the same corner.
 - *extracted layout* is a bench that holds the oscillator core. It simulates Magic's extraction of the drawn core (capacitance only) with parallel fingers merged, and every other block as its schematic with estimated wire loads.
@@ -31,7 +31,7 @@ Every figure comes from one run, the release run (``signoff run --release`` on b
 
 .. begin generated run
 
-The tables marked as generated were written by scripts/datasheet_tables.py from the release run (`signoff run --release` on both configurations) on a clean clone of commit fe0bf21, "Controller through OpenROAD-flow-scripts: flow/run.sh at slow and fast with a 5 % derate, the flow bench and its tests", 2026-12-24, with an empty HOME.
+The tables marked as generated were written by scripts/datasheet_tables.py from the clean-clone .ci/run of commit ba85542 ("Pump bench: the mismatch walk starts the bias cell's sense node low"), 2026-12-24, with an empty HOME.
 
 .. end generated run
 
@@ -248,20 +248,20 @@ Each search count covers 128 reference cycles and counts both edges of fb, so 6.
      - fast
    * - Start-up from the supply ramp and pd release (ns)
      - 121
-     - 155
+     - 151
      - 95
    * - fb before the tank starts, free-running divider (MHz)
-     - 108.0
-     - 80.3
-     - 175.4
+     - 106.5
+     - 79.6
+     - 175.5
    * - Band chosen by the search
      - 2
      - 3
-     - 1
+     - 0
    * - Pump code chosen by the trim
-     - 7
-     - 6
-     - 7
+     - 2
+     - 2
+     - 5
    * - Lock time from power-up (µs)
      - 3.815
      - 3.815
@@ -455,74 +455,74 @@ The first table gives every row of the specification at each corner, and the sec
      - Status
    * - ``tuning_low``: lowest frequency of the lowest band, at the low end of the control range
      - at most 6.24 GHz
-     - 6.091
-     - 5.981
-     - 6.193
+     - 6.061
+     - 5.958
+     - 6.163
      - extracted layout (``vco``)
      - met
    * - ``tuning_high``: highest frequency of the highest band, at the high end of the control range
      - at least 6.56 GHz
-     - 7.194
-     - 7.124
-     - 7.25
+     - 7.249
+     - 7.174
+     - 7.321
      - extracted layout (``vco``)
      - met
    * - ``band_overlap``: least overlap of two adjacent bands, as a share of the narrower band
      - at least 20 %
-     - 64.19
-     - 58.08
-     - 70.13
+     - 71.58
+     - 66.09
+     - 76.78
      - extracted layout (``vco``)
      - met
    * - ``reference_spur``: detector, pump and filter in lock, with the oscillator gain of the band in use
      - at most −40 dBc
-     - −76.05
-     - −78.08
-     - −75.5
+     - −74.89
+     - −76.21
+     - −71.38
      - schematic (``pfdcp``)
      - met
    * - ``static_phase_error``: magnitude of the reference-to-feedback offset in lock, before trim
      - at most 30 ps
-     - 5.525
-     - 6.959
-     - 4.06
+     - 5.54
+     - 6.554
+     - 3.705
      - schematic (``pfdcp``)
      - met
    * - ``static_phase_error_mismatch``: transistors, with pump and detector mismatch: every sample must hold
      - at most 30 ps
-     - 14.83
-     - 16.71
-     - 10.99
+     - 14.31
+     - 17.72
+     - 10.37
      - schematic (``pfdcp``)
      - met
    * - ``bandwidth``: open-loop unity-gain frequency after trim
      - 3 to 6 MHz
-     - 4.69
-     - 4.443
-     - 4.262
+     - 5.202
+     - 5.069
+     - 5.225
      - model (``model``)
      - met
    * - ``phase_margin``: after trim
      - at least 55°
-     - 62.59
-     - 63.76
-     - 61.02
+     - 64.01
+     - 64.76
+     - 61.5
      - model (``model``)
      - met
    * - ``jitter``: integrated random jitter from 10 kHz to 100 MHz, an estimate from .noise and the impulse sensitivity function
      - at most 1.5 ps
-     - 0.6599
-     - 0.9864
-     - 0.4342
+     - 1.121
+     - 1.395
+     - 0.8855
      - model (``model``)
      - met
    * - ``jitter_stretch``: stretch goal
      - at most 1.2 ps
-     - 0.6599
-     - 0.9864
-     - 0.4342
+     - 1.121
+     - 1.395
+     - 0.8855
      - model (``model``)
-     - met (stretch)
+     - missed (stretch)
    * - ``lock_time``: from power-up, band search included
      - at most 6 µs
      - 3.815
@@ -553,21 +553,21 @@ The first table gives every row of the specification at each corner, and the sec
      - met
    * - ``model_agreement``: response of the closed loop to a reference phase step
      - at most 20 %
-     - 3.993
-     - 2.548
-     - 2.338
+     - 4.534
+     - 8.166
+     - 2.994
      - model against extracted layout (``loop``)
      - met
    * - ``power``: all supplies of the locked loop
      - at most 30 mW
-     - 14.31
+     - 14.25
      - 
      - 
      - extracted layout (``loop``)
      - met
    * - ``power_stretch``: stretch goal, with the jitter row met
      - at most 20 mW
-     - 14.31
+     - 14.25
      - 
      - 
      - extracted layout (``loop``)
@@ -630,9 +630,9 @@ The first table gives every row of the specification at each corner, and the sec
      - met
    * - ``core_tuning_high``: highest frequency of the highest band, at the high end of the control range, with the coil's pi model outside the cell
      - at least 6.56 GHz
-     - 6.982
-     - 6.937
-     - 7.015
+     - 7.024
+     - 6.974
+     - 7.074
      - extracted layout, finger by finger (``core``)
      - met
 
@@ -655,51 +655,65 @@ The five flow rows come from the controller's routed layout, and stand under tt 
      - Status
    * - ``design_phase_margin``: linear view at the design rule's pump code, on the blocks measured at the corner
      - at least 55°
-     - 63
-     - 64.45
-     - 61.02
+     - 64.62
+     - 65.85
+     - 61.72
      - model (``stability``)
      - met
    * - ``vco_loop_gain``: small-signal loop gain at start-up in every band, middle tap
      - at least 2
-     - 2.826
-     - 2.342
-     - 3.134
+     - 2.696
+     - 2.251
+     - 2.949
      - extracted layout (``vco``)
      - met
    * - ``vco_amplitude``: tank swing, differential peak, every band
      - at least 0.4 V
-     - 0.9047
-     - 0.8402
-     - 0.9324
+     - 0.8497
+     - 0.791
+     - 0.8775
      - extracted layout (``vco``)
      - met
    * - ``vco_reach_below``: every band reaches half a 280 MHz band width below its middle-tap frequency
      - at least 140 MHz
-     - 134
-     - 123.2
-     - 141.8
+     - 203
+     - 181.8
+     - 222.6
      - extracted layout (``vco``)
-     - missed, open
+     - met
    * - ``vco_reach_above``: every band reaches half a 280 MHz band width above its middle-tap frequency
      - at least 140 MHz
-     - 144.5
-     - 130.7
-     - 163.1
+     - 150.4
+     - 136.6
+     - 170.7
      - extracted layout (``vco``)
      - missed, open
-   * - ``fixed_band_drift``: shift at fixed band and vctrl between (-40 C, 1.26 V) and (125 C, 1.14 V)
+   * - ``fixed_band_drift``: largest shift at fixed band and vctrl from -40 C to 125 C at any pair of supply ends (1.14 V, 1.26 V), the lock band held where its middle tap is 88 MHz off
      - at most 50 MHz
-     - 6.02
-     - 2.178
-     - 14.89
+     - 10.07
+     - 17
+     - 7.292
+     - extracted layout (``vco``)
+     - met
+   * - ``supply_pushing``: |df/dvdda| at fixed band and vctrl at the lock point, vdda moved 60 mV each way on the core, coil and bias cell
+     - at most 50 MHz/V
+     - 32.12
+     - 46.75
+     - 19.3
+     - extracted layout (``vco``)
+     - met
+   * - ``varactor_delay``: time constant of the varactor's delayed share, from a 20 mV control step each way at the lock point (design review T2)
+     - at most 5 ns
+     - 1.929
+     - 2.109
+     - 1.494
      - extracted layout (``vco``)
      - met
    * - ``fixed_band_drift_margin``: reach left past 6.4 GHz after calibrating at one end of temperature and supply and moving to the other
      - at least 0 MHz
-     - 134.5
-     - 119.2
-     - 127.6
+     - 88.86
+     - 95.3
+     - 226.8
      - extracted layout (``vco``)
      - met
    * - ``divider_half_swing``: the chain divides by 32 with half the tank swing that the oscillator gives at this corner
@@ -739,9 +753,9 @@ The five flow rows come from the controller's routed layout, and stand under tt 
      - met
    * - ``converter_duty``: CML to CMOS duty cycle within 50 +- 3 %
      - at most 3 %
-     - 0.5182
-     - 0.5537
-     - 0.8506
+     - 0.5247
+     - 0.5662
+     - 0.8675
      - schematic (``divider``)
      - met
    * - ``tspc_phase``: shortest high or low time at a TSPC input
@@ -774,30 +788,30 @@ The five flow rows come from the controller's routed layout, and stand under tt 
      - met
    * - ``pump_reference_times_r``: pump reference times the loop filter's rppd, 0.24 V +- 8 %
      - 0.2208 to 0.2592 V
-     - 0.2414
-     - 0.2353
-     - 0.2349
+     - 0.2399
+     - 0.24
+     - 0.2391
      - schematic (``bias``)
      - met
    * - ``bias_startup``: every output within 5 % after a 20 ns supply ramp or pd falling
      - at most 100 ns
-     - 45.76
-     - 59.16
-     - 38.52
+     - 98.46
+     - 98.95
+     - 77.23
      - schematic (``bias``)
      - met
    * - ``bias_power_down``: supply current with pd high
      - at most 5 µA
-     - 0.03039
-     - 0.3836
-     - 0.005255
+     - 0.03416
+     - 0.4547
+     - 0.006756
      - schematic (``bias``)
      - met
    * - ``driver_swing``: differential peak-to-peak into 150 fF per side at 6.4 and 7.1 GHz
      - at least 400 mV
      - 533.7
      - 448.2
-     - 578.6
+     - 578.5
      - schematic (``driver``)
      - met
    * - ``driver_input_cap``: tank load of the driver input, per side
@@ -809,9 +823,9 @@ The five flow rows come from the controller's routed layout, and stand under tt 
      - met
    * - ``pump_mismatch``: up against down current at each end of the lock range, every mismatch sample
      - at most 2 %
-     - 0.9293
-     - 1.167
-     - 0.8936
+     - 0.9163
+     - 1.012
+     - 0.8921
      - schematic (``pfdcp``)
      - met
    * - ``pfd_reset_pulse_typical``: PFD reset pulse at typical
@@ -851,43 +865,43 @@ The five flow rows come from the controller's routed layout, and stand under tt 
      - met
    * - ``preset_settling``: the filter's preset gates bring vctrl and the R-C1 node to the middle tap of the real ladder
      - at most 150 ns
-     - 76.17
-     - 109.8
-     - 53.47
+     - 76.67
+     - 110.3
+     - 54.47
      - schematic (``pfdcp``)
      - met
    * - ``bandwidth_case``: after trim with the chosen band 88 MHz above and below 6.4 GHz, and in every other band that reaches it
      - 3 to 6 MHz
-     - 3.944 to 4.259
-     - 3.946 to 4.253
-     - 4.038 to 4.624
+     - 3.294 to 5.053
+     - 3.757 to 4.868
+     - 3.73 to 5.508
      - model (``model``)
      - met
    * - ``phase_margin_case``: after trim, the same cases
      - at least 55°
-     - 62.93
-     - 64.03
-     - 60.92
+     - 64.04
+     - 65.06
+     - 61.2
      - model (``model``)
      - met
    * - ``ramp_headroom``: calibrated with the band 88 MHz off at one temperature end and ramped to the other, vctrl stays inside 0.3 V to vdd - 0.3 V
      - at least 0 mV
-     - 25.45
-     - −16.52
-     - 82.22
+     - 139.8
+     - 104.1
+     - 188.5
      - model (``model``)
-     - missed, open
+     - met
    * - ``ramp_offset``: the same cases, ref-to-fb offset stays inside the window that keeps window_fail low
      - at most 200 ps
-     - 6.529
-     - 11.44
-     - 2.587
+     - 1.624
+     - 2.804
+     - 0.1024
      - model (``model``)
      - met
    * - ``startup_within_wait``: start-up from supply ramp and pd release, against half the controller's 400 ns wait
      - at most 200 ns
      - 121
-     - 155
+     - 151
      - 95
      - extracted layout (``model``)
      - met
@@ -925,61 +939,61 @@ The ``vco`` bench sweeps every band over the control range, 0.3 V to vdd − 0.3
      - fast middle tap
      - fast range
    * - 0
-     - 6.225
-     - 6.091 to 6.370
-     - 6.105
-     - 5.981 to 6.235
-     - 6.335
-     - 6.193 to 6.498
+     - 6.264
+     - 6.061 to 6.415
+     - 6.139
+     - 5.958 to 6.276
+     - 6.386
+     - 6.163 to 6.556
    * - 1
-     - 6.315
-     - 6.176 to 6.465
-     - 6.201
-     - 6.073 to 6.337
-     - 6.417
-     - 6.271 to 6.586
+     - 6.357
+     - 6.146 to 6.512
+     - 6.239
+     - 6.049 to 6.380
+     - 6.471
+     - 6.241 to 6.647
    * - 2
-     - 6.417
-     - 6.272 to 6.573
-     - 6.310
-     - 6.176 to 6.452
-     - 6.510
-     - 6.358 to 6.685
+     - 6.460
+     - 6.241 to 6.620
+     - 6.349
+     - 6.151 to 6.495
+     - 6.566
+     - 6.327 to 6.747
    * - 3
-     - 6.520
-     - 6.370 to 6.682
-     - 6.421
-     - 6.281 to 6.570
-     - 6.604
-     - 6.447 to 6.786
+     - 6.566
+     - 6.338 to 6.731
+     - 6.463
+     - 6.256 to 6.614
+     - 6.663
+     - 6.415 to 6.850
    * - 4
-     - 6.636
-     - 6.479 to 6.805
-     - 6.546
-     - 6.399 to 6.702
-     - 6.709
-     - 6.546 to 6.898
+     - 6.683
+     - 6.445 to 6.854
+     - 6.590
+     - 6.372 to 6.746
+     - 6.770
+     - 6.513 to 6.962
    * - 5
-     - 6.745
-     - 6.582 to 6.921
-     - 6.666
-     - 6.511 to 6.828
-     - 6.807
-     - 6.638 to 7.004
+     - 6.797
+     - 6.548 to 6.973
+     - 6.713
+     - 6.485 to 6.875
+     - 6.873
+     - 6.605 to 7.071
    * - 6
-     - 6.874
-     - 6.704 to 7.058
-     - 6.806
-     - 6.644 to 6.976
-     - 6.923
-     - 6.748 to 7.128
+     - 6.929
+     - 6.669 to 7.111
+     - 6.856
+     - 6.617 to 7.024
+     - 6.992
+     - 6.713 to 7.197
    * - 7
-     - 7.002
-     - 6.823 to 7.194
-     - 6.947
-     - 6.776 to 7.124
-     - 7.037
-     - 6.854 to 7.250
+     - 7.060
+     - 6.788 to 7.249
+     - 7.000
+     - 6.749 to 7.174
+     - 7.110
+     - 6.819 to 7.321
    * - Control range (V)
      - 0.60
      - 0.30 to 0.90
@@ -988,11 +1002,11 @@ The ``vco`` bench sweeps every band over the control range, 0.3 V to vdd − 0.3
      - 0.63
      - 0.30 to 0.96
    * - 6.4 GHz
-     - nearest: band 2
-     - within bands 1, 2, 3
-     - nearest: band 3
-     - within bands 2, 3, 4
      - nearest: band 1
+     - within bands 0, 1, 2, 3
+     - nearest: band 2
+     - within bands 2, 3, 4
+     - nearest: band 0
      - within bands 0, 1, 2
 
 .. end generated band_map
@@ -1020,45 +1034,49 @@ The jitter figures are estimates, not a transient noise run, because ngspice has
      - slow
      - fast
    * - Reference (fs rms)
-     - 117
-     - 113
-     - 114
+     - 122
+     - 120
+     - 125
    * - Oscillator (fs rms)
-     - 57
+     - 58
      - 68
-     - 55
+     - 50
    * - Charge pump and its reference current (fs rms)
-     - 466
-     - 581
-     - 320
+     - 589
+     - 669
+     - 385
    * - Loop filter resistor (fs rms)
-     - 79
-     - 105
-     - 61
+     - 125
+     - 154
+     - 78
+   * - Varactor biases (fs rms)
+     - 822
+     - 914
+     - 736
    * - Dividers and PFD (fs rms)
-     - 442
-     - 779
-     - 257
+     - 446
+     - 789
+     - 264
    * - All sources together, the jitter row (fs rms)
-     - 660
-     - 986
-     - 434
+     - 1121
+     - 1395
+     - 886
    * - Dividers and PFD, one reference edge, unfiltered (fs rms)
-     - 599
+     - 598
      - 1000
-     - 364
+     - 365
    * - Oscillator L(1 MHz) (dBc/Hz)
-     - −112.3
-     - −111.0
-     - −113.1
+     - −111.7
+     - −110.4
+     - −113.0
    * - Supply pushing at the lock point (MHz/V)
-     - −383
-     - −404
-     - −312
+     - −28
+     - −37
+     - −28
    * - White vdda noise that keeps the jitter at 1.5 ps (nV/√Hz)
-     - 210
-     - 163
-     - 263
+     - 2274
+     - 937
+     - 2755
 
 .. end generated jitter
 
@@ -1085,37 +1103,37 @@ The locked loop, every block on transistors with the extracted core, draws the p
      - slow
      - fast
    * - Oscillator core and coil (vdda), each band at the middle tap
-     - 6.58 to 6.63
-     - 5.88 to 5.92
-     - 7.23 to 7.26
+     - 6.49 to 6.54
+     - 5.83 to 5.89
+     - 7.14 to 7.19
    * - CML divide-by-2 (vddd), 6.4 GHz input
-     - 1.64
+     - 1.65
      - 1.20
-     - 2.08
+     - 2.09
    * - CML to CMOS converter (vddd)
      - 0.73
      - 0.58
-     - 0.94
+     - 0.93
    * - TSPC divide-by-16 (vddd)
      - 0.15
      - 0.13
      - 0.17
    * - PFD (vddd) and charge pump (vdda) in lock at code 5, both ends of the control range
-     - 1.06 to 1.08
-     - 0.95 to 0.99
-     - 1.18 to 1.21
+     - 2.16 to 2.18
+     - 1.78 to 1.81
+     - 2.58 to 2.60
    * - Bias cell (vdda), pd low
-     - 0.95
-     - 0.78
-     - 1.13
+     - 1.09
+     - 0.89
+     - 1.30
    * - CML driver (vddd), 6.4 GHz into 150 fF a side
      - 2.89
      - 2.27
      - 3.43
    * - Locked loop, every supply (run check_lag)
-     - 14.31
+     - 14.25
      - 11.94
-     - 16.69
+     - 16.58
 
 .. end generated power
 
@@ -1156,16 +1174,16 @@ signoff/vco_core.toml judges the drawn cell. It runs the kit's KLayout DRC deck,
      - vco_core: pass, no violation (density rules run only on cells with density = true; antenna rules are not run)
    * - LVS, Magic and netgen
      - pass
-     - vco_core: pass, 79 devices and 9 ports match; vco_core/port_order: pass, as the configuration's ports
+     - vco_core: pass, 58 devices and 11 ports match; vco_core/port_order: pass, as the configuration's ports
    * - Extraction, capacitance only
      - pass
-     - vco_core: pass, 800.8 fF and 0 resistors of wiring in build/signoff/vco_core/netlists/vco_core.spice (wire resistance is extracted only where parasitics = "rc")
+     - vco_core: pass, 833.7 fF and 0 resistors of wiring in build/signoff/vco_core/netlists/vco_core.spice (wire resistance is extracted only where parasitics = "rc")
    * - Planted layout fault
      - pass
      - fault_coupling_capacitor_layout: pass, caught by lvs
    * - Area (µm²)
      - recorded
-     - 17149
+     - 16967
 
 .. end generated core_checks
 
@@ -1186,16 +1204,16 @@ The specification's row on the core alone, ``core_tuning_high``, is in the first
      - Status
    * - ``core_loop_gain``: small-signal loop gain at start-up, lowest over the bands, middle tap
      - at least 2
-     - 3.425
-     - 2.77
-     - 3.884
+     - 3.285
+     - 2.665
+     - 3.698
      - extracted layout, finger by finger (``core``)
      - met
    * - ``core_amplitude``: tank swing, differential peak, in the end bands at both ends of the control range
      - at least 0.4 V
-     - 1.071
-     - 0.9837
-     - 1.117
+     - 1.055
+     - 0.9684
+     - 1.104
      - extracted layout, finger by finger (``core``)
      - met
 
@@ -1206,14 +1224,14 @@ The benches of signoff/fintank.toml simulate a copy of the extraction in which p
 Open items
 ----------
 
-The release run ended SIGNOFF FAIL on these items: the spec rows ``vco_reach_below``, ``vco_reach_above`` and ``ramp_headroom``, and the listed miss ``fault_pump_up_unit``. No release can be cut while they stand. Each is on the pending list (signoff/pending) with its reason, and CI prints that list after every run.
+The run named above left these items open: the spec row ``vco_reach_above`` and the listed miss ``fault_pump_up_unit``. A release run would refuse them, and none has been made on this design. Each is on the pending list (signoff/pending) with its reason, and CI prints that list after every run.
 
 - With the varactors re-centred on the bandgap-fed biases, every band reaches 140 MHz below its middle tap at tt, slow and fast, and above it everywhere but band 0 at slow, which reaches 136.5 MHz (vco bench, commit d45f836, extracted core; row ``vco_reach_above`` stays pending). The figures of the earlier release run were 123.2 MHz below and 130.7 MHz above at slow.
 - The plan's oscillator gain of at most 650 MHz/V and local slope within 8 % of its half's chord are missed. In the run named above the upper bands reach 766, 768 and 754 MHz/V at tt, slow and fast, and the slope error is 11.9 to 19.6 %. The model and the loop bench fit the measured curves, and the bandwidth and phase margin rows hold.
 - The core loads vctrl with 375 to 1069 fF over the control range, against the plan's 450 fF. The model and the loop bench fit the measured load.
 - The oscillator core and the bias cell draw more than the plan's 2.4 and 0.5 mW, while the locked loop stays inside the specification's 30 mW.
 - The ramp rows hold on the bandgap-fed biases: the model bench reads a ramp headroom of 139.8 and 104.1 mV at tt and slow (commit d45f836). In the earlier release run vctrl fell 16.5 mV below the control range at slow (`Ramp headroom lost at slow on the extracted core <failures/ramp-headroom-extracted-slow.md>`_).
-- The varactor gates are biased from the bias cell's bandgap, so the supply pushing row holds at tt, slow and fast. At the slow-transistor crossings the pushing reads 75 to 90 MHz/V (Block benches at the crossings). The jitter table above is from the earlier run, with the gates biased from vdda.
+- The varactor gates are biased from the bias cell's bandgap, so the supply pushing row holds at tt, slow and fast. At the slow-transistor crossings the pushing reads 75 to 90 MHz/V (Block benches at the crossings).
 - The ``pfdcp`` bench still feeds the pump an ideal reference current. The ``vco``, ``divider`` and ``driver`` benches take their currents from the bias cell.
 - Each block bench and the model bench were run at four crossings of the supply and temperature ranges on the extracted core and the final bias cell. The oscillator's pushing and reach, band 0's low end at ss_bcs, the bias start-up, the preset settling and the phase window missed rows there, and the model bench at ss_cold gave no figure. Those runs are not part of CI or of the release run, and `Block benches at the crossings <crossings.rst>`_ gives them.
 - The whole loop on transistors, outside CI and on the schematic core, locked at slow over 100 cycles. The runs at tt and fast were stopped unfinished, and the cause of run settling's zero-charge offset is not shown (`Full-form loop runs <loop-full-runs.md>`_).
