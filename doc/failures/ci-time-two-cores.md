@@ -37,3 +37,19 @@ The transistor runs of the `loop` bench alone take 124 CPU-minutes in that run: 
 None within the budget. r28_ci_time stays on the pending list with the best figure and the CPU table. The run still lands within CI's 120 minutes on this machine's 8 cores (63 minutes), not on a two-core machine.
 
 The release run on a clean clone of commit fe0bf21 ("Controller through OpenROAD-flow-scripts: ...") took 222 CPU-minutes and 2090 s of wall time on the 8 cores of the machine of a later session, with the flow bench's 11.2 CPU-minutes included. Every bench's CPU time there was 0.5 to 0.6 of its figure in the run above, with the benches unchanged, which points to the machine; no run compared the two machines. It is still over the 160 CPU-minutes. A .ci/run of the next commit on a clean clone of the same machine closed with `CI: wall 1901 s, CPU 201.6 min`, over the 180 CPU-minutes allowed with the flow bench in.
+
+## On the bandgap-fed bias cell
+
+The clean-clone `.ci/run` of commit ba85542, with the varactor gates and the pump reference fed from the bias cell's bandgap, closed with `CI: wall 5891 s, CPU 553.2 min` on 8 cores, against 201.6 CPU-minutes for commit a792b67 before the bandgap. Its CPU table is in the README (Sign-off time).
+
+Cause, from two profiling runs by hand on one oscillator point of that run's `vco` bench at tt (band 3, vctrl 0.5 V), each run alone on the idle machine:
+
+| deck | CPU s | time points | matrix load s |
+|---|---|---|---|
+| as the bench wrote it | 10.6 | 2723 | 8.0 |
+| the bias cell's five outputs held by sources at its operating point | 4.7 | 2806 | 3.3 |
+| the cell's 126 resistor segments as ideal resistors | 11.3 | 2766 | not read |
+
+The cell's 125 MOSFETs are evaluated at every one of the tank's 2 ps steps, in every deck that takes the cell's biases, and cost more than the oscillator, divider and driver together. The machine's load adds to it: the same point took 9.5 CPU-seconds in a clean-clone run of commit 45d5e51 and 15 in the run of ba85542.
+
+Not tried: holding the cell's outputs by sources at its operating point in the tuning points of the `vco`, `model` and `stability` benches, which would leave the supply pushing, drift and control-step runs on the whole cell. It changes the form of three benches, which this stop had no time left to run at every corner against their present figures. r28_ci_time stays on the pending list.
