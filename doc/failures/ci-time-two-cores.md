@@ -52,4 +52,4 @@ Cause, from two profiling runs by hand on one oscillator point of that run's `vc
 
 The cell's 125 MOSFETs are evaluated at every one of the tank's 2 ps steps, in every deck that takes the cell's biases, and cost more than the oscillator, divider and driver together. The machine's load adds to it: the same point took 9.5 CPU-seconds in a clean-clone run of commit 45d5e51 and 15 in the run of ba85542.
 
-Not tried: holding the cell's outputs by sources at its operating point in the tuning points of the `vco`, `model` and `stability` benches, which would leave the supply pushing, drift and control-step runs on the whole cell. Those points are about a third of the run's CPU time, so even halved they would leave it above 450 CPU-minutes, with the loop bench's whole-PLL runs (148.5 CPU-minutes over the corners) on the whole cell as they must be; the cut would change the form of three benches for a run still far over the budget. r28_ci_time stays on the pending list.
+Not tried: holding the cell's outputs by sources at its operating point in the tuning points of the `vco`, `model` and `stability` benches, which would leave the supply pushing, drift and control-step runs on the whole cell. Those points took 67 of the 512 CPU-minutes that the run's ngspice runs took (summed from the benches' logs of that run, faults included), so even halved they would leave the run near 520 CPU-minutes, with the loop bench's whole-PLL runs (148.5 CPU-minutes over the corners) on the whole cell as they must be; the cut would change the form of three benches for a run still far over the budget. r28_ci_time stays on the pending list.
