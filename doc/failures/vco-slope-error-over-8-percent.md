@@ -22,4 +22,4 @@ Unmet at 8 %. The design keeps two segments (gates at 11/21 vdda and vdda), wher
 
 ## On the bandgap-fed biases
 
-With the varactor gates fed from the bias cell's bandgap and the segments re-centred for reach (doc/failures/vco-reach-at-crossings.md), the clean-clone .ci/run of commit ba85542 read slope errors of 23.0 to 25.2, 20.7 to 23.4 and 27.5 to 28.5 % at tt, slow and fast on the extracted core, and a highest Kvco of 1014, 1020 and 1040 MHz/V in band 7. The re-centring traded slope for reach above the middle tap. No further attempt was made on the slope; it stays on the pending list as kvco_budget.
+With the varactor gates fed from the bias cell's bandgap and the segments re-centred for reach (doc/failures/vco-reach-at-crossings.md), the clean-clone .ci/run of commit ba85542 read slope errors of 23.0 to 25.2, 20.7 to 23.4 and 27.5 to 28.5 % at tt, slow and fast on the extracted core, and a highest Kvco of 1014, 1020 and 1040 MHz/V in band 7. Before the bandgap biases the worst was 19.6 %; how much of the rise comes from the re-centring and how much from the new biases was not measured. No further attempt was made on the slope; it stays on the pending list as kvco_budget.
