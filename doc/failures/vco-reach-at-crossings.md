@@ -24,3 +24,18 @@ Listed, not fixed. The shortfall is already pending under vco_reach_below and vc
 ## With the bandgap-fed varactor biases
 
 The varactors were re-centred when their gates moved to the bias cell's buffers. On the extracted core every band now reaches at least 166 MHz below its middle tap at all four crossings. Above it the lowest band reaches 136.3 MHz at ss_cold and 132.7 MHz at ss_bcs, and at least 175 MHz at ff_hot and ff_wcs (vco bench at the crossings, commit d45f836). At the sign-off corners only slow misses, with 136.5 MHz above the middle tap, and that row stays pending as vco_reach_above.
+
+## Attempt on vco_reach_above: the low segment's bias
+
+Band 0 at slow, from three points of the `vco` bench's slow folder in the clean-clone .ci/run of commit ba85542 (vctrl 0.30, 0.57 and 0.84 V, the middle point being the one that the reach is read from), with the bias cell's outputs held by sources at its operating point and vbias_lo or vbias_hi moved from it (scratch decks outside the project, run by hand). With no shift the sources read 137.9 MHz above and 181.7 MHz below, against 136.6 and 181.8 MHz with the whole cell.
+
+| shift of vbias_lo | shift of vbias_hi | reach below (MHz) | reach above (MHz) |
+|---|---|---|---|
+| 0 | 0 | 181.7 | 137.9 |
+| +30 mV | 0 | 186.5 | 142.4 |
+| +45 mV | 0 | 188.6 | 144.8 |
+| +60 mV | 0 | 190.6 | 147.5 |
+| 0 | −30 mV | 191.2 | 133.7 |
+| +30 mV | +30 mV | 176.1 | 146.0 |
+
+Raising the low segment's bias alone adds about 1.6 MHz of reach above for every 10 mV, and reach below grows too, since the middle-tap frequency falls. Raising both biases together does more above, but takes vbias_hi toward the supply, where at ss_cold it already has about 50 mV of headroom at the low end of the pushing row. The cell sets vbias_lo = vt and vbias_hi = vt + 0.37 V, so moving vbias_lo alone means raising vt and shortening the rf string by the same voltage, with vt's temperature slope kept. That change was not made in this stop: it moves every tuning row and the loop's figures, and the release run of this stop was made on the present cell. It is the first recorded attempt on this row.
