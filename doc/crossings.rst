@@ -204,6 +204,6 @@ The bias cell's start-up misses 100 ns at ss_cold (107.1 ns, vbias_hi) and at ss
 
 The phase window is the excess of an rppd-cmim delay over a chain of kit delay cells, and the two spreads cancel only where the passives move with the transistors. At ss_bcs window_fail rises with fb 200 ps off, and at ff_wcs it stays low with fb 300 ps off, as in the earlier pass (`Phase window from kit cells spreads with the corner <failures/window-delay-corner-spread.md>`_). The preset settles in 193 ns at ss_cold, against the project's 150 ns row and within the controller's 200 ns preset wait (register B).
 
-The model bench at ss_cold gave no figure. Its oscillator runs stop on "Timestep too small" at the bias cell's sense HBTs (xqs0) or its core HBT (xq1) 30 fs to 1.1 ns in, at -40 °C with the sense HBTs saturated. Four whole runs stopped: with the default settings (curve run of band 2), with the sense node and su in the nodeset (middle-tap run of band 1), with Gear integration (curve run of band 2), and with both (middle-tap run of band 5). In scratch copies of the stopped decks, gmin of 1e-15 or a first step of 0.1 ps ran through, but no whole run with either was finished. The bandwidth and phase margin after trim at ss_cold are therefore not measured. A start-up sense that does not saturate, for example one latched and released by pd, is the fix that these point to.
+The model bench at ss_cold gave no figure. Its oscillator runs stop on "Timestep too small" at the bias cell's sense HBTs (xqs0) or its core HBT (xq1) 30 fs to 1.1 ns in, at -40 °C with the sense HBTs saturated. Five whole runs stopped: with the default settings (curve run of band 2), with the sense node and su in the nodeset (middle-tap run of band 1), with Gear integration (curve run of band 2), with both (middle-tap run of band 5), and with gmin of 1e-15 (a copy of the configuration with ``[spice]`` ``options = "gmin=1e-15"``, at commit 7e3f005, whose bias cell is the final one; middle-tap run of band 4, 30 fs in, at xqs0). In scratch copies of the stopped decks of the earlier runs, gmin of 1e-15 or a first step of 0.1 ps had run through, so the stop moves from deck to deck with such settings. The bandwidth and phase margin after trim at ss_cold are therefore not measured. A start-up sense that does not saturate, for example one latched and released by pd, is the fix that these point to.
 
 These misses are listed under ``crossings`` in signoff/pending.
