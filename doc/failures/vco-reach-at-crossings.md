@@ -38,4 +38,18 @@ Band 0 at slow, from three points of the `vco` bench's slow folder in the clean-
 | 0 | −30 mV | 191.2 | 133.7 |
 | +30 mV | +30 mV | 176.1 | 146.0 |
 
-Raising the low segment's bias alone adds about 1.6 MHz of reach above for every 10 mV, and reach below grows too, since the middle-tap frequency falls. Raising both biases together does more above, but takes vbias_hi toward the supply, where at ss_cold it already has about 50 mV of headroom at the low end of the pushing row. The cell sets vbias_lo = vt and vbias_hi = vt + 0.37 V, so moving vbias_lo alone means raising vt and shortening the rf string by the same voltage, with vt's temperature slope kept. That change was not made in this stop: it moves every tuning row and the loop's figures, and the release run of this stop was made on the present cell. It is the first recorded attempt on this row.
+Raising the low segment's bias alone adds about 1.6 MHz of reach above for every 10 mV, and reach below grows too, since the middle-tap frequency falls. Raising both biases together does more above, but takes vbias_hi toward the supply, where at ss_cold it already has about 50 mV of headroom at the low end of the pushing row. The cell sets vbias_lo = vt and vbias_hi = vt + 0.37 V, so moving vbias_lo alone means raising vt and shortening the rf string by the same voltage, with vt's temperature slope kept. This is the first recorded attempt on this row.
+
+## Second attempt: vt raised, the rf string shortened
+
+In a scratch copy of the cell (not committed), the ru string to vss took an eighth unit, which scales vt by 1.086 with its temperature slope, and the rf string lost three of its 17 units. The bias bench at slow then read vbias_lo 0.6415 V (51.6 mV higher) and vbias_hi 0.9496 V (10.7 mV lower), with start-up in 95.3 ns. The `vco` bench at slow on that copy (`make bench BENCH=vco CORNER=slow`, extracted core, commit ab2d2a1 with the copy's bias cell) read:
+
+| row | present cell (CI run of ba85542) | scratch cell |
+|---|---|---|
+| vco_reach_above, lowest band | 136.6 MHz | 143.1 MHz |
+| vco_reach_below, lowest band | 181.8 MHz | 193.1 MHz |
+| supply_pushing | 46.8 MHz/V | 53.1 MHz/V |
+| Kvco at the lock point (band 2) | 656 MHz/V | 700 MHz/V |
+| fixed_band_drift | 17.0 MHz | 17.6 MHz |
+
+The reach row is met, but supply_pushing, met today, then misses its 50 MHz/V. The higher vt carries more of the supply (vbias_lo moves 9.3 mV/V against 6.3), and the lock point sits nearer the low segment's steep part, where the oscillator gain is higher. The change was not kept. A third attempt would raise vbias_lo without raising its supply sensitivity, for example by a separate offset on the low buffer as the high buffer has, so that vt itself stays where it is.
