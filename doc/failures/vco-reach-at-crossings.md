@@ -52,4 +52,17 @@ In a scratch copy of the cell (not committed), the ru string to vss took an eigh
 | Kvco at the lock point (band 2) | 656 MHz/V | 700 MHz/V |
 | fixed_band_drift | 17.0 MHz | 17.6 MHz |
 
-The reach row is met, but supply_pushing, met today, then misses its 50 MHz/V. The higher vt carries more of the supply (vbias_lo moves 9.3 mV/V against 6.3), and the lock point sits nearer the low segment's steep part, where the oscillator gain is higher. The change was not kept. A third attempt would raise vbias_lo without raising its supply sensitivity, for example by a separate offset on the low buffer as the high buffer has, so that vt itself stays where it is.
+The reach row is met, but supply_pushing, met today, then misses its 50 MHz/V. The higher vt carries more of the supply (vbias_lo moves 9.3 mV/V against 6.3), and the lock point sits nearer the low segment's steep part, where the oscillator gain is higher. The change was not kept.
+
+## Third attempt: an offset on the low buffer
+
+To raise vbias_lo without moving vt, a second scratch copy of the cell (not committed) gave the low buffer an offset as the high buffer has: its error and boost amplifiers read a node sl, two rf units below vbias_lo, from which a copy of the high buffer's cascoded sink draws its current, and the filter capacitor's start-up hold and the rfb string moved from vbias_lo to sl. The first try never settled vbias_lo within 300 ns, because the filter capacitor, held at vbias_lo during the start-up timer, joined the error amplifier 44 mV high; with the hold on sl the bias bench at slow (`make bench BENCH=bias CORNER=slow`) read:
+
+| figure at slow | present cell | offset on the low buffer |
+|---|---|---|
+| vbias_lo | 0.5899 V | 0.6187 V |
+| vbias_hi | 0.9603 V | 0.9729 V |
+| vbias_lo's supply sensitivity | 6.3 mV/V | 11.2 mV/V |
+| bias_startup | 99.0 ns | 159.6 ns, against 100 |
+
+The offset came out at 29 mV instead of 44, vbias_hi rose with it, the low bias followed the supply almost twice as much, and the start-up missed its row, so the `vco` bench was not run on it and the change was not kept. Three attempts are recorded on this row. Of them, only the second brought the reach over 140 MHz with the whole cell, at the cost of the supply pushing row.
