@@ -1224,7 +1224,7 @@ The benches of signoff/fintank.toml simulate a copy of the extraction in which p
 Open items
 ----------
 
-The run named above left these items open: the spec row ``vco_reach_above`` and the listed miss ``fault_pump_up_unit``. A release run would refuse them, and none has been made on this design. Each is on the pending list (signoff/pending) with its reason, and CI prints that list after every run.
+The run named above left these items open: the spec row ``vco_reach_above`` and the listed miss ``fault_pump_up_unit``. The release run of this design (clean clone of commit 1f9c766, README Release run) refused exactly these two, and ended SIGNOFF FAIL for the PLL with 57 of 58 spec items and 4 of 5 faults, and SIGNOFF PASS for the drawn core. Each is on the pending list (signoff/pending) with its reason, and CI prints that list after every run.
 
 - With the varactors re-centred on the bandgap-fed biases, every band reaches 140 MHz below its middle tap at tt, slow and fast, and above it everywhere but band 0 at slow, which reaches 136.6 MHz in the run named above (``vco`` bench, extracted core; row ``vco_reach_above`` stays pending). The figures of the earlier release run were 123.2 MHz below and 130.7 MHz above at slow. Of three recorded attempts on scratch copies of the bias cell, a higher vt reached 143.1 MHz at slow but pushed the frequency by 53.1 MHz/V against the 50 allowed, and none was kept (`Oscillator band reach short of 140 MHz at the crossings <failures/vco-reach-at-crossings.md>`_).
 - The plan's oscillator gain of at most 650 MHz/V and local slope within 8 % of its half's chord are missed. In the run named above the upper bands reach 1014, 1020 and 1040 MHz/V at tt, slow and fast, and the slope error is 20.7 to 28.5 %; at the lock point the gain is 636, 656 and 647 MHz/V. The model and the loop bench fit the measured curves, and the bandwidth and phase margin rows hold.
