@@ -68,7 +68,7 @@ The figures still short of the specification, and every part not built yet, are 
 
 A release allows no open item, so the PLL is not signed off. Two items stand:
 
-- Band 0 reaches 136.555 MHz above its middle-tap frequency at slow, against 140 MHz (row `vco_reach_above`, `vco` bench, extracted core). The varactors' C-V is not centred on the middle tap at slow, and each of the three recorded fixes cost another row, supply pushing or the bias start-up (doc/failures/vco-reach-at-crossings.md).
+- Band 0 reaches 136.555 MHz above its middle-tap frequency at slow, against 140 MHz (row `vco_reach_above`, `vco` bench, extracted core). The varactors' C-V is not centred on the middle tap at slow. Of three recorded attempts, the first held the bias cell's outputs by sources and gave no cell to keep, and the two changes to the bias cell cost supply pushing and the bias start-up (doc/failures/vco-reach-at-crossings.md).
 - The planted fault `fault_pump_up_unit` leaves two of the up source's sixteen base fingers out, and the static phase error stays within its 30 ps limit. The 20 µA that it takes moves the error to at most 23.3 ps, less than the limit allows, so the fault stays in as a listed miss (doc/failures/pump-fault-inside-the-limit.md).
 
 Every other row passed, among them jitter 1.395 ps at slow, bandwidth 5.07 to 5.22 MHz, phase margin 61.5 to 64.8° and supply pushing 46.7 MHz/V at slow. The project's own pending rows stand open beside the two items: the misses at the crossings, the plan's oscillator gain, vctrl load and block power budgets, the whole loop on transistors at tt and fast (R18), and the sign-off's CPU time (R28). signoff/pending gives each with its best figure.
