@@ -32,12 +32,15 @@ xdecany hold hold_n vdda vss sg13g2_inv_1
 * 24/48 um gates measure 60 ohm at the low tap and 0.34 kohm at the middle tap at slow. The high
 * tap's PMOS has its well on the tap, because with the well at vdda its threshold leaves it under
 * 0.15 V of overdrive at slow (0.36 kohm, against 0.25 kohm with the well tied).
+* Split the high tap's PMOS into 8 um fingers: the kit's model gives a 48 um single finger a small
+* share of the current of narrower fingers, which held the preset to 193 ns at ss, 1.14 V and -40 C.
+* 16 um in two fingers leaks less at 125 C than 48 um in one.
 xlon vtap_lo sel_lo zero vss sg13_lv_nmos w=24u l=0.13u
 xlop vtap_lo sel_lo_n zero vdda sg13_lv_pmos w=48u l=0.13u
 xmidn vtap_mid sel_mid zero vss sg13_lv_nmos w=24u l=0.13u
 xmidp vtap_mid sel_mid_n zero vdda sg13_lv_pmos w=48u l=0.13u
 xhin vtap_hi sel_hi zero vss sg13_lv_nmos w=24u l=0.13u
-xhip vtap_hi sel_hi_n zero vtap_hi sg13_lv_pmos w=48u l=0.13u
+xhip vtap_hi sel_hi_n zero vtap_hi sg13_lv_pmos w=16u l=0.13u ng=2
 
 * Tie vctrl to C1 while preset
 * Small, because its capacitance and leakage land on vctrl; C2 charges through it in a few ns.
