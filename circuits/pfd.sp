@@ -61,31 +61,26 @@ xdndumpp1 dnb dn_p vddd vddd sg13_lv_pmos w=8u l=0.13u
 xdndumpp2 dnb dn vddd vddd sg13_lv_pmos w=8u l=0.13u
 
 * Window clock from ref
-* The rppd-cmim delay spreads less from fast to slow than kit cells do. Its excess over the data
-* chain below sets the window, which stays near 240 ps at every corner because the spreads cancel.
-xwrefinv ref_w1 ref vddd vss sg13g2_inv_1
-xwrefres ref_w1 ref_w2 vss rppd w=0.5u l=19.23u b=0
-xwrefcap ref_w2 vss cap_cmim w=4.5u l=4.5u
+* The window is an rppd into an NMOS gate capacitor, less the flip-flop's setup time. The gate oxide
+* spreads by about 5 % against the rppd's 10 %, unlike a cmim, which moves with the rppd. The squarer's
+* later threshold at ss cancels the longer setup time, so the flip-flops take fb and ref straight.
+xwrefinv ref_w1 ref vddd vss sg13g2_inv_2
+xwrefres ref_w1 ref_w2 vss rppd w=0.5u l=8.56u b=0
+xwrefcap vss ref_w2 vss vss sg13_lv_nmos w=2u l=1.25u
 * Long enough that the threshold on the slow RC edge has about 5 mV of mismatch sigma
 xwrefsqn ref_late ref_w2 vss vss sg13_lv_nmos w=1.5u l=0.35u
 xwrefsqp ref_late ref_w2 vddd vddd sg13_lv_pmos w=3u l=0.35u
 
 * Window clock from fb
-xwfbinv fb_w1 fb vddd vss sg13g2_inv_1
-xwfbres fb_w1 fb_w2 vss rppd w=0.5u l=19.23u b=0
-xwfbcap fb_w2 vss cap_cmim w=4.5u l=4.5u
+xwfbinv fb_w1 fb vddd vss sg13g2_inv_2
+xwfbres fb_w1 fb_w2 vss rppd w=0.5u l=8.56u b=0
+xwfbcap vss fb_w2 vss vss sg13_lv_nmos w=2u l=1.25u
 xwfbsqn fb_late fb_w2 vss vss sg13_lv_nmos w=1.5u l=0.35u
 xwfbsqp fb_late fb_w2 vddd vddd sg13_lv_pmos w=3u l=0.35u
 
-* Window data chains
-xwfbdly1 fb_d1 fb vddd vss sg13g2_dlygate4sd2_1
-xwfbdly2 fb_data fb_d1 vddd vss sg13g2_dlygate4sd1_1
-xwrefdly1 ref_d1 ref vddd vss sg13g2_dlygate4sd2_1
-xwrefdly2 ref_data ref_d1 vddd vss sg13g2_dlygate4sd1_1
-
 * Window flip-flops
-xlagff fb_seen ref_late fb_data vddd vddd vss sg13g2_dfrbpq_1
-xleadff ref_seen fb_late ref_data vddd vddd vss sg13g2_dfrbpq_1
+xlagff fb_seen ref_late fb vddd vddd vss sg13g2_dfrbpq_1
+xleadff ref_seen fb_late ref vddd vddd vss sg13g2_dfrbpq_1
 
 * Window flag
 xwinnand window_raw fb_seen ref_seen vddd vss sg13g2_nand2_1
