@@ -202,7 +202,12 @@ The oscillator misses three rows at the slow-transistor crossings:
 
 The bias cell's start-up misses 100 ns at ss_cold (107.1 ns, vbias_hi) and at ss_bcs (100.1 ns, vbias_lo). See `Varactor bias start-up past 100 ns at slow devices and -40 C <failures/bias-start-up-ss-cold.md>`_, which records seven attempts.
 
-The phase window is the excess of an rppd-cmim delay over a chain of kit delay cells, and the two spreads cancel only where the passives move with the transistors. At ss_bcs window_fail rises with fb 200 ps off, and at ff_wcs it stays low with fb 300 ps off, as in the earlier pass (`Phase window from kit cells spreads with the corner <failures/window-delay-corner-spread.md>`_). The preset settles in 193 ns at ss_cold, against the project's 150 ns row and within the controller's 200 ns preset wait (register B).
+The table above comes from runs before two later fixes in the pfdcp bench's blocks, which were measured afterwards as follows.
+
+- The phase window was the excess of an rppd-cmim delay over a chain of kit delay cells, and the two spreads cancelled only where the passives moved with the transistors. At ss_bcs window_fail rose with fb 200 ps off, and at ff_wcs it stayed low with fb 300 ps off. The window is now an rppd into an NMOS gate capacitor, whose oxide spreads about half as much as the rppd. In a scratch deck of the window its edges lie between 216 and 278 ps at tt, slow, fast and the four crossings, and the pfdcp bench meets both window rows at ss_bcs and ff_wcs (`Phase window from kit cells spreads with the corner <failures/window-delay-corner-spread.md>`_, section "Attempts at the crossings").
+- The preset settled in 193 ns at ss_cold, against the project's 150 ns row. The kit's PMOS model gives the high tap's 48 um single-finger switch a small share of the current of narrower fingers. In two 8 um fingers of 16 um in all, the bench's preset deck at ss_cold reads 107.6 ns, and the pfdcp bench reads 75.0, 60.4 and 71.9 ns at ss_bcs, ff_hot and ff_wcs and 98.5 ns at slow (`Preset settling and a vco bench run at the crossings <failures/crossing-preset-and-vco-time-step.md>`_). The pfdcp bench itself now stops at ss_cold in its kvco_1 run, on "Timestep too small" at the bias cell's sense HBT, so the ss_cold figure is from the preset deck run by hand.
+
+Band 0's low end at ss_bcs has three scratch attempts on the low varactor segment, none in the design (`Lowest band starts above 6.24 GHz at ss_bcs <failures/vco-band0-low-end-ss-bcs.md>`_).
 
 The model bench at ss_cold gave no figure. Its oscillator runs stop on "Timestep too small" at the bias cell's sense HBTs (xqs0) or its core HBT (xq1) 30 fs to 1.1 ns in, at -40 °C with the sense HBTs saturated. Five whole runs stopped: with the default settings (curve run of band 2), with the sense node and su in the nodeset (middle-tap run of band 1), with Gear integration (curve run of band 2), with both (middle-tap run of band 5), and with gmin of 1e-15 (a copy of the configuration with ``[spice]`` ``options = "gmin=1e-15"``, at commit 7e3f005, whose bias cell is the final one; middle-tap run of band 4, 30 fs in, at xqs0). In scratch copies of the stopped decks of the earlier runs, gmin of 1e-15 or a first step of 0.1 ps had run through, so the stop moves from deck to deck with such settings. The bandwidth and phase margin after trim at ss_cold are therefore not measured. A start-up sense that does not saturate, for example one latched and released by pd, is the fix that these point to.
 

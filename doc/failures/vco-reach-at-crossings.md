@@ -66,3 +66,21 @@ To raise vbias_lo without moving vt, a second scratch copy of the cell (not comm
 | bias_startup | 99.0 ns | 159.6 ns, against 100 |
 
 The offset came out at 29 mV instead of 44, vbias_hi rose with it, the low bias followed the supply almost twice as much, and the start-up missed its row, so the `vco` bench was not run on it and the change was not kept. Three attempts are recorded on this row. Of them, only the second brought the reach over 140 MHz with the whole cell, at the cost of the supply pushing row.
+
+## Fourth attempt: the second attempt on the cascoded output mirror
+
+The supply pushing that stopped the second attempt comes mostly from the bias cell's current outputs, not from vt (see "Supply pushing over 50 MHz/V at the slow crossings"). A scratch copy of the cell (not committed) therefore took both changes together: the cascoded output mirror of that note's third attempt, and this note's second attempt (an eighth ru unit and three rf units fewer). It was run through the `bias` bench at tt, slow and fast and the `vco` bench at slow, ss_cold and ss_bcs, with the extracted core, at commit 9105c96 with the copy's bias cell.
+
+| row | present cell | fourth attempt |
+|---|---|---|
+| vco_reach_above at slow | 136.6 MHz | 143.2 MHz |
+| vco_reach_above at ss_cold, ss_bcs | 136.3, 132.7 MHz | 145.4, 139.8 MHz |
+| supply_pushing at slow | 46.8 MHz/V | 41.5 MHz/V |
+| supply_pushing at ss_cold, ss_bcs | 89.6, 75.3 MHz/V | 46.7, 37.8 MHz/V |
+| fixed_band_drift at slow | 17.0 MHz | 20.0 MHz |
+| tuning_low at slow, ss_bcs | 5.958, 6.270 GHz | 5.943, 6.257 GHz |
+| Kvco at the lock point at slow | 656 MHz/V | 700 MHz/V |
+| bias_startup at tt, slow, fast | 98.5, 99.0, 79.8 ns | 100.09, 97.15, 79.8 ns |
+| bias power at tt | 1.094 mW | 1.119 mW |
+
+Every `vco` row at slow is met, and the two misses at the slow crossings are met except the reach above band 0 at ss_bcs, 0.2 MHz short. The start-up at tt misses its 100 ns row by 0.09 ns, because the cascoded outputs settle later and the buffers' tails follow them through nt (vbias_hi settles 100.1 ns after pd). The model, loop, noise and start-up benches and the faults were not run on it. It was not kept, because of the start-up at tt and because the rest of the sign-off could not be run on it in this session. Taking back a few nanoseconds of the buffers' start-up is the step that this attempt leaves.

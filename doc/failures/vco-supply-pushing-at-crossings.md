@@ -109,3 +109,5 @@ The present design's figures at slow are those in Results, and those at the cros
 Not fixed. The pushing at the slow crossings comes mostly from the bias cell's output mirror, whose 40 uA reference runs out of Vds at ss and 1.08 V. A wider mirror with cascoded outputs (attempt 3) brings the row to 39.0 MHz/V at ss_cold, 36.7 MHz/V at ss_bcs and 36.3 MHz/V at slow with every other `vco` row at slow met or missed as before, but it costs 1.6 ns of the bias cell's start-up at slow, which had 1.05 ns of margin. Any such change needs that time back from vbias_hi's buffer first. The extra room under the row was not combined with the second attempt of "Oscillator band reach short of 140 MHz at the crossings", which raised the pushing at slow from 46.8 to 53.1 MHz/V.
 
 These were not run on attempt 3: the `vco` and `bias` benches at tt, fast, ff_hot and ff_wcs, the `divider`, `driver`, `pfdcp`, `model` and `loop` benches, mismatch samples, and the noise that the cascodes and the wider mirror add to the core's current. Three attempts are recorded on this row.
+
+A fourth run combined attempt 3 with the second attempt of "Oscillator band reach short of 140 MHz at the crossings" (vt raised, the rf string shortened). The `vco` bench read supply_pushing of 41.5 MHz/V at slow, 46.7 MHz/V at ss_cold and 37.8 MHz/V at ss_bcs, and the start-up at slow fell to 97.15 ns, but the `bias` bench at tt read 100.09 ns against 100. It was not kept. That note's section "Fourth attempt" gives its figures.
