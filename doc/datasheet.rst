@@ -1233,7 +1233,7 @@ The run named above left these items open: the spec row ``vco_reach_above`` and 
 - The ramp rows hold on the bandgap-fed biases: the model bench reads a ramp headroom of 139.8 and 104.1 mV at tt and slow (commit d45f836). In the earlier release run vctrl fell 16.5 mV below the control range at slow (`Ramp headroom lost at slow on the extracted core <failures/ramp-headroom-extracted-slow.md>`_).
 - The varactor gates are biased from the bias cell's bandgap, so the supply pushing row holds at tt, slow and fast. At the slow-transistor crossings the pushing reads 75 to 90 MHz/V (Block benches at the crossings).
 - The ``pfdcp``, ``vco``, ``divider`` and ``driver`` benches take their reference currents and biases from the bias cell.
-- Each block bench and the model bench were run at four crossings of the supply and temperature ranges on the extracted core and the final bias cell. The oscillator's pushing and reach, band 0's low end at ss_bcs, the bias start-up, the preset settling and the phase window missed rows there, and the model bench at ss_cold gave no figure. Those runs are not part of CI or of the release run, and `Block benches at the crossings <crossings.rst>`_ gives them.
+- Each block bench and the model bench were run at four crossings of the supply and temperature ranges on the extracted core and the final bias cell. The oscillator's pushing and reach, band 0's low end at ss_bcs, the bias start-up, the preset settling and the phase window missed rows there, and the model bench at ss_cold gave no figure. The phase window and the high-tap preset switch were mended afterwards and meet their rows at every crossing in the pfdcp bench, except at ss_cold, where the preset was read from the bench's preset deck (107.6 ns) because the bench stops in an earlier run. Those runs are not part of CI or of the release run, and `Block benches at the crossings <crossings.rst>`_ gives them.
 - The whole loop on transistors, outside CI and on the schematic core, locked at slow over 100 cycles. The runs at tt and fast were stopped unfinished, and the cause of run settling's zero-charge offset is not shown (`Full-form loop runs <loop-full-runs.md>`_).
 - The sign-off takes longer than its budget of 180 CPU-minutes with the flow bench in, which a two-core machine would finish within CI's 120 minutes. The clean-clone .ci/run of commit 64adbf6, with the design and benches of the run named above, took 387.2 CPU-minutes and 4086 s of wall time on 8 cores, and the run named above 553.2 CPU-minutes, against 201.6 CPU-minutes before the bandgap references; the bias cell's 125 MOSFETs, simulated in every deck that takes its biases, make up most of the rise. The README's Sign-off time gives the table by bench and corner and the cuts that were made, and `Sign-off over the two-core budget <failures/ci-time-two-cores.md>`_ records the attempts.
 - One planted fault, two fingers left out of the pump's up source, stays inside the 30 ps limit of the static phase error, and is kept as a listed miss. The fault that leaves the whole up base branch short is caught.
