@@ -22,7 +22,7 @@ Only the oscillator core is drawn, and the coil lies outside it. The figures ass
 Figures in this datasheet
 -------------------------
 
-Every figure comes from one run, the clean-clone .ci/run of commit ba85542 ("Pump bench: the mismatch walk starts the bias cell's sense node low", 2026-12-24, with an empty HOME), on the bandgap-fed biases. In that run signoff/fintank.toml met 57 of its 58 spec items, with vco_reach_above open on the pending list, and signoff/vco_core.toml ended SIGNOFF PASS. Each figure names its source:
+Every figure comes from one run, the clean-clone .ci/run of commit 43656a5 ("Datasheet: the window and preset mended after the crossing runs", 2026-12-25, with an empty HOME), on the bandgap-fed biases. In that run signoff/fintank.toml met 57 of its 58 spec items, with vco_reach_above open on the pending list, and signoff/vco_core.toml ended SIGNOFF PASS. Each figure names its source:
 
 - *model* is the loop model fitted at that corner by the ``model`` bench to block runs of the same corner.
 - *extracted layout* is a bench that holds the oscillator core. It simulates Magic's extraction of the drawn core (capacitance only) with parallel fingers merged, and every other block as its schematic with estimated wire loads.
@@ -31,7 +31,7 @@ Every figure comes from one run, the clean-clone .ci/run of commit ba85542 ("Pum
 
 .. begin generated run
 
-The tables marked as generated were written by scripts/datasheet_tables.py from the clean-clone .ci/run of commit ba85542 ("Pump bench: the mismatch walk starts the bias cell's sense node low"), 2026-12-24, with an empty HOME.
+The tables marked as generated were written by scripts/datasheet_tables.py from the clean-clone .ci/run of commit 43656a5 ("Datasheet: the window and preset mended after the crossing runs"), 2026-12-25, with an empty HOME.
 
 .. end generated run
 
@@ -252,7 +252,7 @@ Each search count covers 128 reference cycles and counts both edges of fb, so 6.
      - 95
    * - fb before the tank starts, free-running divider (MHz)
      - 106.5
-     - 79.6
+     - 79.7
      - 175.5
    * - Band chosen by the search
      - 2
@@ -476,23 +476,23 @@ The first table gives every row of the specification at each corner, and the sec
      - met
    * - ``reference_spur``: detector, pump and filter in lock, with the oscillator gain of the band in use
      - at most −40 dBc
-     - −74.89
-     - −76.21
-     - −71.38
+     - −74.65
+     - −76.24
+     - −71.08
      - schematic (``pfdcp``)
      - met
    * - ``static_phase_error``: magnitude of the reference-to-feedback offset in lock, before trim
      - at most 30 ps
-     - 5.54
-     - 6.554
-     - 3.705
+     - 5.8
+     - 6.551
+     - 3.451
      - schematic (``pfdcp``)
      - met
    * - ``static_phase_error_mismatch``: transistors, with pump and detector mismatch: every sample must hold
      - at most 30 ps
-     - 14.31
-     - 17.72
-     - 10.37
+     - 16.84
+     - 12.57
+     - 12.22
      - schematic (``pfdcp``)
      - met
    * - ``bandwidth``: open-loop unity-gain frequency after trim
@@ -504,23 +504,23 @@ The first table gives every row of the specification at each corner, and the sec
      - met
    * - ``phase_margin``: after trim
      - at least 55°
-     - 64.01
-     - 64.76
-     - 61.5
+     - 64
+     - 64.75
+     - 61.49
      - model (``model``)
      - met
    * - ``jitter``: integrated random jitter from 10 kHz to 100 MHz, an estimate from .noise and the impulse sensitivity function
      - at most 1.5 ps
      - 1.121
-     - 1.395
-     - 0.8855
+     - 1.396
+     - 0.8858
      - model (``model``)
      - met
    * - ``jitter_stretch``: stretch goal
      - at most 1.2 ps
      - 1.121
-     - 1.395
-     - 0.8855
+     - 1.396
+     - 0.8858
      - model (``model``)
      - missed (stretch)
    * - ``lock_time``: from power-up, band search included
@@ -553,21 +553,21 @@ The first table gives every row of the specification at each corner, and the sec
      - met
    * - ``model_agreement``: response of the closed loop to a reference phase step
      - at most 20 %
-     - 4.534
-     - 8.166
-     - 2.994
+     - 3.834
+     - 8.441
+     - 3.482
      - model against extracted layout (``loop``)
      - met
    * - ``power``: all supplies of the locked loop
      - at most 30 mW
-     - 14.25
+     - 14.22
      - 
      - 
      - extracted layout (``loop``)
      - met
    * - ``power_stretch``: stretch goal, with the jitter row met
      - at most 20 mW
-     - 14.25
+     - 14.22
      - 
      - 
      - extracted layout (``loop``)
@@ -655,9 +655,9 @@ The five flow rows come from the controller's routed layout, and stand under tt 
      - Status
    * - ``design_phase_margin``: linear view at the design rule's pump code, on the blocks measured at the corner
      - at least 55°
-     - 64.62
-     - 65.85
-     - 61.72
+     - 64.61
+     - 65.84
+     - 61.71
      - model (``stability``)
      - met
    * - ``vco_loop_gain``: small-signal loop gain at start-up in every band, middle tap
@@ -823,9 +823,9 @@ The five flow rows come from the controller's routed layout, and stand under tt 
      - met
    * - ``pump_mismatch``: up against down current at each end of the lock range, every mismatch sample
      - at most 2 %
-     - 0.9163
-     - 1.012
-     - 0.8921
+     - 0.4993
+     - 0.7458
+     - 0.5334
      - schematic (``pfdcp``)
      - met
    * - ``pfd_reset_pulse_typical``: PFD reset pulse at typical
@@ -865,9 +865,9 @@ The five flow rows come from the controller's routed layout, and stand under tt 
      - met
    * - ``preset_settling``: the filter's preset gates bring vctrl and the R-C1 node to the middle tap of the real ladder
      - at most 150 ns
-     - 76.67
-     - 110.3
-     - 54.47
+     - 73.01
+     - 98.49
+     - 54.41
      - schematic (``pfdcp``)
      - met
    * - ``bandwidth_case``: after trim with the chosen band 88 MHz above and below 6.4 GHz, and in every other band that reaches it
@@ -879,9 +879,9 @@ The five flow rows come from the controller's routed layout, and stand under tt 
      - met
    * - ``phase_margin_case``: after trim, the same cases
      - at least 55°
-     - 64.04
-     - 65.06
-     - 61.2
+     - 64.03
+     - 65.05
+     - 61.19
      - model (``model``)
      - met
    * - ``ramp_headroom``: calibrated with the band 88 MHz off at one temperature end and ramped to the other, vctrl stays inside 0.3 V to vdd - 0.3 V
@@ -893,9 +893,9 @@ The five flow rows come from the controller's routed layout, and stand under tt 
      - met
    * - ``ramp_offset``: the same cases, ref-to-fb offset stays inside the window that keeps window_fail low
      - at most 200 ps
-     - 1.624
-     - 2.804
-     - 0.1024
+     - 1.623
+     - 2.802
+     - 0.1025
      - model (``model``)
      - met
    * - ``startup_within_wait``: start-up from supply ramp and pd release, against half the controller's 400 ns wait
@@ -1043,27 +1043,27 @@ The jitter figures are estimates, not a transient noise run, because ngspice has
      - 50
    * - Charge pump and its reference current (fs rms)
      - 589
-     - 669
-     - 385
+     - 670
+     - 386
    * - Loop filter resistor (fs rms)
      - 125
      - 154
      - 78
    * - Varactor biases (fs rms)
      - 822
-     - 914
+     - 913
      - 736
    * - Dividers and PFD (fs rms)
-     - 446
-     - 789
-     - 264
+     - 447
+     - 790
+     - 265
    * - All sources together, the jitter row (fs rms)
      - 1121
-     - 1395
+     - 1396
      - 886
    * - Dividers and PFD, one reference edge, unfiltered (fs rms)
-     - 598
-     - 1000
+     - 600
+     - 1002
      - 365
    * - Oscillator L(1 MHz) (dBc/Hz)
      - −111.7
@@ -1075,8 +1075,8 @@ The jitter figures are estimates, not a transient noise run, because ngspice has
      - −28
    * - White vdda noise that keeps the jitter at 1.5 ps (nV/√Hz)
      - 2274
-     - 937
-     - 2755
+     - 933
+     - 2754
 
 .. end generated jitter
 
@@ -1119,9 +1119,9 @@ The locked loop, every block on transistors with the extracted core, draws the p
      - 0.13
      - 0.17
    * - PFD (vddd) and charge pump (vdda) in lock at code 5, both ends of the control range
-     - 2.16 to 2.18
-     - 1.78 to 1.81
-     - 2.58 to 2.60
+     - 2.13 to 2.15
+     - 1.75 to 1.78
+     - 2.55 to 2.57
    * - Bias cell (vdda), pd low
      - 1.09
      - 0.89
@@ -1131,9 +1131,9 @@ The locked loop, every block on transistors with the extracted core, draws the p
      - 2.27
      - 3.43
    * - Locked loop, every supply (run check_lag)
-     - 14.25
-     - 11.94
-     - 16.58
+     - 14.22
+     - 11.92
+     - 16.55
 
 .. end generated power
 
@@ -1235,5 +1235,5 @@ The run named above left these items open: the spec row ``vco_reach_above`` and 
 - The ``pfdcp``, ``vco``, ``divider`` and ``driver`` benches take their reference currents and biases from the bias cell.
 - Each block bench and the model bench were run at four crossings of the supply and temperature ranges on the extracted core and the final bias cell. The oscillator's pushing and reach, band 0's low end at ss_bcs, the bias start-up, the preset settling and the phase window missed rows there, and the model bench at ss_cold gave no figure. The phase window and the high-tap preset switch were mended afterwards and meet their rows at every crossing in the pfdcp bench, except at ss_cold, where the preset was read from the bench's preset deck (107.6 ns) because the bench stops in an earlier run. Those runs are not part of CI or of the release run, and `Block benches at the crossings <crossings.rst>`_ gives them.
 - The whole loop on transistors, outside CI and on the schematic core, locked at slow over 100 cycles. The runs at tt and fast were stopped unfinished, and the cause of run settling's zero-charge offset is not shown (`Full-form loop runs <loop-full-runs.md>`_).
-- The sign-off takes longer than its budget of 180 CPU-minutes with the flow bench in, which a two-core machine would finish within CI's 120 minutes. The clean-clone .ci/run of commit 64adbf6, with the design and benches of the run named above, took 387.2 CPU-minutes and 4086 s of wall time on 8 cores, and the run named above 553.2 CPU-minutes, against 201.6 CPU-minutes before the bandgap references; the bias cell's 125 MOSFETs, simulated in every deck that takes its biases, make up most of the rise. The README's Sign-off time gives the table by bench and corner and the cuts that were made, and `Sign-off over the two-core budget <failures/ci-time-two-cores.md>`_ records the attempts.
+- The sign-off takes longer than its budget of 180 CPU-minutes with the flow bench in, which a two-core machine would finish within CI's 120 minutes. The run named above took 364.1 CPU-minutes and 3847 s of wall time on 8 cores, and earlier runs of nearly the same design 367.6 to 553.2 CPU-minutes, against 201.6 CPU-minutes before the bandgap references; the bias cell's 125 MOSFETs, simulated in every deck that takes its biases, make up most of the rise. The README's Sign-off time gives the table by bench and corner and the cuts that were made, and `Sign-off over the two-core budget <failures/ci-time-two-cores.md>`_ records the attempts.
 - One planted fault, two fingers left out of the pump's up source, stays inside the 30 ps limit of the static phase error, and is kept as a listed miss. The fault that leaves the whole up base branch short is caught.

@@ -40,7 +40,7 @@ The release run on a clean clone of commit fe0bf21 ("Controller through OpenROAD
 
 ## On the bandgap-fed bias cell
 
-The clean-clone `.ci/run` of commit ba85542, with the varactor gates and the pump reference fed from the bias cell's bandgap, closed with `CI: wall 5891 s, CPU 553.2 min` on 8 cores, against 201.6 CPU-minutes for commit a792b67 before the bandgap. The clean-clone run of commit 64adbf6, with the same design and benches, closed with `CI: wall 4086 s, CPU 387.2 min`, and its CPU table is in the README (Sign-off time).
+The clean-clone `.ci/run` of commit ba85542, with the varactor gates and the pump reference fed from the bias cell's bandgap, closed with `CI: wall 5891 s, CPU 553.2 min` on 8 cores, against 201.6 CPU-minutes for commit a792b67 before the bandgap. The clean-clone run of commit 64adbf6, with the same design and benches, closed with `CI: wall 4086 s, CPU 387.2 min`, and that of commit 2fdf873 with `CI: wall 3860 s, CPU 367.6 min`. The run of commit 43656a5, after the PFD window and the high-tap preset switch were changed, closed with `CI: wall 3847 s, CPU 364.1 min`, and its CPU table is in the README (Sign-off time).
 
 Cause, from two profiling runs by hand on one oscillator point of that run's `vco` bench at tt (band 3, vctrl 0.5 V), each run alone on the idle machine:
 
