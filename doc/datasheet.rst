@@ -1224,12 +1224,12 @@ The benches of signoff/fintank.toml simulate a copy of the extraction in which p
 Open items
 ----------
 
-The run named above left these items open: the spec row ``vco_reach_above`` and the listed miss ``fault_pump_up_unit``. The release run of this design (clean clone of commit 1f9c766, README Release run) refused exactly these two, and ended SIGNOFF FAIL for the PLL with 57 of 58 spec items and 4 of 5 faults, and SIGNOFF PASS for the drawn core. Each is on the pending list (signoff/pending) with its reason, and CI prints that list after every run.
+The run named above left these items open: the spec row ``vco_reach_above`` and the listed miss ``fault_pump_up_unit``. The release run of the same commit (README Release run) refused exactly these two, and ended SIGNOFF FAIL for the PLL with 57 of 58 spec items and 4 of 5 faults, and SIGNOFF PASS for the drawn core. Each is on the pending list (signoff/pending) with its reason, and CI prints that list after every run.
 
-- With the varactors re-centred on the bandgap-fed biases, every band reaches 140 MHz below its middle tap at tt, slow and fast, and above it everywhere but band 0 at slow, which reaches 136.6 MHz in the run named above (``vco`` bench, extracted core; row ``vco_reach_above`` stays pending). The figures of the earlier release run were 123.2 MHz below and 130.7 MHz above at slow. Of three recorded attempts on scratch copies of the bias cell, a higher vt reached 143.1 MHz at slow but pushed the frequency by 53.1 MHz/V against the 50 allowed, and none was kept (`Oscillator band reach short of 140 MHz at the crossings <failures/vco-reach-at-crossings.md>`_).
+- With the varactors re-centred on the bandgap-fed biases, every band reaches 140 MHz below its middle tap at tt, slow and fast, and above it everywhere but band 0 at slow, which reaches 136.6 MHz in the run named above (``vco`` bench, extracted core; row ``vco_reach_above`` stays pending). The figures of the earlier release run were 123.2 MHz below and 130.7 MHz above at slow. Of four recorded attempts on scratch copies of the bias cell, a higher vt reached 143.1 MHz at slow but pushed the frequency by 53.1 MHz/V against the 50 allowed, and the same with a cascoded output mirror reached 143.2 MHz at 41.5 MHz/V but started in 100.09 ns at tt against 100. None was kept (`Oscillator band reach short of 140 MHz at the crossings <failures/vco-reach-at-crossings.md>`_).
 - The plan's oscillator gain of at most 650 MHz/V and local slope within 8 % of its half's chord are missed. In the run named above the upper bands reach 1014, 1020 and 1040 MHz/V at tt, slow and fast, and the slope error is 20.7 to 28.5 %; at the lock point the gain is 636, 656 and 647 MHz/V. The model and the loop bench fit the measured curves, and the bandwidth and phase margin rows hold.
 - The core loads vctrl with 340 to 1135 fF over the control range in the run named above, against the plan's 450 fF. The model and the loop bench fit the measured load. Scratch copies of the extracted core at slow with the MOS varactors scaled down meet 450 fF only at 0.4 times their size, where band 0 reaches 82 MHz above its middle tap and starts at 6.254 GHz (`Capacitance on vctrl over 0.3 pF <failures/vco-vctrl-capacitance-over-budget.md>`_).
-- The oscillator core and the bias cell draw 6.5 and 1.09 mW at tt in the run named above, more than the plan's 2.4 and 0.5 mW, while the locked loop stays inside the specification's 30 mW. The core's current is set by its start-up loop gain at slow. A scratch copy of the extracted core at the plan's power reads a gain of 1.31 in band 0 against the plan's 2, and a wider or narrower pair does not recover it (`Oscillator core and bias cell over their power budget <failures/vco-core-power-over-budget.md>`_).
+- The oscillator core and the bias cell draw 6.5 and 1.09 mW at tt in the run named above, more than the plan's 2.4 and 0.5 mW, while the locked loop stays inside the specification's 30 mW. The core's current is set by its start-up loop gain at slow. A scratch copy of the extracted core at the plan's power reads a gain of 1.31 in band 0 against the plan's 2, and a wider or narrower pair does not recover it (`Oscillator core and bias cell over their power budget <failures/vco-core-power-over-budget.md>`_). The bias cell's preset ladder takes 0.47 mW of its 1.09, and three scratch attempts on the cell reached 0.979 mW at best (`Bias cell power over the plan's 0.5 mW <failures/bias-power-over-budget.md>`_).
 - The ramp rows hold on the bandgap-fed biases: the model bench reads a ramp headroom of 139.8 and 104.1 mV at tt and slow (commit d45f836). In the earlier release run vctrl fell 16.5 mV below the control range at slow (`Ramp headroom lost at slow on the extracted core <failures/ramp-headroom-extracted-slow.md>`_).
 - The varactor gates are biased from the bias cell's bandgap, so the supply pushing row holds at tt, slow and fast. At the slow-transistor crossings the pushing reads 75 to 90 MHz/V (Block benches at the crossings).
 - The ``pfdcp``, ``vco``, ``divider`` and ``driver`` benches take their reference currents and biases from the bias cell.
