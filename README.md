@@ -114,7 +114,7 @@ Every bench prints the CPU time of each of its ngspice runs at the end of its lo
 | vco_core | `core` | 3.4 | 3.1 | 3.7 |  | 10.2 |
 | all | |  |  |  |  | 362.4 |
 
-That run's closing line read `CI: wall 3847 s, CPU 364.1 min` on this machine's 8 cores, with the flow bench's 10.3 CPU-minutes in it. That is about twice the 180 CPU-minutes that the flow bench may bring the run to, and a two-core machine would need at least 182 minutes of wall time for it, over CI's 120. The runs of commits 2fdf873 and 64adbf6, whose design differs from it only in the PFD's window and the filter's high-tap preset switch, closed at 367.6 and 387.2 CPU-minutes, and the run of commit ba85542 with `CI: wall 5891 s, CPU 553.2 min`; every bench took 1.3 to 1.7 times as long there, as the machine's load moves it (below). The clean-clone run of commit a792b67, before the bandgap references, closed with `CI: wall 1901 s, CPU 201.6 min`, already over the budget. Most of the rise is the bias cell: it holds 125 MOSFETs, 14 HBTs and 126 resistor segments, and every deck that takes the varactor biases or the pump reference from it simulates the whole cell at the tank's 2 ps steps. One oscillator point of the `vco` bench at tt (band 3, vctrl 0.5 V, from the folder of the run of commit 64adbf6) took 10.6 CPU-seconds, run alone on the idle machine, and 4.7 with the cell's five outputs held by sources at its operating point, with about the same number of time points; matrix load fell from 8.0 to 3.3 s. The same point with the cell's resistor segments as ideal resistors took 11.3 s, so the cost is the MOSFETs' evaluation. Those two runs were profiling runs by hand, not a change to any bench. The rest is the machine's load: the same deck took 9.5 CPU-seconds in a clean-clone run of commit 45d5e51 and 15 in the run of commit ba85542, with the design and bench unchanged, and every bench but the loop bench took 1.2 to 1.8 times as long there (between the two commits only the pump bench's mismatch walk gained a nodeset). No cut of the benches was made for the bias cell, and the budget stands on the pending list as r28_ci_time, with its attempts in doc/failures/ci-time-two-cores.md. CI runs as many PLL benches at a time as the machine has cores, and the drawn core's configuration one at a time beside them at a lower priority. The main job, `make lock`, runs the loop bench at tt alone; its loop bench took 35.0 CPU-minutes in the CI run named under Results.
+That run's closing line read `CI: wall 3847 s, CPU 364.1 min` on this machine's 8 cores, with the flow bench's 10.3 CPU-minutes in it. The release run of the same commit ran beside it at the lowest priority throughout, so the wall time may be a little long, while the CPU line counts CI's own processes only. That is about twice the 180 CPU-minutes that the flow bench may bring the run to, and a two-core machine would need at least 182 minutes of wall time for it, over CI's 120. The runs of commits 2fdf873 and 64adbf6, whose design differs from it only in the PFD's window and the filter's high-tap preset switch, closed at 367.6 and 387.2 CPU-minutes, and the run of commit ba85542 with `CI: wall 5891 s, CPU 553.2 min`; every bench took 1.3 to 1.7 times as long there, as the machine's load moves it (below). The clean-clone run of commit a792b67, before the bandgap references, closed with `CI: wall 1901 s, CPU 201.6 min`, already over the budget. Most of the rise is the bias cell: it holds 125 MOSFETs, 14 HBTs and 126 resistor segments, and every deck that takes the varactor biases or the pump reference from it simulates the whole cell at the tank's 2 ps steps. One oscillator point of the `vco` bench at tt (band 3, vctrl 0.5 V, from the folder of the run of commit 64adbf6) took 10.6 CPU-seconds, run alone on the idle machine, and 4.7 with the cell's five outputs held by sources at its operating point, with about the same number of time points; matrix load fell from 8.0 to 3.3 s. The same point with the cell's resistor segments as ideal resistors took 11.3 s, so the cost is the MOSFETs' evaluation. Those two runs were profiling runs by hand, not a change to any bench. The rest is the machine's load: the same deck took 9.5 CPU-seconds in a clean-clone run of commit 45d5e51 and 15 in the run of commit ba85542, with the design and bench unchanged, and every bench but the loop bench took 1.2 to 1.8 times as long there (between the two commits only the pump bench's mismatch walk gained a nodeset). No cut of the benches was made for the bias cell, and the budget stands on the pending list as r28_ci_time, with its attempts in doc/failures/ci-time-two-cores.md. CI runs as many PLL benches at a time as the machine has cores, and the drawn core's configuration one at a time beside them at a lower priority. The main job, `make lock`, runs the loop bench at tt alone; its loop bench took 35.0 CPU-minutes in the CI run named under Results.
 
 These cuts were made, each against its own bench's figures at the same corner:
 
