@@ -141,9 +141,6 @@ Vwalk walk 0 0
 Bvctrl vctrl 0 v = v(walk) < 1 ? {low:.4f} + {span:.4f} * v(walk) : (v(walk) < 2 ? {high:.4f} : {high:.4f} - {span:.4f} * (v(walk) - 2))
 Bdn dn 0 v = v(walk) < 1 ? {vdd:g} : (v(walk) < 2 ? {vdd:g} * (2 - v(walk)) : 0)
 Bdnb dnb 0 v = {vdd:g} - v(dn)
-* Start the bias cell's sense node low, as the running bandgap holds it, because the walk's first
-* point failed gmin and source stepping at -40 C without it
-.nodeset v(xbias_reference.sc)=0.02 v(xbias_reference.su)=0.02
 .control
 set wr_singlescale
 set wr_vecnames
