@@ -892,9 +892,10 @@ def ramp_case(corner, parameters, band, start_shift, ramp_shift, name, case_erro
 
 
 def noise_sources(corner, parameters, band, vctrl, code):
-    """Every noise source at the lock point, from the noise bench and the model's reference."""
-    found, _ = helper("benches.noise", "sources")(corner, band, vctrl, code, parameters.detector.reset_pulse_s)
-    return {"reference": helper("fintank.model.noise", "reference_source")(), **found}
+    """Every noise source at the lock point, from the noise bench and the model's reference, and the
+    noise bench's figures."""
+    found, figures = helper("benches.noise", "sources")(corner, band, vctrl, code, parameters.detector.reset_pulse_s)
+    return {"reference": helper("fintank.model.noise", "reference_source")(), **found}, figures
 
 
 def write_noise(corner, offsets, spectra):
@@ -986,7 +987,7 @@ def main():
         spice.report("search_ramp_headroom_mv", headroom * 1e3)
 
     # Jitter at the nominal lock point
-    parameters.noise = noise_sources(corner, parameters, band, vctrl, code)
+    parameters.noise, noise_figures = noise_sources(corner, parameters, band, vctrl, code)
     offsets = helper("fintank.model.noise", "offsets")()
     spectra = helper("fintank.model.noise", "spectra")(parameters, code, kvco, offsets)
     jitter = helper("fintank.model.noise", "jitter_s")(spectra, offsets)
@@ -994,6 +995,13 @@ def main():
     by_source = helper("fintank.model.noise", "jitter_by_source")(spectra, offsets)
     log("noise: jitter by source, " + ", ".join(f"{name} {value * 1e15:.0f} fs" for name, value in by_source.items())
         + " rms from 10 kHz to 100 MHz (fintank.model.noise)")
+
+    # Shape the dividers' former estimate too, for comparison only
+    former = noise_figures["dividers"]["former_source"]
+    shaping = helper("fintank.model.noise", "transfers")(parameters, code, kvco, offsets)[former.kind]
+    former_s = helper("fintank.model.noise", "jitter_by_source")({"dividers": former.at(offsets) * shaping}, offsets)
+    log(f"noise: the dividers would give {former_s['dividers'] * 1e15:.0f} fs with each edge stage's low-offset part "
+        f"taken as its node voltage over its slew, the former estimate (not used)")
     path.write_text(parameters.to_json())
     log(f"noise: phase noise by source in {noise_path}, parameters with their noise in {path}; jitter_ps "
         f"from fintank.model.noise over the sources of benches.noise")

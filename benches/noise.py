@@ -3,7 +3,8 @@
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
+from typing import NamedTuple
 
 import numpy as np
 
@@ -18,6 +19,8 @@ BOLTZMANN = 1.380649e-23
 # Offsets of every returned spectrum, two a decade
 OFFSETS = np.logspace(3, 8, 11)
 NOISE_SWEEP = "dec 10 1e3 1e11"
+# An edge stage's noise current counts up to half the reference alone
+CURRENT_SWEEP = "dec 10 1e3 2e8"
 # .noise wants an input source with an AC value; this one drives nothing
 NOISE_INPUT = "Vnoise_input noise_input 0 dc 0 ac 1"
 
@@ -46,6 +49,35 @@ CHAIN_STEP = 1 / (50 * TARGET)
 # The snapshot starts 1.2 ns before the fb edge, to take in the converter's input edge at slow, and
 # ends once the pump's switch gates have moved
 CHAIN_WINDOW = (1.2e-9, 1.0e-9)
+
+# Timing sensitivity of each edge stage: 0.5 uA into its output, each way, from the start of the
+# stage's own edge, where its output slews at a tenth of its rate at the crossing. Before that the
+# node rests on its driver or floats, and its noise there is not the noise of the snapshot.
+STEP_CURRENT = 0.5e-6
+EDGE_START = 0.1
+# The step ramps over 10 ps centred on the edge start, from B sources, so that the time steps resolve
+# it without a breakpoint. A breakpoint restarts the integration, and the bias cell's start-up HBT
+# stopped a whole-chain run at slow on one.
+STEP_RISE = 10e-12
+# Each restart takes the chain snapshot's node voltages 60 ps ahead of the step and ends 30 ps after
+# the crossing
+RESTART_LEAD = 60e-12
+RESTART_TAIL = 30e-12
+RESTART_STEP = CHAIN_STEP
+# The restarts leave out the coil, whose currents are not node voltages that .ic could set, and the
+# core, driver and bias cell, whose op takes most of a restart's time. The tank and the divider's bias
+# follow the snapshot instead.
+RESTART_DRIVEN = ("outp", "outn", "ibias_divider")
+RESTART_CELLS = ("xdivider.", "xconvert.", "xdiv16.", "xpfd.")
+# ref copies fb through 200 ohm, so that both sides switch within a few ps of each other as in lock
+REFERENCE_COPY = "Eref ref_source 0 fb 0 1\nRref ref_source ref 200"
+# A restart whose plain edge would land further than this from the snapshot's did not take up its state
+RESTART_OFFSET = 1e-12
+# The stage table's low-offset band, from the jitter row's lower end to half the reference
+LOW_OFFSET = 1e4
+# One whole-chain run checks the restarts, with a step of each sign at two stages
+STEP_CHECK = (("tspc 3", 1), ("dn flop slave", -1))
+STEP_CHECK_TOLERANCE = 0.2
 
 # A 1 MH choke holds a node's bias and leaves it free at every offset above 1 kHz. A stage's inputs
 # get a 1 fH choke in that stage's own run, which holds them for AC as well.
@@ -106,25 +138,37 @@ def oscillator(band, vctrl, vdd, chain=False, vdda=None, bias_steps=(0.0, 0.0)):
     if not chain:
         lines += ["Cdivided_p divided_p 0 20f", "Cdivided_n divided_n 0 20f"]
     else:
-        lines += [
-            "Cwire_divided_p divided_p 0 6f",
-            "Cwire_divided_n divided_n 0 6f",
-            "Xconvert divided_p divided_n div2_clk vddd 0 cml2cmos",
-            "Cwire_div2_clk div2_clk 0 4f",
-            "Xdiv16 div2_clk fb vddd 0 div16_tspc",
-            "Cwire_fb fb 0 20f",
-            "Xpfd ref fb up upb dn dnb window_fail vddd 0 pfd",
-            "Cwire_ref ref 0 10f",
-            # Pump switch gates with their wires. Their edges are within 2 % of those that the pump
-            # itself gives at slow, so the pump's own nodes stay out of the edge path runs.
-            "Cgate_up up 0 17f",
-            "Cgate_upb upb 0 17f",
-            "Cgate_dn dn 0 14f",
-            "Cgate_dnb dnb 0 14f",
-            # The controller's flip-flop on window_fail
-            "Cwindow window_fail 0 15f",
-        ]
+        lines += edge_chain()
     return "\n".join(lines)
+
+
+def edge_chain():
+    """The converter, TSPC divider and PFD after the divide-by-2, with the pump's switch gates."""
+    return [
+        "Cwire_divided_p divided_p 0 6f",
+        "Cwire_divided_n divided_n 0 6f",
+        "Xconvert divided_p divided_n div2_clk vddd 0 cml2cmos",
+        "Cwire_div2_clk div2_clk 0 4f",
+        "Xdiv16 div2_clk fb vddd 0 div16_tspc",
+        "Cwire_fb fb 0 20f",
+        "Xpfd ref fb up upb dn dnb window_fail vddd 0 pfd",
+        "Cwire_ref ref 0 10f",
+        # Pump switch gates with their wires. Their edges are within 2 % of those that the pump
+        # itself gives at slow, so the pump's own nodes stay out of the edge path runs.
+        "Cgate_up up 0 17f",
+        "Cgate_upb upb 0 17f",
+        "Cgate_dn dn 0 14f",
+        "Cgate_dnb dnb 0 14f",
+        # The controller's flip-flop on window_fail
+        "Cwindow window_fail 0 15f",
+    ]
+
+
+def restart_chain(vdd):
+    """The divide-by-2 and the edge chain after it alone, for restarts that replay the tank and the
+    divider's bias from a snapshot (RESTART_DRIVEN)."""
+    return "\n".join([f"Vddd vddd 0 {vdd}", "Xdivider outp outn divided_p divided_n ibias_divider vddd 0 div2_cml",
+                      *edge_chain(), REFERENCE_COPY])
 
 
 def kick_source(times):
@@ -435,13 +479,25 @@ def trace(data, output):
     return values - data[output[1]] if len(output) == 2 else values
 
 
-def crossing(data, output, after=None, before=None):
-    """The first crossing of its mid level after a time, or the last before one, either way."""
+def level(data, output):
+    """Where an output's crossings are read: zero for a pair, mid-swing for a node."""
     values = trace(data, output)
     if values.max() - values.min() < 0.2:
         raise spice.SimulationError(f"edge path: {','.join(output)} does not switch in the window")
-    level = 0.0 if len(output) == 2 else 0.5 * (values.max() + values.min())
-    found = np.sort(np.concatenate([measure.crossings(data["time"], values, level, rising)
+    return 0.0 if len(output) == 2 else 0.5 * (values.max() + values.min())
+
+
+def shares(output):
+    """Share of a step current on each node of an output. A pair takes it into one side and out of the
+    other, so its current is half the difference of the two."""
+    return (1.0,) if len(output) == 1 else (1.0, -1.0)
+
+
+def crossing(data, output, after=None, before=None):
+    """The first crossing of its mid level after a time, or the last before one, either way."""
+    values = trace(data, output)
+    mark = level(data, output)
+    found = np.sort(np.concatenate([measure.crossings(data["time"], values, mark, rising)
                                     for rising in (True, False)]))
     found = found[found > after][:1] if after is not None else found[found < before][-1:]
     if not len(found):
@@ -528,44 +584,229 @@ def edge_path(data, vdd):
     return data, divider_path(data, edge) + detector_path(data, "fb", edge) + detector_path(data, "ref", ref_edges[0])
 
 
+def edge_start(data, stage):
+    """The start of a stage's own edge: the last instant before its crossing at which its output
+    slews at less than EDGE_START of its rate at the crossing."""
+    time = data["time"]
+    slope = np.gradient(trace(data, stage.output), time)
+    rate = abs(float(np.interp(stage.time, time, slope)))
+    slow = np.flatnonzero((np.abs(slope) < EDGE_START * rate) & (time < stage.time))
+    if not rate > 0 or not len(slow):
+        raise spice.SimulationError(f"edge path: stage {stage.name} has no start of its edge in the window")
+    return float(time[slow[-1]])
+
+
+@dataclass
+class Sensitivity:
+    """A stage's crossing in two restarts, one with the step current into its output and one with it
+    drawn out, each as a shift from the snapshot's crossing."""
+    stage: Stage
+    start: float
+    plus: float
+    minus: float
+
+    @property
+    def value(self):
+        """Timing sensitivity in s/A."""
+        return (self.plus - self.minus) / (2 * STEP_CURRENT)
+
+    @property
+    def offset(self):
+        """Where the restarts' edge lies without the step, against the snapshot's."""
+        return 0.5 * (self.plus + self.minus)
+
+
+def step_lines(name, output, start, scale):
+    """B sources that step scale times STEP_CURRENT into an output at start, into each node by its share.
+    A B source's pwl goes on with its last slope beyond its last point, so the step ends on a flat
+    segment to 1 s."""
+    shape = f"pwl(time, 0, 0, {start - STEP_RISE / 2:.9e}, 0, {start + STEP_RISE / 2:.9e}, 1, 1, 1)"
+    return [f"{name}{k} 0 {node} i = {scale} * {share * STEP_CURRENT:.4e} * {shape}"
+            for k, (node, share) in enumerate(zip(output, shares(output)))]
+
+
+def nearest_crossing(time, values, mark, rising, expected, what):
+    """The crossing of mark in one direction that lies nearest to where it was expected."""
+    found = measure.crossings(time, values, mark, rising)
+    found = found[np.abs(found - expected) < RESTART_TAIL]
+    if not len(found):
+        raise spice.SimulationError(f"edge path: {what} does not cross within {RESTART_TAIL * 1e12:g} ps of its "
+                                    f"snapshot's crossing")
+    return float(found[np.argmin(np.abs(found - expected))])
+
+
+def run_trace(run, output):
+    """An output in a run that saved it as v(node)."""
+    missing = [node for node in output if f"v({node})" not in run]
+    if missing:
+        raise spice.SimulationError(f"edge path: a run holds no v({', '.join(missing)})")
+    return trace({node: run[f"v({node})"] for node in output}, output)
+
+
+def snapshot_crossing(data, output, time):
+    """An output's crossing in the snapshot at its level near time, with the level and direction."""
+    mark = level(data, output)
+    rising = bool(np.interp(time, data["time"], np.gradient(trace(data, output), data["time"])) > 0)
+    return nearest_crossing(data["time"], trace(data, output), mark, rising, time, ",".join(output)), mark, rising
+
+
+def restart_nodes(data):
+    """The snapshot's nodes that restart_chain holds: its cells' own and its top-level nets."""
+    nets = {"divided_p", "divided_n", "div2_clk", "fb", "ref", "up", "upb", "dn", "dnb", "window_fail"}
+    return [node for node in held_nodes(data, free=RESTART_DRIVEN) if node in nets or node.startswith(RESTART_CELLS)]
+
+
+def replay(name, node, times, values):
+    """A B source that gives node the values at times. Its pwl sets no breakpoints, where a V source
+    would set one at every point and cut the time step after each to a tenth of their spacing."""
+    pairs = [f"{time:.9e}, {value:.6f}" for time, value in zip(times, values)]
+    rows = [", ".join(pairs[k:k + 6]) for k in range(0, len(pairs), 6)]
+    return f"{name} {node} 0 v = pwl(time,\n+ " + ",\n+ ".join(rows) + ")"
+
+
+def stage_sensitivity(corner, name, lines, data, stages, driven=(), options="", nodes=None, step=RESTART_STEP):
+    """Each stage's timing sensitivity to a current into its output, from two short transients
+    restarted from the snapshot with .ic at nodes (by default every node but the driven ones), each
+    with the step current of one sign from the start of the stage's edge. The driven nodes follow the
+    snapshot through sources, so lines must leave them free. Every other node moves as in the chain,
+    so the restart sees the same load, inputs and kickback as the snapshot did."""
+    nodes = held_nodes(data, free=driven) if nodes is None else nodes
+    jobs, restarts = [], []
+    for k, stage in enumerate(stages):
+        missing = [node for node in (*stage.output, *driven) if node not in data]
+        if missing:
+            raise spice.SimulationError(f"{name}: stage {stage.name} names {', '.join(missing)}, which the "
+                                        f"snapshot does not hold")
+        start = edge_start(data, stage)
+        restart = start - RESTART_LEAD
+        stop = stage.time + RESTART_TAIL
+        if restart < data["time"][0] or stop > data["time"][-1]:
+            raise spice.SimulationError(f"{name}: stage {stage.name} needs the snapshot from "
+                                        f"{restart * 1e9:.4f} to {stop * 1e9:.4f} ns")
+
+        # Replay the driven nodes, and take every other node's voltage at the restart
+        inside = (data["time"] > restart) & (data["time"] <= stop + CHAIN_STEP)
+        times = np.concatenate([[restart], data["time"][inside]])
+        replays = [replay(f"Breplay{j}", node, times - restart, np.interp(times, data["time"], data[node]))
+                   for j, node in enumerate(driven)]
+        initial = "\n".join(f".ic v({node})={value:.6f}" for node, value in zip(nodes, snapshot(data, nodes, restart)))
+
+        # Step the output each way
+        vectors = " ".join(f"v({node})" for node in stage.output)
+        body = f"""
+{lines}
+{chr(10).join(replays)}
+Vstep_sign step_sign 0 1
+{chr(10).join(step_lines("Bstep", stage.output, RESTART_LEAD, "v(step_sign)"))}
+{initial}
+{options}
+.control
+set wr_singlescale
+set wr_vecnames
+tran {step:.5e} {stop - restart:.9e} 0 {step:.5e}
+wrdata {name}{k}_plus.dat {vectors}
+alter vstep_sign dc = -1
+tran {step:.5e} {stop - restart:.9e} 0 {step:.5e}
+wrdata {name}{k}_minus.dat {vectors}
+.endc
+"""
+        jobs.append((f"{name}{k}", spice.deck(corner, f"Edge path restart at stage {stage.name}", body)))
+        restarts.append((start, restart))
+    spice.run_many(corner, jobs)
+
+    # Read each crossing against the snapshot's at the same level
+    found = []
+    for k, (stage, (start, restart)) in enumerate(zip(stages, restarts)):
+        crossed, mark, rising = snapshot_crossing(data, stage.output, stage.time)
+        expected = crossed - restart
+        shifts = []
+        for sign in ("plus", "minus"):
+            run = spice.table(corner.folder / "runs" / f"{name}{k}_{sign}.dat")
+            shifts.append(nearest_crossing(run["time"], run_trace(run, stage.output), mark, rising, expected,
+                                           f"stage {stage.name} in run {name}{k}") - expected)
+        sensitivity = Sensitivity(stage, start, *shifts)
+        if abs(sensitivity.offset) > RESTART_OFFSET:
+            raise spice.SimulationError(f"{name}{k}: stage {stage.name} restarts {sensitivity.offset * 1e12:+.2f} ps "
+                                        f"from the snapshot's crossing, beyond {RESTART_OFFSET * 1e12:g} ps")
+        found.append(sensitivity)
+    return found
+
+
 @dataclass
 class StageNoise:
+    """A stage's noise at its crossing: the voltage at its free output (V^2/Hz), the current into its
+    held output (A^2/Hz), its slew there and its timing sensitivity (s/A)."""
     stage: Stage
     slew: float
     frequencies: np.ndarray
     density: np.ndarray
+    current_frequencies: np.ndarray
+    current: np.ndarray
+    sensitivity: float = None
 
-    def variance(self, low):
-        """Timing variance in s^2 of the stage's noise from low up, over its slew."""
-        return isf.band_power(self.frequencies, self.density, low, self.frequencies[-1]) / self.slew ** 2
+    def variance(self, low, high=None):
+        """Timing variance in s^2 of the output voltage over the slew, from low up."""
+        high = self.frequencies[-1] if high is None else high
+        return isf.band_power(self.frequencies, self.density, low, high) / self.slew ** 2
 
-    def baseband(self, offsets):
-        """Timing noise density in s^2/Hz at the offsets."""
+    def current_variance(self, low, high):
+        """Timing variance in s^2 of the noise current through the timing sensitivity."""
+        return isf.band_power(self.current_frequencies, self.current, low, high) * self.timing() ** 2
+
+    def timing(self):
+        if self.sensitivity is None or not np.isfinite(self.sensitivity):
+            raise spice.SimulationError(f"edge path: stage {self.stage.name} has no timing sensitivity")
+        return self.sensitivity
+
+    def voltage_baseband(self, offsets):
+        """Timing noise density in s^2/Hz at the offsets, as the output voltage over the slew."""
         return np.array([at(self.frequencies, self.density, offset) for offset in offsets]) / self.slew ** 2
 
+    def baseband(self, offsets):
+        """Timing noise density in s^2/Hz at the offsets, as S_i (dt/dI)^2."""
+        return np.array([at(self.current_frequencies, self.current, offset) for offset in offsets]) * self.timing() ** 2
 
-def stage_noise(corner, name, lines, data, stages, options="", sweep=NOISE_SWEEP):
-    """Each stage's own output noise: .noise with every node frozen at the instant that the stage
-    crosses and its inputs held for AC, so noise from upstream is not counted again."""
+
+def sense_lines(k, held):
+    """CCVSs that give stage k's output current, by each node's share, as the voltage at sense{k}."""
+    lines, below = [], "0"
+    weights = [share / len(held) for share in shares(held)]
+    for m, (index, weight) in enumerate(zip(held, weights)):
+        node = f"sense{k}" if m == len(held) - 1 else f"sense{k}_{m}"
+        lines.append(f"Hsense{k}_{m} {node} {below} vhold{index} {weight}")
+        below = node
+    return lines
+
+
+def stage_noise(corner, name, lines, data, stages, options="", sweep=NOISE_SWEEP, current_sweep=CURRENT_SWEEP):
+    """Each stage's own noise, by .noise with every node frozen at the instant that the stage crosses
+    and its inputs held for AC, so noise from upstream is not counted again: the voltage at its
+    output, and the current into its output once that is held too."""
     nodes = held_nodes(data)
     index = {node: k for k, node in enumerate(nodes)}
-    blocks, results = [], []
+    blocks, senses = [], []
     for k, stage in enumerate(stages):
         missing = [node for node in stage.output + stage.inputs if node not in data]
-        unheld = [node for node in stage.inputs if node not in index]
+        unheld = [node for node in stage.output + stage.inputs if node in data and node not in index]
         if missing or unheld:
             raise spice.SimulationError(f"{name}: stage {stage.name} names {', '.join(missing + unheld)}, which "
                                         f"the snapshot does not hold")
-        output = f"v({', '.join(stage.output)})"
-        held = [index[node] for node in stage.inputs]
+        inputs = [index[node] for node in stage.inputs]
+        outputs = [index[node] for node in stage.output]
+        senses += sense_lines(k, outputs)
         blocks += [alter_lines(snapshot(data, nodes, stage.time)),
-                   *(f"alter lhold{j} = {SHORT}" for j in held),
-                   f"noise {output} vnoise_input {sweep}", f"setplot noise{2 * k + 1}",
+                   *(f"alter lhold{j} = {SHORT}" for j in inputs),
+                   f"noise v({', '.join(stage.output)}) vnoise_input {sweep}", f"setplot noise{4 * k + 1}",
                    f"wrdata {name}{k}.dat onoise_spectrum",
-                   *(f"alter lhold{j} = {CHOKE}" for j in held)]
+                   *(f"alter lhold{j} = {SHORT}" for j in outputs),
+                   f"noise v(sense{k}) vnoise_input {current_sweep}", f"setplot noise{4 * k + 3}",
+                   f"wrdata {name}{k}_current.dat onoise_spectrum",
+                   *(f"alter lhold{j} = {CHOKE}" for j in inputs + outputs)]
     body = f"""
 {lines}
 {hold_lines(nodes)}
+* Each stage's output current, in A as V
+{chr(10).join(senses)}
 {NOISE_INPUT}
 {options}
 .control
@@ -575,48 +816,123 @@ set wr_vecnames
 .endc
 """
     spice.run(corner, name, spice.deck(corner, "Edge path noise, stage by stage", body))
+    results = []
     for k, stage in enumerate(stages):
         values = trace(data, stage.output)
         slew = abs(float(np.interp(stage.time, data["time"], np.gradient(values, data["time"]))))
         if not np.isfinite(slew) or slew < MIN_SLEW:
             raise spice.SimulationError(f"{name}: stage {stage.name} has no slew at its crossing")
         frequencies, density = noise_spectrum(corner, f"{name}{k}")
-        if not np.all(np.isfinite(density)) or np.any(density < 0):
-            raise spice.SimulationError(f"{name}{k}: stage {stage.name} has a density that is not finite")
-        results.append(StageNoise(stage, slew, frequencies, density))
+        current_frequencies, current = noise_spectrum(corner, f"{name}{k}_current")
+        for label, spectrum in (("voltage", density), ("current", current)):
+            if not np.all(np.isfinite(spectrum)) or np.any(spectrum < 0):
+                raise spice.SimulationError(f"{name}{k}: stage {stage.name} has a {label} density that is not finite")
+        results.append(StageNoise(stage, slew, frequencies, density, current_frequencies, current))
     return results
 
 
-def stage_table(results, low):
-    """Rows (stage, node, slew V/s, jitter s rms) and the sum in quadrature of each side and of all."""
-    rows = [(result.stage.name, ",".join(result.stage.output), result.slew, float(np.sqrt(result.variance(low))))
-            for result in results]
+class Jitter(NamedTuple):
+    """Jitter in s rms: white above half the reference, and the low-offset part by the node voltage
+    over the slew and by the noise current through the timing sensitivity."""
+    white: float
+    voltage: float
+    current: float
+
+
+def stage_table(results, low, band=(LOW_OFFSET, REFERENCE / 2)):
+    """Rows (stage, node, slew V/s, sensitivity s/A, Jitter), and the sum in quadrature of each side
+    and of all. The white part counts from low up, the low-offset parts over band."""
+    rows = []
+    for result in results:
+        figures = Jitter(np.sqrt(result.variance(low)), np.sqrt(result.variance(*band)),
+                         np.sqrt(result.current_variance(*band)))
+        rows.append((result.stage.name, ",".join(result.stage.output), result.slew, result.timing(),
+                     Jitter(*map(float, figures))))
     sides = {}
     for result, row in zip(results, rows):
-        sides[result.stage.side] = sides.get(result.stage.side, 0.0) + row[3] ** 2
-    total = float(np.sqrt(sum(sides.values())))
-    return rows, {side: float(np.sqrt(variance)) for side, variance in sides.items()}, total
+        sides.setdefault(result.stage.side, []).append(row[4])
+
+    def quadrature(figures):
+        return Jitter(*(float(np.sqrt(sum(figure[k] ** 2 for figure in figures))) for k in range(3)))
+
+    return rows, {side: quadrature(figures) for side, figures in sides.items()}, quadrature([row[4] for row in rows])
 
 
-def log_table(rows, sides, total, run):
-    log(f"noise: edge path stage by stage, each with its inputs held (run {run})")
-    log(f"noise:   {'stage':<20} {'node':<24} {'slew V/ns':>9} {'jitter fs':>9}")
-    for name, node, slew, jitter in rows:
-        log(f"noise:   {name:<20} {node:<24} {slew / 1e9:9.2f} {jitter * 1e15:9.1f}")
-    for side, jitter in sides.items():
-        log(f"noise:   {side + ' side':<20} {'':<24} {'':>9} {jitter * 1e15:9.1f}")
-    log(f"noise:   {'sum':<20} {'':<24} {'':>9} {total * 1e15:9.1f}")
+def log_table(rows, sides, total, runs):
+    log(f"noise: edge path stage by stage, each with its inputs held (runs {runs}); white from "
+        f"{REFERENCE / 2e6:g} MHz up, low-offset part from {LOW_OFFSET / 1e3:g} kHz to {REFERENCE / 2e6:g} MHz as "
+        f"the node voltage over its slew (old) and as S_i (dt/dI)^2 (new)")
+    log(f"noise:   {'stage':<20} {'node':<24} {'slew V/ns':>9} {'dt/dI fs/uA':>11} {'white fs':>8} "
+        f"{'old fs':>8} {'new fs':>8}")
+    for name, node, slew, sensitivity, jitter in rows:
+        log(f"noise:   {name:<20} {node:<24} {slew / 1e9:9.2f} {sensitivity * 1e9:11.1f} {jitter.white * 1e15:8.1f} "
+            f"{jitter.voltage * 1e15:8.1f} {jitter.current * 1e15:8.1f}")
+    for side, jitter in list(sides.items()) + [("sum", total)]:
+        label = side if side == "sum" else side + " side"
+        log(f"noise:   {label:<20} {'':<24} {'':>9} {'':>11} {jitter.white * 1e15:8.1f} {jitter.voltage * 1e15:8.1f} "
+            f"{jitter.current * 1e15:8.1f}")
+
+
+def step_run(corner, lines, data, stages, options=""):
+    """One whole-chain run with a step from the start of each STEP_CHECK stage's edge, of its sign.
+    Returns {stage name: (sign, shift in s)}, each shift the crossing's against the snapshot, which lines
+    and options made, less the mean shift of the stage's inputs. The later stage's inputs carry the
+    earlier one's step, and the rest of the chain is time-invariant, so that leaves its own shift."""
+    named = {stage.name: stage for stage in stages}
+    missing = [name for name, _ in STEP_CHECK if name not in named]
+    if missing:
+        raise spice.SimulationError(f"step check: the edge path has no stage {', '.join(missing)}")
+    checked = [(named[name], sign) for name, sign in STEP_CHECK]
+    steps = [line for k, (stage, sign) in enumerate(checked)
+             for line in step_lines(f"Bcheck{k}_", stage.output, edge_start(data, stage), sign)]
+    nodes = dict.fromkeys(node for stage, _ in checked for node in (*stage.output, *stage.inputs))
+    stop = max(stage.time for stage, _ in checked) + RESTART_TAIL
+    spice.run(corner, "step_check", spice.deck(corner, "Edge path with current steps", transient(
+        lines + "\n" + "\n".join(steps), "step_check", stop, " ".join(f"v({node})" for node in nodes),
+        start=CHAIN_START, step=CHAIN_STEP, options=options)))
+    run = spice.table(corner.folder / "runs" / "step_check.dat")
+
+    def shift(output, time):
+        crossed, mark, rising = snapshot_crossing(data, output, time)
+        return nearest_crossing(run["time"], run_trace(run, output), mark, rising, crossed,
+                                f"{','.join(output)} in run step_check") - crossed
+
+    shifts = {}
+    for stage, sign in checked:
+        upstream = [shift((node,), crossing(data, (node,), before=stage.time)) for node in stage.inputs]
+        shifts[stage.name] = (sign, shift(stage.output, stage.time) - float(np.mean(upstream)))
+    return shifts
+
+
+def step_check(shifts, sensitivities, tolerance=STEP_CHECK_TOLERANCE):
+    """Rows (stage, sign, predicted s, measured s) of the whole-chain steps against the shifts that the
+    restarts' sensitivities predict. A shift off by more than tolerance of the prediction raises."""
+    found = {sensitivity.stage.name: sensitivity for sensitivity in sensitivities}
+    rows, wrong = [], []
+    for name, (sign, measured) in shifts.items():
+        if name not in found or not np.isfinite(measured):
+            raise spice.SimulationError(f"step check: no sensitivity or no measured shift for stage {name}")
+        predicted = found[name].value * sign * STEP_CURRENT
+        rows.append((name, sign, predicted, measured))
+        if not abs(measured - predicted) <= tolerance * abs(predicted):
+            wrong.append(f"{name} moved {measured * 1e15:+.1f} fs for {predicted * 1e15:+.1f} fs")
+    if not rows or wrong:
+        raise spice.SimulationError("step check: " + ("; ".join(wrong) if wrong else "no stage checked") +
+                                    f", beyond {tolerance * 100:g} % of the prediction")
+    return rows
 
 
 def divider_noise(corner, band, vctrl):
     """Phase noise that the divider chain, the PFD and the pump's switch gates add to each edge, in
-    reference-rate radians at the PFD input, kind input. An estimate: each stage's own noise is taken
-    by .noise at its output with the circuit frozen at the instant that output crosses and the
-    stage's inputs held, and divided by its slew there. The stages add in quadrature, and the dump
-    gates count in full beside the main switch gates, which overstates their share of the charge."""
+    reference-rate radians at the PFD input, kind input. An estimate from a frozen snapshot of the
+    chain at the instant that each stage's output crosses, with the stage's inputs held. The white
+    part is the noise voltage at the free output above half the reference, divided by the slew. The
+    low-offset part is the noise current into the held output times the stage's timing sensitivity,
+    which comes from a current step each way in short transients restarted from the snapshot. The
+    stages add in quadrature, and the dump gates count in full beside the main switch gates, which
+    overstates their share of the charge."""
     vdd = corner.vdd
-    # ref copies fb through 200 ohm, so that both sides switch within a few ps of each other as in lock
-    lines = oscillator(band, vctrl, vdd, chain=True) + "\nEref ref_source 0 fb 0 1\nRref ref_source ref 200"
+    lines = oscillator(band, vctrl, vdd, chain=True) + "\n" + REFERENCE_COPY
     # Tie every node to ground through 1 Tohm, since the TSPC holds floating nodes at the operating point
     options = ".options rshunt=1e12"
 
@@ -634,18 +950,47 @@ def divider_noise(corner, band, vctrl):
     times = {stage.name: stage.time for stage in stages}
     log(f"noise: fb edge at {times['tspc buffer'] * 1e9:.3f} ns, up side "
         f"{(times['up flop clkneg'] - times['dn flop clkneg']) * 1e12:+.1f} ps from the dn side at the flip-flops' "
-        f"clkneg; {len(stages)} stages, run chain_noise")
+        f"clkneg; {len(stages)} stages, runs chain_noise, chain_restart0 to chain_restart{len(stages) - 1} and "
+        f"step_check")
 
-    # Each stage's own noise, and the sum
-    results = stage_noise(corner, "chain_noise", lines, data, stages, options)
+    # Run each stage's noise, its restarts and the whole-chain steps side by side
+    with ThreadPoolExecutor(3) as pool:
+        noise_job = pool.submit(stage_noise, corner, "chain_noise", lines, data, stages, options)
+        restart_job = pool.submit(stage_sensitivity, corner, "chain_restart", restart_chain(vdd), data, stages,
+                                  RESTART_DRIVEN, options, restart_nodes(data))
+        step_job = pool.submit(step_run, corner, lines + "\n" + clear, data, stages, options)
+        sensitivities = restart_job.result()
+        results = [replace(result, sensitivity=sensitivity.value)
+                   for result, sensitivity in zip(noise_job.result(), sensitivities)]
+        shifts = step_job.result()
+    worst = max(sensitivities, key=lambda sensitivity: abs(sensitivity.offset))
+    log(f"noise: restarts from {RESTART_LEAD * 1e12:g} ps before each edge's start land within "
+        f"{abs(worst.offset) * 1e15:.1f} fs of the snapshot's crossings without the step ({worst.stage.name})")
     rows, sides, total = stage_table(results, REFERENCE / 2)
-    log_table(rows, sides, total, "chain_noise")
+    log_table(rows, sides, total, "chain_noise and chain_restart")
+
+    # Check the restarts' sensitivities against the whole chain
+    checked = step_check(shifts, sensitivities)
+    for name, sign, predicted, measured in checked:
+        log(f"noise: step check, {sign * STEP_CURRENT * 1e6:+.1f} uA at {name} moves its crossing {measured * 1e15:+.1f} fs "
+            f"in the whole chain for {predicted * 1e15:+.1f} fs predicted (tolerance {STEP_CHECK_TOLERANCE * 100:g} %)")
+
+    # The low-offset part and the white floor come from different bands of the same sources: the
+    # noise at the offset itself, slow against every edge, so that the quasi-static dt/dI holds, and
+    # the noise above half the reference, which each edge samples and folds down flat. They add at
+    # every offset.
     offsets = OFFSETS[OFFSETS <= REFERENCE / 2]
     baseband = sum(result.baseband(offsets) for result in results)
-    psd = isf.edge_phase_noise(offsets, baseband, total ** 2, REFERENCE)
-    log(f"noise: divider and PFD jitter {total * 1e15:.1f} fs rms a reference edge, input phase noise "
-        f"{psd[-1]:.3e} rad^2/Hz at {offsets[-1] / 1e6:g} MHz")
-    return NoiseSource("input", list(offsets), list(psd)), dict(jitter_s=total, stages=rows, sides=sides)
+    psd = isf.edge_phase_noise(offsets, baseband, total.white ** 2, REFERENCE)
+    former = isf.edge_phase_noise(offsets, sum(result.voltage_baseband(offsets) for result in results),
+                                  total.white ** 2, REFERENCE)
+    log(f"noise: divider and PFD jitter {total.white * 1e15:.1f} fs rms white a reference edge, and "
+        f"{total.current * 1e15:.1f} fs from {LOW_OFFSET / 1e3:g} kHz to {REFERENCE / 2e6:g} MHz by noise current "
+        f"and timing sensitivity ({total.voltage * 1e15:.1f} fs as node voltage over slew, not used); input phase "
+        f"noise {psd[0]:.3e} rad^2/Hz at {offsets[0] / 1e3:g} kHz and {psd[-1]:.3e} at {offsets[-1] / 1e6:g} MHz")
+    return NoiseSource("input", list(offsets), list(psd)), dict(
+        jitter_s=total.white, low_offset_s=total.current, low_offset_voltage_s=total.voltage, stages=rows,
+        sides=sides, step_check=checked, former_source=NoiseSource("input", list(offsets), list(former)))
 
 
 def jitter_limit(path=LIMITS):

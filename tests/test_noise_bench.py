@@ -1,6 +1,7 @@
 """Noise bench tests"""
 
 import math
+from dataclasses import replace
 
 import numpy as np
 import pytest
@@ -41,16 +42,47 @@ def test_each_stage_counts_its_own_noise_over_its_slew(corner):
     assert results[0].density == pytest.approx(thermal * 2000 / 3, rel=1e-3)
     assert results[1].density == pytest.approx(thermal * 500, rel=1e-3)
 
+    # Held, a takes Rone and Rtwo in series with Rthree, and b takes Rtwo and Rthree
+    print(f"ladder currents: {results[0].current[0]:.4e} and {results[1].current[0]:.4e} A^2/Hz")
+    assert results[0].current == pytest.approx(thermal * 1.5e-3, rel=1e-3)
+    assert results[1].current == pytest.approx(thermal * 2e-3, rel=1e-3)
+    assert results[0].current_frequencies[-1] >= 1e8
+
+    sensitivities = (-3e-7, 2e-6)
+    results = [replace(result, sensitivity=value) for result, value in zip(results, sensitivities)]
     rows, sides, total = noise.stage_table(results, 100e6)
-    first = math.sqrt(thermal * 2000 / 3 * (1e10 - 1e8)) / 2e9
-    second = math.sqrt(thermal * 500 * (1e10 - 1e8)) / 0.5e9
-    print(f"ladder stages: {rows[0][3] * 1e15:.2f} fs and {rows[1][3] * 1e15:.2f} fs, sum {total * 1e15:.2f} fs")
+    band = 1e8 - 1e4
+    white = [math.sqrt(thermal * 2000 / 3 * (1e10 - 1e8)) / 2e9, math.sqrt(thermal * 500 * (1e10 - 1e8)) / 0.5e9]
+    voltage = [math.sqrt(thermal * 2000 / 3 * band) / 2e9, math.sqrt(thermal * 500 * band) / 0.5e9]
+    current = [math.sqrt(thermal * 1.5e-3 * band) * 3e-7, math.sqrt(thermal * 2e-3 * band) * 2e-6]
+    print(f"ladder stages: white {rows[0][4].white * 1e15:.2f} and {rows[1][4].white * 1e15:.2f} fs, "
+          f"low-offset {rows[0][4].current * 1e15:.2f} and {rows[1][4].current * 1e15:.2f} fs")
     assert [row[:2] for row in rows] == [("first", "a"), ("second", "b")]
-    assert rows[0][3] == pytest.approx(first, rel=1e-3)
-    assert rows[1][3] == pytest.approx(second, rel=1e-3)
-    assert total == pytest.approx(math.hypot(first, second), rel=1e-3)
-    assert sides == {"x": pytest.approx(first, rel=1e-3), "y": pytest.approx(second, rel=1e-3)}
-    assert results[1].baseband([1e6]) == pytest.approx([thermal * 500 / 0.5e9 ** 2], rel=1e-3)
+    assert [row[3] for row in rows] == list(sensitivities)
+    for k in range(2):
+        assert rows[k][4] == pytest.approx((white[k], voltage[k], current[k]), rel=1e-3)
+    assert total == pytest.approx(tuple(math.hypot(*figures) for figures in (white, voltage, current)), rel=1e-3)
+    assert sides["x"] == pytest.approx((white[0], voltage[0], current[0]), rel=1e-3)
+    assert results[1].baseband([1e6]) == pytest.approx([thermal * 2e-3 * 4e-12], rel=1e-3)
+    assert results[1].voltage_baseband([1e6]) == pytest.approx([thermal * 500 / 0.5e9 ** 2], rel=1e-3)
+
+
+def test_a_pair_senses_half_the_difference_of_its_currents(corner):
+    # Rtwo drives both sides at once, and a sum instead of a difference would read a third of this
+    stages = [noise.Stage("pair", "x", ("a", "b"), (), 0.5e-9)]
+    results = noise.stage_noise(corner, "ladder_pair", LADDER, ladder_data(), stages, sweep=SWEEP)
+    thermal = 4 * BOLTZMANN * 300.15
+    print(f"ladder pair current: {results[0].current[0]:.4e} A^2/Hz")
+    assert results[0].current == pytest.approx(thermal * (0.25e-3 + 1e-3 + 0.25e-3), rel=1e-3)
+
+
+def test_a_stage_without_a_sensitivity_has_no_low_offset_part(corner):
+    stages = [noise.Stage("first", "x", ("a",), (), 0.5e-9)]
+    results = noise.stage_noise(corner, "ladder_bare", LADDER, ladder_data(), stages, sweep=SWEEP)
+    with pytest.raises(spice.SimulationError, match="no timing sensitivity"):
+        noise.stage_table(results, 100e6)
+    with pytest.raises(spice.SimulationError, match="no timing sensitivity"):
+        results[0].baseband([1e6])
 
 
 def test_a_stage_that_names_an_unknown_node_fails(corner):
@@ -65,6 +97,86 @@ def test_a_stage_without_slew_fails(corner):
     stages = [noise.Stage("second", "x", ("b",), ("a",), 0.5e-9)]
     with pytest.raises(spice.SimulationError, match="no slew"):
         noise.stage_noise(corner, "ladder", LADDER, data, stages, sweep=SWEEP)
+
+
+# Timing sensitivity
+
+# A drive that rises to 1 V over 20 ps at 0.2 ns turns on 100 uA into 100 fF, so the output ramps at
+# 1 V/ns and crosses its mid level at 0.855 ns
+RAMP_ON = 0.2e-9
+RAMP_RISE = 20e-12
+RAMP_CURRENT = 1e-4
+RAMP_CAPACITANCE = 100e-15
+
+
+def ramp_data(start=0.0):
+    time = np.arange(start, 1.5e-9, 1e-12)
+    drive = np.clip((time - RAMP_ON) / RAMP_RISE, 0, 1)
+    charge = np.where(time < RAMP_ON + RAMP_RISE, np.clip(time - RAMP_ON, 0, None) ** 2 / (2 * RAMP_RISE),
+                      time - RAMP_ON - RAMP_RISE / 2)
+    ramp = RAMP_CURRENT / RAMP_CAPACITANCE * charge
+    return {"time": time, "drive": drive, "a": ramp, "p": ramp, "n": ramp[-1] - ramp}
+
+
+RAMP = "G1 0 a drive 0 1e-4\nC1 a 0 100f"
+PAIR = "G1 0 p drive 0 1e-4\nC1 p 0 100f\nG2 n 0 drive 0 1e-4\nC2 n 0 100f"
+
+
+@pytest.mark.parametrize("lines, output", [(RAMP, ("a",)), (PAIR, ("p", "n"))])
+def test_a_ramp_moves_by_the_charge_of_the_step_over_its_current(corner, lines, output):
+    data = ramp_data()
+    crossing = 0.855e-9
+    stage = noise.Stage("ramp", "x", output, ("drive",), crossing)
+    found = noise.stage_sensitivity(corner, "ramp", lines, data, [stage], driven=("drive",))[0]
+
+    # The step from the edge start adds its charge to the ramp's, so the crossing moves by the time
+    # that the ramp's own current takes to bring that charge
+    step = noise.STEP_CURRENT
+    expected = -(crossing - found.start) * RAMP_CURRENT / (RAMP_CURRENT ** 2 - step ** 2)
+    print(f"ramp {','.join(output)}: edge start {found.start * 1e9:.4f} ns, shifts {found.plus * 1e12:+.3f} and "
+          f"{found.minus * 1e12:+.3f} ps, {found.value * 1e9:.1f} fs/uA against {expected * 1e9:.1f}")
+    assert found.start == pytest.approx(RAMP_ON + noise.EDGE_START * RAMP_RISE, abs=1.5e-12)
+    assert found.value == pytest.approx(expected, rel=0.01)
+    assert abs(found.offset) < 0.05e-12
+
+
+def test_a_restart_that_does_not_cross_fails(corner):
+    stage = noise.Stage("ramp", "x", ("a",), ("drive",), 0.855e-9)
+    with pytest.raises(spice.SimulationError, match="does not cross"):
+        noise.stage_sensitivity(corner, "flat", "C1 a 0 100f", ramp_data(), [stage], driven=("drive",))
+
+
+def test_a_restart_without_its_driven_node_or_its_lead_in_fails(corner):
+    stage = noise.Stage("ramp", "x", ("a",), ("drive",), 0.855e-9)
+    with pytest.raises(spice.SimulationError, match="does not hold"):
+        noise.stage_sensitivity(corner, "ramp", RAMP, ramp_data(), [stage], driven=("source",))
+    with pytest.raises(spice.SimulationError, match="needs the snapshot"):
+        noise.stage_sensitivity(corner, "ramp", RAMP, ramp_data(start=0.18e-9), [stage], driven=("drive",))
+
+
+def sensitivity(name, value):
+    return noise.Sensitivity(noise.Stage(name, "fb", ("node",), (), 1e-9), 0.9e-9, value * noise.STEP_CURRENT,
+                             -value * noise.STEP_CURRENT)
+
+
+def test_the_step_check_passes_a_shift_within_its_tolerance():
+    sensitivities = [sensitivity("tspc 3", -6e-7), sensitivity("dn flop slave", -1.3e-6)]
+    shifts = {"tspc 3": (1, -2.8e-13), "dn flop slave": (-1, 0.7e-12)}
+    rows = noise.step_check(shifts, sensitivities)
+    assert rows == [("tspc 3", 1, pytest.approx(-3e-13), -2.8e-13), ("dn flop slave", -1, pytest.approx(6.5e-13), 0.7e-12)]
+
+
+@pytest.mark.parametrize("shift", [-6e-13, 3e-13, 0.0, float("nan")])
+def test_the_step_check_fails_a_doubled_swapped_missing_or_unread_shift(shift):
+    with pytest.raises(spice.SimulationError, match="step check"):
+        noise.step_check({"tspc 3": (1, shift)}, [sensitivity("tspc 3", -6e-7)])
+
+
+def test_the_step_check_fails_without_a_sensitivity_or_a_shift():
+    with pytest.raises(spice.SimulationError, match="no sensitivity"):
+        noise.step_check({"tspc 3": (1, -3e-13)}, [sensitivity("tspc 2", -6e-7)])
+    with pytest.raises(spice.SimulationError, match="no stage checked"):
+        noise.step_check({}, [sensitivity("tspc 3", -6e-7)])
 
 
 # Edge path
