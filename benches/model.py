@@ -998,10 +998,22 @@ def main():
 
     # Shape the dividers' former estimate too, for comparison only
     former = noise_figures["dividers"]["former_source"]
-    shaping = helper("fintank.model.noise", "transfers")(parameters, code, kvco, offsets)[former.kind]
-    former_s = helper("fintank.model.noise", "jitter_by_source")({"dividers": former.at(offsets) * shaping}, offsets)
+    transfers = helper("fintank.model.noise", "transfers")(parameters, code, kvco, offsets)
+
+    def shaping_of(source):
+        return transfers[source.kind]
+
+    former_s = helper("fintank.model.noise", "jitter_by_source")({"dividers": former.at(offsets) * shaping_of(former)},
+                                                                 offsets)
     log(f"noise: the dividers would give {former_s['dividers'] * 1e15:.0f} fs with each edge stage's low-offset part "
         f"taken as its node voltage over its slew, the former estimate (not used)")
+
+    # Split the pump's term into its own noise and its reference's
+    own = noise_figures["pump"]["own_source"]
+    own_s = helper("fintank.model.noise", "jitter_by_source")({"pump": own.at(offsets) * shaping_of(own)}, offsets)["pump"]
+    reference_s = math.sqrt(max(by_source["pump"] ** 2 - own_s ** 2, 0.0))
+    log(f"noise: of the pump's {by_source['pump'] * 1e15:.0f} fs, its own noise gives {own_s * 1e15:.0f} fs and its "
+        f"reference current's {reference_s * 1e15:.0f} fs (runs pump_noise and pump_own_noise)")
     path.write_text(parameters.to_json())
     log(f"noise: phase noise by source in {noise_path}, parameters with their noise in {path}; jitter_ps "
         f"from fintank.model.noise over the sources of benches.noise")

@@ -372,22 +372,13 @@ wrdata bias_noise.dat onoise_spectrum
     return NoiseSource("output", list(OFFSETS), list(psd)), dict(gain_hi_hz_per_v=gains["hi"], gain_lo_hz_per_v=gains["lo"])
 
 
-def pump_noise(corner, vctrl, code, reset_pulse_s):
-    """Pump current noise into vctrl held at the lock point with both switches on, averaged over the
-    reference cycle in lock, kind pump. An estimate from .noise at that one bias point."""
-    vdd = corner.vdd
+def pump_deck(vdd, vctrl, code, reference):
+    """The pump with both switches on into vctrl held at the lock point, its icp_ref from reference."""
     codes = "\n".join(f"Vcode{bit} code{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(4))
-    body = f"""
+    return f"""
 Vdda vdda 0 {vdd}
-Vpd pd 0 0
-Xbias pd ibias_vco ibias_div icp_ref ibias_drv vbias_hi vbias_lo vtap_lo vtap_mid vtap_hi vdda 0 bias
-* The other blocks' bias diodes, as fixed gate voltages
-Vload_vco ibias_vco 0 0.45
-Vload_div ibias_div 0 0.45
-Vload_drv ibias_drv 0 0.45
+{reference}
 Cwire_icp_ref icp_ref 0 40f
-Cwire_vbias_hi vbias_hi 0 40f
-Cwire_vbias_lo vbias_lo 0 40f
 Xcp up upb dn dnb code0 code1 code2 code3 cp_en icp_ref vctrl vdda 0 cp
 {codes}
 Ven cp_en 0 {vdd}
@@ -398,30 +389,75 @@ Vdnb dnb 0 0
 Vvctrl vctrl 0 {vctrl:.5f}
 Hsense sense 0 vvctrl 1
 {NOISE_INPUT}
-.control
+"""
+
+
+def gated(frequencies, density, duty):
+    """The on-state density averaged over the reference cycle: white noise with the duty, slow noise
+    with its square. The on-state density is flat from 1 to 10 MHz and falls above, where the servo
+    gives up."""
+    white = at(frequencies, density, WHITE_LOW_HZ)
+    on = np.array([at(frequencies, density, offset) for offset in OFFSETS])
+    return duty * white + duty ** 2 * np.maximum(on - white, 0), white
+
+
+def pump_noise(corner, vctrl, code, reset_pulse_s):
+    """Pump current noise into vctrl held at the lock point with both switches on, averaged over the
+    reference cycle in lock, kind pump. An estimate from .noise at that one bias point. A second run
+    feeds icp_ref from a noiseless source of the same current, which leaves the pump's own noise."""
+    vdd = corner.vdd
+    duty = reset_pulse_s * REFERENCE
+    if not 0 < duty < 1:
+        raise spice.SimulationError(f"reset pulse {reset_pulse_s:.3e} s is not within a reference period")
+
+    # Pump fed by the bias cell
+    cell = """Vpd pd 0 0
+Xbias pd ibias_vco ibias_div icp_out ibias_drv vbias_hi vbias_lo vtap_lo vtap_mid vtap_hi vdda 0 bias
+Vreference icp_out icp_ref 0
+* The other blocks' bias diodes, as fixed gate voltages
+Vload_vco ibias_vco 0 0.45
+Vload_div ibias_div 0 0.45
+Vload_drv ibias_drv 0 0.45
+Cwire_vbias_hi vbias_hi 0 40f
+Cwire_vbias_lo vbias_lo 0 40f"""
+    body = pump_deck(vdd, vctrl, code, cell) + """.control
+set wr_singlescale
+set wr_vecnames
+op
+let icp_ref_a = i(vreference)
+print icp_ref_a
+noise v(sense) vnoise_input {sweep}
+setplot noise1
+wrdata pump_noise.dat onoise_spectrum
+.endc
+""".format(sweep=NOISE_SWEEP)
+    log(f"noise: pump at code {code}, both switches on, run pump_noise")
+    output = spice.run(corner, "pump_noise", spice.deck(corner, "Pump noise, both switches on", body))
+    current = spice.measures(output, ["icp_ref_a"])["icp_ref_a"]
+    if not 1e-6 < current < 1e-3:
+        raise spice.SimulationError(f"pump_noise: icp_ref of {current:.3e} A is not plausible")
+    frequencies, density = noise_spectrum(corner, "pump_noise")
+    psd, white = gated(frequencies, density, duty)
+
+    # Pump fed by a noiseless reference
+    body = pump_deck(vdd, vctrl, code, f"Ireference vdda icp_ref dc {current:.6e}") + f""".control
 set wr_singlescale
 set wr_vecnames
 noise v(sense) vnoise_input {NOISE_SWEEP}
 setplot noise1
-wrdata pump_noise.dat onoise_spectrum
+wrdata pump_own_noise.dat onoise_spectrum
 .endc
 """
-    log(f"noise: pump at code {code}, both switches on, run pump_noise")
-    spice.run(corner, "pump_noise", spice.deck(corner, "Pump noise, both switches on", body))
-    frequencies, density = noise_spectrum(corner, "pump_noise")
-
-    # Gate by the reset pulse: white noise averages with the duty, slow noise with its square
-    duty = reset_pulse_s * REFERENCE
-    if not 0 < duty < 1:
-        raise spice.SimulationError(f"reset pulse {reset_pulse_s:.3e} s is not within a reference period")
-    # The on-state density is flat from 1 to 10 MHz and falls above, where the servo gives up
-    white = at(frequencies, density, WHITE_LOW_HZ)
-    on = np.array([at(frequencies, density, offset) for offset in OFFSETS])
-    psd = duty * white + duty ** 2 * np.maximum(on - white, 0)
+    log(f"noise: the same pump with icp_ref from a noiseless {current * 1e6:.2f} uA source, run pump_own_noise")
+    spice.run(corner, "pump_own_noise", spice.deck(corner, "Pump noise without its reference's", body))
+    own_frequencies, own_density = noise_spectrum(corner, "pump_own_noise")
+    own, _ = gated(own_frequencies, own_density, duty)
     log(f"noise: pump on {at(frequencies, density, 1e4):.3e} A^2/Hz at 10 kHz, {at(frequencies, density, 1e6):.3e} "
-        f"at 1 MHz, {white:.3e} at {WHITE_LOW_HZ / 1e6:g} MHz; duty {duty:.3f}")
+        f"at 1 MHz, {white:.3e} at {WHITE_LOW_HZ / 1e6:g} MHz; without its reference's noise "
+        f"{at(own_frequencies, own_density, 1e4):.3e} at 10 kHz and {at(own_frequencies, own_density, 1e6):.3e} at "
+        f"1 MHz; duty {duty:.3f}")
     return NoiseSource("pump", list(OFFSETS), list(psd)), dict(on_10khz=at(frequencies, density, 1e4), on_white=white,
-                                                              duty=duty)
+                                                              duty=duty, own_source=NoiseSource("pump", list(OFFSETS), list(own)))
 
 
 def resistor_noise(corner):
