@@ -70,8 +70,11 @@ xca a vss cap_cmim w=6u l=6u
 
 * Bandgap amplifier, NMOS pair into a PMOS mirror
 * Its tail is a copy of the bandgap's own current through nb, so it wakes as the start-up pulls vg down.
+* xob is 2.5 % wider, an offset of about 2 mV that pulls vg down wherever a equals b. Below about 0.55 V
+* at -40 C the HBTs are off and both strings alone hold a = b at any current, and after supply ramps
+* slower than 0.2 us the core stayed there at 10 to 45 % of its current.
 xoa oa b ctail vss sg13_lv_nmos w=4u l=1u ng=2
-xob vg a ctail vss sg13_lv_nmos w=4u l=1u ng=2
+xob vg a ctail vss sg13_lv_nmos w=4.1u l=1u ng=2
 xol1 oa oa vdda vdda sg13_lv_pmos w=6u l=2u ng=3
 xol2 vg oa vdda vdda sg13_lv_pmos w=6u l=2u ng=3
 xct ctail nb vss vss sg13_lv_nmos w=6u l=1u ng=3
@@ -107,7 +110,7 @@ xrt vt d3 vss rppd w=0.5u l=266.4u b=0
 xru vt vss vss rppd w=0.5u l=155.4u b=0
 
 * Low buffer, lob = vt
-* Error amplifier into a PMOS pass device, Miller compensated, with a 9.5 uA copy of the bandgap
+* Error amplifier into a PMOS pass device, Miller compensated with a nulling resistor, with a 9.5 uA copy of the bandgap
 * current as its load. The mirror is wide so that its Vsd matches the pass device's Vsg and the
 * systematic offset stays within 3 mV. Small input pairs, since their gates on vt couple the
 * amplifiers' start-up swings into it.
@@ -117,7 +120,8 @@ xmlp1 dl dl vdda vdda sg13_lv_pmos w=16u l=1u ng=4
 xmlp2 gl dl vdda vdda sg13_lv_pmos w=16u l=1u ng=4
 xmlt taill nb vss vss sg13_lv_nmos w=10u l=1u ng=5
 xpassl lob gl vdda vdda sg13_lv_pmos w=20u l=0.3u ng=4
-xccl lob gl cap_cmim w=10u l=10u
+xccl lobz gl cap_cmim w=10u l=10u
+xrzl lob lobz vss rppd w=0.5u l=30u b=0
 xsinkl lob nb vss vss sg13_lv_nmos w=5u l=1u ng=5
 xcgl gl pdb vdda vdda sg13_lv_pmos w=1u l=0.13u
 
@@ -131,7 +135,10 @@ xmhp1 dh dh vdda vdda sg13_lv_pmos w=16u l=1u ng=4
 xmhp2 gh dh vdda vdda sg13_lv_pmos w=16u l=1u ng=4
 xmht tailh nb vss vss sg13_lv_nmos w=10u l=1u ng=5
 xpass ho gh vdda vdda sg13_lv_pmos w=20u l=0.3u ng=4
-xcc ho gh cap_cmim w=10u l=10u
+* 15 kohm in series with the Miller capacitor puts its zero under the output pole: 62 to 86 degrees
+* of phase margin at the corners, against 21 to 47 without it
+xcc hoz gh cap_cmim w=10u l=10u
+xrzh ho hoz vss rppd w=0.5u l=30u b=0
 xrtop ho sh vss rppd w=0.5u l=32.9u b=0
 xsink sh nb vss vss sg13_lv_nmos w=10u l=1u ng=5
 xcgh gh pdb vdda vdda sg13_lv_pmos w=1u l=0.13u
