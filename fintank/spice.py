@@ -59,7 +59,9 @@ def mismatch_sample(corner):
 
 
 def workers():
-    return max(1, int(os.environ.get("FINTANK_JOBS", "2")))
+    # One ngspice run at a time unless asked for more. The sign-off runs as many benches as there are
+    # cores, and more runs than cores stretched every run's CPU time by up to 1.9 times.
+    return max(1, int(os.environ.get("FINTANK_JOBS", "1")))
 
 
 # Every ngspice run of the process takes one of these slots, so that a bench's background runs and
