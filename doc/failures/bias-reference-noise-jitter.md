@@ -19,3 +19,7 @@ Scratch copies of the cell, noise run of the bias cell weighted by each bias's g
 ## Fix
 
 xrv (0.65 Mohm of rhigh) and xcv (0.49 pF) put a pole at about 0.5 MHz, a tenth of the loop bandwidth. A 1.1 pF timer from the Vgs/R mirror closes the bypass about 200 ns after supply or pd, after every output has settled. The boost amplifiers still take the fast vt, so the start-up path is unchanged.
+
+## Filtered pins
+
+The 0.5 MHz filter on vt left the buffers' own noise, their sink current and the high buffer's string unfiltered, and the bias term read 913 fs at slow in the clean-clone run of commit 9491ae2. In the rebuilt cell every path to the gates passes a 2.4 Mohm rhigh into 10 pF, a corner near 6.5 kHz, and the buffers regulate to vt itself. The model bench at slow (extracted core, schematic bias cell, before the buffers' nulling resistors) read the bias term as 10 fs, and the whole jitter as 0.730 ps.

@@ -28,3 +28,7 @@ The reference filter (doc/failures/bias-reference-noise-jitter.md) moved the fig
 7. A quarter of the resistor and four times the capacitor: 105.5 ns at ss_cold, but 110.6 ns at ss_bcs, where the larger capacitor held on vbias_lo slows that output.
 
 Taking the resistor out altogether gave 105.2 ns, so about 2 ns of the 3.6 ns comes from the resistor's own capacitance on vt. The cell keeps the committed filter.
+
+## Rebuilt cell
+
+The cell was rebuilt with each varactor bias behind a passive filter whose resistor a timer bypasses, buffers with a plain PMOS pass device and a pull-down that fades with the timer node, and the bandgap's start-up latched off (commit "Bias cell: 58 MOSFETs, varactor biases through 2.4 Mohm and 10 pF filters, ..."). The boost amplifiers, their pull-down paths and the 260 um MOS capacitor are gone. bias_startup then read 66.7, 81.7 and 65.2 ns at tt, slow and fast, and 75.1, 76.3, 79.1 and 70.6 ns at ss_cold, ff_hot, ss_bcs and ff_wcs (bias bench on scratch copies of the cell with its nulling resistors, schematic), so the row holds at every corner and crossing with 18 ns of margin or more.
