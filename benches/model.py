@@ -9,7 +9,7 @@ from dataclasses import dataclass, field, replace
 import numpy as np
 from scipy.optimize import brentq
 
-from benches import pfdcp
+from benches import pfdcp, vco
 from fintank.model import edge
 from fintank import fit, measure, pump, spice
 from fintank.model.parameters import (BANDS, CODES, BandTuning, Detector, Divider, Filter, LoopParameters,
@@ -707,19 +707,26 @@ def measure_blocks(corner, slots, band=None, linear=False, window=True):
     log(f"tuning: {TARGET / 1e9:.1f} GHz falls in bands {', '.join(map(str, bands))}; band {band} reaches it "
         f"at {vctrl:.4f} V with {tuning.gain(band, vctrl) / 1e6:.0f} MHz/V (curve runs of band {band})")
 
-    # Pump, loads, detector and divider at the lock point
-    # The detector's two runs go first, because the second waits for the first.
+    # Pump, loads, varactor, detector and divider at the lock point
+    # The detector's two runs go first, because the second waits for the first. The varactor's runs are
+    # those of the vco bench, on its oscillator deck.
     jobs = [("pump", spice.deck(corner, "Pump currents and load", pump_deck("pump", vdd, vctrl))),
             ("core_load", spice.deck(corner, "Core load on vctrl", core_load_deck(band, vdd, vctrl)))]
     if not linear:
         jobs.insert(0, ("chain", spice.deck(corner, "Divider chain", chain_deck("chain", band, vdd, vctrl))))
     tasks = [lambda: detector(corner, vctrl, window)] if not linear else []
+    tasks.append(lambda: vco.varactor_delay(corner, band, vctrl))
     tasks += [lambda job=job: spice.run(corner, *job) for job in jobs]
-    log(f"model: runs {'detector, ' if not linear else ''}{', '.join(name for name, _ in jobs)} at {vctrl:.4f} V")
+    log(f"model: runs {'detector, ' if not linear else ''}step_up, step_down, pin_hi, pin_lo, pin_impedance, "
+        f"{', '.join(name for name, _ in jobs)} at {vctrl:.4f} V")
     with ThreadPoolExecutor(slots) as pool:
         results = list(pool.map(lambda task: task(), tasks))
     if not linear:
         (reset, lag, lead, window_delay), *results = results
+    response, *results = results
+    log(f"varactor: {100 * response.immediate_share:.1f} % of a control step's change at DC comes at once, "
+        f"{100 * response.slow_share:.2f} % is held on the bias pins for {response.slow_tau_s * 1e6:.2f} us and the "
+        f"rest follows with {response.tau_s * 1e9:.2f} ns (runs step_up, step_down, pin_hi, pin_lo, pin_impedance)")
     logs = dict(zip((name for name, _ in jobs), results))
     up, down, pump_load, loads = pump_table(corner, logs["pump"])
     core_load = spice.measures(logs["core_load"], ["core_vctrl_c"])["core_vctrl_c"]
@@ -741,7 +748,7 @@ def measure_blocks(corner, slots, band=None, linear=False, window=True):
         corner=corner.name, vdd=vdd, tuning=tuning, pump=Pump(up, down),
         filter=Filter(r_ohm, c1_f, c2_f, core_load + pump_load),
         detector=Detector(reset, min(lag, lead), window_delay),
-        divider=Divider(delay, 0.0), startup_s=0.0, taps_v=taps,
+        divider=Divider(delay, 0.0), startup_s=0.0, taps_v=taps, varactor=response.varactor(),
         ref_hz=REFERENCE, ratio=RATIO)
     measured = Measured(band=band, vctrl_lock=vctrl, reachable=bands, preset_ohm=preset_ohm,
                         pump_capacitance_f=pump_load, core_capacitance_f=core_load, mismatch_pct=mismatch,
@@ -913,7 +920,8 @@ def main():
     # Fitted values
     log("model: r_kohm, c1_pf, c2_pf and preset_kohm come from run filter, cvctrl_pf from runs core_load and "
         "pump, mismatch_pct from run pump, reset_pulse_ps and window_ps from run detector, divider_delay_ps "
-        "from run chain, startup_ns from benches.startup")
+        "from run chain, startup_ns from benches.startup, the varactor figures from runs step_up, step_down, "
+        "pin_hi, pin_lo and pin_impedance")
     spice.report("r_kohm", parameters.filter.r_ohm / 1e3)
     spice.report("c1_pf", parameters.filter.c1_f * 1e12)
     spice.report("c2_pf", parameters.filter.c2_f * 1e12)
@@ -924,6 +932,10 @@ def main():
     spice.report("window_ps", parameters.detector.window_s * 1e12)
     spice.report("divider_delay_ps", parameters.divider.delay_s * 1e12)
     spice.report("startup_ns", parameters.startup_s * 1e9)
+    spice.report("varactor_immediate_share", parameters.varactor.immediate_share)
+    spice.report("varactor_tau_ns", parameters.varactor.tau_s * 1e9)
+    spice.report("varactor_slow_share", parameters.varactor.slow_share)
+    spice.report("varactor_slow_tau_us", parameters.varactor.slow_tau_s * 1e6)
 
     # Power-up of the real controller around the model, and the linear view after trim
     lock_s, trim_s, band, code = power_up(corner, parameters, "power_up")

@@ -20,8 +20,8 @@ def main():
     model.log(f"stability: {kvco / 1e6:.0f} MHz/V in band {band} gives pump code {code} by the design rule")
     _, kvco, crossover, margin = model.linear_view(parameters, band, code, "design rule")
 
-    model.log("stability: every figure comes from the linear view on runs filter, pump, core_load and the curve "
-              f"runs of band {band}")
+    model.log("stability: every figure comes from the linear view on runs filter, pump, core_load, the varactor's "
+              f"step_up, step_down, pin_hi, pin_lo and pin_impedance, and the curve runs of band {band}")
     spice.report("r_kohm", parameters.filter.r_ohm / 1e3)
     spice.report("code", code)
     spice.report("bandwidth_mhz", crossover / 1e6)

@@ -1,10 +1,12 @@
 """Oscillator bench"""
 
 import csv
+from dataclasses import dataclass
 
 import numpy as np
 
 from fintank import measure, spice, tank
+from fintank.model.parameters import Varactor
 
 BANDS = range(8)
 POINTS = 7
@@ -28,6 +30,13 @@ STEP_V = 0.02
 STEP_AT_NS = 3.0
 STEP_SPAN_NS = 12.0
 STEP_GUARD_NS = 0.3
+# The pins are read over the step's last nanosecond, where less than 1 % of the fast part is left
+PIN_SETTLED_NS = 1.0
+# Each varactor bias pin is stepped 10 mV on its own through a source in series with it. Those runs stop
+# at the control step's time, and the control step runs' lead-in serves as their unstepped twin.
+PIN_STEP_V = 0.01
+# Pin impedance sweep about the filters' corner near 6.5 kHz
+PIN_SWEEP = "ac dec 10 100 1e6"
 # A 3 ps step stopped the extracted core's cold start at slow with "timestep too small" as the tank grew
 STEP_PS = 2
 # The bias cell has a source of its own at vdda's voltage, so that vco_power_mw stays the core's and coil's
@@ -43,9 +52,10 @@ def control_points(vdd):
     return np.linspace(0.3, vdd - 0.3, POINTS)
 
 
-def oscillator(suffix, band, vdd, biased=True):
+def oscillator(suffix, band, vdd, biased=True, pin_steps=None):
     """Coil, core and loads, fed by their own bias cell on vdd_bias. Nodes end in suffix.
-    Unbiased, the core's ibias is grounded and the cell's core output goes into a diode."""
+    Unbiased, the core's ibias is grounded and the cell's core output goes into a diode. pin_steps, when
+    given, are the voltages of sources from the cell's vbias_hi and vbias_lo outputs to the core's pins."""
     s = suffix
     lines = []
     for k in range(3):
@@ -55,6 +65,10 @@ def oscillator(suffix, band, vdd, biased=True):
                  "vbias_lo": f"vbias_lo{s}"}
     if biased:
         receivers["ibias_vco"] = f"ibias_core{s}"
+    if pin_steps is not None:
+        for pin, step in zip(("hi", "lo"), pin_steps):
+            receivers[f"vbias_{pin}"] = f"vbias_{pin}_cell{s}"
+            lines.append(f"Vstep_{pin}{s} vbias_{pin}{s} vbias_{pin}_cell{s} {step:.6f}")
     lines += [
         spice.bias_cell("vdd_bias", receivers, s),
         f"Xcoil{s} outp{s} outn{s} vdda coil",
@@ -101,16 +115,26 @@ wrdata {name}.dat v(outp) v(outn) i(vdda)
 """
 
 
-def step_deck(name, band, vctrl, step, corner):
-    """One band with a control step at STEP_AT_NS, for the varactor's delayed share."""
+def step_deck(name, band, vctrl, step, corner, pin_steps=(0.0, 0.0)):
+    """One band with a control step at STEP_AT_NS, for the varactor's delayed share, and the bias pins
+    written beside the tank. Given no step, the run stops at STEP_AT_NS with the pins stepped by
+    pin_steps, which hold the same sources at 0 V in the step runs."""
     vdd = corner.vdd
-    at, stop = STEP_AT_NS * 1e-9, (STEP_AT_NS + STEP_SPAN_NS) * 1e-9
+    at = STEP_AT_NS * 1e-9
+    if step:
+        stop = (STEP_AT_NS + STEP_SPAN_NS) * 1e-9
+        control = f"pwl(0 {vctrl:.4f} {at:.4e} {vctrl:.4f} {at + 50e-12:.4e} {vctrl + step:.4f})"
+        vectors = "v(outp) v(outn) v(vbias_hi) v(vbias_lo)"
+    else:
+        stop = at + 50e-12
+        control = f"{vctrl:.4f}"
+        vectors = "v(outp) v(outn)"
     return f"""
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vdd}
 {BIAS_SUPPLY.format(vdd=vdd)}
-{oscillator("", band, vdd)}
-Vcontrol vctrl_source 0 pwl(0 {vctrl:.4f} {at:.4e} {vctrl:.4f} {at + 50e-12:.4e} {vctrl + step:.4f})
+{oscillator("", band, vdd, pin_steps=pin_steps)}
+Vcontrol vctrl_source 0 {control}
 Rcontrol vctrl_source vctrl 100
 Ikick outp outn pwl(0 0 10p 1m 60p 1m 70p 0)
 {SOLVER}
@@ -119,22 +143,81 @@ Ikick outp outn pwl(0 0 10p 1m 60p 1m 70p 0)
 set wr_singlescale
 set wr_vecnames
 run
-wrdata {name}.dat v(outp) v(outn)
+wrdata {name}.dat {vectors}
 .endc
 """
 
 
+def pin_deck(band, vctrl, vdd):
+    """Impedance of each varactor bias pin at the lock point, with the core's gates on it."""
+    sweeps = []
+    for pin, other in (("hi", "lo"), ("lo", "hi")):
+        sweeps += [f"alter @ipin_{pin}[acmag] = 1", f"alter @ipin_{other}[acmag] = 0", PIN_SWEEP,
+                   f"let zr = real(v(vbias_{pin}))", f"let zi = imag(v(vbias_{pin}))", f"wrdata impedance_{pin}.dat zr zi"]
+    nl = "\n"
+    return f"""
+Vdda vdda 0 {vdd}
+Vddd vddd 0 {vdd}
+{BIAS_SUPPLY.format(vdd=vdd)}
+{oscillator("", band, vdd)}
+Vcontrol vctrl 0 {vctrl:.4f}
+Ipin_hi 0 vbias_hi dc 0 ac 1
+Ipin_lo 0 vbias_lo dc 0 ac 0
+{SOLVER}
+.control
+set wr_singlescale
+set wr_vecnames
+{nl.join(sweeps)}
+.endc
+"""
+
+
+@dataclass
+class VaractorResponse:
+    """How a control step reaches the tank. share is the part of the change at the fast part's end that
+    comes at once, and immediate_share the part of the change at DC. slow_share is what the bias pins
+    take back until their filters give it back with slow_tau_s."""
+    share: float
+    tau_s: float
+    slow_share: float
+    slow_tau_s: float
+
+    @property
+    def immediate_share(self):
+        return self.share * (1 - self.slow_share)
+
+    def varactor(self):
+        return Varactor(immediate_share=self.immediate_share, tau_s=self.tau_s, slow_share=self.slow_share,
+                        slow_tau_s=self.slow_tau_s)
+
+
+def lead_in(time, frequency):
+    """Cycles that end before the control step and start inside the measuring window."""
+    period = 1 / frequency
+    return (time - period / 2 >= WINDOW_NS[0] * 1e-9) & (time + period / 2 <= STEP_AT_NS * 1e-9)
+
+
 def varactor_delay(corner, band, vctrl):
-    """Share of a control step that moves the tank at once, and the time constant of the rest."""
-    names = {"step_up": STEP_V, "step_down": -STEP_V}
+    """Share of a control step that moves the tank at once, the time constant of the rest, and the share
+    that the varactor bias pins hold for their filters' time constant."""
+    steps = {"step_up": STEP_V, "step_down": -STEP_V}
+    pins = {"pin_hi": (PIN_STEP_V, 0.0), "pin_lo": (0.0, PIN_STEP_V)}
     print(f"vco: control steps of {STEP_V * 1e3:g} mV each way at band {band}, {vctrl:.3f} V (runs "
-          f"{' and '.join(names)})", flush=True)
-    spice.run_many(corner, [(name, spice.deck(corner, f"Oscillator control step {name}", step_deck(name, band, vctrl, step, corner)))
-                            for name, step in names.items()])
-    curves = {}
-    for name in names:
-        data = spice.table(corner.folder / "runs" / f"{name}.dat")
-        curves[name] = tank.cycle_frequency(measure.crossings(data["time"], data["v(outp)"] - data["v(outn)"]))
+          f"{' and '.join(steps)}), each bias pin stepped {PIN_STEP_V * 1e3:g} mV (runs {' and '.join(pins)}) and "
+          f"their impedance (run pin_impedance)", flush=True)
+    jobs = [(name, spice.deck(corner, f"Oscillator control step {name}", step_deck(name, band, vctrl, step, corner)))
+            for name, step in steps.items()]
+    jobs += [(name, spice.deck(corner, f"Oscillator bias pin step {name}", step_deck(name, band, vctrl, 0.0, corner, step)))
+             for name, step in pins.items()]
+    jobs.append(("pin_impedance", spice.deck(corner, "Varactor bias pin impedance", pin_deck(band, vctrl, corner.vdd))))
+    spice.run_many(corner, jobs)
+
+    # Fit the fast part from the difference of the two steps
+    data, curves = {}, {}
+    for name in (*steps, *pins):
+        data[name] = spice.table(corner.folder / "runs" / f"{name}.dat")
+        curves[name] = tank.cycle_frequency(measure.crossings(data[name]["time"],
+                                                              data[name]["v(outp)"] - data[name]["v(outn)"]))
     time, up = curves["step_up"]
     down = np.interp(time, *curves["step_down"])
     inside = (time > WINDOW_NS[0] * 1e-9) & (time < curves["step_down"][0][-1])
@@ -142,7 +225,46 @@ def varactor_delay(corner, band, vctrl):
                                             STEP_GUARD_NS * 1e-9)
     print(f"vco: the step moves the tank {change / 1e6:.2f} MHz, {100 * share:.1f} % at once and the rest with a "
           f"time constant of {tau * 1e9:.2f} ns", flush=True)
-    return share, tau
+
+    # Read each pin's move over the last nanosecond of the steps
+    moves = {}
+    up_time, down_time = data["step_up"]["time"], data["step_down"]["time"]
+    settled = [up_time[-1] - PIN_SETTLED_NS * 1e-9, up_time[-1]]
+    for pin in ("hi", "lo"):
+        vector = f"v(vbias_{pin})"
+        difference = data["step_up"][vector] - np.interp(up_time, down_time, data["step_down"][vector])
+        moves[pin] = float(measure.cycle_means(up_time, difference, settled)[0]) / (2 * STEP_V)
+
+    # Gain to each pin against the control steps' lead-in
+    baseline = (up + down) / 2
+    spread = np.abs(up - down)[lead_in(time, baseline)].max()
+    gains = {}
+    for pin in ("hi", "lo"):
+        pin_time, pin_frequency = curves[f"pin_{pin}"]
+        kept = lead_in(pin_time, pin_frequency)
+        if kept.sum() < 3:
+            raise measure.MeasurementError(f"run pin_{pin} holds {kept.sum()} whole cycles before the step time")
+        gains[pin] = float(np.mean(pin_frequency[kept] - np.interp(pin_time[kept], time, baseline))) / PIN_STEP_V
+
+    # Filter time constant of each pin
+    constants = {}
+    for pin in ("hi", "lo"):
+        sweep = spice.table(corner.folder / "runs" / f"impedance_{pin}.dat")
+        resistance, capacitance, constants[pin] = tank.pin_time_constant(sweep["frequency"],
+                                                                         sweep["zr"] + 1j * sweep["zi"])
+        print(f"vco: vbias_{pin} reads {resistance / 1e6:.3f} Mohm and {capacitance * 1e12:.2f} pF, "
+              f"{constants[pin] * 1e6:.2f} us (run pin_impedance)", flush=True)
+
+    slow, parts = tank.slow_share(change / STEP_V, moves, gains)
+    slow_tau = tank.slow_time_constant(parts, constants)
+    for pin in ("hi", "lo"):
+        print(f"vco: vbias_{pin} moves {moves[pin] * 1e3:.2f} mV/V of step, the tank moves {gains[pin] / 1e6:.1f} "
+              f"MHz/V with it, so the pin takes back {-parts[pin] / 1e6:.2f} MHz/V", flush=True)
+    print(f"vco: the step's {change / STEP_V / 1e6:.1f} MHz/V once the fast part has settled is "
+          f"{change / STEP_V / 1e6 - sum(parts.values()) / 1e6:.1f} MHz/V at DC, so the pins hold {100 * slow:.2f} % of "
+          f"it for {slow_tau * 1e6:.2f} us and {100 * share * (1 - slow):.1f} % comes at once; the lead-ins of "
+          f"the two steps differ by {spread / 1e3:.1f} kHz at most", flush=True)
+    return VaractorResponse(share, tau, slow, slow_tau)
 
 
 class Points:
@@ -351,7 +473,7 @@ def main():
     gains, capacitance = loop_gains(corner)
     lock_vctrl = tank.crossing(vctrls, frequency[lock_band], TARGET)
     pushing = supply_pushing(points, lock_band, lock_vctrl)
-    share, tau = varactor_delay(corner, lock_band, lock_vctrl)
+    varactor = varactor_delay(corner, lock_band, lock_vctrl)
     shift = pair_drift(points, lock_band, vctrls, frequency[lock_band])
     _, margin = drift(points, lock_band)
 
@@ -379,8 +501,10 @@ def main():
     spice.report("lock_vctrl_v", lock_vctrl)
     spice.report("kvco_lock_mhz_per_v", tank.slope_at(vctrls, frequency[lock_band], TARGET) / 1e6)
     spice.report("supply_pushing_mhz_per_v", pushing / 1e6)
-    spice.report("varactor_share", share)
-    spice.report("varactor_tau_ns", tau * 1e9)
+    spice.report("varactor_share", varactor.share)
+    spice.report("varactor_tau_ns", varactor.tau_s * 1e9)
+    spice.report("varactor_slow_share", varactor.slow_share)
+    spice.report("varactor_slow_tau_us", varactor.slow_tau_s * 1e6)
     spice.report("drift_mhz", shift / 1e6)
     spice.report("drift_margin_mhz", margin / 1e6)
 

@@ -188,3 +188,72 @@ def step_response(time, response, step_time, guard):
         raise MeasurementError(f"the step response did not fit: {fitted.message}")
     share, tau, scale = fitted.x
     return float(share), float(tau), float(scale)
+
+
+def slow_share(settled_hz_per_v, pin_moves, pin_gains):
+    """Share of a control step's frequency change that the varactor bias pins take back while they hold
+    their own move, and that their filters return later.
+
+    settled_hz_per_v is the step's change per volt once the fast part has settled, pin_moves the move
+    of each pin per volt of step at that time, and pin_gains the tank's gain to each pin in Hz/V. The
+    pins' part is the sum of move times gain, and the change at DC is the settled one less that part.
+    Returns the share and the pins' part of each pin in Hz/V of control step.
+    """
+    if not pin_moves or set(pin_moves) != set(pin_gains):
+        raise MeasurementError(f"pin moves for {sorted(pin_moves)} and gains for {sorted(pin_gains)} do not match")
+    values = [settled_hz_per_v, *pin_moves.values(), *pin_gains.values()]
+    if not all(isinstance(value, (int, float, np.number)) and not isinstance(value, bool) and np.isfinite(value)
+               for value in values):
+        raise MeasurementError("a settled change, pin move or pin gain is not a finite number")
+    if settled_hz_per_v == 0:
+        raise MeasurementError("the step moved the frequency by nothing")
+    parts = {pin: float(pin_moves[pin] * pin_gains[pin]) for pin in pin_moves}
+    direct = settled_hz_per_v - sum(parts.values())
+    if direct == 0 or np.sign(direct) != np.sign(settled_hz_per_v):
+        raise MeasurementError(f"the pins take back {sum(parts.values()) / 1e6:.4g} MHz/V of a settled "
+                               f"{settled_hz_per_v / 1e6:.4g} MHz/V, which leaves no change at DC of the same sign")
+    return -sum(parts.values()) / direct, parts
+
+
+def slow_time_constant(parts, time_constants):
+    """One time constant for the slow share, each pin's own weighted by its part of the share, so that
+    the slow error's area over time is kept."""
+    if not parts or set(parts) != set(time_constants):
+        raise MeasurementError(f"parts for {sorted(parts)} and time constants for {sorted(time_constants)} do not match")
+    weights = np.array([parts[pin] for pin in parts], dtype=float)
+    taus = np.array([time_constants[pin] for pin in parts], dtype=float)
+    if not (np.all(np.isfinite(weights)) and np.all(np.isfinite(taus))) or np.any(taus <= 0):
+        raise MeasurementError("a part is not finite or a time constant is not positive")
+    if not (np.all(weights >= 0) or np.all(weights <= 0)) or not np.any(weights):
+        raise MeasurementError("the pins take back the step in opposite directions, so no one time constant holds")
+    return float(np.sum(weights * taus) / np.sum(weights))
+
+
+def pin_time_constant(frequency, impedance, tolerance=0.05):
+    """R, C and R C of a node that a resistor holds against a capacitor, from its impedance.
+
+    The admittance is fitted with G + j 2 pi f C by least squares on the error relative to each point's
+    own admittance, so that G comes from the points below the corner, where it shows. A point off the
+    fit by more than tolerance raises, since the node then has more than one pole in the sweep.
+    """
+    frequency, impedance = np.asarray(frequency, dtype=float), np.asarray(impedance, dtype=complex)
+    if frequency.ndim != 1 or impedance.shape != frequency.shape or len(frequency) < 3:
+        raise MeasurementError("need equal 1-D arrays of three or more frequencies and impedances")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(impedance))) or np.any(frequency <= 0):
+        raise MeasurementError("a frequency or impedance is not finite, or a frequency is not positive")
+    if np.any(impedance == 0):
+        raise MeasurementError("the node reads no impedance")
+    admittance = 1 / impedance
+    omega = 2 * np.pi * frequency
+    columns = np.stack([1 / admittance, 1j * omega / admittance], axis=1)
+    rows = np.concatenate([columns.real, columns.imag])
+    (conductance, capacitance), *_ = np.linalg.lstsq(rows, np.concatenate([np.ones(len(omega)), np.zeros(len(omega))]),
+                                                     rcond=None)
+    if conductance <= 0 or capacitance <= 0:
+        raise MeasurementError(f"the node reads {conductance:.3g} S and {capacitance:.3g} F, not a resistor and a capacitor")
+    misfit = np.abs(conductance + 1j * omega * capacitance - admittance) / np.abs(admittance)
+    if misfit.max() > tolerance:
+        worst = int(np.argmax(misfit))
+        raise MeasurementError(f"the admittance is {100 * misfit[worst]:.1f} % off a single pole at "
+                               f"{frequency[worst]:.3g} Hz")
+    return float(1 / conductance), float(capacitance), float(capacitance / conductance)

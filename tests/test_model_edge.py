@@ -7,8 +7,8 @@ import numpy as np
 import pytest
 
 from fintank.model import linear
-from fintank.model.edge import Controls, EdgeLoop, ModelError
-from fintank.model.parameters import BandTuning, Detector, LoopParameters, ParameterError, Pump
+from fintank.model.edge import SLOW, V1, V2, Controls, EdgeLoop, ModelError
+from fintank.model.parameters import BandTuning, Detector, LoopParameters, ParameterError, Pump, Varactor
 
 CASE = Path(__file__).parent / "cases" / "model_loop.json"
 PERIOD = 5e-9
@@ -214,3 +214,54 @@ def test_one_band_tuning_runs_the_loop_as_the_full_tuning_does():
         tuning.frequency(4, 0.6)
     with pytest.raises(ParameterError):
         BandTuning(3, [0.3, 0.6, 0.9], [6.4e9, 6.3e9, 6.5e9])
+
+
+# Varactor shares
+
+def test_held_vctrl_step_reaches_the_tank_in_three_shares():
+    varactor = Varactor(immediate_share=0.8, tau_s=2e-9, slow_share=0.03, slow_tau_s=1e-6)
+    parameters = load(varactor=varactor)
+    loop = EdgeLoop(parameters, running=True)
+    loop.set_state(0.6, 0.6, 0.0)
+    held = Controls(band=3, cp_code=CODE, cp_en=False, preset=0, pd=False)
+    loop.advance(1e-9, held)
+
+    # Step vctrl and C1 together, so no current flows in R
+    loop.state[[V1, V2]] += 0.02
+    start = loop.time
+    for elapsed in (0.0, 40e-9, 1e-6, 10e-6):
+        loop.advance(start + elapsed, held)
+        effective = (loop._frequency(held, loop.state)[2] - 0.6) / 0.02
+        expected = 0.8 + 0.17 * (1 - np.exp(-elapsed / 2e-9)) + 0.03 * (1 - np.exp(-elapsed / 1e-6))
+        print(f"{elapsed * 1e9:g} ns after the step: share {effective:.5f} against {expected:.5f}")
+        assert effective == pytest.approx(expected, abs=1e-6)
+
+
+def test_bias_pins_hold_no_slow_share_through_start_up():
+    varactor = Varactor(immediate_share=0.8, tau_s=2e-9, slow_share=0.03, slow_tau_s=30e-6)
+    loop = EdgeLoop(load(varactor=varactor), ref_delay_s=START)
+    run(loop, 0, 60, Controls(band=3, preset=2, pd=False))
+    print(f"vctrl {loop.state[V2]:.6f} V, slow share's state {loop.state[SLOW]:.6f} V after start-up")
+    # Without the bypass the slow state would have risen by only 4 mV in the 200 ns of start-up
+    assert loop.state[V2] == pytest.approx(0.6, abs=1e-4)
+    assert loop.state[SLOW] == pytest.approx(0.6, abs=1e-3)
+
+
+def test_small_step_with_a_slow_share_follows_the_linear_view():
+    parameters = load(varactor=Varactor(immediate_share=0.8, tau_s=2e-9, slow_share=0.05, slow_tau_s=0.3e-6))
+    _, kvco = linear.lock_point(parameters, 3)
+    step = 20e-12
+    _, records, _ = from_offset(parameters, step, 160)
+    times = np.array([record.ref_edge_s for record in records]) - START
+    offsets = np.array([record.offset_s for record in records])
+    prompt = step * linear.error_step_response(parameters, CODE, kvco, times + PERIOD / 2, delay_s=0.0)
+    error = np.max(np.abs(offsets - prompt)) / step
+    print(f"worst difference from the linear step response: {error:.2%} of the step")
+    assert error < 0.015
+
+
+def test_varactor_changed_after_loading_raises():
+    parameters = load()
+    parameters.varactor.slow_share = 0.5
+    with pytest.raises(ParameterError):
+        EdgeLoop(parameters)

@@ -114,3 +114,61 @@ def test_bad_gain_or_frequency_raises():
         linear.open_loop(parameters, 5, 470e6, [-1e6])
     with pytest.raises(ParameterError):
         linear.crossover_and_margin(parameters, 16, 470e6)
+
+
+# Varactor shares
+
+SLOW = Varactor(immediate_share=0.8, tau_s=2e-9, slow_share=0.03, slow_tau_s=30e-6)
+
+
+@pytest.mark.parametrize("offset_hz, share", [(0.0, 1.0), (1e-3, 1.0), (700e3, 0.97), (1e12, 0.8)])
+def test_varactor_gain_with_a_slow_share(offset_hz, share):
+    parameters = load(varactor=SLOW)
+    gain = linear.varactor_gain(parameters, 470e6, 2j * np.pi * offset_hz)
+    print(f"{offset_hz:g} Hz: {abs(gain) / 1e6:.3f} MHz/V")
+    assert abs(gain) == pytest.approx(share * 470e6, rel=2e-3)
+
+
+def test_slow_share_lowers_the_bandwidth_by_its_share():
+    _, kvco = linear.lock_point(load(), 3)
+    plain = linear.crossover_and_margin(load(varactor=Varactor(0.8, 2e-9)), 5, kvco)
+    slow = linear.crossover_and_margin(load(varactor=SLOW), 5, kvco)
+    lower = linear.crossover_and_margin(load(varactor=Varactor(0.8, 2e-9)), 5, kvco * 0.97)
+    print(f"bandwidth {plain[0] / 1e6:.4f} MHz plain, {slow[0] / 1e6:.4f} with the slow share, "
+          f"{lower[0] / 1e6:.4f} with 3 % less gain")
+    assert slow[0] < plain[0]
+    assert slow[0] == pytest.approx(lower[0], rel=2e-3)
+    assert slow[1] == pytest.approx(lower[1], abs=0.2)
+
+
+def test_step_response_polynomials_follow_the_open_loop():
+    parameters = load(varactor=SLOW)
+    unit = 1 / parameters.ref_hz
+    numerator, denominator = linear._polynomials(parameters, 5, 470e6, unit, 0.0)
+    frequencies = np.array([1e3, 30e3, 1e6, 5e6, 50e6])
+    s = 2j * np.pi * frequencies * unit
+    rational = np.polyval(numerator, s) / np.polyval(denominator, s)
+    exact = linear.open_loop(load(varactor=SLOW, ref_hz=1e30), 5, 470e6, frequencies)
+    assert rational == pytest.approx(exact, rel=1e-9)
+
+
+def test_old_parameter_files_read_with_no_slow_share():
+    varactor = load().varactor
+    assert (varactor.slow_share, varactor.slow_tau_s, varactor.fast_share) == (0.0, 0.0, pytest.approx(0.19))
+
+
+@pytest.mark.parametrize("fields", [
+    {"immediate_share": 0.0},
+    {"tau_s": -1e-9},
+    {"slow_share": 0.3},
+    {"slow_share": 1.0, "immediate_share": 0.5},
+    {"slow_share": 0.03, "slow_tau_s": 1e-9},
+    {"slow_share": 0.03},
+    {"slow_share": float("nan"), "slow_tau_s": 30e-6},
+    {"slow_share": "0.03", "slow_tau_s": 30e-6},
+])
+def test_garbled_varactor_raises(fields):
+    data = json.loads(CASE.read_text())
+    data["varactor"].update(fields)
+    with pytest.raises(ParameterError):
+        LoopParameters.from_json(json.dumps(data))

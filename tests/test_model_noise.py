@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from fintank.model import noise
-from fintank.model.parameters import LoopParameters, NoiseSource
+from fintank.model.parameters import LoopParameters, NoiseSource, Varactor
 
 ROOT = Path(__file__).parent.parent
 CASE = ROOT / "tests" / "cases" / "model_loop.json"
@@ -200,3 +200,14 @@ def test_vdda_limit_of_a_missing_or_garbled_input_fails(pushing, limit, spectra)
     found = {"flat": np.full_like(offsets, 1e-14)} if spectra else {}
     with pytest.raises(noise.NoiseError):
         noise.vdda_limit(parameters, CODE, KVCO, pushing, found, offsets, limit)
+
+
+def test_slow_share_raises_the_oscillator_noise_inside_the_loop():
+    # Between the bias filters' corner and the bandwidth the loop gain is high and 3 % lower
+    plain = load(varactor=Varactor(immediate_share=0.8, tau_s=2e-9))
+    slow = load(varactor=Varactor(immediate_share=0.8, tau_s=2e-9, slow_share=0.03, slow_tau_s=30e-6))
+    offsets = np.array([10.0, 100e3])
+    ratio = noise.transfers(slow, CODE, KVCO, offsets)["output"] / noise.transfers(plain, CODE, KVCO, offsets)["output"]
+    print(f"oscillator noise with the slow share over that without: {ratio[0]:.5f} at 10 Hz, {ratio[1]:.5f} at 100 kHz")
+    assert ratio[0] == pytest.approx(1.0, rel=1e-3)
+    assert ratio[1] == pytest.approx(1 / 0.97 ** 2, rel=2e-3)

@@ -209,3 +209,77 @@ def test_step_response_needs_points_and_a_change():
         tank.step_response(time, np.ones_like(time), 19.5e-9, 0.3e-9)
     with pytest.raises(MeasurementError):
         tank.step_response(time, np.full_like(time, np.nan), 3e-9, 0.3e-9)
+
+
+# Slow share on the varactor bias pins
+
+def test_slow_share_of_pins_that_take_back_part_of_the_step():
+    moves = {"hi": 0.023, "lo": 0.005}
+    gains = {"hi": -450e6, "lo": -90e6}
+    share, parts = tank.slow_share(590e6, moves, gains)
+    print(f"pins take back {parts}, slow share {share:.5f}")
+    assert parts == pytest.approx({"hi": -10.35e6, "lo": -0.45e6})
+    assert share == pytest.approx(10.8e6 / 600.8e6, rel=1e-12)
+
+
+def test_slow_share_of_pins_that_add_to_the_step_is_negative():
+    share, parts = tank.slow_share(590e6, {"hi": -0.02, "lo": 0.0}, {"hi": -500e6, "lo": -90e6})
+    assert parts == pytest.approx({"hi": 10e6, "lo": 0.0})
+    assert share == pytest.approx(-10e6 / 580e6, rel=1e-12)
+
+
+def test_slow_share_of_a_falling_tuning_curve():
+    share, _ = tank.slow_share(-590e6, {"hi": 0.02}, {"hi": 500e6})
+    assert share == pytest.approx(10e6 / 600e6, rel=1e-12)
+
+
+@pytest.mark.parametrize("settled, moves, gains", [
+    (590e6, {"hi": 0.02}, {"lo": -500e6}),
+    (590e6, {}, {}),
+    (590e6, {"hi": np.nan}, {"hi": -500e6}),
+    (0.0, {"hi": 0.02}, {"hi": -500e6}),
+    (590e6, {"hi": -2.0}, {"hi": -500e6}),
+    (590e6, {"hi": "0.02"}, {"hi": -500e6}),
+])
+def test_slow_share_of_garbled_input_raises(settled, moves, gains):
+    with pytest.raises(MeasurementError):
+        tank.slow_share(settled, moves, gains)
+
+
+def test_slow_time_constant_weights_each_pin_by_its_part():
+    tau = tank.slow_time_constant({"hi": -9e6, "lo": -1e6}, {"hi": 30e-6, "lo": 40e-6})
+    assert tau == pytest.approx(31e-6, rel=1e-12)
+
+
+@pytest.mark.parametrize("parts, constants", [
+    ({"hi": -9e6, "lo": 1e6}, {"hi": 30e-6, "lo": 40e-6}),
+    ({"hi": 0.0, "lo": 0.0}, {"hi": 30e-6, "lo": 40e-6}),
+    ({"hi": -9e6}, {"hi": -30e-6}),
+    ({"hi": -9e6}, {"lo": 30e-6}),
+])
+def test_slow_time_constant_of_garbled_input_raises(parts, constants):
+    with pytest.raises(MeasurementError):
+        tank.slow_time_constant(parts, constants)
+
+
+def test_pin_time_constant_of_a_resistor_and_capacitor():
+    frequency = np.logspace(2, 6, 41)
+    impedance = 2.4e6 / (1 + 2j * np.pi * frequency * 2.4e6 * 12e-12)
+    resistance, capacitance, tau = tank.pin_time_constant(frequency, impedance)
+    assert (resistance, capacitance, tau) == pytest.approx((2.4e6, 12e-12, 28.8e-6), rel=1e-9)
+
+
+def test_pin_time_constant_of_a_second_pole_raises():
+    frequency = np.logspace(2, 6, 41)
+    s = 2j * np.pi * frequency
+    impedance = 2.4e6 / (1 + s * 2.4e6 * 12e-12) / (1 + s * 1e-6)
+    with pytest.raises(MeasurementError):
+        tank.pin_time_constant(frequency, impedance)
+
+
+def test_pin_time_constant_of_garbled_input_raises():
+    frequency = np.logspace(2, 6, 41)
+    impedance = 2.4e6 / (1 + 2j * np.pi * frequency * 2.4e6 * 12e-12)
+    for bad in (impedance[:-1], np.where(frequency > 1e4, np.nan, impedance), -impedance, np.zeros_like(impedance)):
+        with pytest.raises(MeasurementError):
+            tank.pin_time_constant(frequency, bad)

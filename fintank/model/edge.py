@@ -21,7 +21,7 @@ TABLE_STEP_V = 0.5e-3
 # rounded edge time never runs that edge with the controls of the cycle before it
 TIME_TOLERANCE_S = 1e-15
 
-V1, V2, W, PHASE, ONE = range(5)
+V1, V2, W, SLOW, PHASE, ONE = range(6)
 
 
 class ModelError(ValueError):
@@ -61,8 +61,7 @@ class EdgeLoop:
             raise ParameterError("window_fail cannot be decided before the window has closed")
         if divider.delay_s < 0 or parameters.startup_s < 0 or len(parameters.taps_v) != 3:
             raise ParameterError("divider delay, start-up time or preset taps are garbled")
-        if not 0 < parameters.varactor.immediate_share <= 1 or parameters.varactor.tau_s <= 0:
-            raise ParameterError(f"varactor {parameters.varactor} is garbled")
+        parameters.varactor.check()
 
         self.parameters = parameters
         self.ref_delay_s = ref_delay_s
@@ -73,7 +72,7 @@ class EdgeLoop:
         self.tables = {}
 
         self.time = 0.0
-        self.state = np.array([0.0, 0.0, 0.0, self.half_cycles])
+        self.state = np.array([0.0, 0.0, 0.0, 0.0, self.half_cycles])
         self.powered = running
         self.startup_end = -math.inf if running else None
         self.alignment = None
@@ -94,7 +93,7 @@ class EdgeLoop:
     def set_state(self, vctrl_v, zero_v, fb_offset_s):
         if not self.powered or self.startup_end > self.time:
             raise ModelError("set_state needs a running loop past start-up")
-        self.state[[V1, V2, W]] = zero_v, vctrl_v, vctrl_v
+        self.state[[V1, V2, W, SLOW]] = zero_v, vctrl_v, vctrl_v, vctrl_v
         self.alignment = self._ref_time(self.next_ref) + fb_offset_s
 
     def _align(self, controls):
@@ -208,8 +207,9 @@ class EdgeLoop:
 
     def _frequency(self, controls, state):
         """Tank frequency and local gain at the effective varactor voltage."""
-        share = self.parameters.varactor.immediate_share
-        effective = share * state[V2] + (1 - share) * state[W]
+        varactor = self.parameters.varactor
+        effective = (varactor.immediate_share * state[V2] + varactor.fast_share * state[W]
+                     + varactor.slow_share * state[SLOW])
         frequency, gain = self._tuning(controls.band, effective)
         return frequency + self.frequency_offset_hz, gain, effective
 
@@ -230,7 +230,7 @@ class EdgeLoop:
         parameters = self.parameters
         loop_filter, varactor = parameters.filter, parameters.varactor
         c1, c_shunt, r = loop_filter.c1_f, loop_filter.c_shunt_f, loop_filter.r_ohm
-        matrix = np.zeros((5, 5))
+        matrix = np.zeros((ONE + 1, ONE + 1))
 
         # Pump current into vctrl
         current = 0.0
@@ -256,13 +256,19 @@ class EdgeLoop:
         # Delayed varactor share
         matrix[W, [V2, W]] = 1 / varactor.tau_s, -1 / varactor.tau_s
 
+        # Slow share on the bias pins. The bias cell joins each pin to its buffer until start-up ends,
+        # so the pins hold no charge then and the slow share settles as the gates do.
+        bypassed = not self.powered or self.time < self.startup_end or not varactor.slow_share
+        slow_tau = varactor.tau_s if bypassed else varactor.slow_tau_s
+        matrix[SLOW, [V2, SLOW]] = 1 / slow_tau, -1 / slow_tau
+
         # Phase in tank cycles, the tuning linearised at the interval start
         if self.powered and self.time < self.startup_end:
             matrix[PHASE, ONE] = parameters.ratio * parameters.divider.free_running_fb_hz
         elif self.powered:
             frequency, gain, effective = self._frequency(controls, self.state)
-            share = varactor.immediate_share
-            matrix[PHASE, [V2, W]] = gain * share, gain * (1 - share)
+            matrix[PHASE, [V2, W, SLOW]] = (gain * varactor.immediate_share, gain * varactor.fast_share,
+                                            gain * varactor.slow_share)
             matrix[PHASE, ONE] = frequency - gain * effective
         return matrix
 
@@ -276,7 +282,7 @@ class EdgeLoop:
 
         threshold = (math.floor(self.state[PHASE] / self.half_cycles) + 1) * self.half_cycles
         if not self.powered or end[PHASE] < threshold:
-            self.state = end[:4]
+            self.state = end[:ONE]
             self._clamp()
             return False
 
@@ -285,7 +291,7 @@ class EdgeLoop:
             return (expm(matrix * elapsed) @ start)[PHASE] - threshold
 
         elapsed = brentq(excess, 0.0, span, xtol=1e-17)
-        self.state = (expm(matrix * elapsed) @ start)[:4]
+        self.state = (expm(matrix * elapsed) @ start)[:ONE]
         self._clamp()
         self.time += elapsed
         rising = threshold >= self.parameters.ratio
@@ -300,7 +306,7 @@ class EdgeLoop:
         The pump's source and sink leave saturation at the rails, so a loop that asks for a band
         it cannot reach ends with vctrl at a rail, not beyond it.
         """
-        self.state[[V1, V2, W]] = np.clip(self.state[[V1, V2, W]], 0.0, self.parameters.vdd)
+        self.state[[V1, V2, W, SLOW]] = np.clip(self.state[[V1, V2, W, SLOW]], 0.0, self.parameters.vdd)
 
     # Events
 

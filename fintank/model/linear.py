@@ -43,9 +43,10 @@ def filter_impedance(parameters, s):
 
 
 def varactor_gain(parameters, kvco_hz_per_v, s):
-    """Oscillator gain seen through the varactor's delayed share, Hz/V."""
-    share, tau = parameters.varactor.immediate_share, parameters.varactor.tau_s
-    return kvco_hz_per_v * (share + (1 - share) / (1 + s * tau))
+    """Oscillator gain seen through the varactor's delayed and slow shares, Hz/V."""
+    varactor = parameters.varactor
+    return kvco_hz_per_v * (varactor.immediate_share + varactor.fast_share / (1 + s * varactor.tau_s)
+                            + varactor.slow_share / (1 + s * varactor.slow_tau_s))
 
 
 def _frequencies(frequencies):
@@ -103,11 +104,19 @@ def _polynomials(parameters, code, kvco_hz_per_v, unit_s, delay_s, pade_order=4)
     c_total = loop_filter.c1_f + loop_filter.c_shunt_f
     tau_zero = loop_filter.r_ohm * loop_filter.c1_f / unit_s
     tau_pole = loop_filter.r_ohm * loop_filter.c1_f * loop_filter.c_shunt_f / c_total / unit_s
-    tau_varactor = varactor.tau_s / unit_s
     gain = parameters.pump.current(code) * kvco_hz_per_v / (parameters.ratio * c_total) * unit_s ** 2
 
-    numerator = gain * np.polymul([tau_zero, 1.0], [varactor.immediate_share * tau_varactor, 1.0])
-    denominator = np.polymul(np.polymul([tau_pole, 1.0], [tau_varactor, 1.0]), [1.0, 0.0, 0.0])
+    # Varactor shares over their common denominator
+    fast = [varactor.tau_s / unit_s, 1.0]
+    shares = np.polyadd(np.polymul([varactor.immediate_share], fast), [varactor.fast_share])
+    lags = fast
+    if varactor.slow_share:
+        slow = [varactor.slow_tau_s / unit_s, 1.0]
+        shares = np.polyadd(np.polymul(shares, slow), np.polymul([varactor.slow_share], fast))
+        lags = np.polymul(lags, slow)
+
+    numerator = gain * np.polymul([tau_zero, 1.0], shares)
+    denominator = np.polymul(np.polymul([tau_pole, 1.0], lags), [1.0, 0.0, 0.0])
 
     delay_numerator, delay_denominator = _pade(delay_s / unit_s, pade_order)
     return np.polymul(numerator, delay_numerator), np.polymul(denominator, delay_denominator)

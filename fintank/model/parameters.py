@@ -145,9 +145,35 @@ class Divider:
 
 @dataclass
 class Varactor:
-    """Share of a vctrl step that moves the frequency at once; the rest follows with tau_s."""
+    """How a vctrl step reaches the frequency, as shares of its change at DC.
+
+    immediate_share comes at once and the rest follows with tau_s, but for slow_share, which the
+    varactor bias pins take back while their filters hold it and give back with slow_tau_s. Parameter
+    files written before the slow share was measured read as having none.
+    """
     immediate_share: float = 0.81
     tau_s: float = 5e-9
+    slow_share: float = 0.0
+    slow_tau_s: float = 0.0
+
+    def __post_init__(self):
+        self.check()
+
+    def check(self):
+        values = [self.immediate_share, self.tau_s, self.slow_share, self.slow_tau_s]
+        if not all(isinstance(value, (int, float)) and not isinstance(value, bool) for value in values):
+            raise ParameterError(f"varactor {self} holds a value that is not a number")
+        _finite("varactor", values)
+        if not 0 < self.immediate_share <= 1 or self.tau_s <= 0:
+            raise ParameterError(f"varactor {self} needs an immediate share in (0, 1] and a positive tau_s")
+        if not -1 < self.slow_share < 1 or self.immediate_share + self.slow_share > 1:
+            raise ParameterError(f"varactor {self} leaves the delayed share below zero")
+        if self.slow_share and self.slow_tau_s <= self.tau_s:
+            raise ParameterError(f"varactor {self} has a slow share that is not slower than tau_s")
+
+    @property
+    def fast_share(self):
+        return 1 - self.immediate_share - self.slow_share
 
 
 @dataclass
