@@ -12,7 +12,7 @@ from scipy.optimize import brentq
 from benches import pfdcp, vco
 from fintank.model import edge
 from fintank import fit, measure, pump, spice
-from fintank.model.parameters import (BANDS, CODES, BandTuning, Detector, Divider, Filter, LoopParameters,
+from fintank.model.parameters import (BANDS, CODES, BandTuning, Detector, Divider, Filter, LoopParameters, Varactor,
                                       ParameterError, Pump, Tuning)
 
 REFERENCE = 200e6
@@ -714,19 +714,28 @@ def measure_blocks(corner, slots, band=None, linear=False, window=True):
             ("core_load", spice.deck(corner, "Core load on vctrl", core_load_deck(band, vdd, vctrl)))]
     if not linear:
         jobs.insert(0, ("chain", spice.deck(corner, "Divider chain", chain_deck("chain", band, vdd, vctrl))))
+    # The linear view keeps the plan's varactor figures (0.81 at once, 5 ns), which give a little less
+    # phase margin than the measured ones, to save the step runs at every corner and fault.
     tasks = [lambda: detector(corner, vctrl, window)] if not linear else []
-    tasks.append(lambda: vco.varactor_delay(corner, band, vctrl))
+    tasks.append((lambda: vco.varactor_delay(corner, band, vctrl)) if not linear else (lambda: None))
     tasks += [lambda job=job: spice.run(corner, *job) for job in jobs]
-    log(f"model: runs {'detector, ' if not linear else ''}step_up, step_down, pin_hi, pin_lo, pin_impedance, "
+    log(f"model: runs {'detector, step_up, step_down, pin_hi, pin_lo, pin_impedance, ' if not linear else ''}"
         f"{', '.join(name for name, _ in jobs)} at {vctrl:.4f} V")
     with ThreadPoolExecutor(slots) as pool:
         results = list(pool.map(lambda task: task(), tasks))
     if not linear:
         (reset, lag, lead, window_delay), *results = results
     response, *results = results
-    log(f"varactor: {100 * response.immediate_share:.1f} % of a control step's change at DC comes at once, "
-        f"{100 * response.slow_share:.2f} % is held on the bias pins for {response.slow_tau_s * 1e6:.2f} us and the "
-        f"rest follows with {response.tau_s * 1e9:.2f} ns (runs step_up, step_down, pin_hi, pin_lo, pin_impedance)")
+    if response is None:
+        varactor = Varactor()
+        log(f"varactor: the plan's {100 * varactor.immediate_share:.0f} % at once and {varactor.tau_s * 1e9:g} ns, "
+            f"no slow share (linear view, not measured)")
+    else:
+        varactor = response.varactor()
+        log(f"varactor: {100 * response.immediate_share:.1f} % of a control step's change at DC comes at once, "
+            f"{100 * response.slow_share:.2f} % is held on the bias pins for {response.slow_tau_s * 1e6:.2f} us and "
+            f"the rest follows with {response.tau_s * 1e9:.2f} ns (runs step_up, step_down, pin_hi, pin_lo, "
+            f"pin_impedance)")
     logs = dict(zip((name for name, _ in jobs), results))
     up, down, pump_load, loads = pump_table(corner, logs["pump"])
     core_load = spice.measures(logs["core_load"], ["core_vctrl_c"])["core_vctrl_c"]
@@ -748,7 +757,7 @@ def measure_blocks(corner, slots, band=None, linear=False, window=True):
         corner=corner.name, vdd=vdd, tuning=tuning, pump=Pump(up, down),
         filter=Filter(r_ohm, c1_f, c2_f, core_load + pump_load),
         detector=Detector(reset, min(lag, lead), window_delay),
-        divider=Divider(delay, 0.0), startup_s=0.0, taps_v=taps, varactor=response.varactor(),
+        divider=Divider(delay, 0.0), startup_s=0.0, taps_v=taps, varactor=varactor,
         ref_hz=REFERENCE, ratio=RATIO)
     measured = Measured(band=band, vctrl_lock=vctrl, reachable=bands, preset_ohm=preset_ohm,
                         pump_capacitance_f=pump_load, core_capacitance_f=core_load, mismatch_pct=mismatch,

@@ -151,7 +151,7 @@ xnb nb nb vss vss sg13_lv_nmos w=4u l=1u ng=2
 * 2.4 Mohm of rhigh into 10 pF puts the corner near 6.5 kHz, so the buffers', the mirrors' and the
 * string's noise reach the gates only far below the loop bandwidth, where the loop removes it. The gates
 * draw no current, so the filters carry none and the pins sit at ho and lob. The capacitor holds the
-* slow share of a vctrl step, which the filter gives back over about 25 us.
+* slow share of a vctrl step, which the filter gives back over about 37 us at slow with the gates' 3 pF.
 xrfl lob vbias_lo vss rhigh w=0.5u l=900u b=0
 xcfl vbias_lo vss cap_cmim w=82u l=82u
 xrfh ho vbias_hi vss rhigh w=0.5u l=900u b=0
