@@ -214,7 +214,7 @@ The filter and pump re-size, the supply-independent varactor bias and the start-
      - The current-fed string shows the gates 9.5 to 47.5 kΩ instead of the supply's 0 Ω, so the varactor's delayed share slows. At 30 ns the margin falls to 52.9° (fast, trim low, 1.5 pF on vctrl).
      - high
      - Decouple each tap with a cmim ten times the gate node's capacitance, or buffer it, so the delayed share stays within 10 ns.
-     - Buffered and decoupled by MOS capacitors. Bench ``vco`` fits a 20 mV control step each way at the lock point (``varactor_share``, ``varactor_tau_ns``) against the model's 0.81 and 5 ns.
+     - Buffered, and since the quiet bias cell each pin holds 10 pF behind its filter. Bench ``vco`` fits a 20 mV control step each way at the lock point (``varactor_share``, ``varactor_tau_ns``, ``varactor_slow_share``), and the model bench measures the same figures at its own lock point and runs the loop with them (R34).
    * - T3
      - The bias's drift over temperature depends on the reference's current density: 78, 0 or 65 MHz over −40 to 125 °C against 50 MHz, by the choice of device and current.
      - medium
