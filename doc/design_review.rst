@@ -350,3 +350,77 @@ The changed plan for the bias cell and the core's varactors was read before it w
 
 The reviewer found sound the bandgap's headroom at 1.08 V, the MOS decoupling capacitor's density at the bias levels, the −0.45 mV/K slope at every process corner, the small effect of icp_ref's noise, which is common to up and down, and the buffer's loop stability with almost no load.
 
+
+Review of the quiet bias cell
+-----------------------------
+
+The landed project was run on a clean clone and read as a designer reads it: the bias cell, the core's varactor feeds, the noise bench and the model bench's log at slow. The findings below (R34 to R38) changed the plan's bias row, its jitter line and the sign-off's time budget. R37, the band plan, is taken up with the band-plan work that follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R34
+     - Most of the varactor-bias noise bypassed the 0.5 MHz reference filter: vbias_hi was vt plus a mirror of the bandgap current across a 98.6 kΩ string, and carried 287 nV/√Hz at 1 MHz at slow. The bias term was 913 fs of the 1396 fs at slow, so the 1.2 ps stretch row was missed.
+     - high
+     - Each varactor bias reaches its pins through 2.4 MΩ of rhigh into 10 pF (a corner near 6.5 kHz), bypassed while the start-up timer runs, and the buffers regulate to vt itself. The pins hold a slow share of a control step (1.8 to 1.9 % at slow, 37 µs), which the vco bench prints and the model takes (doc/failures/varactor-slow-share-unmodelled.md). The model bench at slow read the bias term as 10 fs and the jitter as 0.730 ps (commit "Noise: the pump's term split ...").
+     - Bench ``model``: the bias line of the jitter by source and ``jitter_ps`` at every corner. Bench ``vco``: ``varactor_tau_ns``, ``varactor_slow_share``.
+   * - R35
+     - The divider and PFD term divided a frozen node's noise voltage by its slew, which overstates the low-offset part by 2.6 to 4.6 times in power on an inverter at slow. 83 % of the 790 fs at slow came from that part.
+     - high
+     - Each edge stage's low-offset noise is its noise current into the held output node times the square of its timing sensitivity, read from ±0.5 µA steps restarted from the same snapshot. The white part is kept. The term read 411 fs at slow (doc/failures/edge-noise-from-node-voltage.md).
+     - Bench ``model``: the stage table with both terms, and the step check at the third TSPC stage and a flip-flop's slave node, which fails the bench beyond 20 %.
+   * - R36
+     - bias_startup was met by 1 to 1.5 ns at tt and slow and missed at ss_cold (107.1 ns), and three fixes failed on it alone.
+     - medium
+     - The buffers became plain error amplifiers into PMOS pass devices, joined to their pins by switches while the timer runs and loaded by pull-downs that fade with the timer node. The row then read 66.7 to 81.7 ns at the corners and 70.6 to 79.1 ns at the crossings (scratch bias runs of the final cell, doc/failures/bias-start-up-ss-cold.md).
+     - Bench ``bias``, row ``bias_startup`` at every corner and crossing.
+   * - R38
+     - The cell held 125 MOSFETs, 133 resistors and 14 HBTs, so an oscillator point took 2.3 times as long as with its outputs held, and its start-up sense HBTs stayed saturated and stopped the model and pfdcp benches at ss_cold.
+     - medium
+     - 58 MOSFETs, 15 resistors (every string one rppd) and 10 HBTs. The start-up is a latch that a copy of the core current sets and pd resets, so no start-up device carries current in operation. One oscillator point at slow took 7.5 CPU-seconds against 13.1 with the former cell, each run alone.
+     - The CPU table of .ci/run on a clean clone, and the model and pfdcp benches at ss_cold (doc/crossings.rst).
+
+The changed cell was read before it went into a whole run by one fresh reviewer who had only the specification, the plan and the cell. It ran the cell alone on the kit's models at the corners and crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - With pd low through a supply ramp of 0.4 µs or more, or after a 1 µs dip to 0.6 V, the bandgap stayed at 10 to 45 % of its current, where its HBTs are off and both strings alone hold a = b, and the latch had already set.
+     - high
+     - A 2 mV offset in the bandgap amplifier pulls vg down wherever a = b, so the reference recovers after ramps up to 1 µs and after the dip. After slower ramps the varactor biases follow a late reference through their filters, so the datasheet asks that pd be held high until vdda is within its range and asserted again after any excursion below it (doc/failures/bias-start-up-slow-supply-ramp.md).
+     - Bench ``bias``: the 20 ns ramp and the pd release at every corner and crossing. The slow-ramp and dip cases were run in scratch decks only and are not a bench.
+   * - V2
+     - The bypass timer starts from pd or the ramp, not from a good reference, so a late reference leaves the biases settling through their filters.
+     - medium
+     - Not changed: a timer started by the latch made the 20 ns ramp miss bias_startup (attempt 2 of the note above). Covered by the pd rule of V1.
+     - As V1.
+   * - V3
+     - The buffers had 21 to 47° of phase margin, and a current step rang at 90 MHz.
+     - medium
+     - 15.6 kΩ of rppd in series with each Miller capacitor: 62 to 86° at tt, slow at 1.08 V, fast, ss_cold and ff_hot, 31 to 48° while the bypass is closed (doc/failures/bias-buffer-phase-margin.md).
+     - Loop-gain runs in scratch decks, and the start-up transients of bench ``bias``.
+   * - V4
+     - The filter capacitors hold about 4 % of a control step by the reviewer's estimate, which would read the trim's slope low.
+     - medium
+     - Measured: 1.8 to 1.9 % at slow. The trim counts for 5 µs against the 37 µs time constant, so it reads the gain that the loop sees at its bandwidth, and the model takes the slow share.
+     - Bench ``vco`` (``varactor_slow_share``) and bench ``model``, whose trim and bandwidth rows run on it.
+   * - V5
+     - The cell draws 0.69 mW of its own at tt against the plan's 0.5 mW, 0.48 mW of it in the preset ladder.
+     - low
+     - Not changed in this step. The ladder could run only while a preset is applied, which needs the preset pins in the cell.
+     - Pending ``block_power_budget``.
+
+The reviewer found sound the start-up from a 20 ns ramp and from pd at every corner and crossing (82 ns at most at 1.14 V), the power-down current (4.6 µA at ff_hot, 4.9 µA at ff, 125 °C and 1.26 V, against 5 µA), the headroom at 1.08 V, the supply sensitivity of both biases (at most 22.7 and 10.6 mV/V), icp_ref times rppd within 0.8 % of its typical value, the filters' corners (2.8 to 8.4 kHz), the bias noise at the pins (2.2 nV/√Hz at 1 MHz at slow) and the device count.
