@@ -648,8 +648,9 @@ def divider_delay(corner):
 def start_up(corner):
     found = helper("benches.startup", "measure")(corner)
     startup_s, free_running_hz = startup_figures(found)
-    log(f"startup: {startup_s * 1e9:.1f} ns, fb free-runs at {free_running_hz / 1e6:.1f} MHz before the tank "
-        f"(benches.startup)")
+    before = ("runs at the tank's rate from the start, since it made no whole period before the tank"
+              if found.get("free_running_from_tank") else "free-runs before the tank")
+    log(f"startup: {startup_s * 1e9:.1f} ns, fb {before}, {free_running_hz / 1e6:.1f} MHz (benches.startup)")
     return startup_s, free_running_hz
 
 

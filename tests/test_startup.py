@@ -190,3 +190,19 @@ def test_oscillator_deck_runs_core_and_chain():
     assert lines["xvco"][7] == "ibias_vco"
     assert {"xdiv2", "xconvert", "xdiv16", "xdriver"} <= set(lines)
     assert f"{startup.OSCILLATOR_STOP:.6e}" in running
+
+
+
+def test_tank_rate_stands_in_when_fb_never_free_runs():
+    print("startup: fb with no whole period before the tank takes the tank's rate over 32")
+    data = waveforms(tank_begin=RELEASE, fb_switch=RELEASE + 2e-9)
+    found = startup.oscillator_figures(data, 1.2, RELEASE)
+    assert found["free_running_from_tank"]
+    assert found["free_running_fb_hz"] == pytest.approx(found["tank_hz"] / 32, rel=1e-9)
+    assert found["tank_hz"] == pytest.approx(TANK_HZ, rel=1e-3)
+
+
+def test_free_running_fb_is_not_taken_from_the_tank():
+    found = startup.oscillator_figures(waveforms(), 1.2, RELEASE)
+    assert not found["free_running_from_tank"]
+    assert found["free_running_fb_hz"] == pytest.approx(1 / FREE_PERIOD, rel=1e-3)
