@@ -24,6 +24,9 @@ CURVE_POINTS = 5
 FREQUENCY_WINDOW = (2.2e-9, 4.0e-9)
 FREQUENCY_STOP = 4.05e-9
 STEP = 3e-12
+# The temperature ends run at the vco bench's 2 ps. At 3 ps the cold end of ss devices with bcs
+# passives stopped on "Timestep too small" at band0 after 0.78 ns, with the former bias cell too.
+TEMPERATURE_STEP = 2e-12
 CHAIN_STOP = 10.6e-9
 CHAIN_FROM = 4e-9
 
@@ -159,9 +162,9 @@ def oscillator(band, vdd, chain=False):
     return "\n".join(lines)
 
 
-def transient(name, stop, vectors):
+def transient(name, stop, vectors, step=STEP):
     return f"""
-.tran {STEP:.3g} {stop:.4e} 0 {STEP:.3g}
+.tran {step:.3g} {stop:.4e} 0 {step:.3g}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -171,13 +174,13 @@ wrdata {name}.dat {' '.join(vectors)}
 """
 
 
-def curve_deck(name, band, vdd, vctrl):
+def curve_deck(name, band, vdd, vctrl, step=STEP):
     """One band at a held control voltage, as the vco bench holds it."""
     return f"""
 {oscillator(band, vdd)}
 Vcontrol vctrl_source 0 {vctrl:.4f}
 Rcontrol vctrl_source vctrl 100
-{transient(name, FREQUENCY_STOP, ["v(tankp)", "v(tankn)"])}
+{transient(name, FREQUENCY_STOP, ["v(tankp)", "v(tankn)"], step)}
 """
 
 
@@ -830,23 +833,24 @@ def forced_case(corner, parameters, band, shift, name):
 
 
 def temperature_deck(name, band, vdd, vctrl, temp):
-    return f".temp {temp:g}\n{curve_deck(name, band, vdd, vctrl)}"
+    return f".temp {temp:g}\n{curve_deck(name, band, vdd, vctrl, TEMPERATURE_STEP)}"
 
 
 def temperature_shift(corner, band, vctrl, at_corner, slots):
-    """The band's frequency at vctrl at the cold and hot ends, at this corner's process and supply.
-    An end at the corner's own temperature takes at_corner, the band's middle-tap frequency, because its
-    deck would be that of run middle_b{band}."""
-    ends = {"drift_cold": COLD, "drift_hot": HOT}
+    """The band's frequency at vctrl at the cold and hot ends, at this corner's process and supply. Each
+    end is at_corner, the band's middle-tap frequency, moved by the change from a run at the corner's own
+    temperature to a run at that end, all three at TEMPERATURE_STEP, so that the finer step moves no end."""
+    ends = {"drift_cold": COLD, "drift_hot": HOT, "drift_here": corner.temp}
     jobs = [(name, spice.deck(corner, f"Band {band} at {temp:g} C", temperature_deck(name, band, corner.vdd, vctrl, temp)))
-            for name, temp in ends.items() if temp != corner.temp]
+            for name, temp in ends.items() if name == "drift_here" or temp != corner.temp]
     log(f"model: runs {' and '.join(name for name, _ in jobs)}, band {band} held at {vctrl:.4f} V")
     run_jobs(corner, jobs, slots)
-    found = {name: at_corner if temp == corner.temp else tank_frequency(table(corner, name))
-             for name, temp in ends.items()}
-    runs = [name if temp != corner.temp else f"middle_b{band} at {temp:g} C" for name, temp in ends.items()]
+    here = tank_frequency(table(corner, "drift_here"))
+    found = {name: at_corner + (tank_frequency(table(corner, name)) - here if temp != corner.temp else 0.0)
+             for name, temp in ends.items() if name != "drift_here"}
     log(f"drift: band {band} at {vctrl:.4f} V gives {found['drift_cold'] / 1e9:.4f} GHz at {COLD:g} C and "
-        f"{found['drift_hot'] / 1e9:.4f} GHz at {HOT:g} C (runs {', '.join(runs)})")
+        f"{found['drift_hot'] / 1e9:.4f} GHz at {HOT:g} C, middle_b{band}'s {at_corner / 1e9:.4f} GHz moved by runs "
+        f"{', '.join(name for name, _ in jobs)}")
     return found["drift_cold"], found["drift_hot"]
 
 

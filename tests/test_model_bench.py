@@ -160,19 +160,23 @@ def test_linear_view_falls_back_when_the_nearest_band_does_not_reach(monkeypatch
 # Drift runs
 
 @pytest.mark.parametrize("temp, run", [(125.0, "drift_cold"), (-40.0, "drift_hot")])
-def test_drift_end_at_the_corner_temperature_takes_the_middle_tap_run(monkeypatch, temp, run):
+def test_drift_ends_move_the_middle_tap_by_the_change_from_the_corner_temperature(monkeypatch, temp, run):
     ran = []
+    frequencies = {"drift_cold": 6.35e9, "drift_hot": 6.25e9, "drift_here": 6.30e9}
     monkeypatch.setattr(model.spice, "deck", lambda corner, title, body: body)
     monkeypatch.setattr(model, "run_jobs", lambda corner, jobs, slots: ran.extend(name for name, _ in jobs))
-    monkeypatch.setattr(model, "tank_frequency", lambda data: 6.3e9)
+    monkeypatch.setattr(model, "tank_frequency", lambda data: frequencies[data])
     monkeypatch.setattr(model, "table", lambda corner, name: name)
 
     class Here:
         vdd, name = 1.14, "here"
     Here.temp = temp
     cold, hot = model.temperature_shift(Here(), 3, 0.5672, 6.4e9, 1)
-    assert ran == [run]
-    assert (cold, hot) == ((6.3e9, 6.4e9) if temp == model.HOT else (6.4e9, 6.3e9))
+    assert ran == [run, "drift_here"]
+    if temp == model.HOT:
+        assert (cold, hot) == (pytest.approx(6.45e9), 6.4e9)
+    else:
+        assert (cold, hot) == (6.4e9, pytest.approx(6.35e9))
 
 
 def test_search_error_from_half_step_and_the_widest_step():
