@@ -15,7 +15,7 @@ You integrate two parts. The analog top ``pll_top`` (circuits/pll_top.sp) holds 
                   └── fb 200 MHz ◄── TSPC ÷16 ◄── CML→CMOS ◄── CML ÷2 ◄── tank
    bias cell: bandgap, every reference current, the varactor biases and the preset ladder, powered down by pd
 
-The tank drives the CML divide-by-2 and the CML output driver, each AC-coupled. The divide-by-2 feeds a CML to CMOS converter and four TSPC divide-by-2 stages, whose output fb returns to the tri-state PFD at 200 MHz. The PFD drives one charge pump with a 4-bit current trim into a series-RC loop filter of rppd and cmim with a small ripple capacitor. The PFD also measures a phase window and raises window_fail when fb leads or lags the reference by more than about 240 ps. The bias cell holds a current-mode bandgap of the kit's HBTs. It gives the pump reference as the bandgap voltage over rppd, so that icp_ref times the filter's resistor follows a resistor ratio, the varactor gate biases through two buffers, the Vgs/R currents of the oscillator, divider and driver, and the ladder of preset taps.
+The tank drives the CML divide-by-2 and the CML output driver, each AC-coupled. The divide-by-2 feeds a CML to CMOS converter and four TSPC divide-by-2 stages, whose output fb returns to the tri-state PFD at 200 MHz. The PFD drives one charge pump with a 4-bit current trim into a series-RC loop filter of rppd and cmim with a small ripple capacitor. The PFD also measures a phase window and raises window_fail when fb leads or lags the reference by more than about 240 ps. The bias cell holds a current-mode bandgap of the kit's HBTs. It gives the pump reference as the bandgap voltage over rppd, so that icp_ref times the filter's resistor follows a resistor ratio, the Vgs/R currents of the oscillator, divider and driver, and the ladder of preset taps. The two varactor gate biases come from the bandgap through two buffers and then through passive filters of 2.4 MΩ into 10 pF, whose corner near 6.5 kHz keeps the buffers' and the bandgap's noise far below the loop bandwidth. A timer bypasses the filters for about 250 ns after pd falls, so that the biases start within 100 ns.
 
 Only the oscillator core is drawn, and the coil lies outside it. The figures assume the pi model of circuits/coil.sp (1.2 nH differential, Q of 11 at 6.4 GHz with its shunt losses, centre tap on vdda), and a coil that you place must match it. Every other block is a schematic with estimated wire loads, so it needs its layout and a new extraction before tape-out.
 
@@ -233,6 +233,8 @@ The controller runs the whole start-up by itself after reset, and you only need 
      - READY
      - ready and locked assert, and the lock detector watches for loss of lock.
      - 
+
+Hold rst_n low until vdda and vddd are within their range, and pull it low again after any excursion below it. The bias cell starts within 100 ns of pd falling at every corner and crossing, and its start-up timer runs from that edge. With pd already low through a supply ramp slower than about 100 ns, or a dip, the bandgap still recovers (within 3 µs after ramps up to 1 µs, in runs of the cell alone), but its timer may have run out first, and the varactor biases then settle through their filters over up to about 100 µs. A pd pulse must last at least 100 ns, the time that the timer takes to be reset.
 
 Each search count covers 128 reference cycles and counts both edges of fb, so 6.4 GHz reads 256 and one count is 25 MHz at the oscillator. The ``model`` bench runs the RTL in Icarus around the loop model fitted at each corner, from power-up to ready. The lock time runs from the release of rst_n to the first lock, and the trim time from the first lock to ready, so ready follows the release of rst_n by their sum. The other logic runs of the bench force the chosen band 88 MHz above or below 6.4 GHz, or into another band that reaches 6.4 GHz, and their times are given as a range.
 
@@ -1021,7 +1023,7 @@ The tuning curves at tt are drawn by scripts/plot_tuning.py from tuning.csv of t
 Jitter budget
 -------------
 
-The jitter figures are estimates, not a transient noise run, because ngspice has no periodic noise analysis and its devices are silent in transient. The ``model`` bench takes each source's phase noise at the lock point from ``.noise`` runs at the cycle's bias points. The oscillator's comes through its impulse sensitivity function, measured from small charge kicks in one transient. The pump's includes its reference current from the bias cell. The dividers and PFD are taken stage by stage along the edge path, each stage from its own ``.noise`` run at the instant it crosses, divided by its slew. The closed loop of the model's linear view shapes each source, which is then integrated from 10 kHz to 100 MHz.
+The jitter figures are estimates, not a transient noise run, because ngspice has no periodic noise analysis and its devices are silent in transient. The ``model`` bench takes each source's phase noise at the lock point from ``.noise`` runs at the cycle's bias points. The oscillator's comes through its impulse sensitivity function, measured from small charge kicks in one transient. The pump's includes its reference current from the bias cell. The dividers and PFD are taken stage by stage along the edge path. Each stage's noise current into its output, from a ``.noise`` run at the instant it crosses, is multiplied by the shift of its crossing for a small current step into the same node, and its white part above 100 MHz is its output noise over its slew. A check run confirms the shift at the third TSPC stage and at a PFD flip-flop's slave node within 20 %. The pump's term is split into its own noise and its reference current's by a second run with a noiseless reference. The closed loop of the model's linear view shapes each source, which is then integrated from 10 kHz to 100 MHz.
 
 .. begin generated jitter
 
