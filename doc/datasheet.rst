@@ -234,7 +234,7 @@ The controller runs the whole start-up by itself after reset, and you only need 
      - ready and locked assert, and the lock detector watches for loss of lock.
      - 
 
-Hold rst_n low until vdda and vddd are within their range, and pull it low again after any excursion below it. The bias cell starts within 100 ns of pd falling at every corner and crossing, and its start-up timer runs from that edge. With pd already low through a supply ramp slower than about 100 ns, or a dip, the bandgap still recovers (within 3 µs after ramps up to 1 µs, in runs of the cell alone), but its timer may have run out first, and the varactor biases then settle through their filters over up to about 100 µs. A pd pulse must last at least 100 ns, the time that the timer takes to be reset.
+Hold rst_n low until vdda and vddd are within their range, and pull it low again after any excursion below it. The bias cell starts within 100 ns of pd falling at every corner and crossing, and its start-up timer runs from that edge. With pd already low through a supply ramp slower than about 100 ns, or a dip, the bandgap still recovers (within 3 µs after ramps up to 1 µs, in runs of the cell alone), but its timer may have run out first, and the varactor biases then settle through their filters over up to about 100 µs. Keep pd high for at least 20 ns: in runs of the cell alone, pulses of 20 and 100 ns were followed by a full restart at tt, slow and fast, while a 5 ns pulse at fast left the varactor biases 4 to 7 % off for microseconds.
 
 Each search count covers 128 reference cycles and counts both edges of fb, so 6.4 GHz reads 256 and one count is 25 MHz at the oscillator. The ``model`` bench runs the RTL in Icarus around the loop model fitted at each corner, from power-up to ready. The lock time runs from the release of rst_n to the first lock, and the trim time from the first lock to ready, so ready follows the release of rst_n by their sum. The other logic runs of the bench force the chosen band 88 MHz above or below 6.4 GHz, or into another band that reaches 6.4 GHz, and their times are given as a range.
 
