@@ -33,7 +33,7 @@ xstage2_output_p stage2_q stage2_b vddd vddd sg13_lv_pmos w=1u l=0.13u
 xstage2_output_clock stage2_q stage1_q stage2_hold vss sg13_lv_nmos w=0.7u l=0.13u
 xstage2_output_n stage2_hold stage2_b vss vss sg13_lv_nmos w=0.7u l=0.13u
 
-* Stages 3 and 4 repeat stage 2, which has margin to spare at 1.1 GHz and below
+* Stage 3 repeats stage 2, which has margin to spare at 1.1 GHz and below
 xstage3_input_p stage3_p stage3_q vddd vddd sg13_lv_pmos w=1u l=0.13u
 xstage3_clock_p stage3_a stage2_q stage3_p vddd sg13_lv_pmos w=1u l=0.13u
 xstage3_input_n stage3_a stage3_q vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -44,15 +44,19 @@ xstage3_output_p stage3_q stage3_b vddd vddd sg13_lv_pmos w=1u l=0.13u
 xstage3_output_clock stage3_q stage2_q stage3_hold vss sg13_lv_nmos w=0.7u l=0.13u
 xstage3_output_n stage3_hold stage3_b vss vss sg13_lv_nmos w=0.7u l=0.13u
 
+* Stage 4, clocked at up to 556 MHz
 xstage4_input_p stage4_p stage4_q vddd vddd sg13_lv_pmos w=1u l=0.13u
-xstage4_clock_p stage4_a stage3_q stage4_p vddd sg13_lv_pmos w=1u l=0.13u
+* Clocked input and precharge at 0.5 um, ample at 556 MHz, to lighten stage 3's output
+xstage4_clock_p stage4_a stage3_q stage4_p vddd sg13_lv_pmos w=0.5u l=0.13u
 xstage4_input_n stage4_a stage4_q vss vss sg13_lv_nmos w=0.5u l=0.13u
-xstage4_precharge stage4_b stage3_q vddd vddd sg13_lv_pmos w=1u l=0.13u
+xstage4_precharge stage4_b stage3_q vddd vddd sg13_lv_pmos w=0.5u l=0.13u
 xstage4_evaluate stage4_b stage4_a stage4_n vss sg13_lv_nmos w=1u l=0.13u
-xstage4_clock_n stage4_n stage3_q vss vss sg13_lv_nmos w=1u l=0.13u
+xstage4_clock_n stage4_n stage3_q vss vss sg13_lv_nmos w=0.5u l=0.13u
 xstage4_output_p stage4_q stage4_b vddd vddd sg13_lv_pmos w=1u l=0.13u
-xstage4_output_clock stage4_q stage3_q stage4_hold vss sg13_lv_nmos w=0.7u l=0.13u
-xstage4_output_n stage4_hold stage4_b vss vss sg13_lv_nmos w=0.7u l=0.13u
+* Output pull-down, 2 um. Its falling edge into the buffer starts every rising edge of fb, and at
+* 0.7 um it was the noisiest stage of the edge path at slow.
+xstage4_output_clock stage4_q stage3_q stage4_hold vss sg13_lv_nmos w=2u l=0.13u
+xstage4_output_n stage4_hold stage4_b vss vss sg13_lv_nmos w=2u l=0.13u
 
 * Output buffer
 * Stage 4's output is dynamic while its clock is low, so an inverter isolates it from the
