@@ -124,29 +124,48 @@ wrdata {name}.dat v(ref) v(fb) v(window_fail)
 """
 
 
+# Held points of the pump current run: both switches on at each end, then up alone at each end
+HOLD = 200e-9
+MOVE = 100e-9
+AVERAGE = 50e-9
+
+
+def held_points(vdd, ends):
+    """(vctrl, dn) of each held point, in the order the run takes them."""
+    low, high = ends["low"], ends["high"]
+    return [(low, vdd), (high, vdd), (high, 0.0), (low, 0.0)]
+
+
 def mismatch_deck(name, vdd, ends):
     """Pump output current into a held vctrl at both ends of the range, with both switches on and
-    with up alone, from one DC sweep."""
-    low, high = ends["low"], ends["high"]
-    span = high - low
+    with up alone, each point held in a transient. A DC sweep through the same points took some
+    mismatch samples at fast onto a second solution, with up alone at the low end carrying 68 uA
+    of its 315 uA, where a transient from the same point settles to 315 uA."""
+    points = held_points(vdd, ends)
+    knots, time = [], 0.0
+    for k, point in enumerate(points):
+        if k:
+            time += MOVE
+        knots.append((time, point))
+        time += HOLD
+        knots.append((time, point))
+    vctrl = " ".join(f"{t:.4e} {v:.4f}" for t, (v, _) in knots)
+    dn = " ".join(f"{t:.4e} {d:g}" for t, (_, d) in knots)
+    measures = "\n".join(f"meas tran point{k}_net avg i(vsense) from={t - AVERAGE:.4e} to={t:.4e}"
+                         for k, (t, _) in enumerate(knots[1::2]))
     return detector(vdd, "spare_up spare_upb spare_dn spare_dnb") + pump_lines(vdd) + f"""
 Vref ref 0 0
 Vfb fb 0 0
 Vbench bench_supply 0 {vdd}
 Vup up 0 {vdd}
 Vupb upb 0 0
-* Walk vctrl and dn through the four held points in half steps, so that only the first point
-* needs gmin stepping: both on at {low:.2f} and {high:.2f} V, then up alone at {high:.2f} and {low:.2f} V.
-Vwalk walk 0 0
-Bvctrl vctrl 0 v = v(walk) < 1 ? {low:.4f} + {span:.4f} * v(walk) : (v(walk) < 2 ? {high:.4f} : {high:.4f} - {span:.4f} * (v(walk) - 2))
-Bdn dn 0 v = v(walk) < 1 ? {vdd:g} : (v(walk) < 2 ? {vdd:g} * (2 - v(walk)) : 0)
+Vvctrl vctrl 0 pwl({vctrl})
+Vdn dn 0 pwl({dn})
 Bdnb dnb 0 v = {vdd:g} - v(dn)
+.tran 1n {time:.4e} 0 1n
 .control
-set wr_singlescale
-set wr_vecnames
-dc Vwalk 0 3 0.5
-let net = i(vsense)
-wrdata {name}.dat net v(vctrl) v(dn)
+run
+{measures}
 .endc
 """
 
@@ -271,13 +290,15 @@ def oscillator_gain(corner):
     return gain
 
 
-def pump_mismatch(corner, ends):
+def pump_mismatch(corner, log, ends):
     """Up against down current at each end, in percent of the up current."""
-    data = table(corner, "mismatch")
+    points = held_points(corner.vdd, ends)
+    found_net = spice.measures(log, [f"point{k}_net" for k in range(len(points))])
+    vctrl, dn = (np.array(column) for column in zip(*points))
+    net = np.array([found_net[f"point{k}_net"] for k in range(len(points))])
     found = {}
-    for label, vctrl in ends.items():
-        up_current, down_current = pump.up_down_currents(data["v(vctrl)"], data["v(dn)"], data["net"], vctrl,
-                                                         corner.vdd)
+    for label, level in ends.items():
+        up_current, down_current = pump.up_down_currents(vctrl, dn, net, level, corner.vdd)
         if not (up_current > 0 and down_current > 0):
             raise measure.MeasurementError(f"{label} end: up {up_current:.3g} A, down {down_current:.3g} A")
         found[label] = 100 * (up_current - down_current) / up_current
@@ -400,7 +421,7 @@ def main():
     purpose = "pump currents and vctrl load" if sample else "pump currents, vctrl load and oscillator gain"
     print(f"pfdcp: {len(jobs)} runs for {purpose}", flush=True)
     logs = spice.run_many(corner, jobs)
-    mismatch = pump_mismatch(corner, ends)
+    mismatch = pump_mismatch(corner, logs[0], ends)
     loads = varactor_loads(corner, logs[1], ends)
     kvco = None if sample else oscillator_gain(corner)
 
