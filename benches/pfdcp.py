@@ -29,6 +29,9 @@ WINDOW_CYCLES = 2
 KVCO_BAND = 3
 KVCO_STEP = 0.1
 OSCILLATOR_WINDOW = (2.0e-9, 4.0e-9)
+# The vco bench's 2 ps step. At 3 ps the kvco run at 0.67 V stopped on "Timestep too small" at the
+# bandgap's HBT at ss devices and -40 C.
+OSCILLATOR_STEP = 2e-12
 PRESET_HOLD = 200e-9
 
 
@@ -183,7 +186,7 @@ Vcontrol vctrl 0 {vctrl:.4f}
 Cload_p outp 0 50f
 Cload_n outn 0 50f
 Ikick outp outn pwl(0 0 10p 1m 60p 1m 70p 0)
-.tran 3p {OSCILLATOR_WINDOW[1] + 0.05e-9:.4e} 0 3p
+.tran {OSCILLATOR_STEP:g} {OSCILLATOR_WINDOW[1] + 0.05e-9:.4e} 0 {OSCILLATOR_STEP:g}
 .control
 set wr_singlescale
 set wr_vecnames
