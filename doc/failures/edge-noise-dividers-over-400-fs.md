@@ -51,52 +51,40 @@ The larger output PMOS of step 3 cut that device's own part of the stage's noise
 
 ## Fix
 
+Only the TSPC part of step 5 is in the design. The detector flip-flop change of step 11 was not taken, because the `pfdcp` bench failed with it at fast (see Open points).
+
 | cell | device | before | after |
 |---|---|---|---|
 | div16_tspc | stage 4 pull-down stack (xstage4_output_clock, xstage4_output_n) | 0.7 um | 2 um |
 | div16_tspc | stage 4 clocked input, precharge and clocked evaluate (xstage4_clock_p, xstage4_precharge, xstage4_clock_n) | 1 um | 0.5 um |
-| pfd | detector flip-flops (xupff, xdnff) | sg13g2_dfrbp_1 | sg13g2_dfrbpq_2 |
-| pfd | dnb inverter (xdninvn, xdninvp) | 1.5 um, 3 um | 3 um, 6 um |
-| pfd | dn_n dummy load (xdnloadp, xdnloadn) | 12 um, 4 um | 9 um, 2.5 um |
 
-sg13g2_dfrbpq_2 has the same reset logic and internal node names as sg13g2_dfrbp_1. Its Liberty minimum RESET_B pulse is 109 ps at tt and 166 ps at slow, inside the delay cell's 126 ps and 179 ps. Its Q still falls 148 to 160 ps after reset_late has ended both pulses at slow (PFD-only scratch run), against 176 to 188 ps before.
+The PFD keeps sg13g2_dfrbp_1, the 1.5 um and 3 um dnb inverter and its dn_n dummy load.
 
 ## Results
 
-The figures come from the schematic of every block with the extracted oscillator core, from `signoff sim signoff/fintank.toml BENCH --corner CORNER` before (commit 5fdec14) and after this change.
+The figures come from the schematic of every block with the extracted oscillator core, from `signoff sim signoff/fintank.toml model --corner slow` at commit 5fdec14 (before) and at commit 4241996 (after, TSPC change alone). The loop of the later run trimmed to 5.07 MHz, so the shaped terms of the two runs are not taken through the same loop.
 
 | figure, slow | before | after |
 |---|---|---|
-| dividers and PFD through the loop | 421 fs | 339 fs |
-| jitter, all sources | 0.805 ps | 0.761 ps |
-| white part a reference edge (stage sum) | 1002.4 fs | 835.7 fs |
-| low-offset part a reference edge, 10 kHz to 100 MHz (stage sum) | 300.7 fs | 233.6 fs |
-| divider delay, tank to fb | 704.8 ps | 606.1 ps |
-| reset pulse (model bench) | 376.1 ps | 370.9 ps |
+| dividers and PFD through the loop | 421 fs | 390 fs |
+| jitter, all sources | 0.805 ps | 0.781 ps |
+| white part a reference edge (stage sum) | 1002.4 fs | 964.0 fs |
+| low-offset part a reference edge, 10 kHz to 100 MHz (stage sum) | 300.7 fs | 274.7 fs |
+| divider delay, tank to fb | 704.8 ps | 606.0 ps |
+| reset pulse (model bench) | 376.1 ps | 376.1 ps |
 | phase window (model bench) | 264.1 ps | 264.1 ps |
 
-The largest stages after the change are tspc 3 (123 fs), tspc 2 (119 fs), the flip-flop slave nodes (97 and 96 fs) and the flip-flop buffers (79 fs each). By group, the flip-flops give 224 fs, the TSPC stages and buffer 200 fs, the gates to the pump 143 fs, and the converter and divide-by-2 64 fs.
-
-| `pfdcp` at slow | before | after |
-|---|---|---|
-| static phase error, nominal | 4.2 to 6.8 ps | 1.1 to 5.8 ps |
-| static phase error, 8 mismatch samples | 1.1 to 9.2 ps | 0.6 to 23.6 ps |
-| reset pulse | 370 to 380 ps | 370 to 380 ps |
-| window_fail at 200 ps and at 300 ps | clear, set | clear, set |
-| reference spur | -75.7 dBc | -70.8 dBc |
-| PFD and pump power | 1.783 to 1.813 mW | 1.784 to 1.814 mW |
-
-The TSPC's power at 6.4 GHz input rises by about 1 uW at every corner (0.1293 to 0.1303 mW at slow, 0.1469 to 0.1481 mW at tt, 0.1658 to 0.1670 mW at fast). Every divider row holds at slow, tt and fast.
+In the later run the largest low-offset stages are tspc 3 (109.0 fs), tspc 2 (104.7 fs), the flip-flop slave nodes (77.0 and 77.2 fs) and the flip-flop Q nodes (69.0 and 73.5 fs), each a reference edge. The dividers and PFD stay under the 400 fs that the work order set, with 10 fs to spare. The same CI run that made the after figure gave 0.781 ps at slow, the highest of the three corners, against the 1.2 ps stretch row.
 
 ## Open points
 
-The static phase error across mismatch samples spreads wider at slow with the new flip-flops, although every sample is within the limit. Any change of the PFD's device count moves the random draws of every device after it, so the samples are not paired with the earlier ones. A scratch run with four idle NMOS added after the flip-flops restores the pump's draws, and then gave 0.4 to 21.9 ps at slow. The pulse start skew at the PFD's pins in the lock runs spreads by 7.2 ps rms against 6.5 ps before. PFD-only scratch runs over 24 seeds gave a clock-to-Q difference between the two flip-flops of 6.0 ps rms at slow and 3.0 ps at fast, against 7.9 ps and 3.9 ps for sg13g2_dfrbp_1.
+The PFD change of step 11 gave a further 51 fs in the scratch runs but is not in the design. With it the `pfdcp` bench at fast read a static phase error of up to 45.6 ps over the mismatch samples, against the 30 ps limit. The table below is from those runs.
 
-At tt the `pfdcp` rows hold (static phase error 1.5 to 3.9 ps nominal, 0.6 to 12.2 ps over the mismatch samples). At fast two mismatch rows fail:
-
-| `pfdcp` at fast, 8 mismatch samples | before | after | after, with four idle NMOS |
+| `pfdcp` at fast, 8 mismatch samples | before | after step 11 | after step 11, with four idle NMOS |
 |---|---|---|---|
 | static phase error | 0.4 to 12.3 ps | 0.0 to 45.6 ps | 0.1 to 9.5 ps |
 | pump mismatch | 0.0 to 1.90 % | 0.0 to 4.51 % | 0.0 to 4.28 % |
 
-The idle NMOS carry no signal, so the static phase error row at fast passes or fails on the draw alone. The pump mismatch row depends on the pump's operating point in the bench's DC sweep. In several runs before and after the change (the nominal run at both, samples 3 and 7 before, samples 1, 2, 7 and 8 after) the pump carries 18 to 183 uA at one end of the range instead of about 300 uA, and the failing figures come from those runs. The PFD's outputs are not connected to the pump in that sweep.
+Any change of the PFD's device count moves the random draws of every device after it, so the samples are not paired with the earlier ones. Four idle NMOS added after the flip-flops restore the pump's draws, and the static phase error then fell inside the limit. The idle NMOS carry no signal, so with step 11 the row at fast passes or fails on the draw alone, and a design that depends on the draw was not taken. PFD-only scratch runs over 24 seeds gave a clock-to-Q difference between the two flip-flops of 6.0 ps rms at slow and 3.0 ps at fast with sg13g2_dfrbpq_2, against 7.9 ps and 3.9 ps for sg13g2_dfrbp_1, so the faster flip-flop itself matches better. A run over more mismatch samples would show whether the 45.6 ps draw is a tail of that spread or a systematic offset. It was not made.
+
+The pump mismatch figures of that table came from the bench's former DC sweep, which landed on a wrong operating point in some samples (18 to 183 uA at one end instead of about 300 uA). The bench now reads the mismatch from a transient with four held points, and at fast on the current design it gives 0.002 to 0.534 % over the eight samples (commit 4241996).
