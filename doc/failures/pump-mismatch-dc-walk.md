@@ -6,7 +6,7 @@ The `pfdcp` bench read the pump mismatch from one DC sweep that walked vctrl and
 
 ## Cause
 
-The pump's servo and its idle buffer form a loop with two DC solutions at that point in some mismatch draws. The sweep carries each point's solution into the next, so one early step onto the low-current branch stays there. A transient started from the same point settles to 315 uA, so the 68 uA solution is not one that the pump reaches in operation.
+In some mismatch draws the pump's DC equations have a second solution at that point, and the sweep carries each point's solution into the next, so one step onto the low-current branch stays there. Which of the pump's loops holds that solution was not traced. A transient started from the same point settles to 315 uA, so the 68 uA solution is not one that the pump reaches in operation.
 
 ## Fix
 
