@@ -82,7 +82,7 @@ xcg1 vg pdb vdda vdda sg13_lv_pmos w=1u l=0.13u
 
 * Bandgap start-up latch
 * q is set once two units of the core current beat the 1.1 Mohm pull-down, about a sixth of the
-* running current, and held by xlk until pd resets it. While q is low, xinj pulls vg down and xs4 lifts
+* running current, and held by xlk until xlr resets it. While q is low, xinj pulls vg down and xs4 lifts
 * the Vgs/R core. Once set, no start-up device carries current: the sense PMOS has no Vds and xinj
 * and xs4 have no Vgs. xinj's source is pd, so it is off while pd holds vg at vdda.
 xsen q vg vdda vdda sg13_lv_pmos w=4u l=2u ng=2
@@ -90,7 +90,13 @@ xlp1 qb q vdda vdda sg13_lv_pmos w=0.5u l=0.13u
 xln1 qb q vss vss sg13_lv_nmos w=0.5u l=0.13u
 xlk q qb vdda vdda sg13_lv_pmos w=0.3u l=1u
 xlpd q vss vss rhigh w=0.5u l=400u b=0
-xlr q pd vss vss sg13_lv_nmos w=0.5u l=0.13u
+* xlr resets q while a is low: in pd, and wherever the core runs below a third to a half of its current.
+* A latch reset by pd alone also held in decks that start from DC with the core at that point: the
+* whole loop at slow settled with a at 0.13 V, where the amplifier's NMOS pair has no current.
+xlr q dz vss vss sg13_lv_nmos w=0.5u l=0.13u
+* dz falls as a passes 0.21 to 0.41 V over the corners, below a's 0.56 V at 125 C. 1 to 2.5 uA in operation.
+xdzp dz vss vdda vdda sg13_lv_pmos w=0.5u l=10u
+xdzn dz a vss vss sg13_lv_nmos w=1u l=1u
 * holds q low while the supply ramps
 xlc q vss cap_cmim w=2u l=2u
 xinj vg qb pd vss sg13_lv_nmos w=0.5u l=2u
