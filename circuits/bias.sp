@@ -88,7 +88,8 @@ xcg1 vg pdb vdda vdda sg13_lv_pmos w=1u l=0.13u
 xsen q vg vdda vdda sg13_lv_pmos w=4u l=2u ng=2
 xlp1 qb q vdda vdda sg13_lv_pmos w=0.5u l=0.13u
 xln1 qb q vss vss sg13_lv_nmos w=0.5u l=0.13u
-xlk q qb vdda vdda sg13_lv_pmos w=0.3u l=1u
+* The keeper's source is pdb, so pd also lets q fall and no current flows in xlpd while powered down.
+xlk q qb pdb vdda sg13_lv_pmos w=0.3u l=1u
 xlpd q vss vss rhigh w=0.5u l=400u b=0
 * xlr resets q while a is low: in pd, and wherever the core runs below a third to a half of its current.
 * A latch reset by pd alone also held in decks that start from DC with the core at that point: the

@@ -20,7 +20,7 @@ At a = 0.13 V the HBTs carry nothing, both rppd strings alone hold a = b at any 
 
 ## Fix
 
-The latch is now reset while a is low, not by pd. A PMOS of 0.5u/10u and an NMOS of 1u/1u whose gate is a make the detector, and its output dz drives the reset NMOS. dz falls as a passes 0.21 to 0.41 V over the corners (DC sweep of the two devices), against a of 0.565 to 0.777 V in operation. The cell holds 60 MOSFETs.
+The latch is now reset while a is low, not by pd. A PMOS of 0.5u/10u and an NMOS of 1u/1u whose gate is a make the detector, and its output dz drives the reset NMOS. dz falls as a passes 0.21 to 0.41 V over the corners (DC sweep of the two devices), against a of 0.565 to 0.777 V in operation. The latch's keeper is fed from pdb, so pd still lets q fall. The cell holds 60 MOSFETs.
 
 ## Attempts
 
@@ -31,9 +31,14 @@ Each was run through the bias bench (`benches.bias` on a scratch copy of the cel
 | 1 | NMOS 0.5u/4u (dz falls at 0.42 to 0.54 V), PMOS gated by pd | 113.4 ns at ss_bcs | | no |
 | 2 | NMOS 1u/1u, PMOS gated by pd | 94.6 ns at slow | 0.94 uA | no |
 | 3 | NMOS 2u/0.5u (dz falls at 0.15 V at ff_hot), PMOS on | 94.4 ns at slow | 0.04 uA | no |
-| 4 | NMOS 1u/1u, PMOS on | 94.6 ns at slow | 0.04 uA | yes |
+| 4 | NMOS 1u/1u, PMOS on | 94.6 ns at slow | 0.04 uA | no |
+| 5 | cell 4 with the keeper xlk fed from pdb | 94.6 ns at slow | 0.04 uA | yes |
 
-In cell 2, dz floated while pd was high, so xlk could hold q set and the 1.1 Mohm pull-down drew 1 uA. Cell 3 falls too close to the 0.13 V point that was found. The start-up is 12 ns later at slow than before (82.9 ns), because the injector stays on until a passes the detector. This was not traced further.
+In cell 2, dz floated while pd was high, so xlk could hold q set and the 1.1 Mohm pull-down drew 1 uA. Cell 3 falls too close to the 0.13 V point that was found. With cell 4 the operating point of the loop bench's band3 deck at slow failed after gmin and source stepping. Cell 5 feeds the keeper from pdb, so that pd lets q fall whatever dz does, and its operating point converged in that deck. The start-up is 12 ns later at slow than before (82.9 ns), because the injector stays on until a passes the detector. This was not traced further.
+
+## Operating points in the benches' decks
+
+A scratch script replaced the bias cell in 38 stored decks of the model, pfdcp, vco and loop benches (slow, fast and the four crossings) and ran `op` on each. With the former cell two decks started at the low point: the model bench's detector deck at slow (a = 0.089 V) and its chain deck at ss_bcs (a = 0.061 V). So the detector figures of the model bench at slow and the divider chain at ss_bcs in earlier runs were read with the bias cell at a small part of its current. With cell 5 every deck that converged started at the running point (27 decks; the other 11 are start-up decks that begin from a supply ramp, and pfdcp decks whose bias instance the script did not name).
 
 ## Result
 
