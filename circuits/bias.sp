@@ -187,8 +187,8 @@ xti1n bypn tmr vss vss sg13_lv_nmos w=0.5u l=0.5u
 * Self-heating and operating point
 * Every HBT here runs below 8 uA at 0.7 V, 6 uW, which heats it by 0.07 K through the kit's 11 kK/W, so
 * each has the kit's self-heating switch off (selft=0). With it on, Newton's first steps in decks of the
-* whole loop at 125 C gave NaN at the thermal nodes. The nodeset starts the bandgap near its solution,
-* since the latch also holds at the zero-current point. It is only a hint: the supply-ramp and pd runs
+* whole loop at 125 C gave NaN at the thermal nodes. The nodeset starts the bandgap near its solution.
+* It is only a hint, and the latch no longer holds at the low-current point: the supply-ramp and pd runs
 * of the bias and start-up benches start from zero and check the start-up circuit itself.
 .nodeset v(a)=0.69 v(b)=0.69 v(e)=0.64 v(vg)=0.65
 
