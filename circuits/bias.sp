@@ -33,10 +33,10 @@ xo2 ibias_div c2 vdda vdda sg13_lv_pmos w=80u l=1u ng=20
 xo3 ibias_drv c2 vdda vdda sg13_lv_pmos w=80u l=1u ng=20
 
 * Vgs/R start-up and clamps
-* The bandgap's latch lifts bb until the bandgap conducts. Fed from pdb, so it is dead while pd is high.
+* The bandgap's latch lifts bb until the bandgap conducts. Fed from pdb, so it is dead while pd is high,
+* and then it holds bb at zero, since pd resets the latch.
 xs4 pdb qb bb vss sg13_lv_nmos w=1u l=0.5u
 xd2 c2 pdb vdda vdda sg13_lv_pmos w=1u l=0.13u
-xd3 bb pd vss vss sg13_lv_nmos w=1u l=0.13u
 
 * Preset ladder, 4 x 0.75 kohm
 * 400 uA leaves about 0.63 kohm at the outer taps at slow, so the 28 pF of C1 settles to 1 % of
@@ -82,25 +82,28 @@ xcg1 vg pdb vdda vdda sg13_lv_pmos w=1u l=0.13u
 
 * Bandgap start-up latch
 * q is set once two units of the core current beat the 1.1 Mohm pull-down, about a sixth of the
-* running current, and held by xlk until xlr resets it. While q is low, xinj pulls vg down and xs4 lifts
+* running current, and held by xlk until pd resets it. While q is low, xinj pulls vg down and xs4 lifts
 * the Vgs/R core. Once set, no start-up device carries current: the sense PMOS has no Vds and xinj
 * and xs4 have no Vgs. xinj's source is pd, so it is off while pd holds vg at vdda.
 xsen q vg vdda vdda sg13_lv_pmos w=4u l=2u ng=2
 xlp1 qb q vdda vdda sg13_lv_pmos w=0.5u l=0.13u
 xln1 qb q vss vss sg13_lv_nmos w=0.5u l=0.13u
-* The keeper's source is pdb, so pd also lets q fall and no current flows in xlpd while powered down.
-xlk q qb pdb vdda sg13_lv_pmos w=0.3u l=1u
+xlk q qb vdda vdda sg13_lv_pmos w=0.3u l=1u
 xlpd q vss vss rhigh w=0.5u l=400u b=0
-* xlr resets q while a is low: in pd, and wherever the core runs below a third to a half of its current.
-* A latch reset by pd alone also held in decks that start from DC with the core at that point: the
-* whole loop at slow settled with a at 0.13 V, where the amplifier's NMOS pair has no current.
-xlr q dz vss vss sg13_lv_nmos w=0.5u l=0.13u
-* dz falls as a passes 0.21 to 0.41 V over the corners, below a's 0.56 V at 125 C. 1 to 2.5 uA in operation.
-xdzp dz vss vdda vdda sg13_lv_pmos w=0.5u l=10u
-xdzn dz a vss vss sg13_lv_nmos w=1u l=1u
+xlr q pd vss vss sg13_lv_nmos w=0.5u l=0.13u
 * holds q low while the supply ramps
 xlc q vss cap_cmim w=2u l=2u
 xinj vg qb pd vss sg13_lv_nmos w=0.5u l=2u
+* Low-current guard
+* The latch also holds where the bandgap runs at a small part of its current: with a below about 0.4 V
+* the HBTs are off, both strings alone hold a = b, and the amplifier's NMOS pair has no current. Decks
+* that start from DC found that point, with a at 0.06 to 0.13 V. dz is high while a is that low, and
+* xtk then pulls vg down until the amplifier takes over. dz falls as a passes 0.21 to 0.41 V over the
+* corners, below a's 0.56 V at 125 C. xtk has an eighth of xinj's W/L, so the start-up keeps its time,
+* and its source is pd, like xinj's. 1 to 2.5 uA in xdzp in operation.
+xdzp dz vss vdda vdda sg13_lv_pmos w=0.5u l=10u
+xdzn dz a vss vss sg13_lv_nmos w=1u l=1u
+xtk vg dz pd vss sg13_lv_nmos w=0.3u l=10u
 
 * Pump reference, 40 uA at typical
 * 21 units of the core mirror, so icp_ref is the bandgap voltage over rppd and its product with the
@@ -188,7 +191,7 @@ xti1n bypn tmr vss vss sg13_lv_nmos w=0.5u l=0.5u
 * Every HBT here runs below 8 uA at 0.7 V, 6 uW, which heats it by 0.07 K through the kit's 11 kK/W, so
 * each has the kit's self-heating switch off (selft=0). With it on, Newton's first steps in decks of the
 * whole loop at 125 C gave NaN at the thermal nodes. The nodeset starts the bandgap near its solution.
-* It is only a hint, and the latch no longer holds at the low-current point: the supply-ramp and pd runs
+* It is only a hint, and xtk leaves no low-current point: the supply-ramp and pd runs
 * of the bias and start-up benches start from zero and check the start-up circuit itself.
 .nodeset v(a)=0.69 v(b)=0.69 v(e)=0.64 v(vg)=0.65
 

@@ -16,38 +16,39 @@ The pump ran at a small part of its current. A copy of the settling deck with `o
 | q (start-up latch) | 1.105 V, set | 1.123 V, set |
 | vbias_hi, vbias_lo | 0.105 V, 0.079 V | 0.976 V, 0.603 V |
 
-At a = 0.13 V the HBTs carry nothing, both rppd strings alone hold a = b at any current, and the amplifier's NMOS pair, whose gates are on a and b, sits far below its threshold, so the 2 mV offset of xob cannot pull vg down. The start-up latch was set there, because two units of that current still beat its pull-down at 125 C, and the latch was reset only by pd. Every deck that starts the cell from DC with pd low depends on the cell's nodeset to find the running point. In the whole loop at slow the operating point went through gmin stepping and came out at this second point, and the transient kept it. A supply dip that leaves pd low could leave a chip at the same point. That case was not simulated.
+At a = 0.13 V the HBTs carry nothing, both rppd strings alone hold a = b at any current, and the amplifier's NMOS pair, whose gates are on a and b, sits far below its threshold, so the 2 mV offset of xob cannot pull vg down. The start-up latch was set there, because two units of that current still beat its pull-down at 125 C, and only pd resets it. Every deck that starts the cell from DC with pd low depends on the cell's nodeset to find the running point. In the whole loop at slow the operating point came out at this second point, and the transient kept it. A supply dip that leaves pd low could leave a chip at the same point. That case was not simulated.
 
 ## Fix
 
-The latch is now reset while a is low, not by pd. A PMOS of 0.5u/10u and an NMOS of 1u/1u whose gate is a make the detector, and its output dz drives the reset NMOS. dz falls as a passes 0.21 to 0.41 V over the corners (DC sweep of the two devices), against a of 0.565 to 0.777 V in operation. The latch's keeper is fed from pdb, so pd still lets q fall. The cell holds 60 MOSFETs.
+A low-current guard was added beside the latch, which is unchanged. A PMOS of 0.5u/10u and an NMOS of 1u/1u whose gate is a make a detector. Its output dz is high while a is below 0.21 to 0.41 V over the corners (DC sweep of the two devices), against a of 0.565 to 0.777 V in operation. dz drives xtk, an NMOS of 0.3u/10u from vg to pd, an eighth of the start-up injector's W/L, which pulls vg down until the amplifier takes over. xtk's source is pd, as the injector's is, so it carries nothing while powered down. The power-down pull-down on bb (xd3) was taken out, since the latch, which pd resets, already holds bb at zero through xs4 in power-down. The cell holds 60 MOSFETs.
+
+The loop decks' ties to ground went from 10 Gohm to 1 Gohm (`.options rshunt=1e9`), because with the guard the loop bench's phase deck at slow failed its operating point after gmin and source stepping, as it once did for the TSPC's floating nodes (doc/failures/loop-operating-point-extracted-slow.md). With 1 Gohm the phase, band, slope and search decks at slow converged by dynamic gmin stepping alone.
 
 ## Attempts
 
-Each was run through the bias bench (`benches.bias` on a scratch copy of the cell, at the three corners and four crossings).
+Each was run through the bias bench (`benches.bias` on a scratch copy of the cell, at the three corners and four crossings), and the loop bench's stored decks at slow were run to their first transient step with it.
 
-| cell | detector | worst bias_startup | pd current at tt | kept |
+| cell | change | worst bias_startup | pd current | kept |
 |---|---|---|---|---|
-| 1 | NMOS 0.5u/4u (dz falls at 0.42 to 0.54 V), PMOS gated by pd | 113.4 ns at ss_bcs | | no |
-| 2 | NMOS 1u/1u, PMOS gated by pd | 94.6 ns at slow | 0.94 uA | no |
-| 3 | NMOS 2u/0.5u (dz falls at 0.15 V at ff_hot), PMOS on | 94.4 ns at slow | 0.04 uA | no |
-| 4 | NMOS 1u/1u, PMOS on | 94.6 ns at slow | 0.04 uA | no |
-| 5 | cell 4 with the keeper xlk fed from pdb | 94.6 ns at slow | 0.04 uA | yes |
+| 1 | latch reset by the detector (NMOS 0.5u/4u, dz falls at 0.42 to 0.54 V) instead of pd | 113.4 ns at ss_bcs | | no |
+| 2 | latch reset by the detector (NMOS 1u/1u), detector PMOS gated by pd | 94.6 ns at slow | 0.94 uA at tt | no |
+| 3 | cell 2 with the detector PMOS always on and the keeper fed from pdb | 94.6 ns at slow | 4.65 uA at ff_hot | no |
+| 4 | no latch: injector and xs4 gated by the detector | 112.1 ns at slow | | no |
+| 5 | latch as before, guard xtk from vg to vss | 82.5 ns at slow | 8.0 uA at ff_hot | no |
+| 6 | cell 5 with xtk's source on pd, xd3 taken out | 82.5 ns at slow | 4.70 uA at ff_hot | yes |
 
-In cell 2, dz floated while pd was high, so xlk could hold q set and the 1.1 Mohm pull-down drew 1 uA. Cell 3 falls too close to the 0.13 V point that was found. With cell 4 the operating point of the loop bench's band3 deck at slow failed after gmin and source stepping. Cell 5 feeds the keeper from pdb, so that pd lets q fall whatever dz does, and its operating point converged in that deck. The start-up is 12 ns later at slow than before (82.9 ns), because the injector stays on until a passes the detector. This was not traced further.
+In cell 2, dz floated while pd was high, so the keeper could hold q set and the 1.1 Mohm pull-down drew 1 uA. The latch reset by the detector held the injector on until a passed the detector, which cost 12 ns at slow, and without a latch the injector faded as a passed it, which cost 30 ns. The operating point of the loop bench's phase deck at slow failed with cells 3 and 6 at 10 Gohm ties and converged with cell 6 at 1 Gohm. In cell 5, xtk drew current from vg, which pd holds at vdda, so the power-down current rose past 5 uA.
 
-## Operating points in the benches' decks
-
-A scratch script replaced the bias cell in 38 stored decks of the model, pfdcp, vco and loop benches (slow, fast and the four crossings) and ran `op` on each. With the former cell two decks started at the low point: the model bench's detector deck at slow (a = 0.089 V) and its chain deck at ss_bcs (a = 0.061 V). So the detector figures of the model bench at slow and the divider chain at ss_bcs in earlier runs were read with the bias cell at a small part of its current. With cell 5 every deck that converged started at the running point (27 decks; the other 11 are start-up decks that begin from a supply ramp, and pfdcp decks whose bias instance the script did not name).
+A scratch script also ran `op` on 38 stored decks of the model, pfdcp, vco and loop benches with the former cell. It found the low point in the model bench's detector deck at slow (a = 0.089 V) and its chain deck at ss_bcs (a = 0.061 V). The transient's own operating point of those two decks, which is what the benches use, found the running point (a = 0.577 V and 0.565 V), so those figures were not affected. `op` and the transient's operating point take different paths in ngspice.
 
 ## Result
 
-In the settling deck of the loop at slow, the cell's operating point is the running one (the right-hand column above). Bias bench of the kept cell, figures at tt, slow, fast, ss_cold, ff_hot, ss_bcs and ff_wcs:
+Bias bench of the kept cell, scratch runs at the seven corners and crossings:
 
 | figure | tt | slow | fast | ss_cold | ff_hot | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|---|---|
-| bias_startup (ns) | 84.9 | 94.6 | 68.9 | 74.3 | 90.2 | 92.8 | 76.1 |
-| pd current (uA) | 0.04 | 0.52 | 0.01 | 0.00 | 4.65 | 0.52 | 0.01 |
+| bias_startup (ns) | 66.3 | 82.5 | 64.2 | 76.4 | 68.7 | 77.6 | 69.6 |
+| pd current (uA) | 0.04 | 0.52 | 0.01 | 0.00 | 4.70 | 0.52 | 0.01 |
 | power (mW) | 1.098 | 0.903 | 1.307 | 0.996 | 1.002 | 1.130 | 1.060 |
 
-icp_r_v and the pushing rows are unchanged to the fourth digit.
+icp_r_v and the pushing rows are within 0.1 mV and 0.5 mV/V of the former cell's.
