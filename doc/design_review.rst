@@ -378,12 +378,12 @@ The landed project was run on a clean clone and read as a designer reads it: the
    * - R36
      - bias_startup was met by 1 to 1.5 ns at tt and slow and missed at ss_cold (107.1 ns), and three fixes failed on it alone.
      - medium
-     - The buffers became plain error amplifiers into PMOS pass devices, joined to their pins by switches while the timer runs and loaded by pull-downs that fade with the timer node. The row then read 66.7 to 81.7 ns at the corners and 70.6 to 79.1 ns at the crossings (scratch bias runs, doc/failures/bias-start-up-ss-cold.md). The latch's reset later moved from pd to a detector on the bandgap's a node (R38), and the row reads 68.9 to 94.6 ns at the corners and 74.3 to 92.8 ns at the crossings (doc/failures/bias-latch-held-at-low-current.md).
+     - The buffers became plain error amplifiers into PMOS pass devices, joined to their pins by switches while the timer runs and loaded by pull-downs that fade with the timer node. The row then read 66.7 to 81.7 ns at the corners and 70.6 to 79.1 ns at the crossings (scratch bias runs, doc/failures/bias-start-up-ss-cold.md). With the low-current guard of R38 the row reads 64.2 to 82.5 ns at the corners and 68.7 to 77.6 ns at the crossings (scratch bias runs, doc/failures/bias-latch-held-at-low-current.md).
      - Bench ``bias``, row ``bias_startup`` at every corner and crossing.
    * - R38
      - The cell held 125 MOSFETs, 133 resistors and 14 HBTs, so an oscillator point took 2.3 times as long as with its outputs held, and its start-up sense HBTs stayed saturated and stopped the model and pfdcp benches at ss_cold.
      - medium
-     - 60 MOSFETs, 15 resistors (every string one rppd) and 10 HBTs. The start-up is a latch that a copy of the core current sets, so no start-up device carries current in operation. It was first reset by pd, and the clean-clone CI run of commit cf1e40c found the whole loop at slow started from DC with the latch set and the bandgap at 0.13 V, so the pump ran at a small part of its current and the loop did not lock. The latch is now reset while the bandgap's a node is below 0.21 to 0.41 V, which pd also gives (doc/failures/bias-latch-held-at-low-current.md). One oscillator point at slow took 7.5 CPU-seconds against 13.1 with the former cell, each run alone.
+     - 60 MOSFETs, 15 resistors (every string one rppd) and 10 HBTs. The start-up is a latch that a copy of the core current sets, so no start-up device carries current in operation. The clean-clone CI run of commit cf1e40c found the whole loop at slow started from DC with the latch set and the bandgap at 0.13 V, so the pump ran at a small part of its current and the loop did not lock. A guard beside the latch now pulls vg down while the bandgap's a node is below 0.21 to 0.41 V, and carries nothing above it (doc/failures/bias-latch-held-at-low-current.md). One oscillator point at slow took 7.5 CPU-seconds against 13.1 with the former cell, each run alone.
      - The CPU table of .ci/run on a clean clone, the model and pfdcp benches at ss_cold (doc/crossings.rst), and bench ``loop`` at slow (``lock_every_corner``).
 
 The changed cell was read before it went into a whole run by one fresh reviewer who had only the specification, the plan and the cell. It ran the cell alone on the kit's models at the corners and crossings.
