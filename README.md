@@ -189,7 +189,7 @@ For a band 88 MHz above the target the search would keep the band below, so thes
 
 The jitter figure is an estimate, not a transient noise run. Each source's phase noise at the lock point comes from a noise analysis at the cycle's bias points: the oscillator core through its impulse sensitivity function, measured from small charge kicks in one transient, the pump with its reference from the bias cell, the filter resistor, and the divider chain and PFD. The reference is the plan's −130 dBc/Hz at 10 kHz with a −150 dBc/Hz floor. Each is shaped by the closed loop of the linear view and integrated from 10 kHz to 100 MHz.
 
-The divider and PFD term is taken stage by stage along the edge path, from the divide-by-2 through the converter, the four TSPC stages and fb's buffer, and on each side through the flip-flop's clock, slave, buffer and Q to the PFD's drivers and the pump's switch gates (up, upb, dn, dnb). Each stage's noise comes from its own .noise run at the instant it crosses, with its input nodes held for AC, so that upstream noise is not counted again downstream, and it is divided by the stage's slew. The model bench's log carries a table of every stage's jitter. The common reset path (NAND and delay into both flip-flops' reset) is left out, because its delay ends the up and dn pulses together, so its noise moves no net charge.
+The divider and PFD term is taken stage by stage along the edge path, from the divide-by-2 through the converter, the four TSPC stages and fb's buffer, and on each side through the flip-flop's clock, slave, buffer and Q to the PFD's drivers and the pump's switch gates (up, upb, dn, dnb). Each stage's noise comes from its own .noise run at the instant it crosses, with its input nodes held for AC, so that upstream noise is not counted again downstream. Its white part, above 100 MHz, is the node's noise voltage over the stage's slew. Its low-offset part is the noise current into the held output node times the square of the stage's timing sensitivity, the shift of its crossing for a ±0.5 µA step into that node restarted from the same snapshot, as the oscillator's noise run takes its sensitivity. A step check at the third TSPC stage and a flip-flop's slave node fails the bench when the restarted crossing moves more than 20 % away from what the sensitivity predicts. The model bench's log carries a table of every stage's slew, sensitivity and both parts (doc/failures/edge-noise-from-node-voltage.md). The common reset path (NAND and delay into both flip-flops' reset) is left out, because its delay ends the up and dn pulses together, so its noise moves no net charge.
 
 Jitter by source, in fs rms from 10 kHz to 100 MHz, model bench of the run named under Results:
 
