@@ -52,3 +52,5 @@ Bias bench of the kept cell, scratch runs at the seven corners and crossings:
 | power (mW) | 1.098 | 0.903 | 1.307 | 0.996 | 1.002 | 1.130 | 1.060 |
 
 icp_r_v and the pushing rows are within 0.1 mV and 0.5 mV/V of the former cell's.
+
+`signoff sim signoff/fintank.toml loop --corner slow` at commit d6a300e, on a machine shared with a CI run, then locked: the settling run's phase error was within 50 ps after 20 cycles, the check runs held with 8.0 ps of common drift, model agreement 1.66 % and 11.94 mW (schematic blocks with the extracted core). The band run read 6.4627 GHz at 0.570 V, where the run with the bandgap at low current read 6.4479 GHz, since its varactor biases sat at 0.105 and 0.079 V.
