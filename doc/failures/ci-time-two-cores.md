@@ -53,3 +53,18 @@ Cause, from two profiling runs by hand on one oscillator point of that run's `vc
 The cell's 125 MOSFETs are evaluated at every one of the tank's 2 ps steps, in every deck that takes the cell's biases, and cost more than the oscillator, divider and driver together. The machine's load adds to it: the same point took 9.5 CPU-seconds in a clean-clone run of commit 45d5e51 and 15 in the run of ba85542.
 
 Not tried: holding the cell's outputs by sources at its operating point in the tuning points of the `vco`, `model` and `stability` benches, which would leave the supply pushing, drift and control-step runs on the whole cell. Those points took 67 of the 512 CPU-minutes that the run's ngspice runs took (summed from the benches' logs of that run, faults included), so even halved they would leave the run near 520 CPU-minutes, with the loop bench's whole-PLL runs (148.5 CPU-minutes over the corners) on the whole cell as they must be; the cut would change the form of three benches for a run still far over the budget. r28_ci_time stays on the pending list.
+
+## On the quiet bias cell
+
+The quiet cell holds 60 MOSFETs against 125, and four cuts were made with it:
+
+- Every bench holds one ngspice run at a time (fintank/spice.py), so that CI's benches side by side never ask for more runs than the machine has cores.
+- The varactor-bias fault is read by the bias bench's pushing rows, which take 0.3 CPU-minutes a corner, instead of the whole vco bench at every corner (38.3 CPU-minutes in the run of commit 43656a5).
+- The stability bench's linear view keeps the plan's varactor figures, so it runs no varactor step runs of its own.
+- The model bench runs one slot, without background runs beside its own.
+
+One oscillator point at slow took 7.5 CPU-seconds with the quiet cell against 13.1 with the former one, each run alone.
+
+The clean-clone `.ci/run` of commit d6a300e with an empty HOME closed with `CI: wall 5472 s, CPU 449.7 min` on 8 cores. It is not a clean figure. A loop bench run at slow, bias bench runs at the crossings and a helper's two vco bench runs shared the machine with it throughout, and the flow bench alone took 19.0 CPU-minutes against 10.3 in the run of commit 43656a5 with the same flow. The model bench stopped early at tt and fast in that run, on an operating point that has since been mended. Its CPU table by bench and corner is in the README under Sign-off time. The loop bench took 144.9 CPU-minutes, a third of the run, and each of its corners runs three whole-PLL transients (settling and two check runs) that no cut above touches.
+
+r28_ci_time stays on the pending list with the best figure, 364.1 CPU-minutes from the run of commit 43656a5. A run of the final design on an idle machine was not made in this step.
