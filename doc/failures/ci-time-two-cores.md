@@ -56,12 +56,11 @@ Not tried: holding the cell's outputs by sources at its operating point in the t
 
 ## On the quiet bias cell
 
-The quiet cell holds 60 MOSFETs against 125, and four cuts were made with it:
+The quiet cell holds 60 MOSFETs against 125, and three cuts were made with it:
 
 - Every bench holds one ngspice run at a time (fintank/spice.py), so that CI's benches side by side never ask for more runs than the machine has cores.
 - The varactor-bias fault is read by the bias bench's pushing rows, which take 0.3 CPU-minutes a corner, instead of the whole vco bench at every corner (38.3 CPU-minutes in the run of commit 43656a5).
 - The stability bench's linear view keeps the plan's varactor figures, so it runs no varactor step runs of its own.
-- The model bench runs one slot, without background runs beside its own.
 
 One oscillator point at slow took 7.5 CPU-seconds with the quiet cell against 13.1 with the former one, each run alone.
 
