@@ -54,3 +54,5 @@ Bias bench of the kept cell, scratch runs at the seven corners and crossings:
 icp_r_v and the pushing rows are within 0.1 mV and 0.5 mV/V of the former cell's.
 
 `signoff sim signoff/fintank.toml loop --corner slow` at commit d6a300e, on a machine shared with a CI run, then locked: the settling run's phase error was within 50 ps after 20 cycles, the check runs held with 8.0 ps of common drift, model agreement 1.66 % and 11.94 mW (schematic blocks with the extracted core). The band run read 6.4627 GHz at 0.570 V, where the run with the bandgap at low current read 6.4479 GHz, since its varactor biases sat at 0.105 and 0.079 V.
+
+The clean-clone `.ci/run` of commit d6a300e then failed in another family of decks. The model bench's divider chain deck at tt, its edge-path snapshot at fast and the loop bench's chain run for its model at tt failed their operating points after every stepping method, with the TSPC's floating nodes tied to ground through 1 Tohm. In copies of those three decks, 1 Gohm ties converged by dynamic gmin stepping or at once, as they had in the loop decks, so the model bench's chain deck and the noise bench's snapshot deck took 1 Gohm at commit dfd66c8. The former cell had needed source stepping in the chain deck at tt too. `signoff sim` of the model and stability benches at tt, slow and fast and of the loop bench at tt and fast then ran to the end (README Results).
