@@ -66,7 +66,7 @@ The figures still short of the specification, and every part not built yet, are 
 
 ## Release run
 
-`signoff run --release` was run once on each configuration of the final design, on a clean clone of commit 43656a5, side by side as CI runs them (the PLL with `-j 8`, the drawn core with `-j 1`), on 2026-12-25 from 01:29 to 03:15 on this machine's 8 cores. Both ran at the lowest priority, beside the clean-clone CI run of the same commit named under Results until 02:33, so their wall time says nothing of the sign-off's own time. Later commits changed only documents and the pending list.
+`signoff run --release` was run once on each configuration of the final design, on a clean clone of commit 43656a5, side by side as CI runs them (the PLL with `-j 8`, the drawn core with `-j 1`), on 2026-12-25 from 01:29 to 03:15 on this machine's 8 cores. Both ran at the lowest priority, beside the clean-clone CI run of the same commit named under Results until 02:33, so their wall time says nothing of the sign-off's own time. It predates the quiet bias cell, the edge-noise method and the TSPC's lighter stage 4, and no release run has been made on them. The next release run belongs to the band-plan step.
 
 | configuration | verdict | passed | open |
 |---|---|---|---|
@@ -198,25 +198,29 @@ The jitter figure is an estimate, not a transient noise run. Each source's phase
 
 The divider and PFD term is taken stage by stage along the edge path, from the divide-by-2 through the converter, the four TSPC stages and fb's buffer, and on each side through the flip-flop's clock, slave, buffer and Q to the PFD's drivers and the pump's switch gates (up, upb, dn, dnb). Each stage's noise comes from its own .noise run at the instant it crosses, with its input nodes held for AC, so that upstream noise is not counted again downstream. Its white part, above 100 MHz, is the node's noise voltage over the stage's slew. Its low-offset part is the noise current into the held output node times the square of the stage's timing sensitivity, the shift of its crossing for a ±0.5 µA step into that node restarted from the same snapshot, as the oscillator's noise run takes its sensitivity. A step check at the third TSPC stage and a flip-flop's slave node fails the bench when the restarted crossing moves more than 20 % away from what the sensitivity predicts. The model bench's log carries a table of every stage's slew, sensitivity and both parts (doc/failures/edge-noise-from-node-voltage.md). The common reset path (NAND and delay into both flip-flops' reset) is left out, because its delay ends the up and dn pulses together, so its noise moves no net charge.
 
-Jitter by source, in fs rms from 10 kHz to 100 MHz, model bench of the run named under Results:
+Jitter by source, in fs rms from 10 kHz to 100 MHz, from the `model` bench runs at commit dfd66c8 named under Results (schematic blocks with the extracted core; the jitter is a model figure):
 
 | source | tt | slow | fast |
 |---|---|---|---|
-| reference | 122 | 120 | 125 |
-| oscillator | 58 | 68 | 50 |
-| pump and its reference | 589 | 669 | 385 |
-| filter resistor | 125 | 154 | 78 |
-| varactor biases | 822 | 914 | 736 |
-| dividers and PFD | 446 | 789 | 264 |
-| all together | 1121 | 1395 | 886 |
-| dividers and PFD, a reference edge | 598 | 1000 | 365 |
-| oscillator L(1 MHz), dBc/Hz | −111.7 | −110.4 | −113.0 |
+| reference | 122 | 120 | 126 |
+| oscillator | 59 | 68 | 51 |
+| pump and its reference | 570 | 646 | 426 |
+| of which the pump's reference current | 75 | 68 | 38 |
+| filter resistor | 120 | 149 | 100 |
+| varactor biases | 9 | 12 | 8 |
+| dividers and PFD | 238 | 389 | 150 |
+| all together | 644 | 781 | 482 |
+| dividers and PFD a reference edge, white part | 577 | 964 | 349 |
+| dividers and PFD a reference edge, 10 kHz to 100 MHz | 166 | 274 | 103 |
+| oscillator L(1 MHz), dBc/Hz | −111.7 | −110.5 | −112.6 |
 
-The varactor gates take their biases from the bias cell's bandgap through two buffers, and the buffers regulate to it through a 0.5 MHz filter, which took the biases' share at slow from 1654 to 914 fs (doc/failures/bias-reference-noise-jitter.md). The vco bench reads a supply pushing of 32.1, 46.8 and 19.3 MHz/V at tt, slow and fast (row supply_pushing, at most 50) from vdda moved ±60 mV at the lock point, and the model bench's own transient reads −28, −37 and −28 MHz/V. White noise on vdda above the loop bandwidth keeps the jitter within 1.5 ps up to 2274, 937 and 2755 nV/√Hz at tt, slow and fast (`vdda_noise_limit_nv`), so you must keep vdda's noise below 937 nV/√Hz.
+The varactor gates take their biases from the bias cell's bandgap through two buffers and then through 2.4 MΩ of rhigh into 10 pF, a corner near 6.5 kHz, so the buffers' and the string's noise reaches the gates only where the loop removes it. That took the biases' share at slow from 914 to 12 fs (doc/failures/bias-reference-noise-jitter.md). The pump is now the largest source, and nearly all of it is the pump's own noise. The four crossings give 0.475 to 0.675 ps (doc/crossings.rst).
 
-![Phase noise by source at slow, model bench of the run named under Results](doc/plots/noise_slow.png)
+The vco bench reads a supply pushing of 9.6, 13.4 and 14.7 MHz/V at tt, slow and fast (row supply_pushing, at most 50) from vdda moved ±60 mV at the lock point. White noise on vdda above the loop bandwidth keeps the jitter within 1.5 ps up to 3656, 3158 and 7443 nV/√Hz at tt, slow and fast, and up to 1669, 5333, 1615 and 30542 nV/√Hz at ss_cold, ff_hot, ss_bcs and ff_wcs (model bench, `vdda_noise_limit_nv`), so you must keep vdda's white noise below 1.6 µV/√Hz.
 
-The plot is drawn by scripts/plot_noise.py from phase_noise.csv of the slow run, the worst corner, in the run named under Results. The varactor biases and the divider chain, multiplied by 32 in the loop, are the largest sources inside the loop bandwidth.
+![Phase noise by source at slow, model bench at commit dfd66c8](doc/plots/noise_slow.png)
+
+The plot is drawn by scripts/plot_noise.py from phase_noise.csv of the model bench's run at slow, the worst corner, at commit dfd66c8. The pump and the divider chain, multiplied by 32 in the loop, are the largest sources inside the loop bandwidth.
 
 ## Controller
 
