@@ -29,6 +29,8 @@ Every figure comes from one run, the clean-clone .ci/run of commit 43656a5 ("Dat
 - *extracted layout, finger by finger* is the ``core`` bench of signoff/vco_core.toml, on Magic's extraction as written.
 - *schematic* is a block's own figure from a bench of its schematic with estimated wire loads. Where such a bench also holds the core, to drive the block or to read the oscillator gain, the core is its extracted layout.
 
+The generated tables below predate the quiet bias cell, which holds 60 MOSFETs and filters the varactor biases at 6.5 kHz. Its figures at tt, slow and fast are in the README's Results, from the clean-clone CI run of commit d6a300e and from runs of the model, stability and loop benches at commit dfd66c8, and at the crossings in `Block benches at the crossings <crossings.rst>`_. With it the jitter estimate is 0.644, 0.781 and 0.482 ps at tt, slow and fast, the varactor biases give 9 to 12 fs of it, and the supply pushing is 9.6 to 14.7 MHz/V.
+
 .. begin generated run
 
 The tables marked as generated were written by scripts/datasheet_tables.py from the clean-clone .ci/run of commit 43656a5 ("Datasheet: the window and preset mended after the crossing runs"), 2026-12-25, with an empty HOME.
@@ -166,7 +168,7 @@ Both supplies are 1.2 V ± 5 %, and the IP is specified from −40 to 125 °C. I
      - 1.26 V
      - −40 °C
 
-The oscillator's varactor gates are biased from the bias cell's bandgap, and the core is pushed by 32.1, 46.5 and 19.0 MHz/V of vdda at tt, slow and fast (vco bench, commit d45f836, extracted core). The jitter row holds while white noise on vdda above the loop bandwidth stays below 937 nV/√Hz, the figure of the model bench at slow of the same commit.
+The oscillator's varactor gates are biased from the bias cell's bandgap through 2.4 MΩ and 10 pF filters, and the core is pushed by 9.6, 13.4 and 14.7 MHz/V of vdda at tt, slow and fast (vco bench, clean-clone CI run of commit d6a300e, extracted core). The jitter row holds while white noise on vdda above the loop bandwidth stays below 1.6 µV/√Hz, the least figure of the model bench over the corners and crossings (1615 nV/√Hz at ss_bcs, model bench at commit a5f3df7; 3158 nV/√Hz at slow, model bench at commit dfd66c8).
 
 ``pll_ctrl`` has no supply port; its cells run on the digital supply of the block that places them. The project places and routes it through OpenROAD-flow-scripts on the kit's platform (flow/run.sh), where it takes 3,527 cells and 58,649 µm² of cell area on a die of about 401 µm square, and meets setup and hold at the kit's slow and fast Liberty with a 5 % derate (rows ``flow_*``). If you synthesise it with your own flow, constrain it as flow/pll_ctrl.sdc does: ref at 200 MHz, fb at 250 MHz, each Gray count's path into its synchroniser's first stage within one fb period, and the synchronised reset's release into fb's registers within one fb period.
 
@@ -1233,9 +1235,9 @@ The run named above left these items open: the spec row ``vco_reach_above`` and 
 - The core loads vctrl with 340 to 1135 fF over the control range in the run named above, against the plan's 450 fF. The model and the loop bench fit the measured load. Scratch copies of the extracted core at slow with the MOS varactors scaled down meet 450 fF only at 0.4 times their size, where band 0 reaches 82 MHz above its middle tap and starts at 6.254 GHz (`Capacitance on vctrl over 0.3 pF <failures/vco-vctrl-capacitance-over-budget.md>`_).
 - The oscillator core and the bias cell draw 6.5 and 1.09 mW at tt in the run named above, more than the plan's 2.4 and 0.5 mW, while the locked loop stays inside the specification's 30 mW. The core's current is set by its start-up loop gain at slow. A scratch copy of the extracted core at the plan's power reads a gain of 1.31 in band 0 against the plan's 2, and a wider or narrower pair does not recover it (`Oscillator core and bias cell over their power budget <failures/vco-core-power-over-budget.md>`_). The bias cell's preset ladder takes 0.47 mW of its 1.09, and three scratch attempts on the cell reached 0.979 mW at best (`Bias cell power over the plan's 0.5 mW <failures/bias-power-over-budget.md>`_).
 - The ramp rows hold on the bandgap-fed biases: the model bench reads a ramp headroom of 139.8 and 104.1 mV at tt and slow (commit d45f836). In the earlier release run vctrl fell 16.5 mV below the control range at slow (`Ramp headroom lost at slow on the extracted core <failures/ramp-headroom-extracted-slow.md>`_).
-- The varactor gates are biased from the bias cell's bandgap, so the supply pushing row holds at tt, slow and fast. At the slow-transistor crossings the pushing reads 75 to 90 MHz/V (Block benches at the crossings).
+- The varactor gates are biased from the bias cell's bandgap, so the supply pushing row holds at tt, slow and fast. With the quiet bias cell it also holds at the four crossings, at 4.7 to 37.3 MHz/V (Block benches at the crossings).
 - The ``pfdcp``, ``vco``, ``divider`` and ``driver`` benches take their reference currents and biases from the bias cell.
-- Each block bench and the model bench were run at four crossings of the supply and temperature ranges on the extracted core and the final bias cell. The oscillator's pushing and reach, band 0's low end at ss_bcs, the bias start-up, the preset settling and the phase window missed rows there, and the model bench at ss_cold gave no figure. The phase window and the high-tap preset switch were mended afterwards and meet their rows at every crossing in the pfdcp bench, except at ss_cold, where the preset was read from the bench's preset deck (107.6 ns) because the bench stops in an earlier run. Those runs are not part of CI or of the release run, and `Block benches at the crossings <crossings.rst>`_ gives them.
+- Each block bench and the model bench were run at four crossings of the supply and temperature ranges on the extracted core and the quiet bias cell, and every bias, divider, driver, pfdcp and model row is met there. The oscillator misses two rows at the slow-transistor crossings: band 0 starts at 6.263 GHz at ss_bcs, and the lowest band reaches 137.0 and 134.0 MHz above its middle tap at ss_cold and ss_bcs against 140 (`Block benches at the crossings <crossings.rst>`_). Both come from the band plan, which sits about 0.3 GHz above the need. Those runs are not part of CI or of the release run.
 - The whole loop on transistors, outside CI and on the schematic core, locked at slow over 100 cycles. The runs at tt and fast were stopped unfinished, and the cause of run settling's zero-charge offset is not shown (`Full-form loop runs <loop-full-runs.md>`_).
-- The sign-off takes longer than its budget of 180 CPU-minutes with the flow bench in, which a two-core machine would finish within CI's 120 minutes. The run named above took 364.1 CPU-minutes and 3847 s of wall time on 8 cores, and earlier runs of nearly the same design 367.6 to 553.2 CPU-minutes, against 201.6 CPU-minutes before the bandgap references; the bias cell's 125 MOSFETs, simulated in every deck that takes its biases, make up most of the rise. The README's Sign-off time gives the table by bench and corner and the cuts that were made, and `Sign-off over the two-core budget <failures/ci-time-two-cores.md>`_ records the attempts.
+- The sign-off takes longer than its budget of 180 CPU-minutes with the flow bench in, which a two-core machine would finish within CI's 120 minutes. The run named above took 364.1 CPU-minutes and 3847 s of wall time on 8 cores, its best figure. The clean-clone run of commit d6a300e on the quiet bias cell took 449.7 CPU-minutes on a machine shared with other runs, with the loop bench's whole-PLL transients a third of it. The README's Sign-off time gives the table by bench and corner and the cuts that were made, and `Sign-off over the two-core budget <failures/ci-time-two-cores.md>`_ records the attempts.
 - One planted fault, two fingers left out of the pump's up source, stays inside the 30 ps limit of the static phase error, and is kept as a listed miss. The fault that leaves the whole up base branch short is caught.
