@@ -43,7 +43,7 @@ Only the model, noise and stability benches' decks changed between the two. The 
 | start-up from supply ramp and pd (ns) | at most 200 (half the 400 ns wait) | 119 | 149 | 93 | `model` (rerun), start-up runs |
 | ramp headroom, calibrated at one temperature end (mV) | at least 0 | 132.7 | 95.1 | 187.9 | `model` (rerun) |
 | closed loop locked (`locked`) | 1 | 1 | 1 | 1 | `loop`, runs settling, check_lag and check_lead |
-| model agreement, step response (%) | at most 20 | TT_AGREE | 1.66 | FAST_AGREE | `loop` (tt and fast rerun) |
+| model agreement, step response (%) | at most 20 | 3.72 | 1.66 | 3.48 | `loop` (tt and fast rerun) |
 | power, every supply of the locked loop (mW) | at most 30 at tt, stretch 20 | 14.21 | | | `loop`, run check_lag |
 | supply pushing at the lock point (MHz/V) | at most 50 | 9.6 | 13.4 | 14.7 | `vco`, vdda ±60 mV |
 | pump reference times the filter's rppd (V) | 0.2208 to 0.2592 | 0.2464 | 0.2489 | 0.2453 | `bias` |
@@ -299,7 +299,7 @@ On a fresh machine these two commands do all the set-up:
 
 ![Lock transient at tt, run settling of the loop bench](doc/plots/lock_tt.png)
 
-The plot shows the settling run at tt of the run named under Results: fb starts 300 ps behind the reference and is within 50 ps after 20 reference cycles. The vctrl means are taken over each reference cycle.
+The plot shows the settling run at tt of the loop bench run at commit dfd66c8 named under Results: fb starts 300 ps behind the reference and is within 50 ps after 18 reference cycles. The vctrl means are taken over each reference cycle.
 
 ![Tuning curves at tt on the extracted core, vco bench of the run named under Results](doc/plots/tuning_tt.png)
 
