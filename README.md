@@ -73,7 +73,7 @@ The figures still short of the specification, and every part not built yet, are 
 | signoff/vco_core.toml | SIGNOFF PASS | lock, pex, lvs, drc, spec 4 of 4, faults 1 of 1; area 16967 µm² | none |
 | signoff/fintank.toml | SIGNOFF FAIL | lock, spec 57 of 58, faults 4 of 5 | vco_reach_above, fault_pump_up_unit |
 
-Every spec row gave the same worst figure as the CI run named under Results, compared through scripts/results.py row by row. A release allows no open item, so the PLL is not signed off. Two items stand:
+Every spec row gave the same worst figure as the clean-clone CI run of the same commit, compared through scripts/results.py row by row. A release allows no open item, so the PLL is not signed off. Two items stand:
 
 - Band 0 reaches 136.555 MHz above its middle-tap frequency at slow, against 140 MHz (row `vco_reach_above`, `vco` bench, extracted core). The varactors' C-V is not centred on the middle tap at slow. Four attempts are recorded (doc/failures/vco-reach-at-crossings.md). The fourth, in a scratch copy of the bias cell with a raised vt and a cascoded output mirror, met the row at slow with 143.2 MHz and kept the supply pushing at 41.5 MHz/V, but its bias start-up at tt read 100.09 ns against 100, and the rest of the sign-off was not run on it.
 - The planted fault `fault_pump_up_unit` leaves two of the up source's sixteen base fingers out, and the static phase error stays within its 30 ps limit. The 20 µA that it takes moves the error to at most 23.5 ps, less than the limit allows, so the fault stays in as a listed miss (doc/failures/pump-fault-inside-the-limit.md).
@@ -147,7 +147,7 @@ The oscillator core is the one drawn block. layout/vco_core.py places the kit's 
 
 The outp half is drawn on the left and mirrored about the vertical axis for outn, and every bus changes level at the axis so that both halves see the same wiring. The cross-coupled pair sits in the middle as one row of 2-finger units, A B B A on each side with a shorted dummy at each end, inside a substrate tie ring. The source coupling capacitor lies on the axis between the split tails, with the mirror's diode above it, and the tails with their degeneration resistors sit below. Above the pair the bank units, their switches on the axis and the 78 µm pull-ups at the outer edges, the varactors with their couplers and gate feeds, the bias ladder and the fixed capacitor are mirrored in the same way. The tank nets run on TopMetal1 and TopMetal2 spines from the outp and outn pins at the top edge, where the external coil lands. vctrl and the band lines cross the core in one bundle below the capacitors, each between two vss lines, and a vss plane lies under the tank spines.
 
-The cell is 114.0 × 150.4 µm (vco_core.area_um2 = 17149). Its extraction puts 50.4 fF of wiring on outp and 51.6 fF on outn, 9.0 fF of it between them, and 52 fF on vctrl, most of it to the vss shields (801 fF of wiring in all). signoff/vco_core.toml (kind analog) judges the drawn cell: DRC in the kit's KLayout deck, LVS by Magic and netgen against circuits/vco_core.sp, and the `core` bench on Magic's extraction (capacitance only) with the coil, divider, driver and bias cell as schematics around it. The core's own rows are the specification's core_tuning_high and the project's start-up loop gain and swing of the review's case R13. In the run named under Results, DRC found no error, LVS matched, the layout fault failed LVS, and the `core` bench gave 6.982, 6.937 and 7.015 GHz at the top of band 7, a loop gain of at least 3.42, 2.77 and 3.88 and a swing of at least 1.07, 0.98 and 1.12 V at tt, slow and fast, against 6.56 GHz, 2 and 0.4 V.
+The cell is 110.8 × 153.1 µm (vco_core.area_um2 = 16967 in the clean-clone CI run of commit d6a300e). The extraction of its earlier 114.0 × 150.4 µm drawing put 50.4 fF of wiring on outp and 51.6 fF on outn, 9.0 fF of it between them, and 52 fF on vctrl, most of it to the vss shields (801 fF of wiring in all). signoff/vco_core.toml (kind analog) judges the drawn cell: DRC in the kit's KLayout deck, LVS by Magic and netgen against circuits/vco_core.sp, and the `core` bench on Magic's extraction (capacitance only) with the coil, divider, driver and bias cell as schematics around it. The core's own rows are the specification's core_tuning_high and the project's start-up loop gain and swing of the review's case R13. In the run named under Results, DRC found no error, LVS matched, the layout fault failed LVS, and the `core` bench gave 6.982, 6.937 and 7.015 GHz at the top of band 7, a loop gain of at least 3.42, 2.77 and 3.88 and a swing of at least 1.07, 0.98 and 1.12 V at tt, slow and fast, against 6.56 GHz, 2 and 0.4 V.
 
 Magic writes every finger as a device of its own, and the extracted core then ran ten to a hundred times slower than its schematic (doc/failures/vco-extracted-fingers-slow.md). `make extract` therefore also writes build/extracted/vco_core_merged.spice, in which scripts/merge_fingers.py joins parallel fingers into one device of ng fingers and keeps every extracted capacitor. signoff/fintank.toml simulates that netlist in every bench of the PLL. The two extractions differ by about 2.7 % in frequency at slow, the merged one higher, because the kit's RF model carries more gate capacitance on lone fingers than on one device of many fingers. Both run higher than the schematic's devices would with the same wiring, because signoff gives extracted devices pre_layout=0, with which the kit's models drop their estimated gate overlap and fringe. The note on that failure gives one point through all five netlists.
 
