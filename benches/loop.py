@@ -157,12 +157,9 @@ vhold hold_source 0 {held}
 bhold hold_source xdut.vctrl i = v(hold_source,xdut.vctrl)*v(hold_control)
 {initial}
 
-* Tie every node to ground through 1 Gohm
-* The TSPC stages hold floating nodes before the tank starts, and without this the operating point
-* fails on changes as small as 0.2 mV in the held vctrl. 1 Tohm no longer sufficed for the phase run
-* at slow on the extracted core, and 10 Gohm no longer did with the bias cell's low-current guard.
-* 1 nA a volt is about 0.5 nA on vctrl, against the pump's 180 uA or more.
-.options rshunt=1e9
+* Tie every node to ground, for the TSPC's floating nodes
+* Without the ties the operating point fails on changes as small as 0.2 mV in the held vctrl.
+{spice.TSPC_TIES}
 .tran 1p {stop:.6e} 0 {step:.6e}
 .control
 save {' '.join(vectors)}

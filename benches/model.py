@@ -154,9 +154,7 @@ def oscillator(band, vdd, chain=False):
             ".ic v(xpfd.qup)=0 v(xpfd.qdn)=0",
             "Xref_buffer ref ref_source vddd 0 sg13g2_buf_4",
             "Vref_source ref_source 0 0",
-            # 1 Gohm ties, as in the loop decks. With 1 Tohm the operating point of this deck failed at
-            # tt after every stepping method once the bias cell had its low-current guard.
-            ".options rshunt=1e9",
+            spice.TSPC_TIES,
         ]
     else:
         # Estimated input of the CML to CMOS converter

@@ -969,9 +969,7 @@ def divider_noise(corner, band, vctrl):
     overstates their share of the charge."""
     vdd = corner.vdd
     lines = oscillator(band, vctrl, vdd, chain=True) + "\n" + REFERENCE_COPY
-    # Tie every node to ground through 1 Gohm, since the TSPC holds floating nodes at the operating point.
-    # With 1 Tohm the snapshot's operating point failed at fast once the bias cell had its low-current guard.
-    options = ".options rshunt=1e9"
+    options = spice.TSPC_TIES
 
     # Save one fb period once the chain runs, with the lead-in before its edge
     start = CHAIN_START

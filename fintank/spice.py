@@ -16,6 +16,12 @@ from fintank.cpu import closing_line
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 ROOT = Path(__file__).resolve().parent.parent
 
+# Ties to ground for decks that hold the TSPC divider before the tank runs
+# Its stages leave nodes floating at the operating point. 1 Tohm and then 10 Gohm stopped sufficing
+# in the loop decks, and 1 Tohm in the chain decks once the bias cell had its low-current guard.
+# 1 nA a volt is about 0.5 nA on vctrl, against the pump's 180 uA or more.
+TSPC_TIES = ".options rshunt=1e9"
+
 # Lines of an ngspice log that void its results
 FAILURE = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|"
                      r"unable to open|undefined parameter|could not find a valid modelname|"
