@@ -76,7 +76,7 @@ RESTART_OFFSET = 1e-12
 # The stage table's low-offset band, from the jitter row's lower end to half the reference
 LOW_OFFSET = 1e4
 # One whole-chain run checks the restarts, with a step of each sign at two stages
-STEP_CHECK = (("tspc 3", 1), ("dn flop slave", -1))
+STEP_CHECK = (("tspc 3", 1), ("dn flop", -1))
 STEP_CHECK_TOLERANCE = 0.2
 
 # A 1 MH choke holds a node's bias and leaves it free at every offset above 1 kHz. A stage's inputs
@@ -567,23 +567,16 @@ def divider_path(data, edge):
 
 # Detector and pump gates of each side, in the order the edge passes them. Both flip-flops'
 # reset path (NAND, delay and the gates' reset_late inputs) stays out: it ends the up and dn pulses
-# together, so its noise moves both ends alike and leaves their difference.
+# together, so its noise moves both ends alike and leaves their difference. Each flip-flop is one
+# stage from its clock to Q, since its precharged node, like a TSPC stage's, stays inside it.
 DETECTOR_PATH = {
-    "fb": [("dn flop clkneg", "xpfd.xdnff.clkneg", ("fb",)),
-           ("dn flop clkpos", "xpfd.xdnff.clkpos", ("xpfd.xdnff.clkneg",)),
-           ("dn flop slave", "xpfd.xdnff.net5", ("xpfd.xdnff.clkneg", "xpfd.xdnff.clkpos")),
-           ("dn flop buffer", "xpfd.xdnff.net1", ("xpfd.xdnff.net5",)),
-           ("dn flop Q", "xpfd.qdn", ("xpfd.xdnff.net1",)),
+    "fb": [("dn flop", "xpfd.qdn", ("fb",)),
            ("dn gate", "xpfd.dn_n", ("xpfd.qdn",)),
            ("dn pass gate", "xpfd.dn_q", ("xpfd.dn_n",)),
            ("dn driver", "dn", ("xpfd.dn_q",)),
            ("dnb inverter", "xpfd.dn_p", ("xpfd.dn_n",)),
            ("dnb gate", "dnb", ("xpfd.dn_p", "dn"))],
-    "ref": [("up flop clkneg", "xpfd.xupff.clkneg", ("ref",)),
-            ("up flop clkpos", "xpfd.xupff.clkpos", ("xpfd.xupff.clkneg",)),
-            ("up flop slave", "xpfd.xupff.net5", ("xpfd.xupff.clkneg", "xpfd.xupff.clkpos")),
-            ("up flop buffer", "xpfd.xupff.net1", ("xpfd.xupff.net5",)),
-            ("up flop Q", "xpfd.qup", ("xpfd.xupff.net1",)),
+    "ref": [("up flop", "xpfd.qup", ("ref",)),
             ("up gate", "xpfd.up_n", ("xpfd.qup",)),
             ("up inverter", "xpfd.up_p", ("xpfd.up_n",)),
             ("upb driver", "upb", ("xpfd.up_p",)),
@@ -984,8 +977,8 @@ def divider_noise(corner, band, vctrl):
     data, stages = edge_path(spice.table(corner.folder / "runs" / "chain_snapshot.dat"), vdd)
     times = {stage.name: stage.time for stage in stages}
     log(f"noise: fb edge at {times['tspc buffer'] * 1e9:.3f} ns, up side "
-        f"{(times['up flop clkneg'] - times['dn flop clkneg']) * 1e12:+.1f} ps from the dn side at the flip-flops' "
-        f"clkneg; {len(stages)} stages, runs chain_noise, chain_restart0 to chain_restart{len(stages) - 1} and "
+        f"{(times['up flop'] - times['dn flop']) * 1e12:+.1f} ps from the dn side at the flip-flops' "
+        f"outputs; {len(stages)} stages, runs chain_noise, chain_restart0 to chain_restart{len(stages) - 1} and "
         f"step_check")
 
     # Run each stage's noise, its restarts and the whole-chain steps side by side

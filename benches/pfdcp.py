@@ -5,8 +5,9 @@ import numpy as np
 from fintank import measure, pump, spice
 
 PERIOD = 5e-9
-EDGE = 40e-12
-CODE = 5
+EDGE = 50e-12
+# The controller's acquisition code (ACQUIRE_CODE_RESET), the code in use before trim
+CODE = 7
 # Largest time steps. At 20 ps the zero-charge offset moves by up to 1.5 ps with where the steps
 # fall on the clock edges, and at 10 ps by 0.05 ps. The window's flags are decided 50 ps or more
 # from its edges.
@@ -17,7 +18,8 @@ TAIL = PERIOD / 2 + 0.5e-9
 SEARCH_SETTLE = 1
 SEARCH_CYCLES = 1
 SEARCH_OFFSET = 25e-12
-LOCK_SETTLE = 2
+# The pump's servo settles in about eight cycles from the deck's start
+LOCK_SETTLE = 8
 # The spur's DFT needs two whole cycles inside the nominal run's bounds
 LOCK_CYCLES = 3
 SAMPLE_LOCK_CYCLES = 1
@@ -40,21 +42,26 @@ def stop_time(offsets):
 
 
 def clocks(vdd, offsets):
-    """ref, and fb as a PWL clock whose rising edge in cycle k comes offsets[k] after ref's, both through kit buffers."""
-    points = [(0.0, 0.0)]
+    """ref through a kit buffer, and fb as a PWL clock whose rising edge in cycle k comes offsets[k]
+    after ref's, through an inverter of div16_tspc's output buffer size, with pll_top's loads."""
+    points = [(0.0, vdd)]
     for k, offset in enumerate(offsets):
         rise = 1e-9 + k * PERIOD + offset
-        points += [(rise, 0.0), (rise + EDGE, vdd), (rise + PERIOD / 2, vdd), (rise + PERIOD / 2 + EDGE, 0.0)]
+        points += [(rise, vdd), (rise + EDGE, 0.0), (rise + PERIOD / 2, 0.0), (rise + PERIOD / 2 + EDGE, vdd)]
     fb = " ".join(f"{t:.5e} {v:g}" for t, v in points)
+    # Hold both clocks low without offsets
+    ref = f"pulse(0 {vdd} 1n {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})" if offsets else "0"
     return f"""
 Vbench bench_supply 0 {vdd}
-Vref ref_source 0 pulse(0 {vdd} 1n {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})
+Vref ref_source 0 {ref}
 Xref_buffer ref ref_source bench_supply 0 sg13g2_buf_4
 Vfb fb_source 0 pwl({fb})
-Xfb_buffer fb fb_source bench_supply 0 sg13g2_buf_4
-* Estimated wire loads, as at the top level, and the controller's flip-flop on window_fail
+Xfb_inverter_n fb fb_source 0 0 sg13_lv_nmos w=2u l=0.13u
+Xfb_inverter_p fb fb_source bench_supply bench_supply sg13_lv_pmos w=4u l=0.13u
+* Wire loads as at the top level, the controller's input on fb and its flip-flop on window_fail
 Cwire_ref ref 0 10f
 Cwire_fb fb 0 20f
+Ccontroller_fb fb 0 10f
 Cwire_window window_fail 0 13f
 """
 
@@ -76,24 +83,44 @@ Xcp up upb dn dnb code0 code1 code2 code3 cp_en icp_ref pump_out vdda 0 cp
 Vdda vdda 0 {vdd}
 {codes}
 Ven cp_en 0 {vdd}
-{spice.bias_cell("vdda", {"icp_ref": "icp_ref"}, "_reference")}
 Vsense pump_out vctrl 0
 """
 
 
-def lock_deck(name, vdd, vstart, offsets, load):
-    """PFD, pump and filter with vctrl started at vstart, loaded by the core's vctrl capacitance, and fb
-    following an offset program."""
-    return detector(vdd) + pump_lines(vdd) + f"""
+def filter_lines(vdd):
+    """The loop filter, third, with its preset off and the ladder taps at their nominal levels."""
+    return f"""
 Xfilter vctrl 0 0 vtap_lo vtap_mid vtap_hi filter_supply 0 loop_filter
 Vfilter filter_supply 0 {vdd}
 Vtap_lo vtap_lo 0 {0.25 * vdd}
 Vtap_mid vtap_mid 0 {0.5 * vdd}
 Vtap_hi vtap_hi 0 {0.75 * vdd}
+Cwire_vtap_lo vtap_lo 0 10f
+Cwire_vtap_mid vtap_mid 0 10f
+Cwire_vtap_hi vtap_hi 0 10f
+"""
+
+
+def reference_lines():
+    """The bias cell's pump reference, after the clocks."""
+    return f"""
+{spice.bias_cell("vdda", {"icp_ref": "icp_ref"}, "_reference")}
+"""
+
+
+def front(vdd, offsets, outputs="up upb dn dnb"):
+    """Detector, pump, filter, clocks and reference in the order pll_top names the blocks, the same
+    in every deck of a run, so that each deck of a mismatch sample draws the same devices."""
+    return detector(vdd, outputs) + pump_lines(vdd) + filter_lines(vdd) + clocks(vdd, offsets) + reference_lines()
+
+
+def lock_deck(name, vdd, vstart, offsets, load):
+    """PFD, pump and filter with vctrl started at vstart, loaded by the core's vctrl capacitance, and fb
+    following an offset program."""
+    return front(vdd, offsets) + f"""
 * The core's vctrl input, as measured in this run at the same vctrl
 Cvaractor vctrl 0 {load:.4e}
 .ic v(vctrl)={vstart} v(xfilter.zero)={vstart}
-{clocks(vdd, offsets)}
 Cwire_up up 0 6f
 Cwire_upb upb 0 6f
 Cwire_dn dn 0 6f
@@ -156,10 +183,7 @@ def mismatch_deck(name, vdd, ends):
     dn = " ".join(f"{t:.4e} {d:g}" for t, (_, d) in knots)
     measures = "\n".join(f"meas tran point{k}_net avg i(vsense) from={t - AVERAGE:.4e} to={t:.4e}"
                          for k, (t, _) in enumerate(knots[1::2]))
-    return detector(vdd, "spare_up spare_upb spare_dn spare_dnb") + pump_lines(vdd) + f"""
-Vref ref 0 0
-Vfb fb 0 0
-Vbench bench_supply 0 {vdd}
+    return front(vdd, [], "spare_up spare_upb spare_dn spare_dnb") + f"""
 Vup up 0 {vdd}
 Vupb upb 0 0
 Vvctrl vctrl 0 pwl({vctrl})
@@ -239,10 +263,10 @@ wrdata {name}.dat v(vctrl) v(xfilter.zero) v(vtap_lo) v(vtap_hi)
 """
 
 
-def varactor_deck(name, vdd, ends):
-    """Small-signal capacitance of the core's vctrl input at each end of the range, core biased."""
+def varactor_deck(name, vdd, points):
+    """Small-signal capacitance of the core's vctrl input at each lock point, core biased."""
     cores = []
-    for label, vctrl in ends.items():
+    for label, vctrl in points.items():
         bands = "\n".join(f"Vband{k}_{label} band{k}_{label} 0 {vdd if KVCO_BAND >> k & 1 else 0}" for k in range(3))
         cores.append(f"""
 Xcoil_{label} outp_{label} outn_{label} vdda coil
@@ -256,7 +280,7 @@ Vcontrol_{label} vctrl_{label} 0 dc {vctrl:.4f} ac 1""")
 Vdda vdda 0 {vdd}
 {"".join(cores)}
 .control
-{spice.capacitance_probe({f"c_{label}": f"vcontrol_{label}" for label in ends})}
+{spice.capacitance_probe({f"c_{label}": f"vcontrol_{label}" for label in points})}
 .endc
 """
 
@@ -293,8 +317,8 @@ def oscillator_gain(corner):
     return gain
 
 
-def pump_mismatch(corner, log, ends):
-    """Up against down current at each end, in percent of the up current."""
+def pump_currents(corner, log, ends):
+    """Up and down current at each end."""
     points = held_points(corner.vdd, ends)
     found_net = spice.measures(log, [f"point{k}_net" for k in range(len(points))])
     vctrl, dn = (np.array(column) for column in zip(*points))
@@ -304,10 +328,19 @@ def pump_mismatch(corner, log, ends):
         up_current, down_current = pump.up_down_currents(vctrl, dn, net, level, corner.vdd)
         if not (up_current > 0 and down_current > 0):
             raise measure.MeasurementError(f"{label} end: up {up_current:.3g} A, down {down_current:.3g} A")
-        found[label] = 100 * (up_current - down_current) / up_current
         print(f"pump: {label} end, up {up_current * 1e6:.2f} uA, down {down_current * 1e6:.2f} uA, "
-              f"mismatch {found[label]:+.3f} %", flush=True)
+              f"mismatch {100 * (up_current - down_current) / up_current:+.3f} %", flush=True)
+        found[label] = (up_current, down_current)
     return found
+
+
+def charge_slope(currents, ends, vctrl):
+    """Net charge a second of fb delay at vctrl, the mean of the up and down currents, interpolated
+    between the ends. The search's own slope read 15 % below the pump current at slow, since its
+    charge a cycle still drifts in the first cycles of a level."""
+    levels = [ends["low"], ends["high"]]
+    means = [np.mean(currents["low"]), np.mean(currents["high"])]
+    return float(np.interp(vctrl, levels, means))
 
 
 def search_program():
@@ -326,7 +359,7 @@ def zero_charge(corner, label):
         points.append((offset, pump.cycle_charges(data["time"], data["i(vsense)"], bounds).mean()))
         lags.append(offset - programmed)
     offset, slope = pump.zero_crossing(*points)
-    print(f"search: {label} end, {points[0][1] * 1e15:+.3f} fC at {points[0][0] * 1e12:+.2f} ps and "
+    print(f"search: vctrl {label}, {points[0][1] * 1e15:+.3f} fC at {points[0][0] * 1e12:+.2f} ps and "
           f"{points[1][1] * 1e15:+.3f} fC at {points[1][0] * 1e12:+.2f} ps, zero at {offset * 1e12:+.2f} ps", flush=True)
     return offset, slope, float(np.mean(lags))
 
@@ -345,13 +378,13 @@ def lock_figures(corner, label, slope, kvco, cycles):
     held = pin_offset(corner, data, LOCK_SETTLE, last)
     residual = pump.cycle_charges(time, data["i(vsense)"], bounds).mean()
     corrected = held - residual / slope
-    print(f"lock: {label} end held at {held * 1e12:+.2f} ps leaves {residual * 1e15:+.4f} fC a cycle, "
+    print(f"lock: vctrl {label}, held at {held * 1e12:+.2f} ps leaves {residual * 1e15:+.4f} fC a cycle, "
           f"so zero charge lies at {corrected * 1e12:+.2f} ps", flush=True)
 
     # Time both main switches are on, upb low and dn high
     overlap = pump.overlap(time, vdd - data["v(upb)"], data["v(dn)"], vdd / 2, bounds)
     if not 0 < overlap < PERIOD / 2:
-        raise measure.MeasurementError(f"{label} end: up and dn overlap for {overlap * 1e12:.0f} ps")
+        raise measure.MeasurementError(f"vctrl {label}: up and dn overlap for {overlap * 1e12:.0f} ps")
     spur = None
     if kvco is not None:
         inside = (time >= start) & (time <= stop)
@@ -372,14 +405,14 @@ def preset_settling(corner):
     return max(times)
 
 
-def varactor_loads(corner, log, ends):
-    """The core's vctrl capacitance at each end, from the AC run's log."""
-    found = spice.measures(log, [f"c_{label}" for label in ends])
-    loads = {label: found[f"c_{label}"] for label in ends}
+def varactor_loads(corner, log, points):
+    """The core's vctrl capacitance at each lock point, from the AC run's log."""
+    found = spice.measures(log, [f"c_{label}" for label in points])
+    loads = {label: found[f"c_{label}"] for label in points}
     if not all(0 < load < 10e-12 for load in loads.values()):
         raise measure.MeasurementError(f"vctrl capacitance {loads} is not a plausible load")
     print("varactor: core's vctrl capacitance " + ", ".join(f"{loads[label] * 1e15:.0f} fF at {v:.2f} V"
-                                                      for label, v in ends.items()), flush=True)
+                                                      for label, v in points.items()), flush=True)
     return loads
 
 
@@ -407,32 +440,34 @@ def main():
     corner = spice.corner()
     vdd = corner.vdd
     ends = {"low": 0.3, "high": vdd - 0.3}
+    # The lock points take the middle of the range as well as its ends
+    points = {"low": 0.3, "middle": vdd / 2, "high": vdd - 0.3}
 
     # A mismatch sample is judged only on phase error and pump mismatch, so it leaves out the
     # oscillator gain, the preset and the window, which take most of the bench's time.
     sample = spice.mismatch_sample(corner)
     kind = "mismatch sample, phase error and pump mismatch only" if sample else "nominal devices"
-    print(f"pfdcp: corner {corner.name}, {kind}, code {CODE}, vctrl held at {ends['low']:.2f} and "
-          f"{ends['high']:.2f} V", flush=True)
+    print(f"pfdcp: corner {corner.name}, {kind}, code {CODE}, vctrl held at "
+          + ", ".join(f"{v:.2f}" for v in points.values()) + " V", flush=True)
 
     # Run the pump's DC currents, the oscillator's vctrl capacitance and its gain
     jobs = [("mismatch", spice.deck(corner, "Pump currents", mismatch_deck("mismatch", vdd, ends))),
-            ("varactor", spice.deck(corner, "Oscillator vctrl capacitance", varactor_deck("varactor", vdd, ends)))]
+            ("varactor", spice.deck(corner, "Oscillator vctrl capacitance", varactor_deck("varactor", vdd, points)))]
     if not sample:
         jobs += [(f"kvco_{k}", spice.deck(corner, f"Oscillator at {v:.2f} V", oscillator_deck(f"kvco_{k}", vdd, v)))
                  for k, v in enumerate([vdd / 2 - KVCO_STEP, vdd / 2 + KVCO_STEP])]
     purpose = "pump currents and vctrl load" if sample else "pump currents, vctrl load and oscillator gain"
     print(f"pfdcp: {len(jobs)} runs for {purpose}", flush=True)
     logs = spice.run_many(corner, jobs)
-    mismatch = pump_mismatch(corner, logs[0], ends)
-    loads = varactor_loads(corner, logs[1], ends)
+    currents = pump_currents(corner, logs[0], ends)
+    loads = varactor_loads(corner, logs[1], points)
     kvco = None if sample else oscillator_gain(corner)
 
-    # Run the preset and the zero-charge search, fb at -SEARCH_OFFSET and then +SEARCH_OFFSET at each end
+    # Run the preset and the zero-charge search, fb at -SEARCH_OFFSET and then +SEARCH_OFFSET at each point
     jobs = [] if sample else [("preset", spice.deck(corner, "Filter preset",
                                                     preset_deck("preset", vdd, max(loads.values()))))]
     program, _, _ = search_program()
-    for label, vstart in ends.items():
+    for label, vstart in points.items():
         jobs.append((f"search_{label}", spice.deck(corner, f"Search, vctrl {vstart:.2f} V",
                                                    lock_deck(f"search_{label}", vdd, vstart, program, loads[label]))))
     print(f"pfdcp: {len(jobs)} runs for " + ("" if sample else "the preset and ") + "the zero-charge search",
@@ -441,9 +476,9 @@ def main():
     if not sample:
         settle = preset_settling(corner)
         print(f"preset: vctrl and C1 within 1 % of the tap after {settle * 1e9:.1f} ns", flush=True)
-    found = {label: zero_charge(corner, label) for label in ends}
+    found = {label: zero_charge(corner, label) for label in points}
 
-    # Hold each end at its zero-charge offset, and take the PFD alone through the window cases
+    # Hold each point at its zero-charge offset, and take the PFD alone through the window cases
     # Programmed offsets are moved by the lag that the search saw at the pins, so the pins see the wanted offset.
     lag = found["low"][2]
     lock_offset = max((offset for offset, _, _ in found.values()), key=abs)
@@ -454,18 +489,21 @@ def main():
     cycles = SAMPLE_LOCK_CYCLES if sample else LOCK_CYCLES
     jobs = [(f"lock_{label}", spice.deck(corner, f"Lock, vctrl {vstart:.2f} V", lock_deck(
         f"lock_{label}", vdd, vstart, [found[label][0] - found[label][2]] * (LOCK_SETTLE + cycles), loads[label])))
-        for label, vstart in ends.items()]
+        for label, vstart in points.items()]
     if not sample:
         jobs.append(("window", spice.deck(corner, "Phase window", window_deck("window", vdd, window_program))))
     print(f"pfdcp: {len(jobs)} runs in lock" + ("" if sample else " and through the window cases"), flush=True)
     spice.run_many(corner, jobs)
 
-    # Report each end
-    for label in ends:
-        corrected, overlap, spur, power = lock_figures(corner, label, found[label][1], kvco, cycles)
+    # Report each point, and the pump mismatch at each end
+    for label in points:
+        slope = charge_slope(currents, ends, points[label])
+        corrected, overlap, spur, power = lock_figures(corner, label, slope, kvco, cycles)
         spice.report("phase_error_ps", abs(corrected) * 1e12)
         spice.report("reset_pulse_ps", overlap * 1e12)
-        spice.report("mismatch_pct", abs(mismatch[label]))
+        if label in currents:
+            up_current, down_current = currents[label]
+            spice.report("mismatch_pct", abs(100 * (up_current - down_current) / up_current))
         if not sample:
             spice.report("spur_dbc", spur)
         spice.report("pfdcp_power_mw", power * 1e3)

@@ -1,27 +1,52 @@
 * Tri-state PFD with phase window
 .subckt pfd ref fb up upb dn dnb window_fail vddd vss
 
-* Detector flip-flops
-xupff qup qup_n ref vddd reset_n vddd vss sg13g2_dfrbp_1
-xdnff qdn qdn_n fb vddd reset_n vddd vss sg13g2_dfrbp_1
+* Detector flip-flops, rising edge with D tied high and an asynchronous reset
+* A precharged stage clocked by the input itself, so an edge passes one NMOS stack and one
+* inverter (150 ps at slow, against 290 ps through the kit's dfrbp). The 8 um stack and the 4/8 um
+* inverter set the two flip-flops' clock-to-Q mismatch, which moves the lock point one for one.
+* armed is charged while the clock is low and cleared by reset, so an edge that comes during
+* reset, or a clock still high after it, raises nothing until the next rising edge.
+xuparm1 up_arm_s reset vddd vddd sg13_lv_pmos w=1u l=0.13u
+xuparm2 up_armed ref up_arm_s vddd sg13_lv_pmos w=1u l=0.13u
+xupclear up_armed reset vss vss sg13_lv_nmos w=1u l=0.13u
+xupprecharge up_eval ref vddd vddd sg13_lv_pmos w=1u l=0.13u
+xupeval1 up_eval up_armed up_eval_s vss sg13_lv_nmos w=8u l=0.13u
+xupeval2 up_eval_s ref vss vss sg13_lv_nmos w=8u l=0.13u
+xupresetp up_eval reset_n vddd vddd sg13_lv_pmos w=2u l=0.13u
+xupqn qup up_eval vss vss sg13_lv_nmos w=4u l=0.13u
+xupqp qup up_eval vddd vddd sg13_lv_pmos w=8u l=0.13u
+xdnarm1 dn_arm_s reset vddd vddd sg13_lv_pmos w=1u l=0.13u
+xdnarm2 dn_armed fb dn_arm_s vddd sg13_lv_pmos w=1u l=0.13u
+xdnclear dn_armed reset vss vss sg13_lv_nmos w=1u l=0.13u
+xdnprecharge dn_eval fb vddd vddd sg13_lv_pmos w=1u l=0.13u
+xdneval1 dn_eval dn_armed dn_eval_s vss sg13_lv_nmos w=8u l=0.13u
+xdneval2 dn_eval_s fb vss vss sg13_lv_nmos w=8u l=0.13u
+xdnresetp dn_eval reset_n vddd vddd sg13_lv_pmos w=2u l=0.13u
+xdnqn qdn dn_eval vss vss sg13_lv_nmos w=4u l=0.13u
+xdnqp qdn dn_eval vddd vddd sg13_lv_pmos w=8u l=0.13u
 
 * Reset path
-* The delay cell (126 ps at tt, 179 ps at slow) covers the flip-flop's minimum RESET_B pulse
-* of 112 ps at tt and 170 ps at slow.
+* The buffer holds both pulses on together for 215 ps at tt and 310 ps at slow, long enough that
+* the pump has no dead zone. It is no longer, since the pump's current mismatch moves the lock
+* point by this time times the mismatch.
 xrstnand reset_raw qup qdn vddd vss sg13g2_nand2_1
-xrstdly reset_n reset_raw vddd vss sg13g2_dlygate4sd1_1
+xrstdly reset_n reset_raw vddd vss sg13g2_buf_1
+xrstinv reset reset_n vddd vss sg13g2_inv_2
 
 * End both pulses on the common reset
 * Both pulses end on reset_late through matched gates, well before either flip-flop's own
 * reset-to-Q edge, whose mismatch (several ps) would otherwise set the end of each pulse.
-* The buffer drives the 6 um pull-ups that make the gates' end edge fast.
+* The buffer drives the 6 um pull-ups that make the gates' end edge fast. The stacks' width sets
+* how fast each pulse starts into the dump gate's load, and 4 um centres the static phase error
+* on zero over the vctrl range and the corners (3 um reads -20 ps and 6 um +22 ps at worst).
 xrstbuf reset_late reset_n vddd vss sg13g2_buf_4
-xupgaten1 up_n qup up_gs vss sg13_lv_nmos w=3u l=0.13u
-xupgaten2 up_gs reset_late vss vss sg13_lv_nmos w=3u l=0.13u
+xupgaten1 up_n qup up_gs vss sg13_lv_nmos w=4u l=0.13u
+xupgaten2 up_gs reset_late vss vss sg13_lv_nmos w=4u l=0.13u
 xupgatep1 up_n qup vddd vddd sg13_lv_pmos w=1u l=0.13u
 xupgatep2 up_n reset_late vddd vddd sg13_lv_pmos w=6u l=0.13u
-xdngaten1 dn_n qdn dn_gs vss sg13_lv_nmos w=3u l=0.13u
-xdngaten2 dn_gs reset_late vss vss sg13_lv_nmos w=3u l=0.13u
+xdngaten1 dn_n qdn dn_gs vss sg13_lv_nmos w=4u l=0.13u
+xdngaten2 dn_gs reset_late vss vss sg13_lv_nmos w=4u l=0.13u
 xdngatep1 dn_n qdn vddd vddd sg13_lv_pmos w=1u l=0.13u
 xdngatep2 dn_n reset_late vddd vddd sg13_lv_pmos w=6u l=0.13u
 

@@ -1025,7 +1025,7 @@ The tuning curves at tt are drawn by scripts/plot_tuning.py from tuning.csv of t
 Jitter budget
 -------------
 
-The jitter figures are estimates, not a transient noise run, because ngspice has no periodic noise analysis and its devices are silent in transient. The ``model`` bench takes each source's phase noise at the lock point from ``.noise`` runs at the cycle's bias points. The oscillator's comes through its impulse sensitivity function, measured from small charge kicks in one transient. The pump's includes its reference current from the bias cell. The dividers and PFD are taken stage by stage along the edge path. Each stage's noise current into its output, from a ``.noise`` run at the instant it crosses, is multiplied by the shift of its crossing for a small current step into the same node, and its white part above 100 MHz is its output noise over its slew. A check run confirms the shift at the third TSPC stage and at a PFD flip-flop's slave node within 20 %. The pump's term is split into its own noise and its reference current's by a second run with a noiseless reference. The closed loop of the model's linear view shapes each source, which is then integrated from 10 kHz to 100 MHz.
+The jitter figures are estimates, not a transient noise run, because ngspice has no periodic noise analysis and its devices are silent in transient. The ``model`` bench takes each source's phase noise at the lock point from ``.noise`` runs at the cycle's bias points. The oscillator's comes through its impulse sensitivity function, measured from small charge kicks in one transient. The pump's includes its reference current from the bias cell. The dividers and PFD are taken stage by stage along the edge path. Each stage's noise current into its output, from a ``.noise`` run at the instant it crosses, is multiplied by the shift of its crossing for a small current step into the same node, and its white part above 100 MHz is its output noise over its slew. A check run confirms the shift at the third TSPC stage and at the dn flip-flop's output within 20 %. The pump's term is split into its own noise and its reference current's by a second run with a noiseless reference. The closed loop of the model's linear view shapes each source, which is then integrated from 10 kHz to 100 MHz.
 
 .. begin generated jitter
 

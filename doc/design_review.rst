@@ -374,7 +374,7 @@ The landed project was run on a clean clone and read as a designer reads it: the
      - The divider and PFD term divided a frozen node's noise voltage by its slew, which overstates the low-offset part by 2.6 to 4.6 times in power on an inverter at slow. 83 % of the 790 fs at slow came from that part.
      - high
      - Each edge stage's low-offset noise is its noise current into the held output node times the square of its timing sensitivity, read from ±0.5 µA steps restarted from the same snapshot. The white part is kept. The term read 411 fs at slow (doc/failures/edge-noise-from-node-voltage.md), and 390 fs after the TSPC's stage 4 was redrawn with a 2 µm pull-down and lighter clocked devices (doc/failures/edge-noise-dividers-over-400-fs.md).
-     - Bench ``model``: the stage table with both terms, and the step check at the third TSPC stage and a flip-flop's slave node, which fails the bench beyond 20 %.
+     - Bench ``model``: the stage table with both terms, and the step check at the third TSPC stage and the dn flip-flop's output, which fails the bench beyond 20 %.
    * - R36
      - bias_startup was met by 1 to 1.5 ns at tt and slow and missed at ss_cold (107.1 ns), and three fixes failed on it alone.
      - medium

@@ -56,7 +56,7 @@ POWER = (
     ("CML divide-by-2 (vddd), 6.4 GHz input", "divider", "div2_power_mw"),
     ("CML to CMOS converter (vddd)", "divider", "cml2cmos_power_mw"),
     ("TSPC divide-by-16 (vddd)", "divider", "tspc_power_mw"),
-    ("PFD (vddd) and charge pump (vdda) in lock at code 5, both ends of the control range", "pfdcp",
+    ("PFD (vddd) and charge pump (vdda) in lock at the acquisition code 7, both ends and the middle of the control range", "pfdcp",
      "pfdcp_power_mw"),
     ("Bias cell (vdda), pd low", "bias", "bias_power_mw"),
     ("CML driver (vddd), 6.4 GHz into 150 fF a side", "driver", "driver_power_mw"),

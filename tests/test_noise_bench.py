@@ -160,10 +160,10 @@ def sensitivity(name, value):
 
 
 def test_the_step_check_passes_a_shift_within_its_tolerance():
-    sensitivities = [sensitivity("tspc 3", -6e-7), sensitivity("dn flop slave", -1.3e-6)]
-    shifts = {"tspc 3": (1, -2.8e-13), "dn flop slave": (-1, 0.7e-12)}
+    sensitivities = [sensitivity("tspc 3", -6e-7), sensitivity("dn flop", -1.3e-6)]
+    shifts = {"tspc 3": (1, -2.8e-13), "dn flop": (-1, 0.7e-12)}
     rows = noise.step_check(shifts, sensitivities)
-    assert rows == [("tspc 3", 1, pytest.approx(-3e-13), -2.8e-13), ("dn flop slave", -1, pytest.approx(6.5e-13), 0.7e-12)]
+    assert rows == [("tspc 3", 1, pytest.approx(-3e-13), -2.8e-13), ("dn flop", -1, pytest.approx(6.5e-13), 0.7e-12)]
 
 
 @pytest.mark.parametrize("shift", [-6e-13, 3e-13, 0.0, float("nan")])
@@ -195,16 +195,16 @@ def detector_data(order):
 
 
 def test_detector_path_follows_each_stage_after_its_inputs():
-    times = 0.2e-9 + 30e-12 * np.arange(1, 11)
+    times = 0.2e-9 + 30e-12 * np.arange(1, 7)
     stages = noise.detector_path(detector_data(times), "fb", 0.2e-9)
-    assert [stage.name for stage in stages][:2] == ["dn flop clkneg", "dn flop clkpos"]
+    assert [stage.name for stage in stages][:2] == ["dn flop", "dn gate"]
     assert [stage.time for stage in stages] == pytest.approx(times, abs=0.1e-12)
     assert stages[-1].inputs == ("xpfd.dn_p", "dn")
 
 
 def test_detector_path_with_a_stage_ahead_of_its_input_fails():
-    times = 0.2e-9 + 30e-12 * np.arange(1, 11)
-    times[[3, 4]] = times[[4, 3]]
+    times = 0.2e-9 + 30e-12 * np.arange(1, 7)
+    times[[1, 2]] = times[[2, 1]]
     with pytest.raises(spice.SimulationError, match="no crossing after"):
         noise.detector_path(detector_data(times), "fb", 0.2e-9)
 

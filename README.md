@@ -174,9 +174,9 @@ In run settling, fb is read from the zero crossings of the fitted oscillator's o
 
 The loop is designed from the oscillator gain that the benches measure, not from a planned value. The pump current is I_cp = 160 µA + 20 µA × code. The `loop` bench measures the tank frequency at two held control voltages around the lock point, takes the chord as Kvco, and sets the code whose I_cp × Kvco lies nearest 300 µA × 470 MHz/V. With R = 6 kΩ, C1 = 28 pF and N = 32 this puts the crossover f_c ≈ I_cp · R · Kvco / (2π N) near 4.2 MHz, with the zero at 0.95 MHz. The ripple capacitor is 0.2 pF drawn, and the varactors add their own load on vctrl (`cvctrl_low_ff`, `cvctrl_high_ff` of the `vco` bench). With the core's 0.66 to 0.89 pF and the pump's own load on vctrl, the review's loop calculation puts the pole at 21 to 25 MHz and the phase margin at 61.8°. The first cut's 12 kΩ and 14 pF put the pole near 12 MHz and left 52.7 to 55° (design review R16). The `model` bench judges the margin at every corner with the measured loads (see Loop model).
 
-The pump reference tracks 1/R of the bias cell's rppd, so that I_cp × R holds within ±8 % over corners (`pump_reference_times_r`). The PFD resets its kit flip-flops through a NAND2 and a delay sized to their minimum reset pulse, and two more flip-flops sample each input on the other delayed by about 240 ps, and window_fail rises when either misses.
+The pump reference tracks 1/R of the bias cell's rppd, so that I_cp × R holds within ±8 % over corners (`pump_reference_times_r`). The PFD's two detector flip-flops are precharged stages clocked by ref and fb themselves, so each pulse starts one NMOS stack and one inverter after its edge. They reset through a NAND2 and a delay that keeps both pulses on together long enough that the pump has no dead zone. Two kit flip-flops sample each input on the other delayed by about 240 ps, and window_fail rises when either misses.
 
-The `pfdcp` bench runs in full on nominal devices. At each end of the vctrl range it makes one search run (fb 25 ps behind, then ahead, with a turning cycle between them that is not measured) and one lock run at the search's zero, and it takes the static phase error as one secant step from the lock run's residual charge. Both runs use a 10 ps largest step, because at 20 ps the figure moved by up to 4 ps with where the steps fell on the clock edges (doc/failures/pfdcp-lock-time-step.md). On a mismatch sample only the phase error and pump mismatch rows are judged, so there it runs the pump currents, the vctrl load, the search and one measured lock cycle after two settling cycles, and its log has no spur, window or preset figures. It tells a sample from a nominal run by the mismatch libraries in the corner's model header.
+The `pfdcp` bench runs in full on nominal devices. It holds the pump at the controller's acquisition code 7, the code in use before trim, drives fb through an inverter of the divider's output size with the controller's 10 fF on it, and instantiates the PFD, pump and filter first, in pll_top's order, so that every deck of a mismatch sample draws the same devices. At 0.3 V, half the supply and 0.3 V below the supply it makes one search run (fb 25 ps behind, then ahead, with a turning cycle between them that is not measured) and one lock run at the search's zero, and it takes the static phase error as one secant step from the lock run's residual charge, with the pump's own current as the slope. The lock run waits eight cycles first, because the charge a cycle drifts for that long after a deck starts. Both runs use a 10 ps largest step, because at 20 ps the figure moved by up to 4 ps with where the steps fell on the clock edges (doc/failures/pfdcp-lock-time-step.md). On a mismatch sample only the phase error and pump mismatch rows are judged, so there it runs the pump currents, the vctrl load, the search and one measured lock cycle, and its log has no spur, window or preset figures. The project's row `static_phase_error_mismatch_slow` takes 16 samples at slow, where the detector's edges are slowest (doc/failures/pfd-start-mismatch-at-slow.md). It tells a sample from a nominal run by the mismatch libraries in the corner's model header.
 
 ## Loop model
 
@@ -196,7 +196,7 @@ For a band 88 MHz above the target the search would keep the band below, so thes
 
 The jitter figure is an estimate, not a transient noise run. Each source's phase noise at the lock point comes from a noise analysis at the cycle's bias points: the oscillator core through its impulse sensitivity function, measured from small charge kicks in one transient, the pump with its reference from the bias cell, the filter resistor, and the divider chain and PFD. The reference is the plan's −130 dBc/Hz at 10 kHz with a −150 dBc/Hz floor. Each is shaped by the closed loop of the linear view and integrated from 10 kHz to 100 MHz.
 
-The divider and PFD term is taken stage by stage along the edge path, from the divide-by-2 through the converter, the four TSPC stages and fb's buffer, and on each side through the flip-flop's clock, slave, buffer and Q to the PFD's drivers and the pump's switch gates (up, upb, dn, dnb). Each stage's noise comes from its own .noise run at the instant it crosses, with its input nodes held for AC, so that upstream noise is not counted again downstream. Its white part, above 100 MHz, is the node's noise voltage over the stage's slew. Its low-offset part is the noise current into the held output node times the square of the stage's timing sensitivity, the shift of its crossing for a ±0.5 µA step into that node restarted from the same snapshot, as the oscillator's noise run takes its sensitivity. A step check at the third TSPC stage and a flip-flop's slave node fails the bench when the restarted crossing moves more than 20 % away from what the sensitivity predicts. The model bench's log carries a table of every stage's slew, sensitivity and both parts (doc/failures/edge-noise-from-node-voltage.md). The common reset path (NAND and delay into both flip-flops' reset) is left out, because its delay ends the up and dn pulses together, so its noise moves no net charge.
+The divider and PFD term is taken stage by stage along the edge path, from the divide-by-2 through the converter, the four TSPC stages and fb's buffer, and on each side from the flip-flop's clock to its Q and on through the PFD's drivers and the pump's switch gates (up, upb, dn, dnb). Each stage's noise comes from its own .noise run at the instant it crosses, with its input nodes held for AC, so that upstream noise is not counted again downstream. Its white part, above 100 MHz, is the node's noise voltage over the stage's slew. Its low-offset part is the noise current into the held output node times the square of the stage's timing sensitivity, the shift of its crossing for a ±0.5 µA step into that node restarted from the same snapshot, as the oscillator's noise run takes its sensitivity. A step check at the third TSPC stage and the dn flip-flop's output fails the bench when the restarted crossing moves more than 20 % away from what the sensitivity predicts. The model bench's log carries a table of every stage's slew, sensitivity and both parts (doc/failures/edge-noise-from-node-voltage.md). The common reset path (NAND and delay into both flip-flops' reset) is left out, because its delay ends the up and dn pulses together, so its noise moves no net charge.
 
 Jitter by source, in fs rms from 10 kHz to 100 MHz, from the `model` bench runs at commit dfd66c8 named under Results (schematic blocks with the extracted core; the jitter is a model figure):
 
