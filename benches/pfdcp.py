@@ -18,6 +18,11 @@ TAIL = PERIOD / 2 + 0.5e-9
 SEARCH_SETTLE = 1
 SEARCH_CYCLES = 1
 SEARCH_OFFSET = 25e-12
+# fb's inverter switches 20 to 40 ps ahead of ref's kit buffer, so the search levels are centred
+# 30 ps later at the sources, about zero charge at the pins. The charge of the first cycles still
+# drifts by a share of itself, and with levels either side of zero the line's zero lands within
+# about 2 ps of the lock point, where the spur is read.
+SEARCH_CENTRE = 30e-12
 # The pump's servo settles in about eight cycles from the deck's start
 LOCK_SETTLE = 8
 # The spur's DFT needs two whole cycles inside the nominal run's bounds
@@ -50,7 +55,7 @@ def clocks(vdd, offsets):
         points += [(rise, vdd), (rise + EDGE, 0.0), (rise + PERIOD / 2, 0.0), (rise + PERIOD / 2 + EDGE, vdd)]
     fb = " ".join(f"{t:.5e} {v:g}" for t, v in points)
     # Hold both clocks low without offsets
-    ref = f"pulse(0 {vdd} 1n {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})" if offsets else "0"
+    ref = f"pulse(0 {vdd} 1n {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})" if len(offsets) else "0"
     return f"""
 Vbench bench_supply 0 {vdd}
 Vref ref_source 0 {ref}
@@ -344,7 +349,8 @@ def charge_slope(currents, ends, vctrl):
 
 
 def search_program():
-    return pump.two_level_program(-SEARCH_OFFSET, SEARCH_OFFSET, SEARCH_SETTLE, SEARCH_CYCLES)
+    return pump.two_level_program(SEARCH_CENTRE - SEARCH_OFFSET, SEARCH_CENTRE + SEARCH_OFFSET, SEARCH_SETTLE,
+                                  SEARCH_CYCLES)
 
 
 def zero_charge(corner, label):
@@ -353,7 +359,7 @@ def zero_charge(corner, label):
     edges = ref_edges(corner, data)
     _, minus, plus = search_program()
     points, lags = [], []
-    for (first, last), programmed in ((minus, -SEARCH_OFFSET), (plus, SEARCH_OFFSET)):
+    for (first, last), programmed in ((minus, SEARCH_CENTRE - SEARCH_OFFSET), (plus, SEARCH_CENTRE + SEARCH_OFFSET)):
         bounds = pump.cycle_bounds(edges, first, last, PERIOD)
         offset = pin_offset(corner, data, first, last)
         points.append((offset, pump.cycle_charges(data["time"], data["i(vsense)"], bounds).mean()))
@@ -463,7 +469,7 @@ def main():
     loads = varactor_loads(corner, logs[1], points)
     kvco = None if sample else oscillator_gain(corner)
 
-    # Run the preset and the zero-charge search, fb at -SEARCH_OFFSET and then +SEARCH_OFFSET at each point
+    # Run the preset and the zero-charge search, fb SEARCH_OFFSET either side of SEARCH_CENTRE at each point
     jobs = [] if sample else [("preset", spice.deck(corner, "Filter preset",
                                                     preset_deck("preset", vdd, max(loads.values()))))]
     program, _, _ = search_program()

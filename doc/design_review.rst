@@ -424,3 +424,22 @@ The changed cell was read before it went into a whole run by one fresh reviewer 
      - Pending ``block_power_budget``.
 
 The reviewer found sound the start-up from a 20 ns ramp and from pd at every corner and crossing (82 ns at most at 1.14 V), the power-down current (4.6 µA at ff_hot, 4.9 µA at ff, 125 °C and 1.26 V, against 5 µA), the headroom at 1.08 V, the supply sensitivity of both biases (at most 22.7 and 10.6 mV/V), icp_ref times rppd within 0.8 % of its typical value, the filters' corners (2.8 to 8.4 kHz), the bias noise at the pins (2.2 nV/√Hz at 1 MHz at slow) and the device count.
+
+
+Static phase error with detector mismatch
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R39
+     - One mismatch sample at slow read 32.3 ps, because the kit flip-flops' 290 ps clock-to-Q set the pulse starts.
+     - high
+     - Precharged flip-flops, a one-buffer reset delay and 4 µm gate stacks.
+     - Bench ``pfdcp``, 16 samples at slow.

@@ -135,7 +135,7 @@ These cuts were made, each against its own bench's figures at the same corner:
 | `model` | the window is found in a coarse and a fine detector run, the start-up run stops 115 ns after release, where the varactor biases have settled, and the middle-tap runs serve as the curve points at the tap | The window edges and reset pulse are unchanged at every corner, and the start-up and free-running rate too (doc/failures/model-bench-cpu-share.md). |
 | `model` | the divider and PFD noise takes one snapshot run | ref is a copy of fb through 200 Ω, which switches the up side 4 ps after the dn side, close to the lock alignment. |
 | `stability` | only the nearest band's curve is measured when it reaches 6.4 GHz | The model bench picks the same band, and the margin is unchanged. |
-| `pfdcp` | one search run an end with a turning cycle, shorter lock runs, one transient with four held points for the pump currents, the window run at 25 ps | The turning cycle carries no measured charge, and the window flags are unchanged at every corner. The search and lock runs went from 20 to 10 ps steps, which costs time but moved the figure by up to 4 ps (doc/failures/pfdcp-lock-time-step.md). |
+| `pfdcp` | one search run a vctrl point with a turning cycle, one measured lock cycle on a mismatch sample, one transient with four held points for the pump currents, the window run at 25 ps | The turning cycle carries no measured charge, and the window flags are unchanged at every corner. The search and lock runs went from 20 to 10 ps steps, which costs time but moved the figure by up to 4 ps (doc/failures/pfdcp-lock-time-step.md), and each lock run waits eight cycles for the pump to settle (doc/failures/pfd-start-mismatch-at-slow.md). |
 | `vco`, `core` | KLU for the oscillator decks, an impedance sweep over 5 to 8.5 GHz, and a drift search that runs only the points it reads | Every frequency within 0.18 MHz, and the loop gains and vctrl capacitances identical. |
 | `divider` | the chain read from 4 ns, and fb loaded with the flip-flops' pin estimate | Every divider row unchanged at every corner. |
 
