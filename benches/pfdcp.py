@@ -48,11 +48,12 @@ def stop_time(offsets):
 
 def clocks(vdd, offsets):
     """ref through a kit buffer, and fb as a PWL clock whose rising edge in cycle k comes offsets[k]
-    after ref's, through an inverter of div16_tspc's output buffer size, with pll_top's loads."""
-    points = [(0.0, vdd)]
+    after ref's, through a kit inverter for stage 4's output and an inverter of div16_tspc's output
+    buffer size, with pll_top's loads."""
+    points = [(0.0, 0.0)]
     for k, offset in enumerate(offsets):
         rise = 1e-9 + k * PERIOD + offset
-        points += [(rise, vdd), (rise + EDGE, 0.0), (rise + PERIOD / 2, 0.0), (rise + PERIOD / 2 + EDGE, vdd)]
+        points += [(rise, 0.0), (rise + EDGE, vdd), (rise + PERIOD / 2, vdd), (rise + PERIOD / 2 + EDGE, 0.0)]
     fb = " ".join(f"{t:.5e} {v:g}" for t, v in points)
     # Hold both clocks low without offsets
     ref = f"pulse(0 {vdd} 1n {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})" if len(offsets) else "0"
@@ -61,8 +62,12 @@ Vbench bench_supply 0 {vdd}
 Vref ref_source 0 {ref}
 Xref_buffer ref ref_source bench_supply 0 sg13g2_buf_4
 Vfb fb_source 0 pwl({fb})
-Xfb_inverter_n fb fb_source 0 0 sg13_lv_nmos w=2u l=0.13u
-Xfb_inverter_p fb fb_source bench_supply bench_supply sg13_lv_pmos w=4u l=0.13u
+* The output inverter driven from a kit gate, as stage 4's output drives it. With the PWL straight
+* on its gates the model bench's detector run at slow stopped on "Timestep too small" where a ref
+* edge met the run's end.
+Xfb_stage fb_stage fb_source bench_supply 0 sg13g2_inv_1
+Xfb_inverter_n fb fb_stage 0 0 sg13_lv_nmos w=2u l=0.13u
+Xfb_inverter_p fb fb_stage bench_supply bench_supply sg13_lv_pmos w=4u l=0.13u
 * Wire loads as at the top level, the controller's input on fb and its flip-flop on window_fail
 Cwire_ref ref 0 10f
 Cwire_fb fb 0 20f

@@ -39,6 +39,8 @@ The runs come from three states of the bias cell, which differ only in its start
 
 The guard adds two devices that carry 1 to 2.5 µA in operation and a third that carries none, and takes out a power-down switch. In a DC run of the cell alone the running point (a, vg, the latch, vbias_hi and the pump reference) is the same to four digits with and without it, so the vco, model and pfdcp figures are taken to stand for the final cell. They were not rerun on it.
 
+The PFD was changed after these runs, to precharged detector flip-flops, a one-buffer reset delay and 4 µm gate stacks (`Detector start mismatch missed the static phase error at slow <failures/pfd-start-mismatch-at-slow.md>`_). The pfdcp bench, now at the acquisition code with fb from the divider's output inverter, was rerun at the four crossings at commit 91d1736, and every pfdcp row is met there. Pump mismatch reads 0.12 to 0.79 %, both pulses are on together for 170 to 330 ps, the window flags are as required and the preset settles in 60.1 to 107.6 ns. On nominal devices the static phase error is at most 15.4 ps (ss_cold, middle of the range) and the reference spur at worst −63.8 dBc (ff_hot). The pfdcp rows of the table below are those of the former detector. The model bench was not rerun at the crossings on the new detector.
+
 .. begin crossings table
 
 =======  ========  ========================  ==============  ==================  =======================

@@ -12,7 +12,7 @@ The bench also read the lock point before the pump had settled. The charge a cyc
 
 ## Fix
 
-The bench now runs as the failing deck did: fb through the divider's output inverter with the controller's 10 fF, code 7, three vctrl points, eight settling cycles before the lock cycles, and the pump's own current as the secant slope. The project row `static_phase_error_mismatch_slow` holds 16 samples at slow.
+The bench now runs as the failing deck did: fb through the divider's output inverter with the controller's 10 fF, code 7, three vctrl points, eight settling cycles before the lock cycles, and the pump's own current as the secant slope. The project row `static_phase_error_mismatch_slow` holds 16 samples at slow. With the former detector put back (signoff sim of the bench at slow, commit 4dcc779 with the PFD of fa01559) that row was missed: samples 10 and 16 read 33.4 and 36.4 ps at worst, and six of the 48 figures lay outside 30 ps.
 
 Each detector flip-flop is now a precharged stage clocked by ref or fb itself, one 8 um NMOS stack and a 4/8 um inverter, about 150 ps at slow. The reset delay cell only covered the kit flip-flop's minimum reset pulse, so it became one kit buffer, and both pulses are on together for 310 ps at slow instead of 380 ps. The 4 um gate stacks centre the error over the range and the corners. In the PFD-only runs the start difference became -4.0 ps nominal with a sigma of 4.6 ps (24 seeds). In the lock deck at slow (16 seeds) it read +0.8 ps on average with a sigma of 5.2 ps at 0.3 V and +1.1 ps with 5.4 ps at 0.57 V, worst -11.6 ps, and at tt at 0.3 V (8 seeds) +11.5 ps with 5.0 ps, worst +17.1 ps.
 
