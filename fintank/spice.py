@@ -205,6 +205,10 @@ def table(path):
         data = np.loadtxt(handle, ndmin=2)
     if not len(data) or data.shape[1] != len(names):
         raise SimulationError(f"{path.name}: {data.shape} values under {len(names)} names")
+    # Keep the later of two rows at one time. ngspice writes its last point twice when a run ends on
+    # a source's breakpoint, as the model bench's detector run does on a ref edge.
+    if names and names[0].lower() == "time" and len(data) > 1:
+        data = data[np.append(np.diff(data[:, 0]) != 0, True)]
     return {name.lower(): data[:, index] for index, name in enumerate(names)}
 
 

@@ -41,6 +41,14 @@ def test_table_reads_named_columns(tmp_path):
     assert columns["time"][1] == pytest.approx(1e-9)
 
 
+def test_table_keeps_the_later_of_two_rows_at_one_time(tmp_path):
+    path = tmp_path / "data.txt"
+    path.write_text("time v(a)\n0 1\n1e-9 2\n1e-9 3\n")
+    columns = spice.table(path)
+    assert list(columns["time"]) == pytest.approx([0, 1e-9])
+    assert list(columns["v(a)"]) == pytest.approx([1, 3])
+
+
 def test_table_rejects_missing_and_garbled_files(tmp_path):
     with pytest.raises(spice.SimulationError):
         spice.table(tmp_path / "absent.txt")
