@@ -31,10 +31,12 @@ CHAIN_STOP = 10.6e-9
 CHAIN_FROM = 4e-9
 
 # Detector runs: lock cycles, then fb stepped outward on each side of the window, first at the coarse
-# offsets and then on the 5 ps grid between the two coarse offsets that bracket each edge
+# offsets and then on the 5 ps grid between the two coarse offsets that bracket each edge. The grid
+# runs to 350 ps, since fb's divider inverter reaches the pins later than ref's kit buffer, and at
+# slow no programmed lead up to 300 ps raised window_fail.
 PFD_CODE = 8
 LOCK_CYCLES = 4
-WINDOW_GRID = np.arange(200e-12, 300.1e-12, 5e-12)
+WINDOW_GRID = np.arange(200e-12, 350.1e-12, 5e-12)
 COARSE_OFFSETS = WINDOW_GRID[5:-1:5]
 
 # Filter sweep, and the frequency at which the preset path is read

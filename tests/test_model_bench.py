@@ -36,20 +36,20 @@ def test_neighbouring_tests_share_no_lead_in():
 # Fine offsets
 
 def test_fine_offsets_lie_between_the_bracketing_coarse_offsets():
-    fine = model.fine_offsets(model.COARSE_OFFSETS, [False, True, True])
+    fine = model.fine_offsets(model.COARSE_OFFSETS, [False, True, True, True, True])
     assert list(np.round(fine / PS)) == [230, 235, 240, 245]
-    fine = model.fine_offsets(model.COARSE_OFFSETS, [False, False, True])
+    fine = model.fine_offsets(model.COARSE_OFFSETS, [False, False, True, True, True])
     assert list(np.round(fine / PS)) == [255, 260, 265, 270]
 
 
 def test_fine_offsets_reach_the_grid_ends():
-    assert list(np.round(model.fine_offsets(model.COARSE_OFFSETS, [True, True, True]) / PS)) == [200, 205, 210, 215, 220]
-    assert list(np.round(model.fine_offsets(model.COARSE_OFFSETS, [False] * 3) / PS)) == [280, 285, 290, 295, 300]
+    assert list(np.round(model.fine_offsets(model.COARSE_OFFSETS, [True] * 5) / PS)) == [200, 205, 210, 215, 220]
+    assert list(np.round(model.fine_offsets(model.COARSE_OFFSETS, [False] * 5) / PS)) == [330, 335, 340, 345, 350]
 
 
 def test_fine_offsets_of_a_flag_raised_inside_a_clear_offset_raise():
     with pytest.raises(model.BenchError):
-        model.fine_offsets(model.COARSE_OFFSETS, [True, False, True])
+        model.fine_offsets(model.COARSE_OFFSETS, [True, False, True, True, True])
 
 
 def test_fine_offsets_of_garbled_input_raise():
@@ -75,8 +75,8 @@ def synthetic_run(lag, lead, lock, lag_edge, lead_edge, delays):
 def test_window_figures_of_two_runs():
     # Edges at 239 ps lagging and 251 ps leading, measured offsets 11.75 ps past the programmed ones
     coarse = synthetic_run(model.COARSE_OFFSETS, model.COARSE_OFFSETS, 4, 239 * PS, 251 * PS, {})
-    fine_lag = model.fine_offsets(model.COARSE_OFFSETS, [False, True, True])
-    fine_lead = model.fine_offsets(model.COARSE_OFFSETS, [False, False, True])
+    fine_lag = model.fine_offsets(model.COARSE_OFFSETS, [False, True, True, True, True])
+    fine_lead = model.fine_offsets(model.COARSE_OFFSETS, [False, False, True, True, True])
     program, _ = model.detector_program(fine_lag, fine_lead, 1)
     lag_cycle = list(np.round(program / PS)).index(230)
     lead_cycle = list(np.round(program / PS)).index(-265)
@@ -94,7 +94,7 @@ def test_window_figures_of_two_runs():
 
 def test_window_figures_without_the_lag_boundary_rise_raise():
     coarse = synthetic_run(model.COARSE_OFFSETS, model.COARSE_OFFSETS, 4, 239 * PS, 251 * PS, {})
-    fine_lag = model.fine_offsets(model.COARSE_OFFSETS, [False, True, True])
+    fine_lag = model.fine_offsets(model.COARSE_OFFSETS, [False, True, True, True, True])
     fine = synthetic_run(fine_lag, [], 1, 239 * PS, 251 * PS, {})
     with pytest.raises(model.BenchError):
         model.window_figures([coarse, fine])
