@@ -29,7 +29,7 @@ Every figure comes from one run, the clean-clone .ci/run of commit 43656a5 ("Dat
 - *extracted layout, finger by finger* is the ``core`` bench of signoff/vco_core.toml, on Magic's extraction as written.
 - *schematic* is a block's own figure from a bench of its schematic with estimated wire loads. Where such a bench also holds the core, to drive the block or to read the oscillator gain, the core is its extracted layout.
 
-The generated tables below predate the quiet bias cell, which holds 60 MOSFETs and filters the varactor biases at 6.5 kHz. Its figures at tt, slow and fast are in the README's Results, from the clean-clone CI run of commit d6a300e and from runs of the model, stability and loop benches at commit dfd66c8, and at the crossings in `Block benches at the crossings <crossings.rst>`_. With it the jitter estimate is 0.644, 0.781 and 0.482 ps at tt, slow and fast, the varactor biases give 9 to 12 fs of it, and the supply pushing is 9.6 to 14.7 MHz/V.
+The generated tables below predate the quiet bias cell, which holds 60 MOSFETs and filters the varactor biases at 6.5 kHz, and the PFD's precharged detector flip-flops, whose bench now runs at the acquisition code 7 with fb from the divider's output inverter. The detector and pump figures of the current design are in the README's Results, from the clean-clone CI run of commit 8873424, with 16 mismatch samples at slow. Its figures at tt, slow and fast are in the README's Results, from the clean-clone CI run of commit d6a300e and from runs of the model, stability and loop benches at commit dfd66c8, and at the crossings in `Block benches at the crossings <crossings.rst>`_. With it the jitter estimate is 0.644, 0.781 and 0.482 ps at tt, slow and fast, the varactor biases give 9 to 12 fs of it, and the supply pushing is 9.6 to 14.7 MHz/V.
 
 .. begin generated run
 
