@@ -31,10 +31,11 @@ The table in [doc/results.md](doc/results.md) gives every row at every corner wi
 | lowest frequency of band 0 (GHz) | at most 6.24 | 6.057 | 5.951 | 6.160 | `vco` |
 | highest frequency of band 7 (GHz) | at least 6.56 | 7.240 | 7.162 | 7.309 | `vco` |
 | overlap of adjacent bands, least (%) | at least 20 | 71.5 | 66.1 | 76.5 | `vco` |
-| static phase error, nominal devices (ps) | at most 30 | 5.4 | 6.8 | 3.6 | `pfdcp` |
-| static phase error, worst of 8 mismatch samples (ps) | at most 30 | 17.0 | 10.5 | 12.5 | `pfdcp` |
-| pump mismatch, worst of nominal and 8 samples (%) | at most 2 | 0.48 | 0.90 | 0.53 | `pfdcp` |
-| reference spur (dBc) | at most −40 | −74.3 | −75.7 | −71.1 | `pfdcp` |
+| static phase error, nominal devices, worst of three vctrl points (ps) | at most 30 | 7.3 | 3.0 | 7.2 | `pfdcp`, acquisition code 7 |
+| static phase error, worst of 8 mismatch samples (ps) | at most 30 | 13.6 | 15.9 | 11.5 | `pfdcp` |
+| static phase error, worst of 16 mismatch samples at slow (ps) | at most 30 (project) | | 15.9 | | `pfdcp` |
+| pump mismatch, worst of nominal and every sample (%) | at most 2 | 1.07 | 1.71 | 1.01 | `pfdcp` |
+| reference spur (dBc) | at most −40 | −65.3 | −63.2 | −66.8 | `pfdcp` |
 | bandwidth after trim (MHz) | 3 to 6 | 5.09 | 5.08 | 5.38 | `model` (rerun) |
 | phase margin after trim (°) | at least 55 | 63.2 | 63.6 | 63.0 | `model` (rerun) |
 | phase margin, forced bands and 88 MHz cases, least (°) | at least 55 | 63.2 | 64.0 | 62.7 | `model` (rerun) |
@@ -96,7 +97,7 @@ Each fault is a patch in tests/faults/ that the sign-off applies to a copy of th
 | fault_varactor_bias_from_supply | the varactor bias reference fed from vdda through a resistor instead of from the bandgap's mirror, so both gate biases follow the supply | varactor_bias_hi_pushing (`bias`) |
 | fault_coupling_capacitor_layout | the source coupling capacitor's bottom plate left unjoined to the outn tail in layout/vco_core.py | lvs of signoff/vco_core.toml |
 
-In the clean-clone `.ci/run` of commit d6a300e the filter fault brought the stability bench's phase margin to 9.1, 10.4 and 8.0° at tt, slow and fast, fault_pump_up_base brought the static phase error to 106.6, 132.2 and 74.9 ps, fault_varactor_bias_from_supply moved vbias_hi by 0.494, 0.496 and 0.491 V a volt of vdda against 0.03, and the band search fault gave 11 failed logic cases. fault_pump_up_unit is a listed miss. The 20 µA that it takes from the up source moves the static phase error to at most 23.2, 19.7 and 15.7 ps, inside the 30 ps limit (doc/failures/pump-fault-inside-the-limit.md). In the same run fault_coupling_capacitor_layout failed LVS of the drawn core, as it must. The varactor-bias fault is read on the bias bench, 0.3 CPU-minutes a corner, where it took the whole vco bench at every corner before.
+In the clean-clone `.ci/run` of commit d6a300e the filter fault brought the stability bench's phase margin to 9.1, 10.4 and 8.0° at tt, slow and fast, fault_pump_up_base brought the static phase error to 106.6, 132.2 and 74.9 ps, fault_varactor_bias_from_supply moved vbias_hi by 0.494, 0.496 and 0.491 V a volt of vdda against 0.03, and the band search fault gave 11 failed logic cases. fault_pump_up_unit is a listed miss. The 20 µA that it takes from the up source moved the static phase error to at most 23.2, 19.7 and 15.7 ps in that run, and to 23.6, 20.0 and 16.0 ps on the precharged detector flip-flops (signoff sim of the pfdcp bench on a patched copy of commit 4dcc779), inside the 30 ps limit (doc/failures/pump-fault-inside-the-limit.md). In the same run fault_coupling_capacitor_layout failed LVS of the drawn core, as it must. The varactor-bias fault is read on the bias bench, 0.3 CPU-minutes a corner, where it took the whole vco bench at every corner before.
 
 ## Sign-off time
 
