@@ -18,12 +18,10 @@ TAIL = PERIOD / 2 + 0.5e-9
 SEARCH_SETTLE = 1
 SEARCH_CYCLES = 1
 SEARCH_OFFSET = 25e-12
-# fb's inverter switches 20 to 40 ps ahead of ref's kit buffer, so the search levels are centred
-# 30 ps later at the sources, about zero charge at the pins. The charge of the first cycles still
-# drifts by a share of itself, and with levels either side of zero the line's zero lands within
-# about 2 ps of the lock point, where the spur is read.
+# Search levels 5 and 55 ps after ref at the sources, which fb's path brings to the pins 12 to 27 ps
+# later. The line's zero lands within 2.5 ps of the lock point, where the spur is read.
 SEARCH_CENTRE = 30e-12
-# The pump's servo settles in about eight cycles from the deck's start
+# The pump's charge a cycle settles in about eight cycles from the deck's start
 LOCK_SETTLE = 8
 # The spur's DFT needs two whole cycles inside the nominal run's bounds
 LOCK_CYCLES = 3
