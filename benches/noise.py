@@ -76,7 +76,7 @@ RESTART_OFFSET = 1e-12
 # The stage table's low-offset band, from the jitter row's lower end to half the reference
 LOW_OFFSET = 1e4
 # One whole-chain run checks the restarts, with a step of each sign at two stages
-STEP_CHECK = (("tspc 3", 1), ("dn flop", -1))
+STEP_CHECK = (("tspc 3", 1), ("dn gate", -1))
 STEP_CHECK_TOLERANCE = 0.2
 
 # A 1 MH choke holds a node's bias and leaves it free at every offset above 1 kHz. A stage's inputs
@@ -568,15 +568,18 @@ def divider_path(data, edge):
 # Detector and pump gates of each side, in the order the edge passes them. Both flip-flops'
 # reset path (NAND, delay and the gates' reset_late inputs) stays out: it ends the up and dn pulses
 # together, so its noise moves both ends alike and leaves their difference. Each flip-flop is one
-# stage from its clock to Q, since its precharged node, like a TSPC stage's, stays inside it.
+# stage from its clock to Q, since its precharged node, like a TSPC stage's, stays inside it. Its
+# armed node is held with the clock: it floats on its capacitance from the clock's rise, and is
+# charged again every cycle, so a frozen circuit would give it the low-offset noise of a node that
+# is never reset.
 DETECTOR_PATH = {
-    "fb": [("dn flop", "xpfd.qdn", ("fb",)),
+    "fb": [("dn flop", "xpfd.qdn", ("fb", "xpfd.dn_armed")),
            ("dn gate", "xpfd.dn_n", ("xpfd.qdn",)),
            ("dn pass gate", "xpfd.dn_q", ("xpfd.dn_n",)),
            ("dn driver", "dn", ("xpfd.dn_q",)),
            ("dnb inverter", "xpfd.dn_p", ("xpfd.dn_n",)),
            ("dnb gate", "dnb", ("xpfd.dn_p", "dn"))],
-    "ref": [("up flop", "xpfd.qup", ("ref",)),
+    "ref": [("up flop", "xpfd.qup", ("ref", "xpfd.up_armed")),
             ("up gate", "xpfd.up_n", ("xpfd.qup",)),
             ("up inverter", "xpfd.up_p", ("xpfd.up_n",)),
             ("upb driver", "upb", ("xpfd.up_p",)),
@@ -590,7 +593,7 @@ def detector_path(data, side, edge):
     times = {DETECTOR_PATH[side][0][2][0]: edge}
     stages = []
     for name, output, inputs in DETECTOR_PATH[side]:
-        time = crossing(data, (output,), after=max(times[node] for node in inputs))
+        time = crossing(data, (output,), after=max(times[node] for node in inputs if node in times))
         times[output] = time
         stages.append(Stage(name, side, (output,), inputs, time))
     return stages

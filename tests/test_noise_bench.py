@@ -160,10 +160,10 @@ def sensitivity(name, value):
 
 
 def test_the_step_check_passes_a_shift_within_its_tolerance():
-    sensitivities = [sensitivity("tspc 3", -6e-7), sensitivity("dn flop", -1.3e-6)]
-    shifts = {"tspc 3": (1, -2.8e-13), "dn flop": (-1, 0.7e-12)}
+    sensitivities = [sensitivity("tspc 3", -6e-7), sensitivity("dn gate", -1.3e-6)]
+    shifts = {"tspc 3": (1, -2.8e-13), "dn gate": (-1, 0.7e-12)}
     rows = noise.step_check(shifts, sensitivities)
-    assert rows == [("tspc 3", 1, pytest.approx(-3e-13), -2.8e-13), ("dn flop", -1, pytest.approx(6.5e-13), 0.7e-12)]
+    assert rows == [("tspc 3", 1, pytest.approx(-3e-13), -2.8e-13), ("dn gate", -1, pytest.approx(6.5e-13), 0.7e-12)]
 
 
 @pytest.mark.parametrize("shift", [-6e-13, 3e-13, 0.0, float("nan")])
