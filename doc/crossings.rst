@@ -236,7 +236,7 @@ ff_wcs    5.846            7.143             74.29        3          2.29 %     
 Failures
 --------
 
-Every bias, divider, driver and pfdcp row is met at all four crossings, and so is every model row. The bias start-up reads 68.7 to 77.6 ns against 100 ns, and the supply pushing 4.7 to 37.3 MHz/V against 50, where the bias cell before the bandgap read 75.3 and 89.6 MHz/V at ss_bcs and ss_cold. The model and pfdcp benches ran to the end at ss_cold. The pfdcp bench first stopped there in its oscillator run on "Timestep too small" at the bandgap's HBT, and ran through at the vco bench's 2 ps step (`pfdcp bench's oscillator run stopped at ss_cold <failures/pfdcp-kvco-step-ss-cold.md>`_).
+Every bias, divider, driver and pfdcp row is met at all four crossings, and so is every model row. The bias start-up reads 68.7 to 77.6 ns against 100 ns, and the supply pushing 4.7 to 37.3 MHz/V against 50 on the netlist with merged fingers, where the bias cell before the bandgap read 75.3 and 89.6 MHz/V at ss_bcs and ss_cold. The drawn core, extracted finger by finger, pushes more, and misses the row at slow. preset_settling takes vctrl and the R-C1 node to within 1 % of the high tap from 0.3 V and then of the low tap, and reads 107.6 ns at ss_cold. The middle tap, which the controller presets before the band search and before the trim's first count, settles more slowly and misses 150 ns at ss_cold, within the trim's default preset_settle wait of 200 ns. The model and pfdcp benches ran to the end at ss_cold. The pfdcp bench first stopped there in its oscillator run on "Timestep too small" at the bandgap's HBT, and ran through at the vco bench's 2 ps step (`pfdcp bench's oscillator run stopped at ss_cold <failures/pfdcp-kvco-step-ss-cold.md>`_).
 
 The oscillator misses two rows at the slow-transistor crossings:
 

@@ -29,7 +29,7 @@ Every figure comes from one run, the clean-clone .ci/run of commit 43656a5 ("Dat
 - *extracted layout, finger by finger* is the ``core`` bench of signoff/vco_core.toml, on Magic's extraction as written.
 - *schematic* is a block's own figure from a bench of its schematic with estimated wire loads. Where such a bench also holds the core, to drive the block or to read the oscillator gain, the core is its extracted layout.
 
-The generated tables below predate the quiet bias cell, which holds 60 MOSFETs and filters the varactor biases at 6.5 kHz, and the PFD's precharged detector flip-flops, whose bench now runs at the acquisition code 7 with fb from the divider's output inverter. The detector and pump figures of the current design are in the README's Results, from the clean-clone CI run of commit 8873424, with 16 mismatch samples at slow. Its figures at tt, slow and fast are in the README's Results, from the clean-clone CI run of commit d6a300e and from runs of the model, stability and loop benches at commit dfd66c8, and at the crossings in `Block benches at the crossings <crossings.rst>`_. With it the jitter estimate is 0.644, 0.781 and 0.482 ps at tt, slow and fast, the varactor biases give 9 to 12 fs of it, and the supply pushing is 9.6 to 14.7 MHz/V.
+The generated tables below predate the quiet bias cell, which holds 60 MOSFETs and filters the varactor biases at 6.5 kHz, and the PFD's precharged detector flip-flops, whose bench now runs at the acquisition code 7 with fb from the divider's output inverter. The detector and pump figures of the current design are in the README's Results, from the clean-clone CI run of commit 8873424, with 16 mismatch samples at slow. Its figures at tt, slow and fast are in the README's Results, from the clean-clone CI run of commit d6a300e and from runs of the model, stability and loop benches at commit dfd66c8, and at the crossings in `Block benches at the crossings <crossings.rst>`_. With it the jitter estimate is 0.644, 0.781 and 0.482 ps at tt, slow and fast, the varactor biases give 9 to 12 fs of it, and the supply pushing is 9.6 to 14.7 MHz/V on the netlist with merged fingers (the drawn core pushes more, see Supplies and operating range).
 
 .. begin generated run
 
@@ -168,7 +168,7 @@ Both supplies are 1.2 V ± 5 %, and the IP is specified from −40 to 125 °C. I
      - 1.26 V
      - −40 °C
 
-The oscillator's varactor gates are biased from the bias cell's bandgap through 2.4 MΩ and 10 pF filters, and the core is pushed by 9.6, 13.4 and 14.7 MHz/V of vdda at tt, slow and fast (vco bench, clean-clone CI run of commit d6a300e, extracted core). The jitter row holds while white noise on vdda above the loop bandwidth stays below 1.6 µV/√Hz, the least figure of the model bench over the corners and crossings (1615 nV/√Hz at ss_bcs, model bench at commit a5f3df7; 3158 nV/√Hz at slow, model bench at commit dfd66c8).
+The oscillator's varactor gates are biased from the bias cell's bandgap through 2.4 MΩ and 10 pF filters, and the core is pushed by 9.6, 13.4 and 14.7 MHz/V of vdda at tt, slow and fast (vco bench, clean-clone CI run of commit d6a300e, extracted core with merged fingers). The drawn core, extracted finger by finger, pushes more, and misses the project's 50 MHz/V row at slow. On the merged netlist's pushing the jitter row holds while white noise on vdda above the loop bandwidth stays below 1.6 µV/√Hz, the least figure of the model bench over the corners and crossings (1615 nV/√Hz at ss_bcs, model bench at commit a5f3df7; 3158 nV/√Hz at slow, model bench at commit dfd66c8). The drawn core allows less, in inverse proportion to its pushing, and no allowance is given for it.
 
 ``pll_ctrl`` has no supply port; its cells run on the digital supply of the block that places them. The project places and routes it through OpenROAD-flow-scripts on the kit's platform (flow/run.sh), where it takes 3,527 cells and 58,649 µm² of cell area on a die of about 401 µm square, and meets setup and hold at the kit's slow and fast Liberty with a 5 % derate (rows ``flow_*``). If you synthesise it with your own flow, constrain it as flow/pll_ctrl.sdc does: ref at 200 MHz, fb at 250 MHz, each Gray count's path into its synchroniser's first stage within one fb period, and the synchronised reset's release into fb's registers within one fb period.
 
@@ -699,7 +699,7 @@ The five flow rows come from the controller's routed layout, and stand under tt 
      - 7.292
      - extracted layout (``vco``)
      - met
-   * - ``supply_pushing``: |df/dvdda| at fixed band and vctrl at the lock point, vdda moved 60 mV each way on the core, coil and bias cell
+   * - ``supply_pushing``: \|df/dvdda\| at fixed band and vctrl at the lock point, vdda moved 60 mV each way on the core, coil and bias cell
      - at most 50 MHz/V
      - 32.12
      - 46.75
@@ -867,7 +867,7 @@ The five flow rows come from the controller's routed layout, and stand under tt 
      - 1
      - schematic (``pfdcp``)
      - met
-   * - ``preset_settling``: the filter's preset gates bring vctrl and the R-C1 node to the middle tap of the real ladder
+   * - ``preset_settling``: vctrl and the R-C1 node within 1 % of the real ladder's high tap from 0.3 V and then of its low tap, the slower of the two
      - at most 150 ns
      - 73.01
      - 98.49
@@ -912,7 +912,7 @@ The five flow rows come from the controller's routed layout, and stand under tt 
 
 .. end generated design_rows
 
-Three rows of the design are missed. They are the reach of the low bands below and above their middle tap, and the ramp headroom at slow, and their reasons are given under Open items. The tuning range and band overlap of the specification still hold, and so does the drift margin after calibration.
+Three rows of the design are missed. They are the reach of the low bands below and above their middle tap, and the ramp headroom at slow, and their reasons are given under Open items. The tuning range and band overlap of the specification still hold, and so does the drift margin after calibration. ``supply_pushing`` is met on the netlist with merged fingers (Supplies and operating range). ``preset_settling`` takes the high tap from 0.3 V and then the low tap. The middle tap, which the controller presets before the band search and before the trim's first count, settles more slowly than either and misses 150 ns at ss, 1.14 V and −40 °C, within the trim's default preset_settle wait of 200 ns.
 
 Closed loop on transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1015,7 +1015,7 @@ The ``vco`` bench sweeps every band over the control range, 0.3 V to vdd − 0.3
 
 .. end generated band_map
 
-The search picks the band whose middle tap lies nearest 6.4 GHz, and the loop then pulls vctrl within that band. The neighbouring bands also reach 6.4 GHz at every corner.
+The search picks the band whose middle tap lies nearest 6.4 GHz, and the loop then pulls vctrl within that band. The neighbouring bands also reach 6.4 GHz at every corner. The band map comes from the netlist with merged fingers, which runs about 3 % above the drawn core extracted finger by finger (at tt in the run named above band 7 tops out at 7.249 GHz on it and at 7.024 GHz on the drawn core), so a chip tunes about 3 % lower than the table shows and the search settles on a higher band code than it suggests.
 
 .. image:: plots/tuning_tt.png
    :alt: Tuning curves at tt on the extracted core, vco bench
@@ -1084,7 +1084,7 @@ The jitter figures are estimates, not a transient noise run, because ngspice has
 
 .. end generated jitter
 
-The sources add in power, so the total is less than their sum. The divider chain's noise, multiplied by 32 in the loop, dominates up to about 2 MHz and the pump's above it. The jitter row assumes a clean vdda. The supply pushing comes from the tank moved 60 mV each way on vdda at the lock point, and the last line of the table is the white vdda density that brings the jitter to the 1.5 ps limit with the other sources as they are.
+The sources add in power, so the total is less than their sum. The divider chain's noise, multiplied by 32 in the loop, dominates up to about 2 MHz and the pump's above it. The jitter row assumes a clean vdda. The supply pushing comes from the tank of the netlist with merged fingers moved 60 mV each way on vdda at the lock point, and the last line of the table is the white vdda density that brings the jitter to the 1.5 ps limit at that pushing with the other sources as they are. The drawn core pushes more and allows less (Supplies and operating range).
 
 .. image:: plots/noise_slow.png
    :alt: Phase noise by source at slow, model bench
@@ -1235,7 +1235,7 @@ The run named above left these items open: the spec row ``vco_reach_above`` and 
 - The core loads vctrl with 340 to 1135 fF over the control range in the run named above, against the plan's 450 fF. The model and the loop bench fit the measured load. Scratch copies of the extracted core at slow with the MOS varactors scaled down meet 450 fF only at 0.4 times their size, where band 0 reaches 82 MHz above its middle tap and starts at 6.254 GHz (`Capacitance on vctrl over 0.3 pF <failures/vco-vctrl-capacitance-over-budget.md>`_).
 - The oscillator core and the bias cell draw 6.5 and 1.09 mW at tt in the run named above, more than the plan's 2.4 and 0.5 mW, while the locked loop stays inside the specification's 30 mW. The core's current is set by its start-up loop gain at slow. A scratch copy of the extracted core at the plan's power reads a gain of 1.31 in band 0 against the plan's 2, and a wider or narrower pair does not recover it (`Oscillator core and bias cell over their power budget <failures/vco-core-power-over-budget.md>`_). The bias cell's preset ladder takes 0.47 mW of its 1.09, and three scratch attempts on the cell reached 0.979 mW at best (`Bias cell power over the plan's 0.5 mW <failures/bias-power-over-budget.md>`_).
 - The ramp rows hold on the bandgap-fed biases: the model bench reads a ramp headroom of 139.8 and 104.1 mV at tt and slow (commit d45f836). In the earlier release run vctrl fell 16.5 mV below the control range at slow (`Ramp headroom lost at slow on the extracted core <failures/ramp-headroom-extracted-slow.md>`_).
-- The varactor gates are biased from the bias cell's bandgap, so the supply pushing row holds at tt, slow and fast. With the quiet bias cell it also holds at the four crossings, at 4.7 to 37.3 MHz/V (Block benches at the crossings).
+- The varactor gates are biased from the bias cell's bandgap, so the supply pushing row holds at tt, slow and fast on the netlist with merged fingers. With the quiet bias cell it also holds there at the four crossings, at 4.7 to 37.3 MHz/V (Block benches at the crossings). The drawn core, extracted finger by finger, misses the row at slow (`Supply pushing of the drawn core over 50 MHz/V at slow <failures/supply-pushing-drawn-core.md>`_, pending ``supply_pushing_drawn_core``).
 - The ``pfdcp``, ``vco``, ``divider`` and ``driver`` benches take their reference currents and biases from the bias cell.
 - Each block bench and the model bench were run at four crossings of the supply and temperature ranges on the extracted core and the quiet bias cell, and every bias, divider, driver, pfdcp and model row is met there. The oscillator misses two rows at the slow-transistor crossings: band 0 starts at 6.263 GHz at ss_bcs, and the lowest band reaches 137.0 and 134.0 MHz above its middle tap at ss_cold and ss_bcs against 140 (`Block benches at the crossings <crossings.rst>`_). Both come from the band plan, which sits about 0.3 GHz above the need. Those runs are not part of CI or of the release run.
 - The whole loop on transistors, outside CI and on the schematic core, locked at slow over 100 cycles. The runs at tt and fast were stopped unfinished, and the cause of run settling's zero-charge offset is not shown (`Full-form loop runs <loop-full-runs.md>`_).

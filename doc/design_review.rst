@@ -443,3 +443,21 @@ Static phase error with detector mismatch
      - high
      - Precharged flip-flops, a one-buffer reset delay and 4 µm gate stacks.
      - Bench ``pfdcp``, 16 samples at slow.
+
+Figures against the drawn core
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R40
+     - Pushing, band map and preset figures omitted their netlist and taps. The drawn core pushes more and tunes 3 % lower, and the middle tap misses 150 ns at ss_cold.
+     - medium
+     - The documents name them.
+     - Pending ``supply_pushing_drawn_core``, ``crossings``.

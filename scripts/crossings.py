@@ -65,6 +65,22 @@ def signoff_table(path):
     return found
 
 
+# The description that a row had in the configurations of earlier runs, by row name. A run's table is keyed by
+# description, so a table written before the wording changed is read under its former one.
+FORMER_ABOUT = {
+    "preset_settling": "transistors: the filter's preset gates bring vctrl and the R-C1 node to the middle tap of "
+                       "the real ladder",
+}
+
+
+def by_description(found, row):
+    """What a run's table holds for a row, under its description or the one that earlier runs gave it, or None."""
+    for about in (row.get("about", row["name"]), FORMER_ABOUT.get(row["name"])):
+        if about in found:
+            return found[about]
+    return None
+
+
 def judged(bench, corner, rows):
     """Table lines for one bench at one crossing. A run that was not made or left no value is never met."""
     folder = ROOT / RECORD / bench / corner
@@ -76,7 +92,7 @@ def judged(bench, corner, rows):
     table = signoff_table(folder / "table.md")
     lines, passed = [], (folder / "exit").read_text().strip() == "0"
     for row in rows:
-        entry = table.get(row.get("about", row["name"]))
+        entry = by_description(table, row)
         if entry is None:
             lines.append((bench, corner, row["name"], "", limit(row), "no value"))
             passed = False

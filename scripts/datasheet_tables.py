@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+from crossings import by_description  # noqa: E402
 from results import rows, statuses, values, worst  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -285,7 +286,8 @@ def description(row):
     about = row.get("about", DESCRIPTIONS.get(row["name"], ""))
     if ": " in about and about.split(": ", 1)[0] in SOURCE_WORDS:
         about = about.split(": ", 1)[1]
-    return about
+    # A bare pipe, as in |df/dvdda|, would open a substitution in reStructuredText
+    return about.replace("|", "\\|")
 
 
 def cell(row, found, corner):
@@ -307,7 +309,7 @@ def row_table(title, selected, measured, status, pending):
     for row in selected:
         found = measured.get(row["name"], {})
         bench = row["figure"].split(".")[0]
-        verdict = status.get(row.get("about", row["name"]), "not in the run's table").replace(" on the schematic", "")
+        verdict = (by_description(status, row) or "not in the run's table").replace(" on the schematic", "")
         if row["name"] in pending:
             verdict += ", open"
         source = f"{ROW_SOURCES.get(row['name'], SOURCES.get(bench, bench))} (``{bench}``)"

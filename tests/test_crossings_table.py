@@ -18,3 +18,13 @@ def test_table_with_escaped_pipe(tmp_path):
                      "| schematic: \\|df/dvdda\\| | 31.9 | met on the schematic |\n")
     found = crossings.signoff_table(table)
     assert found["schematic: |df/dvdda|"]["Worst"] == "31.9"
+
+
+def test_row_read_under_its_description_or_its_former_one():
+    row = {"name": "preset_settling", "about": "transistors: within 1 % of the high tap and then of the low tap"}
+    now = {row["about"]: "met on the schematic"}
+    former = {crossings.FORMER_ABOUT["preset_settling"]: "met on the schematic"}
+    assert crossings.by_description(now, row) == "met on the schematic"
+    assert crossings.by_description(former, row) == "met on the schematic"
+    assert crossings.by_description({}, row) is None
+    assert crossings.by_description(former, {"name": "spur", "about": "transistors: the reference spur"}) is None

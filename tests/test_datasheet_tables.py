@@ -158,3 +158,8 @@ def test_list_table_refuses_a_short_line():
     assert tables.list_table("T", ["a", "b"], [["1", "2"]], [50, 50]).endswith("   * - 1\n     - 2")
     with pytest.raises(tables.TableError):
         tables.list_table("T", ["a", "b"], [["1"]], [50, 50])
+
+
+def test_description_escapes_pipes_and_drops_the_source_word():
+    row = {"name": "supply_pushing", "about": "schematic: |df/dvdda| at the lock point"}
+    assert tables.description(row) == "\\|df/dvdda\\| at the lock point"

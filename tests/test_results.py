@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 SPEC = importlib.util.spec_from_file_location("results", ROOT / "scripts" / "results.py")
 results = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(results)
+import crossings  # noqa: E402
 
 
 def test_values_keep_each_place(tmp_path):
@@ -57,3 +58,22 @@ def test_limits_in_words():
     assert results.limit({"max": 30, "unit": "ps"}) == "at most 30 ps"
     assert results.limit({"min": 1}) == "at least 1"
     assert results.limit({}) == "no limit"
+
+
+def test_table_escapes_pipes_and_reads_a_former_description(tmp_path, monkeypatch):
+    run = tmp_path / "spec"
+    run.mkdir()
+    (run / "values.csv").write_text("row,where,value,unit,netlist\nsupply_pushing,tt,9.6,MHz/V,schematic\n"
+                                    "preset_settling,tt,73.0,ns,schematic\n")
+    pushing = next(row for row in results.rows(results.CONFIG) if row["name"] == "supply_pushing")["about"]
+    former = crossings.FORMER_ABOUT["preset_settling"]
+    (run / "table.md").write_text("| Row | Status |\n|---|---|\n"
+                                  f"| {pushing.replace('|', chr(92) + '|')} | met on the schematic |\n"
+                                  f"| {former} | met on the schematic |\n")
+    output = tmp_path / "results.md"
+    monkeypatch.setattr(sys, "argv", ["results.py", "--run", str(run), "--name", "a test run", "--output", str(output)])
+    assert results.main() == 0
+    lines = {line.split(" | ")[0]: line for line in output.read_text().splitlines() if line.startswith("| ")}
+    assert "schematic: \\|df/dvdda\\| at" in lines["| supply_pushing"]
+    assert lines["| supply_pushing"].endswith("| 9.6 |  |  |  | met on the schematic |")
+    assert lines["| preset_settling"].endswith("| 73 |  |  |  | met on the schematic |")

@@ -13,7 +13,7 @@ The preset gates and the ladder lose drive at slow devices and -40 °C, while th
 
 ## Status
 
-The vco run is not fixed. The preset settling is fixed by the third attempt below, a high-tap PMOS in two 8 um fingers. Before that fix the preset time stayed within the controller's 200 ns preset wait (register B). For the vco run, a smaller maximum step around the tank start, as the start-up run now takes, is the fix to try first.
+The vco run is not fixed. The preset settling is fixed by the third attempt below, a high-tap PMOS in two 8 um fingers. Before that fix the preset time stayed within the controller's 200 ns preset wait (register B). The middle tap, which the bench does not preset, is slower than the high and low taps, and it misses 150 ns at ss_cold in the present design, though it still settles within the trim's default 200 ns wait (pending `crossings`). Its PMOS gate xmidp is still one 48 um finger. For the vco run, a smaller maximum step around the tank start, as the start-up run now takes, is the fix to try first.
 
 ## Attempts on the preset settling at ss_cold
 
