@@ -337,9 +337,13 @@ def pump_currents(corner, log, ends):
         if not (up_current > 0 and down_current > 0):
             raise measure.MeasurementError(f"{label} end: up {up_current:.3g} A, down {down_current:.3g} A")
         print(f"pump: {label} end, up {up_current * 1e6:.2f} uA, down {down_current * 1e6:.2f} uA, "
-              f"mismatch {100 * (up_current - down_current) / up_current:+.3f} %", flush=True)
+              f"mismatch {mismatch_pct(up_current, down_current):+.3f} %", flush=True)
         found[label] = (up_current, down_current)
     return found
+
+
+def mismatch_pct(up_current, down_current):
+    return 100 * (up_current - down_current) / up_current
 
 
 def charge_slope(currents, ends, vctrl):
@@ -357,7 +361,7 @@ def search_program():
 
 
 def zero_charge(corner, label):
-    """Pin offset of zero net charge between the search's two offsets, the line's slope, and the pins' lag on the program."""
+    """Pin offset of zero net charge between the search's two offsets, and the pins' lag on the program."""
     data = table(corner, f"search_{label}")
     edges = ref_edges(corner, data)
     _, minus, plus = search_program()
@@ -367,10 +371,10 @@ def zero_charge(corner, label):
         offset = pin_offset(corner, data, first, last)
         points.append((offset, pump.cycle_charges(data["time"], data["i(vsense)"], bounds).mean()))
         lags.append(offset - programmed)
-    offset, slope = pump.zero_crossing(*points)
+    offset, _ = pump.zero_crossing(*points)
     print(f"search: vctrl {label}, {points[0][1] * 1e15:+.3f} fC at {points[0][0] * 1e12:+.2f} ps and "
           f"{points[1][1] * 1e15:+.3f} fC at {points[1][0] * 1e12:+.2f} ps, zero at {offset * 1e12:+.2f} ps", flush=True)
-    return offset, slope, float(np.mean(lags))
+    return offset, float(np.mean(lags))
 
 
 def lock_figures(corner, label, slope, kvco, cycles):
@@ -448,9 +452,9 @@ def window_figures(corner, program):
 def main():
     corner = spice.corner()
     vdd = corner.vdd
-    ends = {"low": 0.3, "high": vdd - 0.3}
     # The lock points take the middle of the range as well as its ends
     points = {"low": 0.3, "middle": vdd / 2, "high": vdd - 0.3}
+    ends = {label: points[label] for label in ("low", "high")}
 
     # A mismatch sample is judged only on phase error and pump mismatch, so it leaves out the
     # oscillator gain, the preset and the window, which take most of the bench's time.
@@ -489,15 +493,15 @@ def main():
 
     # Hold each point at its zero-charge offset, and take the PFD alone through the window cases
     # Programmed offsets are moved by the lag that the search saw at the pins, so the pins see the wanted offset.
-    lag = found["low"][2]
-    lock_offset = max((offset for offset, _, _ in found.values()), key=abs)
+    lag = found["low"][1]
+    lock_offset = max((offset for offset, _ in found.values()), key=abs)
     window_program = [lock_offset - lag] * WINDOW_LOCK
     for offset, _, _ in WINDOW_CASES:
         window_program += [offset - lag] * WINDOW_CYCLES
     window_program.append(lock_offset - lag)
     cycles = SAMPLE_LOCK_CYCLES if sample else LOCK_CYCLES
     jobs = [(f"lock_{label}", spice.deck(corner, f"Lock, vctrl {vstart:.2f} V", lock_deck(
-        f"lock_{label}", vdd, vstart, [found[label][0] - found[label][2]] * (LOCK_SETTLE + cycles), loads[label])))
+        f"lock_{label}", vdd, vstart, [found[label][0] - found[label][1]] * (LOCK_SETTLE + cycles), loads[label])))
         for label, vstart in points.items()]
     if not sample:
         jobs.append(("window", spice.deck(corner, "Phase window", window_deck("window", vdd, window_program))))
@@ -512,7 +516,7 @@ def main():
         spice.report("reset_pulse_ps", overlap * 1e12)
         if label in currents:
             up_current, down_current = currents[label]
-            spice.report("mismatch_pct", abs(100 * (up_current - down_current) / up_current))
+            spice.report("mismatch_pct", abs(mismatch_pct(up_current, down_current)))
         if not sample:
             spice.report("spur_dbc", spur)
         spice.report("pfdcp_power_mw", power * 1e3)
