@@ -29,7 +29,7 @@ Every figure comes from one run, the clean-clone .ci/run of commit 43656a5 ("Dat
 - *extracted layout, finger by finger* is the ``core`` bench of signoff/vco_core.toml, on Magic's extraction as written.
 - *schematic* is a block's own figure from a bench of its schematic with estimated wire loads. Where such a bench also holds the core, to drive the block or to read the oscillator gain, the core is its extracted layout.
 
-The generated tables below predate the quiet bias cell, which holds 60 MOSFETs and filters the varactor biases at 6.5 kHz, and the PFD's precharged detector flip-flops, whose bench now runs at the acquisition code 7 with fb from the divider's output inverter. The detector and pump figures of the current design are in the README's Results, from the clean-clone CI run of commit 8873424, with 16 mismatch samples at slow. Its figures at tt, slow and fast are in the README's Results, from the clean-clone CI run of commit d6a300e and from runs of the model, stability and loop benches at commit dfd66c8, and at the crossings in `Block benches at the crossings <crossings.rst>`_. With it the jitter estimate is 0.644, 0.781 and 0.482 ps at tt, slow and fast, the varactor biases give 9 to 12 fs of it, and the supply pushing is 9.6 to 14.7 MHz/V on the netlist with merged fingers (the drawn core pushes more, see Supplies and operating range).
+The generated tables below predate the quiet bias cell, which holds 60 MOSFETs and filters the varactor biases at 6.5 kHz, and the PFD's precharged detector flip-flops, whose bench now runs at the acquisition code 7 with fb from the divider's output inverter. The figures of the current design at tt, slow and fast are in the README's Results, from the clean-clone CI run of commit 3800507 with 16 mismatch samples at slow, and at the crossings in `Block benches at the crossings <crossings.rst>`_. With it the jitter estimate is 0.636, 0.765 and 0.479 ps at tt, slow and fast, the varactor biases give 8 to 12 fs of it, and the supply pushing is 9.6 to 14.7 MHz/V on the netlist with merged fingers (the drawn core pushes more, see Supplies and operating range).
 
 .. begin generated run
 
@@ -168,7 +168,7 @@ Both supplies are 1.2 V ± 5 %, and the IP is specified from −40 to 125 °C. I
      - 1.26 V
      - −40 °C
 
-The oscillator's varactor gates are biased from the bias cell's bandgap through 2.4 MΩ and 10 pF filters, and the core is pushed by 9.6, 13.4 and 14.7 MHz/V of vdda at tt, slow and fast (vco bench, clean-clone CI run of commit d6a300e, extracted core with merged fingers). The drawn core, extracted finger by finger, pushes more, and misses the project's 50 MHz/V row at slow. On the merged netlist's pushing the jitter row holds while white noise on vdda above the loop bandwidth stays below 1.6 µV/√Hz, the least figure of the model bench over the corners and crossings (1615 nV/√Hz at ss_bcs, model bench at commit a5f3df7; 3158 nV/√Hz at slow, model bench at commit dfd66c8). The drawn core allows less, in inverse proportion to its pushing, and no allowance is given for it.
+The oscillator's varactor gates are biased from the bias cell's bandgap through 2.4 MΩ and 10 pF filters, and the core is pushed by 9.6, 13.4 and 14.7 MHz/V of vdda at tt, slow and fast (vco bench, clean-clone CI run of commit 3800507, extracted core with merged fingers). The drawn core, extracted finger by finger, pushes more, and misses the project's 50 MHz/V row at slow. On the merged netlist's pushing the jitter row holds while white noise on vdda above the loop bandwidth stays below 1.6 µV/√Hz, the least figure of the model bench over the corners and crossings (1615 nV/√Hz at ss_bcs, model bench at commit a5f3df7 on the former detector; 3181 nV/√Hz at slow, model bench in the clean-clone CI run of commit 3800507). The drawn core allows less, in inverse proportion to its pushing, and no allowance is given for it.
 
 ``pll_ctrl`` has no supply port; its cells run on the digital supply of the block that places them. The project places and routes it through OpenROAD-flow-scripts on the kit's platform (flow/run.sh), where it takes 3,527 cells and 58,649 µm² of cell area on a die of about 401 µm square, and meets setup and hold at the kit's slow and fast Liberty with a 5 % derate (rows ``flow_*``). If you synthesise it with your own flow, constrain it as flow/pll_ctrl.sdc does: ref at 200 MHz, fb at 250 MHz, each Gray count's path into its synchroniser's first stage within one fb period, and the synchronised reset's release into fb's registers within one fb period.
 
@@ -922,7 +922,7 @@ The whole loop on transistors would take too long to settle within CI, so the ``
 .. image:: plots/lock_tt.png
    :alt: Lock transient at tt, run settling of the loop bench
 
-The plot shows run settling at tt in the run named above, drawn by scripts/plot_lock.py from the bench's lock.csv. The vctrl means are taken over each reference cycle.
+The plot shows run settling at tt in the clean-clone CI run of commit 3800507, drawn by scripts/plot_lock.py from the bench's lock.csv. The vctrl means are taken over each reference cycle.
 
 Band map
 --------
@@ -1020,7 +1020,7 @@ The search picks the band whose middle tap lies nearest 6.4 GHz, and the loop th
 .. image:: plots/tuning_tt.png
    :alt: Tuning curves at tt on the extracted core, vco bench
 
-The tuning curves at tt are drawn by scripts/plot_tuning.py from tuning.csv of the ``vco`` bench in the run named above.
+The tuning curves at tt are drawn by scripts/plot_tuning.py from tuning.csv of the ``vco`` bench in the clean-clone CI run of commit 3800507.
 
 Jitter budget
 -------------
@@ -1089,7 +1089,7 @@ The sources add in power, so the total is less than their sum. The divider chain
 .. image:: plots/noise_slow.png
    :alt: Phase noise by source at slow, model bench
 
-The phase noise by source at slow, the worst corner, is drawn by scripts/plot_noise.py from phase_noise.csv of the ``model`` bench in the run named above.
+The phase noise by source at slow, the worst corner, is drawn by scripts/plot_noise.py from phase_noise.csv of the ``model`` bench in the clean-clone CI run of commit 3800507, on the quiet bias cell and the precharged detector flip-flops. There the divider chain leads up to about 300 kHz and the pump above it.
 
 Power
 -----
@@ -1239,5 +1239,5 @@ The run named above left these items open: the spec row ``vco_reach_above`` and 
 - The ``pfdcp``, ``vco``, ``divider`` and ``driver`` benches take their reference currents and biases from the bias cell.
 - Each block bench and the model bench were run at four crossings of the supply and temperature ranges on the extracted core and the quiet bias cell, and every bias, divider, driver, pfdcp and model row is met there. The oscillator misses two rows at the slow-transistor crossings: band 0 starts at 6.263 GHz at ss_bcs, and the lowest band reaches 137.0 and 134.0 MHz above its middle tap at ss_cold and ss_bcs against 140 (`Block benches at the crossings <crossings.rst>`_). Both come from the band plan, which sits about 0.3 GHz above the need. Those runs are not part of CI or of the release run.
 - The whole loop on transistors, outside CI and on the schematic core, locked at slow over 100 cycles. The runs at tt and fast were stopped unfinished, and the cause of run settling's zero-charge offset is not shown (`Full-form loop runs <loop-full-runs.md>`_).
-- The sign-off takes longer than its budget of 180 CPU-minutes with the flow bench in, which a two-core machine would finish within CI's 120 minutes. The run named above took 364.1 CPU-minutes and 3847 s of wall time on 8 cores, its best figure. The clean-clone run of commit d6a300e on the quiet bias cell took 449.7 CPU-minutes on a machine shared with other runs, with the loop bench's whole-PLL transients a third of it. The README's Sign-off time gives the table by bench and corner and the cuts that were made, and `Sign-off over the two-core budget <failures/ci-time-two-cores.md>`_ records the attempts.
+- The sign-off takes longer than its budget of 180 CPU-minutes with the flow bench in, which a two-core machine would finish within CI's 120 minutes. The run named above took 364.1 CPU-minutes and 3847 s of wall time on 8 cores. The clean-clone run of commit 3800507 on the current design took 357.5 CPU-minutes and 3579 s on the same machine with nothing else running, the best figure so far, and its pfdcp and loop benches took more than half of it. The README's Sign-off time gives the table by bench and corner and the cuts that were made, and `Sign-off over the two-core budget <failures/ci-time-two-cores.md>`_ records the attempts.
 - One planted fault, two fingers left out of the pump's up source, stays inside the 30 ps limit of the static phase error, and is kept as a listed miss. The fault that leaves the whole up base branch short is caught.

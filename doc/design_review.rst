@@ -271,7 +271,7 @@ The landed project was run whole on a clean clone and read as a designer reads i
      - The whole sign-off took about 240 CPU-minutes, so a two-core machine needs more than CI's 120 minutes before the flow bench is added. The loop bench alone measured 67 and 75 CPU-minutes at slow and tt on this machine.
      - high
      - Each bench prints its runs' CPU time and .ci/run tables it by bench and corner. Runs, cycles and points that judged nothing were cut in every large bench, with every row, corner, sample and fault kept (README, Sign-off time). One BLAS thread a process stopped idle threads from spinning.
-     - .ci/run's closing line and its CPU table on a clean clone. Still over the budget: 364.1 CPU-minutes in the clean-clone .ci/run of commit 43656a5 named in the README, 367.6 to 553.2 in earlier runs of nearly the same design on the bandgap-fed bias cell, and 201.6 before it, the flow bench included, against 180 (pending ``r28_ci_time``).
+     - .ci/run's closing line and its CPU table on a clean clone. Still over the budget: 357.5 CPU-minutes in the clean-clone .ci/run of commit 3800507 named in the README, 364.1 in that of 43656a5, 367.6 to 553.2 in earlier runs of nearly the same design on the bandgap-fed bias cell, and 201.6 before it, the flow bench included, against 180 (pending ``r28_ci_time``).
    * - R29
      - The start-up runs measure fb free-running at 108.0, 80.3 and 175.4 MHz at tt, slow and fast. At fast that counts 224.5, which passed the running check's lower limit of target − 32, so a late tank ended the search on band 7 with cal_fail and no retry.
      - medium

@@ -31,7 +31,7 @@ def main():
     parser = argparse.ArgumentParser(description="Plot the tuning curves that the vco bench wrote.")
     parser.add_argument("csv", help="tuning.csv from the vco bench")
     parser.add_argument("--out", default="doc/plots/tuning_tt.png")
-    parser.add_argument("--title", default="Oscillator tuning, typical corner, schematic")
+    parser.add_argument("--title", default="Oscillator tuning, typical corner, extracted core")
     arguments = parser.parse_args()
 
     print(f"plot_tuning: reading {arguments.csv}", flush=True)

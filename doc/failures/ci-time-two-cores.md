@@ -66,4 +66,4 @@ One oscillator point at slow took 7.5 CPU-seconds with the quiet cell against 13
 
 The clean-clone `.ci/run` of commit d6a300e with an empty HOME closed with `CI: wall 5472 s, CPU 449.7 min` on 8 cores. It is not a clean figure. A loop bench run at slow, bias bench runs at the crossings and a helper's two vco bench runs shared the machine with it throughout, and the flow bench alone took 19.0 CPU-minutes against 10.3 in the run of commit 43656a5 with the same flow. The model bench stopped early at tt and fast in that run, on an operating point that has since been mended. Its CPU table by bench and corner is in the README under Sign-off time. The loop bench took 144.9 CPU-minutes, a third of the run, and each of its corners runs three whole-PLL transients (settling and two check runs) that no cut above touches.
 
-r28_ci_time stays on the pending list with the best figure, 364.1 CPU-minutes from the run of commit 43656a5. A run of the final design on an idle machine was not made in this step.
+The clean-clone `.ci/run` of commit 3800507, on the precharged detector flip-flops with 16 mismatch samples at slow, ran with nothing else on the machine and closed with `CI: wall 3579 s, CPU 357.5 min`. The pfdcp bench took 97.7 CPU-minutes (48.2 of them at slow) and the loop bench 91.1. r28_ci_time stays on the pending list with that figure, the best so far.
