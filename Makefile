@@ -58,9 +58,10 @@ bench: setup extract
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Run the block benches at the crossings of the specification's ranges, one at a time, outside CI
-# (make crossings BENCHES="vco driver" CROSSINGS="ss_cold ff_hot" runs some and redraws the whole table)
+# (make crossings BENCHES="vco driver" CROSSINGS="ss_cold ff_hot" runs some and redraws the whole table, and
+# JOBS=8 runs the mismatch samples of the pfdcp bench eight side by side)
 crossings: setup extract
-	$(PYTHON) scripts/crossings.py $(if $(BENCHES),--benches $(BENCHES)) $(if $(CROSSINGS),--corners $(CROSSINGS))
+	$(PYTHON) scripts/crossings.py $(if $(BENCHES),--benches $(BENCHES)) $(if $(CROSSINGS),--corners $(CROSSINGS)) $(if $(JOBS),--jobs $(JOBS))
 
 # Place and route the controller through OpenROAD-flow-scripts, and print its slack, violations and size
 # (work folder build/flow)

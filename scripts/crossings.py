@@ -27,14 +27,18 @@ def read_config(path):
     return config.get("name", Path(path).stem), corners, benches, rows
 
 
-def run(config, name, bench, corner):
-    """One bench at one crossing. Its records are copied out, because the next run empties signoff's folder."""
+def run(config, name, bench, corner, sampled, jobs=1):
+    """One bench at one crossing, its mismatch samples jobs at a time, each with one ngspice run at a
+    time. signoff's --corner takes the place of every row's corners, so the samples are left out
+    unless sampled, where a row with samples names this crossing. Its records are copied out,
+    because the next run empties signoff's folder."""
     folder = ROOT / RECORD / bench / corner
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
     print(f"crossings: {bench} at {corner}", flush=True)
     environment = dict(os.environ, FINTANK_JOBS="1")
-    done = subprocess.run(["signoff", "sim", "-j", "1", str(config), bench, "--corner", corner], cwd=ROOT, env=environment,
+    command = ["signoff", "sim", "-j", str(jobs), str(config), bench, "--corner", corner]
+    done = subprocess.run(command if sampled else command + ["--samples", "0"], cwd=ROOT, env=environment,
                           capture_output=True, text=True)
     (folder / "signoff.log").write_text(done.stdout + done.stderr)
     spec = ROOT / "build" / "signoff" / f"{name}.sim.{bench}" / "spec"
@@ -92,6 +96,8 @@ def judged(bench, corner, rows):
     table = signoff_table(folder / "table.md")
     lines, passed = [], (folder / "exit").read_text().strip() == "0"
     for row in rows:
+        if corner not in row.get("corners", [corner]):
+            continue
         entry = by_description(table, row)
         if entry is None:
             lines.append((bench, corner, row["name"], "", limit(row), "no value"))
@@ -123,6 +129,7 @@ def main():
     parser.add_argument("--config", type=Path, default=CONFIG)
     parser.add_argument("--benches", nargs="*", help="benches to run (default: every bench of the configuration)")
     parser.add_argument("--corners", nargs="*", help="crossings to run them at (default: every crossing)")
+    parser.add_argument("--jobs", type=int, default=1, help="mismatch samples run side by side (default 1)")
     parser.add_argument("--table-only", action="store_true", help="write the table from the runs already recorded")
     arguments = parser.parse_args()
 
@@ -140,7 +147,8 @@ def main():
     if not arguments.table_only:
         for bench in chosen:
             for corner in crossings:
-                run(arguments.config, name, bench, corner)
+                sampled = any("samples" in row and corner in row.get("corners", [corner]) for row in rows.get(bench, []))
+                run(arguments.config, name, bench, corner, sampled, arguments.jobs)
 
     # Write the table of every bench, run or not
     lines, passed = [], True

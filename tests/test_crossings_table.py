@@ -28,3 +28,20 @@ def test_row_read_under_its_description_or_its_former_one():
     assert crossings.by_description(former, row) == "met on the schematic"
     assert crossings.by_description({}, row) is None
     assert crossings.by_description(former, {"name": "spur", "about": "transistors: the reference spur"}) is None
+
+
+def test_row_that_names_its_crossings_is_judged_only_there(tmp_path, monkeypatch):
+    folder = tmp_path / crossings.RECORD / "pfdcp" / "ss_bcs"
+    folder.mkdir(parents=True)
+    (folder / "exit").write_text("0\n")
+    (folder / "table.md").write_text("| Row | Worst | Unit | Status |\n|---|---|---|---|\n"
+                                     "| transistors: nominal | 5.1 | ps | met on the schematic |\n")
+    monkeypatch.setattr(crossings, "ROOT", tmp_path)
+    rows = [{"name": "static_phase_error", "about": "transistors: nominal", "max": 30, "unit": "ps"},
+            {"name": "static_phase_error_mismatch_cold", "about": "transistors: samples", "max": 30, "unit": "ps",
+             "corners": ["ss_cold"]}]
+    lines, passed = crossings.judged("pfdcp", "ss_bcs", rows)
+    assert passed
+    assert [line[2] for line in lines] == ["static_phase_error"]
+    lines, passed = crossings.judged("pfdcp", "ss_cold", rows)
+    assert not passed and lines[0][-1] == "not run"
