@@ -567,19 +567,23 @@ def divider_path(data, edge):
 
 # Detector and pump gates of each side, in the order the edge passes them. Both flip-flops'
 # reset path (NAND, delay and the gates' reset_late inputs) stays out: it ends the up and dn pulses
-# together, so its noise moves both ends alike and leaves their difference. Each flip-flop is one
-# stage from its clock to Q, since its precharged node, like a TSPC stage's, stays inside it. Its
-# armed node is held with the clock: it floats on its capacitance from the clock's rise, and is
-# charged again every cycle, so a frozen circuit would give it the low-offset noise of a node that
-# is never reset.
+# together, so its noise moves both ends alike and leaves their difference. Each input first passes
+# its two clock inverters. Each flip-flop is one stage from its clock to Q, since its precharged
+# node, like a TSPC stage's, stays inside it. Its armed node is held with the clock: it floats on its
+# capacitance from the clock's rise, and is charged again every cycle, so a frozen circuit would give
+# it the low-offset noise of a node that is never reset.
 DETECTOR_PATH = {
-    "fb": [("dn flop", "xpfd.qdn", ("fb", "xpfd.dn_armed")),
+    "fb": [("fb input inverter", "xpfd.fb_i", ("fb",)),
+           ("fb clock inverter", "xpfd.fb_c", ("xpfd.fb_i",)),
+           ("dn flop", "xpfd.qdn", ("xpfd.fb_c", "xpfd.dn_armed")),
            ("dn gate", "xpfd.dn_n", ("xpfd.qdn",)),
            ("dn pass gate", "xpfd.dn_q", ("xpfd.dn_n",)),
            ("dn driver", "dn", ("xpfd.dn_q",)),
            ("dnb inverter", "xpfd.dn_p", ("xpfd.dn_n",)),
            ("dnb gate", "dnb", ("xpfd.dn_p", "dn"))],
-    "ref": [("up flop", "xpfd.qup", ("ref", "xpfd.up_armed")),
+    "ref": [("ref input inverter", "xpfd.ref_i", ("ref",)),
+            ("ref clock inverter", "xpfd.ref_c", ("xpfd.ref_i",)),
+            ("up flop", "xpfd.qup", ("xpfd.ref_c", "xpfd.up_armed")),
             ("up gate", "xpfd.up_n", ("xpfd.qup",)),
             ("up inverter", "xpfd.up_p", ("xpfd.up_n",)),
             ("upb driver", "upb", ("xpfd.up_p",)),

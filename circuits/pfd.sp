@@ -1,27 +1,44 @@
 * Tri-state PFD with phase window
 .subckt pfd ref fb up upb dn dnb window_fail vddd vss
 
+* Clock buffers
+* Each flip-flop takes its clock through two inverters of one size, so that both precharged stages
+* see the same sharp edge whatever drives the pins. fb comes from the divider's 2/4 um inverter into
+* 30 fF of wire and the controller's input, ref from the reference pin's driver. Straight from the
+* pins, the 8 um stacks turned fb's slower edge into a start delay that moved with supply and
+* temperature, and their mismatch on that edge set most of the lock point's spread. The 2/4 um first
+* stage keeps each pin's load at 6 um of gate, and the 6/12 um second stage drives the stack and the
+* precharge and arming gates.
+xrefin1n ref_i ref vss vss sg13_lv_nmos w=2u l=0.13u
+xrefin1p ref_i ref vddd vddd sg13_lv_pmos w=4u l=0.13u
+xrefin2n ref_c ref_i vss vss sg13_lv_nmos w=6u l=0.13u
+xrefin2p ref_c ref_i vddd vddd sg13_lv_pmos w=12u l=0.13u
+xfbin1n fb_i fb vss vss sg13_lv_nmos w=2u l=0.13u
+xfbin1p fb_i fb vddd vddd sg13_lv_pmos w=4u l=0.13u
+xfbin2n fb_c fb_i vss vss sg13_lv_nmos w=6u l=0.13u
+xfbin2p fb_c fb_i vddd vddd sg13_lv_pmos w=12u l=0.13u
+
 * Detector flip-flops, rising edge with D tied high and an asynchronous reset
-* A precharged stage clocked by the input itself, so an edge passes one NMOS stack and one
+* A precharged stage clocked by the buffered input, so an edge passes one NMOS stack and one
 * inverter (150 ps at slow, against 290 ps through the kit's dfrbp). The 8 um stack and the 4/8 um
 * inverter set the two flip-flops' clock-to-Q mismatch, which moves the lock point one for one.
 * armed is charged while the clock is low and cleared by reset, so an edge that comes during
 * reset, or a clock still high after it, raises nothing until the next rising edge.
 xuparm1 up_arm_s reset vddd vddd sg13_lv_pmos w=1u l=0.13u
-xuparm2 up_armed ref up_arm_s vddd sg13_lv_pmos w=1u l=0.13u
+xuparm2 up_armed ref_c up_arm_s vddd sg13_lv_pmos w=1u l=0.13u
 xupclear up_armed reset vss vss sg13_lv_nmos w=1u l=0.13u
-xupprecharge up_eval ref vddd vddd sg13_lv_pmos w=1u l=0.13u
+xupprecharge up_eval ref_c vddd vddd sg13_lv_pmos w=1u l=0.13u
 xupeval1 up_eval up_armed up_eval_s vss sg13_lv_nmos w=8u l=0.13u
-xupeval2 up_eval_s ref vss vss sg13_lv_nmos w=8u l=0.13u
+xupeval2 up_eval_s ref_c vss vss sg13_lv_nmos w=8u l=0.13u
 xupresetp up_eval reset_n vddd vddd sg13_lv_pmos w=2u l=0.13u
 xupqn qup up_eval vss vss sg13_lv_nmos w=4u l=0.13u
 xupqp qup up_eval vddd vddd sg13_lv_pmos w=8u l=0.13u
 xdnarm1 dn_arm_s reset vddd vddd sg13_lv_pmos w=1u l=0.13u
-xdnarm2 dn_armed fb dn_arm_s vddd sg13_lv_pmos w=1u l=0.13u
+xdnarm2 dn_armed fb_c dn_arm_s vddd sg13_lv_pmos w=1u l=0.13u
 xdnclear dn_armed reset vss vss sg13_lv_nmos w=1u l=0.13u
-xdnprecharge dn_eval fb vddd vddd sg13_lv_pmos w=1u l=0.13u
+xdnprecharge dn_eval fb_c vddd vddd sg13_lv_pmos w=1u l=0.13u
 xdneval1 dn_eval dn_armed dn_eval_s vss sg13_lv_nmos w=8u l=0.13u
-xdneval2 dn_eval_s fb vss vss sg13_lv_nmos w=8u l=0.13u
+xdneval2 dn_eval_s fb_c vss vss sg13_lv_nmos w=8u l=0.13u
 xdnresetp dn_eval reset_n vddd vddd sg13_lv_pmos w=2u l=0.13u
 xdnqn qdn dn_eval vss vss sg13_lv_nmos w=4u l=0.13u
 xdnqp qdn dn_eval vddd vddd sg13_lv_pmos w=8u l=0.13u
@@ -37,21 +54,22 @@ xrstinv reset reset_n vddd vss sg13g2_inv_2
 * End both pulses on the common reset
 * Both pulses end on reset_late through matched gates, well before either flip-flop's own
 * reset-to-Q edge, whose mismatch (several ps) would otherwise set the end of each pulse.
-* The buffer drives the 6 um pull-ups that make the gates' end edge fast. The stacks' width sets
-* how fast each pulse starts into the dump gate's load, and 4 um centres the static phase error
-* on zero over the vctrl range and the corners (3 um reads -20 ps and 6 um +22 ps at worst).
+* The buffer drives the 6 um pull-ups that make the gates' end edge fast. The stacks set how fast
+* each pulse starts into the dump gate's load. dn's 4.5 um against up's 4 um makes up for the share
+* of dn_q's load that the pass gate puts on dn_n, and centres the static phase error over the
+* corners and the vctrl range (4 um on both reads -10 to +8 ps, 5 um on dn +4 to +19 ps).
 xrstbuf reset_late reset_n vddd vss sg13g2_buf_4
 xupgaten1 up_n qup up_gs vss sg13_lv_nmos w=4u l=0.13u
 xupgaten2 up_gs reset_late vss vss sg13_lv_nmos w=4u l=0.13u
 xupgatep1 up_n qup vddd vddd sg13_lv_pmos w=1u l=0.13u
 xupgatep2 up_n reset_late vddd vddd sg13_lv_pmos w=6u l=0.13u
-xdngaten1 dn_n qdn dn_gs vss sg13_lv_nmos w=4u l=0.13u
-xdngaten2 dn_gs reset_late vss vss sg13_lv_nmos w=4u l=0.13u
+xdngaten1 dn_n qdn dn_gs vss sg13_lv_nmos w=4.5u l=0.13u
+xdngaten2 dn_gs reset_late vss vss sg13_lv_nmos w=4.5u l=0.13u
 xdngatep1 dn_n qdn vddd vddd sg13_lv_pmos w=1u l=0.13u
 xdngatep2 dn_n reset_late vddd vddd sg13_lv_pmos w=6u l=0.13u
 
-* Load dn_n as the dump NOR loads up_n
-xdnloadp vddd dn_n vddd vddd sg13_lv_pmos w=12u l=0.13u
+* Load dn_n with the NMOS gate that the dump NOR hangs on up_n. The NOR's 12 um PMOS has no twin
+* here, since the pass gate already puts part of dn_q's load on dn_n.
 xdnloadn vss dn_n vss vss sg13_lv_nmos w=4u l=0.13u
 
 * Restore polarity, inverter on one side and always-on pass gate on the other

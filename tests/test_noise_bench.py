@@ -195,16 +195,16 @@ def detector_data(order):
 
 
 def test_detector_path_follows_each_stage_after_its_inputs():
-    times = 0.2e-9 + 30e-12 * np.arange(1, 7)
+    times = 0.2e-9 + 30e-12 * np.arange(1, 9)
     stages = noise.detector_path(detector_data(times), "fb", 0.2e-9)
-    assert [stage.name for stage in stages][:2] == ["dn flop", "dn gate"]
+    assert [stage.name for stage in stages][:4] == ["fb input inverter", "fb clock inverter", "dn flop", "dn gate"]
     assert [stage.time for stage in stages] == pytest.approx(times, abs=0.1e-12)
     assert stages[-1].inputs == ("xpfd.dn_p", "dn")
 
 
 def test_detector_path_with_a_stage_ahead_of_its_input_fails():
-    times = 0.2e-9 + 30e-12 * np.arange(1, 7)
-    times[[1, 2]] = times[[2, 1]]
+    times = 0.2e-9 + 30e-12 * np.arange(1, 9)
+    times[[3, 4]] = times[[4, 3]]
     with pytest.raises(spice.SimulationError, match="no crossing after"):
         noise.detector_path(detector_data(times), "fb", 0.2e-9)
 
