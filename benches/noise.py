@@ -43,9 +43,10 @@ FLICKER_HZ = 1e4
 WHITE_LOW_HZ = 1e7
 
 # Edge path run: the TSPC needs about 6 ns to start, and the saved window then holds a whole fb
-# period after the snapshot's lead-in, at 50 steps a tank cycle
+# period after the snapshot's lead-in, at 100 steps a tank cycle. At 50 the step check at fast read
+# the dn gate's 14 fs shift as +3.4 fs, and at 100 as -13.8 fs.
 CHAIN_START = 6e-9
-CHAIN_STEP = 1 / (50 * TARGET)
+CHAIN_STEP = 1 / (100 * TARGET)
 # The snapshot starts 1.2 ns before the fb edge, to take in the converter's input edge at slow, and
 # ends once the pump's switch gates have moved
 CHAIN_WINDOW = (1.2e-9, 1.0e-9)
