@@ -29,7 +29,7 @@ Every figure comes from one run, the clean-clone .ci/run of commit 43656a5 ("Dat
 - *extracted layout, finger by finger* is the ``core`` bench of signoff/vco_core.toml, on Magic's extraction as written.
 - *schematic* is a block's own figure from a bench of its schematic with estimated wire loads. Where such a bench also holds the core, to drive the block or to read the oscillator gain, the core is its extracted layout.
 
-The generated tables below predate the quiet bias cell, which holds 60 MOSFETs and filters the varactor biases at 6.5 kHz, and the PFD's precharged detector flip-flops, whose bench now runs at the acquisition code 7 with fb from the divider's output inverter. The figures of the current design at tt, slow and fast are in the README's Results, from the clean-clone CI run of commit 3800507 with 16 mismatch samples at slow, and at the crossings in `Block benches at the crossings <crossings.rst>`_. With it the jitter estimate is 0.636, 0.765 and 0.479 ps at tt, slow and fast, the varactor biases give 8 to 12 fs of it, and the supply pushing is 9.6 to 14.7 MHz/V on the netlist with merged fingers (the drawn core pushes more, see Supplies and operating range).
+The generated tables below predate the quiet bias cell, which holds 60 MOSFETs and filters the varactor biases at 6.5 kHz, and the PFD's precharged detector flip-flops with their matched clock buffers, whose bench now runs at the acquisition code 7 with fb from the divider's output inverter. The figures of the current design at tt, slow and fast are in the README's Results, from the clean-clone CI run of commit 53945f4 with 16 mismatch samples at slow, and at the crossings in `Block benches at the crossings <crossings.rst>`_. With it the jitter estimate is 0.651, 0.781 and 0.490 ps at tt, slow and fast, the varactor biases give 8 to 12 fs of it, and the supply pushing is 9.6 to 14.7 MHz/V on the netlist with merged fingers (the drawn core pushes more, see Supplies and operating range).
 
 .. begin generated run
 
@@ -1237,7 +1237,7 @@ The run named above left these items open: the spec row ``vco_reach_above`` and 
 - The ramp rows hold on the bandgap-fed biases: the model bench reads a ramp headroom of 139.8 and 104.1 mV at tt and slow (commit d45f836). In the earlier release run vctrl fell 16.5 mV below the control range at slow (`Ramp headroom lost at slow on the extracted core <failures/ramp-headroom-extracted-slow.md>`_).
 - The varactor gates are biased from the bias cell's bandgap, so the supply pushing row holds at tt, slow and fast on the netlist with merged fingers. With the quiet bias cell it also holds there at the four crossings, at 4.7 to 37.3 MHz/V (Block benches at the crossings). The drawn core, extracted finger by finger, misses the row at slow (`Supply pushing of the drawn core over 50 MHz/V at slow <failures/supply-pushing-drawn-core.md>`_, pending ``supply_pushing_drawn_core``).
 - The ``pfdcp``, ``vco``, ``divider`` and ``driver`` benches take their reference currents and biases from the bias cell.
-- Each block bench and the model bench were run at four crossings of the supply and temperature ranges on the extracted core and the quiet bias cell, and every bias, divider, driver, pfdcp and model row is met there. The oscillator misses two rows at the slow-transistor crossings: band 0 starts at 6.263 GHz at ss_bcs, and the lowest band reaches 137.0 and 134.0 MHz above its middle tap at ss_cold and ss_bcs against 140 (`Block benches at the crossings <crossings.rst>`_). Both come from the band plan, which sits about 0.3 GHz above the need. Those runs are not part of CI or of the release run.
+- Each block bench and the model bench were run at four crossings of the supply and temperature ranges on the extracted core and the quiet bias cell, and every bias, divider, driver, pfdcp and model row is met there. The pfdcp bench was rerun there on the PFD's clock buffers, where the static phase error holds 30 ps with 8 mismatch samples at ss, 1.14 V and −40 °C and at ff, 1.26 V and 125 °C, and the model bench was not. The oscillator misses two rows at the slow-transistor crossings: band 0 starts at 6.263 GHz at ss_bcs, and the lowest band reaches 137.0 and 134.0 MHz above its middle tap at ss_cold and ss_bcs against 140 (`Block benches at the crossings <crossings.rst>`_). Both come from the band plan, which sits about 0.3 GHz above the need. Those runs are not part of CI or of the release run.
 - The whole loop on transistors, outside CI and on the schematic core, locked at slow over 100 cycles. The runs at tt and fast were stopped unfinished, and the cause of run settling's zero-charge offset is not shown (`Full-form loop runs <loop-full-runs.md>`_).
 - The sign-off takes longer than its budget of 180 CPU-minutes with the flow bench in, which a two-core machine would finish within CI's 120 minutes. The run named above took 364.1 CPU-minutes and 3847 s of wall time on 8 cores. The clean-clone run of commit 3800507 on the current design took 357.5 CPU-minutes and 3579 s on the same machine with nothing else running, the best figure so far, and its pfdcp and loop benches took more than half of it. The README's Sign-off time gives the table by bench and corner and the cuts that were made, and `Sign-off over the two-core budget <failures/ci-time-two-cores.md>`_ records the attempts.
 - One planted fault, two fingers left out of the pump's up source, stays inside the 30 ps limit of the static phase error, and is kept as a listed miss. The fault that leaves the whole up base branch short is caught.

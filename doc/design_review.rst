@@ -443,6 +443,11 @@ Static phase error with detector mismatch
      - high
      - Precharged flip-flops, a one-buffer reset delay and 4 µm gate stacks.
      - Bench ``pfdcp``, 16 samples at slow.
+   * - R41
+     - Eight samples at ss_cold read 34.6 ps: the start paths drifted 32 ps apart over supply and temperature.
+     - high
+     - Matched clock buffers, a 4.5 µm dn gate stack, no PMOS dummy.
+     - Crossings, 8 samples at ss_cold and ff_hot.
 
 Figures against the drawn core
 ------------------------------

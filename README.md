@@ -27,22 +27,22 @@ The table in [doc/results.md](doc/results.md) gives every row at every corner wi
 | lowest frequency of band 0 (GHz) | at most 6.24 | 6.057 | 5.951 | 6.160 | `vco` |
 | highest frequency of band 7 (GHz) | at least 6.56 | 7.240 | 7.162 | 7.309 | `vco` |
 | overlap of adjacent bands, least (%) | at least 20 | 71.5 | 66.1 | 76.5 | `vco` |
-| static phase error, nominal devices, worst of three vctrl points (ps) | at most 30 | 7.3 | 3.0 | 7.2 | `pfdcp`, acquisition code 7 |
-| static phase error, worst of 8 mismatch samples (ps) | at most 30 | 13.6 | 15.9 | 11.5 | `pfdcp` |
+| static phase error, nominal devices, worst of three vctrl points (ps) | at most 30 | 13.0 | 4.7 | 10.4 | `pfdcp`, acquisition code 7 |
+| static phase error, worst of 8 mismatch samples (ps) | at most 30 | 21.3 | 15.9 | 18.4 | `pfdcp` |
 | static phase error, worst of 16 mismatch samples at slow (ps) | at most 30 (project) | | 15.9 | | `pfdcp` |
-| pump mismatch, worst of nominal and every sample (%) | at most 2 | 1.07 | 1.71 | 1.01 | `pfdcp` |
-| reference spur (dBc) | at most −40 | −65.3 | −63.2 | −66.8 | `pfdcp` |
+| pump mismatch, worst of nominal and every sample (%) | at most 2 | 0.93 | 1.15 | 0.93 | `pfdcp` |
+| reference spur (dBc) | at most −40 | −61.2 | −56.3 | −58.6 | `pfdcp` |
 | bandwidth after trim (MHz) | 3 to 6 | 5.09 | 5.08 | 5.38 | `model` |
 | phase margin after trim (°) | at least 55 | 63.2 | 63.6 | 63.0 | `model` |
 | phase margin, forced bands and 88 MHz cases, least (°) | at least 55 | 63.2 | 64.0 | 62.7 | `model` |
 | phase margin at the design rule's code (°) | at least 55 | 62.8 | 63.9 | 61.9 | `stability` |
-| jitter, 10 kHz to 100 MHz, estimate (ps) | at most 1.5, stretch 1.2 | 0.636 | 0.765 | 0.479 | `model` |
+| jitter, 10 kHz to 100 MHz, estimate (ps) | at most 1.5, stretch 1.2 | 0.651 | 0.781 | 0.490 | `model` |
 | lock time from power-up, the RTL around the model (µs) | at most 6 | 4.46 | 3.81 | 4.46 | `model` |
 | start-up from supply ramp and pd (ns) | at most 200 (half the 400 ns wait) | 119 | 149 | 93 | `model`, start-up runs |
 | ramp headroom, calibrated at one temperature end (mV) | at least 0 | 132.7 | 95.1 | 187.9 | `model` |
 | closed loop locked (`locked`) | 1 | 1 | 1 | 1 | `loop`, runs settling, check_lag and check_lead |
-| model agreement, step response (%) | at most 20 | 5.19 | 1.07 | 3.62 | `loop` |
-| power, every supply of the locked loop (mW) | at most 30 at tt, stretch 20 | 14.22 | | | `loop`, run check_lag |
+| model agreement, step response (%) | at most 20 | 7.77 | 4.66 | 1.31 | `loop` |
+| power, every supply of the locked loop (mW) | at most 30 at tt, stretch 20 | 14.27 | | | `loop`, run check_lag |
 | supply pushing at the lock point (MHz/V) | at most 50 | 9.6 | 13.4 | 14.7 | `vco`, vdda ±60 mV, netlist with merged fingers (the drawn core misses 50 at slow, Loop model) |
 | pump reference times the filter's rppd (V) | 0.2208 to 0.2592 | 0.2464 | 0.2489 | 0.2453 | `bias` |
 | bias start-up, every output within 5 % (ns) | at most 100 | 66.3 | 82.5 | 64.2 | `bias` |
@@ -58,7 +58,7 @@ The table in [doc/results.md](doc/results.md) gives every row at every corner wi
 | routed controller, hold slack with 5 % derate (ns) | at least 0 | | 0.14 | 0.05 | `flow`, the same run |
 | routed controller, detailed routing violations | 0 | 0 | | | `flow` |
 
-In the CI run the loop locked at every corner and drew 14.22, 11.95 and 16.74 mW at tt, slow and fast. The oscillator's extraction shift at slow, figure by figure against the schematic, is in [Extraction shift of the oscillator at slow](doc/core-extraction-slow.md), whose figures are from an earlier run with the varactor gates biased from vdda. The four crossings of supply, temperature and passives are in [Block benches at the crossings](doc/crossings.rst).
+In the CI run the loop locked at every corner and drew 14.27, 11.99 and 16.78 mW at tt, slow and fast. The oscillator's extraction shift at slow, figure by figure against the schematic, is in [Extraction shift of the oscillator at slow](doc/core-extraction-slow.md), whose figures are from an earlier run with the varactor gates biased from vdda. The four crossings of supply, temperature and passives are in [Block benches at the crossings](doc/crossings.rst).
 
 The figures still short of the specification, and every part not built yet, are listed in signoff/pending with their reasons. CI prints that list at the end of every run.
 
@@ -172,9 +172,9 @@ In run settling, fb is read from the zero crossings of the fitted oscillator's o
 
 The loop is designed from the oscillator gain that the benches measure, not from a planned value. The pump current is I_cp = 160 µA + 20 µA × code. The `loop` bench measures the tank frequency at two held control voltages around the lock point, takes the chord as Kvco, and sets the code whose I_cp × Kvco lies nearest 300 µA × 470 MHz/V. With R = 6 kΩ, C1 = 28 pF and N = 32 this puts the crossover f_c ≈ I_cp · R · Kvco / (2π N) near 4.2 MHz, with the zero at 0.95 MHz. The ripple capacitor is 0.2 pF drawn, and the varactors add their own load on vctrl (`cvctrl_low_ff`, `cvctrl_high_ff` of the `vco` bench). With the core's 0.66 to 0.89 pF and the pump's own load on vctrl, the review's loop calculation puts the pole at 21 to 25 MHz and the phase margin at 61.8°. The first cut's 12 kΩ and 14 pF put the pole near 12 MHz and left 52.7 to 55° (design review R16). The `model` bench judges the margin at every corner with the measured loads (see Loop model).
 
-The pump reference tracks 1/R of the bias cell's rppd, so that I_cp × R holds within ±8 % over corners (`pump_reference_times_r`). The PFD's two detector flip-flops are precharged stages clocked by ref and fb themselves, so each pulse starts one NMOS stack and one inverter after its edge. They reset through a NAND2 and a delay that keeps both pulses on together long enough that the pump has no dead zone. Two kit flip-flops sample each input on the other delayed by about 240 ps, and window_fail rises when either misses.
+The pump reference tracks 1/R of the bias cell's rppd, so that I_cp × R holds within ±8 % over corners (`pump_reference_times_r`). The PFD's two detector flip-flops are precharged stages, each clocked through two inverters of one size, so that both stacks see the same sharp edge whatever drives ref and fb. Each pulse then starts one NMOS stack and one inverter after that edge (doc/failures/pfd-start-paths-over-supply-and-temperature.md). They reset through a NAND2 and a delay that keeps both pulses on together long enough that the pump has no dead zone. Two kit flip-flops sample each input on the other delayed by about 240 ps, and window_fail rises when either misses.
 
-The `pfdcp` bench runs in full on nominal devices. It holds the pump at the controller's acquisition code 7, the code in use before trim, drives fb through an inverter of the divider's output size with the controller's 10 fF on it, and instantiates the PFD, pump and filter first, in pll_top's order, so that every deck of a mismatch sample draws the same devices. At 0.3 V, half the supply and 0.3 V below the supply it makes one search run (fb 25 ps behind, then ahead, with a turning cycle between them that is not measured) and one lock run at the search's zero, and it takes the static phase error as one secant step from the lock run's residual charge, with the pump's own current as the slope. The lock run waits eight cycles first, because the charge a cycle drifts for that long after a deck starts. Both runs use a 10 ps largest step, because at 20 ps the figure moved by up to 4 ps with where the steps fell on the clock edges (doc/failures/pfdcp-lock-time-step.md). On a mismatch sample only the phase error and pump mismatch rows are judged, so there it runs the pump currents, the vctrl load, the search and one measured lock cycle, and its log has no spur, window or preset figures. The project's row `static_phase_error_mismatch_slow` takes 16 samples at slow, where the detector's edges are slowest (doc/failures/pfd-start-mismatch-at-slow.md). It tells a sample from a nominal run by the mismatch libraries in the corner's model header.
+The `pfdcp` bench runs in full on nominal devices. It holds the pump at the controller's acquisition code 7, the code in use before trim, drives fb through an inverter of the divider's output size with the controller's 10 fF on it, and instantiates the PFD, pump and filter first, in pll_top's order, so that every deck of a mismatch sample draws the same devices. At 0.3 V, half the supply and 0.3 V below the supply it makes one search run (fb 25 ps behind, then ahead, with a turning cycle between them that is not measured) and one lock run at the search's zero, and it takes the static phase error as one secant step from the lock run's residual charge, with the pump's own current as the slope. The lock run waits eight cycles first, because the charge a cycle drifts for that long after a deck starts. Both runs use a 10 ps largest step, because at 20 ps the figure moved by up to 4 ps with where the steps fell on the clock edges (doc/failures/pfdcp-lock-time-step.md). On a mismatch sample only the phase error and pump mismatch rows are judged, so there it runs the pump currents, the vctrl load, the search and one measured lock cycle, and its log has no spur, window or preset figures. The project's row `static_phase_error_mismatch_slow` takes 16 samples at slow, the sign-off corner with the detector's slowest edges (doc/failures/pfd-start-mismatch-at-slow.md). Outside CI, the crossings configuration judges the static phase error at every crossing, and with 8 samples at ss, 1.14 V and −40 °C and at ff, 1.26 V and 125 °C, where supply and temperature pull the start paths furthest apart (doc/crossings.rst). It tells a sample from a nominal run by the mismatch libraries in the corner's model header.
 
 ## Loop model
 
@@ -194,7 +194,7 @@ For a band 88 MHz above the target the search would keep the band below, so thes
 
 The jitter figure is an estimate, not a transient noise run. Each source's phase noise at the lock point comes from a noise analysis at the cycle's bias points: the oscillator core through its impulse sensitivity function, measured from small charge kicks in one transient, the pump with its reference from the bias cell, the filter resistor, and the divider chain and PFD. The reference is the plan's −130 dBc/Hz at 10 kHz with a −150 dBc/Hz floor. Each is shaped by the closed loop of the linear view and integrated from 10 kHz to 100 MHz.
 
-The divider and PFD term is taken stage by stage along the edge path, from the divide-by-2 through the converter, the four TSPC stages and fb's buffer, and on each side from the flip-flop's clock to its Q and on through the PFD's drivers and the pump's switch gates (up, upb, dn, dnb). Each stage's noise comes from its own .noise run at the instant it crosses, with its input nodes held for AC, so that upstream noise is not counted again downstream. Its white part, above 100 MHz, is the node's noise voltage over the stage's slew. Its low-offset part is the noise current into the held output node times the square of the stage's timing sensitivity, the shift of its crossing for a ±0.5 µA step into that node restarted from the same snapshot, as the oscillator's noise run takes its sensitivity. A step check at the third TSPC stage and the dn flip-flop's output fails the bench when the restarted crossing moves more than 20 % away from what the sensitivity predicts. The model bench's log carries a table of every stage's slew, sensitivity and both parts (doc/failures/edge-noise-from-node-voltage.md). The common reset path (NAND and delay into both flip-flops' reset) is left out, because its delay ends the up and dn pulses together, so its noise moves no net charge.
+The divider and PFD term is taken stage by stage along the edge path, from the divide-by-2 through the converter, the four TSPC stages and fb's buffer, and on each side from the pin through the two clock inverters and the flip-flop to its Q, and on through the PFD's drivers and the pump's switch gates (up, upb, dn, dnb). Each stage's noise comes from its own .noise run at the instant it crosses, with its input nodes held for AC, so that upstream noise is not counted again downstream. Its white part, above 100 MHz, is the node's noise voltage over the stage's slew. Its low-offset part is the noise current into the held output node times the square of the stage's timing sensitivity, the shift of its crossing for a ±0.5 µA step into that node restarted from the same snapshot, as the oscillator's noise run takes its sensitivity. A step check at the third TSPC stage and the dn gate's output fails the bench when the restarted crossing moves more than 20 % away from what the sensitivity predicts. The model bench's log carries a table of every stage's slew, sensitivity and both parts (doc/failures/edge-noise-from-node-voltage.md). The common reset path (NAND and delay into both flip-flops' reset) is left out, because its delay ends the up and dn pulses together, so its noise moves no net charge.
 
 Jitter by source, in fs rms from 10 kHz to 100 MHz, from the `model` bench in the run named under Results (schematic blocks with the extracted core; the jitter is a model figure):
 
@@ -202,17 +202,17 @@ Jitter by source, in fs rms from 10 kHz to 100 MHz, from the `model` bench in th
 |---|---|---|---|
 | reference | 122 | 120 | 126 |
 | oscillator | 59 | 68 | 51 |
-| pump and its reference | 531 | 599 | 398 |
-| of which the pump's reference current | 70 | 63 | 36 |
+| pump and its reference | 559 | 633 | 417 |
+| of which the pump's reference current | 73 | 66 | 37 |
 | filter resistor | 120 | 149 | 100 |
 | varactor biases | 9 | 12 | 8 |
-| dividers and PFD | 299 | 430 | 207 |
-| all together | 636 | 765 | 479 |
-| dividers and PFD a reference edge, white part | 707 | 1024 | 479 |
-| dividers and PFD a reference edge, 10 kHz to 100 MHz | 259 | 390 | 168 |
+| dividers and PFD | 280 | 409 | 195 |
+| all together | 651 | 781 | 490 |
+| dividers and PFD a reference edge, white part | 671 | 987 | 456 |
+| dividers and PFD a reference edge, 10 kHz to 100 MHz | 233 | 357 | 154 |
 | oscillator L(1 MHz), dBc/Hz | −111.7 | −110.5 | −112.6 |
 
-The varactor gates take their biases from the bias cell's bandgap through two buffers and then through 2.4 MΩ of rhigh into 10 pF, a corner near 6.5 kHz, so the buffers' and the string's noise reaches the gates only where the loop removes it. That took the biases' share at slow from 914 to 12 fs (doc/failures/bias-reference-noise-jitter.md). The pump is now the largest source, and nearly all of it is the pump's own noise. The four crossings give 0.475 to 0.675 ps (doc/crossings.rst).
+The varactor gates take their biases from the bias cell's bandgap through two buffers and then through 2.4 MΩ of rhigh into 10 pF, a corner near 6.5 kHz, so the buffers' and the string's noise reaches the gates only where the loop removes it. That took the biases' share at slow from 914 to 12 fs (doc/failures/bias-reference-noise-jitter.md). The pump is now the largest source, and nearly all of it is the pump's own noise. The four crossings gave 0.475 to 0.675 ps before the PFD's clock buffers, and the model bench has not been rerun there since (doc/crossings.rst).
 
 The vco bench reads a supply pushing of 9.6, 13.4 and 14.7 MHz/V at tt, slow and fast (row supply_pushing, at most 50) from vdda moved ±60 mV at the lock point, on the netlist with merged fingers. The drawn core, extracted finger by finger, pushes more and misses the 50 MHz/V row at slow (pending `supply_pushing_drawn_core`). On the merged netlist's pushing, white noise on vdda above the loop bandwidth keeps the jitter within 1.5 ps up to 3666, 3181 and 7448 nV/√Hz at tt, slow and fast (model bench, `vdda_noise_limit_nv`, in the run named under Results), and up to 1669, 5333, 1615 and 30542 nV/√Hz at ss_cold, ff_hot, ss_bcs and ff_wcs (model bench at the crossings on the former detector). The drawn core allows less, in inverse proportion to its pushing, and no vdda noise allowance is given for it.
 
