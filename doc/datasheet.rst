@@ -1089,7 +1089,7 @@ The sources add in power, so the total is less than their sum. The divider chain
 .. image:: plots/noise_slow.png
    :alt: Phase noise by source at slow, model bench
 
-The phase noise by source at slow, the worst corner, is drawn by scripts/plot_noise.py from phase_noise.csv of the ``model`` bench in the clean-clone CI run of commit 3800507, on the quiet bias cell and the precharged detector flip-flops. There the divider chain leads up to about 300 kHz and the pump above it.
+The phase noise by source at slow, the worst corner, is drawn by scripts/plot_noise.py from phase_noise.csv of the ``model`` bench in the clean-clone CI run of commit 53945f4, on the quiet bias cell and the precharged detector flip-flops with their clock buffers. There the divider chain leads up to about 300 kHz and the pump above it.
 
 Power
 -----
