@@ -85,6 +85,11 @@ def by_description(found, row):
     return None
 
 
+def applies(row, corner):
+    """Whether a row stands at a crossing: at those that its corners name, or at every one."""
+    return corner in row.get("corners", [corner])
+
+
 def judged(bench, corner, rows):
     """Table lines for one bench at one crossing. A run that was not made or left no value is never met."""
     folder = ROOT / RECORD / bench / corner
@@ -96,7 +101,7 @@ def judged(bench, corner, rows):
     table = signoff_table(folder / "table.md")
     lines, passed = [], (folder / "exit").read_text().strip() == "0"
     for row in rows:
-        if corner not in row.get("corners", [corner]):
+        if not applies(row, corner):
             continue
         entry = by_description(table, row)
         if entry is None:
@@ -147,7 +152,7 @@ def main():
     if not arguments.table_only:
         for bench in chosen:
             for corner in crossings:
-                sampled = any("samples" in row and corner in row.get("corners", [corner]) for row in rows.get(bench, []))
+                sampled = any("samples" in row and applies(row, corner) for row in rows.get(bench, []))
                 run(arguments.config, name, bench, corner, sampled, arguments.jobs)
 
     # Write the table of every bench, run or not
